@@ -1,0 +1,64 @@
+SHELL := /bin/bash
+
+export PDK := ihp-sg13g2
+KIT = $(PDK_ROOT)/$(PDK)
+XSCHEMRC = $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+TOOLS := tclsh ngspice xschem magic netgen klayout openvaf signoff
+CELLS := cs_stage dac_unit
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all tools netlist layout unit-mismatch test test-unit signoff clean
+
+all: netlist layout
+
+# a missing tool stops the build before anything runs
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "kuntrim needs $$tool, which is not on PATH" >&2; exit 1; }; \
+	done
+	@echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 \
+	  || { echo "kuntrim needs tcllib, which tclsh can't load" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" -a -d "$(KIT)/libs.tech" \
+	  || { echo "kuntrim needs the $(PDK) kit under PDK_ROOT, which is not there" >&2; exit 1; }
+
+netlist: tools $(NETLISTS)
+
+# xschem exits without a netlist when HOME lacks .xschem, and runs that start together
+# need the undo buffer in memory
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $(<F) >$(abspath $(@D))/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; exit 1; }
+
+layout: tools $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl | tools
+	@mkdir -p build/mag build/gds
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
+
+# the kit's .spiceinit beside the deck, on one thread
+unit-mismatch: build/netlist/dac_unit.spice
+	@mkdir -p build/unit_mismatch
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/unit_mismatch/
+	echo 'set num_threads=1' >>build/unit_mismatch/.spiceinit
+	cd build/unit_mismatch && ngspice -b ../../benches/unit_mismatch.sp 2>&1 | tee unit_mismatch.log \
+	  | grep -E '^(count|unit_na|unit_sigma_pct|gm_over_id) = '
+
+test: test-unit signoff
+
+test-unit: tools
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/trim_osc.toml
+
+clean:
+	rm -rf build

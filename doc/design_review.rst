@@ -1,0 +1,259 @@
+Design review
+=============
+
+The plan of kuntrim was reviewed before any design work. The table below holds one row for each
+finding, with the run or test that covers it. A finding whose cover is not built yet keeps
+kuntrim:design_review on signoff/pending, and the part it waits for has its own pending row.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan and the locked open-items list lacked two planted faults, the shrunk starving
+       devices and the inverted binary-search comparison, and the project's list can only drop
+       or narrow locked rows.
+     - serious
+     - Both faults are in the fault table and on the locked list.
+     - Not built yet: the [[fault]] entries starving_shrink (spec:trim_range_high) and
+       search_inverted (spec:residual), pending as kuntrim:fault_starving_shrink and
+       kuntrim:fault_search_inverted.
+   * - 2
+     - The binary search asked for code 128 at the top of the range and the trim bench for -1
+       at the bottom, so a target outside the range ended the trim command with an error, which
+       the sign-off counts as an error and not as a caught fault.
+     - serious
+     - Neighbours are clamped to 0 to 127, and a target outside the range ends at the end code
+       with its residual printed.
+     - Not built yet: tcltest cases with a stubbed f(code) above f(127), below f(0) and exactly
+       at a code, and the search_inverted fault (kuntrim:binary_search).
+   * - 3
+     - CI time. An extracted ring period was priced at 0.1 s of one core, while stand-ins of 444
+       to 580 devices took 0.53 to 0.71 s, so the 128-code transient sweep over 9 corners and
+       40 samples came to several core-hours.
+     - serious
+     - A DC sweep of IDAC over every code plus six short transients from operating points, at
+       most 200 devices, one switch per bit, and a budget of 0.4 s per ring period measured on
+       the first extracted top level.
+     - The ring bench of the first cells measures 0.025 to 0.027 s of one core per period of a
+       bare extracted ring of 21 devices (doc/ring_bench.rst). The timed sweep on the first
+       extracted top level is not built yet.
+   * - 4
+     - A VGS/R reference on rhigh spreads the frequency at a fixed code 3.6 to 8 to 1 over
+       transistor, temperature and resistor corners, beyond the 2.98 to 1 of a 7-bit range, and
+       off legs of a 7.8 nA unit leak 17 % of it at ff_125.
+     - serious
+     - rppd reference, MOS loads, typical code near 32, units of at least 30 nA, and a sizing
+       refused above a spread of 2.7 to 1.
+     - Units of 40 nA in doc/first_sizes.rst and MOS loads in cs_stage. The spread table and
+       the crossing runs are not built yet (kuntrim:spread_table, kuntrim:crossings).
+   * - 5
+     - With R held at its 27 C value the predicted IREF and frequency miss by 20 to 30 % at six
+       of the nine corners, against the 10 % row.
+     - serious
+     - The tool sweeps rppd at every temperature and resistor corner and solves
+       IREF = VGS(IREF) / R(T).
+     - Not built yet: the predicted_frequency row and a unit test of IREF against bias_ref at
+       tt_m40 and tt_125 (kuntrim:delay_equations).
+   * - 6
+     - NMOS units at 7.8 nA need 15 to 30 um2 of gate for 2 % mismatch, and 191 units with a
+       dummy ring took 10000 to 14500 um2.
+     - serious
+     - PMOS units, a compact base leg, dummies at the row ends, a 10000 um2 target.
+     - dac_unit is a PMOS of 0.5 um by 15 um. ``make unit-mismatch`` gave 1.20 % at 40 nA over
+       200 samples (doc/first_sizes.rst). The area row waits for the trim_osc layout
+       (trim_osc:spec:area).
+   * - 7
+     - The Verilog-A model and the sweep that judges it came from each other, a missing OSDI
+       file stopped every bench, and a kit .spiceinit copied into a bench folder dropped the
+       sign-off's OSDI list.
+     - serious
+     - A committed model fitted from a committed sweep table, updated in two steps, and no
+       .spiceinit written by the tool under the sign-off.
+     - Not built yet (kuntrim:veriloga_model). The ring bench is a plain deck and writes no
+       .spiceinit.
+   * - 8
+     - At a 7.8 nA unit the DAC's gate bus settles in microseconds, so one period after a code
+       step reads the carry step near zero or negative.
+     - serious
+     - Every transient starts from the operating point at its code, units carry at least 30 nA,
+       and every transient uses gear integration with a 4 ns maximum step.
+     - The ring bench starts from its operating point with gear integration and a 4 ns step.
+       The unit test of 4 ns against 0.5 ns is not built yet.
+   * - 9
+     - EN low could not hold CLK low, because the divider had no reset and the ring nodes float
+       with IDAC off.
+     - minor
+     - EN resets the flip-flop and clamps one ring node.
+     - Not built yet: the startup bench and a DC check of CLK with EN low.
+   * - 10
+     - The specification dict had no kit key and no supply per corner, so neither the wrong-kit
+       test nor the comparison with the limits file could run.
+     - minor
+     - Both keys added.
+     - Not built yet: tcltest cases for the kit nokit and for the corners against the limits
+       file (kuntrim:spec_dict).
+   * - 11
+     - The frequency falls about 90 %/V with supply at a fixed IREF.
+     - minor
+     - Stated in the plan. An IDAC that scales with VDD is a study for the stretch row.
+     - Not built yet: the push bench.
+   * - 12
+     - Drift at a fixed code was 10.9 % or more with rhigh.
+     - minor
+     - rppd reduces it, and the stretch row is a study.
+     - Not built yet: the drift bench.
+   * - 13
+     - The first release can't be cut while the dead-time generator's binding row waits for its
+       layout.
+     - minor
+     - No release is cut until the pending list is empty.
+     - signoff/pending holds dead_time:* and level_shifter:*.
+   * - 14
+     - The monotonic rows accept a step of zero.
+     - minor
+     - None. Non-decreasing is the specification's meaning of monotonic, and no limit changes.
+     - Nothing to cover.
+   * - 15
+     - The supply current at code 127 reached about 12.9 uA at ss_125 with res_bcs on a
+       stand-in.
+     - minor
+     - The target was raised to 15 uA. The limit stays at 30 uA.
+     - doc/first_sizes.rst estimates 11.5 uA at code 127 before the reference and output
+       stages. The supply_current row is not built yet (trim_osc:spec:supply_current).
+
+Second review of the plan
+-------------------------
+
+Two cases were found by reading the plan and the specification. Both concern parts that are not
+built yet, so their rules went into the parts' descriptions and the cases stand on the pending
+list under the rows of those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - A short high pulse of IN lets both drives on together. With 10 ns feedback delays, a CLK
+       pulse cut to 15 ns by EN low turns HS on at 10 ns, and when IN falls at 15 ns the delayed
+       copy of HS is still low, so LS rises while HS is still falling. A bench with a regular
+       clock reads 10 ns and passes non_overlap.
+     - serious
+     - Each feedback delay passes the other drive's turn-on at once and delays only its
+       turn-off, and the bench sweeps high and low pulse widths from zero to three dead times
+       (doc/dead_time.rst).
+     - Not built yet (dead_time:*).
+   * - R2-2
+     - No simulation of the block covers the resistor corners. A block 9 % slower than
+       predicted reaches 1.43 MHz at code 127 at the slowest crossing with res_wcs, while the
+       typical resistor gives 1.58 MHz and passes trim_range_high.
+     - serious
+     - The sweep bench also runs codes 0 and 127 at every corner with res_bcs and res_wcs, and
+       two project rows fail unless they bracket 1.5 MHz (doc/trim_osc.rst).
+     - Not built yet (trim_osc:spec:trim_range_low and trim_osc:spec:trim_range_high on
+       signoff/pending).
+
+Review of the changed plan
+--------------------------
+
+The fixes of R2-1 and R2-2 were reviewed by working cases through them, with short ngspice runs
+of a stand-in dead-time generator sized by the reviewer (feedback cells delaying falls by
+10.4 ns and passing rises in 81 ps at tt_27, an inverse of IN 40 ps slow). The figures are of
+that stand-in, not of a design of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - A high pulse of IN cut just as HS turns on. If IN falls within the 80 ps before the fast
+       copy of HS has risen, IN releases LS at once while HS waits one inverter delay for the
+       inverse of IN. Both drives reached 0.52 V together at tt_27, 0.577 V at ss_m40 and
+       0.618 V at sf_m40, in a window of cut widths about 35 ps wide.
+     - serious
+     - Every turn-off reaches the NOR gates before any turn-on: IN and its inverse pass cells
+       that delay falls and pass rises. With a 0.74 ns fall delay at sf_m40 the lower of the two
+       drives stayed under 0.029 V at all 16 widths tried.
+     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+   * - R3-2
+     - The planned pulse grid misses R3-1. Steps of 2.5 ns from the nominal 10 ns land beside a
+       window tens of picoseconds wide, the dead time moves with corner (8.5 ns at ss_m40), and
+       a gap measured at VDD / 2 reads positive while both drives sit just under half supply.
+     - serious
+     - Widths follow each corner's measured dead time with fine steps around the turn-on, widths
+       of 10 to 200 ps are added, and a second figure, the largest lower of V(HS) and V(LS),
+       must stay below 0.3 V.
+     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+   * - R3-3
+     - A low pulse cut just as LS turns on holds for non-overlap (smallest gap 73 ps, both
+       drives never above 0.39 V together at sf_m40), but dead_time_min_ns then reads 0.07 ns
+       and the 10 ns target row would fail on any cut pulse.
+     - minor
+     - dead_time_min_ns is taken on the complete edges of the regular clock, and the cut pulses
+       are judged by the overlap figure of R3-2.
+     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+   * - R3-4
+     - Regular clock and very short pulses hold: 10.40 ns on both edges at tt_27, and a short
+       pulse only removes the drive that is on while the held copy keeps the other off.
+     - holds
+     - None.
+     - Not built yet: the same bench keeps the grid from zero to three dead times.
+   * - R3-5
+     - A range of 2.98 to 1 against a spread of 2.7 to 1 leaves about 5 % at each end. A block
+       10 % slow, within predicted_frequency, reaches 1.419 MHz at code 127 at the slowest
+       crossing, and one 10 % fast gives 1.570 MHz at code 0 at the fastest. A smaller base of a
+       7-bit DAC widens the range but makes the step at code 0 too coarse for the 1 % residual.
+     - serious
+     - Proposed by the review: an 8-bit DAC with a base of 96 units (range 3.66, largest step
+       1.04 %). Not adopted yet. The choice of bits belongs to the sizing, which must show the
+       margin from its own spread table.
+     - Open. Not built yet (kuntrim:spread_table, trim_osc:spec:trim_range_low,
+       trim_osc:spec:trim_range_high).
+   * - R3-6
+     - Mismatch is never combined with the resistor corners. The _mc rows run at res_typ,
+       where rppd sits 10 % inside its corners, so with about 5 % of margin at the binding
+       crossing a frequency mismatch above 1.7 % puts a 3-sigma sample past 1.5 MHz.
+     - serious
+     - A 40-sample run at the two binding crossings (code 0 where fastest, code 127 where
+       slowest) with the mismatch sections of the MOS and resistor models.
+     - Open. Not built yet (trim_osc:spec:trim_range_low_mc, trim_osc:spec:trim_range_high_mc).
+   * - R3-7
+     - Off-leg leakage at ff_125 holds: an off switch of 0.3 um by 0.13 um leaks 1.24 to
+       1.31 nA, so 127 off units add 4.2 % to a base of 64 units of 50 nA, and this only raises
+       the code-0 frequency that the new runs measure.
+     - holds, with a condition
+     - The sweep bench simulates the extracted DAC with every off leg present, never a reduced
+       or behavioural one (doc/trim_osc.rst).
+     - Not built yet (trim_osc:spec:trim_range_low).
+   * - R3-8
+     - The bench logic holds: frequency moves one way with R, so the higher code-0 and the lower
+       code-127 frequency over res_bcs and res_wcs are the right ones, and every temperature is
+       crossed. The corner that gives the fastest code 0 depended on sizing.
+     - holds
+     - Measure over the last four output periods after start-up and require the last two to
+       agree within 0.2 %.
+     - Not built yet (trim_osc:spec:trim_range_low, trim_osc:spec:trim_range_high).
+   * - R3-9
+     - The skewed corners sf and fs are neither among the nine corners nor stood in for by
+       mismatch at res_typ, and sf_m40 was the stand-in's worst case for overlap.
+     - minor
+     - The cut-pulse search also runs at sf and fs (doc/dead_time.rst).
+     - Not built yet (dead_time:*).

@@ -1,0 +1,21 @@
+Review decks
+============
+
+These ngspice decks were written for the review of the changed plan (doc/design_review.rst,
+R3-1 to R3-9). They simulate a stand-in dead-time generator (dt_cells.inc) and one DAC leg sized
+by the reviewer, not cells of the project, and gate nothing. To run one, copy the kit's
+.spiceinit into an empty folder, append ``set num_threads=1``, and run
+``PDK=ihp-sg13g2 ngspice -b DECK`` there with dt_cells.inc beside the deck.
+
+=========================== ===================================================
+Deck                        Figures in the review
+=========================== ===================================================
+dt_high_tt.sp               dead time of a regular edge at tt_27 (R3-4)
+dt_sweep_tt.sp              overlap against the cut width at tt_27 (R3-1, R3-2)
+dt_crit_ss_m40.sp           overlap of a cut high pulse at ss_m40 (R3-1)
+dt_crit_ss_m40_fine.sp      the same with finer widths (R3-1, R3-2)
+dt_crit_sf_m40.sp           overlap of a cut high pulse at sf_m40 (R3-1)
+dt_critlow_sf_m40.sp        a cut low pulse at sf_m40 (R3-3)
+dt_fix_sf_m40.sp            the fix of R3-1 at sf_m40
+leak_ff125.sp               off-leg leakage of a DAC leg at ff_125 (R3-7)
+=========================== ===================================================

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -50 40 -50 {}
+L 4 40 -50 40 50 {}
+L 4 40 50 -40 50 {}
+L 4 -40 50 -40 -50 {}
+L 4 -60 0 -40 0 {}
+L 4 40 0 60 0 {}
+L 4 0 -70 0 -50 {}
+L 4 0 50 0 70 {}
+L 4 -60 -30 -40 -30 {}
+L 4 -60 30 -40 30 {}
+L 4 -20 -20 -20 20 {}
+L 4 -20 -20 15 0 {}
+L 4 -20 20 15 0 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout}
+B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout}
+B 5 -62.5 -32.5 -57.5 -27.5 {name=VP dir=in}
+B 5 -62.5 27.5 -57.5 32.5 {name=VN dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=IN dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=OUT dir=out}
+T {@symname} -40 -65 0 0 0.2 0.2 {}
+T {@name} 45 -65 0 0 0.2 0.2 {}
+T {VDD} 5 -48 0 0 0.15 0.15 {}
+T {VSS} 5 38 0 0 0.15 0.15 {}
+T {VP} -37 -35 0 0 0.15 0.15 {}
+T {VN} -37 25 0 0 0.15 0.15 {}
+T {IN} -37 -5 0 0 0.15 0.15 {}
+T {OUT} 15 -5 0 0 0.15 0.15 {}
