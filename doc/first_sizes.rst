@@ -72,7 +72,7 @@ not scale with area. The current then spreads by
     sigma(I) / I = sqrt((gm/ID x sigma(VT))^2 + sigma(u)^2 + (sigma(W) / W)^2 + (sigma(L) / L)^2).
 
 A long narrow device keeps gm/ID low at 40 nA. At W = 0.5 um and L = 15 um (7.5 um2), sigma(VT)
-is 0.80 mV and gm/ID is 11.4 /V at the operating point, so the terms are 0.91 %, 0.12 %, 0.80 %
+is 0.80 mV and gm/ID is 11.4 /V (the mean of the ``make unit-mismatch`` run below), so the terms are 0.91 %, 0.12 %, 0.80 %
 and 0.01 %, and sigma(I) / I = 1.22 %. The 4 nm width term is nearly as large as the threshold term and does not
 shrink with area. Halving the length to 7.5 um would give about 1.5 %, and the first sizes keep
 15 um for margin against the gradients that the array will add. At 1.22 % the carry step

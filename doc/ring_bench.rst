@@ -32,7 +32,7 @@ three stages draw about 1.1 uA at tt_27. The bias current is fixed here, so the 
 corners is the stages' own. In the block the reference current moves with the corners as well.
 
 The same bench on the schematics (``--schematic``) gave 3.017 MHz at tt_27, so the extracted
-wiring, about 6 fF on each stage, slows the ring by 1.7 %. The hand calculation of
+wiring, 6.2 fF on each stage by the pex figure of ``signoff run signoff/trim_osc.toml``, slows the ring by 1.7 %. The hand calculation of
 doc/first_sizes.rst aimed at 3.0 MHz.
 
 Simulation cost
