@@ -44,13 +44,16 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl | tools
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
 
-# the kit's .spiceinit beside the deck, on one thread
+# the kit's .spiceinit beside the deck, on one thread, in a folder of its own
+MISMATCH_DIR ?= build/unit_mismatch
+
 unit-mismatch: build/netlist/dac_unit.spice
-	@mkdir -p build/unit_mismatch
-	cp $(KIT)/libs.tech/ngspice/.spiceinit build/unit_mismatch/
-	echo 'set num_threads=1' >>build/unit_mismatch/.spiceinit
-	cd build/unit_mismatch && ngspice -b ../../benches/unit_mismatch.sp 2>&1 | tee unit_mismatch.log \
-	  | grep -E '^(count|unit_na|unit_sigma_pct|gm_over_id) = '
+	@rm -rf $(MISMATCH_DIR) && mkdir -p $(MISMATCH_DIR)
+	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/netlist/dac_unit.spice benches/unit_mismatch.sp $(MISMATCH_DIR)/
+	@echo 'set num_threads=1' >>$(MISMATCH_DIR)/.spiceinit
+	cd $(MISMATCH_DIR) && ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1 \
+	  || { tail -20 unit_mismatch.log >&2; exit 1; }
+	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)/unit_mismatch.log
 
 test: test-unit signoff
 

@@ -1,6 +1,6 @@
 * dac_unit current mismatch at tt_27, 200 samples
 .lib cornerMOSlv.lib mos_tt_mismatch
-.include ../netlist/dac_unit.spice
+.include dac_unit.spice
 vdd vdd 0 1.2
 
 * the diode holds its nominal size so that the spread is the unit's own
@@ -10,7 +10,11 @@ xu vdd pb out dac_unit
 vout out 0 0.6
 
 .control
-set rndseed=7
+* the first sample is drawn when the netlist is read, before any control line runs,
+* so seed the generator and read the netlist again; each later reset draws the next sample
+setseed 7
+reset
+
 setplot const
 let total = 0
 let squares = 0
@@ -24,6 +28,7 @@ repeat 200
   let const.count = const.count + 1
   reset
 end
+
 setplot const
 let unit_na = total/count*1e9
 let unit_sigma_pct = sqrt(squares/count - (total/count)^2)/(total/count)*100

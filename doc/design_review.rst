@@ -68,8 +68,8 @@ First review of the plan
        dummy ring took 10000 to 14500 um2.
      - serious
      - PMOS units, a compact base leg, dummies at the row ends, a 10000 um2 target.
-     - dac_unit is a PMOS of 0.5 um by 15 um. ``make unit-mismatch`` gave 1.20 % at 40 nA over
-       200 samples (doc/first_sizes.rst). The area row waits for the trim_osc layout
+     - dac_unit is a PMOS of 0.5 um by 15 um. ``make unit-mismatch`` gave 1.18 % at 40 nA over
+       200 samples with a fixed seed (doc/first_sizes.rst). The area row waits for the trim_osc layout
        (trim_osc:spec:area).
    * - 7
      - The Verilog-A model and the sweep that judges it came from each other, a missing OSDI

@@ -72,17 +72,30 @@ not scale with area. The current then spreads by
     sigma(I) / I = sqrt((gm/ID x sigma(VT))^2 + sigma(u)^2 + (sigma(W) / W)^2 + (sigma(L) / L)^2).
 
 A long narrow device keeps gm/ID low at 40 nA. At W = 0.5 um and L = 15 um (7.5 um2), sigma(VT)
-is 0.80 mV and gm/ID is 11.4 /V (the mean of the ``make unit-mismatch`` run below), so the terms are 0.91 %, 0.12 %, 0.80 %
-and 0.01 %, and sigma(I) / I = 1.22 %. The 4 nm width term is nearly as large as the threshold term and does not
-shrink with area. Halving the length to 7.5 um would give about 1.5 %, and the first sizes keep
-15 um for margin against the gradients that the array will add. At 1.22 % the carry step
-from code 63 to 64, with a mean of one unit and a spread of sqrt(127) x 1.22 % = 13.7 % of a unit,
-stays positive beyond 7 sigma.
+is 0.80 mV and gm/ID is 11.37 /V (the mean of the ``make unit-mismatch`` run below), so the terms
+are 0.91 %, 0.12 %, 0.80 % and 0.01 %, and sigma(I) / I = 1.22 %. The 4 nm width term is nearly
+as large as the threshold term and does not shrink with area. Halving the length to 7.5 um would
+give about 1.5 %, and the first sizes keep 15 um for margin against the gradients that the array
+will add. At 1.22 % the carry step from code 63 to 64, with a mean of one unit and a spread of
+sqrt(127) x 1.22 % = 13.7 % of a unit, stays positive beyond 7 sigma.
 
-``make unit-mismatch`` runs 200 mismatch samples of the dac_unit schematic at tt_27 with a
-fixed seed (benches/unit_mismatch.sp), holding the diode at its nominal size. It printed a unit
-current of 40.08 nA with sigma(I) / I = 1.20 % and a mean gm/ID of 11.36 /V, which agrees with the
-hand calculation within 2 %.
+``make unit-mismatch`` runs 200 mismatch samples of the dac_unit schematic at tt_27 with the seed 7
+(benches/unit_mismatch.sp), holding the diode at its nominal size. Every run on ngspice 45 prints
+the same figures (doc/monte_carlo.rst):
+
+============== ==========
+Figure         Value
+============== ==========
+count          200
+unit_na        40.02
+unit_sigma_pct 1.175
+gm_over_id     11.37
+============== ==========
+
+The simulated spread lies 3.7 % under the hand calculation's 1.22 %. The standard error of a
+sigma estimated from 200 samples is about 5 % of its value, so the two agree within it.
+tests/unit_mismatch.test holds the run to the hand calculation within 15 % and to 40 nA within
+1 %.
 
 The 191 units take 1430 um2 of gate, and the dummies a few percent more, well inside the
 10000 um2 target of the whole block.

@@ -1,0 +1,50 @@
+Monte Carlo runs
+================
+
+The kit's mismatch sections (``mos_tt_mismatch`` and the like in cornerMOSlv.lib) draw each
+device's deviations with ``agauss`` while ngspice reads the netlist. A deck that loops over
+samples with ``reset`` draws one sample for each reading, so the first sample is drawn before
+any line of the control block runs.
+
+Seeding a deck that loops over samples
+--------------------------------------
+
+The control block opens with the seed and a second reading of the netlist::
+
+    .control
+    setseed 7
+    reset
+    repeat 200
+      op
+      ...
+      reset
+    end
+
+``setseed`` seeds the generator and ``reset`` reads the netlist again, so the first sample comes
+from the seed. Each later ``reset`` draws the next sample from the same sequence, and two runs of
+the same deck on the same ngspice print the same figures.
+
+Two other ways fail. ``set rndseed=7`` in the control block comes after the first reading and does
+not fix the draws, and two runs of the unit bench printed 1.145 % and 1.098 %. ``.option seed=7``
+in the netlist starts the generator again at every reading, so every sample repeats the first one
+and the spread reads near zero (6.6e-6 % on the unit bench).
+
+benches/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
+block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on every deck under
+benches/. The decks that ``kuntrim characterize`` writes for its mismatch sweep must follow the
+same pattern.
+
+Under signoff
+-------------
+
+Decks that signoff runs name no model section. signoff supplies the models with their mismatch
+sections and sets the seed of each sample itself (SIGNOFF_SEED), so such a deck sets no seed of
+its own.
+
+Checks
+------
+
+tests/unit_mismatch.test runs ``make unit-mismatch`` twice in folders of its own and requires the
+same printed figures. ``make unit-mismatch`` fails when sigma(I)/I falls below 0.1 %, which is
+what a repeated sample gives. The test applies tests/faults/option_seed.patch, which seeds the
+bench with ``.option seed``, to a copy of the project and requires that failure.

@@ -1,0 +1,56 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches seed_rule.tcl]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set deck [read_file [file join $root benches unit_mismatch.sp]]
+
+test seed-1 {the unit mismatch bench keeps the rule} {
+    seed_rule $deck
+} {}
+
+test seed-2 {a deck without mismatch sections needs no seed} {
+    seed_rule [read_file [file join $root benches ring.sp]]
+} {}
+
+test seed-3 {set rndseed is refused} -body {
+    seed_rule [string map [list "setseed 7\nreset" "set rndseed=7"] $deck]
+} -returnCodes error -match glob -result {*set rndseed=7*}
+
+test seed-4 {.option seed is refused} -body {
+    seed_rule [string map [list "vout out 0 0.6" "vout out 0 0.6\n.option seed=7"] $deck]
+} -returnCodes error -match glob -result {*.option seed=7*}
+
+test seed-5 {setseed without reset is refused} -body {
+    seed_rule [string map [list "setseed 7\nreset" "setseed 7"] $deck]
+} -returnCodes error -match glob -result {*must open with*}
+
+test seed-6 {reset before setseed is refused} -body {
+    seed_rule [string map [list "setseed 7\nreset" "reset\nsetseed 7"] $deck]
+} -returnCodes error -match glob -result {*must open with*}
+
+test seed-7 {a seed after the first analysis is refused} -body {
+    seed_rule [string map [list "setseed 7\nreset" "op\nsetseed 7\nreset"] $deck]
+} -returnCodes error -match glob -result {*must open with*}
+
+test seed-8 {a mismatch deck without a control block is refused} -body {
+    seed_rule [regsub {\.control.*\.endc} $deck {.op}]
+} -returnCodes error -match glob -result {*no .control block*}
+
+test seed-9 {every deck under benches/ keeps the rule} -body {
+    exec tclsh [file join $root benches seed_rule.tcl] {*}[glob [file join $root benches *.sp]]
+} -result {}
+
+test seed-10 {the script fails on a missing deck} -body {
+    exec tclsh [file join $root benches seed_rule.tcl] [file join $root benches no_such_deck.sp]
+} -returnCodes error -match glob -result {*seed_rule:*}
+
+cleanupTests

@@ -14,7 +14,8 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
     make         build the netlists from the schematics and the layouts (.mag and GDS under build/)
     make test    run the unit tests and the sign-off, signoff run signoff/trim_osc.toml
 
-`make netlist` and `make layout` build one view each. Nothing under build/ is committed.
+`make netlist` and `make layout` build one view each, and `make unit-mismatch` runs the fixed-seed
+Monte Carlo of the DAC unit (doc/monte_carlo.rst). Nothing under build/ is committed.
 
 ## Sign-off
 
