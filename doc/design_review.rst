@@ -135,7 +135,8 @@ Second review of the plan
 
 Two cases were found by reading the plan and the specification. Both concern parts that are not
 built yet, so their rules went into the parts' descriptions and the cases stand on the pending
-list under the rows of those parts.
+list under the rows of those parts. The first was also run on a stand-in of the dead-time
+generator (doc/review/dt_case1_tt.sp).
 
 .. list-table::
    :header-rows: 1
@@ -155,15 +156,20 @@ list under the rows of those parts.
      - Each feedback delay passes the other drive's turn-on at once and delays only its
        turn-off, and the bench sweeps high and low pulse widths from zero to three dead times
        (doc/dead_time.rst).
-     - Not built yet (dead_time:*).
+     - Shown at tt_27 on a stand-in with about 10 ns on both edges of each feedback delay: a
+       15 ns high pulse of IN put both drives at 0.72 V together, and widths of 12 to 18 ns
+       passed 0.3 V. With the fix the lower of the two drives stayed under 0.025 V at all ten
+       widths from 2 to 30 ns (doc/review/dt_case1_tt.sp). The generator is not built yet
+       (dead_time:*).
    * - R2-2
      - No simulation of the block covers the resistor corners. A block 9 % slower than
        predicted reaches 1.43 MHz at code 127 at the slowest crossing with res_wcs, while the
        typical resistor gives 1.58 MHz and passes trim_range_high.
      - serious
-     - The sweep bench also runs codes 0 and 127 at every corner with res_bcs and res_wcs, and
+     - The range_res bench runs codes 0 and 127 at every corner with res_bcs and res_wcs, and
        two project rows fail unless they bracket 1.5 MHz (doc/trim_osc.rst).
-     - Not built yet (trim_osc:spec:trim_range_low and trim_osc:spec:trim_range_high on
+     - The rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml. Not built
+       yet (trim_osc:spec:trim_range_low_res and trim_osc:spec:trim_range_high_res on
        signoff/pending).
 
 Review of the changed plan

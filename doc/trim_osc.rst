@@ -1,11 +1,12 @@
 trim_osc
 ========
 
-trim_osc is the trimmed 1.5 MHz clock. A VGS/R reference on an rppd resistor makes IREF, a
-binary-weighted PMOS DAC copies it into a base leg of 64 units and 127 code units, and the sum of
-the enabled legs, IDAC, biases the starving devices of a three-stage current-starved ring at
-3 MHz through an NMOS and a PMOS diode. An edge restorer squares the ring's edges and a toggle
-flip-flop divides them by two into CLK and CLKB.
+trim_osc is the trimmed 1.5 MHz clock. A supply-ratiometric reference forces a fixed fraction of
+VDD across an rppd resistor, so IREF = rho VDD / R. A binary-weighted PMOS DAC copies IREF into a
+base leg of B units and 127 code units, and the sum of the enabled legs, IDAC, biases the starving
+devices of a three-stage current-starved ring at 3 MHz through an NMOS and a PMOS diode. An edge
+restorer squares the ring's edges and a toggle flip-flop divides them by two into CLK and CLKB.
+kuntrim chooses B from its own spread table.
 
 Only the ring stage (cs_stage) and the DAC unit (dac_unit) are built so far. Their first sizes
 are in doc/first_sizes.rst and the bench of a bare ring in doc/ring_bench.rst.
@@ -36,18 +37,22 @@ dac_unit VDD PB OUT      one PMOS mirror unit, gate on the DAC's bias bus
 Trim range at the resistor corners
 ----------------------------------
 
-The nine sign-off corners hold the resistor at its typical section, and the spread study limits
-only the ratio of the fastest to the slowest crossing, not where the built block sits. A block
-that runs 9 % slow, which the predicted_frequency row allows, reaches only 1.43 MHz at code 127
-at the slowest crossing with the slow resistor, while the same corner with the typical resistor
-passes. The sweep bench therefore also runs codes 0 and 127 at each of the nine corners with the
-cornerRES.lib section switched to res_bcs and to res_wcs, and prints the higher of the two
-code-0 frequencies and the lower of the two code-127 frequencies. Two rows of the project,
-trim_range_low_res and trim_range_high_res, fail CI unless the two codes bracket 1.5 MHz at all
-18 crossings. The DAC in that bench is the extracted transistor-level one with every off leg
-present, because off-leg leakage at ff and 125 C raises the code-0 frequency.
+The nine sign-off corners hold the resistor at res_typ, and the spread table limits only the
+ratio of the fastest to the slowest crossing, not where the built block sits. A block that runs
+9 % slow, which the predicted_frequency row allows, reaches only 1.43 MHz at code 127 at the
+slowest crossing with res_wcs, while the same corner with res_typ passes. The range_res bench
+therefore runs codes 0 and 127 at each of the nine corners with the cornerRES.lib section
+switched to res_bcs and to res_wcs, through a copy of signoff's header with the resistor section
+replaced, and prints the higher of the two code-0 frequencies (f_lowest_res_mhz) and the lower of
+the two code-127 frequencies (f_highest_res_mhz). The project's rows trim_range_low_res and
+trim_range_high_res in signoff/trim_osc.toml fail unless the two codes bracket 1.5 MHz at all 18
+crossings. The DAC in that bench is the extracted transistor-level one with every off leg
+present, because off-leg leakage at ff and 125 C raises the code-0 frequency. Both rows stand on
+signoff/pending until the block and the bench exist.
 
 The review of this rule found that a 7-bit range of 2.98 to 1 against a spread of 2.7 to 1 leaves
-about 5 % at each end, less than the 10 % that predicted_frequency allows, and that mismatch is
-never simulated at the resistor corners. Both stay open findings (doc/design_review.rst) until the
-sizing of the DAC settles the number of bits.
+about 5 % at each end, less than the 10 % that predicted_frequency allows, and that mismatch was
+never simulated at the resistor corners (doc/design_review.rst, R3-5 and R3-6). The ratiometric
+reference and the margin rule (B + 127) / B >= S (1.15)^2 answer the first, and 40 samples at the
+two binding crossings the second. Both findings stay open until the spread table and the bench
+exist.

@@ -1,7 +1,7 @@
 Review decks
 ============
 
-These ngspice decks were written for the review of the changed plan (doc/design_review.rst,
+These ngspice decks were written for the reviews of the plan (doc/design_review.rst, R2-1 and
 R3-1 to R3-9). They simulate a stand-in dead-time generator (dt_cells.inc) and one DAC leg sized
 by the reviewer, not cells of the project, and gate nothing. To run one, copy the kit's
 .spiceinit into an empty folder, append ``set num_threads=1``, and run
@@ -10,6 +10,8 @@ by the reviewer, not cells of the project, and gate nothing. To run one, copy th
 =========================== ===================================================
 Deck                        Figures in the review
 =========================== ===================================================
+dt_case1_tt.sp              a cut high pulse with symmetric feedback delays and with the fix
+                            at tt_27 (R2-1)
 dt_high_tt.sp               dead time of a regular edge at tt_27 (R3-4)
 dt_sweep_tt.sp              overlap against the cut width at tt_27 (R3-1, R3-2)
 dt_crit_ss_m40.sp           overlap of a cut high pulse at ss_m40 (R3-1)
