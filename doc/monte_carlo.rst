@@ -25,9 +25,10 @@ from the seed. Each later ``reset`` draws the next sample from the same sequence
 the same deck on the same ngspice print the same figures.
 
 Two other ways fail. ``set rndseed=7`` in the control block comes after the first reading and does
-not fix the draws, and two runs of the unit bench printed 1.145 % and 1.098 %. ``.option seed=7``
-in the netlist starts the generator again at every reading, so every sample repeats the first one
-and the spread reads near zero (6.6e-6 % on the unit bench).
+not fix the draws, and two runs of ``make unit-mismatch`` on the bench as it stood at commit
+73f1bf8 printed 1.145 % and 1.098 %. ``.option seed=7`` in the netlist starts the generator again
+at every reading, so every sample repeats the first one and the spread reads near zero (6.6e-6 % on
+the unit bench with tests/faults/option_seed.patch applied).
 
 benches/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
 block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on every deck under
