@@ -69,8 +69,8 @@ First review of the plan
      - serious
      - PMOS units, a compact base leg, dummies at the row ends, a 10000 um2 target.
      - dac_unit is a PMOS of 0.5 um by 15 um. ``make unit-mismatch`` gave 1.18 % at 40 nA over
-       200 samples with a fixed seed (doc/first_sizes.rst). The area row waits for the trim_osc layout
-       (trim_osc:spec:area).
+       200 samples with a fixed seed (doc/first_sizes.rst). The area row waits for the trim_osc
+       layout (trim_osc:spec:area).
    * - 7
      - The Verilog-A model and the sweep that judges it came from each other, a missing OSDI
        file stopped every bench, and a kit .spiceinit copied into a bench folder dropped the

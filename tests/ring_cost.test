@@ -4,14 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches ring_cost.tcl]
 
-proc read_case {name} {
-    set channel [open [file join $::root tests cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set log [read_case ring_run.txt]
+set log [viewFile ring_run.txt [file join $root tests cases]]
 
 test ring_cost-1 {cpu seconds over the ring periods of a real log} {
     format %.5f [ring_cost $log]

@@ -4,21 +4,14 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches seed_rule.tcl]
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set deck [read_file [file join $root benches unit_mismatch.sp]]
+set deck [viewFile unit_mismatch.sp [file join $root benches]]
 
 test seed-1 {the unit mismatch bench keeps the rule} {
     seed_rule $deck
 } {}
 
 test seed-2 {a deck without mismatch sections needs no seed} {
-    seed_rule [read_file [file join $root benches ring.sp]]
+    seed_rule [viewFile ring.sp [file join $root benches]]
 } {}
 
 test seed-3 {set rndseed is refused} -body {

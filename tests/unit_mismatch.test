@@ -5,14 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set make [auto_execok make]
 source [file join $root benches unit_mismatch.tcl]
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-set log [read_file [file join $root tests cases unit_mismatch_run.txt]]
+set log [viewFile unit_mismatch_run.txt [file join $root tests cases]]
 
 proc with_figure {name value} {
     regsub -line "^($name = )\\S+" $::log "\\1$value"
@@ -68,7 +61,7 @@ test mismatch-11 {two runs of make unit-mismatch print the same figures} -body {
     set runs {}
     foreach folder {mismatch_a mismatch_b} {
         exec $make -s -C $root unit-mismatch MISMATCH_DIR=build/tests/$folder 2>@1
-        lappend runs [mismatch_figures [read_file [file join $root build tests $folder unit_mismatch.log]]]
+        lappend runs [mismatch_figures [viewFile unit_mismatch.log [file join $root build tests $folder]]]
     }
     mismatch_same {*}$runs
 } -result {}
