@@ -9,5 +9,6 @@ proc tcltest::cleanupTestsHook {} {
     variable numTests
     incr ::failed $numTests(Failed)
 }
-runAllTests
-exit [expr {$failed > 0}]
+# a file that stops before its tests counts as a failure too
+set broken [runAllTests]
+exit [expr {$failed > 0 || $broken}]
