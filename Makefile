@@ -11,7 +11,7 @@ CELLS := cs_stage dac_unit
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout unit-mismatch test test-unit signoff clean
+.PHONY: all tools netlist layout lut spread spread-table unit-mismatch test test-unit signoff clean
 
 all: netlist layout
 
@@ -44,6 +44,25 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl | tools
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
 
+# device, rppd and unit mismatch tables of kuntrim
+KUNTRIM = tclsh kuntrim/kuntrim.tcl
+SPEC = spec/trim_osc.tcl
+KUNTRIM_LIB := $(wildcard kuntrim/lib/*.tcl) kuntrim/kuntrim.tcl
+
+lut: build/lut/done
+
+build/lut/done: $(SPEC) $(KUNTRIM_LIB) | tools
+	@rm -f $@ && mkdir -p build
+	$(KUNTRIM) characterize $(SPEC) >build/lut.log 2>&1 || { tail -20 build/lut.log >&2; exit 1; }
+	@touch $@
+
+spread: lut
+	$(KUNTRIM) spread $(SPEC)
+
+# the committed table of doc/, held to a fresh one by tests/delay.test
+spread-table: lut
+	$(KUNTRIM) spread -table doc/spread_table.rst $(SPEC)
+
 # the kit's .spiceinit beside the deck, on one thread, in a folder of its own
 MISMATCH_DIR ?= build/unit_mismatch
 
@@ -57,7 +76,7 @@ unit-mismatch: build/netlist/dac_unit.spice
 
 test: test-unit signoff
 
-test-unit: tools
+test-unit: tools lut
 	tclsh tests/all.tcl
 
 signoff: all

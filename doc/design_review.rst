@@ -53,16 +53,21 @@ First review of the plan
      - serious
      - rppd reference, MOS loads, typical code near 32, units of at least 30 nA, and a sizing
        refused above a spread of 2.7 to 1.
-     - Units of 40 nA in doc/first_sizes.rst and MOS loads in cs_stage. The spread table and
-       the crossing runs are not built yet (kuntrim:spread_table, kuntrim:crossings).
+     - Units of 40 nA in doc/first_sizes.rst and MOS loads in cs_stage. The reference is now
+       ratiometric (findings 16 to 20 below), and ``kuntrim spread`` puts S at 1.365 over the 27
+       crossings with a refusal above 2.2566 (doc/spread_table.rst, tests base-3 and base-4 of
+       tests/kuntrim.test). The crossing runs outside CI are not built yet (kuntrim:crossings).
    * - 5
      - With R held at its 27 C value the predicted IREF and frequency miss by 20 to 30 % at six
        of the nine corners, against the 10 % row.
      - serious
      - The tool sweeps rppd at every temperature and resistor corner and solves
        IREF = VGS(IREF) / R(T).
-     - Not built yet: the predicted_frequency row and a unit test of IREF against bias_ref at
-       tt_m40 and tt_125 (kuntrim:delay_equations).
+     - The delay equations take R from the rppd sweep at each corner's temperature and
+       resistor section, now for IREF = rho VDD / R(T) (doc/kuntrim.rst, tests iref-1 and
+       iref-2 of tests/delay.test). The predicted_frequency row and the check of IREF against
+       bias_ref at tt_m40 and tt_125 wait for bias_ref and the trim bench
+       (trim_osc:spec:predicted_frequency).
    * - 6
      - NMOS units at 7.8 nA need 15 to 30 um2 of gate for 2 % mismatch, and 191 units with a
        dummy ring took 10000 to 14500 um2.
@@ -99,8 +104,8 @@ First review of the plan
        test nor the comparison with the limits file could run.
      - minor
      - Both keys added.
-     - Not built yet: tcltest cases for the kit nokit and for the corners against the limits
-       file (kuntrim:spec_dict).
+     - spec/trim_osc.tcl has both. Tests spec-2 (corners equal to the limits file) and
+       spec-17 (kit nokit refused) of tests/kuntrim.test.
    * - 11
      - The frequency falls about 90 %/V with supply at a fixed IREF.
      - minor
@@ -231,8 +236,11 @@ that stand-in, not of a design of the project.
      - Proposed by the review: an 8-bit DAC with a base of 96 units (range 3.66, largest step
        1.04 %). Not adopted yet. The choice of bits belongs to the sizing, which must show the
        margin from its own spread table.
-     - Open. Not built yet (kuntrim:spread_table, trim_osc:spec:trim_range_low,
-       trim_osc:spec:trim_range_high).
+     - Closed on the delay equations by the ratiometric reference. ``kuntrim spread`` gives
+       S = 1.365 over the 27 crossings, B = 73 (held by the supply target), a typical code of
+       45 and margins of 42.2 % at code 0 and 41.2 % at code 127 against the 15 % that the rule
+       needs (doc/spread_table.rst). The simulated proof on the block stays open under
+       trim_osc:spec:trim_range_low, trim_range_high and their _res rows.
    * - R3-6
      - Mismatch is never combined with the resistor corners. The _mc rows run at res_typ,
        where rppd sits 10 % inside its corners, so with about 5 % of margin at the binding
@@ -263,3 +271,67 @@ that stand-in, not of a design of the project.
      - minor
      - The cut-pulse search also runs at sf and fs (doc/dead_time.rst).
      - Not built yet (dead_time:*).
+
+Review of the ratiometric reference
+-----------------------------------
+
+The plan then moved to a supply-ratiometric reference, IREF = rho VDD / R on rppd, with a base
+leg chosen by kuntrim from its spread table. The findings below come from the plan's own review
+of that change (shared/design-review.md, findings 16 to 20), numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A base leg of a few wide single-finger devices mirrors 17 to 25 % short of its width
+       ratio at some corners, so B units are not B units and the prediction misses.
+     - serious
+     - The base leg repeats fingers of the unit's width in the common centroid, and the lookup
+       is characterized at that finger width.
+     - The PMOS sweep holds the 0.5 um finger (doc/kuntrim.rst), and tests/compare.test holds
+       the lookup of a 0.5/15 um PMOS to a direct operating point. kuntrim's own run showed the
+       same width effect on the NMOS: a 1 um table scaled to the 4 um diode predicted the ring
+       at 3.631 MHz against 3.0175 MHz simulated, and the 4 um table gives 2.982 MHz, so every
+       finger width of the design is swept. The test of the base leg's current in units at two
+       corners waits for the dac schematic (kuntrim:schematic_sizes).
+   * - 17
+     - Faults simulate their row's corners and samples, so a sweep bench that also ran the
+       resistor crossings and binding samples made each sweep fault several times longer, and
+       start-up needs about 40 ring periods.
+     - serious
+     - The crossings and binding samples run in their own bench, range_res, each bench runs
+       only what its rows need, and the budget counts start-up and the layout faults.
+     - Not built yet: the sweep and range_res benches and the timed run
+       (trim_osc:spec:trim_range_low_res, trim_osc:spec:trim_range_high_res).
+   * - 18
+     - signoff's header loads cornerRES.lib at res_typ, and a second .lib line for res_bcs
+       stops ngspice.
+     - minor
+     - range_res writes a copy of the header with the resistor section replaced.
+     - The figures of its unit test come out of kuntrim's own rppd sweep: 1.023 uA with
+       res_typ and 1.137 uA with res_bcs for 0.3 V across rppd 0.5/577 um at 27 C (tests
+       iref-1 and iref-2 of tests/delay.test). The header copy is not built yet
+       (trim_osc:spec:trim_range_low_res).
+   * - 19
+     - The largest B that the margin rule allows (149 at S = 1.4) needs units below 30 nA or a
+       supply above 15 uA.
+     - minor
+     - B is the largest that meets the margin rule and the supply target with units of at least
+       30 nA, and kuntrim spread prints both.
+     - ``kuntrim spread`` prints the B of the margin rule (157) and the B that the supply target
+       allows (73), doc/spread_table.rst. Tests base-6 and base-7 of tests/kuntrim.test hold a
+       supply target just above and just below a base's supply.
+   * - 20
+     - rppd's tc2 of 0.4e-6 beside its tc1 of 170e-6 makes IREF fall 2.0 % from 27 C to
+       125 C, not 1.7 %.
+     - minor
+     - The table of the plan was corrected, and the drift study counts tc2.
+     - The rppd sweep runs the kit's model with both terms. IREF at res_typ is 1.0234 uA at
+       27 C and 1.0029 uA at 125 C, 2.0 % lower (doc/spread_table.rst). The drift bench is not
+       built yet.

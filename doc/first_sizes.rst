@@ -4,7 +4,8 @@ First sizes of cs_stage and dac_unit
 The first sizes of the ring stage and the DAC unit come from the hand calculation below. It
 starts from the design targets of the oscillator: a ring at 3.0 MHz at the typical corner and the
 typical code, a unit current of at least 30 nA and a unit mismatch of at most 2 % (one sigma).
-kuntrim's own sizing replaces these figures once its delay equations exist.
+kuntrim's own sizing will replace these figures. Its delay equations predict the ring bench of
+these sizes within 3 % (doc/kuntrim.rst).
 
 Currents
 --------

@@ -32,8 +32,8 @@ the unit bench with tests/faults/option_seed.patch applied).
 
 benches/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
 block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on every deck under
-benches/. The decks that ``kuntrim characterize`` writes for its mismatch sweep must follow the
-same pattern.
+benches/. The mismatch deck that ``kuntrim characterize`` writes opens the same way, and
+tests/characterize.test runs seed_rule on it.
 
 Under signoff
 -------------

@@ -54,5 +54,6 @@ The review of this rule found that a 7-bit range of 2.98 to 1 against a spread o
 about 5 % at each end, less than the 10 % that predicted_frequency allows, and that mismatch was
 never simulated at the resistor corners (doc/design_review.rst, R3-5 and R3-6). The ratiometric
 reference and the margin rule (B + 127) / B >= S (1.15)^2 answer the first, and 40 samples at the
-two binding crossings the second. Both findings stay open until the spread table and the bench
-exist.
+two binding crossings the second. The spread table of the starting design
+(doc/spread_table.rst) gives S = 1.365 and margins of 42.2 % and 41.2 % at a base of 73 units,
+which closes the first on the delay equations. The second stays open until the bench exists.

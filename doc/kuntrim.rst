@@ -1,0 +1,215 @@
+kuntrim
+=======
+
+kuntrim is a Tcl program, ``tclsh kuntrim/kuntrim.tcl COMMAND ?options? SPEC ...``. Every command
+reads the specification dict, refuses it before anything is written if it is incomplete, and
+writes under build/ unless it says otherwise. Each command takes ``--help``.
+
+============ ================================================== ==========================
+Command      Does                                               Writes
+============ ================================================== ==========================
+characterize ngspice sweeps of sg13_lv_nmos, sg13_lv_pmos, rppd  build/lut/\*.tbl
+             and the DAC unit's mismatch
+query        one value of the lookup                            standard output
+frequency    output frequency of the delay equations, by code   standard output
+ring         the ring bench of doc/ring_bench.rst, predicted    standard output
+spread       frequency spread over the crossings, base leg      standard output, and with
+             and typical code                                   ``-table`` an rst table
+============ ================================================== ==========================
+
+The code is one namespace a stage under kuntrim/lib/ (spec, ngspice, characterize, lut, delay,
+spread, worst), loaded as the package ``kuntrim``. Tests call the stages without the command
+line.
+
+Specification dict
+------------------
+
+spec/trim_osc.tcl is a plain Tcl dict. Its keys:
+
+============ ============================================================================
+Key          Contents
+============ ============================================================================
+name         cell name, which also names the limits file signoff/NAME.limits.toml
+kit          process kit under PDK_ROOT (ihp-sg13g2)
+target_hz    output frequency after trim
+supply       nominal supply in V
+trim_bits    bits of the trim DAC
+corners      corner name to process, temp and vdd, equal to the limits file's corners
+crossings    ``res`` holds the rppd sections crossed with every corner (typ, bcs, wcs)
+sweep        voltage steps, the top of the sweep, the widths and lengths of each device,
+             and the sample count and seed of the mismatch run
+design       the starting design that the delay equations evaluate (rho, the rppd and unit
+             sizes, the PB diode in units, the base leg and the code of the spread, the
+             mirror devices, the six devices of cs_stage, the supply target, the least unit
+             current, the range margin and the supply allowance of the reference and the
+             output stages)
+============ ============================================================================
+
+A missing key, a value of the wrong kind, a kit that is not installed, an unknown key, or a
+corner that the limits file lacks or holds at other conditions is refused with a message that
+names the key, for example ``spec: key corners.ff_125.temp: 120, but trim_osc.limits.toml has
+125``. tests/kuntrim.test holds the dict's corners equal to those of the limits file.
+
+Device sweeps
+-------------
+
+``kuntrim characterize`` writes its own decks. A device deck holds one instance of every swept
+width and length of one device side by side and runs a nested DC sweep of VGS (inner) and VDS at
+one corner, saving ID, gm, gds, VTH and Cgg of each instance from the PSP operating point. PMOS
+instances have source and bulk at 0 with negative gate and drain voltages, and the tables keep
+magnitudes. An rppd deck holds the design's resistor (0.5 um by 577 um) with rho VDD = 0.3 V
+across it at one resistor section and steps the temperature through the corners' three. The
+mismatch deck draws 40 samples of the DAC unit against a nominal diode at tt_27, seeded with
+``setseed 7`` and ``reset`` before its first draw (doc/monte_carlo.rst), at the unit current of
+the design, which it takes from the rppd table.
+
+Every finger width of the design is swept, because a table of one width scaled to another
+misses the narrow-width effect. With only the 1 um NMOS table scaled by four for the 4 um diode
+of the ring bench, the predicted ring at tt_27 read 3.631 MHz against 2.982 MHz with the 4 um
+table itself and 3.0175 MHz simulated. The PMOS sweep includes the 0.5 um finger of the DAC
+unit, which the base leg repeats (shared review finding 16).
+
+======================= ============================= ==========================
+Sweep                   Points                        Runs
+======================= ============================= ==========================
+sg13_lv_nmos            W 0.5, 1, 2, 4 um;            one per corner (9)
+                        L 0.13, 0.5, 1, 1.8, 2, 4 um
+sg13_lv_pmos            W 0.5, 1, 2, 3 um;            one per corner (9)
+                        L 0.13, 0.5, 1, 1.8, 2, 4,
+                        15 um
+VGS, VDS                0 to 1.3 V in 25 mV and       in each device run
+                        50 mV steps
+rppd                    -40, 27 and 125 C             one per section (3)
+DAC unit mismatch       40 samples at tt_27           one
+======================= ============================= ==========================
+
+That is 22 ngspice runs, whatever the number of cores. Runs are handed to workers, each with a
+folder of its own under build/lut/runs holding a copy of the kit's .spiceinit with ``set
+num_threads=1`` appended, and PDK is set to ihp-sg13g2 for every run. The mismatch run starts
+after the others because it needs the rppd table. One line is printed as each run ends.
+
+Tables
+------
+
+Each table in build/lut opens with a line naming the command that wrote it, then header lines
+(device, corner, widths, lengths, the step and point count of each voltage, the column names),
+one row a point, and an ``end N`` line with the row count. A table that lacks the end line,
+holds another number of rows, has a row out of its grid place, or holds a value that is not a
+finite number is refused with its file and line. tests/cases/lut holds a coarse copy written
+from tests/cases/small_spec.tcl, which the lookup tests read and tests/characterize.test
+rebuilds and compares.
+
+Lookup
+------
+
+The lookup interpolates bilinearly in VGS and VDS and linearly in L between the two nearest
+swept lengths. A width must be one of the swept widths. A VGS, VDS or length outside the sweep
+is an error. Besides the raw quantities it gives gm/ID, ID/W, Cgg/W and gm/gds, and, with
+``-gmid``, any of them at the VGS that gives a gm/ID, found by bisection on the interpolated
+gm/ID from the top of the sweep down. For rppd it gives ohms per square (R W / L of the swept
+resistor, ends included) and ohms at a corner's temperature and a resistor section.
+
+::
+
+    tclsh kuntrim/kuntrim.tcl query -w 0.5 spec/trim_osc.tcl sg13_lv_pmos tt_27 15 0.5 0.7 id
+    tclsh kuntrim/kuntrim.tcl query spec/trim_osc.tcl rppd ff_125 wcs rsh
+
+doc/lookup_checks.rst compares the lookup with direct operating points.
+
+Delay equations
+---------------
+
+The reference current is IREF = rho VDD / R(T), with R from the rppd table at the corner's
+temperature and resistor section. IREF flows into a PB diode of ``pb_units`` unit fingers, and
+the unit current is the unit's drain current at that gate voltage with its drain at VN. IDAC
+at code n is (B + n) unit currents. VN is the gate voltage of the NMOS diode at IDAC, and VP
+follows from the NMOS copy into the PMOS diode, solved together for the copy's drain voltage.
+Each solution is a bisection on the lookup.
+
+A ring stage is taken as two series pairs, the inverter device over the starving device, and
+each pair's current is solved for the voltage of its inner node. Three terms make the stage
+delay:
+
+* The trip voltage VT of the next stage is the input at which its pull-up and pull-down pairs
+  pass equal currents with the output at VDD / 2.
+* The slew is the integral of C(V) / I(V) from a rail to VT, with I the starving current of the
+  fully switched pair and C the node's capacitance from the lookup: the MOS load pair with
+  VDS = 0 and the next stage's inverter gates at VDS = VDD / 2.
+* The switching delay is the lag of the output while the input ramps on through the window in
+  which both pairs conduct: the integral over the input of the share of the full current that
+  the pair does not yet pass, divided by the input's slope at VT.
+
+The ring period is N times the sum of the falling and rising delays, and the output frequency is
+half the ring's. Body effect of the inverter devices, junction capacitance and the Miller
+charge of the next stage's gates are left out. The first-order formula of the plan,
+f_ring = 2 I / (4 N C_L V_T), is evaluated beside it with the charge-average node capacitance,
+VT and the mean of the two starving currents at mid swing.
+
+Comparison with the ring bench
+------------------------------
+
+``kuntrim ring`` predicts the ring bench of doc/ring_bench.rst, which biases the stages from a
+fixed 3.84 uA. The bench figures are from ``signoff sim signoff/trim_osc.toml ring --corner
+tt_27,ss_m40,ff_125 --schematic`` (tests/cases/ring_schematic_run.txt), the predictions from
+``tclsh kuntrim/kuntrim.tcl ring spec/trim_osc.tcl CORNER``:
+
+====== =========== ============= ========= ============== ========
+Corner Bench (MHz) Delay eq.     Error     First-order    VT (V)
+                   (MHz)                   (MHz)
+====== =========== ============= ========= ============== ========
+tt_27  3.0175      2.9820        -1.2 %    3.3143         0.704
+ss_m40 2.8672      2.8941        +0.9 %    3.2950         0.632
+ff_125 2.8450      2.7683        -2.7 %    3.0355         0.808
+====== =========== ============= ========= ============== ========
+
+The first-order formula runs 10 to 14 % fast because it leaves out the switching delay, and VT
+sits well above VDD / 2 where the PMOS source is the stronger. The hand calculation of
+doc/first_sizes.rst, 0.96 uA into 88.9 fF over 0.6 V, gives a 3.0 MHz ring. The lookup puts
+the node at 64.5 fF, charge-averaged over the swing, and the stage current at 0.90 uA.
+tests/delay.test holds each prediction within 5 % of the bench, the tt_27 prediction within
+10 % of the hand calculation, and the first-order figure 0 to 20 % above the full equations.
+
+The same equations with the design's reference give 1.53 MHz at code 32 at tt_27 with
+res_typ, 1.03 MHz at code 0 and 3.07 MHz at code 127 (``tclsh kuntrim/kuntrim.tcl frequency
+spec/trim_osc.tcl tt_27 typ``).
+
+Spread and base leg
+-------------------
+
+``kuntrim spread`` evaluates the output frequency at the fixed code of the starting design
+(B = 64, code 32) at every corner crossed with every resistor section, and takes S as the
+fastest over the slowest. The base leg B is the largest for which (B + 127) / B >= S x 1.15^2
+and the supply at the highest code stays under the 15 uA target. For the supply the unit current
+is scaled so that the weakest crossing carries 30 nA, and the supply at a crossing is the
+allowance for the reference's divider and OTA and the output stages (3 uA), plus IREF, plus
+(B + 127) units times one plus the share of the VP branch and the ring's charging current at
+the highest code of the starting design. The typical code puts equal margins at both ends,
+(B + n)^2 = B (B + 127) a_fast a_slow, with a_fast and a_slow the fastest and slowest crossings
+over the typical one. A specification for which B = 64 fails the margin rule (S above 2.2566)
+is refused, naming the two crossings that set S.
+
+The table is doc/spread_table.rst, written by ``make spread-table`` and held to a fresh run by
+tests/delay.test. S is 1.365, set by ss_27 with res_bcs and ff_125 with res_wcs. The margin rule
+alone allows B = 157, and the supply target holds it to 73 (14.99 uA at ff_m40 with res_bcs),
+which leaves a half step of 0.685 % at code 0, a typical code of 45, and margins of 42.2 % at
+code 0 and 41.2 % at code 127. These figures come from the starting design. The sizing of the
+unit current, the mirror ratio and the load follows.
+
+Worst corner
+------------
+
+``kuntrim::worst`` takes a dict of corner to figure and the direction, lowest or highest, and
+returns the corner and its figure. The spread takes its fastest and slowest crossings, its
+weakest unit and its highest supply through it. tests/faults/worst_swap.patch swaps the two
+comparisons inside it, and the [[fault]] worst_swap of signoff/trim_osc.toml shows that
+``make test-unit`` then fails.
+
+Run time
+--------
+
+Timed on this machine with ``taskset -c 0,1 tclsh kuntrim/kuntrim.tcl characterize -jobs 2
+spec/trim_osc.tcl``, the 22 runs took 21.1 s of wall time and 27.8 s of user time on two
+cores, and a second set of tables written that way equalled the first below their generator
+lines. ``kuntrim spread`` then took 16.9 s on one core, most of it in the 54 evaluations of
+the delay equations, and ``kuntrim frequency`` over all 128 codes of one crossing about 30 s.
+These are benchmark figures, not limits of a test.

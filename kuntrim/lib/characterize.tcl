@@ -1,0 +1,300 @@
+# device, rppd and unit mismatch sweeps, and the tables they leave in build/lut
+
+namespace eval kuntrim::characterize {
+    variable source ""
+    variable quantities {ids gm gds vth cgg}
+    variable columns {w l vgs vds id gm gds vth cgg}
+}
+
+proc kuntrim::characterize::generator {} {
+    variable source
+    return "# written by kuntrim characterize $source (kuntrim/lib/characterize.tcl)"
+}
+
+proc kuntrim::characterize::steps {vmax step} {
+    return [expr {int(round($vmax / $step))}]
+}
+
+# one deck a device and corner, every width and length side by side.
+# PMOS devices sit with their source at 0, so their voltages are negative.
+proc kuntrim::characterize::device_deck {spec device corner} {
+    variable quantities
+    set sweep [dict get $spec sweep]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
+    set vmax [dict get $sweep vmax]
+    set vgs_step [dict get $sweep vgs_step]
+    set vds_step [dict get $sweep vds_step]
+
+    set deck "* $device at $corner, written by kuntrim characterize\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
+    append deck ".temp [dict get $conditions temp]\n"
+    append deck "vg g 0 0\nvd d 0 0\n"
+    set index 0
+    set vectors {}
+    foreach w [dict get $sweep $device widths] {
+        foreach l [dict get $sweep $device lengths] {
+            incr index
+            append deck "x$index d g 0 0 $device w=${w}u l=${l}u ng=1 m=1\n"
+            foreach quantity $quantities {
+                lappend vectors "@n.x$index.n$device\[$quantity\]"
+            }
+        }
+    }
+    set gate_stop [expr {$sign * [steps $vmax $vgs_step] * $vgs_step}]
+    set drain_stop [expr {$sign * [steps $vmax $vds_step] * $vds_step}]
+    append deck ".control\n"
+    append deck "save v(d) $vectors\n"
+    append deck "dc vg 0 $gate_stop [expr {$sign * $vgs_step}] vd 0 $drain_stop [expr {$sign * $vds_step}]\n"
+    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "wrdata $device-$corner.dat v(d) $vectors\n"
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# rppd at the design's size, at every temperature of the corners
+proc kuntrim::characterize::rppd_deck {spec res} {
+    set design [dict get $spec design]
+    set volts [expr {[dict get $design rho] * [dict get $spec supply]}]
+    set w [dict get $design rppd w]
+    set l [dict get $design rppd l]
+    set deck "* rppd at res_$res, written by kuntrim characterize\n"
+    append deck ".lib cornerRES.lib res_$res\n"
+    append deck "vr p 0 $volts\n"
+    append deck "xr p 0 0 rppd w=${w}e-6 l=${l}e-6\n"
+    append deck ".control\n"
+    set index 0
+    foreach temp [temperatures $spec] {
+        incr index
+        append deck "option temp=$temp\nop\n"
+        append deck "let r$index = -$volts/i(vr)\n"
+        append deck "print r$index\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc kuntrim::characterize::temperatures {spec} {
+    set temps {}
+    dict for {corner conditions} [dict get $spec corners] {
+        set temp [dict get $conditions temp]
+        if {$temp ni $temps} {
+            lappend temps $temp
+        }
+    }
+    return [lsort -real $temps]
+}
+
+# the unit against a nominal diode at the unit current, mismatch drawn from
+# the kit's sections, seeded before the netlist is read again
+proc kuntrim::characterize::mismatch_deck {spec corner unit_current} {
+    set sweep [dict get $spec sweep]
+    set design [dict get $spec design]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set w [dict get $design unit w]
+    set l [dict get $design unit l]
+    set vdd [dict get $conditions vdd]
+    set samples [dict get $sweep samples]
+    set deck "* dac unit mismatch at $corner, written by kuntrim characterize\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]_mismatch\n"
+    append deck ".temp [dict get $conditions temp]\n"
+    append deck "vdd vdd 0 $vdd\n"
+    append deck "iref pb 0 [format %.6e $unit_current]\n"
+    append deck "xdiode pb pb vdd vdd sg13_lv_pmos w=${w}u l=${l}u ng=1 m=1 mm_ok=0\n"
+    append deck "xunit out pb vdd vdd sg13_lv_pmos w=${w}u l=${l}u ng=1 m=1\n"
+    append deck "vout out 0 [expr {$vdd / 2.0}]\n"
+    append deck ".control\n"
+    append deck "setseed [dict get $sweep seed]\nreset\n"
+    append deck "setplot const\nlet total = 0\nlet squares = 0\nlet gm_sum = 0\nlet count = 0\n"
+    append deck "repeat $samples\n"
+    append deck "  op\n"
+    append deck "  let const.total = const.total + i(vout)\n"
+    append deck "  let const.squares = const.squares + i(vout)^2\n"
+    append deck "  let const.gm_sum = const.gm_sum + @n.xunit.nsg13_lv_pmos\[gm\]/i(vout)\n"
+    append deck "  let const.count = const.count + 1\n"
+    append deck "  reset\nend\n"
+    append deck "setplot const\n"
+    append deck "let unit_na = total/count*1e9\n"
+    append deck "let unit_sigma_pct = sqrt(squares/count - (total/count)^2)/(total/count)*100\n"
+    append deck "let gm_over_id = gm_sum/count\n"
+    append deck "print count unit_na unit_sigma_pct gm_over_id\n"
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# the wrdata columns of one device deck into table rows: w l vgs vds and
+# the magnitudes of the quantities
+proc kuntrim::characterize::device_rows {spec device path} {
+    variable quantities
+    set sweep [dict get $spec sweep]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set pairs {}
+    foreach w [dict get $sweep $device widths] {
+        foreach l [dict get $sweep $device lengths] {
+            lappend pairs $w $l
+        }
+    }
+    set per [llength $quantities]
+    set expected [expr {2 + [llength $pairs] / 2 * $per}]
+    set gate_count [expr {[steps [dict get $sweep vmax] [dict get $sweep vgs_step]] + 1}]
+    set drain_count [expr {[steps [dict get $sweep vmax] [dict get $sweep vds_step]] + 1}]
+    if {[llength $lines] != $gate_count * $drain_count + 1} {
+        error "$path holds [expr {[llength $lines] - 1}] points, expected [expr {$gate_count * $drain_count}]"
+    }
+
+    # points come with the gate sweep inner, the drain sweep outer
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != $expected} {
+            error "$path: a line of [llength $line] columns, expected $expected"
+        }
+        set vgs [expr {abs([lindex $line 0])}]
+        set vds [expr {abs([lindex $line 1])}]
+        set column 2
+        set index 0
+        foreach {w l} $pairs {
+            set values [lmap value [lrange $line $column [expr {$column + $per - 1}]] {
+                expr {abs($value)}
+            }]
+            lappend points($index) [format "%s %s %.4f %.4f %s" $w $l $vgs $vds \
+                [join [lmap value $values {format %.6e $value}]]]
+            incr column $per
+            incr index
+        }
+    }
+    set table {}
+    for {set index 0} {$index < [llength $pairs] / 2} {incr index} {
+        lappend table {*}$points($index)
+    }
+    return $table
+}
+
+proc kuntrim::characterize::write_device_table {spec device corner rows path} {
+    variable columns
+    set sweep [dict get $spec sweep]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set vmax [dict get $sweep vmax]
+    set channel [open $path.part w]
+    puts $channel [generator]
+    puts $channel "device $device"
+    puts $channel "corner $corner"
+    puts $channel "process [dict get $conditions process]"
+    puts $channel "temp [dict get $conditions temp]"
+    puts $channel "widths [dict get $sweep $device widths]"
+    puts $channel "lengths [dict get $sweep $device lengths]"
+    puts $channel "vgs [dict get $sweep vgs_step] [steps $vmax [dict get $sweep vgs_step]]"
+    puts $channel "vds [dict get $sweep vds_step] [steps $vmax [dict get $sweep vds_step]]"
+    puts $channel "columns $columns"
+    foreach row $rows {
+        puts $channel $row
+    }
+    puts $channel "end [llength $rows]"
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc kuntrim::characterize::write_rppd_table {spec rows path} {
+    set design [dict get $spec design]
+    set channel [open $path.part w]
+    puts $channel [generator]
+    puts $channel "device rppd"
+    puts $channel "w [dict get $design rppd w]"
+    puts $channel "l [dict get $design rppd l]"
+    puts $channel "volts [expr {[dict get $design rho] * [dict get $spec supply]}]"
+    puts $channel "columns res temp r rsh"
+    foreach row $rows {
+        puts $channel $row
+    }
+    puts $channel "end [llength $rows]"
+    close $channel
+    file rename -force $path.part $path
+}
+
+# samples that repeat one draw show as a spread near zero
+proc kuntrim::characterize::mismatch_figures {log} {
+    set figures [kuntrim::ngspice::figures $log {count unit_na unit_sigma_pct gm_over_id}]
+    if {[dict get $figures count] < 2} {
+        error "the unit's mismatch run drew [dict get $figures count] samples"
+    }
+    if {[dict get $figures unit_sigma_pct] < 0.1} {
+        error "the unit's mismatch samples repeat one draw (sigma [dict get $figures unit_sigma_pct] %)"
+    }
+    return $figures
+}
+
+proc kuntrim::characterize::progress {name} {
+    puts "characterize: $name done"
+    flush stdout
+}
+
+proc kuntrim::characterize::read_log {folder name} {
+    set channel [open [file join $folder $name.log]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
+    variable source
+    set source $origin
+    set kit [dict get $spec kit]
+    set runs [file join $lut runs]
+    file delete -force $runs
+    file mkdir $runs
+
+    # devices at every corner, and rppd at every resistor corner
+    set tasks {}
+    foreach corner [kuntrim::spec::corners $spec] {
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            lappend tasks $device-$corner [device_deck $spec $device $corner]
+        }
+    }
+    foreach res [dict get $spec crossings res] {
+        lappend tasks rppd-$res [rppd_deck $spec $res]
+    }
+    set folders [kuntrim::ngspice::run_all $runs $kit $jobs $tasks kuntrim::characterize::progress]
+
+    foreach corner [kuntrim::spec::corners $spec] {
+        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+            set name $device-$corner
+            set rows [device_rows $spec $device [file join [dict get $folders $name] $name.dat]]
+            write_device_table $spec $device $corner $rows [file join $lut $name.tbl]
+        }
+    }
+    set design [dict get $spec design]
+    set rows {}
+    set temps [temperatures $spec]
+    foreach res [dict get $spec crossings res] {
+        set log [read_log [dict get $folders rppd-$res] rppd-$res]
+        set index 0
+        foreach temp $temps {
+            incr index
+            set r [dict get [kuntrim::ngspice::figures $log r$index] r$index]
+            set rsh [expr {$r * [dict get $design rppd w] / [dict get $design rppd l]}]
+            lappend rows [format "%s %s %.6e %.6e" $res $temp $r $rsh]
+        }
+    }
+    write_rppd_table $spec $rows [file join $lut rppd.tbl]
+
+    # the unit's mismatch at tt_27, fed the unit current of the design
+    set corner [kuntrim::spec::typical $spec]
+    set temp [dict get [kuntrim::spec::corner $spec $corner] temp]
+    set r [kuntrim::lut::rppd_ohms [kuntrim::lut::load_rppd $lut] typ $temp]
+    set unit_current [expr {[dict get $design rho] * [dict get $spec supply] / $r / [dict get $design pb_units]}]
+    set folders [kuntrim::ngspice::run_all $runs $kit 1 \
+        [list unit_mismatch [mismatch_deck $spec $corner $unit_current]] kuntrim::characterize::progress]
+    set log [read_log [dict get $folders unit_mismatch] unit_mismatch]
+    set figures [mismatch_figures $log]
+    set channel [open [file join $lut unit_mismatch.tbl] w]
+    puts $channel [generator]
+    puts $channel "corner $corner"
+    dict for {name value} $figures {
+        puts $channel "$name $value"
+    }
+    puts $channel "end 4"
+    close $channel
+    puts "characterize: tables in $lut"
+}

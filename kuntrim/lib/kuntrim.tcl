@@ -1,0 +1,176 @@
+package require Tcl 8.6
+package require cmdline
+
+namespace eval kuntrim {
+    variable lib [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $lib]]
+}
+
+foreach part {spec worst ngspice characterize lut delay spread} {
+    source [file join $kuntrim::lib $part.tcl]
+}
+
+namespace eval kuntrim {
+    variable usage {usage: kuntrim COMMAND ?options? SPEC ...
+
+commands:
+  characterize SPEC                   device, rppd and unit mismatch sweeps into build/lut
+  query SPEC DEVICE CORNER L VGS VDS Q one value of the lookup (Q: id gm gds vth cgg gmid idw cggw gmgds)
+  query SPEC rppd CORNER RES rsh      rppd ohms per square at the corner's temperature
+  frequency SPEC CORNER RES ?CODE?    the delay equations' output frequency, every code or one
+  ring SPEC CORNER                    the delay equations' ring frequency of the ring bench
+  spread SPEC                         frequency spread over the crossings and the base leg
+  help                                this text; every command also takes --help}
+
+    proc main {args} {
+        variable usage
+        if {[llength $args] == 0} {
+            error "no command given\n$usage"
+        }
+        if {[lindex $args 0] in {help --help -help}} {
+            return -code error -errorcode {KUNTRIM USAGE} $usage
+        }
+        return [commands {*}$args]
+    }
+
+    namespace ensemble create -command [namespace current]::commands -prefixes 0 -map {
+        characterize command_characterize
+        query command_query
+        frequency command_frequency
+        ring command_ring
+        spread command_spread
+    }
+
+    # options of one command; --help prints its usage
+    proc options {command spec_args argsVar options} {
+        upvar 1 $argsVar arguments
+        if {"--help" in $arguments || "-help" in $arguments} {
+            return -code error -errorcode {KUNTRIM USAGE} \
+                [cmdline::usage $options "$command ?options? $spec_args"]
+        }
+        if {[catch {cmdline::getoptions arguments $options "$command ?options? $spec_args"} parsed]} {
+            error [string trim $parsed]
+        }
+        return $parsed
+    }
+
+    proc arity {command arguments low high spec_args} {
+        set count [llength $arguments]
+        if {$count < $low || $count > $high} {
+            error "usage: kuntrim $command ?options? $spec_args"
+        }
+    }
+
+    proc command_characterize {args} {
+        variable root
+        set opts [options characterize SPEC args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"] \
+            [list jobs.arg [default_jobs] "ngspice runs at once"]]]
+        arity characterize $args 1 1 SPEC
+        set spec [spec::load [lindex $args 0]]
+        characterize::run $spec [dict get $opts lut] [dict get $opts jobs] [lindex $args 0]
+        return
+    }
+
+    proc command_query {args} {
+        variable root
+        set opts [options query "SPEC DEVICE CORNER L VGS VDS QUANTITY" args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"] \
+            [list w.arg "" "swept width in um (default: the first swept width)"] \
+            [list gmid "read VGS as a gm/ID in 1/V and look up at the VGS that gives it"]]]
+        if {[lindex $args 1] eq "rppd"} {
+            arity query $args 5 5 "SPEC rppd CORNER RES_CORNER rsh"
+            lassign $args path - corner res quantity
+            set spec [spec::load $path]
+            puts [format %.6g [lut::rppd $spec [dict get $opts lut] $corner $res $quantity]]
+            return
+        }
+        arity query $args 7 7 "SPEC DEVICE CORNER L VGS VDS QUANTITY"
+        lassign $args path device corner length vgs vds quantity
+        set spec [spec::load $path]
+        set table [lut::load_device [dict get $opts lut] $device $corner]
+        set width [dict get $opts w]
+        if {$width eq ""} {
+            set width [lindex [lut::widths $table] 0]
+        }
+        if {[dict get $opts gmid]} {
+            set value [lut::at_gmid $table $width $length $vgs $vds $quantity]
+        } else {
+            set value [lut::value $table $width $length $vgs $vds $quantity]
+        }
+        puts [format %.6g $value]
+        return
+    }
+
+    proc command_frequency {args} {
+        variable root
+        set opts [options frequency "SPEC CORNER RES_CORNER ?CODE?" args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"]]]
+        arity frequency $args 3 4 "SPEC CORNER RES_CORNER ?CODE?"
+        lassign $args path corner res code
+        set spec [spec::load $path]
+        set model [delay::model $spec [dict get $opts lut] $corner $res]
+        set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
+        set codes [list $code]
+        if {$code eq ""} {
+            set codes {}
+            for {set n 0} {$n <= $last} {incr n} {
+                lappend codes $n
+            }
+        }
+        foreach n $codes {
+            if {![string is integer -strict $n] || $n < 0 || $n > $last} {
+                error "code '$n' is not in 0..$last"
+            }
+            set result [delay::at_code $model $n]
+            puts [format "code %3d  idac_ua %.4f  f_mhz %.5f  vt %.4f" $n \
+                [expr {[dict get $result idac] * 1e6}] [expr {[dict get $result f] / 1e6}] \
+                [dict get $result vt]]
+        }
+        return
+    }
+
+    proc command_ring {args} {
+        variable root
+        set opts [options ring "SPEC CORNER" args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"] \
+            [list current.arg 3.84e-6 "bias current of the ring bench in A"]]]
+        arity ring $args 2 2 "SPEC CORNER"
+        lassign $args path corner
+        set spec [spec::load $path]
+        set model [delay::model $spec [dict get $opts lut] $corner typ]
+        set result [delay::at_current $model [dict get $opts current]]
+        foreach name {f_ring f_first} {
+            puts [format "%s_mhz = %.5f" $name [expr {[dict get $result $name] / 1e6}]]
+        }
+        foreach name {vn vp vt c_node i_stage} {
+            puts [format "%s = %.6g" $name [dict get $result $name]]
+        }
+        return
+    }
+
+    proc command_spread {args} {
+        variable root
+        set opts [options spread SPEC args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"] \
+            [list table.arg "" "also write the table as reStructuredText to this file"]]]
+        arity spread $args 1 1 SPEC
+        set spec [spec::load [lindex $args 0]]
+        set result [spread::table $spec [dict get $opts lut]]
+        puts [spread::report $result]
+        if {[dict get $opts table] ne ""} {
+            spread::write_rst $result [dict get $opts table] \
+                "kuntrim spread -table [dict get $opts table] [lindex $args 0]"
+        }
+        return
+    }
+
+    proc default_jobs {} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            return 1
+        }
+        return $count
+    }
+}
+
+package provide kuntrim 0.1

@@ -1,0 +1,367 @@
+# lookup tables of build/lut: reading, interpolation and gm/ID
+
+namespace eval kuntrim::lut {
+    variable cache
+    array set cache {}
+    variable raw {id gm gds vth cgg}
+    variable derived {gmid idw cggw gmgds}
+}
+
+proc kuntrim::lut::read_lines {path} {
+    if {![file isfile $path]} {
+        error "no table $path; run kuntrim characterize first"
+    }
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[llength $lines] < 2 || ![regexp {^end (\d+)$} [lindex $lines end] -> count]} {
+        error "[file tail $path] is truncated: it does not close with its end line"
+    }
+    return [list [lrange $lines 0 end-1] $count]
+}
+
+proc kuntrim::lut::header {lines key path} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $key} {
+            return [lrange $line 1 end]
+        }
+    }
+    error "[file tail $path] lacks its $key line"
+}
+
+proc kuntrim::lut::load_device {lut device corner} {
+    variable cache
+    set path [file join $lut $device-$corner.tbl]
+    if {![info exists cache($path)]} {
+        set cache($path) [parse_device $path]
+    }
+    return $cache($path)
+}
+
+proc kuntrim::lut::parse_device {path} {
+    variable raw
+    lassign [read_lines $path] lines count
+    set table [dict create path $path]
+    foreach key {device corner widths lengths vgs vds columns} {
+        dict set table $key [header $lines $key $path]
+    }
+    if {[dict get $table columns] ne [concat w l vgs vds $raw]} {
+        error "[file tail $path]: unexpected columns '[dict get $table columns]'"
+    }
+    lassign [dict get $table vgs] vgs_step vgs_count
+    lassign [dict get $table vds] vds_step vds_count
+    foreach value [list $vgs_step $vds_step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "[file tail $path]: unreadable step '$value'"
+        }
+    }
+    foreach value [list $vgs_count $vds_count] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "[file tail $path]: unreadable point count '$value'"
+        }
+    }
+    set points [expr {($vgs_count + 1) * ($vds_count + 1)}]
+    set pairs [expr {[llength [dict get $table widths]] * [llength [dict get $table lengths]]}]
+    set first [expr {[lsearch -glob $lines {columns *}] + 1}]
+    set rows [lrange $lines $first end]
+    if {[llength $rows] != $count || $count != $points * $pairs} {
+        error "[file tail $path] is truncated: [llength $rows] rows, its end line says $count,\
+            its grid needs [expr {$points * $pairs}]"
+    }
+
+    set number $first
+    set index 0
+    foreach w [dict get $table widths] {
+        foreach l [dict get $table lengths] {
+            foreach quantity $raw {
+                set values($quantity) {}
+            }
+            for {set vds 0} {$vds <= $vds_count} {incr vds} {
+                for {set vgs 0} {$vgs <= $vgs_count} {incr vgs} {
+                    set row [lindex $rows $index]
+                    incr index
+                    incr number
+                    if {[catch {llength $row} size] || $size != 9} {
+                        error "[file tail $path]:$number: garbled row '$row'"
+                    }
+                    foreach value $row {
+                        if {![string is double -strict $value] || $value != $value} {
+                            error "[file tail $path]:$number: garbled value '$value'"
+                        }
+                    }
+                    lassign $row rw rl rvgs rvds
+                    if {$rw != $w || $rl != $l || abs($rvgs - $vgs * $vgs_step) > 1e-6
+                            || abs($rvds - $vds * $vds_step) > 1e-6} {
+                        error "[file tail $path]:$number: row at w $rw l $rl vgs $rvgs vds $rvds,\
+                            expected w $w l $l vgs [expr {$vgs * $vgs_step}] vds [expr {$vds * $vds_step}]"
+                    }
+                    foreach quantity $raw value [lrange $row 4 end] {
+                        lappend values($quantity) $value
+                    }
+                }
+            }
+            foreach quantity $raw {
+                dict set table data $w,$l $quantity $values($quantity)
+            }
+        }
+    }
+    return $table
+}
+
+proc kuntrim::lut::widths {table} {
+    return [dict get $table widths]
+}
+
+proc kuntrim::lut::vmax {table} {
+    lassign [dict get $table vgs] step count
+    return [expr {$step * $count}]
+}
+
+# the swept width of that value, compared as numbers
+proc kuntrim::lut::width_key {table w} {
+    foreach swept [dict get $table widths] {
+        if {[string is double -strict $w] && $swept == $w} {
+            return $swept
+        }
+    }
+    error "width $w um was not swept for [dict get $table device], swept: [dict get $table widths]"
+}
+
+# neighbouring swept lengths and the weight of the upper one
+proc kuntrim::lut::length_span {table l} {
+    set lengths [lsort -real [dict get $table lengths]]
+    if {![string is double -strict $l] || $l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
+        error "length $l um is outside the swept range [lindex $lengths 0]..[lindex $lengths end] um\
+            of [dict get $table device]"
+    }
+    foreach low [lrange $lengths 0 end-1] high [lrange $lengths 1 end] {
+        if {$l == $low} {
+            return [list $low $low 0.0]
+        }
+        if {$l <= $high} {
+            return [list $low $high [expr {($l - $low) / double($high - $low)}]]
+        }
+    }
+    return [list $l $l 0.0]
+}
+
+# grid index and fraction of a voltage; outside the sweep is an error
+proc kuntrim::lut::grid {table axis v} {
+    lassign [dict get $table $axis] step count
+    if {![string is double -strict $v] || $v < -1e-9 || $v > $step * $count + 1e-9} {
+        error "[string toupper $axis] $v V is outside the swept range 0..[expr {$step * $count}] V\
+            of [dict get $table device]"
+    }
+    set position [expr {$v / $step}]
+    set index [expr {min(int(floor($position + 1e-9)), $count - 1)}]
+    set index [expr {max($index, 0)}]
+    return [list $index [expr {$position - $index}]]
+}
+
+proc kuntrim::lut::raw_at {table key quantity vgs_grid vds_grid} {
+    lassign [dict get $table vgs] - vgs_count
+    lassign $vgs_grid i x
+    lassign $vds_grid j y
+    set values [dict get $table data $key $quantity]
+    set stride [expr {$vgs_count + 1}]
+    set base [expr {$j * $stride + $i}]
+    set v00 [lindex $values $base]
+    set v10 [lindex $values [expr {$base + 1}]]
+    set v01 [lindex $values [expr {$base + $stride}]]
+    set v11 [lindex $values [expr {$base + $stride + 1}]]
+    return [expr {(1 - $x) * (1 - $y) * $v00 + $x * (1 - $y) * $v10 + (1 - $x) * $y * $v01 + $x * $y * $v11}]
+}
+
+# one raw quantity at a width, length and bias, in SI units
+proc kuntrim::lut::raw {table w l vgs vds quantity} {
+    set w [width_key $table $w]
+    lassign [length_span $table $l] low high weight
+    set vgs_grid [grid $table vgs $vgs]
+    set vds_grid [grid $table vds $vds]
+    set value [raw_at $table $w,$low $quantity $vgs_grid $vds_grid]
+    if {$weight > 0} {
+        set upper [raw_at $table $w,$high $quantity $vgs_grid $vds_grid]
+        set value [expr {$value + $weight * ($upper - $value)}]
+    }
+    return $value
+}
+
+# a device of one width and length in a table, for repeated lookups
+proc kuntrim::lut::device {table w l} {
+    set key [width_key $table $w]
+    lassign [length_span $table $l] low high weight
+    return [list $table $key,$low $key,$high $weight]
+}
+
+# raw quantity of such a device, per swept width
+proc kuntrim::lut::at {device vgs vds quantity} {
+    lassign $device table low high weight
+    set vgs_grid [grid $table vgs $vgs]
+    set vds_grid [grid $table vds $vds]
+    set value [raw_at $table $low $quantity $vgs_grid $vds_grid]
+    if {$weight > 0} {
+        set upper [raw_at $table $high $quantity $vgs_grid $vds_grid]
+        set value [expr {$value + $weight * ($upper - $value)}]
+    }
+    return $value
+}
+
+# the swept width nearest a finger width, on a log scale
+proc kuntrim::lut::nearest_width {table w} {
+    set best ""
+    foreach swept [dict get $table widths] {
+        set distance [expr {abs(log($swept / double($w)))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set pick $swept
+        }
+    }
+    return $pick
+}
+
+# a raw or derived quantity: gmid in 1/V, idw in A/um, cggw in F/um, gmgds
+proc kuntrim::lut::value {table w l vgs vds quantity} {
+    variable raw
+    variable derived
+    if {$quantity in $raw} {
+        return [raw $table $w $l $vgs $vds $quantity]
+    }
+    switch -- $quantity {
+        gmid {
+            set id [raw $table $w $l $vgs $vds id]
+            if {$id <= 0} {
+                error "no current at VGS $vgs VDS $vds, so gm/ID is undefined"
+            }
+            return [expr {[raw $table $w $l $vgs $vds gm] / $id}]
+        }
+        idw {
+            return [expr {[raw $table $w $l $vgs $vds id] / [width_key $table $w]}]
+        }
+        cggw {
+            return [expr {[raw $table $w $l $vgs $vds cgg] / [width_key $table $w]}]
+        }
+        gmgds {
+            set gds [raw $table $w $l $vgs $vds gds]
+            if {$gds <= 0} {
+                error "no output conductance at VGS $vgs VDS $vds"
+            }
+            return [expr {[raw $table $w $l $vgs $vds gm] / $gds}]
+        }
+    }
+    error "unknown quantity '$quantity', expected one of: [concat $raw $derived vgs]"
+}
+
+# the VGS at which gm/ID equals a target, searched down from the top of the
+# sweep, where gm/ID rises as the device leaves strong inversion
+proc kuntrim::lut::vgs_at_gmid {table w l target vds} {
+    if {![string is double -strict $target] || $target <= 0} {
+        error "gm/ID '$target' is not a positive number"
+    }
+    lassign [dict get $table vgs] step count
+    set upper [value $table $w $l [expr {$count * $step}] $vds gmid]
+    if {$target < $upper} {
+        error "gm/ID $target /V is outside the swept range: the sweep reaches only $upper /V"
+    }
+    for {set i [expr {$count - 1}]} {$i >= 1} {incr i -1} {
+        set vgs [expr {$i * $step}]
+        if {[catch {value $table $w $l $vgs $vds gmid} lower]} {
+            break
+        }
+        if {$lower >= $target} {
+            # bisection on the interpolated gm/ID between the two grid points
+            set low $vgs
+            set high [expr {$vgs + $step}]
+            for {set pass 0} {$pass < 50} {incr pass} {
+                set middle [expr {0.5 * ($low + $high)}]
+                if {[value $table $w $l $middle $vds gmid] > $target} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            return [expr {0.5 * ($low + $high)}]
+        }
+        if {$lower < $upper} {
+            break
+        }
+        set upper $lower
+    }
+    error "gm/ID $target /V is outside the swept range: the sweep reaches at most $upper /V"
+}
+
+# a quantity at the VGS that gives a gm/ID
+proc kuntrim::lut::at_gmid {table w l target vds quantity} {
+    set vgs [vgs_at_gmid $table $w $l $target $vds]
+    if {$quantity eq "vgs"} {
+        return $vgs
+    }
+    return [value $table $w $l $vgs $vds $quantity]
+}
+
+# rppd: resistance and ohms per square by resistor corner and temperature
+proc kuntrim::lut::load_rppd {lut} {
+    variable cache
+    set path [file join $lut rppd.tbl]
+    if {[info exists cache($path)]} {
+        return $cache($path)
+    }
+    lassign [read_lines $path] lines count
+    set columns [header $lines columns $path]
+    if {$columns ne {res temp r rsh}} {
+        error "[file tail $path]: unexpected columns '$columns'"
+    }
+    set first [expr {[lsearch -glob $lines {columns *}] + 1}]
+    set rows [lrange $lines $first end]
+    if {[llength $rows] != $count || $count == 0} {
+        error "[file tail $path] is truncated: [llength $rows] rows, its end line says $count"
+    }
+    set table {}
+    set number $first
+    foreach row $rows {
+        incr number
+        if {[catch {llength $row} size] || $size != 4} {
+            error "[file tail $path]:$number: garbled row '$row'"
+        }
+        lassign $row res temp r rsh
+        foreach value [list $temp $r $rsh] {
+            if {![string is double -strict $value] || $value != $value || $value == 0} {
+                error "[file tail $path]:$number: garbled value '$value'"
+            }
+        }
+        dict set table $res [format %g $temp] [list $r $rsh]
+    }
+    set cache($path) $table
+    return $table
+}
+
+proc kuntrim::lut::rppd_entry {table res temp} {
+    if {![dict exists $table $res]} {
+        error "rppd was not swept at res_$res"
+    }
+    set key [format %g $temp]
+    if {![dict exists $table $res $key]} {
+        error "rppd was not swept at $temp C, swept: [dict keys [dict get $table $res]]"
+    }
+    return [dict get $table $res $key]
+}
+
+proc kuntrim::lut::rppd_ohms {table res temp} {
+    return [lindex [rppd_entry $table $res $temp] 0]
+}
+
+# rsh in ohms per square or r in ohms at a corner's temperature
+proc kuntrim::lut::rppd {spec lut corner res quantity} {
+    set temp [dict get [kuntrim::spec::corner $spec $corner] temp]
+    set entry [rppd_entry [load_rppd $lut] $res $temp]
+    switch -- $quantity {
+        r {return [lindex $entry 0]}
+        rsh {return [lindex $entry 1]}
+    }
+    error "unknown rppd quantity '$quantity', expected rsh or r"
+}
+
+proc kuntrim::lut::forget {} {
+    variable cache
+    array unset cache
+    array set cache {}
+}

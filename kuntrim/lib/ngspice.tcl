@@ -1,0 +1,134 @@
+# ngspice runs: one folder a worker, one thread a run
+
+namespace eval kuntrim::ngspice {
+    variable pending {}
+    variable running 0
+    variable results {}
+    variable failures {}
+}
+
+# a worker's folder with the kit's .spiceinit on one thread
+proc kuntrim::ngspice::prepare {folder kit} {
+    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file isfile $init]} {
+        error "the kit $kit has no .spiceinit at $init"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# tasks: a list of name and deck text. Every deck runs in one of the
+# workers' folders; the result maps each name to its folder.
+proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""}} {
+    variable pending
+    variable running
+    variable results
+    variable failures
+
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a positive integer, not '$jobs'"
+    }
+    set pending $tasks
+    set results {}
+    set failures {}
+    set running 0
+    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set ::env(PDK) $kit
+    try {
+        set count [expr {min($jobs, [llength $tasks] / 2)}]
+        for {set worker 1} {$worker <= $count} {incr worker} {
+            set folder [file join $base worker$worker]
+            prepare $folder $kit
+            start $folder $report
+        }
+        while {$running > 0} {
+            vwait [namespace current]::running
+        }
+    } finally {
+        set ::env(PDK) $saved
+    }
+    if {[llength $failures]} {
+        error "ngspice failed: [join $failures {; }]"
+    }
+    return $results
+}
+
+proc kuntrim::ngspice::start {folder report} {
+    variable pending
+    variable running
+    if {[llength $pending] == 0} {
+        return
+    }
+    set pending [lassign $pending name deck]
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    file delete [file join $folder $name.log]
+    set pipe [open [list |sh -c "cd '$folder' && exec ngspice -b '$name.sp' >'$name.log' 2>&1" 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list [namespace current]::finished $pipe $folder $name $report]
+    incr running
+}
+
+proc kuntrim::ngspice::finished {pipe folder name report} {
+    variable running
+    variable results
+    variable failures
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set log [file join $folder $name.log]
+    if {[catch {close $pipe} message]} {
+        lappend failures "$name exited with an error, see $log"
+    } elseif {[ngspice_error $log] ne ""} {
+        lappend failures "$name: [ngspice_error $log], see $log"
+    } else {
+        dict set results $name $folder
+        if {$report ne ""} {
+            {*}$report $name
+        }
+    }
+    start $folder $report
+    incr running -1
+}
+
+# ngspice may leave batch mode with status 0 after an error in a control block
+proc kuntrim::ngspice::ngspice_error {log} {
+    if {![file isfile $log]} {
+        return "no log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?n)^Error[: ].*$} {(?n)^.*[Ee]rror on line.*$} {(?n)^.*Simulation interrupted.*$}
+            {(?n)^.*[Nn]o such vector.*$} {(?n)^.*doAnalyses: .*$} {(?n)^.*[Tt]imestep too small.*$}} {
+        if {[regexp $pattern $text line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# the figures a deck prints as "name = number"
+proc kuntrim::ngspice::figures {text names} {
+    set figures {}
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+            error "the log lacks $name"
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "unreadable $name '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}

@@ -1,0 +1,285 @@
+# the specification dict: reading and refusal
+
+namespace eval kuntrim::spec {
+    variable processes {tt ss ff sf fs}
+    variable resistor_corners {typ bcs wcs}
+}
+
+proc kuntrim::spec::load {path {limits ""}} {
+    if {![file isfile $path]} {
+        error "spec: no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # comments are whole lines starting with #
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trim $line]]} {
+            append body $line \n
+        }
+    }
+    if {[catch {llength $body}] || [llength $body] % 2} {
+        error "spec: $path is not a dict of keys and values"
+    }
+    return [check $body $limits]
+}
+
+proc kuntrim::spec::fail {key message} {
+    return -code error -errorcode [list KUNTRIM SPEC $key] "spec: key $key: $message"
+}
+
+proc kuntrim::spec::need {dict key path} {
+    if {![dict exists $dict $key]} {
+        fail [join [concat $path $key] .] "missing"
+    }
+    return [dict get $dict $key]
+}
+
+proc kuntrim::spec::number {dict key path {low ""} {high ""}} {
+    set value [need $dict $key $path]
+    set name [join [concat $path $key] .]
+    if {![string is double -strict $value]} {
+        fail $name "expected a number, got '$value'"
+    }
+    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+        fail $name "$value is outside $low..$high"
+    }
+    return $value
+}
+
+proc kuntrim::spec::integer {dict key path low high} {
+    set value [need $dict $key $path]
+    set name [join [concat $path $key] .]
+    if {![string is integer -strict $value]} {
+        fail $name "expected an integer, got '$value'"
+    }
+    if {$value < $low || $value > $high} {
+        fail $name "$value is outside $low..$high"
+    }
+    return $value
+}
+
+proc kuntrim::spec::subdict {dict key path} {
+    set value [need $dict $key $path]
+    if {[catch {dict size $value}]} {
+        fail [join [concat $path $key] .] "expected a dict"
+    }
+    return $value
+}
+
+proc kuntrim::spec::numbers {dict key path low} {
+    set value [need $dict $key $path]
+    set name [join [concat $path $key] .]
+    if {[catch {llength $value}] || [llength $value] == 0} {
+        fail $name "expected a list of numbers"
+    }
+    foreach item $value {
+        if {![string is double -strict $item] || $item <= $low} {
+            fail $name "expected numbers above $low, got '$item'"
+        }
+    }
+    return $value
+}
+
+proc kuntrim::spec::check {spec {limits ""}} {
+    variable processes
+    variable resistor_corners
+
+    set known {name kit target_hz supply trim_bits corners crossings sweep design}
+    foreach key [dict keys $spec] {
+        if {$key ni $known} {
+            fail $key "not a key of the specification"
+        }
+    }
+
+    set name [need $spec name {}]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail name "expected a cell name, got '$name'"
+    }
+    set kit [need $spec kit {}]
+    if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || ![info exists ::env(PDK_ROOT)]
+            || ![file isdirectory [file join $::env(PDK_ROOT) $kit libs.tech ngspice]]} {
+        fail kit "'$kit' is not installed under PDK_ROOT"
+    }
+    number $spec target_hz {} 1.0
+    number $spec supply {} 0.1 5.0
+    integer $spec trim_bits {} 1 12
+
+    # corners, each held to the limits file
+    set corners [subdict $spec corners {}]
+    if {[dict size $corners] == 0} {
+        fail corners "holds no corner"
+    }
+    if {$limits eq ""} {
+        set limits [file join $kuntrim::root signoff $name.limits.toml]
+    }
+    set locked [limits_corners $limits]
+    dict for {corner conditions} $corners {
+        set path [list corners $corner]
+        if {[catch {dict size $conditions}]} {
+            fail corners.$corner "expected a dict of process, temp and vdd"
+        }
+        set process [need $conditions process $path]
+        if {$process ni $processes} {
+            fail corners.$corner.process "'$process' is not one of $processes"
+        }
+        number $conditions temp $path -60 175
+        number $conditions vdd $path 0.1 5.0
+        foreach key [dict keys $conditions] {
+            if {$key ni {process temp vdd}} {
+                fail corners.$corner.$key "not a condition of a corner"
+            }
+        }
+        if {![dict exists $locked $corner]} {
+            fail corners.$corner "[file tail $limits] has no corner $corner"
+        }
+        foreach key {process temp vdd} {
+            set want [dict get $locked $corner $key]
+            set have [dict get $conditions $key]
+            if {$key eq "process" ? $want ne $have : $want != $have} {
+                fail corners.$corner.$key "$have, but [file tail $limits] has $want"
+            }
+        }
+    }
+
+    set crossings [subdict $spec crossings {}]
+    set res [need $crossings res crossings]
+    if {[catch {llength $res}] || [llength $res] == 0} {
+        fail crossings.res "expected a list of resistor corners"
+    }
+    foreach item $res {
+        if {$item ni $resistor_corners} {
+            fail crossings.res "'$item' is not one of $resistor_corners"
+        }
+    }
+    if {"typ" ni $res} {
+        fail crossings.res "must hold typ, the section of the nine corners"
+    }
+
+    check_sweep [subdict $spec sweep {}]
+    check_design [subdict $spec design {}]
+    return $spec
+}
+
+proc kuntrim::spec::check_sweep {sweep} {
+    number $sweep vgs_step sweep 0.001 0.2
+    number $sweep vds_step sweep 0.001 0.2
+    number $sweep vmax sweep 0.5 5.0
+    integer $sweep samples sweep 2 1000
+    integer $sweep seed sweep 1 2147483647
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        set entry [subdict $sweep $device sweep]
+        numbers $entry widths [list sweep $device] 0
+        numbers $entry lengths [list sweep $device] 0
+    }
+}
+
+proc kuntrim::spec::check_design {design} {
+    number $design rho design 0.01 0.99
+    set rppd [subdict $design rppd design]
+    number $rppd w {design rppd} 0.1 100
+    number $rppd l {design rppd} 0.1 10000
+    set unit [subdict $design unit design]
+    number $unit w {design unit} 0.1 100
+    number $unit l {design unit} 0.1 100
+    integer $design pb_units design 1 1000
+    integer $design base_units design 1 1000
+    integer $design fixed_code design 0 4095
+    integer $design stages design 3 15
+    if {[dict get $design stages] % 2 == 0} {
+        fail design.stages "a ring needs an odd number of stages"
+    }
+    foreach key {vn_diode vp_copy vp_diode} {
+        set device [subdict $design $key design]
+        number $device w [list design $key] 0.1 1000
+        number $device l [list design $key] 0.1 100
+    }
+    set stage [subdict $design stage design]
+    foreach key {MPS MPI MNI MNS MCP MCN} {
+        set device [subdict $stage $key {design stage}]
+        number $device w [list design stage $key] 0.1 1000
+        number $device l [list design stage $key] 0.1 100
+    }
+    number $design supply_target_ua design 0.1 1000
+    number $design unit_min_na design 0.1 10000
+    number $design margin design 1.0 2.0
+    number $design overhead_ua design 0 1000
+}
+
+# corners of a locked limits file: [[corner]] tables of name, process, vdd and temp
+proc kuntrim::spec::limits_corners {path} {
+    if {![file isfile $path]} {
+        error "spec: no limits file $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} {
+                dict set corners [dict get $current name] $current
+            }
+            set current [expr {$line eq {[[corner]]} ? {name ""} : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            error "[file tail $path]:$number: unreadable line '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> text]} {
+            set value $text
+        } elseif {![string is double -strict $value]} {
+            error "[file tail $path]:$number: unreadable value '$value'"
+        }
+        dict set current $key $value
+    }
+    if {$current ne ""} {
+        dict set corners [dict get $current name] $current
+    }
+    dict for {name corner} $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key] || [dict get $corner $key] eq ""} {
+                error "[file tail $path]: corner '$name' lacks $key"
+            }
+        }
+    }
+    if {[dict size $corners] == 0} {
+        error "[file tail $path]: no corner"
+    }
+    return $corners
+}
+
+# corner names in the dict's order, and their conditions
+proc kuntrim::spec::corners {spec} {
+    return [dict keys [dict get $spec corners]]
+}
+
+proc kuntrim::spec::corner {spec name} {
+    if {![dict exists $spec corners $name]} {
+        error "no corner '$name' in the specification"
+    }
+    return [dict get $spec corners $name]
+}
+
+# the typical corner, tt at 27 C
+proc kuntrim::spec::typical {spec} {
+    dict for {name conditions} [dict get $spec corners] {
+        if {[dict get $conditions process] eq "tt" && [dict get $conditions temp] == 27} {
+            return $name
+        }
+    }
+    error "the specification has no tt corner at 27 C"
+}

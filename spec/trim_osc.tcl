@@ -1,0 +1,59 @@
+# specification dict of trim_osc, read by kuntrim/kuntrim.tcl
+
+name        trim_osc
+kit         ihp-sg13g2
+target_hz   1.5e6
+supply      1.2
+trim_bits   7
+
+corners {
+    tt_27  {process tt temp 27  vdd 1.2}
+    tt_m40 {process tt temp -40 vdd 1.2}
+    tt_125 {process tt temp 125 vdd 1.2}
+    ss_27  {process ss temp 27  vdd 1.2}
+    ss_m40 {process ss temp -40 vdd 1.2}
+    ss_125 {process ss temp 125 vdd 1.2}
+    ff_27  {process ff temp 27  vdd 1.2}
+    ff_m40 {process ff temp -40 vdd 1.2}
+    ff_125 {process ff temp 125 vdd 1.2}
+}
+
+# rppd sections crossed with every corner
+crossings {res {typ bcs wcs}}
+
+# device sweeps in um: every finger width of the design, the DAC unit's among them
+sweep {
+    vgs_step 0.025
+    vds_step 0.05
+    vmax     1.3
+    samples  40
+    seed     7
+    sg13_lv_nmos {widths {0.5 1 2 4} lengths {0.13 0.5 1 1.8 2 4}}
+    sg13_lv_pmos {widths {0.5 1 2 3} lengths {0.13 0.5 1 1.8 2 4 15}}
+}
+
+# starting design that the delay equations and the spread evaluate; sizes in um
+design {
+    rho        0.25
+    rppd       {w 0.5 l 577}
+    unit       {w 0.5 l 15}
+    pb_units   25
+    base_units 64
+    fixed_code 32
+    stages     3
+    vn_diode   {w 4 l 2}
+    vp_copy    {w 1 l 2}
+    vp_diode   {w 3 l 2}
+    stage {
+        MPS {w 3   l 2}
+        MPI {w 1   l 0.13}
+        MNI {w 0.5 l 0.13}
+        MNS {w 1   l 2}
+        MCP {w 2   l 1.8}
+        MCN {w 2   l 1.8}
+    }
+    supply_target_ua 15
+    unit_min_na      30
+    margin           1.15
+    overhead_ua      3.0
+}

@@ -1,0 +1,44 @@
+# a coarse sweep at one corner, for the committed tables of the lookup tests
+
+name        trim_osc
+kit         ihp-sg13g2
+target_hz   1.5e6
+supply      1.2
+trim_bits   7
+corners     {tt_27 {process tt temp 27 vdd 1.2}}
+crossings   {res {typ bcs}}
+
+sweep {
+    vgs_step 0.1
+    vds_step 0.1
+    vmax     1.3
+    samples  4
+    seed     7
+    sg13_lv_nmos {widths {1} lengths {0.13 1}}
+    sg13_lv_pmos {widths {0.5} lengths {15}}
+}
+
+design {
+    rho        0.25
+    rppd       {w 0.5 l 577}
+    unit       {w 0.5 l 15}
+    pb_units   25
+    base_units 64
+    fixed_code 32
+    stages     3
+    vn_diode   {w 4 l 2}
+    vp_copy    {w 1 l 2}
+    vp_diode   {w 3 l 2}
+    stage {
+        MPS {w 3   l 2}
+        MPI {w 1   l 0.13}
+        MNI {w 0.5 l 0.13}
+        MNS {w 1   l 2}
+        MCP {w 2   l 1.8}
+        MCN {w 2   l 1.8}
+    }
+    supply_target_ua 15
+    unit_min_na      30
+    margin           1.15
+    overhead_ua      3.0
+}

@@ -1,0 +1,131 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set lut [file join $root build lut]
+set spec_path [file join $root spec trim_osc.tcl]
+set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
+lappend auto_path [file join $root kuntrim lib]
+
+proc model {corner res} {
+    package require kuntrim
+    if {![file exists [file join $::lut done]]} {
+        error "no tables in $::lut; run make lut"
+    }
+    set spec [kuntrim::spec::load $::spec_path]
+    return [kuntrim::delay::model $spec $::lut $corner $res]
+}
+
+# ring frequency of the ring bench on the schematic, signoff sim's output
+proc bench_mhz {corner} {
+    set text [viewFile ring_schematic_run.txt [file join $::root tests cases]]
+    if {![regexp -line "^ring $corner: .*ring_mhz=(\[0-9.eE+-\]+)," $text -> value]} {
+        error "ring_schematic_run.txt lacks ring_mhz of $corner"
+    }
+    return $value
+}
+
+proc ring_bench {corner} {
+    kuntrim::delay::at_current [model $corner typ] 3.84e-6
+}
+
+proc percent {value reference} {
+    expr {($value / $reference - 1.0) * 100.0}
+}
+
+# reference current against rho VDD / R of the review's figures
+
+test iref-1 {0.3 V across rppd 0.5/577 um at 27 C gives 1.023 uA with res_typ} {
+    format %.3f [expr {[dict get [model tt_27 typ] iref] * 1e6}]
+} 1.023
+
+test iref-2 {and 1.137 uA with res_bcs} {
+    format %.3f [expr {[dict get [model tt_27 bcs] iref] * 1e6}]
+} 1.137
+
+# the ring bench predicted with a fixed 3.84 uA, against its schematic runs
+
+foreach corner {tt_27 ss_m40 ff_125} {
+    test ring-$corner "the predicted ring at $corner lies within 5 % of the bench" -body {
+        set predicted [expr {[dict get [ring_bench $corner] f_ring] / 1e6}]
+        set error [percent $predicted [bench_mhz $corner]]
+        if {abs($error) > 5.0} {
+            error [format "predicted %.4f MHz, bench %.4f MHz, %+.2f %%" $predicted [bench_mhz $corner] $error]
+        }
+    } -result {}
+}
+
+# the hand calculation of doc/first_sizes.rst: 0.96 uA into 88.9 fF over 0.6 V
+# gives a ring at 3.0 MHz
+test ring-hand {the predicted ring at tt_27 lies within 10 % of the hand calculation} -body {
+    set hand [expr {0.96e-6 / (2 * 3 * 88.9e-15 * 0.6)}]
+    set error [percent [dict get [ring_bench tt_27] f_ring] $hand]
+    expr {abs($error) < 10.0 ? "" : [format "%+.2f %% against %.4f MHz" $error [expr {$hand / 1e6}]]}
+} -result {}
+
+# the first-order formula with the lookup's load, trip and current leaves out
+# the switching delay, so it runs faster than the full equations
+foreach corner {tt_27 ss_m40 ff_125} {
+    test first-order-$corner "the first-order ring at $corner is 0 to 20 % faster" -body {
+        set result [ring_bench $corner]
+        set by_hand [expr {[dict get $result i_stage] / (2 * 3 * [dict get $result c_node] * [dict get $result vt])}]
+        set excess [percent $by_hand [dict get $result f_ring]]
+        list [expr {abs($by_hand / [dict get $result f_first] - 1) < 1e-9}] [expr {$excess > 0 && $excess < 20}]
+    } -result {1 1}
+}
+
+# codes of one crossing
+
+test code-1 {frequency rises through the carry from 63 to 64 and up to the highest code} -body {
+    set model [model tt_27 typ]
+    set previous 0
+    foreach code {0 63 64 127} {
+        set f [dict get [kuntrim::delay::at_code $model $code] f]
+        if {$f <= $previous} {
+            error "code $code at $f Hz is not above the code before"
+        }
+        set previous $f
+    }
+} -result {}
+
+test code-2 {IDAC at code 127 over code 0 is (B + 127) / B} {
+    set model [model tt_27 typ]
+    set low [dict get [kuntrim::delay::at_code $model 0] idac]
+    set high [dict get [kuntrim::delay::at_code $model 127] idac]
+    expr {abs($high / $low / ((64 + 127) / 64.0) - 1) < 0.01}
+} 1
+
+test code-3 {kuntrim frequency prints one line for one code} -body {
+    exec {*}$kuntrim frequency $spec_path tt_27 typ 64
+} -match regexp -result {^code  64  idac_ua [0-9.]+  f_mhz [0-9.]+  vt [0-9.]+$}
+
+test code-4 {a code past the range is refused} -body {
+    exec {*}$kuntrim frequency $spec_path tt_27 typ 128
+} -returnCodes error -match glob -result {*code '128' is not in 0..127*}
+
+# the 40-sample mismatch run of characterize against the hand calculation of
+# doc/first_sizes.rst, 1.22 % at a gm/ID of 11.37 /V; 40 samples leave a
+# standard error of about 11 %, so the bound is 25 %
+test unit-mismatch-1 {the unit's spread lies within 25 % of the hand calculation} -body {
+    set text [viewFile unit_mismatch.tbl $lut]
+    if {![regexp -line {^unit_sigma_pct (\S+)$} $text -> sigma]} {
+        error "unit_mismatch.tbl lacks unit_sigma_pct"
+    }
+    expr {abs($sigma / 1.22 - 1) < 0.25 ? "" : "sigma $sigma % against 1.22 %"}
+} -result {}
+
+# the committed spread table against a fresh one
+
+test spread-1 {doc/spread_table.rst equals the table of a fresh run} -body {
+    set fresh [file join $root build tests spread_table.rst]
+    file mkdir [file dirname $fresh]
+    exec {*}$kuntrim spread -table $fresh $spec_path
+    set committed [lrange [split [viewFile spread_table.rst [file join $root doc]] \n] 1 end]
+    set current [lrange [split [viewFile spread_table.rst [file dirname $fresh]] \n] 1 end]
+    file delete $fresh
+    if {$committed ne $current} {
+        error "doc/spread_table.rst is stale; run make spread-table"
+    }
+} -result {}
+
+cleanupTests

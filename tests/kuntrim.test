@@ -1,0 +1,438 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+set cases [file join $root tests cases]
+set lut [file join $cases lut]
+set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
+set scratch [file join $root build tests kuntrim]
+file delete -force $scratch
+file mkdir $scratch
+
+proc spec_text {} {
+    viewFile trim_osc.tcl [file join $::root spec]
+}
+
+# a copy of the specification with one change, as a file
+proc spec_with {name script} {
+    set spec [kuntrim::spec::load [file join $::root spec trim_osc.tcl]]
+    eval $script
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts $channel $spec
+    close $channel
+    return $path
+}
+
+proc refused {path} {
+    kuntrim::spec::load $path
+}
+
+# specification dict
+
+test spec-1 {the specification is read} {
+    dict get [kuntrim::spec::load [file join $root spec trim_osc.tcl]] name
+} trim_osc
+
+test spec-2 {the corners equal those of the limits file} {
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    set locked [kuntrim::spec::limits_corners [file join $root signoff trim_osc.limits.toml]]
+    set differences {}
+    foreach corner [lsort [dict keys $locked]] {
+        if {![dict exists $spec corners $corner]} {
+            lappend differences "$corner missing"
+            continue
+        }
+        foreach key {process temp vdd} {
+            set want [dict get $locked $corner $key]
+            set have [dict get $spec corners $corner $key]
+            if {$key eq "process" ? $want ne $have : $want != $have} {
+                lappend differences "$corner $key $have, locked $want"
+            }
+        }
+    }
+    lappend differences [expr {[dict size [dict get $spec corners]] - [dict size $locked]}]
+} 0
+
+foreach {number key} {3 name 4 kit 5 target_hz 6 supply 7 trim_bits 8 corners 9 crossings 10 sweep 11 design} {
+    test spec-$number "a dict without $key is refused, naming it" -body {
+        refused [spec_with missing_$key [list dict unset spec $key]]
+    } -returnCodes error -result "spec: key $key: missing"
+}
+
+test spec-12 {a corner without its temperature is refused} -body {
+    refused [spec_with no_temp {dict unset spec corners ss_m40 temp}]
+} -returnCodes error -result {spec: key corners.ss_m40.temp: missing}
+
+test spec-13 {a target frequency that is not a number is refused} -body {
+    refused [spec_with target_word {dict set spec target_hz fast}]
+} -returnCodes error -result {spec: key target_hz: expected a number, got 'fast'}
+
+test spec-14 {a fractional number of trim bits is refused} -body {
+    refused [spec_with bits_fraction {dict set spec trim_bits 7.5}]
+} -returnCodes error -result {spec: key trim_bits: expected an integer, got '7.5'}
+
+test spec-15 {a temperature that is not a number is refused} -body {
+    refused [spec_with temp_word {dict set spec corners tt_125 temp hot}]
+} -returnCodes error -result {spec: key corners.tt_125.temp: expected a number, got 'hot'}
+
+test spec-16 {corners that are not a dict are refused} -body {
+    refused [spec_with corners_odd {dict set spec corners {tt_27 {process tt temp 27 vdd 1.2} tt_m40}}]
+} -returnCodes error -result {spec: key corners: expected a dict}
+
+test spec-17 {a kit that is not installed is refused} -body {
+    refused [spec_with kit_nokit {dict set spec kit nokit}]
+} -returnCodes error -result {spec: key kit: 'nokit' is not installed under PDK_ROOT}
+
+test spec-18 {a corner that the limits file lacks is refused} -body {
+    refused [spec_with corner_extra {dict set spec corners tt_85 {process tt temp 85 vdd 1.2}}]
+} -returnCodes error -result {spec: key corners.tt_85: trim_osc.limits.toml has no corner tt_85}
+
+test spec-19 {a corner at another temperature than the limits file is refused} -body {
+    refused [spec_with corner_hot {dict set spec corners ff_125 temp 120}]
+} -returnCodes error -result {spec: key corners.ff_125.temp: 120, but trim_osc.limits.toml has 125}
+
+test spec-20 {a corner at another process than the limits file is refused} -body {
+    refused [spec_with corner_process {dict set spec corners ss_27 process ff}]
+} -returnCodes error -result {spec: key corners.ss_27.process: ff, but trim_osc.limits.toml has ss}
+
+test spec-21 {an unknown key is refused} -body {
+    refused [spec_with unknown {dict set spec colour blue}]
+} -returnCodes error -result {spec: key colour: not a key of the specification}
+
+test spec-22 {a resistor corner that the kit lacks is refused} -body {
+    refused [spec_with res_corner {dict set spec crossings res {typ bcs hot}}]
+} -returnCodes error -result {spec: key crossings.res: 'hot' is not one of typ bcs wcs}
+
+test spec-23 {a sweep length that is not a number is refused} -body {
+    refused [spec_with sweep_length {dict set spec sweep sg13_lv_pmos lengths {0.13 long}}]
+} -returnCodes error -result {spec: key sweep.sg13_lv_pmos.lengths: expected numbers above 0, got 'long'}
+
+test spec-24 {a refused dict writes nothing} -body {
+    set path [spec_with kit_nokit_run {dict set spec kit nokit}]
+    set folder [file join $scratch refused_lut]
+    file delete -force $folder
+    set code [catch {exec {*}$kuntrim characterize -lut $folder $path 2>@1} message]
+    list $code [file exists $folder] [string match {*key kit*} $message]
+} -result {1 0 1}
+
+test spec-25 {a file that is not a dict is refused} -body {
+    set path [file join $scratch odd.tcl]
+    set channel [open $path w]
+    puts $channel "name trim_osc kit"
+    close $channel
+    refused $path
+} -returnCodes error -match glob -result {spec: * is not a dict of keys and values}
+
+test spec-26 {a limits file with a garbled corner line is refused} -body {
+    set path [file join $scratch garbled.limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nname = \"tt_27\"\nprocess tt\nvdd = 1.2\ntemp = 27"
+    close $channel
+    kuntrim::spec::limits_corners $path
+} -returnCodes error -result {garbled.limits.toml:3: unreadable line 'process tt'}
+
+# worst: one procedure, both directions
+
+test worst-1 {the lower of two values, lower first} {
+    kuntrim::worst {ss_m40 1.2 ff_125 1.9} lowest
+} {ss_m40 1.2}
+
+test worst-2 {the lower of two values, lower second} {
+    kuntrim::worst {ff_125 1.9 ss_m40 1.2} lowest
+} {ss_m40 1.2}
+
+test worst-3 {the higher of two values, higher first} {
+    kuntrim::worst {ff_125 1.9 ss_m40 1.2} highest
+} {ff_125 1.9}
+
+test worst-4 {the higher of two values, higher second} {
+    kuntrim::worst {ss_m40 1.2 ff_125 1.9} highest
+} {ff_125 1.9}
+
+test worst-5 {negative values} {
+    kuntrim::worst {a -0.5 b -2.5 c 0.1} lowest
+} {b -2.5}
+
+test worst-6 {an unknown direction is refused} -body {
+    kuntrim::worst {a 1} largest
+} -returnCodes error -match glob -result {*lowest or highest*}
+
+test worst-7 {a value that is not a number is refused} -body {
+    kuntrim::worst {a 1 b NaN} highest
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-8 {no values is refused} -body {
+    kuntrim::worst {} highest
+} -returnCodes error -result {worst: no values}
+
+# lookup on the committed coarse table
+
+test lookup-1 {a swept point returns the sweep's own value} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    expr {[kuntrim::lut::value $table 1 0.13 0.5 0.2 id] == 3.260624e-06}
+} 1
+
+test lookup-2 {a point between grid points is the bilinear mean of its four neighbours} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    set corners 0
+    foreach vgs {0.5 0.6} {
+        foreach vds {0.2 0.3} {
+            set corners [expr {$corners + [kuntrim::lut::value $table 1 0.13 $vgs $vds id]}]
+        }
+    }
+    set between [kuntrim::lut::value $table 1 0.13 0.55 0.25 id]
+    expr {abs($between / ($corners / 4.0) - 1) < 1e-9}
+} 1
+
+test lookup-3 {a length between two swept lengths lies between their values} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    set short [kuntrim::lut::value $table 1 0.13 0.6 0.6 id]
+    set long [kuntrim::lut::value $table 1 1 0.6 0.6 id]
+    set middle [kuntrim::lut::value $table 1 0.565 0.6 0.6 id]
+    expr {abs($middle - 0.5 * ($short + $long)) / $middle < 1e-9}
+} 1
+
+test lookup-4 {a VGS just past the sweep is an error} -body {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    kuntrim::lut::value $table 1 1 1.301 0.6 id
+} -returnCodes error -match glob -result {VGS 1.301 V is outside the swept range 0..1.3 V*}
+
+test lookup-5 {a VDS just below zero is an error} -body {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    kuntrim::lut::value $table 1 1 0.6 -0.001 id
+} -returnCodes error -match glob -result {VDS -0.001 V is outside the swept range*}
+
+test lookup-6 {a length just past the sweep is an error} -body {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    kuntrim::lut::value $table 1 1.01 0.6 0.6 id
+} -returnCodes error -match glob -result {length 1.01 um is outside the swept range 0.13..1 um*}
+
+test lookup-7 {a width that was not swept is an error} -body {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    kuntrim::lut::value $table 2 1 0.6 0.6 id
+} -returnCodes error -match glob -result {width 2 um was not swept*}
+
+test lookup-8 {derived quantities follow from the raw ones} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    set id [kuntrim::lut::value $table 1 1 0.5 0.6 id]
+    set gm [kuntrim::lut::value $table 1 1 0.5 0.6 gm]
+    expr {[kuntrim::lut::value $table 1 1 0.5 0.6 gmid] == $gm / $id}
+} 1
+
+test lookup-9 {the VGS of a gm/ID gives that gm/ID back} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    set vgs [kuntrim::lut::at_gmid $table 1 1 10 0.6 vgs]
+    set gmid [kuntrim::lut::value $table 1 1 $vgs 0.6 gmid]
+    list [expr {$vgs > 0.3 && $vgs < 0.7}] [expr {abs($gmid - 10) < 1e-6}]
+} {1 1}
+
+test lookup-10 {a gm/ID that the sweep does not reach is an error} -body {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    kuntrim::lut::at_gmid $table 1 1 60 0.6 vgs
+} -returnCodes error -match glob -result {gm/ID 60 /V is outside the swept range*}
+
+test lookup-11 {kuntrim query prints one value} {
+    exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] sg13_lv_nmos tt_27 0.13 0.5 0.2 id
+} 3.26062e-06
+
+test lookup-12 {kuntrim query past the range fails} -body {
+    exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] sg13_lv_nmos tt_27 0.13 1.4 0.2 id
+} -returnCodes error -match glob -result {*outside the swept range*}
+
+test lookup-13 {rppd ohms per square at the corner's temperature} {
+    exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] rppd tt_27 bcs rsh
+} 228.637
+
+test lookup-14 {rppd at a resistor corner that was not swept fails} -body {
+    exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] rppd tt_27 wcs rsh
+} -returnCodes error -match glob -result {*not swept at res_wcs*}
+
+# the swept width nearest a finger width, in both orders of the sweep
+foreach {number widths} {1 {0.5 1 2 3} 2 {3 2 1 0.5}} {
+    test width-$number "nearest widths with the sweep in the order $widths" {
+        lmap w {2.4 2.5 0.6 5} {kuntrim::lut::nearest_width [list widths $widths] $w}
+    } {2 3 0.5 3}
+}
+
+# command line
+
+test command-1 {an unknown command is refused} -body {
+    exec {*}$kuntrim spreads [file join $root spec trim_osc.tcl]
+} -returnCodes error -match glob -result {*unknown subcommand "spreads"*}
+
+test command-2 {no command is an error with the usage} -body {
+    exec {*}$kuntrim
+} -returnCodes error -match glob -result {kuntrim: no command given*usage:*}
+
+test command-3 {--help prints a command's options} {
+    string match {*-lut value*} [exec {*}$kuntrim spread --help]
+} 1
+
+test command-4 {a missing argument is refused} -body {
+    exec {*}$kuntrim ring [file join $root spec trim_osc.tcl]
+} -returnCodes error -match glob -result {*usage: kuntrim ring ?options? SPEC CORNER}
+
+# damaged tables
+
+proc damaged {name script} {
+    set lines [split [string trimright [viewFile sg13_lv_nmos-tt_27.tbl $::lut] \n] \n]
+    eval $script
+    set folder [file join $::scratch damaged_$name]
+    file mkdir $folder
+    set channel [open [file join $folder sg13_lv_nmos-tt_27.tbl] w]
+    puts $channel [join $lines \n]
+    close $channel
+    kuntrim::lut::parse_device [file join $folder sg13_lv_nmos-tt_27.tbl]
+}
+
+test table-1 {the committed table reads whole} {
+    dict get [damaged whole {}] lengths
+} {0.13 1}
+
+test table-2 {a table cut short without its end line fails} -body {
+    damaged cut {set lines [lrange $lines 0 200]}
+} -returnCodes error -match glob -result {*is truncated*}
+
+test table-3 {a table whose rows stop before its end line says fails} -body {
+    damaged short {set lines [concat [lrange $lines 0 200] [lrange $lines end end]]}
+} -returnCodes error -match glob -result {*is truncated: 191 rows*}
+
+test table-4 {a garbled number fails} -body {
+    damaged number {lset lines 50 [string map {e-0 x-0} [lindex $lines 50]]}
+} -returnCodes error -match glob -result {*:51: garbled value*}
+
+test table-5 {a row out of its grid place fails} -body {
+    damaged order {
+        set row [lindex $lines 30]
+        lset lines 30 [lindex $lines 31]
+        lset lines 31 $row
+    }
+} -returnCodes error -match glob -result {*:31: row at*}
+
+test table-6 {a table without its columns line fails} -body {
+    damaged header {set lines [lsearch -all -inline -not -glob $lines {columns *}]}
+} -returnCodes error -match glob -result {*lacks its columns line*}
+
+test table-7 {a missing table names the command that writes it} -body {
+    kuntrim::lut::load_device [file join $scratch none] sg13_lv_nmos tt_27
+} -returnCodes error -match glob -result {no table *run kuntrim characterize first}
+
+test table-8 {an rppd table cut short fails} -body {
+    set lines [split [string trimright [viewFile rppd.tbl $lut] \n] \n]
+    set folder [file join $scratch damaged_rppd]
+    file mkdir $folder
+    set channel [open [file join $folder rppd.tbl] w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+    kuntrim::lut::load_rppd $folder
+} -returnCodes error -match glob -result {rppd.tbl is truncated*}
+
+test table-9 {an rppd row with a garbled resistance fails} -body {
+    set text [string map {2.638472e+05 2.63847x+05} [viewFile rppd.tbl $lut]]
+    set folder [file join $scratch garbled_rppd]
+    file mkdir $folder
+    set channel [open [file join $folder rppd.tbl] w]
+    puts -nonewline $channel $text
+    close $channel
+    kuntrim::lut::load_rppd $folder
+} -returnCodes error -match glob -result {rppd.tbl:*: garbled value '2.63847x+05'}
+
+# the mismatch run's figures
+proc mismatch_log {sigma count} {
+    return "count = $count\nunit_na = 40.9\nunit_sigma_pct = $sigma\ngm_over_id = 11.3\n"
+}
+
+test mismatch-figures-1 {a spread just over 0.1 % is read} {
+    dict get [kuntrim::characterize::mismatch_figures [mismatch_log 0.1001 40]] unit_sigma_pct
+} 0.1001
+
+test mismatch-figures-2 {a spread just under 0.1 % is refused as one repeated draw} -body {
+    kuntrim::characterize::mismatch_figures [mismatch_log 0.0999 40]
+} -returnCodes error -match glob -result {*repeat one draw*}
+
+test mismatch-figures-3 {one sample is refused} -body {
+    kuntrim::characterize::mismatch_figures [mismatch_log 1.1 1]
+} -returnCodes error -match glob -result {*drew 1 samples}
+
+test mismatch-figures-4 {a garbled figure is refused} -body {
+    kuntrim::characterize::mismatch_figures [mismatch_log 1.1x 40]
+} -returnCodes error -result {unreadable unit_sigma_pct '1.1x'}
+
+# base leg from the spread: records with chosen frequencies
+
+proc records {fast slow args} {
+    set list [list \
+        [dict create name tt_27/res_typ corner tt_27 res typ f 1.5e6 unit 40e-9 iref 1e-6 share 0.0] \
+        [dict create name ff_m40/res_bcs corner ff_m40 res bcs f $fast unit 40e-9 iref 1e-6 share 0.0] \
+        [dict create name ss_125/res_wcs corner ss_125 res wcs f $slow unit 40e-9 iref 1e-6 share 0.0]]
+    return $list
+}
+
+proc loose {} {
+    set spec [kuntrim::spec::load [file join $::root spec trim_osc.tcl]]
+    dict set spec design supply_target_ua 1000
+    dict set spec design overhead_ua 0
+    return $spec
+}
+
+test base-1 {a spread just inside the margin of B = 100 gives 100} {
+    set spread [expr {227.0 / 100 / 1.15 / 1.15 * (1 - 1e-9)}]
+    dict get [kuntrim::spread::decide [loose] [records [expr {1.5e6 * sqrt($spread)}] \
+        [expr {1.5e6 / sqrt($spread)}]]] base
+} 100
+
+test base-2 {a spread just past the margin of B = 100 gives 99} {
+    set spread [expr {227.0 / 100 / 1.15 / 1.15 * (1 + 1e-9)}]
+    dict get [kuntrim::spread::decide [loose] [records [expr {1.5e6 * sqrt($spread)}] \
+        [expr {1.5e6 / sqrt($spread)}]]] base
+} 99
+
+test base-3 {a spread of 2.25 still fits a base of 64} {
+    dict get [kuntrim::spread::decide [loose] [records 2.25e6 1.0e6]] base
+} 64
+
+test base-4 {a spread above 2.25 is refused, naming the two crossings} -body {
+    kuntrim::spread::decide [loose] [records 2.26e6 1.0e6]
+} -returnCodes error -match glob -result {the spread 2.260 from ff_m40/res_bcs (2.2600 MHz) to ss_125/res_wcs (1.0000 MHz)*}
+
+test base-5 {the fastest and slowest crossings in the other order} {
+    set result [kuntrim::spread::decide [loose] [lreverse [records 1.8e6 1.2e6]]]
+    list [dict get $result fast] [dict get $result slow]
+} {ff_m40/res_bcs ss_125/res_wcs}
+
+# units scale to 30 nA, so IDAC at the highest code alone is 6 uA at B = 73
+proc supply_held {target} {
+    set spec [loose]
+    dict set spec design supply_target_ua $target
+    set result [kuntrim::spread::decide $spec [lmap record [records 1.8e6 1.2e6] {
+        dict set record iref 0.0
+    }]]
+    list [dict get $result base] [dict get $result largest_by_margin] [format %.3f [dict get $result supply_ua]]
+}
+
+test base-6 {a supply target just above B = 73's supply holds the base at 73} {
+    supply_held 6.001
+} {73 129 6.000}
+
+test base-7 {a supply target just below B = 73's supply holds the base at 72} {
+    supply_held 5.999
+} {72 129 5.970}
+
+# the code is a whole number, so the two margins differ by up to half a step
+test base-9 {the typical code sets equal margins whose product holds 1.15 squared} {
+    set result [kuntrim::spread::decide [loose] [records 1.8e6 1.2e6]]
+    set low [dict get $result margin_low_pct]
+    set high [dict get $result margin_high_pct]
+    list [expr {abs($low - $high) < 1.0}] [expr {(1 + $low / 100) * (1 + $high / 100) >= 1.15 * 1.15 - 1e-9}]
+} {1 1}
+
+test base-8 {a crossing named twice is refused} -body {
+    kuntrim::spread::decide [loose] [concat [records 1.8e6 1.2e6] [lrange [records 1.8e6 1.2e6] 0 0]]
+} -returnCodes error -match glob -result {crossing tt_27/res_typ appears twice}
+
+file delete -force $scratch
+cleanupTests

@@ -15,7 +15,22 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
     make test    run the unit tests and the sign-off, signoff run signoff/trim_osc.toml
 
 `make netlist` and `make layout` build one view each, and `make unit-mismatch` runs the fixed-seed
-Monte Carlo of the DAC unit (doc/monte_carlo.rst). Nothing under build/ is committed.
+Monte Carlo of the DAC unit (doc/monte_carlo.rst). `make lut` runs `kuntrim characterize`, the
+device, rppd and mismatch sweeps, into build/lut, `make spread` prints the frequency spread and
+the base leg, and `make spread-table` rewrites doc/spread_table.rst. `make test-unit` runs the
+unit tests alone. Nothing under build/ is committed.
+
+## kuntrim
+
+    tclsh kuntrim/kuntrim.tcl characterize spec/trim_osc.tcl
+    tclsh kuntrim/kuntrim.tcl query spec/trim_osc.tcl DEVICE CORNER L VGS VDS QUANTITY
+    tclsh kuntrim/kuntrim.tcl query spec/trim_osc.tcl rppd CORNER RES_CORNER rsh
+    tclsh kuntrim/kuntrim.tcl frequency spec/trim_osc.tcl CORNER RES_CORNER ?CODE?
+    tclsh kuntrim/kuntrim.tcl ring spec/trim_osc.tcl CORNER
+    tclsh kuntrim/kuntrim.tcl spread spec/trim_osc.tcl
+
+The specification dict is spec/trim_osc.tcl. doc/kuntrim.rst describes the commands, the tables
+and the delay equations.
 
 ## Sign-off
 
@@ -53,5 +68,7 @@ tool it can't find.
 | layout/ | Magic Tcl scripts that draw the cells |
 | benches/ | ngspice testbenches and their measurement scripts |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
+| kuntrim/ | the kuntrim command and its stages under kuntrim/lib/ |
+| spec/ | the specification dict |
 | doc/ | design notes, bench results and the design review |
 | tests/ | unit tests (tcltest) and their cases |
