@@ -73,10 +73,11 @@ unit, which the base leg repeats (shared review finding 16).
 Sweep                   Points                        Runs
 ======================= ============================= ==========================
 sg13_lv_nmos            W 0.5, 1, 2, 4 um;            one per corner (9)
-                        L 0.13, 0.5, 1, 1.8, 2, 4 um
+                        L 0.13, 0.25, 0.5, 1, 1.8,
+                        2, 4 um
 sg13_lv_pmos            W 0.5, 1, 2, 3 um;            one per corner (9)
-                        L 0.13, 0.5, 1, 1.8, 2, 4,
-                        15 um
+                        L 0.13, 0.25, 0.5, 1, 1.8,
+                        2, 4, 15 um
 VGS, VDS                0 to 1.3 V in 25 mV and       in each device run
                         50 mV steps
 rppd                    -40, 27 and 125 C             one per section (3)
@@ -102,8 +103,9 @@ rebuilds and compares.
 Lookup
 ------
 
-The lookup interpolates bilinearly in VGS and VDS and linearly in L between the two nearest
-swept lengths. A width must be one of the swept widths. A VGS, VDS or length outside the sweep
+The lookup interpolates bilinearly in VGS and VDS. Between the two nearest swept lengths it
+interpolates ID L, gm L and gds L for the currents and conductances, Cgg / L for the gate
+capacitance and VTH itself, each linearly in L. A width must be one of the swept widths. A VGS, VDS or length outside the sweep
 is an error. Besides the raw quantities it gives gm/ID, ID/W, Cgg/W and gm/gds, and, with
 ``-gmid``, any of them at the VGS that gives a gm/ID, found by bisection on the interpolated
 gm/ID from the top of the sweep down. For rppd it gives ohms per square (R W / L of the swept
@@ -207,9 +209,9 @@ comparisons inside it, and the [[fault]] worst_swap of signoff/trim_osc.toml sho
 Run time
 --------
 
-Timed on this machine with ``taskset -c 0,1 tclsh kuntrim/kuntrim.tcl characterize -jobs 2
-spec/trim_osc.tcl``, the 22 runs took 21.1 s of wall time and 27.8 s of user time on two
-cores, and a second set of tables written that way equalled the first below their generator
-lines. ``kuntrim spread`` then took 16.9 s on one core, most of it in the 54 evaluations of
-the delay equations, and ``kuntrim frequency`` over all 128 codes of one crossing about 30 s.
-These are benchmark figures, not limits of a test.
+Timed on this machine with ``taskset -c 2,3 make lut``, which runs ``kuntrim characterize`` on
+two cores with two workers, the 22 runs took 16.2 s of wall time and 22.0 s of user time. With
+the sweep as it was before 0.25 um was added, tables written on two cores equalled those written
+on eight below their generator lines. ``kuntrim spread`` then took 18.6 s on one core, most of it in the 54
+evaluations of the delay equations, and ``kuntrim frequency`` over all 128 codes of one crossing
+about 30 s. These are benchmark figures, not limits of a test.

@@ -28,8 +28,8 @@ sweep {
     vmax     1.3
     samples  40
     seed     7
-    sg13_lv_nmos {widths {0.5 1 2 4} lengths {0.13 0.5 1 1.8 2 4}}
-    sg13_lv_pmos {widths {0.5 1 2 3} lengths {0.13 0.5 1 1.8 2 4 15}}
+    sg13_lv_nmos {widths {0.5 1 2 4} lengths {0.13 0.25 0.5 1 1.8 2 4}}
+    sg13_lv_pmos {widths {0.5 1 2 3} lengths {0.13 0.25 0.5 1 1.8 2 4 15}}
 }
 
 # starting design that the delay equations and the spread evaluate; sizes in um

@@ -145,6 +145,22 @@ test compare-between {sg13_lv_nmos 1/1 at tt_27, VGS 0.6125 VDS 0.625: id within
         [figure nmos_between id {*}$between] 3
 } -result {}
 
+# between swept lengths, where ID L is interpolated in L; short lengths sit
+# where halo implants keep ID nearly flat in L, so their bound is wider
+
+set length_long {sg13_lv_nmos tt_27 1 1.4 0.5 0.6}
+set length_short {sg13_lv_nmos tt_27 1 0.4 0.5 0.6}
+
+test compare-length-1 {sg13_lv_nmos 1/1.4 at tt_27, between 1 and 1.8 um: id within 3 %} -body {
+    agree "nmos tt_27 1/1.4 vgs 0.5 vds 0.6 id" [lookup {*}$length_long id] \
+        [figure nmos_length_long id {*}$length_long] 3
+} -result {}
+
+test compare-length-2 {sg13_lv_nmos 1/0.4 at tt_27, between 0.25 and 0.5 um: id within 10 %} -body {
+    agree "nmos tt_27 1/0.4 vgs 0.5 vds 0.6 id" [lookup {*}$length_short id] \
+        [figure nmos_length_short id {*}$length_short] 10
+} -result {}
+
 # rppd at its design size and 0.3 V, ohms per square
 
 test compare-rppd {rppd at ff_125 with res_wcs: ohms per square within 0.1 %} -body {
@@ -164,7 +180,7 @@ test compare-rppd {rppd at ff_125 with res_wcs: ohms per square within 0.1 %} -b
     agree "rppd ff_125 wcs rsh" [kuntrim::lut::rppd $spec $lut ff_125 wcs rsh] $direct 0.1
 } -result {}
 
-foreach name {nmos_tt_27 nmos_ss_m40 pmos_tt_27 nmos_between rppd_wcs_125} {
+foreach name {nmos_tt_27 nmos_ss_m40 pmos_tt_27 nmos_between nmos_length_long nmos_length_short rppd_wcs_125} {
     file delete -force [file join $root build tests compare_$name]
 }
 

@@ -188,12 +188,20 @@ test lookup-2 {a point between grid points is the bilinear mean of its four neig
     expr {abs($between / ($corners / 4.0) - 1) < 1e-9}
 } 1
 
-test lookup-3 {a length between two swept lengths lies between their values} {
+test lookup-3 {half way between two swept lengths, ID L is the mean of theirs} {
     set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
     set short [kuntrim::lut::value $table 1 0.13 0.6 0.6 id]
     set long [kuntrim::lut::value $table 1 1 0.6 0.6 id]
     set middle [kuntrim::lut::value $table 1 0.565 0.6 0.6 id]
-    expr {abs($middle - 0.5 * ($short + $long)) / $middle < 1e-9}
+    expr {abs($middle * 0.565 / (0.5 * ($short * 0.13 + $long * 1)) - 1) < 1e-9}
+} 1
+
+test lookup-3b {half way between two swept lengths, Cgg / L is the mean of theirs} {
+    set table [kuntrim::lut::load_device $lut sg13_lv_nmos tt_27]
+    set short [kuntrim::lut::value $table 1 0.13 0.6 0.6 cgg]
+    set long [kuntrim::lut::value $table 1 1 0.6 0.6 cgg]
+    set middle [kuntrim::lut::value $table 1 0.565 0.6 0.6 cgg]
+    expr {abs($middle / 0.565 / (0.5 * ($short / 0.13 + $long / 1)) - 1) < 1e-9}
 } 1
 
 test lookup-4 {a VGS just past the sweep is an error} -body {

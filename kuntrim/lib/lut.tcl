@@ -181,27 +181,41 @@ proc kuntrim::lut::raw {table w l vgs vds quantity} {
     set value [raw_at $table $w,$low $quantity $vgs_grid $vds_grid]
     if {$weight > 0} {
         set upper [raw_at $table $w,$high $quantity $vgs_grid $vds_grid]
-        set value [expr {$value + $weight * ($upper - $value)}]
+        set value [between $quantity $low $high $weight $value $upper $l]
     }
     return $value
+}
+
+# between two swept lengths, currents and conductances go with 1/L and the
+# gate capacitance with L, so those are interpolated as ID L and Cgg / L
+proc kuntrim::lut::between {quantity low high weight lower upper l} {
+    switch -- $quantity {
+        id - gm - gds {
+            return [expr {($lower * $low + $weight * ($upper * $high - $lower * $low)) / $l}]
+        }
+        cgg {
+            return [expr {($lower / $low + $weight * ($upper / $high - $lower / $low)) * $l}]
+        }
+    }
+    return [expr {$lower + $weight * ($upper - $lower)}]
 }
 
 # a device of one width and length in a table, for repeated lookups
 proc kuntrim::lut::device {table w l} {
     set key [width_key $table $w]
     lassign [length_span $table $l] low high weight
-    return [list $table $key,$low $key,$high $weight]
+    return [list $table $key,$low $key,$high $weight $l $low $high]
 }
 
 # raw quantity of such a device, per swept width
 proc kuntrim::lut::at {device vgs vds quantity} {
-    lassign $device table low high weight
+    lassign $device table low high weight l short long
     set vgs_grid [grid $table vgs $vgs]
     set vds_grid [grid $table vds $vds]
     set value [raw_at $table $low $quantity $vgs_grid $vds_grid]
     if {$weight > 0} {
         set upper [raw_at $table $high $quantity $vgs_grid $vds_grid]
-        set value [expr {$value + $weight * ($upper - $value)}]
+        set value [between $quantity $short $long $weight $value $upper $l]
     }
     return $value
 }

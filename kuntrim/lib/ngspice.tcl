@@ -38,7 +38,10 @@ proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""}} {
     set results {}
     set failures {}
     set running 0
-    set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
+    set had [info exists ::env(PDK)]
+    if {$had} {
+        set saved $::env(PDK)
+    }
     set ::env(PDK) $kit
     try {
         set count [expr {min($jobs, [llength $tasks] / 2)}]
@@ -51,7 +54,11 @@ proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""}} {
             vwait [namespace current]::running
         }
     } finally {
-        set ::env(PDK) $saved
+        if {$had} {
+            set ::env(PDK) $saved
+        } else {
+            unset ::env(PDK)
+        }
     }
     if {[llength $failures]} {
         error "ngspice failed: [join $failures {; }]"
@@ -71,7 +78,7 @@ proc kuntrim::ngspice::start {folder report} {
     puts -nonewline $channel $deck
     close $channel
     file delete [file join $folder $name.log]
-    set pipe [open [list |sh -c "cd '$folder' && exec ngspice -b '$name.sp' >'$name.log' 2>&1" 2>@1] r]
+    set pipe [open |[list sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} sh $folder $name.sp $name.log] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list [namespace current]::finished $pipe $folder $name $report]
     incr running
