@@ -175,6 +175,28 @@ The same equations with the design's reference give 1.53 MHz at code 32 at tt_27
 res_typ, 1.03 MHz at code 0 and 3.07 MHz at code 127 (``tclsh kuntrim/kuntrim.tcl frequency
 spec/trim_osc.tcl tt_27 typ``).
 
+Comparison of the bias chain
+----------------------------
+
+tests/delay.test also builds the chain from rppd to VP in one ngspice operating point: 0.3 V
+across the rppd resistor, its current copied by an ideal current-controlled source into a PB
+diode of 25 unit fingers (w = 12.5 um, ng = 25), B + n units as one device of as many fingers
+into the 4/2 um NMOS diode, and the 1/2 um NMOS copy into the 3/2 um PMOS diode. The
+equations' figures against the operating point:
+
+====== ======== ==== ================= ========== =============== ===============
+Corner Resistor Code IREF (uA)         IDAC error VN (V)          VP (V)
+====== ======== ==== ================= ========== =============== ===============
+tt_27  res_typ  0    1.0234 / 1.0234   +0.04 %    0.2877 / 0.2885 0.7758 / 0.7757
+tt_27  res_typ  127  1.0234 / 1.0234   +0.10 %    0.3646 / 0.3650 0.6953 / 0.6951
+ff_125 res_wcs  0    0.9117 / 0.9117   +0.15 %    0.1874 / 0.1879 0.8790 / 0.8789
+ss_m40 res_bcs  127  1.1480 / 1.1480   +0.05 %    0.4314 / 0.4319 0.6375 / 0.6370
+====== ======== ==== ================= ========== =============== ===============
+
+The test bounds are 0.1 % on IREF, 1 % on IDAC and 0.5 % on VN and VP. The ideal copy stands
+in for the OTA and follower of bias_ref, which are not drawn yet, so the OTA's offset and the
+follower's error are outside this comparison.
+
 Spread and base leg
 -------------------
 
@@ -212,6 +234,6 @@ Run time
 Timed on this machine with ``taskset -c 2,3 make lut``, which runs ``kuntrim characterize`` on
 two cores with two workers, the 22 runs took 16.2 s of wall time and 22.0 s of user time. With
 the sweep as it was before 0.25 um was added, tables written on two cores equalled those written
-on eight below their generator lines. ``kuntrim spread`` then took 18.6 s on one core, most of it in the 54
-evaluations of the delay equations, and ``kuntrim frequency`` over all 128 codes of one crossing
-about 30 s. These are benchmark figures, not limits of a test.
+on eight below their generator lines. ``kuntrim spread`` then took 18.6 s on one core, most of
+it in the 54 evaluations of the delay equations, and ``kuntrim frequency`` over all 128 codes of
+one crossing about 30 s. These are benchmark figures, not limits of a test.

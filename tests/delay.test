@@ -74,6 +74,72 @@ foreach corner {tt_27 ss_m40 ff_125} {
     } -result {1 1}
 }
 
+# the DAC's bias chain in one operating point: rho VDD across rppd, IREF copied
+# into the PB diode of unit fingers, B + n units into the NMOS diode, and the
+# NMOS copy into the PMOS diode
+proc chain_op {corner res code} {
+    package require kuntrim
+    set spec [kuntrim::spec::load $::spec_path]
+    set design [dict get $spec design]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set vdd [dict get $conditions vdd]
+    set unit_w [dict get $design unit w]
+    set pb [dict get $design pb_units]
+    set units [expr {[dict get $design base_units] + $code}]
+    set deck "* bias chain at $corner, res_$res, code $code\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
+    append deck ".lib cornerRES.lib res_$res\n"
+    append deck ".temp [dict get $conditions temp]\n"
+    append deck "vdd vdd 0 $vdd\n"
+    append deck "vref ref 0 [expr {[dict get $design rho] * $vdd}]\n"
+    append deck "vsense ref r 0\n"
+    append deck "xr r 0 0 rppd w=[dict get $design rppd w]e-6 l=[dict get $design rppd l]e-6\n"
+    append deck "fcopy pb 0 vsense 1\n"
+    append deck "xpb pb pb vdd vdd sg13_lv_pmos w=[expr {$pb * $unit_w}]u l=[dict get $design unit l]u ng=$pb m=1\n"
+    append deck "xdac vn pb vdd vdd sg13_lv_pmos w=[expr {$units * $unit_w}]u l=[dict get $design unit l]u ng=$units m=1\n"
+    foreach {name drain gate source body type} {vn_diode vn vn 0 0 nmos vp_copy vp vn 0 0 nmos vp_diode vp vp vdd vdd pmos} {
+        append deck "x$name $drain $gate $source $body sg13_lv_$type w=[dict get $design $name w]u l=[dict get $design $name l]u ng=1 m=1\n"
+    }
+    append deck ".control\nop\n"
+    append deck "let iref = i(vsense)\nlet idac = @n.xdac.nsg13_lv_pmos\[ids\]\n"
+    append deck "let vn = v(vn)\nlet vp = v(vp)\n"
+    append deck "print iref idac vn vp\n.endc\n.end\n"
+
+    set folder [file join $::root build tests chain_$corner-$res-$code]
+    file delete -force $folder
+    kuntrim::ngspice::prepare $folder ihp-sg13g2
+    set channel [open [file join $folder chain.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    if {[catch {exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b chain.sp >chain.log 2>&1} sh $folder}]} {
+        error "ngspice failed, see $folder/chain.log"
+    }
+    set log [file join $folder chain.log]
+    if {[kuntrim::ngspice::ngspice_error $log] ne ""} {
+        error "[kuntrim::ngspice::ngspice_error $log], see $log"
+    }
+    set figures [kuntrim::ngspice::figures [viewFile $log] {iref idac vn vp}]
+    file delete -force $folder
+    return $figures
+}
+
+foreach {corner res code} {tt_27 typ 0 tt_27 typ 127 ff_125 wcs 0 ss_m40 bcs 127} {
+    test chain-$corner-$res-$code "IREF, IDAC, VN and VP at $corner, res_$res, code $code against an operating point" -body {
+        set direct [chain_op $corner $res $code]
+        set model [model $corner $res]
+        set predicted [kuntrim::delay::at_code $model $code]
+        set misses {}
+        foreach {name value bound} [list iref [dict get $model iref] 0.1 idac [dict get $predicted idac] 1.0 \
+                vn [dict get $predicted vn] 0.5 vp [dict get $predicted vp] 0.5] {
+            set error [percent $value [dict get $direct $name]]
+            if {abs($error) > $bound} {
+                lappend misses [format "%s %.5g against %.5g (%+.2f %%)" $name $value [dict get $direct $name] $error]
+            }
+        }
+        join $misses {; }
+    } -result {}
+}
+
 # codes of one crossing
 
 test code-1 {frequency rises through the carry from 63 to 64 and up to the highest code} -body {
