@@ -105,8 +105,8 @@ Lookup
 
 The lookup interpolates bilinearly in VGS and VDS. Between the two nearest swept lengths it
 interpolates ID L, gm L and gds L for the currents and conductances, Cgg / L for the gate
-capacitance and VTH itself, each linearly in L. A width must be one of the swept widths. A VGS, VDS or length outside the sweep
-is an error. Besides the raw quantities it gives gm/ID, ID/W, Cgg/W and gm/gds, and, with
+capacitance and VTH itself, each linearly in L. A width must be one of the swept widths. A
+VGS, VDS or length outside the sweep is an error. Besides the raw quantities it gives gm/ID, ID/W, Cgg/W and gm/gds, and, with
 ``-gmid``, any of them at the VGS that gives a gm/ID, found by bisection on the interpolated
 gm/ID from the top of the sweep down. For rppd it gives ohms per square (R W / L of the swept
 resistor, ends included) and ohms at a corner's temperature and a resistor section.

@@ -146,7 +146,6 @@ proc kuntrim::characterize::device_rows {spec device path} {
     }
 
     # points come with the gate sweep inner, the drain sweep outer
-    set rows {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != $expected} {
             error "$path: a line of [llength $line] columns, expected $expected"
