@@ -76,7 +76,7 @@ unit-mismatch: build/netlist/dac_unit.spice
 
 test: test-unit signoff
 
-test-unit: tools lut
+test-unit: tools lut netlist
 	tclsh tests/all.tcl
 
 signoff: all

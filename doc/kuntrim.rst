@@ -173,7 +173,24 @@ tests/delay.test holds each prediction within 5 % of the bench, the tt_27 predic
 
 The same equations with the design's reference give 1.53 MHz at code 32 at tt_27 with
 res_typ, 1.03 MHz at code 0 and 3.07 MHz at code 127 (``tclsh kuntrim/kuntrim.tcl frequency
-spec/trim_osc.tcl tt_27 typ``).
+spec/trim_osc.tcl tt_27 typ``). tests/delay.test runs the ring of three cs_stage netlists in a
+transient of its own, biased as in the ring bench from the IDAC that the equations give at a
+code and crossing, and compares the ring frequencies:
+
+====== ======== ==== ========== ============= =============== ======
+Corner Resistor Code IDAC (uA)  Delay eq.     Transient (MHz) Error
+                                (MHz)
+====== ======== ==== ========== ============= =============== ======
+tt_27  res_typ  0    2.6305     2.0545        2.0447          +0.5 %
+tt_27  res_typ  127  7.8460     6.1369        6.3444          -3.3 %
+ss_27  res_bcs  32   4.3778     3.4827        3.5206          -1.1 %
+ff_125 res_wcs  32   3.5200     2.5518        2.6091          -2.2 %
+====== ======== ==== ========== ============= =============== ======
+
+The equations read the range at tt_27 as 2.987 to 1 where the transients give 3.103, so they
+run a little slow at the highest currents. The last two rows are the crossings that set S in
+the spread table, and the transients put S at 1.349 against the equations' 1.365 (+1.2 %).
+The test bounds are 5 % on each ring and 3 % on S.
 
 Comparison of the bias chain
 ----------------------------

@@ -140,6 +140,82 @@ foreach {corner res code} {tt_27 typ 0 tt_27 typ 127 ff_125 wcs 0 ss_m40 bcs 127
     } -result {}
 }
 
+# the ring of three cs_stage netlists biased from a fixed IDAC, as in the ring
+# bench, in a transient of its own; the ring frequency over ten periods
+proc ring_run {corner current} {
+    package require kuntrim
+    set netlist [file join $::root build netlist cs_stage.spice]
+    if {![file isfile $netlist]} {
+        error "no $netlist; run make netlist"
+    }
+    set spec [kuntrim::spec::load $::spec_path]
+    set design [dict get $spec design]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set deck "* ring of cs_stage at $corner from [format %.4e $current] A\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
+    append deck ".temp [dict get $conditions temp]\n"
+    append deck ".include cs_stage.spice\n"
+    append deck "vdd vdd 0 [dict get $conditions vdd]\n"
+    append deck "ibias vdd vn [format %.6e $current]\n"
+    foreach {name drain gate source body type} {vn_diode vn vn 0 0 nmos vp_copy vp vn 0 0 nmos vp_diode vp vp vdd vdd pmos} {
+        append deck "x$name $drain $gate $source $body sg13_lv_$type w=[dict get $design $name w]u l=[dict get $design $name l]u ng=1 m=1\n"
+    }
+    append deck "x1 vdd 0 vp vn a b cs_stage\nx2 vdd 0 vp vn b c cs_stage\nx3 vdd 0 vp vn c a cs_stage\n"
+    append deck ".ic v(a)=0\n.option method=gear\n"
+    append deck ".control\ntran 4n 20u 0 4n\n"
+    append deck "meas tran t_first when v(a)=[expr {[dict get $conditions vdd] / 2.0}] rise=5\n"
+    append deck "meas tran t_last when v(a)=[expr {[dict get $conditions vdd] / 2.0}] rise=15\n"
+    append deck "let ring_mhz = 10/(t_last-t_first)/1e6\nprint ring_mhz\n.endc\n.end\n"
+
+    set folder [file join $::root build tests ring_$corner-[format %.0f [expr {$current * 1e9}]]]
+    file delete -force $folder
+    kuntrim::ngspice::prepare $folder ihp-sg13g2
+    file copy $netlist $folder
+    set channel [open [file join $folder ring.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    if {[catch {exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b ring.sp >ring.log 2>&1} sh $folder}]} {
+        error "ngspice failed, see $folder/ring.log"
+    }
+    set log [file join $folder ring.log]
+    if {[kuntrim::ngspice::ngspice_error $log] ne ""} {
+        error "[kuntrim::ngspice::ngspice_error $log], see $log"
+    }
+    set mhz [dict get [kuntrim::ngspice::figures [viewFile $log] ring_mhz] ring_mhz]
+    file delete -force $folder
+    return $mhz
+}
+
+# the ring at the IDAC that the equations give for a code and crossing,
+# simulated, against the equations' own ring frequency
+proc code_check {corner res code} {
+    set predicted [kuntrim::delay::at_code [model $corner $res] $code]
+    set simulated [ring_run $corner [dict get $predicted idac]]
+    return [list [expr {[dict get $predicted f_ring] / 1e6}] $simulated]
+}
+
+foreach {corner res code} {tt_27 typ 0 tt_27 typ 127} {
+    test ring-code-$corner-$code "the ring at code $code at $corner, res_$res, within 5 % of a transient" -body {
+        lassign [code_check $corner $res $code] predicted simulated
+        set error [percent $predicted $simulated]
+        expr {abs($error) < 5.0 ? "" : [format "predicted %.4f MHz, simulated %.4f MHz, %+.2f %%" \
+            $predicted $simulated $error]}
+    } -result {}
+}
+
+# S of the spread table, from the two crossings that set it, against the ring
+# simulated at the IDAC of the fixed code there
+test spread-2 {the spread between its two binding crossings within 3 % of transients} -body {
+    set spec [kuntrim::spec::load $spec_path]
+    set code [dict get $spec design fixed_code]
+    lassign [code_check ss_27 bcs $code] fast_predicted fast_simulated
+    lassign [code_check ff_125 wcs $code] slow_predicted slow_simulated
+    set predicted [expr {$fast_predicted / $slow_predicted}]
+    set simulated [expr {$fast_simulated / $slow_simulated}]
+    set error [percent $predicted $simulated]
+    expr {abs($error) < 3.0 ? "" : [format "S predicted %.4f, simulated %.4f, %+.2f %%" $predicted $simulated $error]}
+} -result {}
+
 # codes of one crossing
 
 test code-1 {frequency rises through the carry from 63 to 64 and up to the highest code} -body {
