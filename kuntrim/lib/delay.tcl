@@ -49,11 +49,11 @@ proc kuntrim::delay::model {spec lut corner res} {
     set conditions [kuntrim::spec::corner $spec $corner]
     set design [dict get $spec design]
     set vdd [dict get $conditions vdd]
-    if {$vdd > [kuntrim::lut::vmax [kuntrim::lut::load_device $lut sg13_lv_nmos $corner]]} {
-        error "VDD $vdd V of $corner is outside the swept range"
-    }
     set nmos [kuntrim::lut::load_device $lut sg13_lv_nmos $corner]
     set pmos [kuntrim::lut::load_device $lut sg13_lv_pmos $corner]
+    if {$vdd > [kuntrim::lut::vmax $nmos] || $vdd > [kuntrim::lut::vmax $pmos]} {
+        error "VDD $vdd V of $corner is outside the swept range"
+    }
     set r [kuntrim::lut::rppd_ohms [kuntrim::lut::load_rppd $lut] $res [dict get $conditions temp]]
 
     set model [dict create corner $corner res $res vdd $vdd r $r \

@@ -25,6 +25,16 @@ proc kuntrim::spread::crossings {spec lut} {
     return $records
 }
 
+# the highest supply over the crossings with that many units on, and where
+proc kuntrim::spread::supply {records units scale overhead} {
+    set supplies {}
+    foreach record $records {
+        dict set supplies [dict get $record name] [expr {$overhead + [dict get $record iref]
+            + $units * [dict get $record unit] * $scale * (1.0 + [dict get $record share])}]
+    }
+    return [kuntrim::worst $supplies highest]
+}
+
 # S, the base leg B, the typical code and the margins from the records
 proc kuntrim::spread::decide {spec records} {
     set design [dict get $spec design]
@@ -64,19 +74,14 @@ proc kuntrim::spread::decide {spec records} {
     set overhead [expr {[dict get $design overhead_ua] * 1e-6}]
 
     set base ""
-    set supply_base ""
+    set by_margin ""
     for {set b [expr {int(floor($last / ($need - 1.0)))}]} {$b >= $least} {incr b -1} {
         if {($b + $last) / double($b) < $need} {
             continue
         }
-        set supplies {}
-        foreach record $records {
-            dict set supplies [dict get $record name] [expr {$overhead + [dict get $record iref]
-                + ($b + $last) * [dict get $record unit] * $scale * (1.0 + [dict get $record share])}]
-        }
-        lassign [kuntrim::worst $supplies highest] hungry supply
-        if {$supply_base eq ""} {
-            set supply_base $b
+        lassign [supply $records [expr {$b + $last}] $scale $overhead] hungry supply
+        if {$by_margin eq ""} {
+            set by_margin $b
         }
         if {$supply <= $target} {
             set base $b
@@ -107,15 +112,10 @@ proc kuntrim::spread::decide {spec records} {
     set margin_low [expr {(($base + $code) / ($base * $a_fast) - 1.0) * 100.0}]
     set margin_high [expr {(($base + $last) * $a_slow / ($base + $code) - 1.0) * 100.0}]
 
-    set supplies {}
-    foreach record $records {
-        dict set supplies [dict get $record name] [expr {$overhead + [dict get $record iref]
-            + ($base + $last) * [dict get $record unit] * $scale * (1.0 + [dict get $record share])}]
-    }
-    lassign [kuntrim::worst $supplies highest] hungry supply
+    lassign [supply $records [expr {$base + $last}] $scale $overhead] hungry supply
 
     return [dict create spread $spread fast $fast f_fast $f_fast slow $slow f_slow $f_slow \
-        need $need base $base largest_by_margin $supply_base half_step_pct [expr {50.0 / $base}] \
+        need $need base $base largest_by_margin $by_margin half_step_pct [expr {50.0 / $base}] \
         typical_code $code typical $typical_name margin_low_pct $margin_low margin_high_pct $margin_high \
         unit_scale $scale weakest $weakest unit_weakest $unit_weakest unit_typical_na $unit_typical \
         supply_ua [expr {$supply * 1e6}] supply_at $hungry supply_held $supply_held \
