@@ -38,5 +38,5 @@ gives 8.365768e-08 A against 4.136474e-05 A from the operating point at VGS 0.8 
 difference of -99.80 %, and the test requires more than 5 %, ten times the bound of a swept point.
 
 The tables were written by ``tclsh kuntrim/kuntrim.tcl characterize spec/trim_osc.tcl``, and the
-figures above were printed by ``tclsh tests/all.tcl -file compare.test``, which runs the
-characterization itself when a table it reads is missing.
+figures above were printed by ``tclsh tests/all.tcl -file compare.test``, which fails when a
+table it reads is missing (``make test-unit`` builds them first).

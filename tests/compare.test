@@ -9,7 +9,6 @@ lappend auto_path [file join $root kuntrim lib]
 # model sections and temperatures of the corners compared here
 set sections {tt_27 {mos_tt 27} ss_m40 {mos_ss -40}}
 
-# the kuntrim package is loaded inside the tests
 proc lookup {device corner w l vgs vds quantity} {
     package require kuntrim
     set table [kuntrim::lut::load_device $::lut $device $corner]
@@ -19,25 +18,7 @@ proc lookup {device corner w l vgs vds quantity} {
 # one deck in a folder of its own under build/tests, its printed figures back
 proc direct_op {name deck names} {
     package require kuntrim
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set folder [file join $::root build tests compare_$name]
-    file delete -force $folder
-    kuntrim::ngspice::prepare $folder ihp-sg13g2
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set log [file join $folder $name.log]
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $name.sp >& $log}]} {
-        error "ngspice exited with an error, see $log"
-    }
-    set problem [kuntrim::ngspice::ngspice_error $log]
-    if {$problem ne ""} {
-        error "$problem, see $log"
-    }
-    return [kuntrim::ngspice::figures [viewFile $log] $names]
+    return [kuntrim::ngspice::run_one [file join $::root build tests compare_$name] ihp-sg13g2 $name $deck $names]
 }
 
 # id and gm of one transistor; a PMOS sits with source and bulk at 0
@@ -91,11 +72,11 @@ proc missing_tables {} {
     }
 }
 
-test compare-tables {the lookup tables are there, written by characterize when missing} -body {
-    if {[llength [missing_tables]]} {
-        exec env PDK=ihp-sg13g2 tclsh [file join $root kuntrim kuntrim.tcl] characterize $spec_path 2>@1
+test compare-tables {the lookup tables are there} -body {
+    set missing [missing_tables]
+    if {[llength $missing]} {
+        error "no [join $missing {, }] in $lut; run make lut"
     }
-    missing_tables
 } -result {}
 
 # a swept point, where the table holds the run's figure to 7 digits

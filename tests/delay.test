@@ -74,6 +74,18 @@ foreach corner {tt_27 ss_m40 ff_125} {
     } -result {1 1}
 }
 
+# the NMOS diode at VN, its copy and the PMOS diode at VP
+proc mirrors {design} {
+    set lines ""
+    foreach {name drain gate source body type} {
+        vn_diode vn vn 0 0 nmos vp_copy vp vn 0 0 nmos vp_diode vp vp vdd vdd pmos
+    } {
+        append lines "x$name $drain $gate $source $body sg13_lv_$type w=[dict get $design $name w]u"
+        append lines " l=[dict get $design $name l]u ng=1 m=1\n"
+    }
+    return $lines
+}
+
 # the DAC's bias chain in one operating point: rho VDD across rppd, IREF copied
 # into the PB diode of unit fingers, B + n units into the NMOS diode, and the
 # NMOS copy into the PMOS diode
@@ -97,28 +109,14 @@ proc chain_op {corner res code} {
     append deck "fcopy pb 0 vsense 1\n"
     append deck "xpb pb pb vdd vdd sg13_lv_pmos w=[expr {$pb * $unit_w}]u l=[dict get $design unit l]u ng=$pb m=1\n"
     append deck "xdac vn pb vdd vdd sg13_lv_pmos w=[expr {$units * $unit_w}]u l=[dict get $design unit l]u ng=$units m=1\n"
-    foreach {name drain gate source body type} {vn_diode vn vn 0 0 nmos vp_copy vp vn 0 0 nmos vp_diode vp vp vdd vdd pmos} {
-        append deck "x$name $drain $gate $source $body sg13_lv_$type w=[dict get $design $name w]u l=[dict get $design $name l]u ng=1 m=1\n"
-    }
+    append deck [mirrors $design]
     append deck ".control\nop\n"
     append deck "let iref = i(vsense)\nlet idac = @n.xdac.nsg13_lv_pmos\[ids\]\n"
     append deck "let vn = v(vn)\nlet vp = v(vp)\n"
     append deck "print iref idac vn vp\n.endc\n.end\n"
 
     set folder [file join $::root build tests chain_$corner-$res-$code]
-    file delete -force $folder
-    kuntrim::ngspice::prepare $folder ihp-sg13g2
-    set channel [open [file join $folder chain.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b chain.sp >chain.log 2>&1} sh $folder}]} {
-        error "ngspice failed, see $folder/chain.log"
-    }
-    set log [file join $folder chain.log]
-    if {[kuntrim::ngspice::ngspice_error $log] ne ""} {
-        error "[kuntrim::ngspice::ngspice_error $log], see $log"
-    }
-    set figures [kuntrim::ngspice::figures [viewFile $log] {iref idac vn vp}]
+    set figures [kuntrim::ngspice::run_one $folder ihp-sg13g2 chain $deck {iref idac vn vp}]
     file delete -force $folder
     return $figures
 }
@@ -157,9 +155,7 @@ proc ring_run {corner current} {
     append deck ".include cs_stage.spice\n"
     append deck "vdd vdd 0 [dict get $conditions vdd]\n"
     append deck "ibias vdd vn [format %.6e $current]\n"
-    foreach {name drain gate source body type} {vn_diode vn vn 0 0 nmos vp_copy vp vn 0 0 nmos vp_diode vp vp vdd vdd pmos} {
-        append deck "x$name $drain $gate $source $body sg13_lv_$type w=[dict get $design $name w]u l=[dict get $design $name l]u ng=1 m=1\n"
-    }
+    append deck [mirrors $design]
     append deck "x1 vdd 0 vp vn a b cs_stage\nx2 vdd 0 vp vn b c cs_stage\nx3 vdd 0 vp vn c a cs_stage\n"
     append deck ".ic v(a)=0\n.option method=gear\n"
     append deck ".control\ntran 4n 20u 0 4n\n"
@@ -168,20 +164,7 @@ proc ring_run {corner current} {
     append deck "let ring_mhz = 10/(t_last-t_first)/1e6\nprint ring_mhz\n.endc\n.end\n"
 
     set folder [file join $::root build tests ring_$corner-[format %.0f [expr {$current * 1e9}]]]
-    file delete -force $folder
-    kuntrim::ngspice::prepare $folder ihp-sg13g2
-    file copy $netlist $folder
-    set channel [open [file join $folder ring.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c {cd "$1" && exec ngspice -b ring.sp >ring.log 2>&1} sh $folder}]} {
-        error "ngspice failed, see $folder/ring.log"
-    }
-    set log [file join $folder ring.log]
-    if {[kuntrim::ngspice::ngspice_error $log] ne ""} {
-        error "[kuntrim::ngspice::ngspice_error $log], see $log"
-    }
-    set mhz [dict get [kuntrim::ngspice::figures [viewFile $log] ring_mhz] ring_mhz]
+    set mhz [dict get [kuntrim::ngspice::run_one $folder ihp-sg13g2 ring $deck ring_mhz $netlist] ring_mhz]
     file delete -force $folder
     return $mhz
 }

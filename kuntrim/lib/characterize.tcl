@@ -229,13 +229,6 @@ proc kuntrim::characterize::progress {name} {
     flush stdout
 }
 
-proc kuntrim::characterize::read_log {folder name} {
-    set channel [open [file join $folder $name.log]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     variable source
     set source $origin
@@ -267,7 +260,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set rows {}
     set temps [temperatures $spec]
     foreach res [dict get $spec crossings res] {
-        set log [read_log [dict get $folders rppd-$res] rppd-$res]
+        set log [kuntrim::ngspice::log_text [dict get $folders rppd-$res] rppd-$res]
         set index 0
         foreach temp $temps {
             incr index
@@ -285,7 +278,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set unit_current [expr {[dict get $design rho] * [dict get $spec supply] / $r / [dict get $design pb_units]}]
     set folders [kuntrim::ngspice::run_all $runs $kit 1 \
         [list unit_mismatch [mismatch_deck $spec $corner $unit_current]] kuntrim::characterize::progress]
-    set log [read_log [dict get $folders unit_mismatch] unit_mismatch]
+    set log [kuntrim::ngspice::log_text [dict get $folders unit_mismatch] unit_mismatch]
     set figures [mismatch_figures $log]
     set channel [open [file join $lut unit_mismatch.tbl] w]
     puts $channel [generator]

@@ -7,8 +7,9 @@ namespace eval kuntrim::ngspice {
     variable failures {}
 }
 
-# a worker's folder with the kit's .spiceinit on one thread
-proc kuntrim::ngspice::prepare {folder kit} {
+# a worker's folder with the kit's .spiceinit on one thread, and the files
+# that its decks include
+proc kuntrim::ngspice::prepare {folder kit {files {}}} {
     set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
     if {![file isfile $init]} {
         error "the kit $kit has no .spiceinit at $init"
@@ -18,11 +19,14 @@ proc kuntrim::ngspice::prepare {folder kit} {
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
+    foreach path $files {
+        file copy -force $path $folder
+    }
 }
 
 # tasks: a list of name and deck text. Every deck runs in one of the
 # workers' folders; the result maps each name to its folder.
-proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""}} {
+proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""} {files {}}} {
     variable pending
     variable running
     variable results
@@ -47,7 +51,7 @@ proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""}} {
         set count [expr {min($jobs, [llength $tasks] / 2)}]
         for {set worker 1} {$worker <= $count} {incr worker} {
             set folder [file join $base worker$worker]
-            prepare $folder $kit
+            prepare $folder $kit $files
             start $folder $report
         }
         while {$running > 0} {
@@ -106,6 +110,20 @@ proc kuntrim::ngspice::finished {pipe folder name report} {
     }
     start $folder $report
     incr running -1
+}
+
+# one deck in a folder of its own under base, its printed figures back
+proc kuntrim::ngspice::run_one {base kit name deck names {files {}}} {
+    file delete -force $base
+    set folder [dict get [run_all $base $kit 1 [list $name $deck] "" $files] $name]
+    return [figures [log_text $folder $name] $names]
+}
+
+proc kuntrim::ngspice::log_text {folder name} {
+    set channel [open [file join $folder $name.log]]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # ngspice may leave batch mode with status 0 after an error in a control block
