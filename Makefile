@@ -7,8 +7,9 @@ MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 TOOLS := tclsh ngspice xschem magic netgen klayout openvaf signoff
 CELLS := cs_stage dac_unit
+SCHEMATICS := $(CELLS) bias_ref dac
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all tools netlist layout lut spread spread-table unit-mismatch test test-unit signoff clean
@@ -36,9 +37,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools
 	  -o $(abspath $(@D)) -N $(@F) $(<F) >$(abspath $(@D))/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; exit 1; }
 
+build/netlist/dac.spice: xschem/dac_unit.sch xschem/dac_unit.sym
+
 layout: tools $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl | tools
+build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools
 	@mkdir -p build/mag build/gds
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }

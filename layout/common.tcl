@@ -1,5 +1,6 @@
 namespace eval kuntrim {
     namespace path {::tcl::mathop ::tcl::mathfunc}
+    variable sizes_file [file join [file dirname [file dirname [file normalize [info script]]]] sizes trim_osc.tcl]
 
     # kit rules that sg13g2::ruleset leaves out. Magic grows pSD 0.18 round
     # p-diffusion, so side_margin keeps pSD.b (0.31) to an abutting cell's pSD.
@@ -138,6 +139,28 @@ proc kuntrim::port_label {name index layer area} {
     select area label
     port make $index
     select clear
+}
+
+# a cell's sizes from the file that kuntrim size writes, by extracted name
+proc kuntrim::cell_sizes {cell} {
+    variable sizes_file
+    set path $sizes_file
+    set channel [open $path]
+    set body {}
+    foreach line [split [read $channel] \n] {
+        if {![string match #* [string trim $line]]} {
+            append body $line \n
+        }
+    }
+    close $channel
+    if {![dict exists $body cells $cell]} {
+        error "$path sizes no cell $cell"
+    }
+    set sizes {}
+    dict for {name size} [dict get $body cells $cell] {
+        dict set sizes X$name [dict filter $size key w l]
+    }
+    return $sizes
 }
 
 proc kuntrim::build_cell {name draw sizes} {

@@ -1,13 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set sizes {
-    XMPS {w 3 l 2}
-    XMPI {w 1 l 0.13}
-    XMNI {w 0.5 l 0.13}
-    XMNS {w 1 l 2}
-    XMCP {w 2 l 1.8}
-    XMCN {w 2 l 1.8}
-}
+set sizes [kuntrim::cell_sizes cs_stage]
 
 proc kuntrim::cs_stage_draw {sizes} {
     set well [rule sub_surround]

@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set sizes {
-    XMU {w 0.5 l 15}
-}
+set sizes [kuntrim::cell_sizes dac_unit]
 
 proc kuntrim::dac_unit_draw {sizes} {
     set well [rule sub_surround]

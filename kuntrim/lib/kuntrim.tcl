@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {spec worst ngspice characterize lut delay spread} {
+foreach part {spec worst ngspice characterize lut delay spread schematic size} {
     source [file join $kuntrim::lib $part.tcl]
 }
 
@@ -20,6 +20,7 @@ commands:
   frequency SPEC CORNER RES ?CODE?    the delay equations' output frequency, every code or one
   ring SPEC CORNER                    the delay equations' ring frequency of the ring bench
   spread SPEC                         frequency spread over the crossings and the base leg
+  size SPEC                           sizes/NAME.tcl and the sizes in the xschem schematics
   help                                this text; every command also takes --help}
 
     proc main {args} {
@@ -39,6 +40,7 @@ commands:
         frequency command_frequency
         ring command_ring
         spread command_spread
+        size command_size
     }
 
     # options of one command; --help prints its usage
@@ -163,6 +165,45 @@ commands:
                 "kuntrim spread -table [dict get $opts table] [lindex $args 0]"
         }
         return
+    }
+
+    proc command_size {args} {
+        variable root
+        set opts [options size SPEC args [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"] \
+            [list sizes.arg "" "sizes file to write (default: sizes/NAME.tcl of the project)"] \
+            [list xschem.arg [file join $root xschem] "folder of the schematics to write"]]]
+        arity size $args 1 1 SPEC
+        set spec [spec::load [lindex $args 0]]
+        set source [shown [lindex $args 0]]
+        set path [dict get $opts sizes]
+        if {$path eq ""} {
+            set path [file join $root sizes [dict get $spec name].tcl]
+        }
+        set relative [shown $path]
+
+        # the devices do not depend on the sizing, so a schematic that lacks
+        # one or has one too many is refused before the long part
+        set design [dict get $spec design]
+        size::check_schematics [size::cells $spec $design [dict get $design base_units] \
+            [dict get $design pb_units]] [dict get $opts xschem] $relative
+
+        set result [size::run $spec [dict get $opts lut] [list puts stderr]]
+        set sizes [size::sizes $spec $result]
+        size::write_schematics $sizes [dict get $opts xschem] $relative
+        size::write_file $path [size::format_sizes $sizes $source]
+        puts [size::report $result]
+        return
+    }
+
+    # a path as the project names it, from its root where it lies inside
+    proc shown {path} {
+        variable root
+        set full [file normalize $path]
+        if {[string first $root/ $full] == 0} {
+            return [string range $full [string length $root/] end]
+        }
+        return $path
     }
 
     proc default_jobs {} {

@@ -196,6 +196,16 @@ proc kuntrim::spec::check_design {design} {
         number $device w [list design $key] 0.1 1000
         number $device l [list design $key] 0.1 100
     }
+    set switch [subdict $design switch design]
+    number $switch w {design switch} 0.1 1000
+    number $switch l {design switch} 0.1 100
+    set reference [subdict $design reference design]
+    foreach key {segment limiter bias tail input mirror gain load miller follower enable clamp inverter_p inverter_n} {
+        set device [subdict $reference $key {design reference}]
+        number $device w [list design reference $key] 0.1 1000
+        number $device l [list design reference $key] 0.1 1000
+    }
+    integer $reference limiters {design reference} 1 16
     set stage [subdict $design stage design]
     foreach key {MPS MPI MNI MNS MCP MCN} {
         set device [subdict $stage $key {design stage}]

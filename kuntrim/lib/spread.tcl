@@ -36,7 +36,9 @@ proc kuntrim::spread::supply {records units scale overhead} {
 }
 
 # S, the base leg B, the typical code and the margins from the records
-proc kuntrim::spread::decide {spec records} {
+# a scale of 1 takes the unit currents as they are, where the design's
+# PB diode is already sized; otherwise the weakest unit is scaled to its least
+proc kuntrim::spread::decide {spec records {scale ""}} {
     set design [dict get $spec design]
     set margin [dict get $design margin]
     set bits [dict get $spec trim_bits]
@@ -69,7 +71,9 @@ proc kuntrim::spread::decide {spec records} {
 
     # units of the minimum current at the weakest crossing, the supply at the highest code
     lassign [kuntrim::worst $units lowest] weakest unit_weakest
-    set scale [expr {[dict get $design unit_min_na] * 1e-9 / $unit_weakest}]
+    if {$scale eq ""} {
+        set scale [expr {[dict get $design unit_min_na] * 1e-9 / $unit_weakest}]
+    }
     set target [expr {[dict get $design supply_target_ua] * 1e-6}]
     set overhead [expr {[dict get $design overhead_ua] * 1e-6}]
 

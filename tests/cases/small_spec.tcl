@@ -37,6 +37,24 @@ design {
         MCP {w 2   l 1.8}
         MCN {w 2   l 1.8}
     }
+    switch     {w 0.5 l 0.5}
+    reference {
+        segment    {w 0.5 l 250}
+        limiter    {w 0.5 l 50}
+        limiters   4
+        bias       {w 1   l 4}
+        tail       {w 0.5 l 4}
+        input      {w 0.5 l 4}
+        mirror     {w 0.5 l 10}
+        gain       {w 1   l 10}
+        load       {w 0.5 l 4}
+        miller     {w 14  l 14}
+        follower   {w 4   l 1}
+        enable     {w 2   l 0.13}
+        clamp      {w 0.5 l 0.5}
+        inverter_p {w 1   l 0.13}
+        inverter_n {w 0.5 l 0.13}
+    }
     supply_target_ua 15
     unit_min_na      30
     margin           1.15

@@ -1,0 +1,523 @@
+namespace eval kuntrim::schematic {
+    variable kinds {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos rppd rhigh rsil cap_cmim}
+    variable powers {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15}
+}
+
+proc kuntrim::schematic::bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc kuntrim::schematic::line_at {text offset} {
+    return [expr {[regexp -all \n [string range $text 0 $offset-1]] + 1}]
+}
+
+# spice numbers in um
+
+# text: a value with an optional scale factor, in m. Returns the value in um,
+# or an empty string when the text is not a number above 0.
+proc kuntrim::schematic::micrometres {text} {
+    variable powers
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?(meg|mil|[tgkmunpf])?$} \
+            $text -> mantissa exponent scale]} {
+        return ""
+    }
+    set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
+    set scale [string tolower $scale]
+
+    # build the decimal text so that 0.5e-6 gives exactly 0.5
+    if {$scale eq "mil"} {
+        set value [expr {double("${mantissa}e$exponent") * 25.4}]
+    } else {
+        set power [expr {$scale eq "" ? 0 : [dict get $powers $scale]}]
+        set value [expr {double("${mantissa}e[expr {$exponent + $power + 6}]")}]
+    }
+    if {!($value > 0) || $value == Inf} {
+        return ""
+    }
+    return [plain $value]
+}
+
+# the shortest decimal that reads back as the same double, without an exponent
+proc kuntrim::schematic::plain {value} {
+    set text [expr {double($value)}]
+    if {![regexp {^(-?)([0-9]+)(?:\.([0-9]*))?(?:e([+-]?[0-9]+))?$} $text -> sign whole fraction exponent]} {
+        error "cannot write $value as a decimal"
+    }
+    set digits $whole$fraction
+    set point [expr {[string length $whole] + ($exponent eq "" ? 0 : [scan $exponent %d])}]
+    set digits [string trimright $digits 0]
+    set trimmed [string trimleft $digits 0]
+    incr point [expr {[string length $trimmed] - [string length $digits]}]
+    set digits $trimmed
+    if {$digits eq ""} {
+        return 0
+    }
+    set count [string length $digits]
+    if {$point <= 0} {
+        return ${sign}0.[string repeat 0 [expr {-$point}]]$digits
+    }
+    if {$point >= $count} {
+        return $sign$digits[string repeat 0 [expr {$point - $count}]]
+    }
+    return $sign[string range $digits 0 $point-1].[string range $digits $point end]
+}
+
+# a size from the caller, a plain number in um, as micrometres gives it
+proc kuntrim::schematic::size_value {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || !($number > 0) || $number == Inf} {
+        return ""
+    }
+    return [micrometres [plain $number]u]
+}
+
+proc kuntrim::schematic::fingers {text} {
+    if {![regexp {^[1-9][0-9]*$} $text]} {
+        return ""
+    }
+    return $text
+}
+
+# a value of w, l or ng from a schematic or a netlist, or an empty string
+proc kuntrim::schematic::reading {key text} {
+    if {$key eq "ng"} {
+        return [fingers $text]
+    }
+    return [micrometres $text]
+}
+
+proc kuntrim::schematic::expected {key} {
+    if {$key eq "ng"} {
+        return "a whole number above 0"
+    }
+    return "a number above 0"
+}
+
+# reading the schematic
+
+# the end of the brace block that opens at offset; xschem escapes \, { and } inside
+proc kuntrim::schematic::block_end {text offset path} {
+    if {![regexp -start [expr {$offset + 1}] -indices {\A(?:[^\\\}]|\\.)*\}} $text found]} {
+        error "$path:[line_at $text $offset]: a brace that is never closed"
+    }
+    return [lindex $found 1]
+}
+
+# offset just past the end of the line, stepping over brace blocks
+proc kuntrim::schematic::record_end {text offset path} {
+    while {[regexp -start $offset -indices {[\n\{]} $text found]} {
+        set offset [lindex $found 0]
+        if {[string index $text $offset] eq "\n"} {
+            return [expr {$offset + 1}]
+        }
+        set offset [expr {[block_end $text $offset $path] + 1}]
+    }
+    return [string length $text]
+}
+
+# attributes of a block from first to last, as key, value and the span of the value in the file.
+# As in xschem, space, tab, newline and ; separate attributes, and a quote or a backslash
+# keeps a separator inside a value.
+proc kuntrim::schematic::attributes {text first last} {
+    # characters without the file's escapes, and where each begins and ends in the file
+    set characters {}
+    set starts {}
+    set ends {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set character [string index $text $index]
+        if {$character eq "\r"} {
+            continue
+        }
+        set start $index
+        if {$character eq "\\"} {
+            incr index
+            set character [string index $text $index]
+        }
+        lappend characters $character
+        lappend starts $start
+        lappend ends $index
+    }
+    lappend characters ""
+    lappend starts [expr {$last + 1}]
+    lappend ends [expr {$last + 1}]
+
+    set result {}
+    set state begin
+    set quote 0
+    set escape 0
+    set key ""
+    set previous ""
+    foreach character $characters start $starts end $ends {
+        set space [expr {$character in {" " "\t" "\n" ";" ""}}]
+        if {$state in {begin key_end} && !$space && $character ne "="} {
+            if {$state eq "key_end"} {
+                lappend result [list $key "" {}]
+            }
+            set state key
+            set key ""
+        } elseif {$state eq "key" && $space && !$quote && !$escape} {
+            set state key_end
+        } elseif {$state in {key key_end} && $character eq "="} {
+            set state separator
+        } elseif {$state eq "separator" && !$space} {
+            set state value
+            set value ""
+            set value_start $start
+        } elseif {$state eq "value" && $space && !$quote && !$escape} {
+            lappend result [list $key $value [list $value_start $previous]]
+            set state begin
+        }
+        if {$character eq "\"" && !$escape} {
+            set quote [expr {!$quote}]
+        }
+        if {$state eq "key"} {
+            append key $character
+        } elseif {$state eq "value" && ($escape || $character ni {"\\" "\""})} {
+            append value $character
+        }
+        set escape [expr {$character eq "\\" && !$escape}]
+        set previous $end
+    }
+    if {$state in {key_end separator}} {
+        lappend result [list $key "" {}]
+    } elseif {$state eq "value"} {
+        error "a quote that is never closed"
+    }
+    return $result
+}
+
+proc kuntrim::schematic::unescape {text} {
+    return [regsub -all {\\(.)} $text {\1}]
+}
+
+# the kit's devices of a schematic, in file order: name, symbol, line and per key its value and span
+proc kuntrim::schematic::scan_devices {path} {
+    variable kinds
+    if {![file isfile $path]} {
+        error "no schematic $path"
+    }
+    set text [bytes $path]
+    set devices {}
+    set names {}
+    set embedded 0
+    set offset 0
+    while {[regexp -start $offset -indices {\S} $text found]} {
+        set offset [lindex $found 0]
+        set tag [string index $text $offset]
+        if {$tag eq "\["} {
+            incr embedded
+        } elseif {$tag eq "\]"} {
+            incr embedded -1
+        }
+        if {$tag ne "C" || $embedded > 0} {
+            set offset [record_end $text [expr {$offset + 1}] $path]
+            continue
+        }
+
+        # C {symbol} x y rotation flip {attributes}
+        set line [line_at $text $offset]
+        if {![regexp -start [expr {$offset + 1}] -indices {\A\s*\{} $text found]} {
+            error "$path:$line: a component without its symbol"
+        }
+        set open [lindex $found 1]
+        set close [block_end $text $open $path]
+        set symbol [encoding convertfrom utf-8 [unescape [string range $text $open+1 $close-1]]]
+        set placement {\s+[-+0-9.eE]+\s+[-+0-9.eE]+\s+[0-9]+\s+[0-9]+\s+\{}
+        if {![regexp -start [expr {$close + 1}] -indices \\A$placement $text found]} {
+            error "$path:$line: $symbol lacks its place or its attributes"
+        }
+        set open [lindex $found 1]
+        set close [block_end $text $open $path]
+        set offset [record_end $text [expr {$close + 1}] $path]
+
+        if {![regexp {(?:^|/)sg13g2_pr/([a-z0-9_]+)\.sym$} $symbol -> kind] || $kind ni $kinds} {
+            continue
+        }
+        if {[catch {attributes $text [expr {$open + 1}] [expr {$close - 1}]} pairs]} {
+            error "$path:$line: $symbol: $pairs"
+        }
+        set values {}
+        foreach pair $pairs {
+            lassign $pair key value span
+            if {$key ni {name w l ng}} {
+                continue
+            }
+            if {[dict exists $values $key]} {
+                error "$path:$line: $symbol has $key= twice"
+            }
+            dict set values $key [list [encoding convertfrom utf-8 $value] $span]
+        }
+        if {![dict exists $values name] || [lindex [dict get $values name] 0] eq ""} {
+            error "$path:$line: $symbol has no name="
+        }
+        set name [lindex [dict get $values name] 0]
+        if {$name in $names} {
+            error "$path:$line: a second device named $name"
+        }
+        lappend names $name
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                error "$path:$line: $name has no $key="
+            }
+        }
+        dict unset values name
+        dict for {key entry} $values {
+            set value [lindex $entry 0]
+            set number [reading $key $value]
+            if {$number eq ""} {
+                error "$path:$line: $name has $key='$value', which is not [expected $key]"
+            }
+            dict set values $key [linsert $entry 1 $number]
+        }
+        lappend devices [dict create name $name symbol $symbol line $line values $values]
+    }
+    return [list $text $devices]
+}
+
+# path: an xschem schematic. Returns a dict of instance name to symbol, w and l in um,
+# and ng where the instance has it.
+proc kuntrim::schematic::devices {path} {
+    set result {}
+    foreach device [lindex [scan_devices $path] 1] {
+        set entry [dict create symbol [dict get $device symbol]]
+        foreach key {w l ng} {
+            if {[dict exists $device values $key]} {
+                dict set entry $key [lindex [dict get $device values $key] 1]
+            }
+        }
+        dict set result [dict get $device name] $entry
+    }
+    return $result
+}
+
+# writing sizes
+
+# sizes: a dict of instance name to w and l in um and an optional ng. The source and the cell
+# name the sizes in messages. Returns the instances whose sizes changed.
+proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
+    if {$cell eq ""} {
+        set cell [file rootname [file tail $path]]
+    }
+    lassign [scan_devices $path] text devices
+    if {[catch {dict size $sizes}]} {
+        error "$source: the sizes of $cell are not a dict"
+    }
+
+    # both ways before anything is written
+    set names {}
+    foreach device $devices {
+        lappend names [dict get $device name]
+    }
+    dict for {name size} $sizes {
+        if {$name ni $names} {
+            error "$source sizes $name in $cell, which $path does not have"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $sizes $name]} {
+            error "$path has $name in $cell, which $source does not size"
+        }
+    }
+
+    set edits {}
+    set changed {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set size [dict get $sizes $name]
+        if {[catch {dict size $size}]} {
+            error "$source sizes $name in $cell with '$size', which is not a dict of w, l and ng"
+        }
+        foreach key [dict keys $size] {
+            if {$key ni {w l ng}} {
+                error "$source sizes $name in $cell with $key, which is not one of w, l and ng"
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $size $key]} {
+                error "$source sizes $name in $cell without $key"
+            }
+        }
+        if {[dict exists $size ng] && ![dict exists $device values ng]} {
+            error "$source gives ng to $name in $cell, which has no ng= in $path"
+        }
+
+        set edited 0
+        dict for {key given} $size {
+            if {$key eq "ng"} {
+                set number [fingers $given]
+                set new $number
+            } else {
+                set number [size_value $given]
+                set new ${number}u
+            }
+            if {$number eq ""} {
+                error "$source sizes $name in $cell with $key '$given', which is not [expected $key]"
+            }
+            lassign [dict get $device values $key] - old span
+            if {$number == $old} {
+                continue
+            }
+            lappend edits [list {*}$span $new]
+            set edited 1
+        }
+        if {$edited} {
+            lappend changed $name
+        }
+    }
+
+    # edits from the end of the file, so earlier spans stay put
+    set result $text
+    foreach edit [lsort -integer -decreasing -index 0 $edits] {
+        lassign $edit first last new
+        set result [string replace $result $first $last $new]
+    }
+    if {$result eq $text} {
+        return {}
+    }
+
+    # a file beside the schematic, renamed over it, so a failed write leaves it whole
+    set temporary $path.[pid].new
+    set channel [open $temporary wb]
+    if {[catch {puts -nonewline $channel $result; close $channel} message]} {
+        catch {close $channel}
+        file delete $temporary
+        error "cannot write $path: $message"
+    }
+    if {[catch {
+        file attributes $temporary -permissions [file attributes $path -permissions]
+        file rename -force $temporary $path
+    } message]} {
+        file delete $temporary
+        error "cannot write $path: $message"
+    }
+    return $changed
+}
+
+# reading the netlist
+
+# the netlist's logical lines with the number of their first line
+proc kuntrim::schematic::spice_lines {path} {
+    set lines {}
+    set number 0
+    foreach line [split [bytes $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$path:$number: a continuation line without a line to continue"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# path: a SPICE netlist that xschem wrote. Returns a dict of subcircuit name to a dict of
+# instance name to model, w and l in um and ng where given. Devices outside any
+# subcircuit go under an empty name.
+proc kuntrim::schematic::netlist_sizes {path} {
+    variable kinds
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    set result {}
+    set open {}
+    set control 0
+    foreach entry [spice_lines $path] {
+        lassign $entry number line
+
+        # inline comments as ngspice reads them
+        regsub {;.*$} $line "" line
+        regsub {\s\$\s.*$} $line "" line
+        regsub -all {\s*=\s*} $line = line
+        set words [regexp -all -inline {(?:[^\s{}']+|\{[^\}]*\}|'[^']*')+} $line]
+        set first [string tolower [lindex $words 0]]
+
+        if {$control} {
+            if {$first eq ".endc"} {
+                set control 0
+            }
+            continue
+        }
+        switch -- $first {
+            .control {
+                set control 1
+                continue
+            }
+            .subckt {
+                set subcircuit [lindex $words 1]
+                if {$subcircuit eq ""} {
+                    error "$path:$number: .subckt without a name"
+                }
+                if {[dict exists $result $subcircuit]} {
+                    error "$path:$number: a second .subckt $subcircuit"
+                }
+                dict set result $subcircuit {}
+                lappend open $subcircuit
+                continue
+            }
+            .ends {
+                if {[llength $open] == 0} {
+                    error "$path:$number: .ends without .subckt"
+                }
+                set open [lrange $open 0 end-1]
+                continue
+            }
+        }
+        if {$first eq "" || [string match .* $first]} {
+            continue
+        }
+
+        # nodes and model come before the first parameter
+        set name [lindex $words 0]
+        set model ""
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $word -> key value]} {
+                set key [string tolower $key]
+                if {$key in {w l ng} && [dict exists $parameters $key]} {
+                    error "$path:$number: $name has $key= twice"
+                }
+                dict set parameters $key $value
+            } elseif {[dict size $parameters] == 0} {
+                set model $word
+            }
+        }
+        if {[string tolower $model] ni $kinds} {
+            continue
+        }
+
+        set device [dict create model $model]
+        foreach key {w l ng} {
+            if {![dict exists $parameters $key]} {
+                if {$key eq "ng"} {
+                    continue
+                }
+                error "$path:$number: $name has no $key="
+            }
+            set value [dict get $parameters $key]
+            set size [reading $key $value]
+            if {$size eq ""} {
+                error "$path:$number: $name has $key='$value', which is not [expected $key]"
+            }
+            dict set device $key $size
+        }
+        set subcircuit [expr {[llength $open] ? [lindex $open end] : ""}]
+        if {[dict exists $result $subcircuit $name]} {
+            error "$path:$number: a second device $name in [expr {$subcircuit eq "" ? "the top level" : $subcircuit}]"
+        }
+        dict set result $subcircuit $name $device
+    }
+    if {[llength $open]} {
+        error "$path: .subckt [lindex $open end] has no .ends"
+    }
+    return $result
+}

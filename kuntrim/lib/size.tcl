@@ -1,0 +1,329 @@
+# device sizes of trim_osc from the spread and the delay equations, and the
+# sizes file that the schematics and the layout scripts read
+
+namespace eval kuntrim::size {
+    variable grid 0.01
+    variable passes 4
+    variable iterations 30
+    variable cells {cs_stage dac_unit dac bias_ref}
+}
+
+# the shortest text of a size on the grid
+proc kuntrim::size::text {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text in {"" - -0}} {
+        return 0
+    }
+    return $text
+}
+
+proc kuntrim::size::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# equal segments for the divider: the fewest whose tap gives rho
+proc kuntrim::size::segments {rho} {
+    for {set total 2} {$total <= 12} {incr total} {
+        set bottom [expr {round($rho * $total)}]
+        if {$bottom >= 1 && $bottom < $total && abs($bottom - $rho * $total) < 1e-9} {
+            return [list $total $bottom]
+        }
+    }
+    error "rho $rho is no tap of 12 or fewer equal segments"
+}
+
+proc kuntrim::size::device {size {ng ""}} {
+    set result [dict create w [text [dict get $size w]] l [text [dict get $size l]]]
+    if {$ng ne ""} {
+        dict set result ng $ng
+    }
+    return $result
+}
+
+# a leg of unit fingers: the unit's finger width, count fingers
+proc kuntrim::size::fingers {unit count} {
+    return [dict create w [text [expr {[dict get $unit w] * $count}]] \
+        l [text [dict get $unit l]] ng $count]
+}
+
+# every cell's devices, by schematic instance name, from a sized design
+proc kuntrim::size::cells {spec design base pb} {
+    set bits [dict get $spec trim_bits]
+    set reference [dict get $design reference]
+    set unit [dict get $design unit]
+    lassign [segments [dict get $design rho]] total bottom
+
+    set stage {}
+    foreach name {MPS MPI MNI MNS MCP MCN} {
+        dict set stage $name [device [dict get $design stage $name] 1]
+    }
+
+    set dac [dict create MBASE [fingers $unit $base]]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set dac MS$bit [device [dict get $design switch] 1]
+    }
+    dict set dac MDN [device [dict get $design vn_diode] 1]
+    dict set dac MCOPY [device [dict get $design vp_copy] 1]
+    dict set dac MDP [device [dict get $design vp_diode] 1]
+
+    set bias {}
+    dict set bias MINVP [device [dict get $reference inverter_p] 1]
+    dict set bias MINVN [device [dict get $reference inverter_n] 1]
+    dict set bias MEN [device [dict get $reference enable] 1]
+    for {set index 1} {$index <= $total} {incr index} {
+        dict set bias RD$index [device [dict get $reference segment]]
+    }
+    for {set index 1} {$index <= [dict get $reference limiters]} {incr index} {
+        dict set bias MLIM$index [device [dict get $reference limiter] 1]
+    }
+    foreach {name role} {MBIAS bias MTAIL tail MINF input MINR input MLD mirror MLO mirror
+            MGAIN gain MLOAD load MF follower MCLB clamp MCLO clamp MCLP clamp} {
+        dict set bias $name [device [dict get $reference $role] 1]
+    }
+    dict set bias CC [device [dict get $reference miller]]
+    dict set bias RREF [device [dict get $design rppd]]
+    dict set bias MPB [fingers $unit $pb]
+
+    return [dict create cs_stage $stage dac_unit [dict create MU [device $unit 1]] \
+        dac $dac bias_ref $bias]
+}
+
+proc kuntrim::size::with_design {spec base pb load} {
+    dict set spec design base_units $base
+    dict set spec design pb_units $pb
+    foreach name {MCP MCN} {
+        dict set spec design stage $name l $load
+    }
+    return $spec
+}
+
+# output frequency at a code of the typical crossing for a load length
+proc kuntrim::size::typical_frequency {spec lut code load} {
+    dict set spec design stage MCP l $load
+    dict set spec design stage MCN l $load
+    set model [kuntrim::delay::model $spec $lut [kuntrim::spec::typical $spec] typ]
+    return [dict get [kuntrim::delay::at_code $model $code] f]
+}
+
+# the load length that puts the typical code on the target; longer is slower
+proc kuntrim::size::load_length {spec lut code low high} {
+    variable iterations
+    set target [dict get $spec target_hz]
+    set f_low [typical_frequency $spec $lut $code $low]
+    set f_high [typical_frequency $spec $lut $code $high]
+    if {$f_low < $target || $f_high > $target} {
+        error [format "no load length in %g..%g um puts code %d on %.4f MHz (%.4f to %.4f MHz)" \
+            $low $high $code [expr {$target / 1e6}] [expr {$f_low / 1e6}] [expr {$f_high / 1e6}]]
+    }
+    for {set step 0} {$step < $iterations && $high - $low > 1e-4} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[typical_frequency $spec $lut $code $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [snap [expr {0.5 * ($low + $high)}]]
+}
+
+# the swept lengths that bound both load devices
+proc kuntrim::size::load_span {spec} {
+    set low 0.0
+    set high 1e9
+    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        set lengths [lsort -real [dict get $spec sweep $device lengths]]
+        set low [expr {max($low, [lindex $lengths 0])}]
+        set high [expr {min($high, [lindex $lengths end])}]
+    }
+    return [list $low $high]
+}
+
+# B from the spread of the starting design, then the PB diode that holds the
+# weakest unit at its least current, then the load that centres the typical
+# code; the spread is taken again with each new design until nothing moves
+proc kuntrim::size::run {spec lut {log ""}} {
+    variable passes
+    set design [dict get $spec design]
+    set least [expr {[dict get $design unit_min_na] * 1e-9}]
+
+    set start [kuntrim::spread::decide $spec [kuntrim::spread::crossings $spec $lut]]
+    set pb [expr {int(floor([dict get $design pb_units] / [dict get $start unit_scale] + 1e-9))}]
+    if {$pb < 1} {
+        error "no PB diode keeps the weakest unit at [dict get $design unit_min_na] nA"
+    }
+    set base [dict get $start base]
+    set load [dict get $design stage MCP l]
+    lassign [load_span $spec] low high
+
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set sized [with_design $spec $base $pb $load]
+        set result [kuntrim::spread::decide $sized [kuntrim::spread::crossings $sized $lut] 1.0]
+        if {[dict get $result unit_weakest] < $least * (1 - 1e-9)} {
+            error [format "the weakest unit carries %.2f nA at %s, under its least of %g nA" \
+                [expr {[dict get $result unit_weakest] * 1e9}] [dict get $result weakest] \
+                [dict get $design unit_min_na]]
+        }
+        set next_base [dict get $result base]
+        set code [dict get $result typical_code]
+        set next_load [load_length [with_design $spec $next_base $pb $load] $lut $code $low $high]
+        if {$log ne ""} {
+            {*}$log [format "size: pass %d B %d pb %d code %d load %s um" \
+                $pass $next_base $pb $code [text $next_load]]
+        }
+        if {$next_base == $base && abs($next_load - $load) < 1e-6} {
+            dict set result load $load
+            dict set result pb_units $pb
+            dict set result start $start
+            dict set result spec $sized
+            return $result
+        }
+        set base $next_base
+        set load $next_load
+    }
+    error "the sizes did not settle in $passes passes (B $base, load $load um)"
+}
+
+proc kuntrim::size::sizes {spec result} {
+    set design [dict get $result spec design]
+    lassign [segments [dict get $design rho]] total bottom
+    return [dict create \
+        rho [dict get $design rho] \
+        segments [dict create total $total bottom $bottom] \
+        base_units [dict get $result base] \
+        pb_units [dict get $result pb_units] \
+        typical_code [dict get $result typical_code] \
+        cells [cells $spec $design [dict get $result base] [dict get $result pb_units]]]
+}
+
+proc kuntrim::size::format_sizes {sizes source} {
+    set lines [list "# written by kuntrim size $source; the schematics and layout scripts read it" ""]
+    foreach key {rho segments base_units pb_units typical_code} {
+        lappend lines [format "%-13s %s" $key [list [dict get $sizes $key]]]
+    }
+    lappend lines "" "cells \{"
+    foreach cell [dict keys [dict get $sizes cells]] {
+        lappend lines "    $cell \{"
+        dict for {name size} [dict get $sizes cells $cell] {
+            lappend lines [format "        %-6s %s" $name [list $size]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc kuntrim::size::write_file {path text} {
+    if {[file isfile $path]} {
+        set channel [open $path]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            return 0
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return 1
+}
+
+# a sizes file back as a dict, refused when a cell or a size is missing
+proc kuntrim::size::load {path} {
+    variable cells
+    if {![file isfile $path]} {
+        error "sizes: no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trim $line]]} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        error "sizes: $path is not a dict"
+    }
+    foreach key {rho segments base_units pb_units typical_code cells} {
+        if {![dict exists $body $key]} {
+            error "sizes: $path has no $key"
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $body cells $cell]} {
+            error "sizes: $path has no cell $cell"
+        }
+        dict for {name size} [dict get $body cells $cell] {
+            foreach key {w l} {
+                if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
+                    error "sizes: $path: $cell $name has no number $key"
+                }
+            }
+        }
+    }
+    return $body
+}
+
+# every size has its device in the schematic, and every device its size
+proc kuntrim::size::check_schematic {path devices sizes_name cell} {
+    set drawn [kuntrim::schematic::devices $path]
+    foreach name [dict keys $devices] {
+        if {![dict exists $drawn $name]} {
+            error "$sizes_name sizes $name in $cell, which $path does not have"
+        }
+    }
+    foreach name [dict keys $drawn] {
+        if {![dict exists $devices $name]} {
+            error "$path has $name, which $sizes_name does not size"
+        }
+    }
+}
+
+proc kuntrim::size::check_schematics {cells folder sizes_name} {
+    dict for {cell devices} $cells {
+        check_schematic [file join $folder $cell.sch] $devices $sizes_name $cell
+    }
+}
+
+# the schematics of every sized cell take their sizes; all are checked
+# before any is written
+proc kuntrim::size::write_schematics {sizes folder sizes_name} {
+    set changed {}
+    check_schematics [dict get $sizes cells] $folder $sizes_name
+    dict for {cell devices} [dict get $sizes cells] {
+        set path [file join $folder $cell.sch]
+        foreach name [kuntrim::schematic::write $path $devices $sizes_name $cell] {
+            lappend changed $cell.$name
+        }
+    }
+    return $changed
+}
+
+proc kuntrim::size::report {result} {
+    set start [dict get $result start]
+    set lines {}
+    lappend lines [format "S_start = %.4f" [dict get $start spread]]
+    lappend lines "B_start = [dict get $start base]"
+    lappend lines [format "S = %.4f" [dict get $result spread]]
+    lappend lines "S_fastest = [dict get $result fast]"
+    lappend lines "S_slowest = [dict get $result slow]"
+    lappend lines "B = [dict get $result base]"
+    lappend lines "pb_units = [dict get $result pb_units]"
+    lappend lines "load_l_um = [text [dict get $result load]]"
+    lappend lines "typical_code = [dict get $result typical_code]"
+    lappend lines [format "margin_low_pct = %.2f" [dict get $result margin_low_pct]]
+    lappend lines [format "margin_high_pct = %.2f" [dict get $result margin_high_pct]]
+    lappend lines [format "idd_highest_code_ua = %.3f" [dict get $result supply_ua]]
+    lappend lines "idd_highest_code_at = [dict get $result supply_at]"
+    lappend lines [format "unit_min_na = %.2f" [expr {[dict get $result unit_weakest] * 1e9}]]
+    lappend lines "unit_min_at = [dict get $result weakest]"
+    lappend lines [format "unit_typical_na = %.2f" [dict get $result unit_typical_na]]
+    if {![dict get $result supply_held]} {
+        lappend lines "note: no base of [dict get $result base] units or more keeps the supply under its target"
+    }
+    return [join $lines \n]
+}

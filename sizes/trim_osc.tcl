@@ -1,0 +1,62 @@
+# written by kuntrim size spec/trim_osc.tcl; the schematics and layout scripts read it
+
+rho           0.25
+segments      {total 4 bottom 1}
+base_units    69
+pb_units      30
+typical_code  44
+
+cells {
+    cs_stage {
+        MPS    {w 3 l 2 ng 1}
+        MPI    {w 1 l 0.13 ng 1}
+        MNI    {w 0.5 l 0.13 ng 1}
+        MNS    {w 1 l 2 ng 1}
+        MCP    {w 2 l 1.8 ng 1}
+        MCN    {w 2 l 1.8 ng 1}
+    }
+    dac_unit {
+        MU     {w 0.5 l 15 ng 1}
+    }
+    dac {
+        MBASE  {w 34.5 l 15 ng 69}
+        MS0    {w 0.5 l 0.5 ng 1}
+        MS1    {w 0.5 l 0.5 ng 1}
+        MS2    {w 0.5 l 0.5 ng 1}
+        MS3    {w 0.5 l 0.5 ng 1}
+        MS4    {w 0.5 l 0.5 ng 1}
+        MS5    {w 0.5 l 0.5 ng 1}
+        MS6    {w 0.5 l 0.5 ng 1}
+        MDN    {w 4 l 2 ng 1}
+        MCOPY  {w 1 l 2 ng 1}
+        MDP    {w 3 l 2 ng 1}
+    }
+    bias_ref {
+        MINVP  {w 1 l 0.13 ng 1}
+        MINVN  {w 0.5 l 0.13 ng 1}
+        MEN    {w 2 l 0.13 ng 1}
+        RD1    {w 0.5 l 250}
+        RD2    {w 0.5 l 250}
+        RD3    {w 0.5 l 250}
+        RD4    {w 0.5 l 250}
+        MLIM1  {w 0.5 l 50 ng 1}
+        MLIM2  {w 0.5 l 50 ng 1}
+        MLIM3  {w 0.5 l 50 ng 1}
+        MLIM4  {w 0.5 l 50 ng 1}
+        MBIAS  {w 1 l 4 ng 1}
+        MTAIL  {w 0.5 l 4 ng 1}
+        MINF   {w 0.5 l 4 ng 1}
+        MINR   {w 0.5 l 4 ng 1}
+        MLD    {w 0.5 l 10 ng 1}
+        MLO    {w 0.5 l 10 ng 1}
+        MGAIN  {w 1 l 10 ng 1}
+        MLOAD  {w 0.5 l 4 ng 1}
+        MF     {w 4 l 1 ng 1}
+        MCLB   {w 0.5 l 0.5 ng 1}
+        MCLO   {w 0.5 l 0.5 ng 1}
+        MCLP   {w 0.5 l 0.5 ng 1}
+        CC     {w 14 l 14}
+        RREF   {w 0.5 l 577}
+        MPB    {w 15 l 15 ng 30}
+    }
+}

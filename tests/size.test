@@ -1,0 +1,218 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
+set spec_path [file join $root spec trim_osc.tcl]
+set sizes_path [file join $root sizes trim_osc.tcl]
+set lut [file join $root build lut]
+set scratch [file join $root build tests size]
+file delete -force $scratch
+file mkdir $scratch
+
+set spec [kuntrim::spec::load $spec_path]
+set sizes [kuntrim::size::load $sizes_path]
+
+proc bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the project's schematics in a scratch folder, one of them changed
+proc schematics {name {cell ""} {changes {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob [file join $::root xschem *.sch] [file join $::root xschem *.sym]] {
+        file copy $path $folder
+    }
+    if {$cell ne ""} {
+        set path [file join $folder $cell.sch]
+        set text [bytes $path]
+        set changed [string map $changes $text]
+        if {$changed eq $text} {
+            error "schematics $name: the changes $changes do not apply to $cell"
+        }
+        set channel [open $path wb]
+        puts -nonewline $channel $changed
+        close $channel
+    }
+    return $folder
+}
+
+proc same_numbers {a b} {
+    expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-12)}
+}
+
+# sizes of the drawn devices that differ from the sizes file
+proc differences {drawn cell expected prefix} {
+    set found {}
+    dict for {name size} $expected {
+        if {![dict exists $drawn $prefix$name]} {
+            lappend found "$cell: $prefix$name missing"
+            continue
+        }
+        foreach key {w l ng} {
+            if {![dict exists $size $key]} {
+                continue
+            }
+            if {![dict exists $drawn $prefix$name $key]} {
+                lappend found "$cell: $prefix$name has no $key"
+            } elseif {![same_numbers [dict get $drawn $prefix$name $key] [dict get $size $key]]} {
+                lappend found "$cell: $prefix$name $key [dict get $drawn $prefix$name $key], sized [dict get $size $key]"
+            }
+        }
+    }
+    foreach name [dict keys $drawn] {
+        if {![dict exists $expected [string range $name [string length $prefix] end]]} {
+            lappend found "$cell: $name is not sized"
+        }
+    }
+    return $found
+}
+
+# divider and number forms
+
+test size-1 {the fewest equal segments whose tap gives rho} {
+    list [kuntrim::size::segments 0.25] [kuntrim::size::segments [expr {1 / 3.0}]] \
+        [kuntrim::size::segments 0.3]
+} {{4 1} {3 1} {10 3}}
+
+test size-2 {a rho that no divider of twelve segments gives is refused} -body {
+    kuntrim::size::segments 0.123
+} -returnCodes error -result "rho 0.123 is no tap of 12 or fewer equal segments"
+
+test size-3 {sizes are written in their shortest form} {
+    lmap value {0.13 36.5 577.0 2.0000001 0.0} {kuntrim::size::text $value}
+} {0.13 36.5 577 2 0}
+
+# devices of a design
+
+test size-4 {the base leg and the PB diode are unit fingers} {
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
+    list [dict get $cells dac MBASE] [dict get $cells bias_ref MPB] [dict get $cells dac_unit MU]
+} {{w 34.5 l 15 ng 69} {w 15 l 15 ng 30} {w 0.5 l 15 ng 1}}
+
+test size-5 {one switch a bit, one segment a quarter of rho's divider, one limiter each} {
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
+    list [lsort [lsearch -all -inline -glob [dict keys [dict get $cells dac]] MS*]] \
+        [lsort [lsearch -all -inline -glob [dict keys [dict get $cells bias_ref]] RD*]] \
+        [lsort [lsearch -all -inline -glob [dict keys [dict get $cells bias_ref]] MLIM*]]
+} {{MS0 MS1 MS2 MS3 MS4 MS5 MS6} {RD1 RD2 RD3 RD4} {MLIM1 MLIM2 MLIM3 MLIM4}}
+
+# refusals against the schematics
+
+test size-6 {a size that the schematic lacks is refused, naming the size and the schematic} -body {
+    set folder [schematics lacking bias_ref {{name=MCLP} {name=MCLQ}}]
+    set before [bytes [file join $folder dac.sch]]
+    set code [catch {exec {*}$kuntrim size -lut $lut -sizes [file join $scratch lacking.tcl] \
+        -xschem $folder $spec_path 2>@1} message]
+    list $code [string match "*build/tests/size/lacking.tcl sizes MCLP in bias_ref, which [file join $folder bias_ref.sch] does not have*" $message] \
+        [file exists [file join $scratch lacking.tcl]] [expr {[bytes [file join $folder dac.sch]] eq $before}]
+} -result {1 1 0 1}
+
+test size-7 {a schematic device that the sizes lack is refused, naming both} -body {
+    set folder [schematics extra dac [list "C \{sg13g2_pr/sg13_lv_pmos.sym\} 160 40" \
+        "C \{sg13g2_pr/sg13_lv_nmos.sym\} 400 40 0 0 \{name=MDQ w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X\}\nC \{sg13g2_pr/sg13_lv_pmos.sym\} 160 40"]]
+    set code [catch {exec {*}$kuntrim size -lut $lut -sizes [file join $scratch extra.tcl] \
+        -xschem $folder $spec_path 2>@1} message]
+    list $code [string match "*[file join $folder dac.sch] has MDQ, which build/tests/size/extra.tcl does not size*" $message] \
+        [file exists [file join $scratch extra.tcl]]
+} -result {1 1 0}
+
+test size-8 {no schematic is written while another one is refused} -body {
+    set folder [schematics partial bias_ref {{name=MCLP} {name=MCLQ}}]
+    set cells [dict get $sizes cells]
+    dict set cells cs_stage MCP w 2.5
+    set before [bytes [file join $folder cs_stage.sch]]
+    set code [catch {kuntrim::size::write_schematics [dict create cells $cells] $folder sizes/trim_osc.tcl} message]
+    list $code [expr {[bytes [file join $folder cs_stage.sch]] eq $before}]
+} -result {1 1}
+
+test size-9 {a sizes file without a cell, or not a dict, is refused} -body {
+    set broken [file join $scratch broken.tcl]
+    set channel [open $broken w]
+    puts $channel [string map {"dac_unit \{" "dac_cell \{"} [bytes $sizes_path]]
+    close $channel
+    set garbled [file join $scratch garbled.tcl]
+    set channel [open $garbled w]
+    puts $channel "rho 0.25 cells \{"
+    close $channel
+    list [catch {kuntrim::size::load $broken} first] $first \
+        [catch {kuntrim::size::load $garbled} second] $second \
+        [catch {kuntrim::size::load [file join $scratch none.tcl]} third] $third
+} -result [list 1 "sizes: [file join $scratch broken.tcl] has no cell dac_unit" \
+    1 "sizes: [file join $scratch garbled.tcl] is not a dict" \
+    1 "sizes: no file [file join $scratch none.tcl]"]
+
+# the committed views hold the committed sizes
+
+test size-10 {every schematic device carries its size from sizes/trim_osc.tcl} -body {
+    set found {}
+    dict for {cell expected} [dict get $sizes cells] {
+        set drawn [kuntrim::schematic::devices [file join $root xschem $cell.sch]]
+        set drawn [dict map {name entry} $drawn {dict remove $entry symbol}]
+        lappend found {*}[differences $drawn $cell $expected ""]
+    }
+    join $found \n
+} -result {}
+
+test size-11 {every netlist device carries its size from sizes/trim_osc.tcl} -body {
+    set found {}
+    dict for {cell expected} [dict get $sizes cells] {
+        set path [file join $root build netlist $cell.spice]
+        if {![file isfile $path]} {
+            error "no $path; run make netlist"
+        }
+        set drawn [dict get [kuntrim::schematic::netlist_sizes $path] $cell]
+        set drawn [dict filter $drawn script {name entry} {expr {[dict get $entry model] ne ""}}]
+        set drawn [dict map {name entry} $drawn {dict remove $entry model}]
+        lappend found {*}[differences $drawn $cell $expected X]
+    }
+    join $found \n
+} -result {}
+
+test size-12 {a netlist with one length off is caught} -body {
+    set path [file join $root build netlist cs_stage.spice]
+    set drawn [dict get [kuntrim::schematic::netlist_sizes $path] cs_stage]
+    set drawn [dict map {name entry} $drawn {dict remove $entry model}]
+    dict set drawn XMCP l 1.9
+    differences $drawn cs_stage [dict get $sizes cells cs_stage] X
+} -result {{cs_stage: XMCP l 1.9, sized 1.8}}
+
+# the sizing itself
+
+test size-13 {a fresh kuntrim size leaves the sizes file and the schematics as committed} -body {
+    set folder [schematics fresh]
+    set fresh [file join $scratch fresh.tcl]
+    exec {*}$kuntrim size -lut $lut -sizes $fresh -xschem $folder $spec_path 2>@1
+    set found {}
+    if {[bytes $fresh] ne [bytes $sizes_path]} {
+        lappend found sizes/trim_osc.tcl
+    }
+    foreach path [glob [file join $root xschem *.sch]] {
+        if {[bytes $path] ne [bytes [file join $folder [file tail $path]]]} {
+            lappend found [file tail $path]
+        }
+    }
+    join $found " "
+} -result {}
+
+test size-14 {the unit at the typical crossing is IREF over the PB fingers within 2 %} -body {
+    set model [kuntrim::delay::model [kuntrim::size::with_design $spec [dict get $sizes base_units] \
+        [dict get $sizes pb_units] [dict get $sizes cells cs_stage MCP l]] $lut tt_27 typ]
+    set unit [dict get [kuntrim::delay::at_code $model [dict get $sizes typical_code]] unit]
+    set hand [expr {[dict get $spec design rho] * 1.2 / [dict get $model r] / [dict get $sizes pb_units]}]
+    set error [expr {($unit / $hand - 1.0) * 100.0}]
+    if {abs($error) > 2.0} {
+        return [format "unit %.3f nA, hand %.3f nA, %+.2f %%" [expr {$unit * 1e9}] [expr {$hand * 1e9}] $error]
+    }
+    return ok
+} -result ok
+
+cleanupTests
