@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS) bias_ref dac
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table unit-mismatch test test-unit signoff clean
+.PHONY: all tools netlist layout lut spread spread-table size study unit-mismatch test test-unit signoff clean
 
 all: netlist layout
 
@@ -65,6 +65,14 @@ spread: lut
 # the committed table of doc/, held to a fresh one by tests/delay.test
 spread-table: lut
 	$(KUNTRIM) spread -table doc/spread_table.rst $(SPEC)
+
+# sizes/trim_osc.tcl and the schematics' sizes, held to a fresh run by tests/size.test
+size: lut
+	$(KUNTRIM) size $(SPEC)
+
+# the three references of doc/reference_study.rst
+study: build/netlist/cs_stage.spice build/netlist/bias_ref.spice
+	tclsh benches/study/run.tcl
 
 # the kit's .spiceinit beside the deck, on one thread, in a folder of its own
 MISMATCH_DIR ?= build/unit_mismatch

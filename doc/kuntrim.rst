@@ -15,10 +15,12 @@ frequency    output frequency of the delay equations, by code   standard output
 ring         the ring bench of doc/ring_bench.rst, predicted    standard output
 spread       frequency spread over the crossings, base leg      standard output, and with
              and typical code                                   ``-table`` an rst table
+size         every device's W, L and ng, B, the PB diode and    sizes/trim_osc.tcl and the
+             the ring's load length                             xschem schematics
 ============ ================================================== ==========================
 
 The code is one namespace a stage under kuntrim/lib/ (spec, ngspice, characterize, lut, delay,
-spread, worst), loaded as the package ``kuntrim``. Tests call the stages without the command
+spread, worst, schematic, size), loaded as the package ``kuntrim``. Tests call the stages without the command
 line.
 
 Specification dict
@@ -235,6 +237,59 @@ alone allows B = 157, and the supply target holds it to 73 (14.99 uA at ff_m40 w
 which leaves a half step of 0.685 % at code 0, a typical code of 45, and margins of 42.2 % at
 code 0 and 41.2 % at code 127. These figures come from the starting design. The sizing of the
 unit current, the mirror ratio and the load follows.
+
+Sizing
+------
+
+``kuntrim size spec/trim_osc.tcl`` turns the spread into device sizes. It starts from the
+spread of the starting design, which scales the unit so that the weakest crossing carries
+exactly 30 nA. The PB diode is drawn from unit fingers, and the unit current is IREF over their
+number, so the diode gets the largest whole number of fingers that keeps the weakest unit at
+30 nA or more. With that diode the spread is taken again at the units' own currents, which gives
+B and the typical code. The length of the ring's MOS loads (MCP and MCN, one length for both) is
+then found by bisection on the delay equations, so that the typical code at tt_27 with res_typ
+gives the target frequency, and is rounded to 10 nm. The spread is taken once more with the new
+design, and the passes repeat until B and the load length stay put (at most four). The
+divider has the fewest equal segments whose tap gives rho.
+
+The other sizes come from the design dict: the ring stage, the unit, the VN and VP diodes, the
+DAC's switches and the reference's devices. The base leg and the PB diode are drawn with the
+unit's finger width (w = n x 0.5 um, ng = n), because a wide single finger mirrors short of its
+width ratio.
+
+``kuntrim size`` writes sizes/trim_osc.tcl, a dict of cells and instance names with w, l and ng
+in um, and then writes W, L and ng into xschem/cs_stage.sch, dac_unit.sch, dac.sch and
+bias_ref.sch. Only those values change in a schematic, and a schematic whose text would not
+change is not written. Every schematic is checked before any is written, and before the sizing
+runs. A size whose device the schematic lacks, or a kit device that the sizes file does not
+name, is refused with a message naming both. The layout scripts of cs_stage and dac_unit read
+their sizes from the same file (``kuntrim::cell_sizes`` in layout/common.tcl).
+
+The run of ``kuntrim size spec/trim_osc.tcl`` on this machine took 53 s on one core and gave:
+
+=================================== ===================================
+Figure                              Value
+=================================== ===================================
+S of the starting design, its B     1.3648, 73
+PB diode                            30 fingers (w = 15 um, l = 15 um)
+S with that diode                   1.3446 (ss_27/res_bcs to ff_125/res_wcs)
+Base leg B                          69 (w = 34.5 um, ng = 69)
+Typical code                        44
+Margins at code 0 and code 127      45.04 % and 45.65 %
+Supply at code 127, highest         14.97 uA at ff_m40/res_bcs
+Weakest unit                        30.50 nA at ss_125/res_wcs
+Unit at tt_27, res_typ              34.26 nA
+Load length (MCP, MCN)              1.8 um, unchanged
+=================================== ===================================
+
+B falls from 73 to 69 because the diode's whole fingers leave the weakest unit at 30.5 nA
+rather than 30 nA, and the supply target then allows four units fewer. The bisection's length
+rounds to the 1.8 um of the starting design, at which the typical code 44 predicts 1.503 MHz at
+tt_27 (a 10 nm step moves it by 0.6 %). The predicted range at tt_27 with res_typ is 0.926 MHz at
+code 0 to 2.615 MHz at code 127. tests/size.test runs ``kuntrim size`` into a scratch folder and requires the sizes file and
+every schematic to come out byte for byte as committed, holds the schematics and the netlists
+of ``make netlist`` to the sizes file, and compares the typical unit current with IREF over the
+PB fingers (within 2 %).
 
 Worst corner
 ------------

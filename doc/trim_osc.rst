@@ -8,8 +8,11 @@ devices of a three-stage current-starved ring at 3 MHz through an NMOS and a PMO
 restorer squares the ring's edges and a toggle flip-flop divides them by two into CLK and CLKB.
 kuntrim chooses B from its own spread table.
 
-Only the ring stage (cs_stage) and the DAC unit (dac_unit) are built so far. Their first sizes
-are in doc/first_sizes.rst and the bench of a bare ring in doc/ring_bench.rst.
+The current path is drawn in xschem from the reference to the ring's bias: bias_ref, dac,
+dac_unit and cs_stage. The edge restorer, the flip-flop and the top cell are not drawn yet.
+Every size comes from sizes/trim_osc.tcl, which ``kuntrim size`` writes (doc/kuntrim.rst). Only
+cs_stage and dac_unit have layouts so far. The first hand sizes are in doc/first_sizes.rst, the
+bench of a bare ring in doc/ring_bench.rst and the reference's bench in doc/reference.rst.
 
 ========= ========= ==============================================================
 Port      Direction Description
@@ -32,7 +35,41 @@ cs_stage VDD VSS VP VN   current-starved inverter between a PMOS source at
          IN OUT          VP and an NMOS sink at VN, with a complementary
                          MOS load on OUT
 dac_unit VDD PB OUT      one PMOS mirror unit, gate on the DAC's bias bus
+dac      VDD VSS PB      base leg of B unit fingers, 127 dac_unit instances
+         TRIM[6:0] VN VP in seven legs, one NMOS switch a leg, the NMOS
+                         diode that sets VN and the copy into the PMOS
+                         diode that sets VP
+bias_ref VDD VSS EN PB   divider of four rhigh segments, two-stage OTA,
+                         NMOS follower on rppd, PB diode of unit fingers,
+                         EN switches
 ======== =============== ==================================================
+
+DAC
+---
+
+Each code leg is a set of dac_unit instances whose drains meet at a node of their own, and one
+NMOS switch of 0.5/0.5 um a leg, gated by its TRIM bit, joins that node to VN. The base leg has
+no switch and goes straight to VN. The switches sit on the drain side, where their drop only
+takes a little of the units' headroom, and an off switch sees its gate about VN below its source,
+so it leaks far less than a PMOS switch would. The legs are vectored instances in the schematic
+(XU6[63:0] and so on), which xschem writes as 127 separate instances. The MSB's switch drops about
+15 mV at ss_m40 with all legs on, and the off switches at ff_125 add 0.13 units at code 0 in a
+prototype run, against the 5 % of a unit that each may leak.
+
+Reference
+---------
+
+bias_ref forces VDD/4 from the divider across the rppd resistor. The divider is four equal
+rhigh segments of 0.5/250 um, switched at the top by a PMOS. The OTA has a PMOS input pair,
+because the inputs sit at 0.3 V, and two stages. A one-stage OTA reached a loop gain of only 30
+to 60 at these currents, which left IREF 2 to 3 % low and corner-dependent. The Miller capacitor
+(MIM, 14 x 14 um) runs from the first stage's output to the follower's source rather than to the
+second stage's output, so the follower buffers it and the right-half-plane zero moves away. The
+tail and the second stage's load are biased from a PMOS diode whose current is set by four
+series NMOS of 0.5/50 um with their gates on EN. That branch has no zero-current state, so the
+loop needs no start-up circuit. EN low opens the divider, stops the bias branch, pulls BP and PB
+to VDD and the OTA's output to VSS, so the follower and every DAC leg are off. The figures are
+in doc/reference.rst.
 
 Trim range at the resistor corners
 ----------------------------------
