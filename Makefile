@@ -90,7 +90,7 @@ test: test-unit signoff
 test-unit: tools lut netlist
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: all lut
 	signoff run signoff/trim_osc.toml
 
 clean:

@@ -17,8 +17,10 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
 `make netlist` and `make layout` build one view each, and `make unit-mismatch` runs the fixed-seed
 Monte Carlo of the DAC unit (doc/monte_carlo.rst). `make lut` runs `kuntrim characterize`, the
 device, rppd and mismatch sweeps, into build/lut, `make spread` prints the frequency spread and
-the base leg, and `make spread-table` rewrites doc/spread_table.rst. `make test-unit` runs the
-unit tests alone. Nothing under build/ is committed.
+the base leg, and `make spread-table` rewrites doc/spread_table.rst. `make size` runs
+`kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics, and `make
+study` the comparison of references in doc/reference_study.rst. `make test-unit` runs the unit
+tests alone. Nothing under build/ is committed.
 
 ## kuntrim
 
@@ -28,6 +30,7 @@ unit tests alone. Nothing under build/ is committed.
     tclsh kuntrim/kuntrim.tcl frequency spec/trim_osc.tcl CORNER RES_CORNER ?CODE?
     tclsh kuntrim/kuntrim.tcl ring spec/trim_osc.tcl CORNER
     tclsh kuntrim/kuntrim.tcl spread spec/trim_osc.tcl
+    tclsh kuntrim/kuntrim.tcl size spec/trim_osc.tcl
 
 The specification dict is spec/trim_osc.tcl. doc/kuntrim.rst describes the commands, the tables
 and the delay equations.
@@ -70,5 +73,6 @@ tool it can't find.
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | kuntrim/ | the kuntrim command and its stages under kuntrim/lib/ |
 | spec/ | the specification dict |
+| sizes/ | every device size, written by `kuntrim size` |
 | doc/ | design notes, bench results and the design review |
 | tests/ | unit tests (tcltest) and their cases |
