@@ -4,8 +4,10 @@ First sizes of cs_stage and dac_unit
 The first sizes of the ring stage and the DAC unit come from the hand calculation below. It
 starts from the design targets of the oscillator: a ring at 3.0 MHz at the typical corner and the
 typical code, a unit current of at least 30 nA and a unit mismatch of at most 2 % (one sigma).
-kuntrim's own sizing will replace these figures. Its delay equations predict the ring bench of
-these sizes within 3 % (doc/kuntrim.rst).
+``kuntrim size`` has since replaced the currents with its own (a base of 69 units, a typical
+code of 44 and a unit of 34.3 nA at tt_27) and kept the device sizes of this page, which its
+delay equations centre at 1.503 MHz (doc/kuntrim.rst). The delay equations predict the ring
+bench of these sizes within 3 %.
 
 Currents
 --------
