@@ -56,6 +56,7 @@ cells {
         MCLO   {w 0.5 l 0.5 ng 1}
         MCLP   {w 0.5 l 0.5 ng 1}
         CC     {w 14 l 14}
+        RZ     {w 0.5 l 200}
         RREF   {w 0.5 l 577}
         MPB    {w 15 l 15 ng 30}
     }

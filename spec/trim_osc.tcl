@@ -54,8 +54,9 @@ design {
     }
     switch     {w 0.5 l 0.5}
 
-    # ratiometric reference: divider of equal rhigh segments, two-stage OTA
-    # with its tail biased by a long-channel branch, follower on rppd
+    # ratiometric reference: divider of equal rhigh segments, two-stage Miller
+    # OTA with an rhigh nulling resistor, tail biased by a long-channel branch,
+    # follower on rppd
     reference {
         segment    {w 0.5 l 250}
         limiter    {w 0.5 l 50}
@@ -67,6 +68,7 @@ design {
         gain       {w 1   l 10}
         load       {w 0.5 l 4}
         miller     {w 14  l 14}
+        nulling    {w 0.5 l 200}
         follower   {w 4   l 1}
         enable     {w 2   l 0.13}
         clamp      {w 0.5 l 0.5}

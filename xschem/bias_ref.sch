@@ -264,8 +264,19 @@ l=14u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -70 0 1 {name=l77 lab=X}
-C {lab_pin.sym} 720 -10 0 1 {name=l78 lab=VR}
+C {lab_pin.sym} 720 -70 0 1 {name=l77 lab=XZ}
+C {lab_pin.sym} 720 -10 0 1 {name=l78 lab=OUT}
+C {sg13g2_pr/rhigh.sym} 640 -40 0 0 {name=RZ
+w=0.5u
+l=200u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 640 -70 0 1 {name=l79 lab=X}
+C {lab_pin.sym} 640 -10 0 1 {name=l80 lab=XZ}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MPB
 l=15u
 w=15u
@@ -274,10 +285,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -430 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 980 -400 0 0 {name=l80 lab=PB}
-C {lab_pin.sym} 1020 -370 0 1 {name=l81 lab=PB}
-C {lab_pin.sym} 1020 -400 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 1020 -430 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 980 -400 0 0 {name=l82 lab=PB}
+C {lab_pin.sym} 1020 -370 0 1 {name=l83 lab=PB}
+C {lab_pin.sym} 1020 -400 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -400 0 0 {name=MCLP
 l=0.5u
 w=0.5u
@@ -286,10 +297,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -430 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1140 -400 0 0 {name=l84 lab=EN}
-C {lab_pin.sym} 1180 -370 0 1 {name=l85 lab=PB}
-C {lab_pin.sym} 1180 -400 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 1180 -430 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1140 -400 0 0 {name=l86 lab=EN}
+C {lab_pin.sym} 1180 -370 0 1 {name=l87 lab=PB}
+C {lab_pin.sym} 1180 -400 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -280 0 0 {name=MF
 l=1u
 w=4u
@@ -298,10 +309,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -310 0 1 {name=l87 lab=PB}
-C {lab_pin.sym} 980 -280 0 0 {name=l88 lab=OUT}
-C {lab_pin.sym} 1020 -250 0 1 {name=l89 lab=VR}
-C {lab_pin.sym} 1020 -280 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 1020 -310 0 1 {name=l89 lab=PB}
+C {lab_pin.sym} 980 -280 0 0 {name=l90 lab=OUT}
+C {lab_pin.sym} 1020 -250 0 1 {name=l91 lab=VR}
+C {lab_pin.sym} 1020 -280 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1020 -160 0 0 {name=RREF
 w=0.5u
 l=577u
@@ -311,5 +322,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1020 -190 0 1 {name=l91 lab=VR}
-C {lab_pin.sym} 1020 -130 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1020 -190 0 1 {name=l93 lab=VR}
+C {lab_pin.sym} 1020 -130 0 1 {name=l94 lab=VSS}

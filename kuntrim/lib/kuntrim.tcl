@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {spec worst ngspice characterize lut delay spread schematic size} {
+foreach part {spec worst ngspice characterize lut delay spread schematic size header reference} {
     source [file join $kuntrim::lib $part.tcl]
 }
 

@@ -83,6 +83,7 @@ proc kuntrim::size::cells {spec design base pb} {
         dict set bias $name [device [dict get $reference $role] 1]
     }
     dict set bias CC [device [dict get $reference miller]]
+    dict set bias RZ [device [dict get $reference nulling]]
     dict set bias RREF [device [dict get $design rppd]]
     dict set bias MPB [fingers $unit $pb]
 

@@ -200,7 +200,7 @@ proc kuntrim::spec::check_design {design} {
     number $switch w {design switch} 0.1 1000
     number $switch l {design switch} 0.1 100
     set reference [subdict $design reference design]
-    foreach key {segment limiter bias tail input mirror gain load miller follower enable clamp inverter_p inverter_n} {
+    foreach key {segment limiter bias tail input mirror gain load miller nulling follower enable clamp inverter_p inverter_n} {
         set device [subdict $reference $key {design reference}]
         number $device w [list design reference $key] 0.1 1000
         number $device l [list design reference $key] 0.1 1000

@@ -49,6 +49,7 @@ design {
         gain       {w 1   l 10}
         load       {w 0.5 l 4}
         miller     {w 14  l 14}
+        nulling    {w 0.5 l 200}
         follower   {w 4   l 1}
         enable     {w 2   l 0.13}
         clamp      {w 0.5 l 0.5}

@@ -1,0 +1,570 @@
+# the reference bench, bias_ref with the DAC on its gate bus
+
+namespace eval kuntrim::reference {
+    # EN is low until en_time. The run is judged settled when both signals
+    # stay within rest_band of their last value over the last rest seconds.
+    variable en_time 2e-6
+    variable stop_time 30e-6
+    variable step 4e-9
+    variable band 0.01
+    variable rest 8e-6
+    variable rest_band 0.001
+
+    variable codes {0 63 64 127}
+    variable sections {typ bcs wcs}
+
+    # name, instance path and type of every current the bench reads
+    variable currents {
+        iref    xref.xmf    nmos
+        unit    xdac.xu0.xmu pmos
+        base    xdac.xmbase pmos
+        idac    xdac.xmdn   nmos
+        divider xref.xmen   pmos
+        bias    xref.xmbias pmos
+        tail    xref.xmtail pmos
+        load    xref.xmload pmos
+    }
+
+    # loop breaks, each the device whose gate is opened and the net that the
+    # gate leaves, whose return gives the loop gain
+    variable breaks {
+        input    {XMINF VR}
+        follower {XMF OUT}
+    }
+
+    variable errors {
+        {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?![ \t]*=).*$}
+        {(?n)^.*\yerror:.*$}
+        {(?n)^.*simulation\(s\) aborted.*$}
+        {(?n)^.*interrupted due to error.*$}
+        {(?n)^.*[Tt]imestep too small.*$}
+        {(?n)^.*no such command.*$}
+        {(?n)^.*[Nn]o such vector.*$}
+        {(?n)^.*is not a valid .* line, ignored.*$}
+        {(?n)^Undefined parameter.*$}
+        {(?n)^.*Unable to open.*$}
+        {(?n)^Too (few|many) parameters for subcircuit.*$}
+        {(?n)^.*doAnalyses: .*$}
+        {(?n)^.*failed!.*$}
+    }
+}
+
+proc kuntrim::reference::probe {name} {
+    variable currents
+    foreach {key path type} $currents {
+        if {$key eq $name} {
+            return "@n.$path.nsg13_lv_$type\[ids\]"
+        }
+    }
+    error "no current named $name"
+}
+
+# supply, EN, the trim code and the two cells
+proc kuntrim::reference::circuit {code en} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "code '$code' is not in 0..127"
+    }
+    set lines "vdd vdd 0 {vdd}\nven en 0 $en\n"
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        append lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
+    }
+    append lines "xref vdd 0 en pb bias_ref\n"
+    append lines "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
+    return $lines
+}
+
+proc kuntrim::reference::includes {header netlists} {
+    set lines ".include $header\n"
+    foreach path $netlists {
+        append lines ".include $path\n"
+    }
+    return $lines
+}
+
+proc kuntrim::reference::set_code {code} {
+    set lines ""
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        append lines "alter vtrim$bit dc=[expr {($code >> $bit) & 1 ? "\$vdd_level" : 0}]\n"
+    }
+    return $lines
+}
+
+# operating points at code 127, where every current is read, and at the
+# other codes, where only IDAC is
+proc kuntrim::reference::op_deck {header netlists} {
+    variable codes
+    set deck "* reference operating points\n"
+    append deck [includes $header $netlists]
+    append deck [circuit 127 "{vdd}"]
+    append deck ".control\nop\n"
+    append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
+    set names {}
+    foreach name {iref unit base divider bias tail load} {
+        append deck "let $name = [probe $name]\n"
+        lappend names $name
+    }
+    append deck "let idac_127 = [probe idac]\nlet vr = v(xref.vr)\n"
+    append deck "print [join $names] idac_127 vr\n"
+    foreach code $codes {
+        if {$code == 127} {
+            continue
+        }
+        append deck [set_code $code] "op\n"
+        append deck "let idac_$code = [probe idac]\nprint idac_$code\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc kuntrim::reference::op_names {} {
+    variable codes
+    set names {iref unit base divider bias tail load vr}
+    foreach code $codes {
+        lappend names idac_$code
+    }
+    return $names
+}
+
+# IREF alone, for the header copies of the other resistor sections
+proc kuntrim::reference::iref_deck {header netlists} {
+    set deck "* reference current at one resistor section\n"
+    append deck [includes $header $netlists]
+    append deck [circuit 127 "{vdd}"]
+    append deck ".control\nop\n"
+    append deck "let iref = [probe iref]\nprint iref\n.endc\n.end\n"
+    return $deck
+}
+
+# a copy of the netlist whose bias_ref has one gate opened. A large inductor
+# keeps the operating point and a large capacitor brings in the ac drive.
+proc kuntrim::reference::open_netlist {text break} {
+    variable breaks
+    if {![dict exists $breaks $break]} {
+        error "no loop break named $break"
+    }
+    lassign [dict get $breaks $break] device net
+    set count [regexp -all -nocase -line {^\.subckt[ \t]+bias_ref[ \t]} $text]
+    if {$count != 1} {
+        error "the netlist holds $count subcircuits bias_ref, not one"
+    }
+    set start [lindex [regexp -inline -indices -nocase -line {^\.subckt[ \t]+bias_ref[ \t].*$} $text] 0 0]
+    if {![regexp -indices -nocase -line -start $start {^\.ends\y.*$} $text ends]} {
+        error "the subcircuit bias_ref has no .ends"
+    }
+    set body [string range $text $start [expr {[lindex $ends 0] - 1}]]
+    foreach name {VLOOP INJECT LBREAK CBREAK VINJECT} {
+        if {[regexp -nocase "\\y$name\\y" $body]} {
+            error "bias_ref already uses the name $name"
+        }
+    }
+    set lines [split [string trimright $body \n] \n]
+    set found {}
+    foreach index [lsearch -all -regexp -nocase $lines "^$device\[ \t\]"] {
+        lappend found $index
+    }
+    if {[llength $found] != 1} {
+        error "bias_ref holds [llength $found] devices $device, not one"
+    }
+    set index [lindex $found 0]
+    set words [regexp -all -inline {\S+} [lindex $lines $index]]
+    if {![string equal -nocase [lindex $words 2] $net]} {
+        error "the gate of $device is [lindex $words 2], not $net"
+    }
+    lset words 2 VLOOP
+    lset lines $index [join $words]
+    lappend lines "LBREAK $net VLOOP 1e9" "CBREAK VLOOP INJECT 1" "VINJECT INJECT VSS dc 0 ac 1" ""
+    return [string range $text 0 [expr {$start - 1}]][join $lines \n][string range $text [lindex $ends 0] end]
+}
+
+# loop gain T = -v(return) / v(vloop), phase unwrapped
+proc kuntrim::reference::ac_deck {header netlists break} {
+    variable breaks
+    set net [string tolower [lindex [dict get $breaks $break] 1]]
+    set deck "* reference loop gain, opened at the gate on $net\n"
+    append deck [includes $header $netlists]
+    append deck [circuit 127 "{vdd}"]
+    append deck ".control\nop\nac dec 20 1 10g\n"
+    append deck "let loop = -v(xref.$net)/v(xref.vloop)\n"
+    append deck "let loop_db = db(loop)\nlet loop_phase = 180/pi*cph(loop)\n"
+    append deck "meas ac gain_low find loop_db at=1\n"
+    append deck "meas ac unity when loop_db=0 cross=last\n"
+    append deck "meas ac phase_unity find loop_phase at=unity\n"
+    append deck "let loop_gain_db = gain_low\nlet unity_hz = unity\nlet phase_margin = 180 + phase_unity\n"
+    append deck "print loop_gain_db unity_hz phase_margin\n.endc\n.end\n"
+    return $deck
+}
+
+# EN rises at en_time with the typical code on TRIM, and VR and IDAC are
+# written to the data file. With EN low at ss_m40 the sparse solver stops on "timestep
+# too small" at the supply's branch within the first microsecond, and KLU does not.
+proc kuntrim::reference::tran_deck {header netlists code data} {
+    variable en_time
+    variable stop_time
+    variable step
+    set deck "* reference start-up from EN\n"
+    append deck [includes $header $netlists]
+    append deck [circuit $code "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})"]
+    append deck ".option method=gear klu\n.control\n"
+    append deck "save v(xref.vr) [probe idac]\n"
+    append deck "tran $step $stop_time 0 $step\n"
+    append deck "wrdata $data v(xref.vr) [probe idac]\n.endc\n.end\n"
+    return $deck
+}
+
+# the log of a run, refused for any error line, with each name printed once
+# as a finite number
+proc kuntrim::reference::read_log {text names} {
+    variable errors
+    foreach pattern $errors {
+        if {[regexp $pattern $text line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -nocase -line "^\[ \t\]*$name\[ \t\]*=\[ \t\]*(\\S*)(.*)\$" $text]
+        if {[llength $found] == 0} {
+            error "the log lacks $name"
+        }
+        if {[llength $found] > 3} {
+            error "the log prints $name [expr {[llength $found] / 3}] times"
+        }
+        lassign $found - value rest
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf || [string trim $rest] ne ""} {
+            error "the log gives $name as '[string trim "$value$rest"]', not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# time and value of each signal in the transient's data file
+proc kuntrim::reference::read_data {text signals} {
+    set times {}
+    set columns {}
+    foreach signal $signals {
+        dict set columns $signal {}
+    }
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * [llength $signals]} {
+            error "line $number of the transient data has [llength $words] fields, not [expr {2 * [llength $signals]}]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || $word != $word} {
+                error "line $number of the transient data holds '$word', not a number"
+            }
+        }
+        set time [lindex $words 0]
+        foreach signal $signals {time value} $words {
+            if {$time != [lindex $words 0]} {
+                error "line $number of the transient data has two times"
+            }
+            dict lappend columns $signal $value
+        }
+        if {[llength $times] && $time <= [lindex $times end]} {
+            error "line $number of the transient data goes back in time"
+        }
+        lappend times $time
+    }
+    if {[llength $times] < 2} {
+        error "the transient data holds [llength $times] points"
+    }
+    return [list $times $columns]
+}
+
+# settling after start into a band around the last value, and the peak to
+# peak movement over the last rest seconds. The time is empty when the
+# signal is not at rest there, since its last value is then no final value.
+proc kuntrim::reference::settle {times values start} {
+    variable band
+    variable rest
+    variable rest_band
+    set stop [lindex $times end]
+    if {[lindex $times 0] > $start || $stop < $start + $rest} {
+        error "the run from [lindex $times 0] to $stop s does not hold EN at $start s and $rest s of rest"
+    }
+    set final [lindex $values end]
+    if {$final <= 0} {
+        error "the final value $final is not positive"
+    }
+    set low $final
+    set high $final
+    foreach time $times value $values {
+        if {$time >= $stop - $rest} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    set ripple [expr {$high - $low}]
+    if {$high - $final > $rest_band * $final || $final - $low > $rest_band * $final} {
+        return [list "" $ripple]
+    }
+
+    # the last sample outside the band, and the crossing of its edge
+    set limit [expr {$band * $final}]
+    set last -1
+    for {set i [expr {[llength $times] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $times $i] < $start} {
+            break
+        }
+        if {abs([lindex $values $i] - $final) > $limit} {
+            set last $i
+            break
+        }
+    }
+    if {$last < 0} {
+        return [list 0.0 $ripple]
+    }
+    set t0 [lindex $times $last]
+    set v0 [lindex $values $last]
+    set t1 [lindex $times $last+1]
+    set v1 [lindex $values $last+1]
+    set edge [expr {$v0 > $final ? $final + $limit : $final - $limit}]
+    set entered [expr {$t0 + ($edge - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+    return [list [expr {$entered - $start}] $ripple]
+}
+
+# every current is positive as drawn, since PSP gives a PMOS's ids from source to drain
+proc kuntrim::reference::positive {values} {
+    variable currents
+    foreach {name path type} $currents {
+        foreach key [dict keys $values $name*] {
+            set value [dict get $values $key]
+            if {$value <= 0} {
+                error "the current $key of $path is [format %.4g $value] A, not positive"
+            }
+        }
+    }
+}
+
+# IDAC in units, the base leg against B, the divider's and the OTA's currents
+proc kuntrim::reference::op_figures {values base_units} {
+    variable codes
+    foreach name [op_names] {
+        if {![dict exists $values $name]} {
+            error "the operating point lacks $name"
+        }
+    }
+    positive $values
+    set unit [dict get $values unit]
+    set figures {}
+    foreach code $codes {
+        dict set figures idac_units_$code [expr {[dict get $values idac_$code] / $unit}]
+    }
+    set units [expr {[dict get $values base] / $unit}]
+    dict set figures base_units $units
+    dict set figures base_error_pct [expr {abs($units / double($base_units) - 1.0) * 100.0}]
+    dict set figures divider_ua [expr {[dict get $values divider] * 1e6}]
+    dict set figures ota_ua [expr {([dict get $values bias] + [dict get $values tail] + [dict get $values load]) * 1e6}]
+    return $figures
+}
+
+# measured and predicted IREF at each section, and the worst error of the three
+proc kuntrim::reference::prediction_figures {own measured predicted} {
+    variable sections
+    set errors {}
+    foreach section $sections {
+        foreach {what values} [list measured $measured predicted $predicted] {
+            if {![dict exists $values $section]} {
+                error "no $what IREF at res_$section"
+            }
+            if {[dict get $values $section] <= 0} {
+                error "the $what IREF at res_$section is [dict get $values $section] A, not positive"
+            }
+        }
+        dict set errors $section [expr {abs([dict get $measured $section] / [dict get $predicted $section] - 1.0) * 100.0}]
+    }
+    lassign [kuntrim::worst $errors highest] section error
+    set figures [dict create iref_ua [expr {[dict get $measured $own] * 1e6}]]
+    foreach name {bcs wcs} {
+        dict set figures iref_${name}_ua [expr {[dict get $measured $name] * 1e6}]
+    }
+    dict set figures predicted_ua [expr {[dict get $predicted $own] * 1e6}]
+    foreach name {bcs wcs} {
+        dict set figures predicted_${name}_ua [expr {[dict get $predicted $name] * 1e6}]
+    }
+    dict set figures iref_error_pct $error
+    return [list $figures $section]
+}
+
+proc kuntrim::reference::loop_figures {values prefix} {
+    foreach name {loop_gain_db unity_hz phase_margin} {
+        if {![dict exists $values $name]} {
+            error "the loop gain lacks $name"
+        }
+    }
+    if {[dict get $values unity_hz] <= 0} {
+        error "the unity-gain frequency [dict get $values unity_hz] Hz is not positive"
+    }
+    if {$prefix eq "input"} {
+        return [dict create input_margin_deg [dict get $values phase_margin] \
+            unity_gain_mhz [expr {[dict get $values unity_hz] / 1e6}] \
+            loop_gain_db [dict get $values loop_gain_db]]
+    }
+    return [dict create ${prefix}_margin_deg [dict get $values phase_margin] \
+        ${prefix}_unity_mhz [expr {[dict get $values unity_hz] / 1e6}]]
+}
+
+# the row takes the lesser margin of the two openings, because a loop that
+# does not pass the input device's gate shows only at the follower's
+proc kuntrim::reference::margin_figures {figures} {
+    set margins {}
+    foreach name {input follower} {
+        if {![dict exists $figures ${name}_margin_deg]} {
+            error "the bench has no margin at the $name opening"
+        }
+        dict set margins $name [dict get $figures ${name}_margin_deg]
+    }
+    lassign [kuntrim::worst $margins lowest] opening margin
+    return [list [dict create phase_margin_deg $margin] $opening]
+}
+
+# settling of VR and IDAC after EN rises, nan where the signal does not rest
+proc kuntrim::reference::settle_figures {text} {
+    variable en_time
+    variable rest
+    lassign [read_data $text {vr idac}] times columns
+    set figures {}
+    set notes {}
+    foreach {signal name} {vr settle_us idac settle_idac_us} {
+        lassign [settle $times [dict get $columns $signal] $en_time] time ripple
+        if {$time eq ""} {
+            dict set figures $name nan
+            lappend notes [format "%s moves by %.4g %% of its last value over the last %g us, so it does not settle" \
+                [string toupper $signal] [expr {$ripple / [lindex [dict get $columns $signal] end] * 100.0}] \
+                [expr {$rest * 1e6}]]
+        } else {
+            dict set figures $name [expr {$time * 1e6}]
+        }
+        if {$signal eq "vr"} {
+            dict set figures vr_ripple_mv [expr {$ripple * 1e3}]
+        }
+    }
+    return [list $figures $notes]
+}
+
+# one run of a deck in the folder, failed by a non-zero exit or an error line
+proc kuntrim::reference::simulate {folder name deck names} {
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set log [file join $folder $name.log]
+    file delete $log
+    set failed [catch {exec sh -c {cd "$1" && exec stdbuf -oL ngspice -b "$2" >"$3" 2>&1} sh $folder $name.sp $name.log} message]
+    if {![file isfile $log]} {
+        error "ngspice wrote no log for $name.sp: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on $name.sp ([lindex [split [string trim $message] \n] end]); see $log"
+    }
+    if {[catch {read_log $text $names} values]} {
+        error "$name.sp: $values; see $log"
+    }
+    return $values
+}
+
+proc kuntrim::reference::read_file {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc kuntrim::reference::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the whole bench at one corner, its figures in order and its notes
+proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_path} {
+    variable sections
+    variable breaks
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set spec [kuntrim::spec::load $spec_path]
+    set sizes [kuntrim::size::load $sizes_path]
+    set header_text [read_file $header]
+    set own [kuntrim::header::section $header_text]
+    set netlist_text [read_file $netlist]
+    set notes {}
+
+    # the predictions first, so that a missing table stops the bench early
+    set predicted {}
+    foreach section $sections {
+        dict set predicted $section [dict get [kuntrim::delay::model $spec $lut $corner $section] iref]
+    }
+
+    set values [simulate $folder op [op_deck $header [list $netlist]] [op_names]]
+    set figures [op_figures $values [dict get $sizes base_units]]
+
+    # the other sections through copies of the header
+    set measured {}
+    foreach section $sections {
+        if {$section eq $own} {
+            dict set measured $section [dict get $values iref]
+            continue
+        }
+        set copy [file join $folder header_$section.spice]
+        write_file $copy [kuntrim::header::with_res $header_text $section]
+        dict set measured $section [dict get [simulate $folder iref_$section \
+            [iref_deck $copy [list $netlist]] iref] iref]
+    }
+    lassign [prediction_figures $own $measured $predicted] found section
+    lappend notes "the largest prediction error is at res_$section"
+    set figures [dict merge $found $figures]
+
+    foreach break {input follower} {
+        set copy [file join $folder open_$break.spice]
+        write_file $copy [open_netlist $netlist_text $break]
+        set loop [simulate $folder ac_$break [ac_deck $header [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
+        set figures [dict merge $figures [loop_figures $loop $break]]
+    }
+    lassign [margin_figures $figures] found opening
+    lappend notes "the lesser phase margin is at the $opening opening"
+    set figures [dict merge $figures $found]
+
+    set data [file join $folder tran.dat]
+    file delete $data
+    simulate $folder tran [tran_deck $header [list $netlist] [dict get $sizes typical_code] tran.dat] {}
+    lassign [settle_figures [read_file $data]] found more
+    set figures [dict merge $figures $found]
+    return [list [order $figures] [concat $notes $more]]
+}
+
+proc kuntrim::reference::figure_names {} {
+    variable codes
+    set names {iref_ua iref_bcs_ua iref_wcs_ua predicted_ua predicted_bcs_ua predicted_wcs_ua iref_error_pct
+        phase_margin_deg input_margin_deg unity_gain_mhz loop_gain_db follower_margin_deg follower_unity_mhz
+        settle_us settle_idac_us vr_ripple_mv}
+    foreach code $codes {
+        lappend names idac_units_$code
+    }
+    return [concat $names {base_units base_error_pct divider_ua ota_ua}]
+}
+
+# every figure once, in the order of the table
+proc kuntrim::reference::order {figures} {
+    set ordered {}
+    foreach name [figure_names] {
+        if {![dict exists $figures $name]} {
+            error "the bench has no figure $name"
+        }
+        lappend ordered $name [dict get $figures $name]
+    }
+    if {[dict size $figures] != [llength [figure_names]]} {
+        error "the bench made figures that it does not print: [dict keys $figures]"
+    }
+    return $ordered
+}

@@ -1,0 +1,363 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+set cases [file join $root tests cases reference]
+set fixtures [file join $root tests fixtures]
+set scratch [file join $root build tests reference]
+file delete -force $scratch
+file mkdir $scratch
+
+proc fixture {name} {
+    viewFile $name $::cases
+}
+
+# signoff's header of a corner with the kit path of this machine
+proc header_text {corner} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set text [viewFile reference_header_$corner.spice $::fixtures]
+    set count [regsub -all {/\S+(/ihp-sg13g2/libs\.tech/)} $text "$::env(PDK_ROOT)\\1" text]
+    if {$count == 0} {
+        error "the header of $corner names no kit path"
+    }
+    return $text\n
+}
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# the log text with one printed value replaced
+proc with_value {text name value} {
+    set count [regsub -line "^$name = \\S+$" $text "$name = $value" text]
+    if {$count != 1} {
+        error "the log prints $name $count times"
+    }
+    return $text
+}
+
+proc without_line {text name} {
+    set count [regsub -line "^$name = \\S+\n" $text "" text]
+    if {$count != 1} {
+        error "the log prints $name $count times"
+    }
+    return $text
+}
+
+proc op_values {text} {
+    kuntrim::reference::read_log $text [kuntrim::reference::op_names]
+}
+
+proc netlists {} {
+    set folder [file join $::root build netlist]
+    set paths {}
+    foreach cell {bias_ref dac} {
+        set path [file join $folder $cell.spice]
+        if {![file isfile $path]} {
+            error "no $path; run make netlist"
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc base_units {} {
+    dict get [kuntrim::size::load [file join $::root sizes trim_osc.tcl]] base_units
+}
+
+# a waveform from 0 until EN, then an approach to final with a time constant,
+# written as the bench's transient data with IDAC beside it
+proc waveform {tau final {wobble 0.0}} {
+    set lines {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set v 0.0
+        if {$t > 2e-6} {
+            set v [expr {$final * (1.0 - exp(-($t - 2e-6) / $tau)) + $wobble * sin($t * 2e7)}]
+        }
+        lappend lines [format " %.10e %.10e %.10e %.10e" $t $v $t [expr {$v * 1e-5}]]
+    }
+    return [join $lines \n]\n
+}
+
+# header copy
+
+test header-1 {a header with no cornerRES line is refused} -body {
+    set text [regsub -line {^.*cornerRES\.lib.*\n} [header_text tt_27] ""]
+    kuntrim::header::with_res $text bcs
+} -returnCodes error -result {the header has no .lib line of cornerRES.lib}
+
+test header-2 {a header with two cornerRES lines is refused} -body {
+    set text [header_text tt_27]
+    regexp -line {^.*cornerRES\.lib.*$} $text line
+    kuntrim::header::with_res $text\n$line\n bcs
+} -returnCodes error -result {the header has 2 .lib lines of cornerRES.lib, not one}
+
+test header-3 {an unknown section is refused} -body {
+    kuntrim::header::with_res [header_text tt_27] nokit
+} -returnCodes error -result {resistor section 'nokit' is not one of typ, bcs, wcs}
+
+test header-4 {the copy changes the one line and keeps the mismatch sections} -body {
+    set text [header_text tt_27]
+    set copy [kuntrim::header::with_res $text wcs]
+    set mismatch [kuntrim::header::with_res [string map {res_typ res_typ_mismatch} $text] bcs]
+    list [kuntrim::header::section $copy] [regexp {cornerRES\.lib res_bcs_mismatch\n} $mismatch] \
+        [string equal [regsub {res_wcs} $copy res_typ] $text]
+} -result {wcs 1 1}
+
+# 0.3 V across rppd of 0.5 um by 577 um at 27 C, through the copy
+proc rppd_current {res} {
+    set header [write header_$res.spice [kuntrim::header::with_res [header_text tt_27] $res]]
+    set deck "* rppd at one point, res_$res\n.include $header\n"
+    append deck "vr r 0 0.3\nxr r 0 0 rppd w=0.5u l=577u\n"
+    append deck ".control\nop\nlet iref = -i(vr)\nprint iref\n.endc\n.end\n"
+    set folder [file join $::scratch rppd_$res]
+    set current [dict get [kuntrim::ngspice::run_one $folder ihp-sg13g2 rppd $deck iref] iref]
+    file delete -force $folder
+    return $current
+}
+
+foreach {res expected} {typ 1.023 bcs 1.137} {
+    test header-rppd-$res "the copy at res_$res gives $expected uA within 0.2 %" -body {
+        set current [rppd_current $res]
+        set error [expr {($current * 1e6 / $expected - 1.0) * 100.0}]
+        expr {abs($error) < 0.2 ? "" : [format "%.5g A, %+.3f %%" $current $error]}
+    } -result {}
+}
+
+# parsing of the bench's logs
+
+test parse-1 {the operating point of tt_27 reads back} -body {
+    set figures [kuntrim::reference::op_figures [op_values [fixture op.log]] 69]
+    list [format %.2f [dict get $figures base_units]] [format %.1f [dict get $figures idac_units_127]] \
+        [format %.1f [dict get $figures idac_units_0]]
+} -result {69.00 196.0 69.0}
+
+test parse-2 {a base leg just past 1 % of B gives a figure past the limit} -body {
+    set text [fixture op.log]
+    set unit [dict get [op_values $text] unit]
+    set values [op_values [with_value $text base [format %.10e [expr {$unit * 69 * 1.0101}]]]]
+    set error [dict get [kuntrim::reference::op_figures $values 69] base_error_pct]
+    expr {$error > 1.0 && $error < 1.02}
+} -result 1
+
+test parse-3 {a missing measurement fails} -body {
+    op_values [without_line [fixture op.log] base]
+} -returnCodes error -result {the log lacks base}
+
+test parse-4 {a garbled number fails} -body {
+    op_values [with_value [fixture op.log] iref 1.0229e-0x6]
+} -returnCodes error -result {the log gives iref as '1.0229e-0x6', not a number}
+
+test parse-5 {a failed run fails} -body {
+    op_values "[fixture op.log]\ndoAnalyses: iteration limit reached\nop simulation(s) aborted\n"
+} -returnCodes error -match glob -result {ngspice: *}
+
+test parse-6 {a failed measure fails} -body {
+    kuntrim::reference::read_log "[fixture ac_input.log]\n meas ac unity when loop_db=0 cross=last failed!\n" unity_hz
+} -returnCodes error -result {ngspice: meas ac unity when loop_db=0 cross=last failed!}
+
+test parse-7 {a current of the wrong sign fails} -body {
+    kuntrim::reference::op_figures [op_values [with_value [fixture op.log] tail -2.1e-07]] 69
+} -returnCodes error -result {the current tail of xref.xmtail is -2.1e-07 A, not positive}
+
+test parse-8 {a deck that ngspice cannot read fails the run} -body {
+    set folder [file join $scratch broken]
+    file mkdir $folder
+    kuntrim::reference::simulate $folder broken "* broken\n.include [file join $folder none.spice]\n.end\n" iref
+} -returnCodes error -match glob -result {*broken.sp*}
+
+# the worst of three sections, a log just past the limit
+
+proc section_logs {typ bcs wcs} {
+    set measured {}
+    foreach {section name value} [list typ op.log $typ bcs iref_bcs.log $bcs wcs iref_wcs.log $wcs] {
+        set text [with_value [fixture $name] iref [format %.10e $value]]
+        dict set measured $section [dict get [kuntrim::reference::read_log $text iref] iref]
+    }
+    return $measured
+}
+
+set predicted {typ 1.0e-6 bcs 1.1e-6 wcs 0.9e-6}
+
+test prediction-1 {an IREF 5.01 % off its prediction gives an error past 5 %} -body {
+    set measured [section_logs 1.0e-6 [expr {1.1e-6 * 1.0501}] 0.9e-6]
+    lassign [kuntrim::reference::prediction_figures typ $measured $predicted] figures section
+    list $section [expr {[dict get $figures iref_error_pct] > 5.0}]
+} -result {bcs 1}
+
+test prediction-2 {the worst section is found when it comes first} -body {
+    set measured [section_logs [expr {1.0e-6 * 0.97}] [expr {1.1e-6 * 1.01}] [expr {0.9e-6 * 1.02}]]
+    lassign [kuntrim::reference::prediction_figures typ $measured $predicted] figures section
+    list $section [format %.2f [dict get $figures iref_error_pct]]
+} -result {typ 3.00}
+
+test prediction-3 {the worst section is found when it comes last} -body {
+    set measured [section_logs [expr {1.0e-6 * 1.01}] [expr {1.1e-6 * 0.98}] [expr {0.9e-6 * 1.03}]]
+    lassign [kuntrim::reference::prediction_figures typ $measured $predicted] figures section
+    list $section [format %.2f [dict get $figures iref_error_pct]]
+} -result {wcs 3.00}
+
+test prediction-4 {a missing lookup table fails the prediction} -body {
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    kuntrim::delay::model $spec [file join $scratch no_lut] tt_27 typ
+} -returnCodes error -match glob -result {no table *}
+
+test loop-1 {a phase margin just under 60 degrees gives a figure under the limit} -body {
+    set text [with_value [fixture ac_input.log] phase_margin 5.99e+01]
+    set values [kuntrim::reference::read_log $text {loop_gain_db unity_hz phase_margin}]
+    set figures [kuntrim::reference::loop_figures $values input]
+    dict set figures follower_margin_deg 75.0
+    dict get [lindex [kuntrim::reference::margin_figures $figures] 0] phase_margin_deg
+} -result 5.99e+01
+
+test loop-2 {the loop gain of tt_27 reads back in its units} -body {
+    set values [kuntrim::reference::read_log [fixture ac_input.log] {loop_gain_db unity_hz phase_margin}]
+    set figures [kuntrim::reference::loop_figures $values input]
+    list [format %.2f [dict get $figures input_margin_deg]] [format %.3f [dict get $figures unity_gain_mhz]] \
+        [format %.1f [dict get $figures loop_gain_db]]
+} -result {81.61 0.700 65.9}
+
+test loop-3 {the lesser margin is taken when the follower's opening has it} -body {
+    kuntrim::reference::margin_figures {input_margin_deg 81.6 follower_margin_deg -36.2}
+} -result {{phase_margin_deg -36.2} follower}
+
+test loop-4 {the lesser margin is taken when the input's opening has it} -body {
+    kuntrim::reference::margin_figures {input_margin_deg 59.9 follower_margin_deg 76.0}
+} -result {{phase_margin_deg 59.9} input}
+
+test loop-5 {a bench without the follower's opening fails} -body {
+    kuntrim::reference::margin_figures {input_margin_deg 81.6}
+} -returnCodes error -result {the bench has no margin at the follower opening}
+
+# settling, with the limit of the settling row
+
+proc row_max {name} {
+    set text [viewFile trim_osc.toml [file join $::root signoff]]
+    if {![regexp "name = \"$name\"\[^\\\[\]*\nmax = (\\S+)" $text -> max]} {
+        error "signoff/trim_osc.toml has no max of $name"
+    }
+    return $max
+}
+
+test settle-1 {a VR that enters the band 0.01 us past the limit gives a settling time past it} -body {
+    set limit [row_max reference_settling]
+    set tau [expr {($limit + 0.01) * 1e-6 / log(100.0)}]
+    lassign [kuntrim::reference::settle_figures [waveform $tau 0.3]] figures notes
+    set settle [dict get $figures settle_us]
+    list [expr {$settle > $limit}] [expr {$settle < $limit + 0.02}] $notes
+} -result {1 1 {}}
+
+test settle-2 {a VR that oscillates gives no settling time} -body {
+    lassign [kuntrim::reference::settle_figures [waveform 1e-6 0.3 0.05]] figures notes
+    list [dict get $figures settle_us] [dict get $figures settle_idac_us] [llength $notes]
+} -result {nan nan 2}
+
+test settle-3 {garbled transient data fails} -body {
+    kuntrim::reference::settle_figures "[waveform 1e-6 0.3] 3.0e-05 0.3 3.0e-05\n"
+} -returnCodes error -result {line 3002 of the transient data has 3 fields, not 4}
+
+# the loop break lives in the copy only
+
+test open-1 {the copy opens the gate of XMINF and changes nothing else} -body {
+    set text [join [lmap path [netlists] {viewFile [file tail $path] [file dirname $path]}] \n]
+    set copy [kuntrim::reference::open_netlist $text input]
+    set added {}
+    set removed {}
+    foreach line [split $copy \n] {
+        if {$line ni [split $text \n]} {
+            lappend added $line
+        }
+    }
+    foreach line [split $text \n] {
+        if {$line ni [split $copy \n]} {
+            lappend removed [lindex $line 0]
+        }
+    }
+    list [lmap line $added {lrange $line 0 3}] $removed
+} -result {{{XMINF D1 VLOOP TAIL} {LBREAK VR VLOOP 1e9} {CBREAK VLOOP INJECT 1} {VINJECT INJECT VSS dc}} XMINF}
+
+test open-2 {a netlist without the device is refused} -body {
+    kuntrim::reference::open_netlist ".subckt bias_ref VDD VSS EN PB\nXMF PB OUT VR VSS sg13_lv_nmos\n.ends\n" input
+} -returnCodes error -result {bias_ref holds 0 devices XMINF, not one}
+
+# the phase margin at tt_27 against a hand calculation from one operating
+# point, with unity gain near beta gm/(2 pi Cc), the loop gain of the two stages and
+# the follower, and the dominant pole as their ratio. The hand figure leaves out the
+# poles above the unity-gain frequency, which took 8 degrees in the bench's runs.
+test loop-hand {the phase margin at tt_27 lies within 15 degrees of a hand calculation} -body {
+    set header [write header_tt_27.spice [header_text tt_27]]
+    set deck "* reference small-signal values\n"
+    append deck [kuntrim::reference::includes $header [netlists]]
+    append deck [kuntrim::reference::circuit 127 "{vdd}"]
+    append deck ".control\nop\n"
+    set names {}
+    foreach {name device type quantity} {
+        gm_input xminr pmos gm gds_input xminr pmos gds gds_mirror xmlo nmos gds
+        gm_gain xmgain nmos gm gds_gain xmgain nmos gds gds_load xmload pmos gds
+        gm_follower xmf nmos gm gmb_follower xmf nmos gmb gds_follower xmf nmos gds iref xmf nmos ids
+    } {
+        append deck "let $name = @n.xref.$device.nsg13_lv_$type\[$quantity\]\n"
+        lappend names $name
+    }
+    append deck "let vr = v(xref.vr)\nlet cc = @c.xref.xcc.c1\[capacitance\]\n"
+    append deck "print [join $names] vr cc\n.endc\n.end\n"
+    set folder [file join $scratch hand]
+    set op [kuntrim::ngspice::run_one $folder ihp-sg13g2 hand $deck [concat $names vr cc]]
+    dict with op {}
+
+    set r [expr {$vr / $iref}]
+    set follower [expr {$gm_follower * $r / (1 + ($gm_follower + $gmb_follower + $gds_follower) * $r)}]
+    set unity [expr {$gm_input * $follower / (2 * acos(-1) * $cc)}]
+    set gain [expr {$gm_input / ($gds_input + $gds_mirror) * $gm_gain / ($gds_gain + $gds_load) * $follower}]
+    set pole [expr {$unity / $gain}]
+    set margin [expr {180.0 - atan($unity / $pole) * 180.0 / acos(-1)}]
+
+    set open [write open_input.spice [kuntrim::reference::open_netlist \
+        [viewFile bias_ref.spice [file join $root build netlist]] input]]
+    set netlist [list $open [lindex [netlists] 1]]
+    set loop [kuntrim::ngspice::run_one [file join $scratch loop] ihp-sg13g2 loop \
+        [kuntrim::reference::ac_deck $header $netlist input] {loop_gain_db unity_hz phase_margin}]
+    file delete -force $folder [file join $scratch loop]
+    dict with loop {}
+    set misses {}
+    if {abs($unity_hz / $unity - 1) > 0.3} {
+        lappend misses [format "unity gain %.4g Hz against %.4g Hz by hand" $unity_hz $unity]
+    }
+    if {abs($loop_gain_db - 20 * log10($gain)) > 3} {
+        lappend misses [format "loop gain %.2f dB against %.2f dB by hand" $loop_gain_db [expr {20 * log10($gain)}]]
+    }
+    set bench_pole [expr {$unity_hz / pow(10, $loop_gain_db / 20)}]
+    if {abs($bench_pole / $pole - 1) > 0.3} {
+        lappend misses [format "dominant pole %.4g Hz against %.4g Hz by hand" $bench_pole $pole]
+    }
+    if {abs($phase_margin - $margin) > 15} {
+        lappend misses [format "phase margin %.2f against %.2f degrees by hand" $phase_margin $margin]
+    }
+    join $misses {; }
+} -result {}
+
+# the base leg in units from the bench's own operating point deck
+foreach corner {tt_27 ff_m40} {
+    test base-$corner "the base leg carries B units within 1 % at $corner" -body {
+        set header [write header_$corner.spice [header_text $corner]]
+        set folder [file join $scratch op_$corner]
+        set values [kuntrim::ngspice::run_one $folder ihp-sg13g2 op \
+            [kuntrim::reference::op_deck $header [netlists]] [kuntrim::reference::op_names]]
+        file delete -force $folder
+        set units [dict get [kuntrim::reference::op_figures $values [base_units]] base_units]
+        expr {abs($units / [base_units] - 1) < 0.01 ? "" : [format "%.4f units against %d" $units [base_units]]}
+    } -result {}
+}
+
+file delete -force $scratch
+cleanupTests
