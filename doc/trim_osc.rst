@@ -52,9 +52,10 @@ NMOS switch of 0.5/0.5 um a leg, gated by its TRIM bit, joins that node to VN. T
 no switch and goes straight to VN. The switches sit on the drain side, where their drop only
 takes a little of the units' headroom, and an off switch sees its gate about VN below its source,
 so it leaks far less than a PMOS switch would. The legs are vectored instances in the schematic
-(XU6[63:0] and so on), which xschem writes as 127 separate instances. The MSB's switch drops about
-15 mV at ss_m40 with all legs on, and the off switches at ff_125 add 0.13 units at code 0 in a
-prototype run, against the 5 % of a unit that each may leak.
+(XU6[63:0] and so on), which xschem writes as 127 separate instances. In a flat prototype deck
+the MSB's switch dropped about 15 mV at ss_m40 with all legs on. On the reference bench the seven
+off switches add 0.05 to 0.10 units at code 0 at 125 C (doc/reference.rst), against the 5 % of a
+unit that each may leak.
 
 Reference
 ---------
@@ -63,9 +64,9 @@ bias_ref forces VDD/4 from the divider across the rppd resistor. The divider is 
 rhigh segments of 0.5/250 um, switched at the top by a PMOS. The OTA has a PMOS input pair,
 because the inputs sit at 0.3 V, and two stages. A one-stage OTA reached a loop gain of only 30
 to 60 at these currents, which left IREF 2 to 3 % low and corner-dependent. The Miller capacitor
-(MIM, 14 x 14 um) runs from the first stage's output to the follower's source rather than to the
-second stage's output, so the follower buffers it and the right-half-plane zero moves away. The
-tail and the second stage's load are biased from a PMOS diode whose current is set by four
+(MIM, 14 x 14 um) runs from the second stage's output back to the first stage's through an rhigh
+nulling resistor of 0.5/200 um, which moves the zero of the Miller path into the left half-plane.
+The tail and the second stage's load are biased from a PMOS diode whose current is set by four
 series NMOS of 0.5/50 um with their gates on EN. That branch has no zero-current state, so the
 loop needs no start-up circuit. EN low opens the divider, stops the bias branch, pulls BP and PB
 to VDD and the OTA's output to VSS, so the follower and every DAC leg are off. The figures are
