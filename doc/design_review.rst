@@ -65,9 +65,11 @@ First review of the plan
        IREF = VGS(IREF) / R(T).
      - The delay equations take R from the rppd sweep at each corner's temperature and
        resistor section, now for IREF = rho VDD / R(T) (doc/kuntrim.rst, tests iref-1 and
-       iref-2 of tests/delay.test). The predicted_frequency row and the check of IREF against
-       bias_ref at tt_m40 and tt_125 wait for bias_ref and the trim bench
-       (trim_osc:spec:predicted_frequency).
+       iref-2 of tests/delay.test). Tests iref-tt_m40 and iref-tt_125 of tests/reference.test
+       hold the prediction to an operating point of bias_ref with the DAC at res_wcs within
+       0.3 %, and the project's row reference_prediction holds it within 5 % at all 27
+       crossings (0.14 % at most on the schematic, doc/reference.rst). The
+       predicted_frequency row waits for the trim bench (trim_osc:spec:predicted_frequency).
    * - 6
      - NMOS units at 7.8 nA need 15 to 30 um2 of gate for 2 % mismatch, and 191 units with a
        dummy ring took 10000 to 14500 um2.
@@ -110,7 +112,10 @@ First review of the plan
      - The frequency falls about 90 %/V with supply at a fixed IREF.
      - minor
      - Stated in the plan. An IDAC that scales with VDD is a study for the stretch row.
-     - Not built yet: the push bench.
+     - The study of doc/reference_study.rst (``make study``) ran the ring bench at 1.14, 1.20
+       and 1.26 V. At a fixed bias it gave -123 %/V (3.256, 3.018 and 2.811 MHz), the plan's
+       figure, not the -90 %/V of this finding, which it could not reproduce. With IREF
+       following VDD through bias_ref it gave -36.4 %/V. The push bench is not built yet.
    * - 12
      - Drift at a fixed code was 10.9 % or more with rhigh.
      - minor
@@ -298,8 +303,10 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
        the lookup of a 0.5/15 um PMOS to a direct operating point. kuntrim's own run showed the
        same width effect on the NMOS: a 1 um table scaled to the 4 um diode predicted the ring
        at 3.631 MHz against 3.0175 MHz simulated, and the 4 um table gives 2.982 MHz, so every
-       finger width of the design is swept. The test of the base leg's current in units at two
-       corners waits for the dac schematic (kuntrim:schematic_sizes).
+       finger width of the design is swept. ``kuntrim size`` draws the base leg as 69 fingers
+       of the unit's width (w = 34.5 um, ng = 69), and tests base-tt_27 and base-ff_m40 of
+       tests/reference.test, with the project's row reference_base_leg, hold its current
+       within 1 % of B units. It carried 69.000 units at every corner (doc/reference.rst).
    * - 17
      - Faults simulate their row's corners and samples, so a sweep bench that also ran the
        resistor crossings and binding samples made each sweep fault several times longer, and
@@ -316,8 +323,11 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
      - range_res writes a copy of the header with the resistor section replaced.
      - The figures of its unit test come out of kuntrim's own rppd sweep: 1.023 uA with
        res_typ and 1.137 uA with res_bcs for 0.3 V across rppd 0.5/577 um at 27 C (tests
-       iref-1 and iref-2 of tests/delay.test). The header copy is not built yet
-       (trim_osc:spec:trim_range_low_res).
+       iref-1 and iref-2 of tests/delay.test). ``kuntrim::header::with_res`` writes the copy,
+       and tests header-rppd-typ and header-rppd-bcs of tests/reference.test run it in ngspice
+       at that point within 0.2 %, besides refusing a header with no cornerRES line, with two,
+       or an unknown section. The reference bench uses it for IREF at res_bcs and res_wcs, and
+       range_res will use it too (trim_osc:spec:trim_range_low_res).
    * - 19
      - The largest B that the margin rule allows (149 at S = 1.4) needs units below 30 nA or a
        supply above 15 uA.
@@ -333,5 +343,8 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
      - minor
      - The table of the plan was corrected, and the drift study counts tc2.
      - The rppd sweep runs the kit's model with both terms. IREF at res_typ is 1.0234 uA at
-       27 C and 1.0029 uA at 125 C, 2.0 % lower (doc/spread_table.rst). The drift bench is not
-       built yet.
+       27 C and 1.0029 uA at 125 C, 2.0 % lower (doc/spread_table.rst). bias_ref itself gives
+       1.0229 and 1.0021 uA, also 2.0 % lower, on the reference bench, and tests
+       iref-tt_m40 and iref-tt_125 of tests/reference.test hold it to the prediction that
+       counts tc2. The study of doc/reference_study.rst finds 2.1 % as the worst change from
+       27 C over the crossings. The drift bench is not built yet.

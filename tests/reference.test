@@ -359,5 +359,26 @@ foreach corner {tt_27 ff_m40} {
     } -result {}
 }
 
+# the delay equations' IREF against one operating point of bias_ref and the
+# DAC, cold and hot with res_wcs; the header of tt_27 with its temperature
+# changed. 0.3 % is a third of the change of IREF from 27 C to -40 C.
+foreach corner {tt_m40 tt_125} temp {-40 125} {
+    test iref-$corner "IREF at $corner with res_wcs lies within 0.3 % of rho VDD / R" -body {
+        set text [header_text tt_27]
+        if {[regsub -line {^\.temp 27$} $text ".temp $temp" text] != 1} {
+            error "the tt_27 header has no .temp line"
+        }
+        set header [write header_$corner.spice [kuntrim::header::with_res $text wcs]]
+        set folder [file join $scratch iref_$corner]
+        set values [kuntrim::ngspice::run_one $folder ihp-sg13g2 iref \
+            [kuntrim::reference::iref_deck $header [netlists]] iref]
+        file delete -force $folder
+        set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+        set predicted [dict get [kuntrim::delay::model $spec [file join $root build lut] $corner wcs] iref]
+        set error [expr {([dict get $values iref] / $predicted - 1.0) * 100.0}]
+        expr {abs($error) < 0.3 ? "" : [format "%.5g A against %.5g A, %+.3f %%" [dict get $values iref] $predicted $error]}
+    } -result {}
+}
+
 file delete -force $scratch
 cleanupTests
