@@ -171,7 +171,7 @@ test netlist-2 {continuation lines, e-notation and lines that are not devices} -
     set path [file join $scratch continued.spice]
     set channel [open $path w]
     puts $channel [join {
-        {* leg drawn by hand}
+        {* one leg with continued lines}
         {.include /pdk/models/cornerMOSlv.lib}
         {.param wide=2u}
         {.subckt leg A B SUB}

@@ -240,12 +240,7 @@ proc kuntrim::size::load {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match #* [string trim $line]]} {
-            append body $line \n
-        }
-    }
+    set body [kuntrim::spec::uncommented $text]
     if {[catch {dict size $body}]} {
         error "sizes: $path is not a dict"
     }

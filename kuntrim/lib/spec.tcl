@@ -13,17 +13,22 @@ proc kuntrim::spec::load {path {limits ""}} {
     set text [read $channel]
     close $channel
 
-    # comments are whole lines starting with #
+    set body [uncommented $text]
+    if {[catch {llength $body}] || [llength $body] % 2} {
+        error "spec: $path is not a dict of keys and values"
+    }
+    return [check $body $limits]
+}
+
+# comments are whole lines starting with #
+proc kuntrim::spec::uncommented {text} {
     set body {}
     foreach line [split $text \n] {
         if {![string match #* [string trim $line]]} {
             append body $line \n
         }
     }
-    if {[catch {llength $body}] || [llength $body] % 2} {
-        error "spec: $path is not a dict of keys and values"
-    }
-    return [check $body $limits]
+    return $body
 }
 
 proc kuntrim::spec::fail {key message} {
