@@ -137,13 +137,13 @@ foreach {res expected} {typ 1.023 bcs 1.137} {
 # parsing of the bench's logs
 
 test parse-1 {the operating point of tt_27 reads back} -body {
-    set figures [kuntrim::reference::op_figures [op_values [fixture op.log]] 69]
+    set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 69]
     list [format %.2f [dict get $figures base_units]] [format %.1f [dict get $figures idac_units_127]] \
         [format %.1f [dict get $figures idac_units_0]]
 } -result {69.00 196.0 69.0}
 
 test parse-2 {a base leg just past 1 % of B gives a figure past the limit} -body {
-    set text [fixture op.log]
+    set text [fixture op_run.txt]
     set unit [dict get [op_values $text] unit]
     set values [op_values [with_value $text base [format %.10e [expr {$unit * 69 * 1.0101}]]]]
     set error [dict get [kuntrim::reference::op_figures $values 69] base_error_pct]
@@ -151,23 +151,23 @@ test parse-2 {a base leg just past 1 % of B gives a figure past the limit} -body
 } -result 1
 
 test parse-3 {a missing measurement fails} -body {
-    op_values [without_line [fixture op.log] base]
+    op_values [without_line [fixture op_run.txt] base]
 } -returnCodes error -result {the log lacks base}
 
 test parse-4 {a garbled number fails} -body {
-    op_values [with_value [fixture op.log] iref 1.0229e-0x6]
+    op_values [with_value [fixture op_run.txt] iref 1.0229e-0x6]
 } -returnCodes error -result {the log gives iref as '1.0229e-0x6', not a number}
 
 test parse-5 {a failed run fails} -body {
-    op_values "[fixture op.log]\ndoAnalyses: iteration limit reached\nop simulation(s) aborted\n"
+    op_values "[fixture op_run.txt]\ndoAnalyses: iteration limit reached\nop simulation(s) aborted\n"
 } -returnCodes error -match glob -result {ngspice: *}
 
 test parse-6 {a failed measure fails} -body {
-    kuntrim::reference::read_log "[fixture ac_input.log]\n meas ac unity when loop_db=0 cross=last failed!\n" unity_hz
+    kuntrim::reference::read_log "[fixture ac_input_run.txt]\n meas ac unity when loop_db=0 cross=last failed!\n" unity_hz
 } -returnCodes error -result {ngspice: meas ac unity when loop_db=0 cross=last failed!}
 
 test parse-7 {a current of the wrong sign fails} -body {
-    kuntrim::reference::op_figures [op_values [with_value [fixture op.log] tail -2.1e-07]] 69
+    kuntrim::reference::op_figures [op_values [with_value [fixture op_run.txt] tail -2.1e-07]] 69
 } -returnCodes error -result {the current tail of xref.xmtail is -2.1e-07 A, not positive}
 
 test parse-8 {a deck that ngspice cannot read fails the run} -body {
@@ -180,7 +180,7 @@ test parse-8 {a deck that ngspice cannot read fails the run} -body {
 
 proc section_logs {typ bcs wcs} {
     set measured {}
-    foreach {section name value} [list typ op.log $typ bcs iref_bcs.log $bcs wcs iref_wcs.log $wcs] {
+    foreach {section name value} [list typ op_run.txt $typ bcs iref_bcs_run.txt $bcs wcs iref_wcs_run.txt $wcs] {
         set text [with_value [fixture $name] iref [format %.10e $value]]
         dict set measured $section [dict get [kuntrim::reference::read_log $text iref] iref]
     }
@@ -213,7 +213,7 @@ test prediction-4 {a missing lookup table fails the prediction} -body {
 } -returnCodes error -match glob -result {no table *}
 
 test loop-1 {a phase margin just under 60 degrees gives a figure under the limit} -body {
-    set text [with_value [fixture ac_input.log] phase_margin 5.99e+01]
+    set text [with_value [fixture ac_input_run.txt] phase_margin 5.99e+01]
     set values [kuntrim::reference::read_log $text {loop_gain_db unity_hz phase_margin}]
     set figures [kuntrim::reference::loop_figures $values input]
     dict set figures follower_margin_deg 75.0
@@ -221,7 +221,7 @@ test loop-1 {a phase margin just under 60 degrees gives a figure under the limit
 } -result 5.99e+01
 
 test loop-2 {the loop gain of tt_27 reads back in its units} -body {
-    set values [kuntrim::reference::read_log [fixture ac_input.log] {loop_gain_db unity_hz phase_margin}]
+    set values [kuntrim::reference::read_log [fixture ac_input_run.txt] {loop_gain_db unity_hz phase_margin}]
     set figures [kuntrim::reference::loop_figures $values input]
     list [format %.2f [dict get $figures input_margin_deg]] [format %.3f [dict get $figures unity_gain_mhz]] \
         [format %.1f [dict get $figures loop_gain_db]]
