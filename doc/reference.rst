@@ -140,12 +140,13 @@ Stability
 The first drawing ran the Miller capacitor from X to VR, so that the follower would buffer it.
 That closed a second loop, from X through the second stage and the follower to VR and back
 through the capacitor, and the cell oscillated at 20 to 28 MHz at eight of the nine corners,
-while the margin with XMINF's gate opened read about 81 degrees. With the follower's gate
-opened the same cell showed -25 to -43 degrees, which is why the bench opens both gates and the
-row takes the lesser margin. Moving the capacitor to OUT gave a stable cell with margins of 58.5
-to 60.4 degrees, set by the right-half-plane zero of the Miller path. A nulling device of one
-NMOS of 0.5 um by 50 um with its gate on EN lifted the margin to 70 degrees, but its 25 um2 of
-thin gate oxide leaked into X, and IREF fell 13.4 % below the prediction at ff_125. The rhigh
+while the margin with XMINF's gate opened read about 81 degrees. With the follower's gate opened
+the same cell showed -25 to -43 degrees, which is why the bench opens both gates and the row
+takes the lesser margin. Moving the capacitor to OUT, in a scratch copy that was not kept, gave
+a stable cell with margins of 58.5 to 60.4 degrees, set by the right-half-plane zero of the
+Miller path. In a run of this bench on an uncommitted working copy, a nulling device of one NMOS
+of 0.5 um by 50 um with its gate on EN lifted the margin to 70 degrees, but its 25 um2 of thin
+gate oxide leaked into X, and IREF fell 13.4 % below the prediction at ff_125. The rhigh
 resistor has no such path, and it is the drawn fix.
 
 What was not simulated

@@ -59,7 +59,9 @@ Results
 -------
 
 Command: ``make study``, which runs ``tclsh benches/study/run.tcl`` after netlisting cs_stage
-and bias_ref, on the schematics of commit 14d8f43.
+and bias_ref. The figures were first taken on the schematics of commit 14d8f43, and a second run
+on those of commit aa042f2, where bias_ref's Miller capacitor had moved (doc/reference.rst), gave
+the same figures, as the operating points do not see the capacitor.
 Each ngspice run has a folder of its own under build/study/. The 36 runs took about 20 s, one
 after another, with the process pinned to two cores.
 
@@ -97,12 +99,11 @@ No figure of the three references differs from the plan's by more than a third. 
 pushing of -123 %/V agrees with the plan but not with the -90 %/V of finding 11 in the design
 review (3.127, 2.963 and 2.798 MHz), which this bench did not reproduce on the schematic netlist.
 
-Nearly every bias_ref operating point goes through ngspice's gmin stepping. The logs of tt with res_bcs and
-res_wcs report a singular matrix at the divider node n1 on the way, and those of ss with res_bcs
-and res_wcs carry warnings from the rppd and rhigh models that a voltage exceeds its vmax. The deck
-prints the voltages of VR and TAP at each operating point, and at all 45 of them VR lies within
-0.22 mV of TAP, so the printed currents are settled solutions. run.tcl lists the runs whose logs
-hold warnings.
+Nearly every bias_ref operating point goes through ngspice's gmin stepping. In the run on commit
+aa042f2 the logs of tt with res_wcs and ss with res_bcs carry warnings from the rppd and rhigh
+models that a voltage exceeds their vmax on the way to the solution. At all 45 operating points
+VR lies within 0.22 mV of TAP, so the printed currents are settled solutions. run.tcl lists the
+runs whose logs hold warnings.
 
 What was not simulated
 ----------------------

@@ -50,27 +50,27 @@ DAC
 Each code leg is a set of dac_unit instances whose drains meet at a node of their own, and one
 NMOS switch of 0.5/0.5 um a leg, gated by its TRIM bit, joins that node to VN. The base leg has
 no switch and goes straight to VN. The switches sit on the drain side, where their drop only
-takes a little of the units' headroom, and an off switch sees its gate about VN below its source,
-so it leaks far less than a PMOS switch would. The legs are vectored instances in the schematic
-(XU6[63:0] and so on), which xschem writes as 127 separate instances. In a flat prototype deck
-the MSB's switch dropped about 15 mV at ss_m40 with all legs on. On the reference bench the seven
-off switches add 0.05 to 0.10 units at code 0 at 125 C (doc/reference.rst), against the 5 % of a
-unit that each may leak.
+takes a little of the units' headroom, and an off switch sees its gate about VN below its
+source, so it leaks far less than a PMOS switch would. The legs are vectored instances in the
+schematic (XU6[63:0] and so on), which xschem writes as 127 separate instances. In a flat
+prototype deck, which is not kept in the project, the MSB's switch dropped about 15 mV at ss_m40
+with all legs on. On the reference bench the seven off switches add 0.05 to 0.10 units at code 0
+at 125 C (doc/reference.rst), against the 5 % of a unit that each may leak.
 
 Reference
 ---------
 
-bias_ref forces VDD/4 from the divider across the rppd resistor. The divider is four equal
-rhigh segments of 0.5/250 um, switched at the top by a PMOS. The OTA has a PMOS input pair,
-because the inputs sit at 0.3 V, and two stages. A one-stage OTA reached a loop gain of only 30
-to 60 at these currents, which left IREF 2 to 3 % low and corner-dependent. The Miller capacitor
-(MIM, 14 x 14 um) runs from the second stage's output back to the first stage's through an rhigh
-nulling resistor of 0.5/200 um, which moves the zero of the Miller path into the left half-plane.
-The tail and the second stage's load are biased from a PMOS diode whose current is set by four
-series NMOS of 0.5/50 um with their gates on EN. That branch has no zero-current state, so the
-loop needs no start-up circuit. EN low opens the divider, stops the bias branch, pulls BP and PB
-to VDD and the OTA's output to VSS, so the follower and every DAC leg are off. The figures are
-in doc/reference.rst.
+bias_ref forces VDD/4 from the divider across the rppd resistor. The divider is four equal rhigh
+segments of 0.5/250 um, switched at the top by a PMOS. The OTA has a PMOS input pair, because
+the inputs sit at 0.3 V, and two stages. In prototype decks that are not kept, a one-stage OTA
+reached a loop gain of only 30 to 60 at these currents, which left IREF 2 to 3 % low and
+corner-dependent. The Miller capacitor (MIM, 14 x 14 um) runs from the second stage's output
+back to the first stage's through an rhigh nulling resistor of 0.5/200 um, which moves the zero
+of the Miller path into the left half-plane. The tail and the second stage's load are biased
+from a PMOS diode whose current is set by four series NMOS of 0.5/50 um with their gates on EN.
+That branch has no zero-current state, so the loop needs no start-up circuit. EN low opens the
+divider, stops the bias branch, pulls BP and PB to VDD and the OTA's output to VSS, so the
+follower and every DAC leg are off. The figures are in doc/reference.rst.
 
 Trim range at the resistor corners
 ----------------------------------

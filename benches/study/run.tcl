@@ -30,27 +30,10 @@ proc read_text {path} {
     return $text
 }
 
-# one deck in a fresh folder of its own, pinned to two cores
+# one deck in a folder of its own, with the logs that hold warnings noted
 proc simulate {folder name deck names files} {
-    file delete -force $folder
-    kuntrim::ngspice::prepare $folder $::kit $files
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set log [file join $folder $name.log]
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} \
-            sh $folder $name.sp $name.log} message]} {
-        error "ngspice stopped on $name ($message), see $log"
-    }
-    set problem [kuntrim::ngspice::ngspice_error $log]
-    if {$problem ne ""} {
-        error "$name: $problem, see $log"
-    }
-    set text [read_text $log]
-    if {[catch {kuntrim::ngspice::figures $text $names} figures]} {
-        error "$name: $figures, see $log"
-    }
+    set figures [kuntrim::ngspice::run_one $folder $::kit $name $deck $names $files]
+    set text [kuntrim::ngspice::log_text [file join $folder worker1] $name]
     set warnings [llength [regexp -all -inline -nocase -line {^.*warning.*$} $text]]
     if {$warnings} {
         lappend ::warned "[file tail [file dirname $folder]]/[file tail $folder] ($warnings)"
