@@ -7,7 +7,7 @@ MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 TOOLS := tclsh ngspice xschem magic netgen klayout openvaf signoff
 CELLS := cs_stage dac_unit
-SCHEMATICS := $(CELLS) bias_ref dac
+SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -38,6 +38,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; exit 1; }
 
 build/netlist/dac.spice: xschem/dac_unit.sch xschem/dac_unit.sym
+build/netlist/trim_osc.spice: $(foreach cell,bias_ref dac dac_unit cs_stage edge_restore tff,xschem/$(cell).sch xschem/$(cell).sym)
 
 layout: tools $(LAYOUTS)
 
@@ -87,11 +88,14 @@ unit-mismatch: build/netlist/dac_unit.spice
 
 test: test-unit signoff
 
+# CI keeps the wall time of each step (doc/ci.rst)
 test-unit: tools lut netlist
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 signoff: all lut
-	signoff run signoff/trim_osc.toml
+	@start=$$(date +%s); signoff run signoff/trim_osc.toml; status=$$?; \
+	  echo "sign-off: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 clean:
 	rm -rf build

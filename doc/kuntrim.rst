@@ -20,7 +20,8 @@ size         every device's W, L and ng, B, the PB diode and    sizes/trim_osc.t
 ============ ================================================== ==========================
 
 The code is one namespace a stage under kuntrim/lib/ (spec, ngspice, characterize, lut, delay,
-spread, worst, schematic, size), loaded as the package ``kuntrim``. Tests call the stages without the command
+spread, worst, schematic, size), loaded as the package ``kuntrim``, with the decks and figures of
+the project's command benches beside them (header, reference, clock). Tests call the stages without the command
 line.
 
 Specification dict
@@ -44,7 +45,8 @@ design       the starting design that the delay equations evaluate (rho, the rpp
              sizes, the PB diode in units, the base leg and the code of the spread, the
              mirror devices, the six devices of cs_stage, the supply target, the least unit
              current, the range margin and the supply allowance of the reference and the
-             output stages)
+             output stages), and the sizes of the clock path by role (edge_restore, tff and
+             ring_clamp)
 ============ ============================================================================
 
 A missing key, a value of the wrong kind, a kit that is not installed, an unknown key, or a
@@ -253,13 +255,16 @@ design, and the passes repeat until B and the load length stay put (at most four
 divider has the fewest equal segments whose tap gives rho.
 
 The other sizes come from the design dict: the ring stage, the unit, the VN and VP diodes, the
-DAC's switches and the reference's devices. The base leg and the PB diode are drawn with the
+DAC's switches, the reference's devices and the clock path. The edge restorer's ten devices take
+the sizes of eight roles (the two limiters, the two input devices, the Schmitt trigger's stack
+and its feedback pair), the flip-flop's thirty take a logic size for each polarity, except the
+two output inverters, and the ring clamp has a size of its own. The base leg and the PB diode are drawn with the
 unit's finger width (w = n x 0.5 um, ng = n), because a wide single finger mirrors short of its
 width ratio.
 
 ``kuntrim size`` writes sizes/trim_osc.tcl, a dict of cells and instance names with w, l and ng
-in um, and then writes W, L and ng into xschem/cs_stage.sch, dac_unit.sch, dac.sch and
-bias_ref.sch. Only those values change in a schematic, and a schematic whose text would not
+in um, and then writes W, L and ng into xschem/cs_stage.sch, dac_unit.sch, dac.sch,
+bias_ref.sch, edge_restore.sch, tff.sch and trim_osc.sch. Only those values change in a schematic, and a schematic whose text would not
 change is not written. Every schematic is checked before any is written, and before the sizing
 runs. A size whose device the schematic lacks, or a kit device that the sizes file does not
 name, is refused with a message naming both. The layout scripts of cs_stage and dac_unit read

@@ -60,4 +60,51 @@ cells {
         RREF   {w 0.5 l 577}
         MPB    {w 15 l 15 ng 30}
     }
+    edge_restore {
+        MPL    {w 0.5 l 4 ng 1}
+        MPI    {w 0.5 l 0.13 ng 1}
+        MNI    {w 0.5 l 0.13 ng 1}
+        MNL    {w 0.5 l 10 ng 1}
+        MSP1   {w 1 l 0.13 ng 1}
+        MSP2   {w 1 l 0.13 ng 1}
+        MSN2   {w 0.5 l 0.13 ng 1}
+        MSN1   {w 0.5 l 0.13 ng 1}
+        MSPF   {w 0.5 l 0.13 ng 1}
+        MSNF   {w 0.5 l 0.13 ng 1}
+    }
+    tff {
+        MCKBP  {w 1 l 0.13 ng 1}
+        MCKDP  {w 1 l 0.13 ng 1}
+        MENBP  {w 1 l 0.13 ng 1}
+        MT1P   {w 1 l 0.13 ng 1}
+        MNRPA  {w 1 l 0.13 ng 1}
+        MNRPB  {w 1 l 0.13 ng 1}
+        MM3P   {w 1 l 0.13 ng 1}
+        MT2P   {w 1 l 0.13 ng 1}
+        MT3P   {w 1 l 0.13 ng 1}
+        MNDPA  {w 1 l 0.13 ng 1}
+        MNDPB  {w 1 l 0.13 ng 1}
+        MS3P   {w 1 l 0.13 ng 1}
+        MT4P   {w 1 l 0.13 ng 1}
+        MCKBN  {w 0.5 l 0.13 ng 1}
+        MCKDN  {w 0.5 l 0.13 ng 1}
+        MENBN  {w 0.5 l 0.13 ng 1}
+        MT1N   {w 0.5 l 0.13 ng 1}
+        MNRNA  {w 0.5 l 0.13 ng 1}
+        MNRNB  {w 0.5 l 0.13 ng 1}
+        MM3N   {w 0.5 l 0.13 ng 1}
+        MT2N   {w 0.5 l 0.13 ng 1}
+        MT3N   {w 0.5 l 0.13 ng 1}
+        MNDNA  {w 0.5 l 0.13 ng 1}
+        MNDNB  {w 0.5 l 0.13 ng 1}
+        MS3N   {w 0.5 l 0.13 ng 1}
+        MT4N   {w 0.5 l 0.13 ng 1}
+        MCLKP  {w 2 l 0.13 ng 1}
+        MCLBP  {w 2 l 0.13 ng 1}
+        MCLKN  {w 1 l 0.13 ng 1}
+        MCLBN  {w 1 l 0.13 ng 1}
+    }
+    trim_osc {
+        MCLAMP {w 0.5 l 0.5 ng 1}
+    }
 }

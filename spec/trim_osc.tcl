@@ -76,6 +76,26 @@ design {
         inverter_n {w 0.5 l 0.13}
     }
 
+    # clock path: a limited inverter and a Schmitt trigger, then the toggle
+    # flip-flop; the clamp holds one ring node while EN is low
+    edge_restore {
+        limiter_p  {w 0.5 l 4}
+        limiter_n  {w 0.5 l 10}
+        input_p    {w 0.5 l 0.13}
+        input_n    {w 0.5 l 0.13}
+        schmitt_p  {w 1   l 0.13}
+        schmitt_n  {w 0.5 l 0.13}
+        feedback_p {w 0.5 l 0.13}
+        feedback_n {w 0.5 l 0.13}
+    }
+    tff {
+        logic_p  {w 1   l 0.13}
+        logic_n  {w 0.5 l 0.13}
+        output_p {w 2   l 0.13}
+        output_n {w 1   l 0.13}
+    }
+    ring_clamp {w 0.5 l 0.5}
+
     supply_target_ua 15
     unit_min_na      30
     margin           1.15

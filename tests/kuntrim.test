@@ -135,6 +135,18 @@ test spec-26 {a limits file with a garbled corner line is refused} -body {
     kuntrim::spec::limits_corners $path
 } -returnCodes error -result {garbled.limits.toml:3: unreadable line 'process tt'}
 
+test spec-27 {a design without the flip-flop's sizes is refused} -body {
+    refused [spec_with no_tff {dict unset spec design tff}]
+} -returnCodes error -result {spec: key design.tff: missing}
+
+test spec-28 {an edge restorer length that is not a number is refused} -body {
+    refused [spec_with restore_word {dict set spec design edge_restore limiter_n l long}]
+} -returnCodes error -result {spec: key design.edge_restore.limiter_n.l: expected a number, got 'long'}
+
+test spec-29 {a ring clamp without its width is refused} -body {
+    refused [spec_with clamp_width {dict unset spec design ring_clamp w}]
+} -returnCodes error -result {spec: key design.ring_clamp.w: missing}
+
 # worst: one procedure, both directions
 
 test worst-1 {the lower of two values, lower first} {

@@ -105,6 +105,28 @@ test size-5 {one switch a bit, one segment a quarter of rho's divider, one limit
         [lsort [lsearch -all -inline -glob [dict keys [dict get $cells bias_ref]] MLIM*]]
 } {{MS0 MS1 MS2 MS3 MS4 MS5 MS6} {RD1 RD2 RD3 RD4} {MLIM1 MLIM2 MLIM3 MLIM4}}
 
+test size-15 {the clock path's devices take the sizes of their roles} {
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
+    list [dict size [dict get $cells tff]] [dict size [dict get $cells edge_restore]] \
+        [dict get $cells tff MCLKP] [dict get $cells tff MT1N] [dict get $cells edge_restore MNL] \
+        [dict get $cells edge_restore MSP2] [dict get $cells trim_osc MCLAMP]
+} {30 10 {w 2 l 0.13 ng 1} {w 0.5 l 0.13 ng 1} {w 0.5 l 10 ng 1} {w 1 l 0.13 ng 1} {w 0.5 l 0.5 ng 1}}
+
+test size-16 {every PMOS of the flip-flop takes a PMOS size and every NMOS an NMOS size} -body {
+    set design [dict get $spec design]
+    dict set design tff {logic_p {w 1.1 l 0.13} logic_n {w 0.6 l 0.13} output_p {w 2.2 l 0.13} output_n {w 1.3 l 0.13}}
+    set sized [dict get [kuntrim::size::cells $spec $design 69 30] tff]
+    set found {}
+    dict for {name entry} [kuntrim::schematic::devices [file join $root xschem tff.sch]] {
+        set kind [expr {[string match *pmos* [dict get $entry symbol]] ? "p" : "n"}]
+        set width [dict get $sized $name w]
+        if {($kind eq "p") != ($width in {1.1 2.2})} {
+            lappend found "$name ($kind) w $width"
+        }
+    }
+    join $found \n
+} -result {}
+
 # refusals against the schematics
 
 test size-6 {a size that the schematic lacks is refused, naming the size and the schematic} -body {

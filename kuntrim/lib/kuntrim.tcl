@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {spec worst ngspice characterize lut delay spread schematic size header reference} {
+foreach part {spec worst ngspice characterize lut delay spread schematic size header reference clock} {
     source [file join $kuntrim::lib $part.tcl]
 }
 
@@ -204,6 +204,37 @@ commands:
             return [string range $full [string length $root/] end]
         }
         return $path
+    }
+
+    # a command bench under signoff: run takes the run folder, the header, the
+    # netlist, the corner and the paths of the spec, the tables and the sizes,
+    # and returns its figures and notes
+    proc bench {name run} {
+        variable root
+        try {
+            foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+                if {![info exists ::env($key)]} {
+                    error "$key is not set; the bench runs under signoff"
+                }
+            }
+            lassign [{*}$run $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+                $::env(SIGNOFF_CORNER) [file join $root spec trim_osc.tcl] [file join $root build lut] \
+                [file join $root sizes trim_osc.tcl]] figures notes
+        } on error {message} {
+            set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "no corner"}]
+            puts stderr "$name bench at $corner: $message"
+            exit 1
+        }
+        foreach note $notes {
+            puts "note: $note"
+        }
+        dict for {figure value} $figures {
+            if {$value eq "nan"} {
+                puts "$figure = nan"
+            } else {
+                puts [format "%s = %.6g" $figure $value]
+            }
+        }
     }
 
     proc default_jobs {} {

@@ -61,15 +61,22 @@ proc kuntrim::reference::probe {name} {
 
 # supply, EN, the trim code and the two cells
 proc kuntrim::reference::circuit {code en} {
+    set lines "vdd vdd 0 {vdd}\nven en 0 $en\n"
+    append lines [trim_sources $code]
+    append lines "xref vdd 0 en pb bias_ref\n"
+    append lines "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
+    return $lines
+}
+
+# one source a bit of TRIM, at 0 V or VDD
+proc kuntrim::reference::trim_sources {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 127} {
         error "code '$code' is not in 0..127"
     }
-    set lines "vdd vdd 0 {vdd}\nven en 0 $en\n"
+    set lines ""
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         append lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
     }
-    append lines "xref vdd 0 en pb bias_ref\n"
-    append lines "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
     return $lines
 }
 
@@ -554,17 +561,21 @@ proc kuntrim::reference::figure_names {} {
     return [concat $names {base_units base_error_pct divider_ua ota_ua}]
 }
 
-# every figure once, in the order of the table
 proc kuntrim::reference::order {figures} {
-    set ordered {}
-    foreach name [figure_names] {
+    return [ordered $figures [figure_names]]
+}
+
+# every figure once, in the order of the table
+proc kuntrim::reference::ordered {figures names} {
+    set result {}
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "the bench has no figure $name"
         }
-        lappend ordered $name [dict get $figures $name]
+        lappend result $name [dict get $figures $name]
     }
-    if {[dict size $figures] != [llength [figure_names]]} {
+    if {[dict size $figures] != [llength $names]} {
         error "the bench made figures that it does not print: [dict keys $figures]"
     }
-    return $ordered
+    return $result
 }

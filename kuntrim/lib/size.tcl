@@ -5,7 +5,7 @@ namespace eval kuntrim::size {
     variable grid 0.01
     variable passes 4
     variable iterations 30
-    variable cells {cs_stage dac_unit dac bias_ref}
+    variable cells {cs_stage dac_unit dac bias_ref edge_restore tff trim_osc}
 }
 
 # the shortest text of a size on the grid
@@ -87,8 +87,30 @@ proc kuntrim::size::cells {spec design base pb} {
     dict set bias RREF [device [dict get $design rppd]]
     dict set bias MPB [fingers $unit $pb]
 
+    set restore [dict get $design edge_restore]
+    set edge {}
+    foreach {name role} {MPL limiter_p MPI input_p MNI input_n MNL limiter_n MSP1 schmitt_p
+            MSP2 schmitt_p MSN2 schmitt_n MSN1 schmitt_n MSPF feedback_p MSNF feedback_n} {
+        dict set edge $name [device [dict get $restore $role] 1]
+    }
+
+    # the flip-flop's gates at logic size, its two output inverters larger
+    set flop [dict get $design tff]
+    set tff {}
+    foreach {role names} {
+        logic_p  {MCKBP MCKDP MENBP MT1P MNRPA MNRPB MM3P MT2P MT3P MNDPA MNDPB MS3P MT4P}
+        logic_n  {MCKBN MCKDN MENBN MT1N MNRNA MNRNB MM3N MT2N MT3N MNDNA MNDNB MS3N MT4N}
+        output_p {MCLKP MCLBP}
+        output_n {MCLKN MCLBN}
+    } {
+        foreach name $names {
+            dict set tff $name [device [dict get $flop $role] 1]
+        }
+    }
+
     return [dict create cs_stage $stage dac_unit [dict create MU [device $unit 1]] \
-        dac $dac bias_ref $bias]
+        dac $dac bias_ref $bias edge_restore $edge tff $tff \
+        trim_osc [dict create MCLAMP [device [dict get $design ring_clamp] 1]]]
 }
 
 proc kuntrim::size::with_design {spec base pb load} {

@@ -217,6 +217,20 @@ proc kuntrim::spec::check_design {design} {
         number $device w [list design stage $key] 0.1 1000
         number $device l [list design stage $key] 0.1 100
     }
+    foreach {group keys} {
+        edge_restore {limiter_p limiter_n input_p input_n schmitt_p schmitt_n feedback_p feedback_n}
+        tff {logic_p logic_n output_p output_n}
+    } {
+        set entry [subdict $design $group design]
+        foreach key $keys {
+            set device [subdict $entry $key [list design $group]]
+            number $device w [list design $group $key] 0.1 1000
+            number $device l [list design $group $key] 0.1 100
+        }
+    }
+    set clamp [subdict $design ring_clamp design]
+    number $clamp w {design ring_clamp} 0.1 1000
+    number $clamp l {design ring_clamp} 0.1 100
     number $design supply_target_ua design 0.1 1000
     number $design unit_min_na design 0.1 10000
     number $design margin design 1.0 2.0

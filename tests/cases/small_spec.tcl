@@ -56,6 +56,23 @@ design {
         inverter_p {w 1   l 0.13}
         inverter_n {w 0.5 l 0.13}
     }
+    edge_restore {
+        limiter_p  {w 0.5 l 4}
+        limiter_n  {w 0.5 l 10}
+        input_p    {w 0.5 l 0.13}
+        input_n    {w 0.5 l 0.13}
+        schmitt_p  {w 1   l 0.13}
+        schmitt_n  {w 0.5 l 0.13}
+        feedback_p {w 0.5 l 0.13}
+        feedback_n {w 0.5 l 0.13}
+    }
+    tff {
+        logic_p  {w 1   l 0.13}
+        logic_n  {w 0.5 l 0.13}
+        output_p {w 2   l 0.13}
+        output_n {w 1   l 0.13}
+    }
+    ring_clamp {w 0.5 l 0.5}
     supply_target_ua 15
     unit_min_na      30
     margin           1.15

@@ -1,0 +1,284 @@
+# the frequency bench, the whole trim_osc from EN rising to a settled clock
+
+namespace eval kuntrim::clock {
+    # EN is low until en_time. The last two whole CLK periods before stop_time
+    # are measured, and at least settle_edges rising edges of CLK must come
+    # before them.
+    variable en_time 2e-6
+    variable stop_time 20e-6
+    variable step 4e-9
+    variable load 20f
+    variable settle_edges 2
+
+    # a run fails unless its two periods agree and the ring runs at twice CLK
+    variable agreement_pct 0.2
+    variable ring_pct 0.1
+
+    variable signals {clk clkb rck idd}
+}
+
+# supply, EN, the trim code, the block and its loads
+proc kuntrim::clock::circuit {code} {
+    variable en_time
+    variable load
+    set lines "vdd vdd 0 {vdd}\n"
+    append lines "ven en 0 pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})\n"
+    append lines [kuntrim::reference::trim_sources $code]
+    append lines "xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk clkb trim_osc\n"
+    append lines "cclk clk 0 $load\ncclkb clkb 0 $load\n"
+    return $lines
+}
+
+# The sparse solver stopped on a time step too small in the ring's first
+# stage, so the run uses KLU. With the header's tolerances alone the flip-flop
+# toggled on the first falling ring edge at tt_27, and the tighter reltol,
+# which slows the reference bench's off state tenfold, is kept to this deck.
+proc kuntrim::clock::deck {header netlists code data} {
+    variable step
+    variable stop_time
+    set deck "* trim_osc clock at code $code from EN rising\n"
+    append deck [kuntrim::reference::includes $header $netlists]
+    append deck [circuit $code]
+    append deck ".option klu reltol=1e-4\n.control\n"
+    append deck "save v(clk) v(clkb) v(xdut.rck) i(vdd)\n"
+    append deck "tran $step $stop_time 0 $step\n"
+    append deck "wrdata $data v(clk) v(clkb) v(xdut.rck) i(vdd)\n.endc\n.end\n"
+    return $deck
+}
+
+# times at which values cross level, each with rise or fall, interpolated
+# linearly between the samples on either side
+proc kuntrim::clock::crossings {times values level} {
+    set found {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            set below [expr {$previous_value < $level && $value >= $level}]
+            set above [expr {$previous_value > $level && $value <= $level}]
+            if {$below || $above} {
+                set at [expr {$previous_time + ($level - $previous_value) / ($value - $previous_value) \
+                    * ($time - $previous_time)}]
+                lappend found [list $at [expr {$below ? "rise" : "fall"}]]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+proc kuntrim::clock::edges {found direction {after -Inf}} {
+    set result {}
+    foreach crossing $found {
+        lassign $crossing time kind
+        if {$kind eq $direction && $time > $after} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+# the mean of a signal from start to stop, by the trapezoid rule with the
+# ends interpolated
+proc kuntrim::clock::mean {times values start stop} {
+    if {!($stop > $start)} {
+        error "no span to average from $start to $stop s"
+    }
+    set area 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $start && $previous_time < $stop} {
+            set t0 [expr {max($previous_time, $start)}]
+            set t1 [expr {min($time, $stop)}]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set v0 [expr {$previous_value + $slope * ($t0 - $previous_time)}]
+            set v1 [expr {$previous_value + $slope * ($t1 - $previous_time)}]
+            set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop} {
+        error "the data from [lindex $times 0] to [lindex $times end] s does not hold $start to $stop s"
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# duty cycle of each whole period between successive rising edges, in %
+proc kuntrim::clock::duties {rises falls} {
+    set duties {}
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        set inside {}
+        foreach fall $falls {
+            if {$fall > $start && $fall < $stop} {
+                lappend inside $fall
+            }
+        }
+        if {[llength $inside] != 1} {
+            error [format "CLK falls %d times in the period from %.6g to %.6g s" [llength $inside] $start $stop]
+        }
+        lappend duties [expr {([lindex $inside 0] - $start) / ($stop - $start) * 100.0}]
+    }
+    return $duties
+}
+
+# the duty cycle farthest from 50 %
+proc kuntrim::clock::worst_duty {duties} {
+    set offsets {}
+    set index 0
+    foreach duty $duties {
+        dict set offsets $index [expr {abs($duty - 50.0)}]
+        incr index
+    }
+    lassign [kuntrim::worst $offsets highest] index
+    return [lindex $duties $index]
+}
+
+# the first high and low phases after EN rises; a CLK already high when EN
+# rises counts from EN
+proc kuntrim::clock::first_phases {found en_time} {
+    set after {}
+    foreach crossing $found {
+        if {[lindex $crossing 0] > $en_time} {
+            lappend after $crossing
+        }
+    }
+    if {[llength $after] < 3} {
+        error "CLK has [llength $after] edges after EN rises, too few for its first period"
+    }
+    lassign [lindex $after 0] first kind
+    if {$kind eq "rise"} {
+        set high [expr {[lindex $after 1 0] - $first}]
+        set low [expr {[lindex $after 2 0] - [lindex $after 1 0]}]
+    } else {
+        set high [expr {$first - $en_time}]
+        set low [expr {[lindex $after 1 0] - $first}]
+    }
+    return [list $first $high $low]
+}
+
+# figures of one run from its transient data
+proc kuntrim::clock::figures {text vdd} {
+    variable en_time
+    variable settle_edges
+    variable agreement_pct
+    variable ring_pct
+    variable signals
+    lassign [kuntrim::reference::read_data $text $signals] times columns
+    set level [expr {$vdd / 2.0}]
+
+    # off state
+    set clk_off -Inf
+    set clkb_off Inf
+    set count 0
+    foreach time $times clk [dict get $columns clk] clkb [dict get $columns clkb] {
+        if {$time >= $en_time} {
+            break
+        }
+        set clk_off [expr {max($clk_off, $clk)}]
+        set clkb_off [expr {min($clkb_off, $clkb)}]
+        incr count
+    }
+    if {$count < 2} {
+        error "the data holds $count samples before EN rises"
+    }
+    set supply [lmap value [dict get $columns idd] {expr {-$value}}]
+    set idd_off [mean $times $supply [expr {$en_time / 2.0}] $en_time]
+
+    # the last two whole periods
+    set clk [crossings $times [dict get $columns clk] $level]
+    set rises [edges $clk rise $en_time]
+    if {[llength $rises] < $settle_edges + 3} {
+        error "CLK rises [llength $rises] times after EN rises, fewer than [expr {$settle_edges + 3}]"
+    }
+    lassign [lrange $rises end-2 end] start middle stop
+    set first_period [expr {$middle - $start}]
+    set second_period [expr {$stop - $middle}]
+    set change [expr {($second_period / $first_period - 1.0) * 100.0}]
+    if {abs($change) > $agreement_pct} {
+        error [format "the two measured periods differ by %.4g %%, more than %g %%" $change $agreement_pct]
+    }
+    set period [expr {($stop - $start) / 2.0}]
+    set duty [worst_duty [duties [list $start $middle $stop] [edges $clk fall $start]]]
+
+    # the ring at the edge restorer's output over the same two periods
+    set ring {}
+    foreach time [edges [crossings $times [dict get $columns rck] $level] rise $start] {
+        if {$time <= $stop} {
+            lappend ring $time
+        }
+    }
+    if {[llength $ring] < 2} {
+        error "the restored ring rises [llength $ring] times in the two measured periods"
+    }
+    set ring_period [expr {([lindex $ring end] - [lindex $ring 0]) / ([llength $ring] - 1)}]
+    set ring_error [expr {($period / (2.0 * $ring_period) - 1.0) * 100.0}]
+    if {abs($ring_error) > $ring_pct} {
+        error [format "the ring runs at %.5g times CLK, not twice within %g %%" \
+            [expr {$period / $ring_period}] $ring_pct]
+    }
+
+    set idd [mean $times $supply $start $stop]
+    if {$idd <= 0} {
+        error [format "the supply current %.4g A is not positive" $idd]
+    }
+    lassign [first_phases $clk $en_time] first high low
+
+    return [dict create \
+        f_mhz [expr {1e-6 / $period}] \
+        ring_mhz [expr {1e-6 / $ring_period}] \
+        ring_error_pct $ring_error \
+        period_change_pct $change \
+        duty_pct $duty \
+        idd_ua [expr {$idd * 1e6}] \
+        idd_off_ua [expr {$idd_off * 1e6}] \
+        clk_off_v $clk_off \
+        clkb_off_v $clkb_off \
+        first_edge_us [expr {($first - $en_time) * 1e6}] \
+        first_phase_pct [expr {min($high, $low) / $period * 100.0}]]
+}
+
+# the delay equations on the drawn sizes at the corner and the header's
+# resistor section
+proc kuntrim::clock::predicted {spec lut sizes corner res} {
+    set drawn [kuntrim::size::with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
+        [dict get $sizes cells cs_stage MCP l]]
+    set model [kuntrim::delay::model $drawn $lut $corner $res]
+    return [dict get [kuntrim::delay::at_code $model [dict get $sizes typical_code]] f]
+}
+
+# the whole bench at one corner, its figures in order and no notes
+proc kuntrim::clock::run {folder header netlist corner spec_path lut sizes_path} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set spec [kuntrim::spec::load $spec_path]
+    set sizes [kuntrim::size::load $sizes_path]
+    set header_text [kuntrim::reference::read_file $header]
+    set res [kuntrim::header::section $header_text]
+    if {![regexp -line {^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$} $header_text -> vdd]
+            || ![string is double -strict $vdd] || $vdd <= 0} {
+        error "the header gives no supply as .param vdd"
+    }
+    set code [dict get $sizes typical_code]
+    set prediction [predicted $spec $lut $sizes $corner $res]
+
+    set data [file join $folder tran.dat]
+    file delete $data
+    kuntrim::reference::simulate $folder tran [deck $header [list $netlist] $code tran.dat] {}
+    set figures [figures [kuntrim::reference::read_file $data] $vdd]
+    set measured [dict get $figures f_mhz]
+    dict set figures code $code
+    dict set figures predicted_mhz [expr {$prediction / 1e6}]
+    dict set figures predict_error_pct [expr {($prediction / ($measured * 1e6) - 1.0) * 100.0}]
+    return [list [order $figures] {}]
+}
+
+proc kuntrim::clock::figure_names {} {
+    return {code f_mhz predicted_mhz predict_error_pct ring_mhz ring_error_pct period_change_pct
+        duty_pct idd_ua idd_off_ua clk_off_v clkb_off_v first_edge_us first_phase_pct}
+}
+
+proc kuntrim::clock::order {figures} {
+    return [kuntrim::reference::ordered $figures [figure_names]]
+}

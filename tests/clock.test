@@ -1,0 +1,405 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+set cases [file join $root tests cases clock]
+set fixtures [file join $root tests fixtures]
+set scratch [file join $root build tests clock]
+file delete -force $scratch
+file mkdir $scratch
+
+set vdd 1.2
+set period [expr {1e-6 / 1.5}]
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a square wave: low before its first edge, toggling at each edge, and at
+# vdd/2 on a sample taken at an edge
+proc level {edges time {initial 0}} {
+    set state $initial
+    foreach edge $edges {
+        if {$time == $edge} {
+            return [expr {$::vdd / 2.0}]
+        }
+        if {$time > $edge} {
+            set state [expr {!$state}]
+        }
+    }
+    return [expr {$state ? $::vdd : 0.0}]
+}
+
+# CLK edges from the first rise, one high and one low phase a period
+proc clock_edges {first duties {stop 20e-6}} {
+    set edges {}
+    set time $first
+    set index 0
+    while {$time + $::period < $stop} {
+        set duty [lindex $duties [expr {min($index, [llength $duties] - 1)}]]
+        lappend edges $time [expr {$time + $duty / 100.0 * $::period}]
+        set time [expr {$time + $::period}]
+        incr index
+    }
+    return $edges
+}
+
+# the restored ring toggles ratio times a CLK period, 0.3 ns ahead of CLK
+proc ring_edges {first ratio {stop 20e-6}} {
+    set edges {}
+    set half [expr {$::period / $ratio / 2.0}]
+    for {set time [expr {$first - 0.3e-9}]} {$time < $stop} {set time [expr {$time + $half}]} {
+        lappend edges $time
+    }
+    return $edges
+}
+
+# transient data as wrdata writes it: time and value of CLK, CLKB, the ring and i(vdd)
+proc waves {clk rck args} {
+    set options [dict merge {clkb "" idd 9e-6 idd_off 8e-9 clk_initial 0 stop 20e-6} $args]
+    set clkb [dict get $options clkb]
+    if {$clkb eq ""} {
+        set clkb $clk
+    }
+    # grid points within a picosecond of an edge give way to it
+    set edges [lsort -real -unique [concat $clk $rck $clkb]]
+    set skip {}
+    foreach edge $edges {
+        set index [expr {round($edge / 10e-9)}]
+        if {abs($index * 10e-9 - $edge) < 1e-12} {
+            dict set skip $index 1
+        }
+    }
+    set times $edges
+    for {set i 0} {$i <= [dict get $options stop] / 10e-9 + 0.5} {incr i} {
+        if {![dict exists $skip $i]} {
+            lappend times [expr {$i * 10e-9}]
+        }
+    }
+    set times [lsort -real -unique $times]
+    set lines {}
+    foreach time $times {
+        set supply [expr {$time <= 2e-6 ? [dict get $options idd_off] : [dict get $options idd]}]
+        set v_clk [level $clk $time [dict get $options clk_initial]]
+        set v_clkb [expr {$::vdd - [level $clkb $time [dict get $options clk_initial]]}]
+        lappend lines [format " %.15e %.6f %.15e %.6f %.15e %.6f %.15e %.6e" $time $v_clk $time $v_clkb \
+            $time [level $rck $time] $time [expr {-$supply}]]
+    }
+    return [join $lines \n]\n
+}
+
+proc nominal {args} {
+    set stop [expr {[dict exists $args stop] ? [dict get $args stop] : 20e-6}]
+    waves [clock_edges 5e-6 50 $stop] [ring_edges 5e-6 2 $stop] {*}$args
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc figure {text name} {
+    dict get [kuntrim::clock::figures $text $::vdd] $name
+}
+
+# crossings and averages
+
+test crossings-1 {rises and falls at vdd/2, interpolated between samples} {
+    kuntrim::clock::crossings {0 1 2 3 4} {0 1 0 0.2 1} 0.5
+} {{0.5 rise} {1.5 fall} {3.375 rise}}
+
+test crossings-2 {a sample exactly at the level counts once} {
+    kuntrim::clock::crossings {0 1 2 3 4} {0 0.5 1 0.5 0} 0.5
+} {{1.0 rise} {3.0 fall}}
+
+test mean-1 {the mean of a ramp over part of the data, ends interpolated} {
+    format %.6f [kuntrim::clock::mean {0 1 2 3} {0 2 4 6} 0.5 2.5]
+} 3.000000
+
+test mean-2 {a span outside the data is refused} -body {
+    kuntrim::clock::mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -result {the data from 0 to 2 s does not hold 1 to 3 s}
+
+# figures of a clean run
+
+test figures-1 {a 1.5 MHz clock at 50 % with the ring at twice its rate} -body {
+    set figures [kuntrim::clock::figures [nominal] $vdd]
+    list [near [dict get $figures f_mhz] 1.5 1e-9] [near [dict get $figures ring_mhz] 3.0 1e-6] \
+        [near [dict get $figures duty_pct] 50 1e-6] [near [dict get $figures idd_ua] 9.0 1e-9] \
+        [near [dict get $figures idd_off_ua] 0.008 1e-9] [dict get $figures clk_off_v] \
+        [dict get $figures clkb_off_v] [near [dict get $figures first_edge_us] 3.0 1e-9] \
+        [near [dict get $figures first_phase_pct] 50 1e-6]
+} -result {1 1 1 1 1 0.0 1.2 1 1}
+
+test figures-2 {a 30 % duty reads 30 and not 70, so the edges are not swapped} -body {
+    set text [waves [clock_edges 5e-6 30] [ring_edges 5e-6 2]]
+    format %.4f [figure $text duty_pct]
+} -result 30.0000
+
+# the worst duty cycle, in both orders
+
+proc two_duties {first second} {
+    set settled {}
+    for {set i 0} {$i < 50} {incr i} {
+        lappend settled 50
+    }
+    set edges [clock_edges 5e-6 50]
+    # the last two whole periods get the duties given
+    set rises {}
+    foreach {rise fall} $edges {
+        lappend rises $rise
+    }
+    set count [llength $rises]
+    set duties [lrange $settled 0 [expr {$count - 4}]]
+    lappend duties $first $second 50
+    waves [clock_edges 5e-6 $duties] [ring_edges 5e-6 2]
+}
+
+test duty-1 {of 48 % and 53 % the bench reports 53 %} -body {
+    format %.4f [figure [two_duties 48 53] duty_pct]
+} -result 53.0000
+
+test duty-2 {of 53 % and 48 % the bench reports 53 %} -body {
+    format %.4f [figure [two_duties 53 48] duty_pct]
+} -result 53.0000
+
+test duty-3 {of 47 % and 52 % the bench reports 47 %} -body {
+    format %.4f [figure [two_duties 47 52] duty_pct]
+} -result 47.0000
+
+test duty-4 {a period with two falls is refused} -body {
+    kuntrim::clock::duties {0 1 2} {0.5 1.2 1.5}
+} -returnCodes error -result {CLK falls 2 times in the period from 1 to 2 s}
+
+test duty-5 {a period with no fall is refused} -body {
+    kuntrim::clock::duties {0 1 2} {0.5}
+} -returnCodes error -result {CLK falls 0 times in the period from 1 to 2 s}
+
+# the agreement of the two periods
+
+proc stretched {percent} {
+    set edges [clock_edges 5e-6 50]
+    set count [llength $edges]
+    # the last period is longer by percent, its fall kept at half of it
+    set start [lindex $edges end-3]
+    set end [expr {[lindex $edges end-1] + $::period * (1 + $percent / 100.0)}]
+    lappend edges $end
+    set edges [lreplace $edges end-2 end-2 [expr {$start + $::period}]]
+    set edges [lreplace $edges end-1 end-1 [expr {$start + $::period + 0.5 * ($end - $start - $::period)}]]
+    waves $edges [ring_edges 5e-6 2] stop [expr {$end + 50e-9}]
+}
+
+test agree-1 {two periods 0.19 % apart pass} -body {
+    format %.3f [figure [stretched 0.19] period_change_pct]
+} -result 0.190
+
+test agree-2 {two periods 0.21 % apart fail the run} -body {
+    kuntrim::clock::figures [stretched 0.21] $vdd
+} -returnCodes error -result {the two measured periods differ by 0.21 %, more than 0.2 %}
+
+# the ring against the divider
+
+test ring-1 {a ring 0.09 % off twice CLK passes} -body {
+    format %.3f [figure [waves [clock_edges 5e-6 50] [ring_edges 5e-6 [expr {2 * 1.0009}]]] ring_error_pct]
+} -result 0.090
+
+test ring-2 {a ring 0.11 % off twice CLK fails the run} -body {
+    kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 [expr {2 * 1.0011}]]] $vdd
+} -returnCodes error -result {the ring runs at 2.0022 times CLK, not twice within 0.1 %}
+
+test ring-3 {a divider that counts to three fails the run} -body {
+    kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 3]] $vdd
+} -returnCodes error -result {the ring runs at 3 times CLK, not twice within 0.1 %}
+
+# the off state and the first period
+
+test off-1 {a CLK high and a CLKB low while EN is low show in their figures} -body {
+    set clk [concat 1e-6 [clock_edges 5e-6 50]]
+    set figures [kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 2] clk_initial 1] $vdd]
+    list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
+} -result {1.2 0.0}
+
+test first-1 {a short first low phase sets the figure} -body {
+    set edges [clock_edges 5e-6 50]
+    set rest [lrange $edges 2 end]
+    set shifted [lmap edge $rest {expr {$edge - 0.4 * $period}}]
+    set edges [concat [lrange $edges 0 1] $shifted]
+    format %.2f [figure [waves $edges [ring_edges [lindex $shifted 0] 2]] first_phase_pct]
+} -result 10.00
+
+test first-2 {a CLK already high at EN counts its first high phase from EN} -body {
+    set edges [concat 2.1e-6 [clock_edges 2.2e-6 50]]
+    set figures [kuntrim::clock::figures [waves $edges [ring_edges 2.2e-6 2]] $vdd]
+    list [format %.2f [dict get $figures first_edge_us]] [format %.2f [dict get $figures first_phase_pct]]
+} -result {0.10 15.00}
+
+# refusals
+
+test refuse-1 {data without the supply column is refused} -body {
+    set lines {}
+    foreach line [split [string trim [nominal]] \n] {
+        lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 5]]
+    }
+    kuntrim::clock::figures [join $lines \n] $vdd
+} -returnCodes error -result {line 1 of the transient data has 6 fields, not 8}
+
+test refuse-2 {a garbled number is refused} -body {
+    set text [nominal]
+    set text [regsub {\n( \S+ )0\.000000} $text "\n\\10.0x0000"]
+    kuntrim::clock::figures $text $vdd
+} -returnCodes error -match glob -result {line 2 of the transient data holds '0.0x0000', not a number}
+
+test refuse-3 {empty data is refused} -body {
+    kuntrim::clock::figures "" $vdd
+} -returnCodes error -result {the transient data holds 0 points}
+
+test refuse-4 {a run that stops after four rising edges of CLK is refused} -body {
+    kuntrim::clock::figures [nominal stop 8e-6] $vdd
+} -returnCodes error -result {CLK rises 4 times after EN rises, fewer than 5}
+
+test refuse-5 {a run with five rising edges of CLK is measured} -body {
+    format %.4f [figure [nominal stop 8.7e-6] f_mhz]
+} -result 1.5000
+
+test refuse-6 {a supply that delivers no current is refused} -body {
+    kuntrim::clock::figures [nominal idd -1e-6] $vdd
+} -returnCodes error -result {the supply current -1e-06 A is not positive}
+
+test refuse-7 {data that starts after EN rises is refused} -body {
+    set lines {}
+    foreach line [split [string trim [nominal]] \n] {
+        if {[lindex $line 0] > 2.5e-6} {
+            lappend lines $line
+        }
+    }
+    kuntrim::clock::figures [join $lines \n] $vdd
+} -returnCodes error -match glob -result {the data holds 0 samples before EN rises}
+
+# the deck and the bench under signoff
+
+set sizes [kuntrim::size::load [file join $root sizes trim_osc.tcl]]
+
+test deck-1 {the deck sets the typical code, loads CLK and CLKB with 20 fF and starts with EN low} -body {
+    set deck [kuntrim::clock::deck header.spice {trim_osc.spice} 44 tran.dat]
+    list [regexp -all -line {^vtrim[0-9] trim[0-9] 0 \{vdd\}$} $deck] \
+        [regexp -line {^vtrim5 trim5 0 \{vdd\}$} $deck] [regexp -line {^vtrim6 trim6 0 0$} $deck] \
+        [regexp -line {^cclk clk 0 20f$} $deck] [regexp -line {^cclkb clkb 0 20f$} $deck] \
+        [regexp -line {^ven en 0 pwl\(0 0 2e-0?6 0 2\.001e-0?6 \{vdd\}\)$} $deck] \
+        [regexp -line {^\.include header\.spice$} $deck] [regexp -line {^\.include trim_osc\.spice$} $deck]
+} -result {3 1 1 1 1 1 1 1}
+
+test deck-2 {a code outside 0..127 is refused} -body {
+    kuntrim::clock::deck header.spice {trim_osc.spice} 128 tran.dat
+} -returnCodes error -result {code '128' is not in 0..127}
+
+test bench-1 {the bench outside signoff fails} -body {
+    set saved {}
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set code [catch {exec [info nameofexecutable] [file join $root benches frequency.tcl] 2>@1} message]
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    list $code [string match "*SIGNOFF_DIR is not set*" $message]
+} -result {1 1}
+
+test bench-2 {a run whose netlist lacks trim_osc fails the bench and writes no .spiceinit} -body {
+    set folder [file join $scratch failed]
+    file mkdir $folder
+    set header [write header.spice [string map [list /opt/pdk $::env(PDK_ROOT)] \
+        [viewFile reference_header_tt_27.spice $fixtures]]\n]
+    set netlist [write empty.spice "* no cells\n"]
+    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_CORNER=tt_27 PDK=ihp-sg13g2 [info nameofexecutable] [file join $root benches frequency.tcl] 2>@1} message]
+    list $code [string match "*frequency bench at tt_27: ngspice*" $message] \
+        [file exists [file join $folder .spiceinit]]
+} -result {1 1 0}
+
+test predict-1 {the prediction reads the drawn sizes: a larger base leg raises it} -body {
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    set lut [file join $root build lut]
+    set drawn [kuntrim::clock::predicted $spec $lut $sizes tt_27 typ]
+    set wider $sizes
+    dict set wider base_units [expr {[dict get $sizes base_units] + 8}]
+    set raised [kuntrim::clock::predicted $spec $lut $wider tt_27 typ]
+    expr {$raised > $drawn * 1.03}
+} -result 1
+
+# one point of the tt_27 run against hand figures
+
+proc run_figures {} {
+    set text [viewFile tt_27_run.txt $::cases]
+    kuntrim::reference::read_log $text [kuntrim::clock::figure_names]
+}
+
+# Read by hand from tt_27_period.txt, each crossing of 0.6 V between its two
+# samples: the rise at 18.761830016 us + 0.42313 x 3.852 ps, the fall at
+# 19.094663214 us + 0.41419 x 1.214 ps and the rise at 19.427571286 us +
+# 0.42272 x 3.851 ps, so 0.33283 us high in 0.66574 us.
+set hand_crossings {18.7618316459e-6 19.0946637168e-6 19.4275729139e-6}
+set hand_duty 49.99421
+
+test hand-1 {the crossings of one period at tt_27 are the hand reading} -body {
+    set lines [lsearch -all -inline -not -regexp [split [viewFile tt_27_period.txt $cases] \n] {^#}]
+    lassign [kuntrim::reference::read_data [join $lines \n] $kuntrim::clock::signals] times columns
+    set found [kuntrim::clock::crossings $times [dict get $columns clk] [expr {$vdd / 2.0}]]
+    set result {}
+    foreach crossing $found hand $hand_crossings {
+        lappend result [lindex $crossing 1] [near [lindex $crossing 0] $hand 1e-15]
+    }
+    set result
+} -result {rise 1 fall 1 rise 1}
+
+test hand-2 {the bench's duty cycle at tt_27 is the hand reading within 0.002 %} -body {
+    set duty [dict get [run_figures] duty_pct]
+    list [near $duty $hand_duty 0.002] [near [expr {100.0 - $duty}] $hand_duty 0.002]
+} -result {1 0}
+
+# IREF, the divider, the OTA's three branches, IDAC at the typical code and
+# its copy into VP from the operating point of tests/cases/reference, the
+# three ring nodes charged once a ring period, and the two 20 fF loads once a
+# CLK period. The crowbar currents of the ring, the edge restorer and the
+# flip-flop are left out, so the transient's supply current must exceed the
+# sum, by less than a quarter.
+test hand-3 {the bench's supply current at tt_27 against the branch currents of one operating point} -body {
+    set op [kuntrim::reference::read_log [viewFile op_run.txt [file join $root tests cases reference]] \
+        [kuntrim::reference::op_names]]
+    set run [run_figures]
+    set code [dict get $sizes typical_code]
+    set idac [expr {([dict get $sizes base_units] + $code) * [dict get $op unit]}]
+    set copy [dict get $sizes cells dac MCOPY]
+    set diode [dict get $sizes cells dac MDN]
+    set ratio [expr {double([dict get $copy w]) / [dict get $copy l] / ([dict get $diode w] / double([dict get $diode l]))}]
+    set static 0.0
+    foreach name {iref divider bias tail load} {
+        set static [expr {$static + [dict get $op $name]}]
+    }
+    set static [expr {$static + $idac * (1.0 + $ratio)}]
+
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    set drawn [kuntrim::size::with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
+        [dict get $sizes cells cs_stage MCP l]]
+    set model [kuntrim::delay::model $drawn [file join $root build lut] tt_27 typ]
+    set node [dict get [kuntrim::delay::at_code $model $code] c_node]
+    set ring [expr {[dict get $spec design stages] * $node * $vdd * [dict get $run ring_mhz] * 1e6}]
+    set loads [expr {2 * 20e-15 * $vdd * [dict get $run f_mhz] * 1e6}]
+
+    set hand [expr {($static + $ring + $loads) * 1e6}]
+    set share [expr {[dict get $run idd_ua] / $hand}]
+    if {$share < 1.0 || $share > 1.25} {
+        return [format "bench %.4f uA, hand %.4f uA" [dict get $run idd_ua] $hand]
+    }
+    return ok
+} -result ok
+
+cleanupTests

@@ -14,13 +14,18 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
     make         build the netlists from the schematics and the layouts (.mag and GDS under build/)
     make test    run the unit tests and the sign-off, signoff run signoff/trim_osc.toml
 
-`make netlist` and `make layout` build one view each, and `make unit-mismatch` runs the fixed-seed
+`make netlist` writes the netlists of every cell and of the top cell trim_osc, and `make layout`
+the layouts drawn so far. `make unit-mismatch` runs the fixed-seed
 Monte Carlo of the DAC unit (doc/monte_carlo.rst). `make lut` runs `kuntrim characterize`, the
 device, rppd and mismatch sweeps, into build/lut, `make spread` prints the frequency spread and
 the base leg, and `make spread-table` rewrites doc/spread_table.rst. `make size` runs
 `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics, and `make
 study` the comparison of references in doc/reference_study.rst. `make test-unit` runs the unit
 tests alone. Nothing under build/ is committed.
+
+While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench on the
+schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst) or
+`frequency` (the whole clock from EN rising, doc/trim_osc.rst).
 
 ## kuntrim
 
