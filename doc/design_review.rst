@@ -100,7 +100,11 @@ First review of the plan
        with IDAC off.
      - minor
      - EN resets the flip-flop and clamps one ring node.
-     - Not built yet: the startup bench and a DC check of CLK with EN low.
+     - tff's NOR and NAND gates force CLK low and CLKB high while EN is low, and a PMOS clamp
+       holds ring node R1 at VDD (doc/trim_osc.rst). The frequency bench holds CLK at most
+       0.12 V and CLKB at least 1.08 V while EN is low, and the first CLK phases after EN at
+       45 % of the period or more, at the nine corners on the schematic (rows clock_off_low,
+       clock_off_high and clock_first_period). The startup bench is not built yet.
    * - 10
      - The specification dict had no kit key and no supply per corner, so neither the wrong-kit
        test nor the comparison with the limits file could run.

@@ -8,11 +8,11 @@ devices of a three-stage current-starved ring at 3 MHz through an NMOS and a PMO
 restorer squares the ring's edges and a toggle flip-flop divides them by two into CLK and CLKB.
 kuntrim chooses B from its own spread table.
 
-The current path is drawn in xschem from the reference to the ring's bias: bias_ref, dac,
-dac_unit and cs_stage. The edge restorer, the flip-flop and the top cell are not drawn yet.
-Every size comes from sizes/trim_osc.tcl, which ``kuntrim size`` writes (doc/kuntrim.rst). Only
-cs_stage and dac_unit have layouts so far. The first hand sizes are in doc/first_sizes.rst, the
-bench of a bare ring in doc/ring_bench.rst and the reference's bench in doc/reference.rst.
+The whole block is drawn in xschem, from the reference through the ring to the flip-flop, and
+the top cell trim_osc instantiates the cells below. Every size comes from sizes/trim_osc.tcl,
+which ``kuntrim size`` writes (doc/kuntrim.rst). Only cs_stage and dac_unit have layouts so far.
+The first hand sizes are in doc/first_sizes.rst, the bench of a bare ring in doc/ring_bench.rst
+and the reference's bench in doc/reference.rst.
 
 ========= ========= ==============================================================
 Port      Direction Description
@@ -42,6 +42,13 @@ dac      VDD VSS PB      base leg of B unit fingers, 127 dac_unit instances
 bias_ref VDD VSS EN PB   divider of four rhigh segments, two-stage OTA,
                          NMOS follower on rppd, PB diode of unit fingers,
                          EN switches
+edge_    VDD VSS IN OUT  inverter with long-channel current limiters,
+restore                  then a six-transistor Schmitt trigger
+tff      VDD VSS CK EN   static master-slave flip-flop wired as a toggle,
+         CLK CLKB        reset while EN is low, two output inverters
+trim_osc VDD VSS EN      bias_ref, dac, three cs_stage cells in a ring, the
+         TRIM[6:0] CLK   PMOS clamp on ring node R1, edge_restore on R1 and
+         CLKB            tff
 ======== =============== ==================================================
 
 DAC
@@ -71,6 +78,184 @@ from a PMOS diode whose current is set by four series NMOS of 0.5/50 um with the
 That branch has no zero-current state, so the loop needs no start-up circuit. EN low opens the
 divider, stops the bias branch, pulls BP and PB to VDD and the OTA's output to VSS, so the
 follower and every DAC leg are off. The figures are in doc/reference.rst.
+
+Clock path
+----------
+
+The ring node R1 drives edge_restore. Its first stage is an inverter of 0.5/0.13 um devices
+between two current limiters, a PMOS of 0.5/4 um with its gate at VSS and an NMOS of 0.5/10 um
+with its gate at VDD. R1 slews over tens of nanoseconds, and the limiters bound the current that
+flows while both input devices conduct. The limited output X drives a six-transistor Schmitt
+trigger (a stack of 1/0.13 um PMOS and 0.5/0.13 um NMOS, and a feedback pair of 0.5/0.13 um),
+whose positive feedback gives the flip-flop one clean edge for each edge of the ring. The
+restored ring RCK has the polarity of R1. The two input gates add 0.13 um2 to R1, against
+7.2 um2 of MOS load in each stage.
+
+In a scratch deck of the cell alone at tt_27, which is not kept, a DC sweep put the input
+threshold at 0.562 V for X and at 0.570 V rising and 0.553 V falling for the output, and the
+supply current peaked at 27 uA where X sits at the Schmitt trigger's threshold. In operation X
+passes that point within a few nanoseconds: with input ramps of 80 ns at 3 MHz the cell drew
+0.52 uA on average, and longer channels in the Schmitt trigger's stack raised that figure, since
+the stack then stays longer between its thresholds.
+
+tff is a static master-slave flip-flop of transmission gates. Two inverters make CKB and CKD from
+RCK, the master is open while RCK is low and the slave while it is high, and the D input is the
+slave's inverted output, so the flip-flop toggles on every rising edge of RCK. The master's loop
+holds a NOR gate with the inverse of EN and the slave's loop a NAND gate with EN. With EN low the
+master's output is forced low and the slave's output high, which holds CLK low and CLKB high
+whatever RCK does. Each forced value is the one that the latch would pass on, so CLK does not
+move when EN rises, and its first edge is a rising one at the first rising edge of RCK. CLK
+and CLKB come from the slave's two nodes through inverters of 2/0.13 um and 1/0.13 um, which
+drive the 20 fF loads.
+
+EN low turns off bias_ref and with it IDAC, so the ring's starving devices are off. A PMOS clamp
+of 0.5/0.5 um with its gate on EN holds R1 at VDD meanwhile, so the ring restarts from a known
+state, and R1 falls first when IDAC comes up.
+
+Frequency bench
+---------------
+
+benches/frequency.tcl is a command bench of signoff with cell = trim_osc, and its deck and
+figures come from kuntrim/lib/clock.tcl. At each corner it runs one transient of the whole block
+at the typical code of sizes/trim_osc.tcl (44), with CLK and CLKB loaded by 20 fF each. EN is low
+for the first 2 us and rises in 1 ns, and the run ends at 20 us. The deck writes V(CLK),
+V(CLKB), V(RCK) and the supply current to a data file, and the figures are taken from it:
+
+=================== ===========================================================================
+Figure              Meaning
+=================== ===========================================================================
+f_mhz               mean frequency of the last two whole CLK periods, each between rising
+                    crossings of VDD / 2
+ring_mhz            frequency of RCK's rising crossings within the same two periods
+duty_pct            duty cycle of the one of the two periods that lies farther from 50 %
+idd_ua              mean supply current over the two periods
+idd_off_ua          mean supply current over the second half of the time with EN low
+clk_off_v           highest V(CLK) while EN is low
+clkb_off_v          lowest V(CLKB) while EN is low
+first_edge_us       time from EN rising to the first crossing of CLK
+first_phase_pct     the shorter of CLK's first high phase and the low phase after it, over the
+                    settled period
+predicted_mhz       the delay equations on the drawn sizes (base leg, PB diode and load length
+                    of sizes/trim_osc.tcl) at the corner and the header's resistor section
+=================== ===========================================================================
+
+A run fails when fewer than five rising edges of CLK follow EN, when the two measured periods
+differ by more than 0.2 %, or when the ring does not run at twice CLK within 0.1 %, because a
+divider that miscounts evenly still gives two equal periods. Four project rows of
+signoff/trim_osc.toml hold the figures on the schematic: clock_off_low (CLK at most 0.12 V while
+EN is low), clock_off_high (CLKB at least 1.08 V), clock_first_period (the first phases at least
+45 % of the period, the bound of the duty-cycle row) and clock_duty (45 to 55 % at the typical
+code). Each waits on signoff/pending for trim_osc's layout, and its /schematic item holds the
+schematic.
+
+Every transient takes gear integration, a 4 ns maximum step, chgtol=1e-16 and trtol=2 from the
+[spice] options of signoff/trim_osc.toml. Those options alone did not serve the whole block. With
+the sparse solver the run at tt_27 stopped at 5.92 us on a time step too small at the first ring
+stage's inner node. With KLU it ran, but CLK fell on the ring's first falling edge at 5.64 us
+while RCK still stood high, one toggle too many, and its first low phase lasted 0.28 us, 42 % of
+the period. A run with a 0.1 ns maximum step showed no such edge, and trtol=1 or chgtol=1e-17
+moved the extra toggle to the ring's first falling edge at 4.65 us. reltol=1e-4 removed it at all
+nine corners, so the deck adds klu and reltol=1e-4 to the header's options. In the header,
+reltol=1e-4 would hold the reference bench's transient at tt_27 for more than 200 s where it
+takes 11 s, so it stays in this deck. These runs were scratch decks, not kept, on a netlist of
+the committed bias_ref, dac and cs_stage with edge_restore and tff written in SPICE, equal to the
+drawn ones. doc/review/clock_options_tt27.sp repeats the tt_27 case with KLU on the committed
+top cell, and the bench's runs below hold reltol=1e-4 at the nine corners on it.
+
+The bench's own deck at tt_27 with the maximum step cut to 0.1 ns, run once outside signoff on
+the schematics of commit 79fa823 and read with the bench's procedures, gave 1.50290 MHz against
+the 4 ns run's 1.50208 MHz (0.055 % lower at 4 ns), a ring at twice CLK within 0.0001 %, 9.040 uA
+against 9.042 uA and a first phase of 76.54 % against 76.53 %. No test holds the two runs
+together yet.
+
+Results
+-------
+
+Command: ``signoff sim signoff/trim_osc.toml frequency --schematic``, which runs the nine
+corners, on the schematics of commit 79fa823. No figure here is from an extracted netlist. The
+drawn prediction is predicted_mhz of the bench. The Part 1 prediction is ``tclsh
+kuntrim/kuntrim.tcl frequency spec/trim_osc.tcl CORNER typ 44``, which evaluates the starting
+design of the dict (B = 64 and a PB diode of 25 units) and not the drawn one.
+
+====== ======== ================== ================== ========
+Corner CLK MHz  Drawn prediction   Part 1 prediction  Ring MHz
+------ -------- ------------------ ------------------ --------
+\               MHz      Error     MHz      Error
+====== ======== ======== ========= ======== ========= ========
+tt_27  1.5021   1.5029   +0.05 %   1.7218   +14.6 %   3.0042
+tt_m40 1.4754   1.4966   +1.44 %   1.7175   +16.4 %   2.9508
+tt_125 1.4493   1.4200   -2.03 %   1.6222   +11.9 %   2.8987
+ss_27  1.5258   1.5297   +0.26 %   1.7644   +15.6 %   3.0515
+ss_m40 1.4424   1.4731   +2.13 %   1.7050   +18.2 %   2.8848
+ss_125 1.5198   1.4887   -2.05 %   1.7087   +12.4 %   3.0396
+ff_27  1.4751   1.4819   +0.46 %   1.6889   +14.5 %   2.9503
+ff_m40 1.4888   1.5146   +1.73 %   1.7289   +16.1 %   2.9776
+ff_125 1.3879   1.3701   -1.28 %   1.5577   +12.2 %   2.7759
+====== ======== ======== ========= ======== ========= ========
+
+====== ====== ======= ======== ========== ========== ===========
+Corner Duty % IDD uA  IDD uA,  CLK V,     First edge First phase
+                      EN low   EN low     us         %
+====== ====== ======= ======== ========== ========== ===========
+tt_27  49.994 9.042   0.0084   6.8e-08    3.23       76.5
+tt_m40 49.994 9.049   0.0032   7.7e-09    3.08       71.1
+tt_125 49.994 9.293   0.1272   4.2e-06    3.45       82.8
+ss_27  49.992 8.424   0.0023   6.9e-09    3.53       76.4
+ss_m40 49.992 8.403   0.0009   1.9e-09    3.36       69.9
+ss_125 49.993 8.602   0.0461   7.6e-07    3.84       83.5
+ff_27  49.995 9.816   0.0336   5.6e-07    2.92       76.5
+ff_m40 49.995 9.844   0.0117   4.2e-08    2.79       71.9
+ff_125 49.995 10.307  0.3706   2.1e-05    3.08       82.4
+====== ====== ======= ======== ========== ========== ===========
+
+At the typical code the clock runs from 1.388 MHz at ff_125 to 1.526 MHz at ss_27, 1.099 to 1
+over the nine corners, and 1.502 MHz at tt_27. The ring ran at twice CLK within 0.001 % and the
+two measured periods agreed within 0.004 % at every corner. The delay equations on the drawn
+sizes fall within -2.1 and +2.1 % of the transients. The Part 1 prediction runs 12 to 18 % high,
+because ``kuntrim frequency`` still reads a base leg of 64 units and a PB diode of 25 from the
+dict, where the block has 69 and 30, while the bench's prediction reads sizes/trim_osc.tcl.
+
+CLKB stayed at 1.2 V while EN was low at every corner. CLK's first edge comes 2.8 to 3.8 us after
+EN rises, when IDAC has come up far enough to start the ring, and it is a rising edge at every
+corner. The first phases are 70 to 84 % of the settled period, longer than the settled half
+period because IDAC is still rising (doc/reference.rst gives 7 to 10 us for it to settle within
+1 %). The supply current with EN low grows to 0.37 uA at ff_125. How it divides among the cells
+was not run.
+
+Supply current
+--------------
+
+In a scratch deck at tt_27, not kept, on the same netlist as the option runs above, the edge
+restorer, the flip-flop and the ring stages each drew from a supply source of their own. Over the same two
+periods the ring stages drew 1.161 uA, the edge restorer 0.648 uA, the flip-flop with its two
+20 fF loads 0.222 uA, and bias_ref and the DAC the remaining 7.008 uA of 9.039 uA.
+
+tests/clock.test (branches-1) holds idd_ua of the tt_27 run against a sum of branch currents. The
+operating point of the reference bench at tt_27 (tests/cases/reference/op_run.txt) gives IREF,
+the divider and the OTA's three branches, 2.216 uA together. IDAC at code 44 is 113 units of
+34.20 nA, 3.864 uA, and its copy into VP a quarter of that, so the static branches draw
+7.046 uA. Three ring nodes of 64.5 fF (the delay equations' node capacitance) charged to 1.2 V
+at 3.004 MHz add 0.698 uA, and the two 20 fF loads at 1.502 MHz 0.072 uA, for 7.816 uA. The
+bench reads 9.042 uA, 15.7 % more, which is the crowbar current of the ring stages, the edge
+restorer and the flip-flop that the sum leaves out. The test requires the bench's figure to lie
+between the sum and 1.25 times it.
+
+The three crossings of the last measured period at tt_27 were read off the samples on either
+side of each (tests/cases/clock/tt_27_period.txt): 18.76183165 us rising, 19.09466372 us falling
+and 19.42757291 us rising. CLK is high for 0.33283207 us of 0.66574127 us, a duty cycle of
+49.99421 %, and the bench printed 49.9942 %. tests/clock.test (period-1 and period-2) holds the
+bench's crossings and its figure to these. With the edges swapped the bench would read
+50.0058 %, which the test's tolerance of 0.002 % tells apart.
+
+Cost
+----
+
+A run of the same command on the working tree just before commit 79fa823, with the same
+schematics and bench, took 18 min 28 s of processor time in 3 min 16 s on eight cores. That is
+about 123 s of one core a corner, or about 2.7 s per ring period of the 46 or so that a run
+holds once the ring has started. The schematic holds 217 transistors, of which the DAC's 127
+units, its base leg, seven switches and three diodes are 138. On the two cores of CI the bench
+adds about nine minutes (doc/ci.rst).
 
 Trim range at the resistor corners
 ----------------------------------

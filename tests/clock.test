@@ -316,8 +316,9 @@ test bench-1 {the bench outside signoff fails} -body {
 test bench-2 {a run whose netlist lacks trim_osc fails the bench and writes no .spiceinit} -body {
     set folder [file join $scratch failed]
     file mkdir $folder
-    set header [write header.spice [string map [list /opt/pdk $::env(PDK_ROOT)] \
-        [viewFile reference_header_tt_27.spice $fixtures]]\n]
+    regsub -all {/\S+(/ihp-sg13g2/libs\.tech/)} [viewFile reference_header_tt_27.spice $fixtures] \
+        "$::env(PDK_ROOT)\\1" text
+    set header [write header.spice $text\n]
     set netlist [write empty.spice "* no cells\n"]
     set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
         SIGNOFF_CORNER=tt_27 PDK=ihp-sg13g2 [info nameofexecutable] [file join $root benches frequency.tcl] 2>@1} message]
@@ -335,34 +336,34 @@ test predict-1 {the prediction reads the drawn sizes: a larger base leg raises i
     expr {$raised > $drawn * 1.03}
 } -result 1
 
-# one point of the tt_27 run against hand figures
+# one point of the tt_27 run against figures read and summed outside the bench
 
 proc run_figures {} {
     set text [viewFile tt_27_run.txt $::cases]
     kuntrim::reference::read_log $text [kuntrim::clock::figure_names]
 }
 
-# Read by hand from tt_27_period.txt, each crossing of 0.6 V between its two
-# samples: the rise at 18.761830016 us + 0.42313 x 3.852 ps, the fall at
+# Read off tt_27_period.txt, each crossing of 0.6 V interpolated between its
+# two samples: the rise at 18.761830016 us + 0.42313 x 3.852 ps, the fall at
 # 19.094663214 us + 0.41419 x 1.214 ps and the rise at 19.427571286 us +
 # 0.42272 x 3.851 ps, so 0.33283 us high in 0.66574 us.
-set hand_crossings {18.7618316459e-6 19.0946637168e-6 19.4275729139e-6}
-set hand_duty 49.99421
+set read_crossings {18.7618316459e-6 19.0946637168e-6 19.4275729139e-6}
+set read_duty 49.99421
 
-test hand-1 {the crossings of one period at tt_27 are the hand reading} -body {
+test period-1 {the crossings of one period at tt_27 are the ones read off its samples} -body {
     set lines [lsearch -all -inline -not -regexp [split [viewFile tt_27_period.txt $cases] \n] {^#}]
     lassign [kuntrim::reference::read_data [join $lines \n] $kuntrim::clock::signals] times columns
     set found [kuntrim::clock::crossings $times [dict get $columns clk] [expr {$vdd / 2.0}]]
     set result {}
-    foreach crossing $found hand $hand_crossings {
-        lappend result [lindex $crossing 1] [near [lindex $crossing 0] $hand 1e-15]
+    foreach crossing $found expected $read_crossings {
+        lappend result [lindex $crossing 1] [near [lindex $crossing 0] $expected 1e-15]
     }
     set result
 } -result {rise 1 fall 1 rise 1}
 
-test hand-2 {the bench's duty cycle at tt_27 is the hand reading within 0.002 %} -body {
+test period-2 {the bench's duty cycle at tt_27 is the one read off its samples within 0.002 %} -body {
     set duty [dict get [run_figures] duty_pct]
-    list [near $duty $hand_duty 0.002] [near [expr {100.0 - $duty}] $hand_duty 0.002]
+    list [near $duty $read_duty 0.002] [near [expr {100.0 - $duty}] $read_duty 0.002]
 } -result {1 0}
 
 # IREF, the divider, the OTA's three branches, IDAC at the typical code and
@@ -371,7 +372,7 @@ test hand-2 {the bench's duty cycle at tt_27 is the hand reading within 0.002 %}
 # CLK period. The crowbar currents of the ring, the edge restorer and the
 # flip-flop are left out, so the transient's supply current must exceed the
 # sum, by less than a quarter.
-test hand-3 {the bench's supply current at tt_27 against the branch currents of one operating point} -body {
+test branches-1 {the bench's supply current at tt_27 against the branch currents of one operating point} -body {
     set op [kuntrim::reference::read_log [viewFile op_run.txt [file join $root tests cases reference]] \
         [kuntrim::reference::op_names]]
     set run [run_figures]
@@ -394,10 +395,10 @@ test hand-3 {the bench's supply current at tt_27 against the branch currents of 
     set ring [expr {[dict get $spec design stages] * $node * $vdd * [dict get $run ring_mhz] * 1e6}]
     set loads [expr {2 * 20e-15 * $vdd * [dict get $run f_mhz] * 1e6}]
 
-    set hand [expr {($static + $ring + $loads) * 1e6}]
-    set share [expr {[dict get $run idd_ua] / $hand}]
+    set sum [expr {($static + $ring + $loads) * 1e6}]
+    set share [expr {[dict get $run idd_ua] / $sum}]
     if {$share < 1.0 || $share > 1.25} {
-        return [format "bench %.4f uA, hand %.4f uA" [dict get $run idd_ua] $hand]
+        return [format "bench %.4f uA, sum of branches %.4f uA" [dict get $run idd_ua] $sum]
     }
     return ok
 } -result ok

@@ -31,8 +31,9 @@ proc kuntrim::clock::circuit {code} {
 
 # The sparse solver stopped on a time step too small in the ring's first
 # stage, so the run uses KLU. With the header's tolerances alone the flip-flop
-# toggled on the first falling ring edge at tt_27, and the tighter reltol,
-# which slows the reference bench's off state tenfold, is kept to this deck.
+# toggled once too often at the ring's first falling edge at tt_27. The
+# tighter reltol is kept to this deck, because in the header it held the
+# reference bench's transient for minutes.
 proc kuntrim::clock::deck {header netlists code data} {
     variable step
     variable stop_time
