@@ -145,18 +145,8 @@ test figures-2 {a 30 % duty reads 30 and not 70, so the edges are not swapped} -
 # the worst duty cycle, in both orders
 
 proc two_duties {first second} {
-    set settled {}
-    for {set i 0} {$i < 50} {incr i} {
-        lappend settled 50
-    }
-    set edges [clock_edges 5e-6 50]
-    # the last two whole periods get the duties given
-    set rises {}
-    foreach {rise fall} $edges {
-        lappend rises $rise
-    }
-    set count [llength $rises]
-    set duties [lrange $settled 0 [expr {$count - 4}]]
+    set count [expr {[llength [clock_edges 5e-6 50]] / 2}]
+    set duties [lrepeat [expr {$count - 3}] 50]
     lappend duties $first $second 50
     waves [clock_edges 5e-6 $duties] [ring_edges 5e-6 2]
 }
@@ -185,13 +175,11 @@ test duty-5 {a period with no fall is refused} -body {
 
 proc stretched {percent} {
     set edges [clock_edges 5e-6 50]
-    set count [llength $edges]
-    # the last period is longer by percent, its fall kept at half of it
-    set start [lindex $edges end-3]
-    set end [expr {[lindex $edges end-1] + $::period * (1 + $percent / 100.0)}]
-    lappend edges $end
-    set edges [lreplace $edges end-2 end-2 [expr {$start + $::period}]]
-    set edges [lreplace $edges end-1 end-1 [expr {$start + $::period + 0.5 * ($end - $start - $::period)}]]
+    # one more rising edge makes the last period longer by percent, with its
+    # fall moved to half of it
+    set last [lindex $edges end-1]
+    set end [expr {$last + $::period * (1 + $percent / 100.0)}]
+    set edges [lreplace $edges end end [expr {0.5 * ($last + $end)}] $end]
     waves $edges [ring_edges 5e-6 2] stop [expr {$end + 50e-9}]
 }
 
@@ -220,7 +208,6 @@ test ring-3 {a divider that counts to three fails the run} -body {
 # the off state and the first period
 
 test off-1 {a CLK high and a CLKB low while EN is low show in their figures} -body {
-    set clk [concat 1e-6 [clock_edges 5e-6 50]]
     set figures [kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 2] clk_initial 1] $vdd]
     list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
 } -result {1.2 0.0}
