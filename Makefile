@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table size study unit-mismatch test test-unit signoff clean
+.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch test test-unit test-worst signoff clean
 
 all: netlist layout
 
@@ -68,12 +68,16 @@ spread-table: lut
 	$(KUNTRIM) spread -table doc/spread_table.rst $(SPEC)
 
 # sizes/trim_osc.tcl and the schematics' sizes, held to a fresh run by tests/size.test
-size: lut
+size: lut build/netlist/bias_ref.spice
 	$(KUNTRIM) size $(SPEC)
 
 # the three references of doc/reference_study.rst
 study: build/netlist/cs_stage.spice build/netlist/bias_ref.spice
 	tclsh benches/study/run.tcl
+
+# the reference bench at 1.08 V and 1.32 V, outside signoff (doc/reference.rst)
+reference-supply: lut build/netlist/bias_ref.spice build/netlist/dac.spice
+	tclsh benches/reference_supply.tcl
 
 # the kit's .spiceinit beside the deck, on one thread, in a folder of its own
 MISMATCH_DIR ?= build/unit_mismatch
@@ -92,6 +96,11 @@ test: test-unit signoff
 test-unit: tools lut netlist
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
+
+# the tests of worst alone, which the worst_swap fault runs
+test-worst: tools
+	@start=$$(date +%s); tclsh tests/all.tcl -file worst.test; status=$$?; \
+	  echo "tests of worst: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 signoff: all lut
 	@start=$$(date +%s); signoff run signoff/trim_osc.toml; status=$$?; \

@@ -43,20 +43,20 @@ cells {
         MLIM2  {w 0.5 l 50 ng 1}
         MLIM3  {w 0.5 l 50 ng 1}
         MLIM4  {w 0.5 l 50 ng 1}
-        MBIAS  {w 1 l 4 ng 1}
-        MTAIL  {w 0.5 l 4 ng 1}
+        MBIAS  {w 2 l 4 ng 1}
+        MTAIL  {w 2 l 4 ng 1}
         MINF   {w 0.5 l 4 ng 1}
         MINR   {w 0.5 l 4 ng 1}
-        MLD    {w 0.5 l 10 ng 1}
-        MLO    {w 0.5 l 10 ng 1}
-        MGAIN  {w 1 l 10 ng 1}
-        MLOAD  {w 0.5 l 4 ng 1}
+        MLD    {w 0.5 l 25 ng 1}
+        MLO    {w 0.5 l 25 ng 1}
+        MGAIN  {w 0.5 l 12.5 ng 1}
+        MLOAD  {w 2 l 4 ng 1}
         MF     {w 4 l 1 ng 1}
         MCLB   {w 0.5 l 0.5 ng 1}
         MCLO   {w 0.5 l 0.5 ng 1}
         MCLP   {w 0.5 l 0.5 ng 1}
-        CC     {w 14 l 14}
-        RZ     {w 0.5 l 200}
+        CC     {w 20 l 20}
+        RZ     {w 0.5 l 180}
         RREF   {w 0.5 l 577}
         MPB    {w 15 l 15 ng 30}
     }

@@ -61,19 +61,26 @@ design {
         segment    {w 0.5 l 250}
         limiter    {w 0.5 l 50}
         limiters   4
-        bias       {w 1   l 4}
-        tail       {w 0.5 l 4}
+        bias       {w 2   l 4}
+        tail       {w 2   l 4}
         input      {w 0.5 l 4}
         mirror     {w 0.5 l 10}
-        gain       {w 1   l 10}
-        load       {w 0.5 l 4}
-        miller     {w 14  l 14}
-        nulling    {w 0.5 l 200}
+        gain       {w 0.5 l 5}
+        load       {w 2   l 4}
+        miller     {w 20  l 20}
+        nulling    {w 0.5 l 180}
         follower   {w 4   l 1}
         enable     {w 2   l 0.13}
         clamp      {w 0.5 l 0.5}
         inverter_p {w 1   l 0.13}
         inverter_n {w 0.5 l 0.13}
+
+        # kuntrim size draws the OTA's NMOS mirror at the shortest of these
+        # lengths that keeps every OTA device headroom_mv over its VDSAT, also
+        # at headroom_supply times the corner's supply
+        mirror_lengths  {10 15 20 25 30 35 40 50}
+        headroom_mv     50
+        headroom_supply 0.9
     }
 
     # clock path: a limited inverter and a Schmitt trigger, then the toggle

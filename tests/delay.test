@@ -6,14 +6,42 @@ set lut [file join $root build lut]
 set spec_path [file join $root spec trim_osc.tcl]
 set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
 lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
 
+# the drawn design of sizes/trim_osc.tcl, which every comparison with a simulation takes
 proc model {corner res} {
     package require kuntrim
     if {![file exists [file join $::lut done]]} {
         error "no tables in $::lut; run make lut"
     }
     set spec [kuntrim::spec::load $::spec_path]
-    return [kuntrim::delay::model $spec $::lut $corner $res]
+    set drawn [kuntrim::size::drawn $spec [kuntrim::size::load [file join $::root sizes trim_osc.tcl]]]
+    return [kuntrim::delay::model $drawn $::lut $corner $res]
+}
+
+proc drawn_base {} {
+    dict get [kuntrim::size::load [file join $::root sizes trim_osc.tcl]] base_units
+}
+
+# a copy of the sizes file with its base leg changed
+proc sizes_with_base {base} {
+    set text [viewFile trim_osc.tcl [file join $::root sizes]]
+    if {[regsub -line {^base_units +\d+$} $text "base_units    $base" text] != 1} {
+        error "the sizes file has no base_units line"
+    }
+    set path [file join $::root build tests sizes_base_$base.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+proc f_mhz {output} {
+    if {![regexp -line {^code +\d+ +idac_ua \S+ +f_mhz (\S+) } $output -> value]} {
+        error "no frequency in '$output'"
+    }
+    return $value
 }
 
 # ring frequency of the ring bench on the schematic, signoff sim's output
@@ -213,16 +241,43 @@ test code-1 {frequency rises through the carry from 63 to 64 and up to the highe
     }
 } -result {}
 
-test code-2 {IDAC at code 127 over code 0 is (B + 127) / B} {
+test code-2 {IDAC at code 127 over code 0 is (B + 127) / B of the drawn base leg} {
     set model [model tt_27 typ]
     set low [dict get [kuntrim::delay::at_code $model 0] idac]
     set high [dict get [kuntrim::delay::at_code $model 127] idac]
-    expr {abs($high / $low / ((64 + 127) / 64.0) - 1) < 0.01}
+    expr {abs($high / $low / (([drawn_base] + 127) / double([drawn_base])) - 1) < 0.01}
 } 1
 
-test code-3 {kuntrim frequency prints one line for one code} -body {
+test code-3 {kuntrim frequency names the drawn design and prints one line for one code} -body {
     exec {*}$kuntrim frequency $spec_path tt_27 typ 64
-} -match regexp -result {^code  64  idac_ua [0-9.]+  f_mhz [0-9.]+  vt [0-9.]+$}
+} -match regexp -result {^# drawn design of sizes/trim_osc.tcl: B [0-9]+, PB diode [0-9]+ units, load [0-9.]+ um
+code  64  idac_ua [0-9.]+  f_mhz [0-9.]+  vt [0-9.]+$}
+
+# the prediction follows the sizes file, not the starting design
+test predict-1 {three more units in a copy's base leg raise the frequency at the typical code} -body {
+    set base [drawn_base]
+    set drawn [f_mhz [exec {*}$kuntrim frequency $spec_path tt_27 typ 44]]
+    set copy [sizes_with_base [expr {$base + 3}]]
+    set raised [f_mhz [exec {*}$kuntrim frequency -sizes $copy $spec_path tt_27 typ 44]]
+    file delete $copy
+    set hand [expr {($base + 3 + 44) / double($base + 44)}]
+    set ratio [expr {$raised / $drawn}]
+    expr {$ratio > 1.0 && abs($ratio / $hand - 1) < 0.01 ? "" : [format "ratio %.5f, IDAC ratio %.5f" $ratio $hand]}
+} -result {}
+
+test predict-2 {the starting design is taken only when asked for} -body {
+    set drawn [exec {*}$kuntrim frequency $spec_path tt_27 typ 44]
+    set start [exec {*}$kuntrim frequency -start $spec_path tt_27 typ 44]
+    list [string match "# starting design*" $start] [expr {[f_mhz $start] != [f_mhz $drawn]}]
+} -result {1 1}
+
+test predict-3 {a sizes file that does not exist is refused} -body {
+    exec {*}$kuntrim frequency -sizes [file join $root build tests no_sizes.tcl] $spec_path tt_27 typ 44
+} -returnCodes error -match glob -result {*no sizes file*no_sizes.tcl*}
+
+test predict-4 {kuntrim ring names the design that it evaluates} -body {
+    lindex [split [exec {*}$kuntrim ring $spec_path tt_27] \n] 0
+} -match glob -result {# drawn design of sizes/trim_osc.tcl: B *}
 
 test code-4 {a code past the range is refused} -body {
     exec {*}$kuntrim frequency $spec_path tt_27 typ 128

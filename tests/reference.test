@@ -176,6 +176,126 @@ test parse-8 {a deck that ngspice cannot read fails the run} -body {
     kuntrim::reference::simulate $folder broken "* broken\n.include [file join $folder none.spice]\n.end\n" iref
 } -returnCodes error -match glob -result {*broken.sp*}
 
+# headroom of the OTA's devices, from the operating point of tt_27
+
+proc least {text} {
+    kuntrim::reference::least_headroom [op_values $text] headroom
+}
+
+test headroom-1 {the least headroom of the fixture is its smallest printed vsat} -body {
+    set text [fixture op_run.txt]
+    set smallest ""
+    foreach line [split $text \n] {
+        if {[regexp {^headroom_(\w+) = (\S+)$} $line -> device value]
+                && ($smallest eq "" || $value < [lindex $smallest 1])} {
+            set smallest [list X[string toupper $device] $value]
+        }
+    }
+    lassign [least $text] device margin
+    list [expr {$device eq [lindex $smallest 0]}] [expr {abs($margin - [lindex $smallest 1] * 1e3) < 1e-9}]
+} -result {1 1}
+
+test headroom-2 {a mirror output 0.1 mV past 50 mV gives a figure past the limit} -body {
+    lassign [least [with_value [fixture op_run.txt] headroom_mlo 4.99e-02]] device margin
+    list $device [format %.1f $margin]
+} -result {XMLO 49.9}
+
+test headroom-3 {and 0.1 mV inside it a figure inside} -body {
+    lassign [least [with_value [fixture op_run.txt] headroom_mlo 5.01e-02]] device margin
+    list $device [format %.1f $margin]
+} -result {XMLO 50.1}
+
+test headroom-4 {the lesser of two low devices, the diode lower} -body {
+    set text [with_value [fixture op_run.txt] headroom_mld 5.5e-02]
+    least [with_value $text headroom_mlo 6.0e-02]
+} -result {XMLD 55.0}
+
+test headroom-5 {the lesser of two low devices, the output lower} -body {
+    set text [with_value [fixture op_run.txt] headroom_mld 6.0e-02]
+    least [with_value $text headroom_mlo 5.5e-02]
+} -result {XMLO 55.0}
+
+test headroom-6 {a missing device fails} -body {
+    least [without_line [fixture op_run.txt] headroom_mgain]
+} -returnCodes error -result {the log lacks headroom_mgain}
+
+test headroom-7 {a garbled margin fails} -body {
+    least [with_value [fixture op_run.txt] headroom_mtail 1.7x-01]
+} -returnCodes error -result {the log gives headroom_mtail as '1.7x-01', not a number}
+
+test headroom-8 {the least section, lowest first and lowest last} -body {
+    list [kuntrim::reference::headroom_figures {typ {XMLO 52.0} bcs {XMLD 61.0} wcs {XMTAIL 70.0}}] \
+        [kuntrim::reference::headroom_figures {typ {XMLO 70.0} bcs {XMLD 61.0} wcs {XMTAIL 52.0}}]
+} -result {{{headroom_mv 52.0} {the least headroom is XMLO's, 52.0 mV at res_typ}}\
+    {{headroom_mv 52.0} {the least headroom is XMTAIL's, 52.0 mV at res_wcs}}}
+
+test headroom-9 {a section without its operating point fails} -body {
+    kuntrim::reference::headroom_figures {typ {XMLO 52.0} wcs {XMTAIL 70.0}}
+} -returnCodes error -result {no headroom at res_bcs}
+
+test headroom-10 {the iref decks of the other sections print the headroom too} -body {
+    set values [kuntrim::reference::read_log [fixture iref_bcs_run.txt] \
+        [concat iref [kuntrim::reference::headroom_names headroom]]]
+    lindex [kuntrim::reference::least_headroom $values headroom] 0
+} -match glob -result {XM*}
+
+# vsat read a second way: VDS from the node voltages less the model's vdss
+test headroom-hand {the margins of XMLO and XMTAIL at tt_27 are their node voltages less vdss} -body {
+    set header [write header_hand_tt_27.spice [header_text tt_27]]
+    set deck "* headroom read two ways\n"
+    append deck [kuntrim::reference::includes $header [netlists]]
+    append deck [kuntrim::reference::circuit 127 "{vdd}"]
+    append deck ".control\nop\n"
+    append deck "let vsat_lo = @n.xref.xmlo.nsg13_lv_nmos\[vsat\]\nlet vdss_lo = @n.xref.xmlo.nsg13_lv_nmos\[vdss\]\n"
+    append deck "let vsat_tail = @n.xref.xmtail.nsg13_lv_pmos\[vsat\]\nlet vdss_tail = @n.xref.xmtail.nsg13_lv_pmos\[vdss\]\n"
+    append deck "let node_x = v(xref.x)\nlet across_tail = v(vdd) - v(xref.tail)\n"
+    append deck "print vsat_lo vdss_lo vsat_tail vdss_tail node_x across_tail\n.endc\n.end\n"
+    set folder [file join $scratch headroom_hand]
+    set op [kuntrim::ngspice::run_one $folder ihp-sg13g2 hand $deck {vsat_lo vdss_lo vsat_tail vdss_tail node_x across_tail}]
+    file delete -force $folder
+    dict with op {}
+    set misses {}
+    foreach {name vsat by_nodes} [list XMLO $vsat_lo [expr {$node_x - $vdss_lo}] \
+            XMTAIL $vsat_tail [expr {$across_tail - $vdss_tail}]] {
+        if {abs($vsat - $by_nodes) > 1e-4} {
+            lappend misses [format "%s vsat %.5f V, nodes less vdss %.5f V" $name $vsat $by_nodes]
+        }
+    }
+    join $misses {; }
+} -result {}
+
+# IDAC against B + n of the delay equations
+
+test idac-1 {the largest IDAC error, largest first and largest last} -body {
+    set predicted {0 69.0 63 132.0 64 133.0 127 196.0}
+    set found {}
+    foreach measured {
+        {idac_units_0 69.3 idac_units_63 132.1 idac_units_64 133.0 idac_units_127 196.2}
+        {idac_units_0 69.1 idac_units_63 132.0 idac_units_64 133.0 idac_units_127 195.7}
+    } {
+        lassign [kuntrim::reference::idac_figures $measured $predicted] figures code
+        lappend found $code [format %.3f [dict get $figures idac_error_units]]
+    }
+    return $found
+} -result {0 0.300 127 0.300}
+
+test idac-2 {a code without its measurement fails} -body {
+    kuntrim::reference::idac_figures {idac_units_0 69.3 idac_units_63 132.1 idac_units_127 196.2} \
+        {0 69.0 63 132.0 64 133.0 127 196.0}
+} -returnCodes error -result {no measured and predicted IDAC at code 64}
+
+test idac-3 {the fixture's IDAC lies within 0.1 units of B + n on the drawn sizes at tt_27} -body {
+    set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] [base_units]]
+    set misses {}
+    foreach code {0 63 64 127} {
+        set error [expr {[dict get $figures idac_units_$code] - ([base_units] + $code)}]
+        if {abs($error) > 0.1} {
+            lappend misses [format "code %d %+.3f units" $code $error]
+        }
+    }
+    join $misses {; }
+} -result {}
+
 # the worst of three sections, a log just past the limit
 
 proc section_logs {typ bcs wcs} {
@@ -225,7 +345,7 @@ test loop-2 {the loop gain of tt_27 reads back in its units} -body {
     set figures [kuntrim::reference::loop_figures $values input]
     list [format %.2f [dict get $figures input_margin_deg]] [format %.3f [dict get $figures unity_gain_mhz]] \
         [format %.1f [dict get $figures loop_gain_db]]
-} -result {81.61 0.700 65.9}
+} -result {99.73 0.423 69.5}
 
 test loop-3 {the lesser margin is taken when the follower's opening has it} -body {
     kuntrim::reference::margin_figures {input_margin_deg 81.6 follower_margin_deg -36.2}
@@ -234,6 +354,13 @@ test loop-3 {the lesser margin is taken when the follower's opening has it} -bod
 test loop-4 {the lesser margin is taken when the input's opening has it} -body {
     kuntrim::reference::margin_figures {input_margin_deg 59.9 follower_margin_deg 76.0}
 } -result {{phase_margin_deg 59.9} input}
+
+test loop-6 {the least margin of the other sections is taken, at the front and at the back} -body {
+    list [kuntrim::reference::margin_figures {input_margin_deg 66.5 follower_margin_deg 67.3} \
+            {{input bcs} 59.9 {follower bcs} 61.0 {input wcs} 70.1 {follower wcs} 71.0}] \
+        [kuntrim::reference::margin_figures {input_margin_deg 66.5 follower_margin_deg 67.3} \
+            {{input bcs} 70.1 {follower bcs} 71.0 {input wcs} 61.0 {follower wcs} 59.9}]
+} -result {{{phase_margin_deg 59.9} {input bcs}} {{phase_margin_deg 59.9} {follower wcs}}}
 
 test loop-5 {a bench without the follower's opening fails} -body {
     kuntrim::reference::margin_figures {input_margin_deg 81.6}

@@ -127,6 +127,53 @@ test size-16 {every PMOS of the flip-flop takes a PMOS size and every NMOS an NM
     join $found \n
 } -result {}
 
+# the OTA's mirror and second stage
+
+test size-17 {the second stage runs at the mirror's current density} {
+    set reference [dict get $spec design reference]
+    set equal [kuntrim::size::gain_length $reference 25]
+    dict set reference load {w 1 l 4}
+    set half [kuntrim::size::gain_length $reference 25]
+    list $equal $half
+} {12.5 25.0}
+
+test size-18 {the netlist takes every size of the cell} -body {
+    set text ".subckt bias_ref VDD VSS EN PB\nXMLO X D1 VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1\n"
+    append text "XMLOAD OUT BP VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 m=1\nXRZ X XZ VSS rhigh w=0.5u l=200u m=1 b=0\n.ends\n"
+    kuntrim::size::resized $text bias_ref {MLO {w 0.5 l 25 ng 1} MLOAD {w 2 l 4 ng 1} RZ {w 0.5 l 210}}
+} -result ".subckt bias_ref VDD VSS EN PB\nXMLO X D1 VSS VSS sg13_lv_nmos w=0.5u l=25u ng=1 m=1\nXMLOAD OUT BP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1\nXRZ X XZ VSS rhigh w=0.5u l=210u m=1 b=0\n.ends\n"
+
+test size-19 {a device that the netlist lacks is refused} -body {
+    kuntrim::size::resized ".subckt bias_ref VDD VSS EN PB\nXMLD D1 D1 VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1\n.ends\n" \
+        bias_ref {MLO {w 0.5 l 25 ng 1}}
+} -returnCodes error -result {bias_ref holds 0 devices XMLO, not one}
+
+test size-20 {a size that the netlist line lacks is refused} -body {
+    kuntrim::size::resized ".subckt bias_ref VDD VSS EN PB\nXMLO X D1 VSS VSS sg13_lv_nmos w=0.5u l=10u m=1\n.ends\n" \
+        bias_ref {MLO {w 0.5 l 25 ng 1}}
+} -returnCodes error -result {XMLO of bias_ref has no ng}
+
+test size-21 {the first length whose least headroom holds 50 mV, just past and just inside} {
+    list [kuntrim::size::mirror_choice {10 14.8 20 41.0 25 49.99 30 58.0} 50] \
+        [kuntrim::size::mirror_choice {10 14.8 20 41.0 25 50.0 30 58.0} 50] \
+        [kuntrim::size::mirror_choice {10 14.8 20 41.0 25 49.99} 50]
+} {30 25 {}}
+
+test size-22 {the headroom deck loads the crossing and lowers the supply to its share} -body {
+    set deck [kuntrim::size::headroom_deck $spec ff_125 bcs 0.9]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ff$} $deck] [regexp -line {^\.lib cornerRES\.lib res_bcs$} $deck] \
+        [regexp -line {^\.temp 125$} $deck] [regexp -line {^alter vdd dc=1\.08$} $deck] \
+        [regexp -all -line {^print nominal_mbias .* nominal_mload$} $deck] [regexp -all -line {^print low_mbias .* low_mload$} $deck]
+} -result {1 1 1 1 1 1}
+
+test size-23 {the drawn mirror is a listed length, and the second stage follows it} -body {
+    set reference [dict get $spec design reference]
+    set mirror [dict get $sizes cells bias_ref MLO l]
+    list [expr {$mirror in [dict get $reference mirror_lengths]}] \
+        [expr {[dict get $sizes cells bias_ref MLD l] == $mirror}] \
+        [expr {[dict get $sizes cells bias_ref MGAIN l] == [kuntrim::size::gain_length $reference $mirror]}]
+} -result {1 1 1}
+
 # refusals against the schematics
 
 test size-6 {a size that the schematic lacks is refused, naming the size and the schematic} -body {
@@ -212,7 +259,7 @@ test size-12 {a netlist with one length off is caught} -body {
 test size-13 {a fresh kuntrim size leaves the sizes file and the schematics as committed} -body {
     set folder [schematics fresh]
     set fresh [file join $scratch fresh.tcl]
-    exec {*}$kuntrim size -lut $lut -sizes $fresh -xschem $folder $spec_path 2>@1
+    exec {*}$kuntrim size -lut $lut -sizes $fresh -xschem $folder -runs [file join $scratch runs] $spec_path 2>@1
     set found {}
     if {[bytes $fresh] ne [bytes $sizes_path]} {
         lappend found sizes/trim_osc.tcl

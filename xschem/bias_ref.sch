@@ -91,7 +91,7 @@ C {lab_pin.sym} 180 -40 0 1 {name=l19 lab=TAP}
 C {lab_pin.sym} 180 20 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -400 0 0 {name=MBIAS
 l=4u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 380 -530 0 1 {name=l43 lab=BP}
 C {lab_pin.sym} 380 -560 0 1 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -400 0 0 {name=MTAIL
 l=4u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -198,7 +198,7 @@ C {lab_pin.sym} 620 -280 0 0 {name=l54 lab=TAP}
 C {lab_pin.sym} 660 -250 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 660 -280 0 1 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -160 0 0 {name=MLD
-l=10u
+l=25u
 w=0.5u
 ng=1
 m=1
@@ -210,7 +210,7 @@ C {lab_pin.sym} 460 -160 0 0 {name=l58 lab=D1}
 C {lab_pin.sym} 500 -130 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 500 -160 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -160 0 0 {name=MLO
-l=10u
+l=25u
 w=0.5u
 ng=1
 m=1
@@ -223,7 +223,7 @@ C {lab_pin.sym} 660 -130 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 660 -160 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MLOAD
 l=4u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -234,8 +234,8 @@ C {lab_pin.sym} 780 -400 0 0 {name=l66 lab=BP}
 C {lab_pin.sym} 820 -370 0 1 {name=l67 lab=OUT}
 C {lab_pin.sym} 820 -400 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=MGAIN
-l=10u
-w=1u
+l=12.5u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -259,8 +259,8 @@ C {lab_pin.sym} 820 -10 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 -40 0 1 {name=l76 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 720 -40 0 0 {name=CC
 model=cap_cmim
-w=14u
-l=14u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }
@@ -268,7 +268,7 @@ C {lab_pin.sym} 720 -70 0 1 {name=l77 lab=XZ}
 C {lab_pin.sym} 720 -10 0 1 {name=l78 lab=OUT}
 C {sg13g2_pr/rhigh.sym} 640 -40 0 0 {name=RZ
 w=0.5u
-l=200u
+l=180u
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -242,9 +242,7 @@ proc kuntrim::clock::figures {text vdd} {
 # the delay equations on the drawn sizes at the corner and the header's
 # resistor section
 proc kuntrim::clock::predicted {spec lut sizes corner res} {
-    set drawn [kuntrim::size::with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
-        [dict get $sizes cells cs_stage MCP l]]
-    set model [kuntrim::delay::model $drawn $lut $corner $res]
+    set model [kuntrim::delay::model [kuntrim::size::drawn $spec $sizes] $lut $corner $res]
     return [dict get [kuntrim::delay::at_code $model [dict get $sizes typical_code]] f]
 }
 

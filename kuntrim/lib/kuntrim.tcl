@@ -106,11 +106,13 @@ commands:
 
     proc command_frequency {args} {
         variable root
-        set opts [options frequency "SPEC CORNER RES_CORNER ?CODE?" args [list \
-            [list lut.arg [file join $root build lut] "folder of the tables"]]]
+        set opts [options frequency "SPEC CORNER RES_CORNER ?CODE?" args [concat [list \
+            [list lut.arg [file join $root build lut] "folder of the tables"]] [design_options]]]
         arity frequency $args 3 4 "SPEC CORNER RES_CORNER ?CODE?"
         lassign $args path corner res code
         set spec [spec::load $path]
+        lassign [design $spec $opts] spec shown
+        puts "# $shown"
         set model [delay::model $spec [dict get $opts lut] $corner $res]
         set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
         set codes [list $code]
@@ -134,12 +136,14 @@ commands:
 
     proc command_ring {args} {
         variable root
-        set opts [options ring "SPEC CORNER" args [list \
+        set opts [options ring "SPEC CORNER" args [concat [list \
             [list lut.arg [file join $root build lut] "folder of the tables"] \
-            [list current.arg 3.84e-6 "bias current of the ring bench in A"]]]
+            [list current.arg 3.84e-6 "bias current of the ring bench in A"]] [design_options]]]
         arity ring $args 2 2 "SPEC CORNER"
         lassign $args path corner
         set spec [spec::load $path]
+        lassign [design $spec $opts] spec shown
+        puts "# $shown"
         set model [delay::model $spec [dict get $opts lut] $corner typ]
         set result [delay::at_current $model [dict get $opts current]]
         foreach name {f_ring f_first} {
@@ -155,16 +159,58 @@ commands:
         variable root
         set opts [options spread SPEC args [list \
             [list lut.arg [file join $root build lut] "folder of the tables"] \
-            [list table.arg "" "also write the table as reStructuredText to this file"]]]
+            [list table.arg "" "also write the table as reStructuredText to this file"] \
+            [list sizes.arg "" "drawn sizes (default: sizes/NAME.tcl of the project, where kuntrim size wrote it)"]]]
         arity spread $args 1 1 SPEC
         set spec [spec::load [lindex $args 0]]
-        set result [spread::table $spec [dict get $opts lut]]
-        puts [spread::report $result]
+        set lut [dict get $opts lut]
+
+        # the starting design, as kuntrim size first takes it, then the drawn one
+        set results [list start [spread::table $spec $lut]]
+        set path [sizes_path $spec [dict get $opts sizes]]
+        if {[file exists $path]} {
+            set sizes [size::load $path]
+            set drawn [size::drawn $spec $sizes]
+            lappend results drawn [spread::decide $drawn [spread::crossings $drawn $lut] 1.0 \
+                [dict get $sizes base_units]]
+        }
+        dict for {name result} $results {
+            puts "# [spread::title $name [shown $path]]"
+            puts [spread::report $result]
+        }
         if {[dict get $opts table] ne ""} {
-            spread::write_rst $result [dict get $opts table] \
-                "kuntrim spread -table [dict get $opts table] [lindex $args 0]"
+            spread::write_rst $results [dict get $opts table] \
+                "kuntrim spread -table [dict get $opts table] [lindex $args 0]" [shown $path]
         }
         return
+    }
+
+    # the sizes file that kuntrim size writes for a specification
+    proc sizes_path {spec given} {
+        variable root
+        if {$given ne ""} {
+            return $given
+        }
+        return [file join $root sizes [dict get $spec name].tcl]
+    }
+
+    proc design_options {} {
+        return [list \
+            [list sizes.arg "" "drawn sizes (default: sizes/NAME.tcl of the project, where kuntrim size wrote it)"] \
+            [list start "evaluate the starting design of the specification instead of the drawn sizes"]]
+    }
+
+    # the design that a prediction evaluates, and a line that names it
+    proc design {spec opts} {
+        if {[dict get $opts start]} {
+            return [list $spec "starting design of the specification"]
+        }
+        set path [sizes_path $spec [dict get $opts sizes]]
+        if {[dict get $opts sizes] ne "" && ![file exists $path]} {
+            error "no sizes file $path"
+        }
+        lassign [size::design_for $spec $path] spec line
+        return [list $spec [string map [list $path [shown $path]] $line]]
     }
 
     proc command_size {args} {
@@ -172,7 +218,10 @@ commands:
         set opts [options size SPEC args [list \
             [list lut.arg [file join $root build lut] "folder of the tables"] \
             [list sizes.arg "" "sizes file to write (default: sizes/NAME.tcl of the project)"] \
-            [list xschem.arg [file join $root xschem] "folder of the schematics to write"]]]
+            [list xschem.arg [file join $root xschem] "folder of the schematics to write"] \
+            [list netlist.arg [file join $root build netlist bias_ref.spice] "netlist of bias_ref for the OTA's operating points"] \
+            [list runs.arg [file join $root build size] "folder of the operating-point runs"] \
+            [list jobs.arg [default_jobs] "ngspice runs at once"]]]
         arity size $args 1 1 SPEC
         set spec [spec::load [lindex $args 0]]
         set source [shown [lindex $args 0]]
@@ -189,6 +238,10 @@ commands:
             [dict get $design pb_units]] [dict get $opts xschem] $relative
 
         set result [size::run $spec [dict get $opts lut] [list puts stderr]]
+        set mirror [size::mirror [dict get $result spec] [dict get $result pb_units] [dict get $opts netlist] \
+            [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
+        dict set result spec [size::with_mirror [dict get $result spec] [dict get $mirror length]]
+        dict set result mirror $mirror
         set sizes [size::sizes $spec $result]
         size::write_schematics $sizes [dict get $opts xschem] $relative
         size::write_file $path [size::format_sizes $sizes $source]

@@ -25,6 +25,13 @@ namespace eval kuntrim::reference {
         load    xref.xmload pmos
     }
 
+    # the OTA's devices that work in saturation, diodes included; PSP gives
+    # VDS - VDSAT as vsat
+    variable headroom {
+        MBIAS sg13_lv_pmos MTAIL sg13_lv_pmos MINF sg13_lv_pmos MINR sg13_lv_pmos
+        MLD sg13_lv_nmos MLO sg13_lv_nmos MGAIN sg13_lv_nmos MLOAD sg13_lv_pmos
+    }
+
     # loop breaks, each the device whose gate is opened and the net that the
     # gate leaves, whose return gives the loop gain
     variable breaks {
@@ -57,6 +64,42 @@ proc kuntrim::reference::probe {name} {
         }
     }
     error "no current named $name"
+}
+
+proc kuntrim::reference::headroom_names {prefix} {
+    variable headroom
+    set names {}
+    foreach {device type} $headroom {
+        lappend names ${prefix}_[string tolower $device]
+    }
+    return $names
+}
+
+# control lines that print every OTA device's VDS - VDSAT of instance xref
+proc kuntrim::reference::headroom_lines {instance prefix} {
+    variable headroom
+    set lines ""
+    foreach {device type} $headroom name [headroom_names $prefix] {
+        append lines "let $name = @n.$instance.x[string tolower $device].n$type\[vsat\]\n"
+    }
+    return "${lines}print [join [headroom_names $prefix]]\n"
+}
+
+# the least VDS - VDSAT in mV of one operating point, and its device
+proc kuntrim::reference::least_headroom {values prefix} {
+    variable headroom
+    set margins {}
+    foreach {device type} $headroom name [headroom_names $prefix] {
+        if {![dict exists $values $name]} {
+            error "the operating point lacks $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "the operating point gives $name as '$value', not a number"
+        }
+        dict set margins X$device [expr {$value * 1e3}]
+    }
+    return [kuntrim::worst $margins lowest]
 }
 
 # supply, EN, the trim code and the two cells
@@ -112,6 +155,7 @@ proc kuntrim::reference::op_deck {header netlists} {
     }
     append deck "let idac_127 = [probe idac]\nlet vr = v(xref.vr)\n"
     append deck "print [join $names] idac_127 vr\n"
+    append deck [headroom_lines xref headroom]
     foreach code $codes {
         if {$code == 127} {
             continue
@@ -129,7 +173,7 @@ proc kuntrim::reference::op_names {} {
     foreach code $codes {
         lappend names idac_$code
     }
-    return $names
+    return [concat $names [headroom_names headroom]]
 }
 
 # IREF alone, for the header copies of the other resistor sections
@@ -138,7 +182,9 @@ proc kuntrim::reference::iref_deck {header netlists} {
     append deck [includes $header $netlists]
     append deck [circuit 127 "{vdd}"]
     append deck ".control\nop\n"
-    append deck "let iref = [probe iref]\nprint iref\n.endc\n.end\n"
+    append deck "let iref = [probe iref]\nprint iref\n"
+    append deck [headroom_lines xref headroom]
+    append deck ".endc\n.end\n"
     return $deck
 }
 
@@ -369,6 +415,37 @@ proc kuntrim::reference::op_figures {values base_units} {
     return $figures
 }
 
+# IDAC in units against the delay equations' B + n on the drawn sizes, the
+# largest difference and its code
+proc kuntrim::reference::idac_figures {figures predicted} {
+    variable codes
+    set errors {}
+    foreach code $codes {
+        if {![dict exists $figures idac_units_$code] || ![dict exists $predicted $code]} {
+            error "no measured and predicted IDAC at code $code"
+        }
+        dict set errors $code [expr {abs([dict get $figures idac_units_$code] - [dict get $predicted $code])}]
+    }
+    lassign [kuntrim::worst $errors highest] code error
+    return [list [dict create idac_error_units $error] $code]
+}
+
+# the least headroom over the sections, each a device and its margin in mV
+proc kuntrim::reference::headroom_figures {margins} {
+    variable sections
+    set least {}
+    foreach section $sections {
+        if {![dict exists $margins $section]} {
+            error "no headroom at res_$section"
+        }
+        dict set least $section [lindex [dict get $margins $section] 1]
+    }
+    lassign [kuntrim::worst $least lowest] section margin
+    set device [lindex [dict get $margins $section] 0]
+    return [list [dict create headroom_mv $margin] \
+        [format "the least headroom is %s's, %.1f mV at res_%s" $device $margin $section]]
+}
+
 # measured and predicted IREF at each section, and the worst error of the three
 proc kuntrim::reference::prediction_figures {own measured predicted} {
     variable sections
@@ -417,7 +494,9 @@ proc kuntrim::reference::loop_figures {values prefix} {
 
 # the row takes the lesser margin of the two openings, because a loop that
 # does not pass the input device's gate shows only at the follower's
-proc kuntrim::reference::margin_figures {figures} {
+# and the loop at the other resistor sections, whose rhigh moves the nulling
+# zero, comes in as opening and section
+proc kuntrim::reference::margin_figures {figures {others {}}} {
     set margins {}
     foreach name {input follower} {
         if {![dict exists $figures ${name}_margin_deg]} {
@@ -425,6 +504,7 @@ proc kuntrim::reference::margin_figures {figures} {
         }
         dict set margins $name [dict get $figures ${name}_margin_deg]
     }
+    set margins [dict merge $margins $others]
     lassign [kuntrim::worst $margins lowest] opening margin
     return [list [dict create phase_margin_deg $margin] $opening]
 }
@@ -497,6 +577,7 @@ proc kuntrim::reference::write_file {path text} {
 proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_path} {
     variable sections
     variable breaks
+    variable codes
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -507,39 +588,69 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
     set netlist_text [read_file $netlist]
     set notes {}
 
-    # the predictions first, so that a missing table stops the bench early
+    # the predictions first, on the drawn sizes, so that a missing table stops the bench early
+    set drawn [kuntrim::size::drawn $spec $sizes]
     set predicted {}
     foreach section $sections {
-        dict set predicted $section [dict get [kuntrim::delay::model $spec $lut $corner $section] iref]
+        dict set predicted $section [dict get [kuntrim::delay::model $drawn $lut $corner $section] iref]
+    }
+    set model [kuntrim::delay::model $drawn $lut $corner $own]
+    set units {}
+    foreach code $codes {
+        lassign [kuntrim::delay::idac $model $code] idac vn unit
+        dict set units $code [expr {$idac / $unit}]
     }
 
     set values [simulate $folder op [op_deck $header [list $netlist]] [op_names]]
     set figures [op_figures $values [dict get $sizes base_units]]
+    lassign [idac_figures $figures $units] found code
+    lappend notes "the largest IDAC error against the delay equations is at code $code"
+    set figures [dict merge $figures $found]
 
     # the other sections through copies of the header
     set measured {}
+    set margins {}
     foreach section $sections {
         if {$section eq $own} {
             dict set measured $section [dict get $values iref]
+            dict set margins $section [least_headroom $values headroom]
             continue
         }
         set copy [file join $folder header_$section.spice]
         write_file $copy [kuntrim::header::with_res $header_text $section]
-        dict set measured $section [dict get [simulate $folder iref_$section \
-            [iref_deck $copy [list $netlist]] iref] iref]
+        set found [simulate $folder iref_$section [iref_deck $copy [list $netlist]] \
+            [concat iref [headroom_names headroom]]]
+        dict set measured $section [dict get $found iref]
+        dict set margins $section [least_headroom $found headroom]
     }
     lassign [prediction_figures $own $measured $predicted] found section
     lappend notes "the largest prediction error is at res_$section"
     set figures [dict merge $found $figures]
+    lassign [headroom_figures $margins] found note
+    lappend notes $note
+    set figures [dict merge $figures $found]
 
+    set others {}
     foreach break {input follower} {
         set copy [file join $folder open_$break.spice]
         write_file $copy [open_netlist $netlist_text $break]
         set loop [simulate $folder ac_$break [ac_deck $header [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
         set figures [dict merge $figures [loop_figures $loop $break]]
+        foreach section $sections {
+            if {$section eq $own} {
+                continue
+            }
+            set loop [simulate $folder ac_${break}_$section [ac_deck [file join $folder header_$section.spice] \
+                [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
+            dict set others "$break $section" [dict get $loop phase_margin]
+        }
     }
-    lassign [margin_figures $figures] found opening
-    lappend notes "the lesser phase margin is at the $opening opening"
+    lassign [margin_figures $figures $others] found opening
+    lassign $opening break section
+    if {$section eq ""} {
+        set section $own
+    }
+    lappend notes "the least phase margin is at the $break opening with res_$section"
     set figures [dict merge $figures $found]
 
     set data [file join $folder tran.dat]
@@ -558,7 +669,7 @@ proc kuntrim::reference::figure_names {} {
     foreach code $codes {
         lappend names idac_units_$code
     }
-    return [concat $names {base_units base_error_pct divider_ua ota_ua}]
+    return [concat $names {idac_error_units base_units base_error_pct divider_ua ota_ua headroom_mv}]
 }
 
 proc kuntrim::reference::order {figures} {

@@ -113,6 +113,23 @@ proc kuntrim::size::cells {spec design base pb} {
         trim_osc [dict create MCLAMP [device [dict get $design ring_clamp] 1]]]
 }
 
+# the dict's design with the drawn base leg, PB diode and load of a sizes file
+proc kuntrim::size::drawn {spec sizes} {
+    return [with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
+        [dict get $sizes cells cs_stage MCP l]]
+}
+
+# the drawn design once kuntrim size has written its file, else the dict's
+# starting design, and a line that says which
+proc kuntrim::size::design_for {spec path} {
+    if {$path eq "" || ![file exists $path]} {
+        return [list $spec "starting design of the specification"]
+    }
+    set sizes [load $path]
+    return [list [drawn $spec $sizes] [format "drawn design of %s: B %d, PB diode %d units, load %s um" \
+        $path [dict get $sizes base_units] [dict get $sizes pb_units] [dict get $sizes cells cs_stage MCP l]]]
+}
+
 proc kuntrim::size::with_design {spec base pb load} {
     dict set spec design base_units $base
     dict set spec design pb_units $pb
@@ -206,6 +223,129 @@ proc kuntrim::size::run {spec lut {log ""}} {
         set load $next_load
     }
     error "the sizes did not settle in $passes passes (B $base, load $load um)"
+}
+
+# the second stage at the mirror's current density, so that node X rests near
+# the mirror diode's voltage: MGAIN carries the load's current and MLO half
+# of the tail's
+proc kuntrim::size::gain_length {reference mirror_l} {
+    set tail [dict get $reference tail]
+    set load [dict get $reference load]
+    set ratio [expr {2.0 * [dict get $load w] / [dict get $load l] * [dict get $tail l] / [dict get $tail w]}]
+    return [snap [expr {[dict get $reference gain w] * $mirror_l / ($ratio * [dict get $reference mirror w])}]]
+}
+
+proc kuntrim::size::with_mirror {spec length} {
+    dict set spec design reference mirror l $length
+    dict set spec design reference gain l [gain_length [dict get $spec design reference] $length]
+    return $spec
+}
+
+# a cell's netlist with every device of the cells dict at its size
+proc kuntrim::size::resized {text cell devices} {
+    set lines [split $text \n]
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\[ \t\]+$cell\[ \t\]"]
+    if {$start < 0} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set stop [lsearch -start $start -regexp -nocase $lines {^\.ends\y}]
+    if {$stop < 0} {
+        error "the subcircuit $cell has no .ends"
+    }
+    dict for {name size} $devices {
+        set found [lsearch -all -regexp -nocase [lrange $lines $start $stop] "^X$name\[ \t\]"]
+        if {[llength $found] != 1} {
+            error "$cell holds [llength $found] devices X$name, not one"
+        }
+        set index [expr {$start + [lindex $found 0]}]
+        set line [lindex $lines $index]
+        dict for {key value} $size {
+            set unit [expr {$key eq "ng" ? "" : "u"}]
+            if {[regsub -nocase "(\[ \t\]$key=)\\S+" $line "\\1$value$unit" line] != 1} {
+                error "X$name of $cell has no $key"
+            }
+        }
+        lset lines $index $line
+    }
+    return [join $lines \n]
+}
+
+# operating points of bias_ref alone at a crossing, at the corner's supply
+# and at a share of it, with EN on the supply
+proc kuntrim::size::headroom_deck {spec corner res share} {
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set vdd [dict get $conditions vdd]
+    set deck "* bias_ref headroom at $corner with res_$res, written by kuntrim size\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
+    append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
+    append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n"
+    append deck "vdd vdd 0 $vdd\nxref vdd 0 vdd pb bias_ref\n"
+    append deck ".control\nop\n[kuntrim::reference::headroom_lines xref nominal]"
+    append deck "alter vdd dc=[expr {$vdd * $share}]\nop\n[kuntrim::reference::headroom_lines xref low]"
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# the first length whose least headroom holds the limit, or none
+proc kuntrim::size::mirror_choice {margins limit} {
+    foreach {length least} $margins {
+        if {$least >= $limit} {
+            return $length
+        }
+    }
+    return ""
+}
+
+# the OTA's mirror: each listed length in turn, at every crossing, until the
+# least VDS - VDSAT of the OTA's devices holds at both supplies
+proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
+    set reference [dict get $spec design reference]
+    set limit [dict get $reference headroom_mv]
+    set share [dict get $reference headroom_supply]
+    set text [kuntrim::reference::read_file $netlist]
+    set margins {}
+    foreach length [lsort -real [dict get $reference mirror_lengths]] {
+        set candidate [with_mirror $spec $length]
+        set devices [dict get [cells $candidate [dict get $candidate design] \
+            [dict get $candidate design base_units] $pb] bias_ref]
+        set run [file join $folder mirror_$length]
+        file delete -force $run
+        file mkdir $run
+        kuntrim::reference::write_file [file join $run bias_ref.spice] [resized $text bias_ref $devices]
+
+        set tasks {}
+        foreach corner [kuntrim::spec::corners $spec] {
+            foreach res [dict get $spec crossings res] {
+                lappend tasks $corner-$res [headroom_deck $spec $corner $res $share]
+            }
+        }
+        set folders [kuntrim::ngspice::run_all [file join $run runs] [dict get $spec kit] $jobs $tasks "" \
+            [list [file join $run bias_ref.spice]]]
+        set least {}
+        set where {}
+        foreach {name deck} $tasks {
+            set log_text [kuntrim::ngspice::log_text [dict get $folders $name] $name]
+            foreach supply {nominal low} {
+                set values [kuntrim::ngspice::figures $log_text [kuntrim::reference::headroom_names $supply]]
+                lassign [kuntrim::reference::least_headroom $values $supply] device margin
+                dict set least $name/$supply $margin
+                dict set where $name/$supply $device
+            }
+        }
+        lassign [kuntrim::worst $least lowest] crossing margin
+        lappend margins $length $margin
+        if {$log ne ""} {
+            {*}$log [format "size: mirror %s um, gain %s um, least headroom %.1f mV, %s at %s" \
+                [text $length] [text [dict get $candidate design reference gain l]] $margin \
+                [dict get $where $crossing] $crossing]
+        }
+        if {[mirror_choice [list $length $margin] $limit] ne ""} {
+            return [dict create length $length gain [dict get $candidate design reference gain l] \
+                headroom_mv $margin device [dict get $where $crossing] crossing $crossing margins $margins]
+        }
+    }
+    error [format "no mirror length of %s um keeps %g mV of headroom; the longest leaves %.1f mV" \
+        [join [lsort -real [dict get $reference mirror_lengths]] ", "] $limit $margin]
 }
 
 proc kuntrim::size::sizes {spec result} {
@@ -340,6 +480,13 @@ proc kuntrim::size::report {result} {
     lappend lines [format "unit_min_na = %.2f" [expr {[dict get $result unit_weakest] * 1e9}]]
     lappend lines "unit_min_at = [dict get $result weakest]"
     lappend lines [format "unit_typical_na = %.2f" [dict get $result unit_typical_na]]
+    if {[dict exists $result mirror]} {
+        set mirror [dict get $result mirror]
+        lappend lines "mirror_l_um = [text [dict get $mirror length]]"
+        lappend lines "gain_l_um = [text [dict get $mirror gain]]"
+        lappend lines [format "headroom_mv = %.1f" [dict get $mirror headroom_mv]]
+        lappend lines "headroom_at = [dict get $mirror device] [dict get $mirror crossing]"
+    }
     if {![dict get $result supply_held]} {
         lappend lines "note: no base of [dict get $result base] units or more keeps the supply under its target"
     }

@@ -211,6 +211,9 @@ proc kuntrim::spec::check_design {design} {
         number $device l [list design reference $key] 0.1 1000
     }
     integer $reference limiters {design reference} 1 16
+    numbers $reference mirror_lengths {design reference} 0.1
+    number $reference headroom_mv {design reference} 1 500
+    number $reference headroom_supply {design reference} 0.5 1.0
     set stage [subdict $design stage design]
     foreach key {MPS MPI MNI MNS MCP MCN} {
         set device [subdict $stage $key {design stage}]
