@@ -33,14 +33,17 @@ proc kuntrim::clock::circuit {code} {
 # stage, so the run uses KLU. With the header's tolerances alone the flip-flop
 # toggled once too often at the ring's first falling edge at tt_27. The
 # tighter reltol is kept to this deck, because in the header it held the
-# reference bench's transient for minutes.
+# reference bench's transient for minutes. With it the operating point with EN
+# low failed at ss_27 on nodes that only leakage holds (the divider's at a few
+# uV), so every node gets 1e13 ohm to ground. The block's 754 nodes, device
+# nodes included, draw at most 0.09 nA through them at 1.2 V.
 proc kuntrim::clock::deck {header netlists code data} {
     variable step
     variable stop_time
     set deck "* trim_osc clock at code $code from EN rising\n"
     append deck [kuntrim::reference::includes $header $netlists]
     append deck [circuit $code]
-    append deck ".option klu reltol=1e-4\n.control\n"
+    append deck ".option klu reltol=1e-4 rshunt=1e13\n.control\n"
     append deck "save v(clk) v(clkb) v(xdut.rck) i(vdd)\n"
     append deck "tran $step $stop_time 0 $step\n"
     append deck "wrdata $data v(clk) v(clkb) v(xdut.rck) i(vdd)\n.endc\n.end\n"
