@@ -48,17 +48,20 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
 
-# device, rppd and unit mismatch tables of kuntrim
+# device, rppd and unit mismatch tables of kuntrim. characterize writes the
+# manifest last and swaps the folder in whole, so a failed or interrupted run
+# leaves the old manifest and tables as they were.
 KUNTRIM = tclsh kuntrim/kuntrim.tcl
 SPEC = spec/trim_osc.tcl
-KUNTRIM_LIB := $(wildcard kuntrim/lib/*.tcl) kuntrim/kuntrim.tcl
+LUT_SOURCES := $(SPEC) $(addprefix kuntrim/lib/,characterize.tcl ngspice.tcl spec.tcl)
+JOBS ?=
 
-lut: build/lut/done
+lut: build/lut/manifest
 
-build/lut/done: $(SPEC) $(KUNTRIM_LIB) | tools
-	@rm -f $@ && mkdir -p build
-	$(KUNTRIM) characterize $(SPEC) >build/lut.log 2>&1 || { tail -20 build/lut.log >&2; exit 1; }
-	@touch $@
+build/lut/manifest: $(LUT_SOURCES) | tools
+	@mkdir -p build
+	$(KUNTRIM) characterize $(if $(JOBS),-jobs $(JOBS)) $(SPEC) >build/lut.log 2>&1 \
+	  || { tail -20 build/lut.log >&2; exit 1; }
 
 spread: lut
 	$(KUNTRIM) spread $(SPEC)

@@ -3,7 +3,10 @@ kuntrim
 
 kuntrim is a Tcl program, ``tclsh kuntrim/kuntrim.tcl COMMAND ?options? SPEC ...``. Every command
 reads the specification dict, refuses it before anything is written if it is incomplete, and
-writes under build/ unless it says otherwise. Each command takes ``--help``.
+writes under build/ unless it says otherwise. Each command takes ``--help``. query, frequency
+and ring refuse a device, corner or resistor section that the specification lacks, naming those
+it has, and a length, voltage, width, code or current that is not a number, before any table is
+read.
 
 ============ ================================================== ==========================
 Command      Does                                               Writes
@@ -96,13 +99,55 @@ after the others because it needs the rppd table. One line is printed as each ru
 Tables
 ------
 
-Each table in build/lut opens with a line naming the command that wrote it, then header lines
-(device, corner, widths, lengths, the step and point count of each voltage, the column names),
-one row a point, and an ``end N`` line with the row count. A table that lacks the end line,
-holds another number of rows, has a row out of its grid place, or holds a value that is not a
-finite number is refused with its file and line. tests/cases/lut holds a coarse copy written
-from tests/cases/small_spec.tcl, which the lookup tests read and tests/characterize.test
-rebuilds and compares.
+Each table in build/lut opens with a line naming the command that wrote it, a ``run`` line with
+the identifier of the run (its start time and the pid of characterize), and a ``settings`` line
+with the values of the specification that shaped the table. Header lines follow (device,
+corner, widths, lengths, the step and point count of each voltage, the column names), then one
+row a point and an ``end N`` line with the row count. A table that lacks the end line, holds
+another number of rows, has a row out of its grid place, or holds a value that is not a finite
+number is refused with its file and line.
+
+================= ===========================================================================
+Table             Settings
+================= ===========================================================================
+DEVICE-CORNER.tbl device, corner, process, temp, widths, lengths, vgs_step, vds_step, vmax
+rppd.tbl          w, l, volts (rho times the supply), sections, temps
+unit_mismatch.tbl corner, process, temp, vdd, the unit's w and l, samples, seed, rho, supply,
+                  pb_units
+================= ===========================================================================
+
+After the tables, characterize writes the file ``manifest``: the generator line, the run line,
+one ``table NAME SETTINGS`` line a table and ``end N`` with the number of tables.
+
+``kuntrim::lut::check SPEC LUT ?NAMES?`` holds a folder to the specification. The folder must
+hold the manifest and every table that the specification yields, every table must name the
+manifest's run and carry the manifest's settings, and the settings of the tables in NAMES (all
+by default) must equal those of the specification, numbers compared as numbers. A refusal names
+the table and the setting, for example ``build/lut/sg13_lv_nmos-tt_27.tbl was written with
+vgs_step 0.05, the specification has vgs_step 0.025``. The query, frequency, ring, spread and
+size commands check the whole folder. ``kuntrim::delay::model`` and ``kuntrim::lut::rppd`` check
+only the settings of the tables they read, because sizing passes them a design whose pb_units
+differs from the mismatch table's. A folder that passed is not read again until
+``kuntrim::lut::forget``. The readers below the check (``load_device``, ``parse_device``,
+``load_rppd``) take a table as it is.
+
+characterize sweeps into a fresh folder beside the target (build/lut.new-PID) and puts it in
+place of the target by renaming folders only when every run has succeeded, so a failed or
+interrupted run leaves the old tables and manifest as they were. A failed run's folder is kept
+for its logs and removed by the next run. While a run lasts, build/lut.lock holds its pid. The
+lock is created exclusively, and a second characterize on the same folder is refused with the
+owner's pid. A lock whose pid no longer runs, as after an interrupt, is taken over, and the run
+says so.
+
+The manifest is the stamp of ``make lut``, which depends on the specification and on
+characterize.tcl, ngspice.tcl and spec.tcl. Its time is set back to the start of the run, so
+that a specification saved during a run is swept again. ``make lut JOBS=4`` holds characterize
+to four ngspice runs at once, and without JOBS it runs one per core.
+
+tests/cases/lut holds a coarse copy with its manifest, written from tests/cases/small_spec.tcl.
+The lookup tests read it, and tests/characterize.test rebuilds it and compares the two with the
+run line masked, since that line differs between runs. tests/lut.test covers the check, the
+lock and a failed run.
 
 Lookup
 ------

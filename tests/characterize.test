@@ -23,9 +23,9 @@ proc decks {pattern} {
     lsort [glob -nocomplain -directory [file join [small_run] runs] */$pattern]
 }
 
-test characterize-1 {the run leaves every table} {
-    lsort [lmap path [glob -directory [small_run] *.tbl] {file tail $path}]
-} {rppd.tbl sg13_lv_nmos-tt_27.tbl sg13_lv_pmos-tt_27.tbl unit_mismatch.tbl}
+test characterize-1 {the run leaves every table and the manifest} {
+    lsort [lmap path [glob -type f -directory [small_run] *] {file tail $path}]
+} {manifest rppd.tbl sg13_lv_nmos-tt_27.tbl sg13_lv_pmos-tt_27.tbl unit_mismatch.tbl}
 
 test characterize-2 {two workers, one folder each} {
     lsort [lmap path [glob -type d -directory [file join [small_run] runs] *] {file tail $path}]
@@ -58,19 +58,50 @@ test characterize-6 {the mismatch deck is seeded before its first draw} -body {
     seed_rule [viewFile [lindex $path 0]]
 } -result {}
 
-test characterize-7 {the fresh tables equal the committed ones below their generator line} {
-    lmap name {sg13_lv_nmos-tt_27.tbl sg13_lv_pmos-tt_27.tbl rppd.tbl} {
-        string equal [lrange [split [viewFile $name [small_run]] \n] 1 end] \
-            [lrange [split [viewFile $name [file join $::cases lut]] \n] 1 end]
+# the lines below the generator line, with the run id masked because it
+# names the run
+proc masked {name folder} {
+    lmap line [lrange [split [viewFile $name $folder] \n] 1 end] {
+        regsub {^run \S+$} $line {run ID}
     }
-} {1 1 1}
+}
 
-test characterize-8 {the committed tables name their generator} {
-    lmap path [lsort [glob -directory [file join $cases lut] *.tbl]] {
+test characterize-7 {the fresh tables and manifest equal the committed ones but for the run id} {
+    lmap name {sg13_lv_nmos-tt_27.tbl sg13_lv_pmos-tt_27.tbl rppd.tbl manifest} {
+        string equal [masked $name [small_run]] [masked $name [file join $::cases lut]]
+    }
+} {1 1 1 1}
+
+test characterize-8 {the committed tables and manifest name their generator} {
+    lmap path [lsort [glob -directory [file join $cases lut] *.tbl manifest]] {
         string match "# written by kuntrim characterize tests/cases/small_spec.tcl *" \
             [lindex [split [viewFile $path] \n] 0]
     }
-} {1 1 1 1}
+} {1 1 1 1 1}
+
+# every table holds the run on its second line
+proc runs {folder} {
+    lmap path [lsort [glob -directory $folder *.tbl manifest]] {
+        lindex [split [viewFile $path] \n] 1
+    }
+}
+
+test characterize-13 {the fresh tables name one run, not the committed tables' run} -body {
+    set fresh [lsort -unique [runs [small_run]]]
+    set committed [lsort -unique [runs [file join $cases lut]]]
+    list [llength $fresh] [llength $committed] [regexp {^run \S+$} [lindex $fresh 0]] \
+        [regexp {^run \S+$} [lindex $committed 0]] [expr {$fresh ne $committed}]
+} -result {1 1 1 1 1}
+
+test characterize-14 {the run leaves no lock and no folder beside its tables} {
+    glob -nocomplain -tails -directory [file dirname [small_run]] [file tail [small_run]]*
+} characterize
+
+test characterize-15 {the fresh tables pass the check against their specification} -body {
+    package require kuntrim
+    kuntrim::lut::forget
+    kuntrim::lut::check [kuntrim::spec::load [file join $cases small_spec.tcl]] [small_run]
+} -result {}
 
 test characterize-9 {the four mismatch samples differ} {
     set text [viewFile unit_mismatch.tbl [small_run]]

@@ -9,7 +9,7 @@ lappend auto_path [file join $root kuntrim lib]
 
 proc model {corner res} {
     package require kuntrim
-    if {![file exists [file join $::lut done]]} {
+    if {![file exists [file join $::lut manifest]]} {
         error "no tables in $::lut; run make lut"
     }
     set spec [kuntrim::spec::load $::spec_path]

@@ -267,9 +267,13 @@ test lookup-13 {rppd ohms per square at the corner's temperature} {
     exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] rppd tt_27 bcs rsh
 } 228.637
 
-test lookup-14 {rppd at a resistor corner that was not swept fails} -body {
+test lookup-14 {rppd at a resistor section that the specification lacks fails, naming its sections} -body {
     exec {*}$kuntrim query -lut $lut [file join $cases small_spec.tcl] rppd tt_27 wcs rsh
-} -returnCodes error -match glob -result {*not swept at res_wcs*}
+} -returnCodes error -result {kuntrim: unknown resistor section 'wcs', the specification has typ bcs}
+
+test lookup-15 {rppd at a section that the table lacks fails} -body {
+    kuntrim::lut::rppd_ohms [kuntrim::lut::load_rppd $lut] wcs 27
+} -returnCodes error -result {rppd was not swept at res_wcs}
 
 # the swept width nearest a finger width, in both orders of the sweep
 foreach {number widths} {1 {0.5 1 2 3} 2 {3 2 1 0.5}} {
@@ -319,7 +323,7 @@ test table-2 {a table cut short without its end line fails} -body {
 
 test table-3 {a table whose rows stop before its end line says fails} -body {
     damaged short {set lines [concat [lrange $lines 0 200] [lrange $lines end end]]}
-} -returnCodes error -match glob -result {*is truncated: 191 rows*}
+} -returnCodes error -match glob -result {*is truncated: 189 rows*}
 
 test table-4 {a garbled number fails} -body {
     damaged number {lset lines 50 [string map {e-0 x-0} [lindex $lines 50]]}

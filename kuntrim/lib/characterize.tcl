@@ -2,6 +2,7 @@
 
 namespace eval kuntrim::characterize {
     variable source ""
+    variable run ""
     variable quantities {ids gm gds vth cgg}
     variable columns {w l vgs vds id gm gds vth cgg}
 }
@@ -9,6 +10,65 @@ namespace eval kuntrim::characterize {
 proc kuntrim::characterize::generator {} {
     variable source
     return "# written by kuntrim characterize $source (kuntrim/lib/characterize.tcl)"
+}
+
+# time and pid, so that no two runs share one
+proc kuntrim::characterize::run_id {} {
+    set now [clock milliseconds]
+    return [format %s.%03d-%d [clock format [expr {$now / 1000}] -format %Y%m%dT%H%M%S] \
+        [expr {$now % 1000}] [pid]]
+}
+
+# the tables of a run and the settings that shape each, as the tables and
+# the manifest record them
+proc kuntrim::characterize::tables {spec} {
+    set names {}
+    foreach corner [kuntrim::spec::corners $spec] {
+        foreach device [kuntrim::spec::devices $spec] {
+            lappend names $device-$corner.tbl
+        }
+    }
+    lappend names rppd.tbl unit_mismatch.tbl
+    return $names
+}
+
+proc kuntrim::characterize::settings {spec name} {
+    set sweep [dict get $spec sweep]
+    set design [dict get $spec design]
+    switch -- $name {
+        rppd.tbl {
+            return [dict create w [dict get $design rppd w] l [dict get $design rppd l] \
+                volts [expr {[dict get $design rho] * [dict get $spec supply]}] \
+                sections [dict get $spec crossings res] temps [temperatures $spec]]
+        }
+        unit_mismatch.tbl {
+            set corner [kuntrim::spec::typical $spec]
+            set conditions [kuntrim::spec::corner $spec $corner]
+            return [dict create corner $corner process [dict get $conditions process] \
+                temp [dict get $conditions temp] vdd [dict get $conditions vdd] \
+                w [dict get $design unit w] l [dict get $design unit l] \
+                samples [dict get $sweep samples] seed [dict get $sweep seed] \
+                rho [dict get $design rho] supply [dict get $spec supply] \
+                pb_units [dict get $design pb_units]]
+        }
+    }
+    if {![regexp {^(\w+)-(\w+)\.tbl$} $name -> device corner]
+            || $device ni [kuntrim::spec::devices $spec]} {
+        error "kuntrim characterize writes no table $name"
+    }
+    set conditions [kuntrim::spec::corner $spec $corner]
+    return [dict create device $device corner $corner process [dict get $conditions process] \
+        temp [dict get $conditions temp] widths [dict get $sweep $device widths] \
+        lengths [dict get $sweep $device lengths] vgs_step [dict get $sweep vgs_step] \
+        vds_step [dict get $sweep vds_step] vmax [dict get $sweep vmax]]
+}
+
+# generator, run and settings lines at the top of every table
+proc kuntrim::characterize::heading {channel spec name} {
+    variable run
+    puts $channel [generator]
+    puts $channel "run $run"
+    puts $channel "settings [settings $spec $name]"
 }
 
 proc kuntrim::characterize::steps {vmax step} {
@@ -177,7 +237,7 @@ proc kuntrim::characterize::write_device_table {spec device corner rows path} {
     set conditions [kuntrim::spec::corner $spec $corner]
     set vmax [dict get $sweep vmax]
     set channel [open $path.part w]
-    puts $channel [generator]
+    heading $channel $spec [file tail $path]
     puts $channel "device $device"
     puts $channel "corner $corner"
     puts $channel "process [dict get $conditions process]"
@@ -198,7 +258,7 @@ proc kuntrim::characterize::write_device_table {spec device corner rows path} {
 proc kuntrim::characterize::write_rppd_table {spec rows path} {
     set design [dict get $spec design]
     set channel [open $path.part w]
-    puts $channel [generator]
+    heading $channel $spec [file tail $path]
     puts $channel "device rppd"
     puts $channel "w [dict get $design rppd w]"
     puts $channel "l [dict get $design rppd l]"
@@ -229,18 +289,16 @@ proc kuntrim::characterize::progress {name} {
     flush stdout
 }
 
-proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
-    variable source
-    set source $origin
+# every run and table of a specification into one folder
+proc kuntrim::characterize::sweep {spec lut jobs} {
     set kit [dict get $spec kit]
     set runs [file join $lut runs]
-    file delete -force $runs
     file mkdir $runs
 
     # devices at every corner, and rppd at every resistor corner
     set tasks {}
     foreach corner [kuntrim::spec::corners $spec] {
-        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach device [kuntrim::spec::devices $spec] {
             lappend tasks $device-$corner [device_deck $spec $device $corner]
         }
     }
@@ -250,7 +308,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set folders [kuntrim::ngspice::run_all $runs $kit $jobs $tasks kuntrim::characterize::progress]
 
     foreach corner [kuntrim::spec::corners $spec] {
-        foreach device {sg13_lv_nmos sg13_lv_pmos} {
+        foreach device [kuntrim::spec::devices $spec] {
             set name $device-$corner
             set rows [device_rows $spec $device [file join [dict get $folders $name] $name.dat]]
             write_device_table $spec $device $corner $rows [file join $lut $name.tbl]
@@ -281,12 +339,129 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set log [kuntrim::ngspice::log_text [dict get $folders unit_mismatch] unit_mismatch]
     set figures [mismatch_figures $log]
     set channel [open [file join $lut unit_mismatch.tbl] w]
-    puts $channel [generator]
+    heading $channel $spec unit_mismatch.tbl
     puts $channel "corner $corner"
     dict for {name value} $figures {
         puts $channel "$name $value"
     }
     puts $channel "end 4"
     close $channel
+}
+
+# the run and every table with its settings, written after the tables.
+# Its time is set back to the start of the run, so that make runs
+# characterize again for a specification saved while it ran.
+proc kuntrim::characterize::write_manifest {spec lut started} {
+    variable run
+    set path [file join $lut manifest]
+    set names [tables $spec]
+    set channel [open $path.part w]
+    puts $channel [generator]
+    puts $channel "run $run"
+    foreach name $names {
+        puts $channel "table $name [settings $spec $name]"
+    }
+    puts $channel "end [llength $names]"
+    close $channel
+    file mtime $path.part $started
+    file rename -force $path.part $path
+}
+
+# the pid in a lock file, or "" for an empty or garbled one
+proc kuntrim::characterize::owner {path} {
+    if {[catch {open $path} channel]} {
+        return ""
+    }
+    set text [string trim [read $channel]]
+    close $channel
+    if {![string is integer -strict $text] || $text < 1} {
+        return ""
+    }
+    return $text
+}
+
+proc kuntrim::characterize::running {pid} {
+    if {[file isdirectory /proc/self]} {
+        return [file isdirectory /proc/$pid]
+    }
+    return [expr {![catch {exec kill -0 $pid}]}]
+}
+
+# one run a folder. The lock beside the folder holds the owner's pid, and a
+# lock left by a run that no longer runs (after an interrupt) is taken over.
+proc kuntrim::characterize::lock {target} {
+    set path $target.lock
+    for {set attempt 0} {$attempt < 5} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return $path
+        }
+        if {![file exists $path]} {
+            error "can't create the lock $path: $channel"
+        }
+        set owner [owner $path]
+        if {$owner eq ""} {
+            error "the lock $path names no pid; remove it if no kuntrim characterize runs on $target"
+        }
+        if {[running $owner]} {
+            error "kuntrim characterize with pid $owner holds $path; wait for it to end"
+        }
+
+        # moved aside first, so that two runs can't both take one stale lock
+        set aside $path.[pid]
+        if {[catch {file rename $path $aside}]} {
+            continue
+        }
+        if {[owner $aside] ne $owner} {
+            catch {file rename $aside $path}
+            continue
+        }
+        file delete $aside
+        puts "characterize: took over $path from pid $owner, which no longer runs"
+        flush stdout
+    }
+    error "can't take the lock $path"
+}
+
+proc kuntrim::characterize::unlock {path} {
+    if {[owner $path] eq [pid]} {
+        file delete $path
+    }
+}
+
+# the tables go into a fresh folder beside the target, which replaces the
+# target only when every run has succeeded
+proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
+    variable source
+    variable run
+    set source $origin
+    set target [file normalize $lut]
+    file mkdir [file dirname $target]
+    set lock [lock $target]
+    try {
+        # folders of interrupted runs, which the lock shows to be dead
+        foreach folder [glob -nocomplain -type d -directory [file dirname $target] -- \
+                [file tail $target].new-* [file tail $target].old-*] {
+            file delete -force $folder
+        }
+
+        set started [clock seconds]
+        set run [run_id]
+        set fresh $target.new-[pid]
+        file mkdir $fresh
+        sweep $spec $fresh $jobs
+        write_manifest $spec $fresh $started
+
+        set old $target.old-[pid]
+        if {[file exists $target]} {
+            file rename $target $old
+        }
+        file rename $fresh $target
+        file delete -force $old
+    } finally {
+        unlock $lock
+        kuntrim::lut::forget
+    }
     puts "characterize: tables in $lut"
 }

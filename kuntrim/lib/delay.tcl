@@ -47,6 +47,7 @@ proc kuntrim::delay::gate_cap {device vgs vds} {
 
 proc kuntrim::delay::model {spec lut corner res} {
     set conditions [kuntrim::spec::corner $spec $corner]
+    kuntrim::lut::check $spec $lut [list sg13_lv_nmos-$corner.tbl sg13_lv_pmos-$corner.tbl rppd.tbl]
     set design [dict get $spec design]
     set vdd [dict get $conditions vdd]
     set nmos [kuntrim::lut::load_device $lut sg13_lv_nmos $corner]

@@ -84,12 +84,20 @@ commands:
             arity query $args 5 5 "SPEC rppd CORNER RES_CORNER rsh"
             lassign $args path - corner res quantity
             set spec [spec::load $path]
+            spec::known_corner $spec $corner
+            spec::known_section $spec $res
+            lut::check $spec [dict get $opts lut]
             puts [format %.6g [lut::rppd $spec [dict get $opts lut] $corner $res $quantity]]
             return
         }
         arity query $args 7 7 "SPEC DEVICE CORNER L VGS VDS QUANTITY"
         lassign $args path device corner length vgs vds quantity
         set spec [spec::load $path]
+        spec::known_device $spec $device
+        spec::known_corner $spec $corner
+        spec::numeric L $length VGS $vgs VDS $vds
+        if {[dict get $opts w] ne ""} {spec::numeric -w [dict get $opts w]}
+        lut::check $spec [dict get $opts lut]
         set table [lut::load_device [dict get $opts lut] $device $corner]
         set width [dict get $opts w]
         if {$width eq ""} {
@@ -111,6 +119,10 @@ commands:
         arity frequency $args 3 4 "SPEC CORNER RES_CORNER ?CODE?"
         lassign $args path corner res code
         set spec [spec::load $path]
+        spec::known_corner $spec $corner
+        spec::known_section $spec $res
+        if {$code ne ""} {spec::numeric CODE $code}
+        lut::check $spec [dict get $opts lut]
         set model [delay::model $spec [dict get $opts lut] $corner $res]
         set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
         set codes [list $code]
@@ -140,6 +152,9 @@ commands:
         arity ring $args 2 2 "SPEC CORNER"
         lassign $args path corner
         set spec [spec::load $path]
+        spec::known_corner $spec $corner
+        spec::numeric -current [dict get $opts current]
+        lut::check $spec [dict get $opts lut]
         set model [delay::model $spec [dict get $opts lut] $corner typ]
         set result [delay::at_current $model [dict get $opts current]]
         foreach name {f_ring f_first} {
@@ -158,6 +173,7 @@ commands:
             [list table.arg "" "also write the table as reStructuredText to this file"]]]
         arity spread $args 1 1 SPEC
         set spec [spec::load [lindex $args 0]]
+        lut::check $spec [dict get $opts lut]
         set result [spread::table $spec [dict get $opts lut]]
         puts [spread::report $result]
         if {[dict get $opts table] ne ""} {
@@ -175,6 +191,7 @@ commands:
             [list xschem.arg [file join $root xschem] "folder of the schematics to write"]]]
         arity size $args 1 1 SPEC
         set spec [spec::load [lindex $args 0]]
+        lut::check $spec [dict get $opts lut]
         set source [shown [lindex $args 0]]
         set path [dict get $opts sizes]
         if {$path eq ""} {

@@ -3,6 +3,8 @@
 namespace eval kuntrim::lut {
     variable cache
     array set cache {}
+    variable checked
+    array set checked {}
     variable raw {id gm gds vth cgg}
     variable derived {gmid idw cggw gmgds}
 }
@@ -365,6 +367,7 @@ proc kuntrim::lut::rppd_ohms {table res temp} {
 
 # rsh in ohms per square or r in ohms at a corner's temperature
 proc kuntrim::lut::rppd {spec lut corner res quantity} {
+    check $spec $lut rppd.tbl
     set temp [dict get [kuntrim::spec::corner $spec $corner] temp]
     set entry [rppd_entry [load_rppd $lut] $res $temp]
     switch -- $quantity {
@@ -376,6 +379,169 @@ proc kuntrim::lut::rppd {spec lut corner res quantity} {
 
 proc kuntrim::lut::forget {} {
     variable cache
+    variable checked
     array unset cache
     array set cache {}
+    array unset checked
+    array set checked {}
+}
+
+# the manifest that characterize writes last: the run and each table's settings
+proc kuntrim::lut::manifest {lut} {
+    set path [file join $lut manifest]
+    if {![file isfile $path]} {
+        error "no table manifest $path; run kuntrim characterize first"
+    }
+    lassign [read_lines $path] lines count
+    set run [record $lines run $path]
+    if {[llength $run] != 1} {
+        error "$path: garbled run line"
+    }
+    set tables {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match "table *" $line]} {
+            continue
+        }
+        if {[catch {llength $line} size] || $size < 2 || $size % 2} {
+            error "$path:$number: garbled table line"
+        }
+        dict set tables [lindex $line 1] [lrange $line 2 end]
+    }
+    if {[dict size $tables] != $count} {
+        error "$path is truncated: [dict size $tables] tables, its end line says $count"
+    }
+    return [dict create run [lindex $run 0] tables $tables]
+}
+
+# the words after a key at the head of a table or manifest
+proc kuntrim::lut::record {lines key path} {
+    foreach line $lines {
+        if {[string match "$key *" $line]} {
+            if {[catch {lrange $line 1 end} words]} {
+                error "$path: garbled $key line"
+            }
+            return $words
+        }
+    }
+    error "$path lacks its $key line"
+}
+
+# run and settings from the lines above a table's rows
+proc kuntrim::lut::stamp {path} {
+    set channel [open $path]
+    set lines {}
+    while {[llength $lines] < 20 && [gets $channel line] >= 0} {
+        lappend lines $line
+        if {[string match "columns *" $line]} {
+            break
+        }
+    }
+    close $channel
+    set run [record $lines run $path]
+    if {[llength $run] != 1} {
+        error "$path: garbled run line"
+    }
+    set settings [record $lines settings $path]
+    if {[llength $settings] % 2} {
+        error "$path: garbled settings line"
+    }
+    return [list [lindex $run 0] $settings]
+}
+
+# the first setting in which a record differs from the wanted one, with
+# numbers compared as numbers
+proc kuntrim::lut::differs {want have} {
+    dict for {key value} $want {
+        if {![dict exists $have $key]} {
+            return $key
+        }
+        set other [dict get $have $key]
+        if {[catch {llength $other} size] || $size != [llength $value]} {
+            return $key
+        }
+        foreach mine $value theirs $other {
+            if {$mine ne $theirs && !([string is double -strict $mine]
+                    && [string is double -strict $theirs] && $mine == $theirs)} {
+                return $key
+            }
+        }
+    }
+    foreach key [dict keys $have] {
+        if {![dict exists $want $key]} {
+            return $key
+        }
+    }
+    return ""
+}
+
+proc kuntrim::lut::setting {settings key} {
+    if {[dict exists $settings $key]} {
+        return "$key [dict get $settings $key]"
+    }
+    return "no $key"
+}
+
+# a folder of tables against the specification: every table that it
+# yields is there, from the manifest's run, with the manifest's settings.
+# The settings are compared with the specification for the tables named,
+# or for all, because callers that size the design pass a specification
+# whose design no longer matches the mismatch table's.
+proc kuntrim::lut::check {spec lut {names ""}} {
+    variable checked
+    set all [kuntrim::characterize::tables $spec]
+    if {$names eq ""} {
+        set names $all
+    }
+    set want {}
+    foreach name $names {
+        if {$name ni $all} {
+            error "the specification yields no table $name"
+        }
+        dict set want $name [kuntrim::characterize::settings $spec $name]
+    }
+    set key [list [file normalize $lut] $all $want]
+    if {[info exists checked($key)]} {
+        return
+    }
+
+    set manifest [manifest $lut]
+    set run [dict get $manifest run]
+    set listed [dict get $manifest tables]
+    foreach name $all {
+        if {![dict exists $listed $name]} {
+            error "[file join $lut manifest] does not list $name; run kuntrim characterize again"
+        }
+    }
+    foreach name [dict keys $listed] {
+        if {$name ni $all} {
+            error "[file join $lut manifest] lists $name, which the specification does not yield;\
+                run kuntrim characterize again"
+        }
+    }
+    foreach name $all {
+        set path [file join $lut $name]
+        if {![file isfile $path]} {
+            error "$path is missing; run kuntrim characterize again"
+        }
+        lassign [stamp $path] from settings
+        if {[dict exists $want $name]} {
+            set differing [differs [dict get $want $name] $settings]
+            if {$differing ne ""} {
+                error "$path was written with [setting $settings $differing], the specification has\
+                    [setting [dict get $want $name] $differing]; run kuntrim characterize again"
+            }
+        }
+        if {$from ne $run} {
+            error "$path comes from run $from, the manifest from run $run; run kuntrim characterize again"
+        }
+        set differing [differs [dict get $listed $name] $settings]
+        if {$differing ne ""} {
+            error "$path was written with [setting $settings $differing], the manifest has\
+                [setting [dict get $listed $name] $differing]; run kuntrim characterize again"
+        }
+    }
+    set checked($key) 1
+    return
 }

@@ -3,6 +3,7 @@
 namespace eval kuntrim::spec {
     variable processes {tt ss ff sf fs}
     variable resistor_corners {typ bcs wcs}
+    variable devices {sg13_lv_nmos sg13_lv_pmos}
 }
 
 proc kuntrim::spec::load {path {limits ""}} {
@@ -169,12 +170,13 @@ proc kuntrim::spec::check {spec {limits ""}} {
 }
 
 proc kuntrim::spec::check_sweep {sweep} {
+    variable devices
     number $sweep vgs_step sweep 0.001 0.2
     number $sweep vds_step sweep 0.001 0.2
     number $sweep vmax sweep 0.5 5.0
     integer $sweep samples sweep 2 1000
     integer $sweep seed sweep 1 2147483647
-    foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach device $devices {
         set entry [subdict $sweep $device sweep]
         numbers $entry widths [list sweep $device] 0
         numbers $entry lengths [list sweep $device] 0
@@ -311,4 +313,47 @@ proc kuntrim::spec::typical {spec} {
         }
     }
     error "the specification has no tt corner at 27 C"
+}
+
+# the swept devices
+proc kuntrim::spec::devices {spec} {
+    variable devices
+    set swept {}
+    foreach device $devices {
+        if {[dict exists $spec sweep $device]} {
+            lappend swept $device
+        }
+    }
+    return $swept
+}
+
+# names given on the command line, refused with those of the specification
+proc kuntrim::spec::known_device {spec device} {
+    set names [devices $spec]
+    if {$device ni $names} {
+        error "unknown device '$device', the specification has $names"
+    }
+}
+
+proc kuntrim::spec::known_corner {spec corner} {
+    set names [corners $spec]
+    if {$corner ni $names} {
+        error "unknown corner '$corner', the specification has $names"
+    }
+}
+
+proc kuntrim::spec::known_section {spec res} {
+    set names [dict get $spec crossings res]
+    if {$res ni $names} {
+        error "unknown resistor section '$res', the specification has $names"
+    }
+}
+
+# values given on the command line as name and value pairs
+proc kuntrim::spec::numeric {args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value] || $value != $value} {
+            error "$name '$value' is not a number"
+        }
+    }
 }
