@@ -11,7 +11,7 @@ package require kuntrim
 # the drawn design of sizes/trim_osc.tcl, which every comparison with a simulation takes
 proc model {corner res} {
     package require kuntrim
-    if {![file exists [file join $::lut done]]} {
+    if {![file exists [file join $::lut manifest]]} {
         error "no tables in $::lut; run make lut"
     }
     set spec [kuntrim::spec::load $::spec_path]
