@@ -352,3 +352,155 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
        iref-tt_m40 and iref-tt_125 of tests/reference.test hold it to the prediction that
        counts tc2. The study of doc/reference_study.rst finds 2.1 % as the worst change from
        27 C over the crossings. The drift bench is not built yet.
+
+Review of the prototype and the two-range DAC
+---------------------------------------------
+
+A prototype of the whole block and runs of the reference outside its corners led to a third
+turn of the plan, which gave the DAC two ranges and fixed the transient options. The rows below
+are findings 21 to 33 of shared/design-review.md, numbered as there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At a 4 ns maximum step with ngspice's default tolerances the divider miscounts (CLK at
+       2.61 or 1.77 MHz against 1.4778 MHz from a 0.1 ns step at tt_27, code 44), and two
+       equal wrong periods pass the 0.2 % agreement.
+     - serious
+     - chgtol=1e-16 and trtol=2 in signoff's [spice] options, and every transient measures the
+       ring and fails unless it runs at twice CLK within 0.1 %.
+     - The options are in signoff/trim_osc.toml. The frequency bench fails on a ring off twice
+       CLK by more than 0.1 % (tests ring-1 to ring-3 of tests/clock.test, the last a divider
+       that counts to three), and it held the ring at twice CLK at the nine corners
+       (doc/trim_osc.rst). The plan's options alone did not hold the whole drawn block, and the
+       frequency deck adds KLU and reltol=1e-4 (doc/trim_osc.rst). The unit test against a
+       0.1 ns run waits for the DAC's two ranges, which change the netlist it would hold.
+   * - 22
+     - The extracted block with 127 unit fingers, a base leg of 69 and a PB diode of 30 holds
+       about 320 transistors, and at 2.3 s of one core per ring period for 224 transistors the
+       budgeted transients take about 110 minutes on 2 cores.
+     - serious
+     - A DAC of two ranges with about 55 transistors, codes 0 and 127 only at Monte Carlo
+       samples, the monotonic figure from the DC sweep and its slope, and the binding resistor
+       samples outside CI.
+     - Not built yet: the DAC's two ranges. The schematic of trim_osc holds 217 transistors,
+       and its frequency bench takes about 123 s of one core per corner (doc/trim_osc.rst).
+       CI's step times on 2 cores are in doc/ci.rst.
+   * - 23
+     - Faults run two at a time on one core each, a residual fault with a window search widens
+       at every corner, and worst_swap ran the whole unit suite (316 s of an 8-minute CI).
+     - serious
+     - A plain 7-bit search, faults counted at one core, and worst_swap running only the tests
+       of worst.
+     - The worst_swap fault runs ``make test-worst``, which runs tests/worst.test alone and
+       none of characterize, size or the netlists (doc/ci.rst gives its time). The search is
+       not built yet (kuntrim:binary_search, kuntrim:fault_search_inverted).
+   * - 24
+     - A 16-code window around the predicted code misses where the prediction is 5 to 10 %
+       off near code 100, and a predicted code of 127 asks for code 131.
+     - serious
+     - The plain 7-bit search, whose deciding runs measure one output period.
+     - Not built yet: the tcltest cases of finding 2 (kuntrim:binary_search).
+   * - 25
+     - ``kuntrim frequency`` evaluated the starting design (B = 64, a PB diode of 25 units)
+       while the drawn block has B = 69 and 30 units, and predicted 13 to 22 % above a
+       transient of the drawn block.
+     - serious
+     - Every prediction that is compared with a simulation evaluates sizes/trim_osc.tcl.
+     - ``kuntrim frequency``, ``ring`` and ``spread`` read the sizes file that
+       ``kuntrim size`` wrote and name it in their first line, and ``-start`` asks for the
+       starting design. Test predict-1 of tests/delay.test moves the frequency at code 44 by
+       the IDAC ratio within 1 % when a copy of the sizes file has three more base units, and
+       predict-2 to predict-4 cover the starting design, a missing file and the ring. The
+       frequency bench's prediction reads the same file (predict-1 of tests/clock.test).
+       doc/spread_table.rst holds the spread of both designs, and the reference bench prints
+       the largest difference between IDAC and the equations' B + n at codes 0, 63, 64 and 127
+       at the nine corners (doc/reference.rst). The predicted_frequency row waits for the trim
+       bench.
+   * - 26
+     - The OTA's mirror output device sat 7 mV short of its VDSAT at ff_125 and 17 mV short at
+       1.08 V, because node X rests one VGS of the second stage (0.16 V) above ground, and the
+       loop gain fell to 53 dB.
+     - serious
+     - Every OTA device in saturation keeps 50 mV over VDSAT at every corner and resistor
+       section.
+     - ``kuntrim size`` draws the NMOS mirror at the shortest listed length whose OTA devices
+       keep 50 mV at 0.9 VDD over the 27 crossings, and the second stage at the mirror's
+       current density (doc/reference.rst). The reference bench prints the least margin and
+       its device, the project's row reference_headroom (at least 50 mV) holds it on the
+       schematic, and tests headroom-1 to headroom-10 of tests/reference.test and size-17 to
+       size-23 of tests/size.test cover the figure and the choice. Runs at 1.08 V and 1.32 V
+       are in doc/reference.rst.
+   * - 27
+     - The lookup tables were not checked against the specification or each other, so an
+       interrupted characterize after a change of vgs_step left mixed tables that query and
+       frequency took with exit 0, and two runs in one folder collided.
+     - minor
+     - Tables record their sweep settings and run, loaders refuse a mismatch, and characterize
+       replaces the folder only when every run succeeded and refuses a second run.
+     - Every table carries a run line and a settings line, and characterize writes a manifest
+       last into a fresh folder under a lock, then swaps the folders (doc/kuntrim.rst).
+       ``kuntrim::lut::check`` refuses a table of another step or settings (lut-2 to lut-6 of
+       tests/lut.test), tables from two runs (lut-7), a folder with a table or its manifest
+       missing (lut-8 to lut-12), and garbled header lines (header-1 to header-8). A second
+       characterize on the folder is refused while the first runs, and a stale lock is taken
+       over (lock-1 to lock-3). A failed run leaves the old tables and manifest as they were
+       (failed-1 to failed-3). query, frequency and ring name the specification's devices,
+       corners and sections for an unknown one and call a garbled value not a number
+       (argument-1 to argument-14). make's stamp is the manifest, which depends on the
+       specification. The probe of the finding was repeated: an interrupted characterize at
+       vgs_step 0.05 left build/lut unchanged, and the spec copy at that step was refused.
+   * - 28
+     - The plan claimed more than 4 sigmas for the carry step at the 2 % unit target, where
+       sqrt(127) times 2 % gives 4.4, and a width term 20 % tighter for segments, where it is
+       about 9 %.
+     - minor
+     - Corrected with the two-range DAC, whose carry spread kuntrim reads from Monte Carlo
+       runs.
+     - Not built yet: ``make dac-mismatch`` and the monotonic_mc row (the DAC's two ranges,
+       trim_osc:spec:monotonic_mc).
+   * - 29
+     - An NMOS copy mirror between a coarse and a fine gate bus runs at 272 nA in weak
+       inversion at L = 4 um, where its current rises 25 to 30 %/V with VDS, and its gain
+       error steps the carry from 7 to 8 by -0.14 units at ff_125.
+     - serious
+     - No mirror between two buses. One coarse finger feeds a splitter of eight fine fingers
+       with a common source and gate, and every output is steered to VN or to a dump.
+     - Not built yet: the operating point at the nine corners that holds every carry into a
+       coarse bit at 0.9 units or more (the DAC's two ranges). The present DAC of unit fingers
+       on one bus carries 0.96 to 1.00 units from code 63 to 64 (doc/reference.rst).
+   * - 30
+     - A coarse finger of 0.5 um by 15 um at 272 nA has 0.72 to 0.89 % of current mismatch,
+       and with an NMOS mirror pair the carry from 63 to 64 spreads 0.34 to 0.52 units, so
+       about 45 % of samples fail monotonic_mc.
+     - serious
+     - Coarse fingers of 4 um by 15 um at the fine unit's current density, about 0.36 %.
+     - Not built yet: ``make dac-mismatch`` and the monotonic_mc row (the DAC's two ranges).
+   * - 31
+     - With the mirror's error left in, the LSB at code 0 grows to 1.68 % at ff_125, and a 7 to
+       8 step reaches 1.9 units at two sigmas.
+     - serious
+     - The splitter and the 4 um coarse fingers bring the half step back to about 0.76 %.
+     - Not built yet: the residual row (trim bench) and the carries at the nine corners (the
+       DAC's two ranges).
+   * - 32
+     - Halving the shared coarse finger in the planted MSB fault also halves the PB diode and
+       the splitter's finger, so the ratio cancels and nothing fails.
+     - minor
+     - The MSB's fingers have a sizes entry of their own, which the patch changes.
+     - Not built yet: the msb_half_width fault (kuntrim:fault_msb_leg).
+   * - 33
+     - The coarse gate bus of 4 um fingers holds about 17 pF and may take about 15 us to
+       settle after EN rises, 45 ring periods of start-up.
+     - minor
+     - The startup bench prices it, and the CI budget counts start-ups of 30 to 50 ring
+       periods.
+     - Not built yet: the startup bench. With the present DAC the reference bench's IDAC
+       settles 7.2 to 9.7 us after EN rises (doc/reference.rst).

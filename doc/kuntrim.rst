@@ -220,48 +220,48 @@ the node at 64.5 fF, charge-averaged over the swing, and the stage current at 0.
 tests/delay.test holds each prediction within 5 % of the bench, the tt_27 prediction within
 10 % of the hand calculation, and the first-order figure 0 to 20 % above the full equations.
 
-The same equations with the design's reference give 1.53 MHz at code 32 at tt_27 with
+The same equations with the starting design's reference give 1.53 MHz at code 32 at tt_27 with
 res_typ, 1.03 MHz at code 0 and 3.07 MHz at code 127 (``tclsh kuntrim/kuntrim.tcl frequency
-spec/trim_osc.tcl tt_27 typ``). tests/delay.test runs the ring of three cs_stage netlists in a
-transient of its own, biased as in the ring bench from the IDAC that the equations give at a
-code and crossing, and compares the ring frequencies:
+-start spec/trim_osc.tcl tt_27 typ``). tests/delay.test runs the ring of three cs_stage netlists in a
+transient of its own, biased as in the ring bench from the IDAC that the equations give on the
+drawn design at a code and crossing, and compares the ring frequencies:
 
 ====== ======== ==== ========== ============= =============== ======
 Corner Resistor Code IDAC (uA)  Delay eq.     Transient (MHz) Error
                                 (MHz)
 ====== ======== ==== ========== ============= =============== ======
-tt_27  res_typ  0    2.6305     2.0545        2.0447          +0.5 %
-tt_27  res_typ  127  7.8460     6.1369        6.3444          -3.3 %
-ss_27  res_bcs  32   4.3778     3.4827        3.5206          -1.1 %
-ff_125 res_wcs  32   3.5200     2.5518        2.6091          -2.2 %
+tt_27  res_typ  0    2.3641     1.8521        1.8338          +1.0 %
+tt_27  res_typ  127  6.7121     5.2291        5.3947          -3.1 %
+ss_27  res_bcs  32   3.8394     3.0367        3.0656          -0.9 %
+ff_125 res_wcs  32   3.0872     2.2584        2.2918          -1.5 %
 ====== ======== ==== ========== ============= =============== ======
 
-The equations read the range at tt_27 as 2.987 to 1 where the transients give 3.103, so they
+The equations read the range at tt_27 as 2.823 to 1 where the transients give 2.942, so they
 run a little slow at the highest currents. The last two rows are the crossings that set S in
-the spread table, and the transients put S at 1.349 against the equations' 1.365 (+1.2 %).
+the spread table, and the transients put S at 1.338 against the equations' 1.345 (+0.5 %).
 The test bounds are 5 % on each ring and 3 % on S.
 
 Comparison of the bias chain
 ----------------------------
 
-tests/delay.test also builds the chain from rppd to VP in one ngspice operating point: 0.3 V
-across the rppd resistor, its current copied by an ideal current-controlled source into a PB
-diode of 25 unit fingers (w = 12.5 um, ng = 25), B + n units as one device of as many fingers
-into the 4/2 um NMOS diode, and the 1/2 um NMOS copy into the 3/2 um PMOS diode. The
-equations' figures against the operating point:
+tests/delay.test also builds the chain from rppd to VP of the drawn design in one ngspice
+operating point: 0.3 V across the rppd resistor, its current copied by an ideal
+current-controlled source into a PB diode of 30 unit fingers (w = 15 um, ng = 30), B + n units
+(B = 69) as one device of as many fingers into the 4/2 um NMOS diode, and the 1/2 um NMOS copy
+into the 3/2 um PMOS diode. The equations' figures against the operating point:
 
 ====== ======== ==== ================= ========== =============== ===============
 Corner Resistor Code IREF (uA)         IDAC error VN (V)          VP (V)
 ====== ======== ==== ================= ========== =============== ===============
-tt_27  res_typ  0    1.0234 / 1.0234   +0.04 %    0.2877 / 0.2885 0.7758 / 0.7757
-tt_27  res_typ  127  1.0234 / 1.0234   +0.10 %    0.3646 / 0.3650 0.6953 / 0.6951
-ff_125 res_wcs  0    0.9117 / 0.9117   +0.15 %    0.1874 / 0.1879 0.8790 / 0.8789
-ss_m40 res_bcs  127  1.1480 / 1.1480   +0.05 %    0.4314 / 0.4319 0.6375 / 0.6370
+tt_27  res_typ  0    1.0234 / 1.0234   +0.04 %    0.2818 / 0.2825 0.7827 / 0.7820
+tt_27  res_typ  127  1.0234 / 1.0234   +0.09 %    0.3520 / 0.3521 0.7092 / 0.7088
+ff_125 res_wcs  0    0.9117 / 0.9117   +0.15 %    0.1801 / 0.1803 0.8866 / 0.8862
+ss_m40 res_bcs  127  1.1480 / 1.1480   +0.04 %    0.4205 / 0.4208 0.6493 / 0.6494
 ====== ======== ==== ================= ========== =============== ===============
 
 The test bounds are 0.1 % on IREF, 1 % on IDAC and 0.5 % on VN and VP. The ideal copy stands
-in for the OTA and follower of bias_ref, which are not drawn yet, so the OTA's offset and the
-follower's error are outside this comparison.
+in for the OTA and follower of bias_ref, so the OTA's offset and the follower's error are outside
+this comparison, and the reference bench holds them (doc/reference.rst).
 
 Spread and base leg
 -------------------
@@ -285,6 +285,21 @@ which leaves a half step of 0.685 % at code 0, a typical code of 45, and margins
 code 0 and 41.2 % at code 127. These figures come from the starting design. The sizing of the
 unit current, the mirror ratio and the load follows.
 
+Starting and drawn design
+-------------------------
+
+The design dict is the starting design, and ``kuntrim size`` replaces its base leg, PB diode and
+load length with those it draws. Once sizes/NAME.tcl exists, ``kuntrim frequency``, ``ring`` and
+``spread`` evaluate the drawn design, and the first line of their output names the file and its
+B, PB diode and load. ``-sizes FILE`` names another sizes file and ``-start`` asks for the
+starting design. The benches take the drawn design too (``kuntrim::size::drawn``), so every
+prediction that is compared with a simulation is of the block as drawn. The starting design
+(B = 64, a PB diode of 25 units) predicted 13 to 22 % above a transient of the drawn block
+(B = 69, 30 units), and the drawn sizes -3.2 to +5.7 % (shared/design-review.md, finding 25).
+doc/spread_table.rst holds the spread of both, the starting one as the first pass of the sizing
+takes it and the drawn one with its own B, and its typical code (44) is the one of the sizes
+file.
+
 Sizing
 ------
 
@@ -299,8 +314,18 @@ gives the target frequency, and is rounded to 10 nm. The spread is taken once mo
 design, and the passes repeat until B and the load length stay put (at most four). The
 divider has the fewest equal segments whose tap gives rho.
 
+The OTA of bias_ref is sized last. Its NMOS mirror takes the shortest length of the dict's
+``mirror_lengths`` whose OTA devices all keep ``headroom_mv`` (50 mV) of VDS over VDSAT at the
+27 crossings, both at the corner's supply and at ``headroom_supply`` (0.9) times it. Each
+length is judged on operating points of bias_ref alone, from the netlist of ``make netlist``
+with every device of the cell set to its candidate size (``-netlist``), one deck a crossing in
+ngspice runs under build/size (``-runs``, ``-jobs``). The second stage takes the mirror's width
+and the length that puts it at the mirror's current density, with MGAIN carrying the load's
+current and the mirror's output half the tail's. doc/reference.rst gives the margins of each
+length.
+
 The other sizes come from the design dict: the ring stage, the unit, the VN and VP diodes, the
-DAC's switches, the reference's devices and the clock path. The edge restorer's ten devices take
+DAC's switches, the rest of the reference and the clock path. The edge restorer's ten devices take
 the sizes of eight roles (the two limiters, the two input devices, the Schmitt trigger's stack
 and its feedback pair), the flip-flop's thirty take a logic size for each polarity, except the
 two output inverters, and the ring clamp has a size of its own. The base leg and the PB diode are drawn with the
@@ -315,7 +340,8 @@ runs. A size whose device the schematic lacks, or a kit device that the sizes fi
 name, is refused with a message naming both. The layout scripts of cs_stage and dac_unit read
 their sizes from the same file (``kuntrim::cell_sizes`` in layout/common.tcl).
 
-The run of ``kuntrim size spec/trim_osc.tcl`` on this machine took 53 s on one core and gave:
+The run of ``kuntrim size -jobs 8 spec/trim_osc.tcl`` on this machine took 48 s of wall time,
+most of it the spread on one core, and gave:
 
 =================================== ===================================
 Figure                              Value
@@ -330,6 +356,8 @@ Supply at code 127, highest         14.97 uA at ff_m40/res_bcs
 Weakest unit                        30.50 nA at ss_125/res_wcs
 Unit at tt_27, res_typ              34.26 nA
 Load length (MCP, MCN)              1.8 um, unchanged
+OTA mirror, second stage            0.5/25 um, 0.5/12.5 um
+Least headroom at 0.9 VDD           50.3 mV, XMLO at ff_125/res_bcs
 =================================== ===================================
 
 B falls from 73 to 69 because the diode's whole fingers leave the weakest unit at 30.5 nA
@@ -348,7 +376,8 @@ Worst corner
 returns the corner and its figure. The spread takes its fastest and slowest crossings, its
 weakest unit and its highest supply through it. tests/faults/worst_swap.patch swaps the two
 comparisons inside it, and the [[fault]] worst_swap of signoff/trim_osc.toml shows that
-``make test-unit`` then fails.
+``make test-worst`` then fails. That target runs tests/worst.test alone, with no lookup
+tables, sizing or netlists, and took under a second.
 
 Run time
 --------

@@ -172,90 +172,102 @@ Results
 -------
 
 Command: ``signoff sim signoff/trim_osc.toml frequency --schematic``, which runs the nine
-corners, on the schematics of commit 79fa823. No figure here is from an extracted netlist. The
-drawn prediction is predicted_mhz of the bench. The Part 1 prediction is ``tclsh
-kuntrim/kuntrim.tcl frequency spec/trim_osc.tcl CORNER typ 44``, which evaluates the starting
-design of the dict (B = 64 and a PB diode of 25 units) and not the drawn one.
+corners, on the schematics of commit 1c1fb6c with the bench's deck of the commit after it, which
+adds rshunt. No figure here is from an extracted netlist. The drawn prediction is
+predicted_mhz of the bench. The starting-design prediction is ``tclsh kuntrim/kuntrim.tcl
+frequency -start spec/trim_osc.tcl CORNER typ 44``, which evaluates the dict's design (B = 64 and
+a PB diode of 25 units) and not the drawn one.
 
 ====== ======== ================== ================== ========
-Corner CLK MHz  Drawn prediction   Part 1 prediction  Ring MHz
+Corner CLK MHz  Drawn prediction   Starting design    Ring MHz
 ------ -------- ------------------ ------------------ --------
 \               MHz      Error     MHz      Error
 ====== ======== ======== ========= ======== ========= ========
-tt_27  1.5021   1.5029   +0.05 %   1.7218   +14.6 %   3.0042
-tt_m40 1.4754   1.4966   +1.44 %   1.7175   +16.4 %   2.9508
-tt_125 1.4493   1.4200   -2.03 %   1.6222   +11.9 %   2.8987
-ss_27  1.5258   1.5297   +0.26 %   1.7644   +15.6 %   3.0515
-ss_m40 1.4424   1.4731   +2.13 %   1.7050   +18.2 %   2.8848
-ss_125 1.5198   1.4887   -2.05 %   1.7087   +12.4 %   3.0396
-ff_27  1.4751   1.4819   +0.46 %   1.6889   +14.5 %   2.9503
-ff_m40 1.4888   1.5146   +1.73 %   1.7289   +16.1 %   2.9776
-ff_125 1.3879   1.3701   -1.28 %   1.5577   +12.2 %   2.7759
+tt_27  1.5031   1.5029   -0.01 %   1.7218   +14.6 %   3.0061
+tt_m40 1.4766   1.4966   +1.36 %   1.7175   +16.3 %   2.9531
+tt_125 1.4504   1.4200   -2.10 %   1.6222   +11.8 %   2.9007
+ss_27  1.5277   1.5297   +0.13 %   1.7644   +15.5 %   3.0554
+ss_m40 1.4445   1.4731   +1.98 %   1.7050   +18.0 %   2.8890
+ss_125 1.5219   1.4887   -2.18 %   1.7087   +12.3 %   3.0438
+ff_27  1.4749   1.4819   +0.47 %   1.6889   +14.5 %   2.9499
+ff_m40 1.4889   1.5146   +1.73 %   1.7289   +16.1 %   2.9777
+ff_125 1.3884   1.3701   -1.32 %   1.5577   +12.2 %   2.7768
 ====== ======== ======== ========= ======== ========= ========
 
 ====== ====== ======= ======== ========== ========== ===========
 Corner Duty % IDD uA  IDD uA,  CLK V,     First edge First phase
                       EN low   EN low     us         %
 ====== ====== ======= ======== ========== ========== ===========
-tt_27  49.994 9.042   0.0084   6.8e-08    3.23       76.5
-tt_m40 49.994 9.049   0.0032   7.7e-09    3.08       71.1
-tt_125 49.994 9.293   0.1272   4.2e-06    3.45       82.8
-ss_27  49.992 8.424   0.0023   6.9e-09    3.53       76.4
-ss_m40 49.992 8.403   0.0009   1.9e-09    3.36       69.9
-ss_125 49.993 8.602   0.0461   7.6e-07    3.84       83.5
-ff_27  49.995 9.816   0.0336   5.6e-07    2.92       76.5
-ff_m40 49.995 9.844   0.0117   4.2e-08    2.79       71.9
-ff_125 49.995 10.307  0.3706   2.1e-05    3.08       82.4
+tt_27  49.994 9.441   0.0085   6.8e-08    3.21       76.7
+tt_m40 49.994 9.595   0.0032   7.7e-09    3.10       71.2
+tt_125 49.994 9.564   0.1278   4.2e-06    3.33       82.9
+ss_27  49.992 8.805   0.0021   6.9e-09    3.48       76.5
+ss_m40 49.993 8.918   0.0009   1.9e-09    3.36       70.0
+ss_125 49.992 8.866   0.0464   7.6e-07    3.70       83.6
+ff_27  49.995 10.221  0.0337   5.6e-07    2.93       76.6
+ff_m40 49.995 10.407  0.0117   4.2e-08    2.83       72.0
+ff_125 49.995 10.572  0.3715   2.1e-05    2.95       82.4
 ====== ====== ======= ======== ========== ========== ===========
 
-At the typical code the clock runs from 1.388 MHz at ff_125 to 1.526 MHz at ss_27, 1.099 to 1
-over the nine corners, and 1.502 MHz at tt_27. The ring ran at twice CLK within 0.001 % and the
+At the typical code the clock runs from 1.388 MHz at ff_125 to 1.528 MHz at ss_27, 1.100 to 1
+over the nine corners, and 1.503 MHz at tt_27. The ring ran at twice CLK within 0.001 % and the
 two measured periods agreed within 0.004 % at every corner. The delay equations on the drawn
-sizes fall within -2.1 and +2.1 % of the transients. The Part 1 prediction runs 12 to 18 % high,
-because ``kuntrim frequency`` still reads a base leg of 64 units and a PB diode of 25 from the
-dict, where the block has 69 and 30, while the bench's prediction reads sizes/trim_osc.tcl.
+sizes fall within -2.2 and +2.0 % of the transients, and the starting design runs 12 to 18 %
+high, because it has a base leg of 64 units and a PB diode of 25 where the block has 69 and 30.
+``kuntrim frequency`` without ``-start`` reads sizes/trim_osc.tcl, as the bench does.
 
-CLKB stayed at 1.2 V while EN was low at every corner. CLK's first edge comes 2.8 to 3.8 us after
-EN rises, when IDAC has come up far enough to start the ring, and it is a rising edge at every
-corner. The first phases are 70 to 84 % of the settled period, longer than the settled half
-period because IDAC is still rising (doc/reference.rst gives 7 to 10 us for it to settle within
-1 %). The supply current with EN low grows to 0.37 uA at ff_125. How it divides among the cells
-was not run.
+The resized OTA of bias_ref (doc/reference.rst) draws about 0.4 uA more than the first drawing,
+and the supply current at the typical code rose by 0.26 to 0.56 uA over the run on commit
+79fa823, while CLK moved by 0.15 % or less. CLKB stayed at 1.2 V while EN was low at every
+corner. CLK's first edge comes 2.8 to 3.7 us after EN rises, when IDAC has come up far enough to
+start the ring, and it is a rising edge at every corner. The first phases are 70 to 84 % of the
+settled period, longer than the settled half period because IDAC is still rising
+(doc/reference.rst gives 7 to 10 us for it to settle within 1 %). The supply current with EN low
+grows to 0.37 uA at ff_125. How it divides among the cells was not run.
+
+With the resized OTA the operating point at ss_27 with EN low no longer converged under the
+deck's reltol=1e-4: gmin and source stepping failed on the divider's nodes, which sit a few uV
+above ground while only leakage holds them, and the run stopped on a time step too small at its
+first point. The same deck converged with ngspice's default reltol, and with an extra 1e13 ohm
+from every node to ground (``rshunt``), which the deck now sets. The block's 754 nodes, device
+nodes included, can draw at most 0.09 nA through it at 1.2 V, against 0.9 nA or more with EN
+low. A clamp of node X to VSS while EN is low also let the run start, but only through ngspice's
+last fallback, so it was not drawn. These runs were scratch decks, not kept.
 
 Supply current
 --------------
 
-In a scratch deck at tt_27, not kept, on the same netlist as the option runs above, the edge
-restorer, the flip-flop and the ring stages each drew from a supply source of their own. Over the same two
-periods the ring stages drew 1.161 uA, the edge restorer 0.648 uA, the flip-flop with its two
-20 fF loads 0.222 uA, and bias_ref and the DAC the remaining 7.008 uA of 9.039 uA.
+In a scratch deck at tt_27, not kept, on the netlist of the option runs above (with the first
+drawing of the OTA), the edge restorer, the flip-flop and the ring stages each drew from a
+supply source of their own. Over the same two periods the ring stages drew 1.161 uA, the edge
+restorer 0.648 uA, the flip-flop with its two 20 fF loads 0.222 uA, and bias_ref and the DAC the
+remaining 7.008 uA of 9.039 uA.
 
 tests/clock.test (branches-1) holds idd_ua of the tt_27 run against a sum of branch currents. The
 operating point of the reference bench at tt_27 (tests/cases/reference/op_run.txt) gives IREF,
-the divider and the OTA's three branches, 2.216 uA together. IDAC at code 44 is 113 units of
-34.20 nA, 3.864 uA, and its copy into VP a quarter of that, so the static branches draw
-7.046 uA. Three ring nodes of 64.5 fF (the delay equations' node capacitance) charged to 1.2 V
-at 3.004 MHz add 0.698 uA, and the two 20 fF loads at 1.502 MHz 0.072 uA, for 7.816 uA. The
-bench reads 9.042 uA, 15.7 % more, which is the crowbar current of the ring stages, the edge
+the divider and the OTA's three branches, 2.612 uA together. IDAC at code 44 is 113 units of
+34.22 nA, 3.867 uA, and its copy into VP a quarter of that, so the static branches draw
+7.445 uA. Three ring nodes of 64.5 fF (the delay equations' node capacitance) charged to 1.2 V
+at 3.006 MHz add 0.698 uA, and the two 20 fF loads at 1.503 MHz 0.072 uA, for 8.215 uA. The
+bench reads 9.441 uA, 14.9 % more, which is the crowbar current of the ring stages, the edge
 restorer and the flip-flop that the sum leaves out. The test requires the bench's figure to lie
 between the sum and 1.25 times it.
 
 The three crossings of the last measured period at tt_27 were read off the samples on either
-side of each (tests/cases/clock/tt_27_period.txt): 18.76183165 us rising, 19.09466372 us falling
-and 19.42757291 us rising. CLK is high for 0.33283207 us of 0.66574127 us, a duty cycle of
-49.99421 %, and the bench printed 49.9942 %. tests/clock.test (period-1 and period-2) holds the
+side of each (tests/cases/clock/tt_27_period.txt): 18.74391282 us rising, 19.07652826 us falling
+and 19.40922179 us rising. CLK is high for 0.33261545 us of 0.66530897 us, a duty cycle of
+49.99413 %, and the bench printed 49.9941 %. tests/clock.test (period-1 and period-2) holds the
 bench's crossings and its figure to these. With the edges swapped the bench would read
-50.0058 %, which the test's tolerance of 0.002 % tells apart.
+50.0059 %, which the test's tolerance of 0.002 % tells apart.
 
 Cost
 ----
 
-A run of the same command on the working tree just before commit 79fa823, with the same
-schematics and bench, took 18 min 28 s of processor time in 3 min 16 s on eight cores. That is
-about 123 s of one core a corner, or about 2.7 s per ring period of the 46 or so that a run
-holds once the ring has started. The schematic holds 217 transistors, of which the DAC's 127
-units, its base leg, seven switches and three diodes are 138. On the two cores of CI the bench
-adds about nine minutes (doc/ci.rst).
+The run of the results above took 19 min 52 s of processor time in 3 min 25 s on eight cores.
+That is about 132 s of one core a corner, or about 2.9 s per ring period of the 46 or so that a
+run holds once the ring has started (the first drawing took 123 s a corner). The schematic holds
+217 transistors, of which the DAC's 127 units, its base leg, seven switches and three diodes are
+138. On the two cores of CI the bench adds about ten minutes (doc/ci.rst).
 
 Trim range at the resistor corners
 ----------------------------------
@@ -277,6 +289,7 @@ The review of this rule found that a 7-bit range of 2.98 to 1 against a spread o
 about 5 % at each end, less than the 10 % that predicted_frequency allows, and that mismatch was
 never simulated at the resistor corners (doc/design_review.rst, R3-5 and R3-6). The ratiometric
 reference and the margin rule (B + 127) / B >= S (1.15)^2 answer the first, and 40 samples at the
-two binding crossings the second. The spread table of the starting design
-(doc/spread_table.rst) gives S = 1.365 and margins of 42.2 % and 41.2 % at a base of 73 units,
-which closes the first on the delay equations. The second stays open until the bench exists.
+two binding crossings the second. The spread table (doc/spread_table.rst) gives S = 1.365 and
+margins of 42.2 % and 41.2 % at a base of 73 units for the starting design, and S = 1.345 with
+margins of 45.0 % and 45.7 % for the drawn base of 69 at code 44, which closes the first on the
+delay equations. The second stays open until the bench exists.

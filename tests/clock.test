@@ -331,11 +331,11 @@ proc run_figures {} {
 }
 
 # Read off tt_27_period.txt, each crossing of 0.6 V interpolated between its
-# two samples: the rise at 18.761830016 us + 0.42313 x 3.852 ps, the fall at
-# 19.094663214 us + 0.41419 x 1.214 ps and the rise at 19.427571286 us +
-# 0.42272 x 3.851 ps, so 0.33283 us high in 0.66574 us.
-set read_crossings {18.7618316459e-6 19.0946637168e-6 19.4275729139e-6}
-set read_duty 49.99421
+# two samples: the rise at 18.743911041 us + 0.45463 x 3.903 ps, the fall at
+# 19.076527757 us + 0.41665 x 1.213 ps and the rise at 19.409220014 us +
+# 0.45435 x 3.903 ps, so 0.33262 us high in 0.66531 us.
+set read_crossings {18.7439128155e-6 19.0765282624e-6 19.4092217873e-6}
+set read_duty 49.99413
 
 test period-1 {the crossings of one period at tt_27 are the ones read off its samples} -body {
     set lines [lsearch -all -inline -not -regexp [split [viewFile tt_27_period.txt $cases] \n] {^#}]

@@ -114,12 +114,12 @@ proc mirrors {design} {
     return $lines
 }
 
-# the DAC's bias chain in one operating point: rho VDD across rppd, IREF copied
-# into the PB diode of unit fingers, B + n units into the NMOS diode, and the
-# NMOS copy into the PMOS diode
+# the DAC's bias chain of the drawn design in one operating point: rho VDD
+# across rppd, IREF copied into the PB diode of unit fingers, B + n units into
+# the NMOS diode, and the NMOS copy into the PMOS diode
 proc chain_op {corner res code} {
-    package require kuntrim
-    set spec [kuntrim::spec::load $::spec_path]
+    set spec [kuntrim::size::drawn [kuntrim::spec::load $::spec_path] \
+        [kuntrim::size::load [file join $::root sizes trim_osc.tcl]]]
     set design [dict get $spec design]
     set conditions [kuntrim::spec::corner $spec $corner]
     set vdd [dict get $conditions vdd]
