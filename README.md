@@ -21,8 +21,13 @@ device, rppd and mismatch sweeps, into build/lut (`JOBS=N` limits the ngspice ru
 `make spread` prints the frequency spread and the base leg, and `make spread-table` rewrites
 doc/spread_table.rst. `make size` runs
 `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics, and `make
-study` the comparison of references in doc/reference_study.rst. `make test-unit` runs the unit
-tests alone. Nothing under build/ is committed.
+study` the comparison of references in doc/reference_study.rst. `make reference-supply` runs
+the reference bench at 1.08 V and 1.32 V outside signoff (doc/reference.rst). `make test-unit`
+runs the unit tests alone, and `make test-worst` the tests of the worst-corner procedure, which
+the worst_swap fault runs. Nothing under build/ is committed.
+
+`kuntrim frequency`, `ring` and `spread` evaluate the drawn sizes of sizes/trim_osc.tcl, and
+`-start` asks for the starting design of the specification.
 
 While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench on the
 schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst) or
