@@ -147,6 +147,18 @@ test spec-29 {a ring clamp without its width is refused} -body {
     refused [spec_with clamp_width {dict unset spec design ring_clamp w}]
 } -returnCodes error -result {spec: key design.ring_clamp.w: missing}
 
+test spec-30 {a mirror length that is not a number is refused} -body {
+    refused [spec_with mirror_word {dict set spec design reference mirror_lengths {10 15 long}}]
+} -returnCodes error -result {spec: key design.reference.mirror_lengths: expected numbers above 0.1, got 'long'}
+
+test spec-31 {a headroom share of the supply just above 1 is refused} -body {
+    refused [spec_with share_high {dict set spec design reference headroom_supply 1.01}]
+} -returnCodes error -match glob -result {spec: key design.reference.headroom_supply: *1.01*}
+
+test spec-32 {a specification without the headroom limit is refused} -body {
+    refused [spec_with no_headroom {dict unset spec design reference headroom_mv}]
+} -returnCodes error -result {spec: key design.reference.headroom_mv: missing}
+
 # lookup on the committed coarse table
 
 test lookup-1 {a swept point returns the sweep's own value} {

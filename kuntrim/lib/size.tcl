@@ -122,7 +122,7 @@ proc kuntrim::size::drawn {spec sizes} {
 # the drawn design once kuntrim size has written its file, else the dict's
 # starting design, and a line that says which
 proc kuntrim::size::design_for {spec path} {
-    if {$path eq "" || ![file exists $path]} {
+    if {![file exists $path]} {
         return [list $spec "starting design of the specification"]
     }
     set sizes [load $path]
