@@ -71,7 +71,7 @@ spread-table: lut
 	$(KUNTRIM) spread -table doc/spread_table.rst $(SPEC)
 
 # sizes/trim_osc.tcl and the schematics' sizes, held to a fresh run by tests/size.test
-size: lut build/netlist/bias_ref.spice
+size: lut build/netlist/bias_ref.spice build/netlist/dac.spice
 	$(KUNTRIM) size $(SPEC)
 
 # the three references of doc/reference_study.rst

@@ -2,8 +2,8 @@
 
 rho           0.25
 segments      {total 4 bottom 1}
-base_units    69
-pb_units      30
+base_units    64
+pb_units      24
 typical_code  44
 
 cells {
@@ -12,21 +12,40 @@ cells {
         MPI    {w 1 l 0.13 ng 1}
         MNI    {w 0.5 l 0.13 ng 1}
         MNS    {w 1 l 2 ng 1}
-        MCP    {w 2 l 1.8 ng 1}
-        MCN    {w 2 l 1.8 ng 1}
+        MCP    {w 2 l 2.14 ng 1}
+        MCN    {w 2 l 2.14 ng 1}
     }
     dac_unit {
         MU     {w 0.5 l 15 ng 1}
     }
     dac {
-        MBASE  {w 34.5 l 15 ng 69}
-        MS0    {w 0.5 l 0.5 ng 1}
-        MS1    {w 0.5 l 0.5 ng 1}
-        MS2    {w 0.5 l 0.5 ng 1}
+        MBASE[7:0] {w 4 l 15 ng 1}
+        MC3    {w 4 l 15 ng 1}
         MS3    {w 0.5 l 0.5 ng 1}
+        MC4[1:0] {w 4 l 15 ng 1}
         MS4    {w 0.5 l 0.5 ng 1}
+        MC5[3:0] {w 4 l 15 ng 1}
         MS5    {w 0.5 l 0.5 ng 1}
+        MC6[7:0] {w 4 l 15 ng 1}
         MS6    {w 0.5 l 0.5 ng 1}
+        MCS    {w 4 l 15 ng 1}
+        MS0    {w 0.5 l 0.5 ng 1}
+        MD0    {w 0.5 l 0.5 ng 1}
+        MIP0   {w 1 l 0.13 ng 1}
+        MIN0   {w 0.5 l 0.13 ng 1}
+        MS1    {w 0.5 l 0.5 ng 1}
+        MD1    {w 0.5 l 0.5 ng 1}
+        MIP1   {w 1 l 0.13 ng 1}
+        MIN1   {w 0.5 l 0.13 ng 1}
+        MS2    {w 0.5 l 0.5 ng 1}
+        MD2    {w 0.5 l 0.5 ng 1}
+        MIP2   {w 1 l 0.13 ng 1}
+        MIN2   {w 0.5 l 0.13 ng 1}
+        MDD    {w 0.5 l 4 ng 1}
+        MCB    {w 4 l 15 ng 1}
+        MBN    {w 1 l 4 ng 1}
+        MBP    {w 0.5 l 15 ng 1}
+        MBM    {w 1 l 4 ng 1}
         MDN    {w 4 l 2 ng 1}
         MCOPY  {w 1 l 2 ng 1}
         MDP    {w 3 l 2 ng 1}
@@ -58,7 +77,7 @@ cells {
         CC     {w 20 l 20}
         RZ     {w 0.5 l 180}
         RREF   {w 0.5 l 577}
-        MPB    {w 15 l 15 ng 30}
+        MPB[2:0] {w 4 l 15 ng 1}
     }
     edge_restore {
         MPL    {w 0.5 l 4 ng 1}

@@ -29,7 +29,7 @@ sweep {
     samples  40
     seed     7
     sg13_lv_nmos {widths {0.5 1 2 4} lengths {0.13 0.25 0.5 1 1.8 2 4}}
-    sg13_lv_pmos {widths {0.5 1 2 3} lengths {0.13 0.25 0.5 1 1.8 2 4 15}}
+    sg13_lv_pmos {widths {0.5 1 2 3 4} lengths {0.13 0.25 0.5 1 1.8 2 4 15}}
 }
 
 # starting design that the delay equations and the spread evaluate; sizes in um
@@ -53,6 +53,22 @@ design {
         MCN {w 2   l 1.8}
     }
     switch     {w 0.5 l 0.5}
+
+    # the DAC in two ranges: the base leg, bits 3 to 6 and the PB diode are
+    # coarse fingers of coarse_units units each, and one more coarse finger is
+    # split by eight unit fingers for the three low bits. kuntrim size draws
+    # the splitter's gate bias with the candidate PMOS diode that leaves the
+    # most headroom, and refuses coarse fingers whose carry from the middle
+    # code keeps fewer than carry_sigmas.
+    coarse_units 8
+    carry_sigmas 4
+    splitter {
+        bias       {{w 0.5 l 15} {w 1 l 15} {w 2 l 15}}
+        sink       {w 1   l 4}
+        dump       {w 0.5 l 4}
+        inverter_p {w 1   l 0.13}
+        inverter_n {w 0.5 l 0.13}
+    }
 
     # ratiometric reference: divider of equal rhigh segments, two-stage Miller
     # OTA with an rhigh nulling resistor, tail biased by a long-channel branch,

@@ -331,11 +331,11 @@ proc run_figures {} {
 }
 
 # Read off tt_27_period.txt, each crossing of 0.6 V interpolated between its
-# two samples: the rise at 18.743911041 us + 0.45463 x 3.903 ps, the fall at
-# 19.076527757 us + 0.41665 x 1.213 ps and the rise at 19.409220014 us +
-# 0.45435 x 3.903 ps, so 0.33262 us high in 0.66531 us.
-set read_crossings {18.7439128155e-6 19.0765282624e-6 19.4092217873e-6}
-set read_duty 49.99413
+# two samples: the rise at 19.103535596 us + 0.85643 x 3.849 ps, the fall at
+# 19.429317359 us + 0.47789 x 1.204 ps and the rise at 19.755166354 us +
+# 0.79855 x 3.853 ps, so 0.32578 us high in 0.65163 us.
+set read_crossings {19.1035388924e-6 19.4293179344e-6 19.7551694308e-6}
+set read_duty 49.99444
 
 test period-1 {the crossings of one period at tt_27 are the ones read off its samples} -body {
     set lines [lsearch -all -inline -not -regexp [split [viewFile tt_27_period.txt $cases] \n] {^#}]
@@ -364,7 +364,8 @@ test branches-1 {the bench's supply current at tt_27 against the branch currents
         [kuntrim::reference::op_names]]
     set run [run_figures]
     set code [dict get $sizes typical_code]
-    set idac [expr {([dict get $sizes base_units] + $code) * [dict get $op unit]}]
+    set unit [expr {([dict get $op idac_127] - [dict get $op idac_0]) / 127.0}]
+    set idac [expr {([dict get $sizes base_units] + $code) * $unit}]
     set copy [dict get $sizes cells dac MCOPY]
     set diode [dict get $sizes cells dac MDN]
     set ratio [expr {double([dict get $copy w]) / [dict get $copy l] / ([dict get $diode w] / double([dict get $diode l]))}]
@@ -374,10 +375,11 @@ test branches-1 {the bench's supply current at tt_27 against the branch currents
     }
     set static [expr {$static + $idac * (1.0 + $ratio)}]
 
+    # the splitter's share in the dump, and the coarse finger of its gate bias twice
+    set static [expr {$static + (8 - $code % 8 + 16) * $unit}]
+
     set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
-    set drawn [kuntrim::size::with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
-        [dict get $sizes cells cs_stage MCP l]]
-    set model [kuntrim::delay::model $drawn [file join $root build lut] tt_27 typ]
+    set model [kuntrim::delay::model [kuntrim::size::drawn $spec $sizes] [file join $root build lut] tt_27 typ]
     set node [dict get [kuntrim::delay::at_code $model $code] c_node]
     set ring [expr {[dict get $spec design stages] * $node * $vdd * [dict get $run ring_mhz] * 1e6}]
     set loads [expr {2 * 20e-15 * $vdd * [dict get $run f_mhz] * 1e6}]

@@ -83,10 +83,13 @@ foreach corner {tt_27 ss_m40 ff_125} {
     } -result {}
 }
 
-# the hand calculation of doc/first_sizes.rst: 0.96 uA into 88.9 fF over 0.6 V
-# gives a ring at 3.0 MHz
+# the hand calculation of doc/first_sizes.rst on the drawn load: 9 fF of gates
+# and drains and 22 fF per um2 of the 2 um wide pair, so at 2.14 um 103.2 fF,
+# which 0.96 uA over 0.6 V charges at a ring of 2.58 MHz
 test ring-hand {the predicted ring at tt_27 lies within 10 % of the hand calculation} -body {
-    set hand [expr {0.96e-6 / (2 * 3 * 88.9e-15 * 0.6)}]
+    set load [dict get [kuntrim::size::load [file join $::root sizes trim_osc.tcl]] cells cs_stage MCP]
+    set node [expr {9e-15 + 22e-15 * [dict get $load w] * [dict get $load l]}]
+    set hand [expr {0.96e-6 / (2 * 3 * $node * 0.6)}]
     set error [percent [dict get [ring_bench tt_27] f_ring] $hand]
     expr {abs($error) < 10.0 ? "" : [format "%+.2f %% against %.4f MHz" $error [expr {$hand / 1e6}]]}
 } -result {}

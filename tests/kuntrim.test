@@ -159,6 +159,22 @@ test spec-32 {a specification without the headroom limit is refused} -body {
     refused [spec_with no_headroom {dict unset spec design reference headroom_mv}]
 } -returnCodes error -result {spec: key design.reference.headroom_mv: missing}
 
+test spec-33 {a specification without the splitter's candidate biases is refused} -body {
+    refused [spec_with no_bias {dict unset spec design splitter bias}]
+} -returnCodes error -result {spec: key design.splitter.bias: missing}
+
+test spec-34 {a candidate bias that is not a size is refused} -body {
+    refused [spec_with bias_word {dict set spec design splitter bias {{w 0.5 l 15} {w wide l 15}}}]
+} -returnCodes error -result {spec: key design.splitter.bias.w: expected a number, got 'wide'}
+
+test spec-35 {coarse fingers of one unit are refused} -body {
+    refused [spec_with coarse_one {dict set spec design coarse_units 1}]
+} -returnCodes error -match glob -result {spec: key design.coarse_units: 1 is outside 2..64}
+
+test spec-36 {a missing dump diode is refused} -body {
+    refused [spec_with no_dump {dict unset spec design splitter dump}]
+} -returnCodes error -result {spec: key design.splitter.dump: missing}
+
 # lookup on the committed coarse table
 
 test lookup-1 {a swept point returns the sweep's own value} {
@@ -381,17 +397,18 @@ proc loose {} {
     return $spec
 }
 
-test base-1 {a spread just inside the margin of B = 100 gives 100} {
-    set spread [expr {227.0 / 100 / 1.15 / 1.15 * (1 - 1e-9)}]
+# the base leg is whole coarse fingers of eight units
+test base-1 {a spread just inside the margin of B = 104 gives 104} {
+    set spread [expr {231.0 / 104 / 1.15 / 1.15 * (1 - 1e-9)}]
     dict get [kuntrim::spread::decide [loose] [records [expr {1.5e6 * sqrt($spread)}] \
         [expr {1.5e6 / sqrt($spread)}]]] base
-} 100
+} 104
 
-test base-2 {a spread just past the margin of B = 100 gives 99} {
-    set spread [expr {227.0 / 100 / 1.15 / 1.15 * (1 + 1e-9)}]
+test base-2 {a spread just past the margin of B = 104 gives 96} {
+    set spread [expr {231.0 / 104 / 1.15 / 1.15 * (1 + 1e-9)}]
     dict get [kuntrim::spread::decide [loose] [records [expr {1.5e6 * sqrt($spread)}] \
         [expr {1.5e6 / sqrt($spread)}]]] base
-} 99
+} 96
 
 test base-3 {a spread of 2.25 still fits a base of 64} {
     dict get [kuntrim::spread::decide [loose] [records 2.25e6 1.0e6]] base
@@ -406,7 +423,7 @@ test base-5 {the fastest and slowest crossings in the other order} {
     list [dict get $result fast] [dict get $result slow]
 } {ff_m40/res_bcs ss_125/res_wcs}
 
-# units scale to 30 nA, so IDAC at the highest code alone is 6 uA at B = 73
+# units scale to 30 nA, so IDAC at the highest code alone is 6.21 uA at B = 80
 proc supply_held {target} {
     set spec [loose]
     dict set spec design supply_target_ua $target
@@ -416,13 +433,13 @@ proc supply_held {target} {
     list [dict get $result base] [dict get $result largest_by_margin] [format %.3f [dict get $result supply_ua]]
 }
 
-test base-6 {a supply target just above B = 73's supply holds the base at 73} {
-    supply_held 6.001
-} {73 129 6.000}
+test base-6 {a supply target just above B = 80's supply holds the base at 80} {
+    supply_held 6.211
+} {80 128 6.210}
 
-test base-7 {a supply target just below B = 73's supply holds the base at 72} {
-    supply_held 5.999
-} {72 129 5.970}
+test base-7 {a supply target just below B = 80's supply holds the base at 72} {
+    supply_held 6.209
+} {72 128 5.970}
 
 # the code is a whole number, so the two margins differ by up to half a step
 test base-9 {the typical code sets equal margins whose product holds 1.15 squared} {

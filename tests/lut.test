@@ -290,4 +290,31 @@ test argument-14 {with the names right, a missing folder of tables is named} -bo
 } -returnCodes error -result "kuntrim: no table manifest [file join $none manifest]; run kuntrim characterize first"
 
 file delete -force $scratch
+# the unit finger's mismatch table
+
+test mismatch-1 {the unit's sigma reads back from the table} -body {
+    format %.4f [dict get [kuntrim::lut::load_mismatch $fixtures] unit_sigma_pct]
+} -result [format %.4f [lindex [regexp -inline -line {^unit_sigma_pct (\S+)$} [viewFile unit_mismatch.tbl $fixtures]] 1]]
+
+proc mismatch_copy {name changes} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set text [string map $changes [viewFile unit_mismatch.tbl $::fixtures]]
+    set channel [open [file join $folder unit_mismatch.tbl] w]
+    puts $channel $text
+    close $channel
+    return $folder
+}
+
+test mismatch-2 {a garbled sigma is refused} -body {
+    kuntrim::lut::load_mismatch [mismatch_copy garbled_sigma {"unit_sigma_pct " "unit_sigma_pct x"}]
+} -returnCodes error -match glob -result {unit_mismatch.tbl: garbled unit_sigma_pct *}
+
+test mismatch-3 {a table without its sigma or without the table is refused} -body {
+    set text [viewFile unit_mismatch.tbl $fixtures]
+    regexp -line {^unit_sigma_pct .*$} $text line
+    list [catch {kuntrim::lut::load_mismatch [mismatch_copy no_sigma [list $line\n ""]]} one] $one \
+        [catch {kuntrim::lut::load_mismatch [file join $scratch none]} two]
+} -result {1 {unit_mismatch.tbl lacks its unit_sigma_pct line} 1}
+
 cleanupTests

@@ -137,22 +137,24 @@ foreach {res expected} {typ 1.023 bcs 1.137} {
 # parsing of the bench's logs
 
 test parse-1 {the operating point of tt_27 reads back} -body {
-    set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 69]
+    set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 64]
     list [format %.2f [dict get $figures base_units]] [format %.1f [dict get $figures idac_units_127]] \
         [format %.1f [dict get $figures idac_units_0]]
-} -result {69.00 196.0 69.0}
+} -result {64.00 191.0 64.0}
 
+# IDAC at code 0 set to 64 x 1.0101 mean steps of the fixture, whose own
+# step then shrinks with it: idac_0 = 64.6464 idac_127 / (127 + 64.6464)
 test parse-2 {a base leg just past 1 % of B gives a figure past the limit} -body {
     set text [fixture op_run.txt]
-    set unit [dict get [op_values $text] unit]
-    set values [op_values [with_value $text base [format %.10e [expr {$unit * 69 * 1.0101}]]]]
-    set error [dict get [kuntrim::reference::op_figures $values 69] base_error_pct]
+    set top [dict get [op_values $text] idac_127]
+    set values [op_values [with_value $text idac_0 [format %.10e [expr {64 * 1.0101 * $top / (127 + 64 * 1.0101)}]]]]
+    set error [dict get [kuntrim::reference::op_figures $values 64] base_error_pct]
     expr {$error > 1.0 && $error < 1.02}
 } -result 1
 
 test parse-3 {a missing measurement fails} -body {
-    op_values [without_line [fixture op_run.txt] base]
-} -returnCodes error -result {the log lacks base}
+    op_values [without_line [fixture op_run.txt] idac_0]
+} -returnCodes error -result {the log lacks idac_0}
 
 test parse-4 {a garbled number fails} -body {
     op_values [with_value [fixture op_run.txt] iref 1.0229e-0x6]
@@ -167,7 +169,7 @@ test parse-6 {a failed measure fails} -body {
 } -returnCodes error -result {ngspice: meas ac unity when loop_db=0 cross=last failed!}
 
 test parse-7 {a current of the wrong sign fails} -body {
-    kuntrim::reference::op_figures [op_values [with_value [fixture op_run.txt] tail -2.1e-07]] 69
+    kuntrim::reference::op_figures [op_values [with_value [fixture op_run.txt] tail -2.1e-07]] 64
 } -returnCodes error -result {the current tail of xref.xmtail is -2.1e-07 A, not positive}
 
 test parse-8 {a deck that ngspice cannot read fails the run} -body {
@@ -235,12 +237,12 @@ test headroom-9 {a section without its operating point fails} -body {
 
 test headroom-10 {the iref decks of the other sections print the headroom too} -body {
     set values [kuntrim::reference::read_log [fixture iref_bcs_run.txt] \
-        [concat iref [kuntrim::reference::headroom_names headroom]]]
-    lindex [kuntrim::reference::least_headroom $values headroom] 0
-} -match glob -result {XM*}
+        [concat iref [kuntrim::reference::all_headroom_names]]]
+    lindex [kuntrim::reference::least_all_headroom $values] 0
+} -match glob -result {X*}
 
 # vsat read a second way: VDS from the node voltages less the model's vdss
-test headroom-hand {the margins of XMLO and XMTAIL at tt_27 are their node voltages less vdss} -body {
+test headroom-hand {the margins of XMLO, XMTAIL and the splitter's XMCS at tt_27 are their node voltages less vdss} -body {
     set header [write header_hand_tt_27.spice [header_text tt_27]]
     set deck "* headroom read two ways\n"
     append deck [kuntrim::reference::includes $header [netlists]]
@@ -248,15 +250,17 @@ test headroom-hand {the margins of XMLO and XMTAIL at tt_27 are their node volta
     append deck ".control\nop\n"
     append deck "let vsat_lo = @n.xref.xmlo.nsg13_lv_nmos\[vsat\]\nlet vdss_lo = @n.xref.xmlo.nsg13_lv_nmos\[vdss\]\n"
     append deck "let vsat_tail = @n.xref.xmtail.nsg13_lv_pmos\[vsat\]\nlet vdss_tail = @n.xref.xmtail.nsg13_lv_pmos\[vdss\]\n"
-    append deck "let node_x = v(xref.x)\nlet across_tail = v(vdd) - v(xref.tail)\n"
-    append deck "print vsat_lo vdss_lo vsat_tail vdss_tail node_x across_tail\n.endc\n.end\n"
+    append deck "let vsat_cs = @n.xdac.xmcs.nsg13_lv_pmos\[vsat\]\nlet vdss_cs = @n.xdac.xmcs.nsg13_lv_pmos\[vdss\]\n"
+    append deck "let node_x = v(xref.x)\nlet across_tail = v(vdd) - v(xref.tail)\nlet across_cs = v(vdd) - v(xdac.sp)\n"
+    append deck "print vsat_lo vdss_lo vsat_tail vdss_tail vsat_cs vdss_cs node_x across_tail across_cs\n.endc\n.end\n"
     set folder [file join $scratch headroom_hand]
-    set op [kuntrim::ngspice::run_one $folder ihp-sg13g2 hand $deck {vsat_lo vdss_lo vsat_tail vdss_tail node_x across_tail}]
+    set op [kuntrim::ngspice::run_one $folder ihp-sg13g2 hand $deck \
+        {vsat_lo vdss_lo vsat_tail vdss_tail vsat_cs vdss_cs node_x across_tail across_cs}]
     file delete -force $folder
     dict with op {}
     set misses {}
     foreach {name vsat by_nodes} [list XMLO $vsat_lo [expr {$node_x - $vdss_lo}] \
-            XMTAIL $vsat_tail [expr {$across_tail - $vdss_tail}]] {
+            XMTAIL $vsat_tail [expr {$across_tail - $vdss_tail}] XMCS $vsat_cs [expr {$across_cs - $vdss_cs}]] {
         if {abs($vsat - $by_nodes) > 1e-4} {
             lappend misses [format "%s vsat %.5f V, nodes less vdss %.5f V" $name $vsat $by_nodes]
         }
@@ -266,13 +270,21 @@ test headroom-hand {the margins of XMLO and XMTAIL at tt_27 are their node volta
 
 # IDAC against B + n of the delay equations
 
+set codes {0 7 8 15 16 63 64 127}
+
+proc measured {changes} {
+    set values {}
+    foreach code $::codes {
+        dict set values idac_units_$code [expr {64.0 + $code}]
+    }
+    return [dict merge $values $changes]
+}
+
 test idac-1 {the largest IDAC error, largest first and largest last} -body {
-    set predicted {0 69.0 63 132.0 64 133.0 127 196.0}
+    set predicted [dict create {*}[concat {*}[lmap code $codes {list $code [expr {64.0 + $code}]}]]]
     set found {}
-    foreach measured {
-        {idac_units_0 69.3 idac_units_63 132.1 idac_units_64 133.0 idac_units_127 196.2}
-        {idac_units_0 69.1 idac_units_63 132.0 idac_units_64 133.0 idac_units_127 195.7}
-    } {
+    foreach measured [list [measured {idac_units_0 64.3 idac_units_63 127.1 idac_units_127 191.2}] \
+            [measured {idac_units_0 64.1 idac_units_63 127.0 idac_units_127 190.7}]] {
         lassign [kuntrim::reference::idac_figures $measured $predicted] figures code
         lappend found $code [format %.3f [dict get $figures idac_error_units]]
     }
@@ -280,14 +292,14 @@ test idac-1 {the largest IDAC error, largest first and largest last} -body {
 } -result {0 0.300 127 0.300}
 
 test idac-2 {a code without its measurement fails} -body {
-    kuntrim::reference::idac_figures {idac_units_0 69.3 idac_units_63 132.1 idac_units_127 196.2} \
-        {0 69.0 63 132.0 64 133.0 127 196.0}
+    kuntrim::reference::idac_figures [dict remove [measured {}] idac_units_64] \
+        [dict create {*}[concat {*}[lmap code $codes {list $code [expr {64.0 + $code}]}]]]
 } -returnCodes error -result {no measured and predicted IDAC at code 64}
 
 test idac-3 {the fixture's IDAC lies within 0.1 units of B + n on the drawn sizes at tt_27} -body {
     set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] [base_units]]
     set misses {}
-    foreach code {0 63 64 127} {
+    foreach code $codes {
         set error [expr {[dict get $figures idac_units_$code] - ([base_units] + $code)}]
         if {abs($error) > 0.1} {
             lappend misses [format "code %d %+.3f units" $code $error]
@@ -295,6 +307,75 @@ test idac-3 {the fixture's IDAC lies within 0.1 units of B + n on the drawn size
     }
     join $misses {; }
 } -result {}
+
+# carries into the coarse bits
+
+# the values printed at code 7, 8, 15, 16, 63 and 64 with the rest at the
+# fixture's, in A
+proc with_idac {changes} {
+    set text [fixture op_run.txt]
+    dict for {code value} $changes {
+        set text [with_value $text idac_$code [format %.10e $value]]
+    }
+    kuntrim::reference::op_figures [op_values $text] 64
+}
+
+# By hand from op_run.txt: (8.1586277702 - 2.7336815447) uA / 127 is a mean
+# step of 0.0427161 uA, and the steps into codes 8, 16 and 64 are 0.0453032,
+# 0.0452812 and 0.0451125 uA, or 1.06057, 1.06005 and 1.05610 steps.
+test carry-hand {the least carry of the fixture against the steps worked by hand} -body {
+    set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 64]
+    list [format %.4f [dict get $figures carry_units]] [dict get $figures carry_code]
+} -result {1.0561 64}
+
+test carry-1 {the least carry, into code 8 lowest and into code 64 lowest} -body {
+    set unit 0.04271611201e-6
+    set low [with_idac [list 8 [expr {3.0301503384e-6 + 0.5 * $unit}]]]
+    set high [with_idac [list 64 [expr {5.4228746706e-6 + 0.4 * $unit}]]]
+    list [dict get $low carry_code] [format %.3f [dict get $low carry_units]] \
+        [dict get $high carry_code] [format %.3f [dict get $high carry_units]]
+} -result {8 0.500 64 0.400}
+
+test carry-2 {a carry that falls gives a negative figure, not a refusal} -body {
+    set figures [with_idac {64 5.40e-06}]
+    list [dict get $figures carry_code] [expr {[dict get $figures carry_units] < 0}]
+} -result {64 1}
+
+test carry-3 {an IDAC that does not rise from code 0 to code 127 is refused} -body {
+    with_idac {0 8.2e-06}
+} -returnCodes error -match glob -result {IDAC does not rise from code 0 to code 127*}
+
+test carry-4 {a missing carry code fails} -body {
+    op_values [without_line [fixture op_run.txt] idac_15]
+} -returnCodes error -result {the log lacks idac_15}
+
+# headroom of the splitter
+
+proc dac_least {text code} {
+    kuntrim::reference::least_dac_headroom [op_values $text] dac_$code
+}
+
+test dac-headroom-1 {the splitter's least headroom at code 127, the coarse finger lower} -body {
+    dac_least [with_value [fixture op_run.txt] dac_127_xmcs 4.99e-02] 127
+} -result {XMCS 49.9}
+
+test dac-headroom-2 {and the unit finger on the dump's side lower} -body {
+    set text [with_value [fixture op_run.txt] dac_127_xmcs 6.0e-02]
+    dac_least [with_value $text dac_127_xf3 5.01e-02] 127
+} -result {XF3 50.1}
+
+test dac-headroom-3 {a missing or garbled margin fails} -body {
+    list [catch {dac_least [without_line [fixture op_run.txt] dac_0_xf0] 0} one] $one \
+        [catch {dac_least [with_value [fixture op_run.txt] dac_0_xf0 3.7x-01] 0} two] $two
+} -result {1 {the log lacks dac_0_xf0} 1 {the log gives dac_0_xf0 as '3.7x-01', not a number}}
+
+test dac-headroom-4 {the least of the OTA and both codes, the splitter lower and the OTA lower} -body {
+    set text [with_value [fixture op_run.txt] dac_0_xf0 5.2e-02]
+    set one [kuntrim::reference::least_all_headroom [op_values $text]]
+    set text [with_value $text headroom_mlo 5.1e-02]
+    set two [kuntrim::reference::least_all_headroom [op_values $text]]
+    list [lindex $one 0] [format %.1f [lindex $one 1]] [lindex $two 0] [format %.1f [lindex $two 1]]
+} -result {{XF0 at code 0} 52.0 XMLO 51.0}
 
 # the worst of three sections, a log just past the limit
 
@@ -345,7 +426,7 @@ test loop-2 {the loop gain of tt_27 reads back in its units} -body {
     set figures [kuntrim::reference::loop_figures $values input]
     list [format %.2f [dict get $figures input_margin_deg]] [format %.3f [dict get $figures unity_gain_mhz]] \
         [format %.1f [dict get $figures loop_gain_db]]
-} -result {99.73 0.423 69.5}
+} -result {99.72 0.422 69.5}
 
 test loop-3 {the lesser margin is taken when the follower's opening has it} -body {
     kuntrim::reference::margin_figures {input_margin_deg 81.6 follower_margin_deg -36.2}

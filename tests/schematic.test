@@ -159,6 +159,38 @@ test write-9 {a missing schematic is refused and not made} -body {
     list [catch {kuntrim::schematic::write $path $sizes} message] $message [file exists $path]
 } -result [list 1 "no schematic [file join $scratch none.sch]" 0]
 
+# names with a bus range
+
+test bus-1 {a ranged name, its stem, count and the instances xschem netlists} {
+    list [kuntrim::schematic::stem {MC6[7:0]}] [kuntrim::schematic::count {MC6[7:0]}] \
+        [kuntrim::schematic::expand {MC4[1:0]}] [kuntrim::schematic::expand MCS] \
+        [kuntrim::schematic::bus MPB 3] [kuntrim::schematic::bus MPB 1]
+} {MC6 8 {{MC4[1]} {MC4[0]}} MCS {MPB[2:0]} MPB}
+
+test bus-2 {a range that does not end at 0 and a garbled name are refused} -body {
+    list [catch {kuntrim::schematic::stem {MC[7:1]}} one] $one [catch {kuntrim::schematic::stem {M C}} two] $two \
+        [catch {kuntrim::schematic::bus MPB 0} three] $three
+} -result {1 {MC[7:1] is not a range down to 0} 1 {'M C' is not an instance name} 1 {MPB: '0' instances is not a count}}
+
+test bus-3 {a sized range renames the drawn one, and only its name changes} -body {
+    set path [fixture ranged {name=MN name=MN[3:0]}]
+    kuntrim::schematic::write $path [dict replace [dict remove $sizes MN] {MN[3:0]} {w 0.5 l 2.5}]
+    set before [bytes $path]
+    set changed [kuntrim::schematic::write $path [dict replace [dict remove $sizes MN] {MN[7:0]} {w 0.5 l 2.5}]]
+    list $changed [string equal [string map {MN[7:0] MN[3:0]} [bytes $path]] $before] \
+        [dict keys [kuntrim::schematic::devices $path]]
+} -result {{{MN[7:0]}} 1 {MP R1 {MN[7:0]}}}
+
+test bus-4 {one stem sized twice is refused} -body {
+    set path [fixture ranged_twice]
+    kuntrim::schematic::write $path [dict replace $sizes {MN[1:0]} {w 0.5 l 2.5}] sizes/trim_osc.tcl bias_leg
+} -returnCodes error -result {sizes/trim_osc.tcl sizes MN in bias_leg twice}
+
+test bus-5 {a schematic with a ranged and a plain device of one stem is refused} -body {
+    set path [fixture stems_twice {name=MN name=MP[1:0]}]
+    kuntrim::schematic::devices $path
+} -returnCodes error -match glob -result {*: a second device named MP}
+
 # reading sizes from a netlist
 
 # tests/fixtures/bias_leg.spice was written from tests/cases/schematic/sized/bias_leg.sch by

@@ -93,20 +93,34 @@ test size-3 {sizes are written in their shortest form} {
 
 # devices of a design
 
-test size-4 {the base leg and the PB diode are unit fingers} {
-    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
-    list [dict get $cells dac MBASE] [dict get $cells bias_ref MPB] [dict get $cells dac_unit MU]
-} {{w 34.5 l 15 ng 69} {w 15 l 15 ng 30} {w 0.5 l 15 ng 1}}
+test size-4 {the base leg, the coarse bits and the PB diode are coarse fingers, one instance each} {
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 64 24]
+    set dac [dict get $cells dac]
+    list [lsearch -all -inline -regexp [dict keys $dac] {^M(BASE|C[0-9S])}] [dict get $dac {MBASE[7:0]}] \
+        [dict get $dac {MC6[7:0]}] [lsearch -inline -glob [dict keys [dict get $cells bias_ref]] MPB*] \
+        [dict get $cells bias_ref {MPB[2:0]}] [dict get $cells dac_unit MU]
+} {{{MBASE[7:0]} MC3 {MC4[1:0]} {MC5[3:0]} {MC6[7:0]} MCS} {w 4 l 15 ng 1} {w 4 l 15 ng 1} {MPB[2:0]} {w 4 l 15 ng 1} {w 0.5 l 15 ng 1}}
+
+test size-4a {a base leg or a PB diode of part of a coarse finger is refused} -body {
+    list [catch {kuntrim::size::cells $spec [dict get $spec design] 68 24} one] $one \
+        [catch {kuntrim::size::cells $spec [dict get $spec design] 64 20} two] $two
+} -result {1 {the base leg of 68 units is not a whole number of coarse fingers of 8 units} 1 {the PB diode of 20 units is not a whole number of coarse fingers of 8 units}}
+
+test size-4b {the splitter's devices: steering pairs and inverters of the low bits, the dump and the gate bias} {
+    set dac [dict get [kuntrim::size::cells $spec [dict get $spec design] 64 24] dac]
+    list [lsort [lsearch -all -inline -regexp [dict keys $dac] {^M(D|IP|IN)[0-9]$}]] \
+        [dict get $dac MBP] [dict get $dac MBN] [dict get $dac MBM] [dict get $dac MDD]
+} {{MD0 MD1 MD2 MIN0 MIN1 MIN2 MIP0 MIP1 MIP2} {w 0.5 l 15 ng 1} {w 1 l 4 ng 1} {w 1 l 4 ng 1} {w 0.5 l 4 ng 1}}
 
 test size-5 {one switch a bit, one segment a quarter of rho's divider, one limiter each} {
-    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 64 24]
     list [lsort [lsearch -all -inline -glob [dict keys [dict get $cells dac]] MS*]] \
         [lsort [lsearch -all -inline -glob [dict keys [dict get $cells bias_ref]] RD*]] \
         [lsort [lsearch -all -inline -glob [dict keys [dict get $cells bias_ref]] MLIM*]]
 } {{MS0 MS1 MS2 MS3 MS4 MS5 MS6} {RD1 RD2 RD3 RD4} {MLIM1 MLIM2 MLIM3 MLIM4}}
 
 test size-15 {the clock path's devices take the sizes of their roles} {
-    set cells [kuntrim::size::cells $spec [dict get $spec design] 69 30]
+    set cells [kuntrim::size::cells $spec [dict get $spec design] 64 24]
     list [dict size [dict get $cells tff]] [dict size [dict get $cells edge_restore]] \
         [dict get $cells tff MCLKP] [dict get $cells tff MT1N] [dict get $cells edge_restore MNL] \
         [dict get $cells edge_restore MSP2] [dict get $cells trim_osc MCLAMP]
@@ -115,7 +129,7 @@ test size-15 {the clock path's devices take the sizes of their roles} {
 test size-16 {every PMOS of the flip-flop takes a PMOS size and every NMOS an NMOS size} -body {
     set design [dict get $spec design]
     dict set design tff {logic_p {w 1.1 l 0.13} logic_n {w 0.6 l 0.13} output_p {w 2.2 l 0.13} output_n {w 1.3 l 0.13}}
-    set sized [dict get [kuntrim::size::cells $spec $design 69 30] tff]
+    set sized [dict get [kuntrim::size::cells $spec $design 64 24] tff]
     set found {}
     dict for {name entry} [kuntrim::schematic::devices [file join $root xschem tff.sch]] {
         set kind [expr {[string match *pmos* [dict get $entry symbol]] ? "p" : "n"}]
@@ -146,7 +160,7 @@ test size-18 {the netlist takes every size of the cell} -body {
 test size-19 {a device that the netlist lacks is refused} -body {
     kuntrim::size::resized ".subckt bias_ref VDD VSS EN PB\nXMLD D1 D1 VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1\n.ends\n" \
         bias_ref {MLO {w 0.5 l 25 ng 1}}
-} -returnCodes error -result {bias_ref holds 0 devices XMLO, not one}
+} -returnCodes error -result {bias_ref holds no device XMLO}
 
 test size-20 {a size that the netlist line lacks is refused} -body {
     kuntrim::size::resized ".subckt bias_ref VDD VSS EN PB\nXMLO X D1 VSS VSS sg13_lv_nmos w=0.5u l=10u m=1\n.ends\n" \
@@ -158,6 +172,17 @@ test size-21 {the first length whose least headroom holds 50 mV, just past and j
         [kuntrim::size::mirror_choice {10 14.8 20 41.0 25 50.0 30 58.0} 50] \
         [kuntrim::size::mirror_choice {10 14.8 20 41.0 25 49.99} 50]
 } {30 25 {}}
+
+test size-19a {a ranged name replaces every instance of its stem, at the sized count} -body {
+    set text ".subckt dac VDD PB VN\nXMBASE\[1\] VN PB VDD VDD sg13_lv_pmos w=2u l=10u ng=1 m=1\n"
+    append text "XMBASE\[0\] VN PB VDD VDD sg13_lv_pmos w=2u l=10u ng=1 m=1\nXMCS SP PB VDD VDD sg13_lv_pmos w=2u l=10u ng=1 m=1\n.ends"
+    kuntrim::size::resized $text dac {MBASE[2:0] {w 4 l 15 ng 1} MCS {w 4 l 15 ng 1}}
+} -result ".subckt dac VDD PB VN\nXMBASE\[2\] VN PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\nXMBASE\[1\] VN PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\nXMBASE\[0\] VN PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\nXMCS SP PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\n.ends"
+
+test size-19b {a ranged name of one instance becomes a plain one} -body {
+    kuntrim::size::resized ".subckt bias_ref PB VDD\nXMPB\[1\] PB PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\nXMPB\[0\] PB PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\n.ends" \
+        bias_ref {MPB {w 4 l 15 ng 1}}
+} -result ".subckt bias_ref PB VDD\nXMPB PB PB VDD VDD sg13_lv_pmos w=4u l=15u ng=1 m=1\n.ends"
 
 test size-22 {the headroom deck loads the crossing and lowers the supply to its share} -body {
     set deck [kuntrim::size::headroom_deck $spec ff_125 bcs 0.9]
@@ -186,8 +211,8 @@ test size-6 {a size that the schematic lacks is refused, naming the size and the
 } -result {1 1 0 1}
 
 test size-7 {a schematic device that the sizes lack is refused, naming both} -body {
-    set folder [schematics extra dac [list "C \{sg13g2_pr/sg13_lv_pmos.sym\} 160 40" \
-        "C \{sg13g2_pr/sg13_lv_nmos.sym\} 400 40 0 0 \{name=MDQ w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X\}\nC \{sg13g2_pr/sg13_lv_pmos.sym\} 160 40"]]
+    set folder [schematics extra dac [list "C \{sg13g2_pr/sg13_lv_pmos.sym\} 160 100" \
+        "C \{sg13g2_pr/sg13_lv_nmos.sym\} 400 40 0 0 \{name=MDQ w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X\}\nC \{sg13g2_pr/sg13_lv_pmos.sym\} 160 100"]]
     set code [catch {exec {*}$kuntrim size -lut $lut -sizes [file join $scratch extra.tcl] \
         -xschem $folder $spec_path 2>@1} message]
     list $code [string match "*[file join $folder dac.sch] has MDQ, which build/tests/size/extra.tcl does not size*" $message] \
@@ -241,7 +266,13 @@ test size-11 {every netlist device carries its size from sizes/trim_osc.tcl} -bo
         set drawn [dict get [kuntrim::schematic::netlist_sizes $path] $cell]
         set drawn [dict filter $drawn script {name entry} {expr {[dict get $entry model] ne ""}}]
         set drawn [dict map {name entry} $drawn {dict remove $entry model}]
-        lappend found {*}[differences $drawn $cell $expected X]
+        set instances {}
+        dict for {name size} $expected {
+            foreach instance [kuntrim::schematic::expand $name] {
+                dict set instances $instance $size
+            }
+        }
+        lappend found {*}[differences $drawn $cell $instances X]
     }
     join $found \n
 } -result {}
@@ -252,7 +283,7 @@ test size-12 {a netlist with one length off is caught} -body {
     set drawn [dict map {name entry} $drawn {dict remove $entry model}]
     dict set drawn XMCP l 1.9
     differences $drawn cs_stage [dict get $sizes cells cs_stage] X
-} -result {{cs_stage: XMCP l 1.9, sized 1.8}}
+} -result {{cs_stage: XMCP l 1.9, sized 2.14}}
 
 # the sizing itself
 
@@ -271,6 +302,43 @@ test size-13 {a fresh kuntrim size leaves the sizes file and the schematics as c
     }
     join $found " "
 } -result {}
+
+# the splitter and the carry
+
+test size-24 {of two splitter biases the one of more headroom, in both orders} {
+    set low {bias {w 1 l 15} headroom_mv 1.1 device XMCS crossing a}
+    set high {bias {w 0.5 l 15} headroom_mv 96.3 device XMCS crossing b}
+    list [dict get [kuntrim::size::splitter_choice [list $low $high]] bias] \
+        [dict get [kuntrim::size::splitter_choice [list $high $low]] bias]
+} {{w 0.5 l 15} {w 0.5 l 15}}
+
+test size-25 {no splitter bias to choose from is refused} -body {
+    kuntrim::size::splitter_choice {}
+} -returnCodes error -result {no splitter bias to choose from}
+
+# By hand: a coarse finger of 0.36 % at 8 units is 0.0288 units. Fifteen of
+# them and seven eighths of one give 0.0288^2 x (15 + 0.765625) = 0.013077
+# units^2, and unit fingers of 1.18 % add (0.935414 x 0.0118)^2 = 0.000122,
+# so the carry's sigma is sqrt(0.013198) = 0.114883 units.
+test size-26 {the carry's sigma from the fingers' sigmas against the hand sum} {
+    format %.5f [kuntrim::size::carry_sigma 0.36 1.18 8]
+} 0.11488
+
+test size-27 {a carry of 3.99 sigmas is refused and one of 4.01 passes} -body {
+    list [catch {kuntrim::size::carry_holds [expr {1 / 3.99}] 4} message] $message \
+        [catch {kuntrim::size::carry_holds [expr {1 / 4.01}] 4}]
+} -result {1 {the carry from 63 to 64 keeps 3.99 sigmas of 0.2506 units, under 4; grow the coarse and unit fingers} 0}
+
+test size-28 {a garbled sigma is refused} -body {
+    kuntrim::size::carry_holds nan 4
+} -returnCodes error -result {the carry's sigma 'nan' is not a positive number}
+
+test size-29 {the splitter deck loads the crossing, both codes and the lower supply} -body {
+    set deck [kuntrim::size::splitter_deck $spec ss_m40 wcs 0.9]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $deck] [regexp -line {^\.lib cornerRES\.lib res_wcs$} $deck] \
+        [regexp -line {^\.temp -40$} $deck] [regexp -line {^alter vdd dc=1\.08$} $deck] \
+        [regexp -all -line {^print (nominal|low)_(0|127)_xmcs (nominal|low)_(0|127)_xf0 (nominal|low)_(0|127)_xf3$} $deck]
+} -result {1 1 1 1 4}
 
 test size-14 {the unit at the typical crossing is IREF over the PB fingers within 2 %} -body {
     set model [kuntrim::delay::model [kuntrim::size::with_design $spec [dict get $sizes base_units] \

@@ -277,10 +277,10 @@ m=1
 }
 C {lab_pin.sym} 640 -70 0 1 {name=l79 lab=X}
 C {lab_pin.sym} 640 -10 0 1 {name=l80 lab=XZ}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MPB
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MPB[2:0]
 l=15u
-w=15u
-ng=30
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

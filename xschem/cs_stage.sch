@@ -44,7 +44,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -120 0 0 {name=MCP
-l=1.8u
+l=2.14u
 w=2u
 ng=1
 m=1
@@ -52,7 +52,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MCN
-l=1.8u
+l=2.14u
 w=2u
 ng=1
 m=1

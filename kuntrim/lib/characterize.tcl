@@ -147,12 +147,15 @@ proc kuntrim::characterize::temperatures {spec} {
 
 # the unit against a nominal diode at the unit current, mismatch drawn from
 # the kit's sections, seeded before the netlist is read again
-proc kuntrim::characterize::mismatch_deck {spec corner unit_current} {
+proc kuntrim::characterize::mismatch_deck {spec corner unit_current {size ""}} {
     set sweep [dict get $spec sweep]
     set design [dict get $spec design]
     set conditions [kuntrim::spec::corner $spec $corner]
-    set w [dict get $design unit w]
-    set l [dict get $design unit l]
+    if {$size eq ""} {
+        set size [dict get $design unit]
+    }
+    set w [dict get $size w]
+    set l [dict get $size l]
     set vdd [dict get $conditions vdd]
     set samples [dict get $sweep samples]
     set deck "* dac unit mismatch at $corner, written by kuntrim characterize\n"

@@ -61,7 +61,12 @@ proc kuntrim::delay::model {spec lut corner res} {
         iref [expr {[dict get $design rho] * $vdd / $r}] \
         stages [dict get $design stages] base [dict get $design base_units] \
         pb_units [dict get $design pb_units]]
+    set per [dict get $design coarse_units]
+    dict set model per $per
+    dict set model coarse [device $pmos [kuntrim::size::coarse $design]]
     dict set model unit [device $pmos [dict get $design unit]]
+    dict set model bias [device $pmos [kuntrim::size::splitter_bias $design]]
+    dict set model sink [device $nmos [dict get $design splitter sink]]
     dict set model vn_diode [device $nmos [dict get $design vn_diode]]
     dict set model vp_copy [device $nmos [dict get $design vp_copy]]
     dict set model vp_diode [device $pmos [dict get $design vp_diode]]
@@ -72,10 +77,29 @@ proc kuntrim::delay::model {spec lut corner res} {
         dict set model $name [device $nmos [dict get $design stage $name]]
     }
 
-    # the PB diode of unit fingers carries IREF
-    dict set model vsg_pb [root [list kuntrim::delay::diode_error [dict get $model unit] \
-        [expr {[dict get $design pb_units] * 1.0}] [dict get $model iref]] 0.0 $vdd]
+    # the PB diode of coarse fingers carries IREF
+    set vsg_pb [root [list kuntrim::delay::diode_error [dict get $model coarse] \
+        [expr {[dict get $design pb_units] / double($per)}] [dict get $model iref]] 0.0 $vdd]
+    dict set model vsg_pb $vsg_pb
+
+    # the splitter's gate: one coarse finger into the sink's diode, copied
+    # into the PMOS diode
+    set drain [expr {$vdd / 2.0}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set copy [current [dict get $model coarse] $vsg_pb [expr {$vdd - $drain}]]
+        set drain [root [list kuntrim::delay::diode_error [dict get $model sink] 1.0 $copy] 0.0 $vdd]
+    }
+    set vsg_bias [root [list kuntrim::delay::diode_error [dict get $model bias] 1.0 $copy] 0.0 $vdd]
+    dict set model vs [expr {$vdd - $vsg_bias}]
     return $model
+}
+
+# the splitter's coarse finger against its eight unit fingers, at their common source
+proc kuntrim::delay::splitter_error {model vn sp} {
+    set vdd [dict get $model vdd]
+    set split [expr {[dict get $model per] * [current [dict get $model unit] \
+        [expr {$sp - [dict get $model vs]}] [expr {$sp - $vn}]]}]
+    return [expr {$split - [current [dict get $model coarse] [dict get $model vsg_pb] [expr {$vdd - $sp}]]}]
 }
 
 proc kuntrim::delay::diode_error {device count target v} {
@@ -89,17 +113,23 @@ proc kuntrim::delay::vp_error {model vn vsg} {
         - [current [dict get $model vp_copy] $vn [expr {$vdd - $vsg}]]}]
 }
 
-# IDAC at a code, with the units' drains at VN
+# IDAC at a code: coarse fingers with their drains at VN, and the low bits'
+# share of the splitter's coarse finger, whose drain sits at the splitter's source
 proc kuntrim::delay::idac {model code} {
     set vdd [dict get $model vdd]
-    set units [expr {[dict get $model base] + $code}]
+    set per [dict get $model per]
+    set fine [expr {$code % $per}]
+    set coarse [expr {([dict get $model base] + $code - $fine) / double($per)}]
     set vn [expr {$vdd / 2.0}]
     for {set pass 0} {$pass < 4} {incr pass} {
-        set unit [current [dict get $model unit] [dict get $model vsg_pb] [expr {$vdd - $vn}]]
-        set idac [expr {$units * $unit}]
+        set finger [current [dict get $model coarse] [dict get $model vsg_pb] [expr {$vdd - $vn}]]
+        set low [expr {max($vn, [dict get $model vs])}]
+        set sp [root [list kuntrim::delay::splitter_error $model $vn] $low $vdd]
+        set split [current [dict get $model coarse] [dict get $model vsg_pb] [expr {$vdd - $sp}]]
+        set idac [expr {$coarse * $finger + $fine * $split / $per}]
         set vn [root [list kuntrim::delay::diode_error [dict get $model vn_diode] 1.0 $idac] 0.0 $vdd]
     }
-    return [list $idac $vn $unit]
+    return [list $idac $vn [expr {$finger / $per}]]
 }
 
 proc kuntrim::delay::at_code {model code} {

@@ -236,6 +236,7 @@ commands:
             [list sizes.arg "" "sizes file to write (default: sizes/NAME.tcl of the project)"] \
             [list xschem.arg [file join $root xschem] "folder of the schematics to write"] \
             [list netlist.arg [file join $root build netlist bias_ref.spice] "netlist of bias_ref for the OTA's operating points"] \
+            [list dac.arg [file join $root build netlist dac.spice] "netlist of the dac for the splitter's operating points"] \
             [list runs.arg [file join $root build size] "folder of the operating-point runs"] \
             [list jobs.arg [default_jobs] "ngspice runs at once"]]]
         arity size $args 1 1 SPEC
@@ -251,14 +252,25 @@ commands:
         # the devices do not depend on the sizing, so a schematic that lacks
         # one or has one too many is refused before the long part
         set design [dict get $spec design]
-        size::check_schematics [size::cells $spec $design [dict get $design base_units] \
-            [dict get $design pb_units]] [dict get $opts xschem] $relative
+        set per [dict get $design coarse_units]
+        set whole {}
+        foreach key {base_units pb_units} {
+            lappend whole [expr {$per * max(1, [dict get $design $key] / $per)}]
+        }
+        size::check_schematics [size::cells $spec $design {*}$whole] [dict get $opts xschem] $relative
 
         set result [size::run $spec [dict get $opts lut] [list puts stderr]]
         set mirror [size::mirror [dict get $result spec] [dict get $result pb_units] [dict get $opts netlist] \
             [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
         dict set result spec [size::with_mirror [dict get $result spec] [dict get $mirror length]]
         dict set result mirror $mirror
+        set mirrored [file join [dict get $opts runs] mirror_[dict get $mirror length] bias_ref.spice]
+        set splitter [size::splitter [dict get $result spec] [dict get $result base] [dict get $result pb_units] \
+            [list $mirrored [dict get $opts dac]] [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
+        dict set result spec design splitter drawn [dict get $splitter bias]
+        dict set result splitter $splitter
+        dict set result carry [size::carry [dict get $result spec] [dict get $opts lut] [dict get $opts runs] \
+            [list puts stderr]]
         set sizes [size::sizes $spec $result]
         size::write_schematics $sizes [dict get $opts xschem] $relative
         size::write_file $path [size::format_sizes $sizes $source]

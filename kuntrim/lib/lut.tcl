@@ -350,6 +350,22 @@ proc kuntrim::lut::load_rppd {lut} {
     return $table
 }
 
+# the unit finger's mismatch at the typical corner: sample count, mean
+# current in nA and sigma in %
+proc kuntrim::lut::load_mismatch {lut} {
+    set path [file join $lut unit_mismatch.tbl]
+    lassign [read_lines $path] lines count
+    set figures {}
+    foreach name {count unit_na unit_sigma_pct} {
+        set value [header $lines $name $path]
+        if {[llength $value] != 1 || ![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "[file tail $path]: garbled $name '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 proc kuntrim::lut::rppd_entry {table res temp} {
     if {![dict exists $table $res]} {
         error "rppd was not swept at res_$res"

@@ -10,14 +10,14 @@ namespace eval kuntrim::reference {
     variable rest 8e-6
     variable rest_band 0.001
 
-    variable codes {0 63 64 127}
+    # codes 0 and the highest, and both sides of every carry into a coarse bit
+    variable codes {0 7 8 15 16 63 64 127}
+    variable carries {8 16 64}
     variable sections {typ bcs wcs}
 
     # name, instance path and type of every current the bench reads
     variable currents {
         iref    xref.xmf    nmos
-        unit    xdac.xu0.xmu pmos
-        base    xdac.xmbase pmos
         idac    xdac.xmdn   nmos
         divider xref.xmen   pmos
         bias    xref.xmbias pmos
@@ -30,6 +30,14 @@ namespace eval kuntrim::reference {
     variable headroom {
         MBIAS sg13_lv_pmos MTAIL sg13_lv_pmos MINF sg13_lv_pmos MINR sg13_lv_pmos
         MLD sg13_lv_nmos MLO sg13_lv_nmos MGAIN sg13_lv_nmos MLOAD sg13_lv_pmos
+    }
+
+    # the splitter's coarse finger and a unit finger on each side of its
+    # steering, by instance path in the dac
+    variable dac_headroom {
+        XMCS xmcs
+        XF0 xf0.xmu
+        XF3 xf3.xmu
     }
 
     # loop breaks, each the device whose gate is opened and the net that the
@@ -102,6 +110,40 @@ proc kuntrim::reference::least_headroom {values prefix} {
     return [kuntrim::worst $margins lowest]
 }
 
+proc kuntrim::reference::dac_headroom_names {prefix} {
+    variable dac_headroom
+    set names {}
+    foreach {device path} $dac_headroom {
+        lappend names ${prefix}_[string tolower $device]
+    }
+    return $names
+}
+
+proc kuntrim::reference::dac_headroom_lines {instance prefix} {
+    variable dac_headroom
+    set lines ""
+    foreach {device path} $dac_headroom name [dac_headroom_names $prefix] {
+        append lines "let $name = @n.$instance.$path.nsg13_lv_pmos\[vsat\]\n"
+    }
+    return "${lines}print [join [dac_headroom_names $prefix]]\n"
+}
+
+proc kuntrim::reference::least_dac_headroom {values prefix} {
+    variable dac_headroom
+    set margins {}
+    foreach {device path} $dac_headroom name [dac_headroom_names $prefix] {
+        if {![dict exists $values $name]} {
+            error "the operating point lacks $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "the operating point gives $name as '$value', not a number"
+        }
+        dict set margins $device [expr {$value * 1e3}]
+    }
+    return [kuntrim::worst $margins lowest]
+}
+
 # supply, EN, the trim code and the two cells
 proc kuntrim::reference::circuit {code en} {
     set lines "vdd vdd 0 {vdd}\nven en 0 $en\n"
@@ -149,19 +191,23 @@ proc kuntrim::reference::op_deck {header netlists} {
     append deck ".control\nop\n"
     append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
     set names {}
-    foreach name {iref unit base divider bias tail load} {
+    foreach name {iref divider bias tail load} {
         append deck "let $name = [probe $name]\n"
         lappend names $name
     }
     append deck "let idac_127 = [probe idac]\nlet vr = v(xref.vr)\n"
     append deck "print [join $names] idac_127 vr\n"
     append deck [headroom_lines xref headroom]
+    append deck [dac_headroom_lines xdac dac_127]
     foreach code $codes {
         if {$code == 127} {
             continue
         }
         append deck [set_code $code] "op\n"
         append deck "let idac_$code = [probe idac]\nprint idac_$code\n"
+        if {$code == 0} {
+            append deck [dac_headroom_lines xdac dac_0]
+        }
     }
     append deck ".endc\n.end\n"
     return $deck
@@ -169,11 +215,29 @@ proc kuntrim::reference::op_deck {header netlists} {
 
 proc kuntrim::reference::op_names {} {
     variable codes
-    set names {iref unit base divider bias tail load vr}
+    set names {iref divider bias tail load vr}
     foreach code $codes {
         lappend names idac_$code
     }
-    return [concat $names [headroom_names headroom]]
+    return [concat $names [headroom_names headroom] [dac_headroom_names dac_127] [dac_headroom_names dac_0]]
+}
+
+# the OTA's and the splitter's headroom names of one operating point deck
+proc kuntrim::reference::all_headroom_names {} {
+    return [concat [headroom_names headroom] [dac_headroom_names dac_127] [dac_headroom_names dac_0]]
+}
+
+# the least VDS - VDSAT in mV of the OTA at code 127 and the splitter at
+# codes 0 and 127, and its device
+proc kuntrim::reference::least_all_headroom {values} {
+    set margins {}
+    lassign [least_headroom $values headroom] device margin
+    dict set margins $device $margin
+    foreach code {127 0} {
+        lassign [least_dac_headroom $values dac_$code] device margin
+        dict set margins "$device at code $code" $margin
+    }
+    return [kuntrim::worst $margins lowest]
 }
 
 # IREF alone, for the header copies of the other resistor sections
@@ -182,8 +246,12 @@ proc kuntrim::reference::iref_deck {header netlists} {
     append deck [includes $header $netlists]
     append deck [circuit 127 "{vdd}"]
     append deck ".control\nop\n"
+    append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
     append deck "let iref = [probe iref]\nprint iref\n"
     append deck [headroom_lines xref headroom]
+    append deck [dac_headroom_lines xdac dac_127]
+    append deck [set_code 0] "op\n"
+    append deck [dac_headroom_lines xdac dac_0]
     append deck ".endc\n.end\n"
     return $deck
 }
@@ -393,26 +461,55 @@ proc kuntrim::reference::positive {values} {
     }
 }
 
-# IDAC in units, the base leg against B, the divider's and the OTA's currents
+# IDAC in units of the mean step from code 0 to the highest, the least carry
+# into a coarse bit, the base leg against B, the divider's and the OTA's currents
 proc kuntrim::reference::op_figures {values base_units} {
     variable codes
+    variable carries
     foreach name [op_names] {
         if {![dict exists $values $name]} {
             error "the operating point lacks $name"
         }
     }
     positive $values
-    set unit [dict get $values unit]
+    set last [lindex $codes end]
+    set unit [expr {([dict get $values idac_$last] - [dict get $values idac_0]) / double($last)}]
+    if {!($unit > 0)} {
+        error [format "IDAC does not rise from code 0 to code %d (%.4g A to %.4g A)" $last \
+            [dict get $values idac_0] [dict get $values idac_$last]]
+    }
     set figures {}
     foreach code $codes {
         dict set figures idac_units_$code [expr {[dict get $values idac_$code] / $unit}]
     }
-    set units [expr {[dict get $values base] / $unit}]
+    set steps {}
+    foreach code $carries {
+        dict set steps $code [expr {([dict get $values idac_$code] - [dict get $values idac_[expr {$code - 1}]]) / $unit}]
+    }
+    lassign [kuntrim::worst $steps lowest] code step
+    dict set figures carry_units $step
+    dict set figures carry_code $code
+
+    # at code 0 only the base leg reaches VN
+    set units [expr {[dict get $values idac_0] / $unit}]
     dict set figures base_units $units
     dict set figures base_error_pct [expr {abs($units / double($base_units) - 1.0) * 100.0}]
     dict set figures divider_ua [expr {[dict get $values divider] * 1e6}]
     dict set figures ota_ua [expr {([dict get $values bias] + [dict get $values tail] + [dict get $values load]) * 1e6}]
     return $figures
+}
+
+# IDAC of the delay equations at the bench's codes, in units of its own mean
+# step from code 0 to the highest, as the bench reads the simulation
+proc kuntrim::reference::predicted_units {model} {
+    variable codes
+    set currents {}
+    foreach code $codes {
+        dict set currents $code [lindex [kuntrim::delay::idac $model $code] 0]
+    }
+    set last [lindex $codes end]
+    set step [expr {([dict get $currents $last] - [dict get $currents 0]) / double($last)}]
+    return [dict map {code current} $currents {expr {$current / $step}}]
 }
 
 # IDAC in units against the delay equations' B + n on the drawn sizes, the
@@ -595,14 +692,12 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
         dict set predicted $section [dict get [kuntrim::delay::model $drawn $lut $corner $section] iref]
     }
     set model [kuntrim::delay::model $drawn $lut $corner $own]
-    set units {}
-    foreach code $codes {
-        lassign [kuntrim::delay::idac $model $code] idac vn unit
-        dict set units $code [expr {$idac / $unit}]
-    }
+    set units [predicted_units $model]
 
     set values [simulate $folder op [op_deck $header [list $netlist]] [op_names]]
     set figures [op_figures $values [dict get $sizes base_units]]
+    lappend notes [format "the least carry into a coarse bit is the step to code %d" [dict get $figures carry_code]]
+    dict unset figures carry_code
     lassign [idac_figures $figures $units] found code
     lappend notes "the largest IDAC error against the delay equations is at code $code"
     set figures [dict merge $figures $found]
@@ -613,15 +708,15 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
     foreach section $sections {
         if {$section eq $own} {
             dict set measured $section [dict get $values iref]
-            dict set margins $section [least_headroom $values headroom]
+            dict set margins $section [least_all_headroom $values]
             continue
         }
         set copy [file join $folder header_$section.spice]
         write_file $copy [kuntrim::header::with_res $header_text $section]
         set found [simulate $folder iref_$section [iref_deck $copy [list $netlist]] \
-            [concat iref [headroom_names headroom]]]
+            [concat iref [all_headroom_names]]]
         dict set measured $section [dict get $found iref]
-        dict set margins $section [least_headroom $found headroom]
+        dict set margins $section [least_all_headroom $found]
     }
     lassign [prediction_figures $own $measured $predicted] found section
     lappend notes "the largest prediction error is at res_$section"
@@ -669,7 +764,7 @@ proc kuntrim::reference::figure_names {} {
     foreach code $codes {
         lappend names idac_units_$code
     }
-    return [concat $names {idac_error_units base_units base_error_pct divider_ua ota_ua headroom_mv}]
+    return [concat $names {carry_units idac_error_units base_units base_error_pct divider_ua ota_ua headroom_mv}]
 }
 
 proc kuntrim::reference::order {figures} {

@@ -254,10 +254,14 @@ proc kuntrim::schematic::scan_devices {path} {
             error "$path:$line: $symbol has no name="
         }
         set name [lindex [dict get $values name] 0]
-        if {$name in $names} {
-            error "$path:$line: a second device named $name"
+        if {[catch {stem $name} base]} {
+            error "$path:$line: $base"
         }
-        lappend names $name
+        if {$base in $names} {
+            error "$path:$line: a second device named $base"
+        }
+        lappend names $base
+        set name_span [lindex [dict get $values name] 1]
         foreach key {w l} {
             if {![dict exists $values $key]} {
                 error "$path:$line: $name has no $key="
@@ -272,9 +276,57 @@ proc kuntrim::schematic::scan_devices {path} {
             }
             dict set values $key [linsert $entry 1 $number]
         }
-        lappend devices [dict create name $name symbol $symbol line $line values $values]
+        lappend devices [dict create name $name symbol $symbol line $line values $values name_span $name_span]
     }
     return [list $text $devices]
+}
+
+# instance names
+
+# A name may end in a bus range [N:0], which xschem netlists as N + 1
+# instances, each of which Magic extracts as a device of its own.
+proc kuntrim::schematic::stem {name} {
+    if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\[([0-9]+):([0-9]+)\]$} $name -> base high low]} {
+        if {$low != 0 || $high < 1} {
+            error "$name is not a range down to 0"
+        }
+        return $base
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "'$name' is not an instance name"
+    }
+    return $name
+}
+
+proc kuntrim::schematic::count {name} {
+    if {[regexp {\[([0-9]+):0\]$} $name -> high]} {
+        return [expr {[scan $high %d] + 1}]
+    }
+    return 1
+}
+
+proc kuntrim::schematic::bus {base count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$base: '$count' instances is not a count"
+    }
+    if {$count == 1} {
+        return $base
+    }
+    return "$base\[[expr {$count - 1}]:0\]"
+}
+
+# the netlist's names of the instances behind one name
+proc kuntrim::schematic::expand {name} {
+    set base [stem $name]
+    set count [count $name]
+    if {$count == 1 && $base eq $name} {
+        return [list $name]
+    }
+    set names {}
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        lappend names "$base\[$index\]"
+    }
+    return $names
 }
 
 # path: an xschem schematic. Returns a dict of instance name to symbol, w and l in um,
@@ -306,18 +358,26 @@ proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
         error "$source: the sizes of $cell are not a dict"
     }
 
-    # both ways before anything is written
+    # both ways before anything is written, by the names without their ranges
     set names {}
     foreach device $devices {
-        lappend names [dict get $device name]
+        lappend names [stem [dict get $device name]]
     }
+    set by_stem {}
     dict for {name size} $sizes {
-        if {$name ni $names} {
+        if {[catch {stem $name} base]} {
+            error "$source sizes $name in $cell: $base"
+        }
+        if {[dict exists $by_stem $base]} {
+            error "$source sizes $base in $cell twice"
+        }
+        if {$base ni $names} {
             error "$source sizes $name in $cell, which $path does not have"
         }
+        dict set by_stem $base $name
     }
     foreach name $names {
-        if {![dict exists $sizes $name]} {
+        if {![dict exists $by_stem $name]} {
             error "$path has $name in $cell, which $source does not size"
         }
     }
@@ -325,8 +385,15 @@ proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
     set edits {}
     set changed {}
     foreach device $devices {
-        set name [dict get $device name]
+        set drawn [dict get $device name]
+        set name [dict get $by_stem [stem $drawn]]
         set size [dict get $sizes $name]
+        set renamed 0
+        if {$name ne $drawn} {
+            lassign [dict get $device name_span] first last
+            lappend edits [list $first $last $name]
+            set renamed 1
+        }
         if {[catch {dict size $size}]} {
             error "$source sizes $name in $cell with '$size', which is not a dict of w, l and ng"
         }
@@ -363,7 +430,7 @@ proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
             lappend edits [list {*}$span $new]
             set edited 1
         }
-        if {$edited} {
+        if {$edited || $renamed} {
             lappend changed $name
         }
     }

@@ -42,10 +42,44 @@ proc kuntrim::size::device {size {ng ""}} {
     return $result
 }
 
-# a leg of unit fingers: the unit's finger width, count fingers
-proc kuntrim::size::fingers {unit count} {
-    return [dict create w [text [expr {[dict get $unit w] * $count}]] \
-        l [text [dict get $unit l]] ng $count]
+# the coarse finger: coarse_units unit fingers side by side, at the unit's length
+proc kuntrim::size::coarse {design} {
+    if {[dict exists $design coarse]} {
+        return [dict get $design coarse]
+    }
+    set unit [dict get $design unit]
+    return [dict create w [text [expr {[dict get $unit w] * [dict get $design coarse_units]}]] \
+        l [dict get $unit l]]
+}
+
+# the PMOS diode of the splitter's gate: the drawn one, else the first candidate
+proc kuntrim::size::splitter_bias {design} {
+    if {[dict exists $design splitter drawn]} {
+        return [dict get $design splitter drawn]
+    }
+    return [lindex [dict get $design splitter bias] 0]
+}
+
+# bits below it come from the splitter
+proc kuntrim::size::low_bits {design} {
+    set per [dict get $design coarse_units]
+    set bits 0
+    while {(1 << $bits) < $per} {
+        incr bits
+    }
+    if {(1 << $bits) != $per} {
+        error "coarse_units $per is not a power of two"
+    }
+    return $bits
+}
+
+# coarse fingers for a number of units, which must be a whole number of them
+proc kuntrim::size::coarse_count {design units what} {
+    set per [dict get $design coarse_units]
+    if {$units % $per != 0 || $units < $per} {
+        error "$what of $units units is not a whole number of coarse fingers of $per units"
+    }
+    return [expr {$units / $per}]
 }
 
 # every cell's devices, by schematic instance name, from a sized design
@@ -60,10 +94,27 @@ proc kuntrim::size::cells {spec design base pb} {
         dict set stage $name [device [dict get $design stage $name] 1]
     }
 
-    set dac [dict create MBASE [fingers $unit $base]]
-    for {set bit 0} {$bit < $bits} {incr bit} {
+    # coarse fingers, one instance each, and the splitter of the low bits
+    set finger [device [coarse $design] 1]
+    set low [low_bits $design]
+    set splitter [dict get $design splitter]
+    set dac [dict create [kuntrim::schematic::bus MBASE [coarse_count $design $base "the base leg"]] $finger]
+    for {set bit $low} {$bit < $bits} {incr bit} {
+        dict set dac [kuntrim::schematic::bus MC$bit [expr {1 << ($bit - $low)}]] $finger
         dict set dac MS$bit [device [dict get $design switch] 1]
     }
+    dict set dac MCS $finger
+    for {set bit 0} {$bit < $low} {incr bit} {
+        dict set dac MS$bit [device [dict get $design switch] 1]
+        dict set dac MD$bit [device [dict get $design switch] 1]
+        dict set dac MIP$bit [device [dict get $splitter inverter_p] 1]
+        dict set dac MIN$bit [device [dict get $splitter inverter_n] 1]
+    }
+    dict set dac MDD [device [dict get $splitter dump] 1]
+    dict set dac MCB $finger
+    dict set dac MBN [device [dict get $splitter sink] 1]
+    dict set dac MBP [device [splitter_bias $design] 1]
+    dict set dac MBM [device [dict get $splitter sink] 1]
     dict set dac MDN [device [dict get $design vn_diode] 1]
     dict set dac MCOPY [device [dict get $design vp_copy] 1]
     dict set dac MDP [device [dict get $design vp_diode] 1]
@@ -85,7 +136,7 @@ proc kuntrim::size::cells {spec design base pb} {
     dict set bias CC [device [dict get $reference miller]]
     dict set bias RZ [device [dict get $reference nulling]]
     dict set bias RREF [device [dict get $design rppd]]
-    dict set bias MPB [fingers $unit $pb]
+    dict set bias [kuntrim::schematic::bus MPB [coarse_count $design $pb "the PB diode"]] $finger
 
     set restore [dict get $design edge_restore]
     set edge {}
@@ -113,10 +164,24 @@ proc kuntrim::size::cells {spec design base pb} {
         trim_osc [dict create MCLAMP [device [dict get $design ring_clamp] 1]]]
 }
 
-# the dict's design with the drawn base leg, PB diode and load of a sizes file
+# the dict's design with the drawn base leg, PB diode, load, coarse finger and
+# splitter bias of a sizes file
 proc kuntrim::size::drawn {spec sizes} {
-    return [with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
+    set spec [with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
         [dict get $sizes cells cs_stage MCP l]]
+    set found ""
+    dict for {name size} [dict get $sizes cells dac] {
+        if {[kuntrim::schematic::stem $name] eq "MBASE"} {
+            set found $size
+        }
+    }
+    if {$found eq "" || ![dict exists $sizes cells dac MBP]} {
+        error "sizes: the dac has no base leg MBASE or no splitter bias MBP"
+    }
+    dict set spec design coarse [dict create w [dict get $found w] l [dict get $found l]]
+    dict set spec design splitter drawn [dict create w [dict get $sizes cells dac MBP w] \
+        l [dict get $sizes cells dac MBP l]]
+    return $spec
 }
 
 # the drawn design once kuntrim size has written its file, else the dict's
@@ -189,9 +254,11 @@ proc kuntrim::size::run {spec lut {log ""}} {
     set least [expr {[dict get $design unit_min_na] * 1e-9}]
 
     set start [kuntrim::spread::decide $spec [kuntrim::spread::crossings $spec $lut]]
-    set pb [expr {int(floor([dict get $design pb_units] / [dict get $start unit_scale] + 1e-9))}]
-    if {$pb < 1} {
-        error "no PB diode keeps the weakest unit at [dict get $design unit_min_na] nA"
+    # whole coarse fingers, rounded down so that the weakest unit keeps its least current
+    set per [dict get $design coarse_units]
+    set pb [expr {int(floor([dict get $design pb_units] / [dict get $start unit_scale] / $per + 1e-9)) * $per}]
+    if {$pb < $per} {
+        error "no PB diode of whole coarse fingers keeps the weakest unit at [dict get $design unit_min_na] nA"
     }
     set base [dict get $start base]
     set load [dict get $design stage MCP l]
@@ -241,7 +308,9 @@ proc kuntrim::size::with_mirror {spec length} {
     return $spec
 }
 
-# a cell's netlist with every device of the cells dict at its size
+# a cell's netlist with every device of the cells dict at its size. A name
+# with a range stands for that many instances, which replace the ones of
+# its stem, so a drawn count can differ from the sized one.
 proc kuntrim::size::resized {text cell devices} {
     set lines [split $text \n]
     set start [lsearch -regexp -nocase $lines "^\\.subckt\[ \t\]+$cell\[ \t\]"]
@@ -252,22 +321,43 @@ proc kuntrim::size::resized {text cell devices} {
     if {$stop < 0} {
         error "the subcircuit $cell has no .ends"
     }
+
+    set stems {}
     dict for {name size} $devices {
-        set found [lsearch -all -regexp -nocase [lrange $lines $start $stop] "^X$name\[ \t\]"]
-        if {[llength $found] != 1} {
-            error "$cell holds [llength $found] devices X$name, not one"
+        dict set stems [string tolower [kuntrim::schematic::stem $name]] $name
+    }
+    set body {}
+    set done {}
+    foreach line [lrange $lines $start+1 $stop-1] {
+        if {![regexp -nocase {^X([A-Za-z_][A-Za-z0-9_]*)(\[[0-9]+\])?[ \t]} $line -> base index]
+                || ![dict exists $stems [string tolower $base]]} {
+            lappend body $line
+            continue
         }
-        set index [expr {$start + [lindex $found 0]}]
-        set line [lindex $lines $index]
-        dict for {key value} $size {
-            set unit [expr {$key eq "ng" ? "" : "u"}]
-            if {[regsub -nocase "(\[ \t\]$key=)\\S+" $line "\\1$value$unit" line] != 1} {
-                error "X$name of $cell has no $key"
+        set key [string tolower $base]
+        if {$key in $done} {
+            continue
+        }
+        lappend done $key
+        set name [dict get $stems $key]
+        set size [dict get $devices $name]
+        dict for {parameter value} $size {
+            set unit [expr {$parameter eq "ng" ? "" : "u"}]
+            if {[regsub -nocase "(\[ \t\]$parameter=)\\S+" $line "\\1$value$unit" line] != 1} {
+                error "X$base of $cell has no $parameter"
             }
         }
-        lset lines $index $line
+        set rest [string range $line [string length X$base$index] end]
+        foreach instance [kuntrim::schematic::expand $name] {
+            lappend body X$instance$rest
+        }
     }
-    return [join $lines \n]
+    dict for {key name} $stems {
+        if {$key ni $done} {
+            error "$cell holds no device X[kuntrim::schematic::stem $name]"
+        }
+    }
+    return [join [concat [lrange $lines 0 $start] $body [lrange $lines $stop end]] \n]
 }
 
 # operating points of bias_ref alone at a crossing, at the corner's supply
@@ -346,6 +436,161 @@ proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
     }
     error [format "no mirror length of %s um keeps %g mV of headroom; the longest leaves %.1f mV" \
         [join [lsort -real [dict get $reference mirror_lengths]] ", "] $limit $margin]
+}
+
+# operating points of bias_ref and the dac at a crossing, at codes 0 and
+# the highest, at the corner's supply and at a share of it
+proc kuntrim::size::splitter_deck {spec corner res share} {
+    set conditions [kuntrim::spec::corner $spec $corner]
+    set vdd [dict get $conditions vdd]
+    set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
+    set deck "* dac headroom at $corner with res_$res, written by kuntrim size\n"
+    append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
+    append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
+    append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n.include dac.spice\n"
+    append deck ".param vdd=$vdd\n[kuntrim::reference::circuit 0 {{vdd}}].control\n"
+    foreach {supply level} [list nominal $vdd low [expr {$vdd * $share}]] {
+        append deck "alter vdd dc=$level\nalter ven dc=$level\nset vdd_level = $level\n"
+        foreach code [list 0 $last] {
+            append deck [kuntrim::reference::set_code $code] "op\n"
+            append deck [kuntrim::reference::dac_headroom_lines xdac ${supply}_$code]
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# the candidate PMOS diodes of the splitter's gate, each at every crossing;
+# the one whose least VDS - VDSAT of the splitter's coarse and unit fingers
+# is greatest is drawn, and it must hold the OTA's limit
+proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
+    set design [dict get $spec design]
+    set limit [dict get $design reference headroom_mv]
+    set share [dict get $design reference headroom_supply]
+    set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
+    lassign $netlists bias_netlist dac_netlist
+    set bias_text [kuntrim::reference::read_file $bias_netlist]
+    set dac_text [kuntrim::reference::read_file $dac_netlist]
+    set results {}
+    set index 0
+    foreach candidate [dict get $design splitter bias] {
+        incr index
+        set trial $spec
+        dict set trial design splitter drawn $candidate
+        set devices [cells $trial [dict get $trial design] $base $pb]
+        set run [file join $folder splitter_$index]
+        file delete -force $run
+        file mkdir $run
+        kuntrim::reference::write_file [file join $run bias_ref.spice] \
+            [resized $bias_text bias_ref [dict get $devices bias_ref]]
+        kuntrim::reference::write_file [file join $run dac.spice] \
+            [resized $dac_text dac [dict get $devices dac]]
+
+        set tasks {}
+        foreach corner [kuntrim::spec::corners $spec] {
+            foreach res [dict get $spec crossings res] {
+                lappend tasks $corner-$res [splitter_deck $spec $corner $res $share]
+            }
+        }
+        set folders [kuntrim::ngspice::run_all [file join $run runs] [dict get $spec kit] $jobs $tasks "" \
+            [list [file join $run bias_ref.spice] [file join $run dac.spice]]]
+        set least {}
+        set where {}
+        foreach {name deck} $tasks {
+            set text [kuntrim::ngspice::log_text [dict get $folders $name] $name]
+            foreach supply {nominal low} {
+                foreach code [list 0 $last] {
+                    set prefix ${supply}_$code
+                    set values [kuntrim::ngspice::figures $text [kuntrim::reference::dac_headroom_names $prefix]]
+                    lassign [kuntrim::reference::least_dac_headroom $values $prefix] device margin
+                    dict set least "$name $prefix" $margin
+                    dict set where "$name $prefix" $device
+                }
+            }
+        }
+        lassign [kuntrim::worst $least lowest] crossing margin
+        if {$log ne ""} {
+            {*}$log [format "size: splitter bias %s um, least headroom %.1f mV, %s at %s" \
+                [device_text $candidate] $margin [dict get $where $crossing] $crossing]
+        }
+        lappend results [dict create bias $candidate headroom_mv $margin \
+            device [dict get $where $crossing] crossing $crossing]
+    }
+    set best [splitter_choice $results]
+    if {[dict get $best headroom_mv] < $limit} {
+        error [format "no splitter bias keeps %g mV of headroom; the best, %s um, leaves %.1f mV (%s at %s)" \
+            $limit [device_text [dict get $best bias]] [dict get $best headroom_mv] \
+            [dict get $best device] [dict get $best crossing]]
+    }
+    return $best
+}
+
+# the candidate of the greatest least headroom; the first of equals
+proc kuntrim::size::splitter_choice {results} {
+    set margins {}
+    set index 0
+    foreach result $results {
+        dict set margins $index [dict get $result headroom_mv]
+        incr index
+    }
+    if {$index == 0} {
+        error "no splitter bias to choose from"
+    }
+    lassign [kuntrim::worst $margins highest] index
+    return [lindex $results $index]
+}
+
+proc kuntrim::size::device_text {size} {
+    return "[text [dict get $size w]]/[text [dict get $size l]]"
+}
+
+# sigma in units of the step from 63 to 64: eight coarse fingers replace
+# seven and seven eighths of the splitter's finger, whose share errs by the
+# unit fingers' mismatch, (1/64) of seven errors less (7/64) of the eighth
+proc kuntrim::size::carry_sigma {coarse_pct unit_pct per} {
+    set coarse [expr {$coarse_pct / 100.0 * $per}]
+    set unit [expr {$unit_pct / 100.0}]
+    set fingers [expr {2 * $per - 1}]
+    set share [expr {($per - 1) / double($per)}]
+    set split [expr {$per * sqrt(($per - 1) + ($per - 1) * ($per - 1)) / double($per * $per) * $unit}]
+    return [expr {sqrt($fingers * $coarse * $coarse + $share * $share * $coarse * $coarse + $split * $split)}]
+}
+
+# the coarse finger's mismatch from a fixed-seed Monte Carlo of the kit's
+# models at the typical corner, fed eight units of the unit table's current;
+# the carry from 63 to 64 must keep carry_sigmas of the unit step
+proc kuntrim::size::carry {spec lut folder {log ""}} {
+    set design [dict get $spec design]
+    set per [dict get $design coarse_units]
+    set unit [kuntrim::lut::load_mismatch $lut]
+    set corner [kuntrim::spec::typical $spec]
+    set current [expr {[dict get $unit unit_na] * 1e-9 * $per}]
+    file mkdir $folder
+    set folders [kuntrim::ngspice::run_all [file join $folder coarse_mismatch] [dict get $spec kit] 1 \
+        [list coarse_mismatch [kuntrim::characterize::mismatch_deck $spec $corner $current [coarse $design]]]]
+    set text [kuntrim::ngspice::log_text [dict get $folders coarse_mismatch] coarse_mismatch]
+    set coarse [kuntrim::characterize::mismatch_figures $text]
+    set sigma [carry_sigma [dict get $coarse unit_sigma_pct] [dict get $unit unit_sigma_pct] $per]
+    set sigmas [expr {1.0 / $sigma}]
+    set result [dict create coarse_pct [dict get $coarse unit_sigma_pct] unit_pct [dict get $unit unit_sigma_pct] \
+        sigma_units $sigma sigmas $sigmas]
+    if {$log ne ""} {
+        {*}$log [format "size: coarse finger %s um %.3f %%, unit %.3f %%, carry 63 to 64 sigma %.3f units, %.1f sigmas" \
+            [device_text [coarse $design]] [dict get $coarse unit_sigma_pct] [dict get $unit unit_sigma_pct] $sigma $sigmas]
+    }
+    carry_holds $sigma [dict get $design carry_sigmas]
+    return $result
+}
+
+# the carry's mean is one unit, so it keeps 1 / sigma sigmas
+proc kuntrim::size::carry_holds {sigma limit} {
+    if {![string is double -strict $sigma] || !($sigma > 0)} {
+        error "the carry's sigma '$sigma' is not a positive number"
+    }
+    if {1.0 / $sigma < $limit} {
+        error [format "the carry from 63 to 64 keeps %.2f sigmas of %.4f units, under %g; grow the coarse and unit fingers" \
+            [expr {1.0 / $sigma}] $sigma $limit]
+    }
 }
 
 proc kuntrim::size::sizes {spec result} {
@@ -428,14 +673,15 @@ proc kuntrim::size::load {path} {
 
 # every size has its device in the schematic, and every device its size
 proc kuntrim::size::check_schematic {path devices sizes_name cell} {
-    set drawn [kuntrim::schematic::devices $path]
-    foreach name [dict keys $devices] {
-        if {![dict exists $drawn $name]} {
+    set drawn [lmap name [dict keys [kuntrim::schematic::devices $path]] {kuntrim::schematic::stem $name}]
+    set sized [lmap name [dict keys $devices] {kuntrim::schematic::stem $name}]
+    foreach name [dict keys $devices] base $sized {
+        if {$base ni $drawn} {
             error "$sizes_name sizes $name in $cell, which $path does not have"
         }
     }
-    foreach name [dict keys $drawn] {
-        if {![dict exists $devices $name]} {
+    foreach name [dict keys [kuntrim::schematic::devices $path]] base $drawn {
+        if {$base ni $sized} {
             error "$path has $name, which $sizes_name does not size"
         }
     }
@@ -486,6 +732,19 @@ proc kuntrim::size::report {result} {
         lappend lines "gain_l_um = [text [dict get $mirror gain]]"
         lappend lines [format "headroom_mv = %.1f" [dict get $mirror headroom_mv]]
         lappend lines "headroom_at = [dict get $mirror device] [dict get $mirror crossing]"
+    }
+    if {[dict exists $result carry]} {
+        set carry [dict get $result carry]
+        lappend lines [format "coarse_sigma_pct = %.3f" [dict get $carry coarse_pct]]
+        lappend lines [format "unit_sigma_pct = %.3f" [dict get $carry unit_pct]]
+        lappend lines [format "carry_sigma_units = %.4f" [dict get $carry sigma_units]]
+        lappend lines [format "carry_sigmas = %.2f" [dict get $carry sigmas]]
+    }
+    if {[dict exists $result splitter]} {
+        set splitter [dict get $result splitter]
+        lappend lines "splitter_bias_um = [device_text [dict get $splitter bias]]"
+        lappend lines [format "splitter_headroom_mv = %.1f" [dict get $splitter headroom_mv]]
+        lappend lines "splitter_headroom_at = [dict get $splitter device] [dict get $splitter crossing]"
     }
     if {![dict get $result supply_held]} {
         lappend lines "note: no base of [dict get $result base] units or more keeps the supply under its target"

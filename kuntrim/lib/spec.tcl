@@ -206,6 +206,25 @@ proc kuntrim::spec::check_design {design} {
     set switch [subdict $design switch design]
     number $switch w {design switch} 0.1 1000
     number $switch l {design switch} 0.1 100
+    integer $design coarse_units design 2 64
+    number $design carry_sigmas design 1 100
+    set splitter [subdict $design splitter design]
+    set candidates [need $splitter bias {design splitter}]
+    if {[catch {llength $candidates}] || [llength $candidates] == 0} {
+        fail design.splitter.bias "expected a list of candidate sizes"
+    }
+    foreach candidate $candidates {
+        if {[catch {dict size $candidate}]} {
+            fail design.splitter.bias "expected sizes as dicts of w and l, got '$candidate'"
+        }
+        number $candidate w {design splitter bias} 0.1 1000
+        number $candidate l {design splitter bias} 0.1 100
+    }
+    foreach key {sink dump inverter_p inverter_n} {
+        set device [subdict $splitter $key {design splitter}]
+        number $device w [list design splitter $key] 0.1 1000
+        number $device l [list design splitter $key] 0.1 100
+    }
     set reference [subdict $design reference design]
     foreach key {segment limiter bias tail input mirror gain load miller nulling follower enable clamp inverter_p inverter_n} {
         set device [subdict $reference $key {design reference}]

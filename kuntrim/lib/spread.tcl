@@ -78,9 +78,11 @@ proc kuntrim::spread::decide {spec records {scale ""} {drawn ""}} {
     set target [expr {[dict get $design supply_target_ua] * 1e-6}]
     set overhead [expr {[dict get $design overhead_ua] * 1e-6}]
 
+    # whole coarse fingers in the base leg
+    set per [dict get $design coarse_units]
     set base ""
     set by_margin ""
-    for {set b [expr {int(floor($last / ($need - 1.0)))}]} {$b >= $least} {incr b -1} {
+    for {set b [expr {int(floor($last / ($need - 1.0) / $per)) * $per}]} {$b >= $least} {incr b -$per} {
         if {($b + $last) / double($b) < $need} {
             continue
         }

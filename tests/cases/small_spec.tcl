@@ -38,6 +38,15 @@ design {
         MCN {w 2   l 1.8}
     }
     switch     {w 0.5 l 0.5}
+    coarse_units 8
+    carry_sigmas 4
+    splitter {
+        bias       {{w 0.5 l 15} {w 1 l 15}}
+        sink       {w 1   l 1}
+        dump       {w 1   l 1}
+        inverter_p {w 1   l 0.13}
+        inverter_n {w 1   l 0.13}
+    }
     reference {
         segment    {w 0.5 l 250}
         limiter    {w 0.5 l 50}
