@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch test test-unit test-worst signoff clean
+.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch clock-fine block-cost test test-unit test-worst signoff clean
 
 all: netlist layout
 
@@ -92,6 +92,18 @@ unit-mismatch: build/netlist/dac_unit.spice
 	cd $(MISMATCH_DIR) && ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1 \
 	  || { tail -20 unit_mismatch.log >&2; exit 1; }
 	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)/unit_mismatch.log
+
+# the frequency bench at tt_27 with 4 ns and 0.1 ns steps, about ten minutes of
+# one core. It writes tests/cases/clock/fine_tt_27.txt, which tests/clock_fine.test
+# holds a 4 ns run to.
+clock-fine: netlist
+	tclsh benches/clock_fine.tcl
+
+# cpu seconds of the frequency deck per ring period, pinned to core CORE when it is set
+CORE ?=
+
+block-cost: netlist
+	$(if $(CORE),taskset -c $(CORE)) tclsh benches/block_cost.tcl
 
 test: test-unit signoff
 

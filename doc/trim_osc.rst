@@ -165,8 +165,19 @@ top cell, and the bench's runs below hold reltol=1e-4 at the nine corners on it.
 The bench's own deck at tt_27 with the maximum step cut to 0.1 ns, run once outside signoff on
 the schematics of commit 79fa823 and read with the bench's procedures, gave 1.50290 MHz against
 the 4 ns run's 1.50208 MHz (0.055 % lower at 4 ns), a ring at twice CLK within 0.0001 %, 9.040 uA
-against 9.042 uA and a first phase of 76.54 % against 76.53 %. No test holds the two runs
-together yet.
+against 9.042 uA and a first phase of 76.54 % against 76.53 %.
+
+``make clock-fine`` runs the same pair at tt_27 and the typical code on
+build/netlist/trim_osc.spice, with the committed tt_27 header and the [spice] options of
+signoff/trim_osc.toml, and writes the 0.1 ns figures to tests/cases/clock/fine_tt_27.txt. The
+file also records the corner, the code, both steps, the header's .option line, the sha256 of the
+netlist and the ngspice version. On the schematics of commit 0340deb the 0.1 ns run gave
+1.503889 MHz and the 4 ns run 1.503059 MHz, 0.055 % lower. tests/clock_fine.test runs the 4 ns
+deck once and fails if CLK is more than 0.2 % off the file's figure, or if the netlist, corner,
+code, step or options differ from the ones the file was made from. After a change to the
+schematics the file must be written again with ``make clock-fine``. The hash leaves out the
+sch_path and sym_path comments, because xschem writes them with the absolute path of the
+checkout.
 
 Results
 -------

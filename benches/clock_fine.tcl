@@ -1,0 +1,41 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+proc main {root} {
+    set netlist [file join $root build netlist trim_osc.spice]
+    set base [file join $root build clock_fine]
+    set code [dict get [kuntrim::size::load [file join $root sizes trim_osc.tcl]] typical_code]
+    set header [kuntrim::fine::signoff_header]
+    set hash [kuntrim::fine::netlist_hash $netlist]
+    set version [kuntrim::fine::ngspice_version]
+
+    # the bench's step first, since it fails sooner
+    lassign [kuntrim::fine::run [file join $base bench] $header $netlist $code $kuntrim::clock::step] bench
+    lassign [kuntrim::fine::run [file join $base fine] $header $netlist $code $kuntrim::fine::step] fine
+
+    set bench_f [dict get $bench f_mhz]
+    set fine_f [dict get $fine f_mhz]
+    set values [dict create \
+        corner $kuntrim::fine::corner \
+        code $code \
+        step_s $kuntrim::fine::step \
+        bench_step_s $kuntrim::clock::step \
+        option [kuntrim::fine::option_line $header] \
+        netlist_sha256 $hash \
+        ngspice $version \
+        f_mhz [format %.9g $fine_f] \
+        ring_mhz [format %.9g [dict get $fine ring_mhz]] \
+        ring_error_pct [format %.4g [dict get $fine ring_error_pct]] \
+        idd_ua [format %.6g [dict get $fine idd_ua]] \
+        bench_f_mhz [format %.9g $bench_f] \
+        bench_difference_pct [format %.4g [expr {($bench_f / $fine_f - 1.0) * 100.0}]]]
+    set path [file join $root tests cases clock fine_tt_27.txt]
+    kuntrim::fine::write_reference $path $values
+    puts [kuntrim::reference::read_file $path]
+}
+
+if {[catch {main $root} message]} {
+    puts stderr "clock-fine: $message"
+    exit 1
+}

@@ -1,0 +1,61 @@
+Simulation cost of the block
+============================
+
+The frequency bench simulates the whole trim_osc from EN rising at 2 us to a settled clock at
+20 us. benches/block_cost.tcl runs that deck at tt_27 and the typical code 44, with the bench's
+own settings (4 ns maximum step, gear, KLU, reltol=1e-4, rshunt=1e13, chgtol=1e-16 and trtol=2) on
+build/netlist/trim_osc.spice, and adds ``rusage trantime`` to its control block. The header is
+the committed copy of signoff's tt_27 header with the [spice] options of signoff/trim_osc.toml,
+as in the reference run of ``make clock-fine``.
+
+The cost of a ring period is ngspice's transient analysis time, in CPU seconds, divided by the
+number of ring periods simulated after EN rises. The periods are counted as the rising crossings
+of VDD / 2 at the edge restorer's output (RCK) in the run's data. In the run below the ring first
+rises 3.2 us after EN, and the CPU time of that start-up is spread over the periods too.
+
+Transistors are counted on the netlist with every subcircuit expanded from trim_osc. Each
+instance of sg13_lv_nmos or sg13_lv_pmos counts as ng transistors, because Magic extracts one
+transistor a finger, and a multiplier m counts as that many instances. Resistors and capacitors
+are not counted, and an instance of any other cell that the netlist does not define stops the
+count.
+
+Command
+-------
+
+``make block-cost CORE=N`` runs ``taskset -c N tclsh benches/block_cost.tcl`` in build/block_cost,
+so that the run stays on one core. Without CORE the run is not pinned. The script prints:
+
+=================== ==========================================================
+Figure              Meaning
+=================== ==========================================================
+transistors         fingers of every MOS device of the flattened trim_osc
+instances           MOS device instances of the flattened trim_osc
+transient_s         ngspice's transient analysis time, CPU seconds
+ring_periods        rising edges of RCK after EN rises
+s_per_ring_period   transient_s over ring_periods
+=================== ==========================================================
+
+A log without the transient analysis time, unreadable transient data or a ring that never
+rises stops the script with an error.
+
+Results
+-------
+
+Command: ``make block-cost CORE=5`` on commit 0340deb, the schematic netlist before the DAC is
+redrawn. Its DAC has 127 unit fingers and a base leg of one device of ng=69, and the PB diode of
+bias_ref has ng=30. Other simulations ran on the remaining cores during the run.
+
+===================== ======= =========== ========= ====== ======= ==============
+Netlist               Commit  Transistors Instances CPU s  Periods CPU s a period
+===================== ======= =========== ========= ====== ======= ==============
+Before the DAC redraw 0340deb 314         217       116.1  42      2.76
+After the DAC redraw
+===================== ======= =========== ========= ====== ======= ==============
+
+A second run of the same command gave 120.8 s, or 2.88 s a period, so the CPU time spreads by
+about 4 % from run to run. The row after the redraw is filled from the same command on the
+redrawn netlist.
+
+doc/ring_bench.rst budgets the block at 0.4 s a ring period for at most 200 devices. The
+schematic netlist already holds 217 device instances, and a ring period costs about seven
+times that budget.

@@ -22,7 +22,10 @@ device, rppd and mismatch sweeps, into build/lut (`JOBS=N` limits the ngspice ru
 doc/spread_table.rst. `make size` runs
 `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics, and `make
 study` the comparison of references in doc/reference_study.rst. `make reference-supply` runs
-the reference bench at 1.08 V and 1.32 V outside signoff (doc/reference.rst). `make test-unit`
+the reference bench at 1.08 V and 1.32 V outside signoff (doc/reference.rst). `make clock-fine`
+runs the frequency bench at tt_27 with a 4 ns and a 0.1 ns maximum step and writes
+tests/cases/clock/fine_tt_27.txt, which a 4 ns run must match (doc/trim_osc.rst), and `make
+block-cost` prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst). `make test-unit`
 runs the unit tests alone, and `make test-worst` the tests of the worst-corner procedure, which
 the worst_swap fault runs. Nothing under build/ is committed.
 
