@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch test test-unit test-worst signoff clean
+.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch test test-unit test-worst signoff clean
 
 all: netlist layout
 
@@ -92,6 +92,13 @@ unit-mismatch: build/netlist/dac_unit.spice
 	cd $(MISMATCH_DIR) && ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1 \
 	  || { tail -20 unit_mismatch.log >&2; exit 1; }
 	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)/unit_mismatch.log
+
+# bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
+DAC_MISMATCH_DIR ?= build/dac_mismatch
+DAC_SAMPLES ?= 200
+
+dac-mismatch: tools build/netlist/bias_ref.spice build/netlist/dac.spice
+	tclsh benches/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)
 
 test: test-unit signoff
 

@@ -33,7 +33,8 @@ the unit bench with tests/faults/option_seed.patch applied).
 benches/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
 block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on every deck under
 benches/. The mismatch deck that ``kuntrim characterize`` writes opens the same way, and
-tests/characterize.test runs seed_rule on it.
+tests/characterize.test runs seed_rule on it. So does the deck of ``make dac-mismatch``
+(doc/dac_mismatch.rst), which tests/dac_mismatch.test checks.
 
 Under signoff
 -------------

@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {spec worst ngspice characterize lut delay spread schematic size header reference clock} {
+foreach part {spec worst ngspice characterize lut delay spread schematic size header reference clock dac_mismatch} {
     source [file join $kuntrim::lib $part.tcl]
 }
 

@@ -1,0 +1,440 @@
+# the trim DAC's Monte Carlo at one corner
+
+namespace eval kuntrim::dac_mismatch {
+    # codes in the order of a sample, 127 first, where every finger is read
+    variable codes {127 0 7 8 15 16 63 64}
+    variable steps {{7 8} {15 16} {63 64}}
+    variable least_margin 4.0
+
+    variable coarse {
+        xmbase[7] xmbase[6] xmbase[5] xmbase[4] xmbase[3] xmbase[2] xmbase[1] xmbase[0]
+        xmc3 xmc4[1] xmc4[0] xmc5[3] xmc5[2] xmc5[1] xmc5[0]
+        xmc6[7] xmc6[6] xmc6[5] xmc6[4] xmc6[3] xmc6[2] xmc6[1] xmc6[0]
+        xmcs xmcb
+    }
+    variable units {xf0 xf1[1] xf1[0] xf2[3] xf2[2] xf2[1] xf2[0] xf3}
+
+    # the fingers whose drains reach VN at code 127
+    variable into_vn {
+        xmbase[7] xmbase[6] xmbase[5] xmbase[4] xmbase[3] xmbase[2] xmbase[1] xmbase[0]
+        xmc3 xmc4[1] xmc4[0] xmc5[3] xmc5[2] xmc5[1] xmc5[0]
+        xmc6[7] xmc6[6] xmc6[5] xmc6[4] xmc6[3] xmc6[2] xmc6[1] xmc6[0]
+        xf0 xf1[1] xf1[0] xf2[3] xf2[2] xf2[1] xf2[0]
+    }
+    variable sum_tolerance 1e-3
+
+    # a sample takes about a second on one thread
+    variable seconds_start 60
+    variable seconds_per_sample 10
+
+    variable refused {
+        {(?n)^.*No matching instances or models.*$}
+        {(?n)^.*is not available or has zero length.*$}
+        {(?n)^.*RHS .* invalid.*$}
+    }
+}
+
+proc kuntrim::dac_mismatch::idac_probe {} {
+    return "@n.xdac.xmdn.nsg13_lv_nmos\[ids\]"
+}
+
+# ngspice splits a device name at its first bracket inside @name[param], so
+# the bracketed fingers are read with show, each after a line naming it
+proc kuntrim::dac_mismatch::finger_lines {} {
+    variable coarse
+    variable units
+    set lines ""
+    foreach name $coarse {
+        append lines "echo finger $name\nshow n.xdac.$name.nsg13_lv_pmos : ids\n"
+    }
+    foreach name $units {
+        append lines "echo unit $name\nshow n.xdac.$name.xmu.nsg13_lv_pmos : ids\n"
+    }
+    return $lines
+}
+
+proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
+    variable codes
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "samples must be an integer of at least 2, not '$samples'"
+    }
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "the seed must be a positive integer, not '$seed'"
+    }
+    set process [dict get $conditions process]
+    set vdd [dict get $conditions vdd]
+    set deck "* dac mismatch at $corner, $samples samples from seed $seed\n"
+    append deck ".lib cornerMOSlv.lib mos_${process}_mismatch\n"
+    append deck ".lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+    append deck ".temp [dict get $conditions temp]\n.param vdd=$vdd\n"
+    foreach path $netlists {
+        append deck ".include $path\n"
+    }
+    append deck [kuntrim::reference::circuit 127 "{vdd}"]
+
+    # each reset reads the netlist again and draws the next sample
+    append deck ".control\nsetseed $seed\nreset\n"
+    append deck "set numdgt=10\nset vdd_level = $vdd\n"
+    append deck "repeat $samples\necho sample\n"
+    foreach code $codes {
+        append deck [kuntrim::reference::set_code $code] "op\n"
+        append deck "let idac_$code = [idac_probe]\nprint idac_$code\n"
+        if {$code == 127} {
+            append deck [finger_lines]
+        }
+    }
+    append deck "destroy all\nreset\nend\n.endc\n.end\n"
+    return $deck
+}
+
+proc kuntrim::dac_mismatch::number {value what sample} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "sample $sample gives $what as '$value', not a number"
+    }
+    if {$value <= 0} {
+        error "sample $sample gives $what as $value A, not a positive current"
+    }
+    return $value
+}
+
+# every sample's IDAC at each code and its fingers' currents, in order
+proc kuntrim::dac_mismatch::read_log {text samples} {
+    variable codes
+    variable coarse
+    variable units
+    variable refused
+    foreach pattern [concat $kuntrim::reference::errors $refused] {
+        if {[regexp $pattern $text line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+
+    set found {}
+    set sample 0
+    set pending ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "sample"} {
+            if {$pending ne ""} {
+                error "sample $sample has no current of $pending"
+            }
+            incr sample
+            dict set found $sample {}
+            continue
+        }
+        if {$sample == 0} {
+            continue
+        }
+        if {[regexp {^(finger|unit) (\S+)$} $line -> kind name]} {
+            if {$pending ne ""} {
+                error "sample $sample has no current of $pending"
+            }
+            set pending "$kind $name"
+            continue
+        }
+        if {[regexp {^ids\s+(\S+)$} $line -> value]} {
+            if {$pending eq ""} {
+                error "sample $sample prints a current that no finger line names"
+            }
+            set key $pending
+            set pending ""
+        } elseif {[regexp {^(idac_\d+)\s*=\s*(.*)$} $line -> key value]} {
+            if {$pending ne ""} {
+                error "sample $sample has no current of $pending"
+            }
+        } else {
+            continue
+        }
+        if {[dict exists $found $sample $key]} {
+            error "sample $sample prints $key twice"
+        }
+        dict set found $sample $key [number $value $key $sample]
+    }
+    if {$pending ne ""} {
+        error "sample $sample has no current of $pending"
+    }
+
+    if {$sample != $samples} {
+        error "the log holds $sample samples, not $samples"
+    }
+    set names {}
+    foreach code $codes {
+        lappend names idac_$code
+    }
+    foreach name $coarse {
+        lappend names "finger $name"
+    }
+    foreach name $units {
+        lappend names "unit $name"
+    }
+    set values {}
+    dict for {sample read} $found {
+        foreach name $names {
+            if {![dict exists $read $name]} {
+                error "sample $sample lacks $name"
+            }
+        }
+        if {[dict size $read] != [llength $names]} {
+            error "sample $sample prints currents of fingers that the bench does not know"
+        }
+        lappend values $read
+    }
+    return $values
+}
+
+# the fingers into VN add up to IDAC and the unit fingers to the splitter's coarse finger,
+# which catches a current read from the wrong device
+proc kuntrim::dac_mismatch::check_sums {values} {
+    variable into_vn
+    variable units
+    variable sum_tolerance
+    set sample 0
+    foreach read $values {
+        incr sample
+        foreach {total names whole} [list \
+                [dict get $read idac_127] $into_vn "IDAC at code 127" \
+                [dict get $read "finger xmcs"] $units "the current of XMCS"] {
+            set sum 0.0
+            foreach name $names {
+                set kind [expr {$name in $units ? "unit" : "finger"}]
+                set sum [expr {$sum + [dict get $read "$kind $name"]}]
+            }
+            if {abs($sum / $total - 1.0) > $sum_tolerance} {
+                error [format "sample %d: the fingers add up to %.6g A against %s of %.6g A" \
+                    $sample $sum $whole $total]
+            }
+        }
+    }
+}
+
+proc kuntrim::dac_mismatch::mean {list} {
+    set sum 0.0
+    foreach value $list {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $list]}]
+}
+
+proc kuntrim::dac_mismatch::sigma {list} {
+    if {[llength $list] < 2} {
+        error "no spread from [llength $list] samples"
+    }
+    set average [mean $list]
+    set sum 0.0
+    foreach value $list {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $list] - 1))}]
+}
+
+# the least value and its sample, the first of equal ones
+proc kuntrim::dac_mismatch::least {list} {
+    set numbered {}
+    set sample 0
+    foreach value $list {
+        dict set numbered [incr sample] $value
+    }
+    return [kuntrim::worst $numbered lowest]
+}
+
+# each sample's step from code a to code b in its own units, (IDAC(127) - IDAC(0)) / 127
+proc kuntrim::dac_mismatch::step_values {values from to} {
+    set result {}
+    foreach read $values {
+        set unit [expr {([dict get $read idac_127] - [dict get $read idac_0]) / 127.0}]
+        if {$unit <= 0} {
+            error "a sample's unit of $unit A is not positive"
+        }
+        lappend result [expr {([dict get $read idac_$to] - [dict get $read idac_$from]) / $unit}]
+    }
+    return $result
+}
+
+# sigma in % of a finger against the others of its group in the same sample. The
+# group's mean takes out IREF and the splitter's own error, and leaves each finger
+# 1 - 1/N of its variance, which the estimate gives back.
+proc kuntrim::dac_mismatch::finger_sigma_pct {values kind names} {
+    set count [llength $names]
+    set ratios {}
+    foreach read $values {
+        set sum 0.0
+        foreach name $names {
+            set sum [expr {$sum + [dict get $read "$kind $name"]}]
+        }
+        foreach name $names {
+            dict lappend ratios $name [expr {[dict get $read "$kind $name"] * $count / $sum}]
+        }
+    }
+    set squares 0.0
+    set freedom 0
+    foreach name $names {
+        set list [dict get $ratios $name]
+        set average [mean $list]
+        foreach value $list {
+            set squares [expr {$squares + ($value / $average - 1.0) ** 2}]
+        }
+        incr freedom [expr {[llength $list] - 1}]
+    }
+    return [expr {100.0 * sqrt($squares / $freedom * $count / ($count - 1.0))}]
+}
+
+# sigma in % of each finger's current as read, IREF's spread included
+proc kuntrim::dac_mismatch::current_sigma_pct {values kind names} {
+    set squares 0.0
+    set freedom 0
+    foreach name $names {
+        set list {}
+        foreach read $values {
+            lappend list [dict get $read "$kind $name"]
+        }
+        set average [mean $list]
+        foreach value $list {
+            set squares [expr {$squares + ($value / $average - 1.0) ** 2}]
+        }
+        incr freedom [expr {[llength $list] - 1}]
+    }
+    return [expr {100.0 * sqrt($squares / $freedom)}]
+}
+
+# the mean current in units of the splitter's coarse finger and of the others,
+# which sets the mean of every carry of bit 3
+proc kuntrim::dac_mismatch::splitter_units {values} {
+    variable coarse
+    set own {}
+    set others {}
+    foreach read $values {
+        set unit [expr {([dict get $read idac_127] - [dict get $read idac_0]) / 127.0}]
+        lappend own [expr {[dict get $read {finger xmcs}] / $unit}]
+        foreach name $coarse {
+            if {$name ne "xmcs"} {
+                lappend others [expr {[dict get $read "finger $name"] / $unit}]
+            }
+        }
+    }
+    return [list [mean $own] [mean $others]]
+}
+
+# sigma of a carry in units from the coarse and unit fingers' sigmas in %. A coarse
+# finger is 8 units and every coarse finger that turns is independent. The u unit
+# fingers that leave VN carry u/8 of the splitter's coarse finger, and their share
+# errs by ((8 - u) times the sum of their own errors less u times the others') / 64 of it.
+proc kuntrim::dac_mismatch::hand_sigma {from to coarse_pct unit_pct} {
+    foreach code [list $from $to] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+            error "code '$code' is not in 0..127"
+        }
+    }
+    if {$to & 7} {
+        error "the estimate takes steps to a code whose three low bits are 0, not $to"
+    }
+    set turned 0
+    for {set bit 3} {$bit <= 6} {incr bit} {
+        if {(($from >> $bit) & 1) != (($to >> $bit) & 1)} {
+            incr turned [expr {1 << ($bit - 3)}]
+        }
+    }
+    set leaving [expr {$from & 7}]
+    set coarse [expr {$coarse_pct / 100.0}]
+    set unit [expr {$unit_pct / 100.0}]
+    return [expr {sqrt(64.0 * $coarse ** 2 * ($turned + $leaving ** 2 / 64.0)
+        + $leaving * (8 - $leaving) / 8.0 * $unit ** 2)}]
+}
+
+# the carry must keep least_margin sigmas above a zero step
+proc kuntrim::dac_mismatch::check_carry {mean sigma} {
+    variable least_margin
+    if {$sigma <= 0} {
+        error "the carry's sigma of $sigma units gives no margin"
+    }
+    set margin [expr {$mean / $sigma}]
+    if {$margin < $least_margin} {
+        error [format "the carry 63->64 keeps %.2f sigmas, less than %g" $margin $least_margin]
+    }
+    return $margin
+}
+
+# steps, finger sigmas and the carry's margin
+proc kuntrim::dac_mismatch::figures {values} {
+    variable steps
+    variable coarse
+    variable units
+    check_sums $values
+    set result [dict create samples [llength $values]]
+    dict set result coarse_pct [finger_sigma_pct $values finger $coarse]
+    dict set result unit_pct [finger_sigma_pct $values unit $units]
+    dict set result coarse_current_pct [current_sigma_pct $values finger $coarse]
+    dict set result unit_current_pct [current_sigma_pct $values unit $units]
+    foreach pair $steps {
+        lassign $pair from to
+        set list [step_values $values $from $to]
+        lassign [least $list] sample low
+        set below 0
+        foreach value $list {
+            if {$value < 0} {
+                incr below
+            }
+        }
+        dict set result $from->$to [dict create mean [mean $list] sigma [sigma $list] \
+            least $low least_sample $sample below $below \
+            hand [hand_sigma $from $to [dict get $result coarse_pct] [dict get $result unit_pct]]]
+    }
+    lassign [splitter_units $values] own others
+    dict set result splitter_units $own
+    dict set result coarse_units $others
+    set carry [dict get $result 63->64]
+    dict set result margin [expr {[dict get $carry mean] / [dict get $carry sigma]}]
+    return $result
+}
+
+proc kuntrim::dac_mismatch::report {figures seed corner} {
+    variable steps
+    set lines [list [format "%d samples from seed %d at %s" [dict get $figures samples] $seed $corner]]
+    lappend lines [format "%-8s %8s %8s %8s %8s %7s %8s" step mean sigma hand least sample "below 0"]
+    foreach pair $steps {
+        set step [join $pair ->]
+        set row [dict get $figures $step]
+        lappend lines [format "%-8s %8.4f %8.4f %8.4f %8.4f %7d %8d" $step [dict get $row mean] \
+            [dict get $row sigma] [dict get $row hand] [dict get $row least] \
+            [dict get $row least_sample] [dict get $row below]]
+    }
+    lappend lines [format "coarse finger sigma %.3f %%, unit finger sigma %.3f %%, each against its group" \
+        [dict get $figures coarse_pct] [dict get $figures unit_pct]]
+    lappend lines [format "coarse finger current sigma %.3f %%, unit finger current sigma %.3f %%, as read" \
+        [dict get $figures coarse_current_pct] [dict get $figures unit_current_pct]]
+    lappend lines [format "XMCS carries %.4f units, the other coarse fingers %.4f units" \
+        [dict get $figures splitter_units] [dict get $figures coarse_units]]
+    lappend lines [format "carry 63->64 mean/sigma %.2f" [dict get $figures margin]]
+    return [join $lines \n]
+}
+
+# deck, ngspice run and figures
+proc kuntrim::dac_mismatch::run {folder spec_path corner samples netlists} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set spec [kuntrim::spec::load $spec_path]
+    set seed [dict get $spec sweep seed]
+    set conditions [kuntrim::spec::corner $spec $corner]
+    file delete -force $folder
+    kuntrim::ngspice::prepare $folder ihp-sg13g2 $netlists
+    set local [lmap path $netlists {file tail $path}]
+    kuntrim::reference::write_file [file join $folder dac_mismatch.sp] \
+        [deck $corner $conditions $seed $samples $local]
+
+    # without line buffering the notes on stderr land inside the lines that show prints
+    variable seconds_start
+    variable seconds_per_sample
+    set limit [expr {$seconds_start + $seconds_per_sample * $samples}]
+    set command {cd "$1" && exec timeout "$2" stdbuf -oL ngspice -b dac_mismatch.sp >dac_mismatch.log 2>&1}
+    set failed [catch {exec env PDK=ihp-sg13g2 sh -c $command sh $folder $limit} message options]
+    set log [file join $folder dac_mismatch.log]
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            error "ngspice ran longer than $limit s; see $log"
+        }
+        error "ngspice failed ([lindex [split [string trim $message] \n] end]); see $log"
+    }
+    set values [read_log [kuntrim::reference::read_file $log] $samples]
+    return [list $seed [figures $values]]
+}

@@ -1,0 +1,173 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set make [auto_execok make]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+source [file join $root benches seed_rule.tcl]
+namespace path ::kuntrim::dac_mismatch
+
+set log [viewFile dac_mismatch_run.txt [file join $root tests cases]]
+
+# the log with the nth match of a line replaced
+proc edited {pattern replacement {nth 1}} {
+    set lines [split $::log \n]
+    set indices [lsearch -all -regexp $lines $pattern]
+    if {[llength $indices] < $nth} {
+        error "the log has no match $nth of $pattern"
+    }
+    set index [lindex $indices $nth-1]
+    if {$replacement eq ""} {
+        set lines [lreplace $lines $index $index]
+    } else {
+        lset lines $index $replacement
+    }
+    join $lines \n
+}
+
+# the ids line that follows the nth line naming a finger
+proc ids_line {name {nth 1}} {
+    set lines [split $::log \n]
+    set start [lindex [lsearch -all -exact $lines $name] $nth-1]
+    return [expr {$start + [lsearch -regexp [lrange $lines $start end] {^\s*ids\s}]}]
+}
+
+# the log of five samples
+
+test dac-mismatch-1 {five samples of IDAC and 33 fingers each} {
+    set values [read_log $log 5]
+    list [llength $values] [dict size [lindex $values 0]] [dict get [lindex $values 0] idac_127] \
+        [dict get [lindex $values 0] {finger xmc3}] [dict get [lindex $values 4] {unit xf3}]
+} {5 41 8.2374368981e-06 3.45985e-07 4.28241e-08}
+
+test dac-mismatch-2 {the figures of the log are those that its run printed} {
+    set figures [figures [read_log $log 5]]
+    set carry [dict get $figures 63->64]
+    format "%.4f %.4f %.4f %.4f %d %.2f %.3f %.3f" [dict get $carry mean] [dict get $carry sigma] \
+        [dict get $carry hand] [dict get $carry least] [dict get $carry least_sample] \
+        [dict get $figures margin] [dict get $figures coarse_pct] [dict get $figures unit_pct]
+} {1.1271 0.1560 0.1110 0.9583 3 7.23 0.348 1.059}
+
+test dac-mismatch-3 {a sample without IDAC at code 63 is refused} -body {
+    read_log [edited {^idac_63 = } "" 3] 5
+} -returnCodes error -result {sample 3 lacks idac_63}
+
+test dac-mismatch-4 {a finger without its current is refused} -body {
+    set lines [split $log \n]
+    read_log [join [lreplace $lines [ids_line {finger xmc3}] [ids_line {finger xmc3}]] \n] 5
+} -returnCodes error -result {sample 1 has no current of finger xmc3}
+
+test dac-mismatch-5 {a log short of a sample is refused} -body {
+    read_log $log 6
+} -returnCodes error -result {the log holds 5 samples, not 6}
+
+test dac-mismatch-6 {a garbled IDAC is refused} -body {
+    read_log [edited {^idac_0 = } "idac_0 = 2.76041l4377e-06"] 5
+} -returnCodes error -result {sample 1 gives idac_0 as '2.76041l4377e-06', not a number}
+
+test dac-mismatch-7 {a garbled finger current is refused} -body {
+    set lines [split $log \n]
+    lset lines [ids_line {finger xmc3} 2] "        ids           3.45985e-O7"
+    read_log [join $lines \n] 5
+} -returnCodes error -result {sample 2 gives finger xmc3 as '3.45985e-O7', not a number}
+
+test dac-mismatch-8 {an error line of ngspice is refused} -body {
+    read_log [edited {^idac_7 = } "Error: no such device or model name n.xdac.xmc6"] 5
+} -returnCodes error -match glob -result {ngspice: Error: no such device*}
+
+test dac-mismatch-9 {a finger that show does not find is refused} -body {
+    read_log [edited {^\s*ids\s} "No matching instances or models"] 5
+} -returnCodes error -match glob -result {ngspice: No matching instances*}
+
+test dac-mismatch-10 {a unit finger's current read for XMC3 breaks the sum into VN} -body {
+    set values [read_log $log 5]
+    lset values 1 [dict replace [lindex $values 1] {finger xmc3} [dict get [lindex $values 1] {unit xf3}]]
+    figures $values
+} -returnCodes error -match glob -result {sample 2: the fingers add up to * against IDAC at code 127 *}
+
+test dac-mismatch-11 {a coarse finger's current read for XF3 breaks the splitter's sum} -body {
+    set values [read_log $log 5]
+    lset values 2 [dict replace [lindex $values 2] {unit xf3} [dict get [lindex $values 2] {finger xmc3}]]
+    figures $values
+} -returnCodes error -match glob -result {sample 3: the fingers add up to * against the current of XMCS *}
+
+# the carry's margin
+
+test dac-mismatch-12 {a carry of 3.99 sigmas fails} -body {
+    check_carry 0.399 0.1
+} -returnCodes error -result {the carry 63->64 keeps 3.99 sigmas, less than 4}
+
+test dac-mismatch-13 {a carry of 4.01 sigmas passes} {
+    format %.2f [check_carry 0.401 0.1]
+} 4.01
+
+# the least step
+
+test dac-mismatch-14 {the lower step second} {
+    least {1.05 0.97 1.10}
+} {2 0.97}
+
+test dac-mismatch-15 {the lower step first} {
+    least {0.97 1.05 1.10}
+} {1 0.97}
+
+# finger sigma against its group
+
+test dac-mismatch-16 {two fingers 1 % apart give 2 %, whatever the current of the sample} {
+    set values [list {{finger a} 1.01 {finger b} 0.99} {{finger a} 1.485 {finger b} 1.515}]
+    format %.4f [finger_sigma_pct $values finger {a b}]
+} 2.0000
+
+# the hand estimate at s_c = 0.3 % and s_f = 1.2 %, where the unit fingers add
+# 7/8 x 1.2e-4 = 1.26e-4 to each variance
+#   7->8:   64 x 9e-6 x (1 + 49/64)     = 1.017e-3, sqrt(1.143e-3) = 0.03381
+#   15->16: 64 x 9e-6 x (3 + 49/64)     = 2.169e-3, sqrt(2.295e-3) = 0.04791
+#   63->64: 64 x 9e-6 x (15 + 49/64)    = 9.081e-3, sqrt(9.207e-3) = 0.09595
+
+test dac-mismatch-17 {the hand estimate of the three steps} {
+    lmap pair {{7 8} {15 16} {63 64}} {
+        format %.5f [hand_sigma {*}$pair 0.3 1.2]
+    }
+} {0.03381 0.04791 0.09595}
+
+test dac-mismatch-18 {the estimate takes no step to a code with low bits} -body {
+    hand_sigma 62 63 0.3 1.2
+} -returnCodes error -match glob -result {*three low bits are 0, not 63}
+
+# the deck and the bench
+
+test dac-mismatch-19 {the deck keeps the seed rule} {
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    seed_rule [kuntrim::dac_mismatch::deck tt_27 [kuntrim::spec::corner $spec tt_27] \
+        [dict get $spec sweep seed] 200 {bias_ref.spice dac.spice}]
+} {}
+
+test dac-mismatch-20 {two runs of five samples print the same figures} -body {
+    set runs {}
+    foreach folder {dac_mismatch_a dac_mismatch_b} {
+        lappend runs [exec $make -s -C $root dac-mismatch DAC_SAMPLES=5 DAC_MISMATCH_DIR=build/tests/$folder 2>@1]
+    }
+    list [expr {[lindex $runs 0] eq [lindex $runs 1]}] [lindex [split [lindex $runs 0] \n] 0]
+} -result {1 {5 samples from seed 7 at tt_27}}
+
+test dac-mismatch-21 {the bench fails on one sample} -body {
+    exec tclsh [file join $root benches dac_mismatch.tcl] [file join $root build tests dac_mismatch_one] 1
+} -returnCodes error -result {dac_mismatch: samples must be an integer of at least 2, not '1'}
+
+test dac-mismatch-22 {a run past its time limit fails} -body {
+    set kuntrim::dac_mismatch::seconds_start 1
+    set kuntrim::dac_mismatch::seconds_per_sample 0
+    kuntrim::dac_mismatch::run [file join $root build tests dac_mismatch_slow] \
+        [file join $root spec trim_osc.tcl] tt_27 5 \
+        [lmap cell {bias_ref dac} {file join $root build netlist $cell.spice}]
+} -cleanup {
+    set kuntrim::dac_mismatch::seconds_start 60
+    set kuntrim::dac_mismatch::seconds_per_sample 10
+} -returnCodes error -match glob -result {ngspice ran longer than 1 s*}
+
+foreach folder {dac_mismatch_one dac_mismatch_slow dac_mismatch_a dac_mismatch_b} {
+    file delete -force [file join $root build tests $folder]
+}
+
+cleanupTests

@@ -16,8 +16,10 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
 
 `make netlist` writes the netlists of every cell and of the top cell trim_osc, and `make layout`
 the layouts drawn so far. `make unit-mismatch` runs the fixed-seed
-Monte Carlo of the DAC unit (doc/monte_carlo.rst). `make lut` runs `kuntrim characterize`, the
-device, rppd and mismatch sweeps, into build/lut (`JOBS=N` limits the ngspice runs at once),
+Monte Carlo of the DAC unit (doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and
+the DAC with the steps at the carries (doc/dac_mismatch.rst). `make lut` runs `kuntrim
+characterize`, the device, rppd and mismatch sweeps, into build/lut (`JOBS=N` limits the
+ngspice runs at once),
 `make spread` prints the frequency spread and the base leg, and `make spread-table` rewrites
 doc/spread_table.rst. `make size` runs
 `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics, and `make
