@@ -12,7 +12,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch clock-fine block-cost test test-unit test-worst signoff clean
+.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost test test-unit test-worst signoff clean
 
 all: netlist layout
 
@@ -104,6 +104,13 @@ CORE ?=
 
 block-cost: netlist
 	$(if $(CORE),taskset -c $(CORE)) tclsh benches/block_cost.tcl
+
+# bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
+DAC_MISMATCH_DIR ?= build/dac_mismatch
+DAC_SAMPLES ?= 200
+
+dac-mismatch: tools build/netlist/bias_ref.spice build/netlist/dac.spice
+	tclsh benches/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)
 
 test: test-unit signoff
 

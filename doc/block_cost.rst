@@ -49,13 +49,18 @@ bias_ref has ng=30. Other simulations ran on the remaining cores during the run.
 Netlist               Commit  Transistors Instances CPU s  Periods CPU s a period
 ===================== ======= =========== ========= ====== ======= ==============
 Before the DAC redraw 0340deb 314         217       116.1  42      2.76
-After the DAC redraw
+After the DAC redraw  fbacb1b 137         137       75.5   41      1.84
 ===================== ======= =========== ========= ====== ======= ==============
 
-A second run of the same command gave 120.8 s, or 2.88 s a period, so the CPU time spreads by
-about 4 % from run to run. The row after the redraw is filled from the same command on the
-redrawn netlist.
+A second run of the same command before the redraw gave 120.8 s, or 2.88 s a period, so the CPU
+time spreads by about 4 % from run to run. The run after the redraw is ``make block-cost
+CORE=7`` on commit fbacb1b, whose netlists are those of e574b30, with other simulations on the
+remaining cores. Its DAC has 56 transistors, each coarse finger and unit finger an instance of
+its own, and the PB diode three coarse fingers, so every device has ng=1 and the counts agree.
 
-doc/ring_bench.rst budgets the block at 0.4 s a ring period for at most 200 devices. The
-schematic netlist already holds 217 device instances, and a ring period costs about seven
-times that budget.
+The two-range DAC took 177 transistors out of the block and a third of the CPU time of a ring
+period. The plan expected 1.3 to 1.7 s a ring period for about 150 transistors, and the block
+costs 1.84 s with 137. The figure counts the CPU time from EN rising, so the start-up of the
+reference and of IDAC before the ring's first edge, about 3.5 us of the 18 us, is spread over
+the 41 periods. doc/ring_bench.rst budgets the block at 0.4 s a ring period for at most 200
+devices, and the block still costs about four and a half times that budget.

@@ -380,8 +380,11 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        CLK by more than 0.1 % (tests ring-1 to ring-3 of tests/clock.test, the last a divider
        that counts to three), and it held the ring at twice CLK at the nine corners
        (doc/trim_osc.rst). The plan's options alone did not hold the whole drawn block, and the
-       frequency deck adds KLU and reltol=1e-4 (doc/trim_osc.rst). The unit test against a
-       0.1 ns run waits for the DAC's two ranges, which change the netlist it would hold.
+       frequency deck adds KLU and reltol=1e-4 (doc/trim_osc.rst). tests/clock_fine.test runs
+       the 4 ns deck at tt_27 and code 44 and holds CLK within 0.2 % of
+       tests/cases/clock/fine_tt_27.txt, a 0.1 ns run of the same netlist that ``make
+       clock-fine`` writes with the netlist's hash, and fails when the netlist or the options
+       no longer match it.
    * - 22
      - The extracted block with 127 unit fingers, a base leg of 69 and a PB diode of 30 holds
        about 320 transistors, and at 2.3 s of one core per ring period for 224 transistors the
@@ -390,9 +393,11 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - A DAC of two ranges with about 55 transistors, codes 0 and 127 only at Monte Carlo
        samples, the monotonic figure from the DC sweep and its slope, and the binding resistor
        samples outside CI.
-     - Not built yet: the DAC's two ranges. The schematic of trim_osc holds 217 transistors,
-       and its frequency bench takes about 123 s of one core per corner (doc/trim_osc.rst).
-       CI's step times on 2 cores are in doc/ci.rst.
+     - The DAC has two ranges and 56 transistors (doc/reference.rst). ``make block-cost``
+       counts 137 transistors in the schematic of trim_osc against 314 before, and 1.84 s of
+       one core per ring period against 2.76 s (doc/block_cost.rst), above the plan's 1.3 to
+       1.7 s. The extracted block, the sweep's samples and the resistor samples are not built
+       yet. CI's step times on 2 cores are in doc/ci.rst.
    * - 23
      - Faults run two at a time on one core each, a residual fault with a window search widens
        at every corner, and worst_swap ran the whole unit suite (316 s of an 8-minute CI).
@@ -464,8 +469,10 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - minor
      - Corrected with the two-range DAC, whose carry spread kuntrim reads from Monte Carlo
        runs.
-     - Not built yet: ``make dac-mismatch`` and the monotonic_mc row (the DAC's two ranges,
-       trim_osc:spec:monotonic_mc).
+     - ``make dac-mismatch`` gives the carry from 63 to 64 a sigma of 0.093 units over 200
+       samples at tt_27, 11.4 sigmas, against a hand estimate of 0.099 units from the fingers'
+       own sigmas (doc/dac_mismatch.rst). The monotonic_mc row waits for the sweep bench
+       (trim_osc:spec:monotonic_mc).
    * - 29
      - An NMOS copy mirror between a coarse and a fine gate bus runs at 272 nA in weak
        inversion at L = 4 um, where its current rises 25 to 30 %/V with VDS, and its gain
@@ -473,34 +480,44 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - serious
      - No mirror between two buses. One coarse finger feeds a splitter of eight fine fingers
        with a common source and gate, and every output is steered to VN or to a dump.
-     - Not built yet: the operating point at the nine corners that holds every carry into a
-       coarse bit at 0.9 units or more (the DAC's two ranges). The present DAC of unit fingers
-       on one bus carries 0.96 to 1.00 units from code 63 to 64 (doc/reference.rst).
+     - The DAC's splitter (doc/reference.rst). The reference bench reads IDAC at codes 0, 7,
+       8, 15, 16, 63, 64 and 127, and the project's row dac_carry holds every carry into a
+       coarse bit at 0.9 units or more. On the schematic the carries are 1.038 to 1.097 units
+       at the nine corners (carry-hand and carry-1 to carry-4 of tests/reference.test). The
+       row waits for the layout of bias_ref and dac.
    * - 30
      - A coarse finger of 0.5 um by 15 um at 272 nA has 0.72 to 0.89 % of current mismatch,
        and with an NMOS mirror pair the carry from 63 to 64 spreads 0.34 to 0.52 units, so
        about 45 % of samples fail monotonic_mc.
      - serious
      - Coarse fingers of 4 um by 15 um at the fine unit's current density, about 0.36 %.
-     - Not built yet: ``make dac-mismatch`` and the monotonic_mc row (the DAC's two ranges).
+     - Coarse fingers of 4 um by 15 um. ``kuntrim size`` reads the coarse finger's sigma from
+       a 40-sample run of the kit's mismatch models (0.294 %) and the unit's from the lookup's
+       mismatch table, and refuses fingers whose carry keeps fewer than carry_sigmas of the
+       specification (size-26 to size-28 of tests/size.test). ``make dac-mismatch`` gave
+       0.309 % and 1.166 % for the fingers and 11.4 sigmas for the carry from 63 to 64. The
+       monotonic_mc row waits for the sweep bench.
    * - 31
      - With the mirror's error left in, the LSB at code 0 grows to 1.68 % at ff_125, and a 7 to
        8 step reaches 1.9 units at two sigmas.
      - serious
      - The splitter and the 4 um coarse fingers bring the half step back to about 0.76 %.
-     - Not built yet: the residual row (trim bench) and the carries at the nine corners (the
-       DAC's two ranges).
+     - The carries at the nine corners are 1.038 to 1.097 units (doc/reference.rst), and
+       the steps from 7 to 8 spread 0.033 units at tt_27 (doc/dac_mismatch.rst). The residual
+       row waits for the trim bench.
    * - 32
      - Halving the shared coarse finger in the planted MSB fault also halves the PB diode and
        the splitter's finger, so the ratio cancels and nothing fails.
      - minor
      - The MSB's fingers have a sizes entry of their own, which the patch changes.
-     - Not built yet: the msb_half_width fault (kuntrim:fault_msb_leg).
+     - The MSB's fingers are MC6[7:0] in sizes/trim_osc.tcl, an entry of their own. The
+       msb_half_width fault is not built yet (kuntrim:fault_msb_leg).
    * - 33
      - The coarse gate bus of 4 um fingers holds about 17 pF and may take about 15 us to
        settle after EN rises, 45 ring periods of start-up.
      - minor
      - The startup bench prices it, and the CI budget counts start-ups of 30 to 50 ring
        periods.
-     - Not built yet: the startup bench. With the present DAC the reference bench's IDAC
-       settles 7.2 to 9.7 us after EN rises (doc/reference.rst).
+     - Not built yet: the startup bench. With the coarse fingers the reference bench's IDAC
+       settles 8.9 to 11.7 us after EN rises, and CLK's first edge comes 3.2 to 4.0 us after
+       it (doc/reference.rst, doc/trim_osc.rst).

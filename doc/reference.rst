@@ -6,7 +6,7 @@ bias_ref makes the current IREF = rho VDD / R that biases the trim DAC. Four rhi
 1.2 V. A PMOS switch of 2 um by 0.13 um connects the divider to VDD while EN is high. A two-stage
 OTA forces the tap voltage onto VR, across an rppd resistor of 0.5 um by 577 um, through an NMOS
 follower of 4 um by 1 um. The follower's drain current is IREF, about 1.02 uA at 27 C with
-res_typ, and it flows from the PMOS diode on PB, which has 30 fingers of the DAC unit.
+res_typ, and it flows from the PMOS diode on PB, three coarse fingers of the DAC (24 units).
 
 The OTA has a PMOS input pair of 0.5 um by 4 um. The device on the diode side of the NMOS mirror
 takes VR, and the one on the output side, node X, takes the tap. The second stage is an NMOS
@@ -42,11 +42,38 @@ In runs of the bench outside signoff, the earlier 14 um capacitor with the 200 u
 60.0 degrees at ff_125 with res_bcs and 58.5 degrees there at 1.08 V, and a 250 um resistor
 fell to 27 degrees at ff_m40 with res_wcs. These runs were not kept.
 
-The DAC copies IREF from PB. A base leg of 69 unit fingers (w = 34.5 um, ng = 69, l = 15 um)
-feeds VN directly. The 127 code units, each a PMOS of 0.5 um by 15 um, sit in binary groups whose
-drains reach VN through NMOS switches of 0.5 um by 0.5 um gated by TRIM[6:0]. IDAC, the current
-into the NMOS diode on VN (4 um by 2 um), is B + n units at code n with B = 69. An NMOS copy of
-1 um by 2 um feeds the PMOS diode on VP (3 um by 2 um). Every size is in sizes/trim_osc.tcl.
+The DAC copies IREF from PB in two ranges. A coarse finger is a PMOS of 4 um by 15 um, eight
+unit fingers side by side, so it runs at the unit finger's current density and carries eight
+units. The base leg is eight coarse fingers (B = 64) with their drains on VN, and bits 3 to 6 are
+1, 2, 4 and 8 coarse fingers whose drains meet at a node of their own and reach VN through an
+NMOS switch of 0.5 um by 0.5 um gated by the bit. The three low bits come from one more coarse
+finger, XMCS, whose drain SP is the common source of eight unit fingers of 0.5 um by 15 um
+(dac_unit, with the body on SP) on a common gate VS. Bit 0 takes one of their outputs, bit 1 two
+and bit 2 four, and the eighth always goes to a dump node. Each bit's output is steered either to
+VN or to the dump by a pair of NMOS switches of 0.5 um by 0.5 um, one gated by the bit and one by
+its inverse, so no output is ever left open to push its share onto the others. An NMOS diode of
+0.5 um by 4 um holds the dump near VN. The ratio of a unit finger to a coarse finger is set by
+the matching of the eight splitter fingers alone, with no mirror between two gate buses.
+
+VS keeps XMCS and the splitter's fingers in saturation. One more coarse finger, XMCB, feeds an
+NMOS diode of 1 um by 4 um, which a second NMOS of the same size copies into a PMOS diode of
+0.5 um by 15 um from VDD. That diode runs at eight times the density of a coarse finger, so VS
+sits one VSG of the weaker diode below VDD and SP about one VSG of the splitter above VS: the
+drop across XMCS follows the difference of the two VSG and does not move with the supply, and
+the supply's change falls across the splitter, whose drain sits at VN near 0.3 V. ``kuntrim size``
+draws this diode as the candidate of the specification's ``splitter bias`` list that leaves the
+most headroom over the 27 crossings at both codes 0 and 127 and both 1.2 V and 0.9 VDD, in
+operating points of bias_ref and the dac. It took 0.5 um by 15 um, with 96.3 mV left on XMCS at
+ss_m40 with res_wcs at 0.9 VDD. The candidates of 1 um and 2 um width left 1.1 mV and -91.2 mV,
+because VS then rises far enough to push XMCS out of saturation. A gate bias from an NMOS diode
+to ground, tried in scratch decks that were not kept, held 61 mV at 1.2 V but fell below zero at
+0.9 VDD at ss_m40, because the drop across XMCS then took the supply's whole change.
+
+IDAC, the current into the NMOS diode on VN (4 um by 2 um), is B + n units at code n with
+B = 64. An NMOS copy of 1 um by 2 um feeds the PMOS diode on VP (3 um by 2 um). The DAC holds
+56 transistors, against 206 before the two ranges (127 unit fingers, a base leg of 69 fingers,
+seven switches and three diodes). Every size is in sizes/trim_osc.tcl, where
+the MSB's eight fingers have an entry of their own (MC6[7:0]).
 
 Bench
 -----
@@ -56,9 +83,13 @@ kuntrim/lib/reference.tcl. At each corner it writes its own decks in the run fol
 includes signoff's header and netlist and instantiates bias_ref and dac on a shared PB, with EN
 and the seven TRIM inputs driven by sources at 0 V or VDD.
 
-The first deck runs operating points at codes 127, 0, 63 and 64 with EN high. The unit current
-is the drain current of XU0's device at code 127, and IDAC and the base leg's current are
-divided by it. Every current the bench reads must be positive, or the run fails.
+The first deck runs operating points with EN high at code 127 and then at codes 0, 7, 8, 15, 16,
+63 and 64, on both sides of every carry into a coarse bit. The unit is the mean step of IDAC from
+code 0 to code 127, (IDAC(127) - IDAC(0)) / 127, and IDAC at each code is divided by it. At code
+0 only the base leg reaches VN, so IDAC(0) in units is the base leg's figure. The carry figure
+carry_units is the least of the three steps into codes 8, 16 and 64 in units, and a note names
+its code. Every current the bench reads must be positive and IDAC must rise from code 0 to code
+127, or the run fails. The project's row dac_carry holds the carry at 0.9 units or more.
 
 IREF at res_bcs and res_wcs comes from two more operating points. signoff's header already loads
 cornerRES.lib at res_typ, and a second .lib line for rppd stops ngspice, so
@@ -67,13 +98,17 @@ rhigh takes its section from the same line, so the divider, the nulling resistor
 together in each copy.
 
 Each of the three operating points also prints VDS minus VDSAT of the eight OTA devices in
-saturation (XMBIAS, XMTAIL, XMINF, XMINR, XMLD, XMLO, XMGAIN and XMLOAD). The headroom figure is
-the least of the 24 in mV, and a note names its device and section. The four NMOS limiters work
-in their linear region and are left out.
+saturation (XMBIAS, XMTAIL, XMINF, XMINR, XMLD, XMLO, XMGAIN and XMLOAD) at code 127, and of the
+splitter's coarse finger XMCS and two of its unit fingers, XF0 on the VN side and XF3 on the
+dump's side, at codes 0 and 127. The headroom figure is the least of the 42 in mV, and a note
+names its device, code and section. The four NMOS limiters work in their linear region and are
+left out.
 
-The delay equations, on the drawn sizes of sizes/trim_osc.tcl, give IDAC in units as B + n at
-code n, and the bench prints the largest difference from the measured IDAC at codes 0, 63, 64
-and 127, with a note naming its code.
+The delay equations, on the drawn sizes of sizes/trim_osc.tcl, give IDAC at each of the eight
+codes, which the bench divides by the equations' own mean step as it does the measured one. It
+prints the largest difference from the measured IDAC in units, with a note naming its code. The
+equations take the coarse fingers at VDS = VDD - VN and the splitter's coarse finger at the
+splitter's common source, which they solve from VS and the unit fingers.
 
 Two ac runs use a copy of the netlist in which one gate of bias_ref is opened. A 1 GH inductor
 joins the gate to its net, which keeps the operating point, and a 1 F capacitor from an ac
@@ -101,124 +136,145 @@ Results
 -------
 
 Command: ``signoff sim signoff/trim_osc.toml reference --schematic``, which runs the nine
-corners, on the schematic netlists of commit 1c1fb6c. The run took 46 s of wall time on eight
+corners, on the schematic netlists of commit e574b30. The run took 27 s of wall time on eight
 cores. bias_ref and dac have no layout yet, so no figure here is from an extracted netlist.
 
 ====== ======= ======= ======= ========= ========= ========= =======
 Corner IREF uA                 Predicted uA                  Error %
 ------ ----------------------- ----------------------------- -------
-\      res_typ res_bcs res_wcs res_typ   res_bcs   res_wcs
+\      typ     bcs     wcs     typ       bcs       wcs
 ====== ======= ======= ======= ========= ========= ========= =======
 tt_27  1.0235  1.1371  0.9306  1.0234    1.1370    0.9304    0.022
-tt_m40 1.0335  1.1482  0.9396  1.0333    1.1480    0.9394    0.031
-tt_125 1.0028  1.1140  0.9117  1.0029    1.1142    0.9117    0.022
+tt_m40 1.0335  1.1482  0.9397  1.0333    1.1480    0.9394    0.031
+tt_125 1.0028  1.1140  0.9117  1.0029    1.1142    0.9117    0.023
 ss_27  1.0237  1.1372  0.9307  1.0234    1.1370    0.9304    0.035
 ss_m40 1.0336  1.1483  0.9398  1.0333    1.1480    0.9394    0.043
-ss_125 1.0030  1.1142  0.9120  1.0029    1.1142    0.9117    0.024
+ss_125 1.0030  1.1142  0.9119  1.0029    1.1142    0.9117    0.023
 ff_27  1.0234  1.1369  0.9304  1.0234    1.1370    0.9304    0.009
 ff_m40 1.0334  1.1481  0.9395  1.0333    1.1480    0.9394    0.017
-ff_125 1.0022  1.1134  0.9112  1.0029    1.1142    0.9117    0.076
+ff_125 1.0022  1.1134  0.9112  1.0029    1.1142    0.9117    0.077
 ====== ======= ======= ======= ========= ========= ========= =======
 
 The error is the largest of the three sections. IREF stays within 0.08 % of rho VDD / R at all
-27 crossings, and it spans 0.911 to 1.148 uA, which is rppd's spread and temperature coefficient.
+27 crossings.
 
-====== ========= ========== ========= ======= ========== ========= ======== ========
-Corner Least margin          Opened at VR (res_typ)     Opened at OUT        Settling us
------- -------------------- --------------------------- -------------------- -----------------
-\      deg       Section    Margin deg Unity MHz Gain dB Margin deg Unity MHz VR       IDAC
 ====== ========= ========== ========== ========= ======= ========== ========= ======== ========
-tt_27  87.9      res_bcs    99.7       0.423     69.5    100.1      0.423     2.48     8.29
-tt_m40 111.9     res_bcs    127.0      1.233     70.1    127.8      1.225     2.19     7.40
-tt_125 68.1      res_bcs    74.3       0.242     66.9    74.7       0.242     2.89     9.56
-ss_27  85.9      res_bcs    97.0       0.388     70.2    97.4       0.388     2.71     8.46
-ss_m40 108.4     res_bcs    125.1      0.963     70.9    125.7      0.960     2.37     7.51
-ss_125 67.6      res_bcs    73.4       0.229     68.4    73.8       0.229     3.19     9.85
-ff_27  89.7      res_bcs    102.2      0.457     68.6    102.6      0.457     2.31     8.12
-ff_m40 115.2     res_bcs    126.9      1.575     69.3    128.0      1.557     2.04     7.27
-ff_125 67.9      res_bcs    74.2       0.249     63.2    74.6       0.249     2.70     9.31
+Corner Least margin         Opened at VR (res_typ)       Opened at OUT        Settling us
+------ -------------------- ---------------------------- -------------------- -----------------
+\      deg       section    margin deg unity MHz dB      margin deg unity MHz VR       IDAC
+====== ========= ========== ========== ========= ======= ========== ========= ======== ========
+tt_27  87.9      res_bcs    99.7       0.422     69.5    100.1      0.422     2.50     10.00
+tt_m40 111.9     res_bcs    127.0      1.228     70.1    127.8      1.219     2.20     8.95
+tt_125 68.2      res_bcs    74.3       0.242     66.8    74.7       0.242     2.91     11.48
+ss_27  85.9      res_bcs    97.0       0.387     70.2    97.4       0.387     2.72     10.10
+ss_m40 108.4     res_bcs    125.1      0.960     70.8    125.7      0.956     2.38     9.00
+ss_125 67.7      res_bcs    73.5       0.228     68.3    73.9       0.228     3.20     11.72
+ff_27  89.8      res_bcs    102.1      0.456     68.6    102.6      0.456     2.33     9.87
+ff_m40 115.2     res_bcs    127.0      1.567     69.3    128.0      1.549     2.05     8.88
+ff_125 68.0      res_bcs    74.2       0.248     63.2    74.7       0.248     2.72     11.26
 ====== ========= ========== ========== ========= ======= ========== ========= ======== ========
 
-The least margin is 67.6 degrees at ss_125, and at every corner it falls at res_bcs, where
-rhigh and with it the nulling resistor are lowest. The loop gain is 63.2 dB or more, against
-52.8 dB at ff_125 before the mirror was lengthened. V(VR) moved by less than 0.01 mV over the
-last 8 us at every corner. IREF settles within 1 % in 2.0 to 3.2 us after EN rises, and the
-row's limit of 5 us holds at ss_m40 and ff_125. IDAC takes 7.3 to 9.9 us, because the PB bus of
-226 unit gates charges through the PB diode, and no row holds that figure here. The startup
-bench of the whole block will count it.
+The least margin is 67.7 degrees at ss_125, and at every corner it falls at res_bcs, where
+rhigh and with it the nulling resistor are lowest. The loop gain is 63.2 dB or more. IREF
+settles within 1 % in 2.0 to 3.2 us after EN rises, and the row's limit of 5 us holds at ss_m40
+and ff_125. IDAC takes 8.9 to 11.7 us, 1.6 to 2.1 us longer than with the unit fingers, because
+the PB bus of 4 um coarse fingers carries more gate area than before. No row holds that figure
+here, and the startup bench of the whole block will count it.
 
-====== ===== ====== ====== ====== ====== ======= ======= ======= ======
-Corner IDAC in units at code      Error  Base leg        Divider OTA
------- -------------------------- ------ --------------- ------- ------
-\      0     63     64     127    units  Units   Error % uA      uA
-====== ===== ====== ====== ====== ====== ======= ======= ======= ======
-tt_27  68.98 131.98 132.97 195.98 0.030  69.0000 0.00015 0.3703  1.2183
-tt_m40 69.00 131.99 132.98 195.98 0.018  69.0000 0.00015 0.3183  1.6812
-tt_125 69.07 132.15 133.14 196.24 0.239  69.0000 0.00015 0.4659  0.8130
-ss_27  69.01 132.00 133.00 195.98 0.017  69.0000 0.00020 0.3703  1.1084
-ss_m40 69.01 132.00 133.00 195.98 0.018  69.0000 0.00022 0.3183  1.5170
-ss_125 69.10 132.16 133.15 196.21 0.206  69.0000 0.00019 0.4659  0.7524
-ff_27  68.94 131.95 132.93 196.00 0.066  69.0000 0.00012 0.3704  1.3167
-ff_m40 68.97 131.98 132.97 195.99 0.035  69.0000 0.00011 0.3184  1.8446
-ff_125 69.05 132.15 133.11 196.30 0.302  69.0000 0.00012 0.4660  0.8446
-====== ===== ====== ====== ====== ====== ======= ======= ======= ======
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
+Corner IDAC in units at code                                   Carry Error Base leg      Divider OTA
+------ ------------------------------------------------------- ----- ----- ------------- ------ ------
+\      0      7      8      15     16     63     64     127    units units Units  Err %  uA     uA
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
+tt_27  64.00  70.94  72.00  78.94  80.00  126.95 128.01 191.00 1.056 0.121 63.996 0.0055 0.3703 1.2183
+tt_m40 64.03  70.96  72.03  78.96  80.03  126.98 128.05 191.03 1.071 0.089 64.028 0.0439 0.3183 1.6812
+tt_125 63.98  70.93  71.99  78.93  79.98  126.94 127.99 190.99 1.047 0.133 63.985 0.0236 0.4659 0.8130
+ss_27  64.05  71.00  72.06  79.01  80.06  127.03 128.08 191.06 1.051 0.048 64.055 0.0853 0.3703 1.1084
+ss_m40 64.07  71.00  72.08  79.01  80.08  127.04 128.11 191.07 1.066 0.038 64.071 0.1110 0.3183 1.5170
+ss_125 64.06  71.01  72.06  79.02  80.06  127.04 128.08 191.06 1.038 0.040 64.056 0.0875 0.4659 0.7524
+ff_27  63.89  70.82  71.88  78.82  79.88  126.81 127.87 190.89 1.056 0.259 63.889 0.1730 0.3704 1.3167
+ff_m40 63.97  70.89  71.97  78.89  79.96  126.90 127.97 190.97 1.073 0.169 63.965 0.0544 0.3184 1.8446
+ff_125 63.86  70.76  71.86  78.75  79.85  126.75 127.84 190.87 1.092 0.322 63.865 0.2114 0.4660 0.8445
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
 
-The error column is the largest difference from B + n of the delay equations on the drawn sizes
-(B = 69), at code 64 or 127. The base leg is made of unit fingers on the same gate bus, so it
-carries 69 units to within 0.0003 % at every corner. At 125 C code 0 reads up to 0.10 units
-above B, the leakage of the seven off switches, and code 127 up to 0.30 units above B + 127,
-since the legs' drains sit at slightly different voltages behind their switches. The carry from
-code 63 to 64 is 0.96 to 1.00 units. rhigh's resistance falls with temperature, so the
+Every carry into a coarse bit steps by more than one unit, 1.038 units at least (into code 64 at
+ss_125), against the row's 0.9. The three carries of each corner:
+
+====== ============ ============= =============
+Corner 7 to 8 units 15 to 16 units 63 to 64 units
+====== ============ ============= =============
+tt_27  1.061        1.060         1.056
+tt_m40 1.076        1.076         1.071
+tt_125 1.053        1.052         1.047
+ss_27  1.059        1.058         1.051
+ss_m40 1.075        1.075         1.066
+ss_125 1.048        1.047         1.038
+ff_27  1.060        1.058         1.056
+ff_m40 1.077        1.075         1.073
+ff_125 1.097        1.094         1.092
+====== ============ ============= =============
+
+The low bits' units are a little smaller than an eighth of a coarse finger on VN, because XMCS
+works with only about 0.35 V across it while the coarse bits see VDD - VN, about 0.85 V, and the
+channel-length modulation that remains at 15 um takes 5 to 9 % of a unit. Each carry is
+therefore one coarse unit against seven smaller units and lands above one unit, with the spread
+of 0.05 units between the corners set by the drain voltages. The error column is the largest
+difference from the delay equations on the drawn sizes, 0.32 units at ff_125. At code 0 the base
+leg reads within 0.21 % of B at every corner. rhigh's resistance falls with temperature, so the
 divider's current rises from 0.318 uA at -40 C to 0.466 uA at 125 C. The OTA's three branches
 follow the bias branch of four long NMOS, and their sum falls from 1.84 uA at ff_m40 to
-0.75 uA at ss_125.
+0.75 uA at ss_125. The mismatch of the carries is in doc/dac_mismatch.rst.
 
 Headroom
 --------
 
-The least VDS minus VDSAT of the OTA's devices over the three sections, from the same run:
+The least VDS minus VDSAT over the three sections, from the same run, of all the devices that
+the figure takes and of the splitter's alone:
 
-====== ============ ======== ==========
-Corner Headroom mV  Device   Section
-====== ============ ======== ==========
-tt_27  173.4        XMTAIL   res_wcs
-tt_m40 152.7        XMTAIL   res_wcs
-tt_125 100.0        XMLD     res_wcs
-ss_27  138.1        XMTAIL   res_wcs
-ss_m40 120.2        XMTAIL   res_wcs
-ss_125 134.0        XMLD     res_wcs
-ff_27  160.6        XMLD     res_wcs
-ff_m40 190.8        XMTAIL   res_wcs
-ff_125 62.0         XMLO     res_bcs
-====== ============ ======== ==========
+====== =========== ================= ========== ============
+Corner Headroom mV Device            Section    Splitter mV
+====== =========== ================= ========== ============
+tt_27  132.7       XMCS at code 0    res_wcs    132.7
+tt_m40 120.6       XMCS at code 0    res_wcs    120.6
+tt_125 100.0       XMLD              res_wcs    155.5
+ss_27  124.6       XMCS at code 0    res_wcs    124.6
+ss_m40 112.3       XMCS at code 0    res_wcs    112.3
+ss_125 134.0       XMLD              res_wcs    148.0
+ff_27  140.9       XMCS at code 0    res_wcs    140.9
+ff_m40 129.0       XMCS at code 0    res_wcs    129.0
+ff_125 62.0        XMLO              res_bcs    163.6
+====== =========== ================= ========== ============
 
-The project's row reference_headroom (at least 50 mV) holds at every corner, with 12.0 mV to
-spare at ff_125. The sections differ by less than 0.3 mV, because the OTA's currents come from
-the bias branch and not from IREF. The tail sets the margin where the input pair's VSG is
-largest (cold and slow), and the mirror where its threshold is lowest (hot and fast).
+The splitter's least margin is XMCS's at code 0 with res_wcs at every corner, where the dump
+carries all eight unit fingers. The project's row reference_headroom (at least 50 mV) holds at
+every corner, with 12.0 mV to spare at ff_125 on the OTA's mirror as before. The OTA's margins
+follow its bias branch and not IREF, so the sections move them by less than 0.3 mV. The tail
+sets the OTA's margin where the input pair's VSG is largest (cold and slow), and the mirror
+where its threshold is lowest (hot and fast).
 
 The same bench ran outside signoff at 1.08 V and 1.32 V, with ``tclsh
 benches/reference_supply.tcl CORNER RES VDD`` for each line below as a process of its own
-(``make reference-supply`` runs the six in turn), on commit 1c1fb6c. The script writes signoff's
-header with the supply replaced and uses the kit's .spiceinit. IREF is compared with rho VDD / R
-at the run's own supply.
+(``make reference-supply`` runs the six in turn), on the tree of commit e574b30. The script
+writes signoff's header with the supply replaced and uses the kit's .spiceinit. IREF is
+compared with rho VDD / R at the run's own supply.
 
-====== ======= ====== ======== ========== ======= ========== ========== ==========
-Corner Section VDD V  Headroom Device     Margin  Loop gain  Settling   IREF error
-                      mV                  deg     dB         us         %
-====== ======= ====== ======== ========== ======= ========== ========== ==========
-ss_m40 res_wcs 1.08   73.3     XMTAIL     100.8   70.3       2.91       +0.048
-ss_m40 res_wcs 1.32   168.7    XMTAIL     115.5   71.4       2.31       +0.039
-ff_125 res_bcs 1.08   50.3     XMLO       66.3    62.1       2.77       -0.088
-ff_125 res_bcs 1.32   72.1     XMLO       69.4    64.2       2.28       -0.070
-ff_m40 res_wcs 1.08   142.7    XMTAIL     108.0   68.8       2.42       +0.020
-ff_m40 res_wcs 1.32   224.2    XMLD       103.5   69.7       2.02       +0.014
-====== ======= ====== ======== ========== ======= ========== ========== ==========
+====== ======= ====== ======== ================ ======= ========== ========== ==========
+Corner Section VDD V  Headroom Device           Margin  Loop gain  Settling   IREF error
+                      mV                        deg     dB         us         %
+====== ======= ====== ======== ================ ======= ========== ========== ==========
+ss_m40 res_wcs 1.08   73.3     XMTAIL           100.8   70.3       2.92       +0.048
+ss_m40 res_wcs 1.32   127.7    XMCS at code 0   115.5   71.3       2.31       +0.039
+ff_125 res_bcs 1.08   50.3     XMLO             66.4    62.0       2.78       -0.088
+ff_125 res_bcs 1.32   72.0     XMLO             69.5    64.2       2.29       -0.070
+ff_m40 res_wcs 1.08   113.1    XMCS at code 0   108.0   68.8       2.44       +0.020
+ff_m40 res_wcs 1.32   144.5    XMCS at code 0   103.7   69.7       2.03       +0.014
+====== ======= ====== ======== ================ ======= ========== ========== ==========
 
 ff_125 with res_bcs is also the crossing of least margin at 1.2 V. Every run keeps 50 mV, with
 0.3 mV to spare at ff_125 and 1.08 V, which is the point where the sizing stopped lengthening the
-mirror. The phase margin holds 60 degrees at both supplies. ff_m40 with res_wcs is where a
-larger nulling resistor first lost its margin, so it was run as well.
+mirror. The phase margin holds 60 degrees at both supplies. At ss_m40 and 1.08 V the splitter
+keeps more than the 73.3 mV of the OTA's tail, and ``kuntrim size`` found its least, 96.3 mV on
+XMCS, at that crossing with res_wcs and code 0.
 
 Stability
 ---------
@@ -239,5 +295,5 @@ What was not simulated
 ----------------------
 
 The runs are on schematics only, with typical capacitors and without mismatch or the OTA's
-offset. The settling time of IDAC is printed but no row holds it. Supplies other than 1.2 V ran
+offset. The DAC's mismatch ran outside signoff (doc/dac_mismatch.rst). The settling time of IDAC is printed but no row holds it. Supplies other than 1.2 V ran
 only at the three crossings above, outside signoff, and no row holds them.

@@ -2,8 +2,10 @@ trim_osc
 ========
 
 trim_osc is the trimmed 1.5 MHz clock. A supply-ratiometric reference forces a fixed fraction of
-VDD across an rppd resistor, so IREF = rho VDD / R. A binary-weighted PMOS DAC copies IREF into a
-base leg of B units and 127 code units, and the sum of the enabled legs, IDAC, biases the starving
+VDD across an rppd resistor, so IREF = rho VDD / R. A PMOS DAC in two ranges copies IREF into a
+base leg of B units and 127 code units, coarse fingers of eight units for the base leg and the
+four high bits and a splitter of one coarse finger for the three low bits, and the sum of the
+enabled legs, IDAC, biases the starving
 devices of a three-stage current-starved ring at 3 MHz through an NMOS and a PMOS diode. An edge
 restorer squares the ring's edges and a toggle flip-flop divides them by two into CLK and CLKB.
 kuntrim chooses B from its own spread table.
@@ -34,14 +36,16 @@ Cell     Ports           Contents
 cs_stage VDD VSS VP VN   current-starved inverter between a PMOS source at
          IN OUT          VP and an NMOS sink at VN, with a complementary
                          MOS load on OUT
-dac_unit VDD PB OUT      one PMOS mirror unit, gate on the DAC's bias bus
-dac      VDD VSS PB      base leg of B unit fingers, 127 dac_unit instances
-         TRIM[6:0] VN VP in seven legs, one NMOS switch a leg, the NMOS
-                         diode that sets VN and the copy into the PMOS
-                         diode that sets VP
+dac_unit VDD PB OUT      one PMOS unit finger of 0.5/15 um, a finger of
+                         the DAC's splitter
+dac      VDD VSS PB      base leg and bits 3 to 6 of coarse fingers on PB,
+         TRIM[6:0] VN VP one NMOS switch a coarse bit, the splitter of
+                         eight dac_unit instances with its steering
+                         switches, dump and gate bias, the NMOS diode that
+                         sets VN and the copy into the PMOS diode of VP
 bias_ref VDD VSS EN PB   divider of four rhigh segments, two-stage OTA,
-                         NMOS follower on rppd, PB diode of unit fingers,
-                         EN switches
+                         NMOS follower on rppd, PB diode of three coarse
+                         fingers, EN switches
 edge_    VDD VSS IN OUT  inverter with long-channel current limiters,
 restore                  then a six-transistor Schmitt trigger
 tff      VDD VSS CK EN   static master-slave flip-flop wired as a toggle,
@@ -54,15 +58,34 @@ trim_osc VDD VSS EN      bias_ref, dac, three cs_stage cells in a ring, the
 DAC
 ---
 
-Each code leg is a set of dac_unit instances whose drains meet at a node of their own, and one
-NMOS switch of 0.5/0.5 um a leg, gated by its TRIM bit, joins that node to VN. The base leg has
-no switch and goes straight to VN. The switches sit on the drain side, where their drop only
-takes a little of the units' headroom, and an off switch sees its gate about VN below its
-source, so it leaks far less than a PMOS switch would. The legs are vectored instances in the
-schematic (XU6[63:0] and so on), which xschem writes as 127 separate instances. In a flat
-prototype deck, which is not kept in the project, the MSB's switch dropped about 15 mV at ss_m40
-with all legs on. On the reference bench the seven off switches add 0.05 to 0.10 units at code 0
-at 125 C (doc/reference.rst), against the 5 % of a unit that each may leak.
+The DAC has two ranges. A coarse finger is a PMOS of 4/15 um on the gate bus PB, as wide as
+eight unit fingers at the unit's length, so it carries eight units at the unit's current density.
+The base leg is B / 8 coarse fingers with their drains on VN. Bits 3 to 6 are 1, 2, 4 and 8
+coarse fingers whose drains meet at a node of their own, and one NMOS switch of 0.5/0.5 um a
+bit, gated by its TRIM bit, joins that node to VN. The switches sit on the drain side, where
+their drop only takes a little of the fingers' headroom, and an off switch sees its gate about
+VN below its source, so it leaks far less than a PMOS switch would.
+
+The three low bits come from one more coarse finger, XMCS, split by eight dac_unit fingers of
+0.5/15 um with a common source on XMCS's drain and a common gate VS. Bits 0, 1 and 2 take one,
+two and four of the splitter's outputs, and the eighth always goes to a dump node that an NMOS
+diode of 0.5/4 um holds near VN. Each bit's outputs are steered to VN or to the dump by a pair
+of NMOS switches of 0.5/0.5 um driven by the bit and by its inverse from a small inverter, so
+every output always has a path and none pushes its share onto the others. The ratio of a unit
+finger to a coarse finger is then set by the matching of the eight splitter fingers, with no
+mirror between two gate buses. A PMOS diode of 0.5/15 um from VDD, fed through an NMOS mirror
+by one more coarse finger, sets VS so that XMCS and the splitter's fingers both stay in
+saturation (doc/reference.rst). kuntrim chooses B as a multiple of eight and the PB diode as
+whole coarse fingers, and with the drawn sizes B = 64 and the PB diode is three fingers, 24
+units.
+
+Every finger is an instance of its own, named as a vector in the schematic (MBASE[7:0],
+MC6[7:0] and so on, and XF2[3:0] for the splitter), which xschem writes as separate devices,
+because Magic extracts each gate finger as a transistor and the kit's mismatch model draws one
+error for each instance. The MSB's fingers have an entry of their own in sizes/trim_osc.tcl, so
+that a change to them leaves the PB diode and the splitter's finger alone. The DAC holds 56
+transistors. On the reference bench every carry into a coarse bit steps by 1.038 units or more
+at the nine corners, and IDAC at code 0 reads within 0.14 units of B (doc/reference.rst). The carries' mismatch is in doc/dac_mismatch.rst.
 
 Reference
 ---------
@@ -172,7 +195,9 @@ build/netlist/trim_osc.spice, with the committed tt_27 header and the [spice] op
 signoff/trim_osc.toml, and writes the 0.1 ns figures to tests/cases/clock/fine_tt_27.txt. The
 file also records the corner, the code, both steps, the header's .option line, the sha256 of the
 netlist and the ngspice version. On the schematics of commit 0340deb the 0.1 ns run gave
-1.503889 MHz and the 4 ns run 1.503059 MHz, 0.055 % lower. tests/clock_fine.test runs the 4 ns
+1.503889 MHz and the 4 ns run 1.503059 MHz, 0.055 % lower. On those of commit e574b30, the
+two-range DAC, the 0.1 ns run gave 1.535431 MHz with the ring at twice CLK within 0.0008 %, and
+the 4 ns run 1.534588 MHz, again 0.055 % lower. tests/clock_fine.test runs the 4 ns
 deck once and fails if CLK is more than 0.2 % off the file's figure, or if the netlist, corner,
 code, step or options differ from the ones the file was made from. After a change to the
 schematics the file must be written again with ``make clock-fine``. The hash leaves out the
@@ -183,58 +208,64 @@ Results
 -------
 
 Command: ``signoff sim signoff/trim_osc.toml frequency --schematic``, which runs the nine
-corners, on the schematics of commit 1c1fb6c with the bench's deck of the commit after it, which
-adds rshunt. No figure here is from an extracted netlist. The drawn prediction is
-predicted_mhz of the bench. The starting-design prediction is ``tclsh kuntrim/kuntrim.tcl
-frequency -start spec/trim_osc.tcl CORNER typ 44``, which evaluates the dict's design (B = 64 and
-a PB diode of 25 units) and not the drawn one.
+corners, on the schematics of commit e574b30, the two-range DAC. No figure here is from an
+extracted netlist. The drawn prediction is predicted_mhz of the bench. The starting-design
+prediction is ``tclsh kuntrim/kuntrim.tcl frequency -start spec/trim_osc.tcl CORNER typ 44``,
+which evaluates the dict's design (B = 64, a PB diode of 25 units and a load of 1.8 um) and not
+the drawn one.
 
 ====== ======== ================== ================== ========
 Corner CLK MHz  Drawn prediction   Starting design    Ring MHz
 ------ -------- ------------------ ------------------ --------
 \               MHz      Error     MHz      Error
 ====== ======== ======== ========= ======== ========= ========
-tt_27  1.5031   1.5029   -0.01 %   1.7218   +14.6 %   3.0061
-tt_m40 1.4766   1.4966   +1.36 %   1.7175   +16.3 %   2.9531
-tt_125 1.4504   1.4200   -2.10 %   1.6222   +11.8 %   2.9007
-ss_27  1.5277   1.5297   +0.13 %   1.7644   +15.5 %   3.0554
-ss_m40 1.4445   1.4731   +1.98 %   1.7050   +18.0 %   2.8890
-ss_125 1.5219   1.4887   -2.18 %   1.7087   +12.3 %   3.0438
-ff_27  1.4749   1.4819   +0.47 %   1.6889   +14.5 %   2.9499
-ff_m40 1.4889   1.5146   +1.73 %   1.7289   +16.1 %   2.9777
-ff_125 1.3884   1.3701   -1.32 %   1.5577   +12.2 %   2.7768
+tt_27  1.5346   1.4990   -2.32 %   1.7216   +12.2 %   3.0692
+tt_m40 1.5112   1.4960   -1.01 %   1.7170   +13.6 %   3.0224
+tt_125 1.4772   1.4122   -4.40 %   1.6222   +9.8 %    2.9546
+ss_27  1.5647   1.5379   -1.72 %   1.7641   +12.7 %   3.1295
+ss_m40 1.4833   1.4872   +0.26 %   1.7046   +14.9 %   2.9666
+ss_125 1.5554   1.4882   -4.31 %   1.7087   +9.9 %    3.1108
+ff_27  1.4950   1.4691   -1.73 %   1.6886   +13.0 %   2.9901
+ff_m40 1.5113   1.5042   -0.47 %   1.7284   +14.4 %   3.0226
+ff_125 1.4060   1.3544   -3.67 %   1.5577   +10.8 %   2.8121
 ====== ======== ======== ========= ======== ========= ========
 
 ====== ====== ======= ======== ========== ========== ===========
 Corner Duty % IDD uA  IDD uA,  CLK V,     First edge First phase
                       EN low   EN low     us         %
 ====== ====== ======= ======== ========== ========== ===========
-tt_27  49.994 9.441   0.0085   6.8e-08    3.21       76.7
-tt_m40 49.994 9.595   0.0032   7.7e-09    3.10       71.2
-tt_125 49.994 9.564   0.1278   4.2e-06    3.33       82.9
-ss_27  49.992 8.805   0.0021   6.9e-09    3.48       76.5
-ss_m40 49.993 8.918   0.0009   1.9e-09    3.36       70.0
-ss_125 49.992 8.866   0.0464   7.6e-07    3.70       83.6
-ff_27  49.995 10.221  0.0337   5.6e-07    2.93       76.6
-ff_m40 49.995 10.407  0.0117   4.2e-08    2.83       72.0
-ff_125 49.995 10.572  0.3715   2.1e-05    2.95       82.4
+tt_27  49.994 11.440  0.0093   6.8e-08    3.52       84.7
+tt_m40 49.994 11.587  0.0035   7.7e-09    3.40       78.4
+tt_125 49.996 11.563  0.1399   4.2e-06    3.63       91.5
+ss_27  49.992 10.748  0.0023   6.9e-09    3.78       84.4
+ss_m40 49.993 10.850  0.0009   1.9e-09    3.65       76.7
+ss_125 49.994 10.813  0.0505   7.6e-07    3.99       92.4
+ff_27  49.995 12.266  0.0371   5.6e-07    3.25       84.4
+ff_m40 49.995 12.455  0.0128   4.2e-08    3.15       79.2
+ff_125 49.996 12.624  0.4099   2.1e-05    3.29       90.5
 ====== ====== ======= ======== ========== ========== ===========
 
-At the typical code the clock runs from 1.388 MHz at ff_125 to 1.528 MHz at ss_27, 1.100 to 1
-over the nine corners, and 1.503 MHz at tt_27. The ring ran at twice CLK within 0.001 % and the
-two measured periods agreed within 0.004 % at every corner. The delay equations on the drawn
-sizes fall within -2.2 and +2.0 % of the transients, and the starting design runs 12 to 18 %
-high, because it has a base leg of 64 units and a PB diode of 25 where the block has 69 and 30.
-``kuntrim frequency`` without ``-start`` reads sizes/trim_osc.tcl, as the bench does.
+At the typical code the clock runs from 1.406 MHz at ff_125 to 1.565 MHz at ss_27, 1.113 to 1
+over the nine corners, and 1.535 MHz at tt_27. The ring ran at twice CLK within 0.005 % and the
+two measured periods agreed within 0.02 % at every corner. The delay equations on the drawn
+sizes fall within -4.4 and +0.3 % of the transients, and lowest at 125 C. The starting design
+runs 10 to 15 % high, because its PB diode of 25 units against the drawn 24 and its shorter load
+more than make up for its smaller unit. ``kuntrim frequency`` without ``-start`` reads
+sizes/trim_osc.tcl, as the bench does.
 
-The resized OTA of bias_ref (doc/reference.rst) draws about 0.4 uA more than the first drawing,
-and the supply current at the typical code rose by 0.26 to 0.56 uA over the run on commit
-79fa823, while CLK moved by 0.15 % or less. CLKB stayed at 1.2 V while EN was low at every
-corner. CLK's first edge comes 2.8 to 3.7 us after EN rises, when IDAC has come up far enough to
-start the ring, and it is a rising edge at every corner. The first phases are 70 to 84 % of the
-settled period, longer than the settled half period because IDAC is still rising
-(doc/reference.rst gives 7 to 10 us for it to settle within 1 %). The supply current with EN low
-grows to 0.37 uA at ff_125. How it divides among the cells was not run.
+The redrawn DAC raised the unit current by a quarter, because the PB diode must be whole coarse
+fingers and three fingers (24 units) is the most that keeps the weakest unit at 30 nA or more,
+and ``kuntrim size`` lengthened the load from 1.8 um to 2.14 um to bring the typical code back
+to 44 at 1.5 MHz. The supply current at the typical code rose by 1.6 to 2.1 uA over the run on
+commit 1c1fb6c, to 10.7 to 12.6 uA, and the delay equations give 17.3 uA at code 127 at
+ff_m40 with res_bcs, over the 15 uA target and under the 30 uA limit. The 320 nA of the
+splitter's gate bias and the splitter's share in the dump add about 0.85 uA of that at tt_27.
+CLKB stayed at 1.2 V while EN was low at every corner. CLK's first edge comes 3.2 to 4.0 us
+after EN rises, about 0.3 us later than with the unit fingers, since the PB bus of coarse
+fingers takes longer to charge. It is a rising edge at every corner. The first phases are 77 to
+92 % of the settled period, longer than the settled half period because IDAC is still rising
+(doc/reference.rst gives 9 to 12 us for it to settle within 1 %). The supply current with EN
+low grows to 0.41 uA at ff_125. How it divides among the cells was not run.
 
 With the resized OTA the operating point at ss_27 with EN low no longer converged under the
 deck's reltol=1e-4: gmin and source stepping failed on the divider's nodes, which sit a few uV
@@ -256,29 +287,31 @@ remaining 7.008 uA of 9.039 uA.
 
 tests/clock.test (branches-1) holds idd_ua of the tt_27 run against a sum of branch currents. The
 operating point of the reference bench at tt_27 (tests/cases/reference/op_run.txt) gives IREF,
-the divider and the OTA's three branches, 2.612 uA together. IDAC at code 44 is 113 units of
-34.22 nA, 3.867 uA, and its copy into VP a quarter of that, so the static branches draw
-7.445 uA. Three ring nodes of 64.5 fF (the delay equations' node capacitance) charged to 1.2 V
-at 3.006 MHz add 0.698 uA, and the two 20 fF loads at 1.503 MHz 0.072 uA, for 8.215 uA. The
-bench reads 9.441 uA, 14.9 % more, which is the crowbar current of the ring stages, the edge
+the divider and the OTA's three branches, 2.612 uA together. IDAC at code 44 is 108 units of
+42.72 nA, 4.613 uA, and its copy into VP a quarter of that. The splitter sends four units to the
+dump at code 44, and the coarse finger of its gate bias passes twice to ground, through the NMOS
+diode and through the PMOS diode, so these add 20 units, 0.854 uA, and the static branches draw
+9.233 uA. Three ring nodes of 77.1 fF (the delay equations' node capacitance) charged to 1.2 V
+at 3.069 MHz add 0.852 uA, and the two 20 fF loads at 1.535 MHz 0.074 uA, for 10.159 uA. The
+bench reads 11.440 uA, 12.6 % more, which is the crowbar current of the ring stages, the edge
 restorer and the flip-flop that the sum leaves out. The test requires the bench's figure to lie
 between the sum and 1.25 times it.
 
 The three crossings of the last measured period at tt_27 were read off the samples on either
-side of each (tests/cases/clock/tt_27_period.txt): 18.74391282 us rising, 19.07652826 us falling
-and 19.40922179 us rising. CLK is high for 0.33261545 us of 0.66530897 us, a duty cycle of
-49.99413 %, and the bench printed 49.9941 %. tests/clock.test (period-1 and period-2) holds the
+side of each (tests/cases/clock/tt_27_period.txt): 19.10353889 us rising, 19.42931793 us falling
+and 19.75516943 us rising. CLK is high for 0.32577904 us of 0.65163054 us, a duty cycle of
+49.99444 %, and the bench printed 49.9944 %. tests/clock.test (period-1 and period-2) holds the
 bench's crossings and its figure to these. With the edges swapped the bench would read
-50.0059 %, which the test's tolerance of 0.002 % tells apart.
+50.0056 %, which the test's tolerance of 0.002 % tells apart.
 
 Cost
 ----
 
-The run of the results above took 19 min 52 s of processor time in 3 min 25 s on eight cores.
-That is about 132 s of one core a corner, or about 2.9 s per ring period of the 46 or so that a
-run holds once the ring has started (the first drawing took 123 s a corner). The schematic holds
-217 transistors, of which the DAC's 127 units, its base leg, seven switches and three diodes are
-138. On the two cores of CI the bench adds about ten minutes (doc/ci.rst).
+The run of the results above took 2 min 25 s of wall time on eight cores, with other
+simulations on some of them. ``make block-cost`` prints the CPU seconds of one ring period of
+the whole block at tt_27 (doc/block_cost.rst). The two-range DAC brought the block from 314 to
+137 transistors and a ring period from 2.76 s to 1.84 s of one core. On the two cores of CI the
+bench adds about seven minutes (doc/ci.rst).
 
 Trim range at the resistor corners
 ----------------------------------
@@ -301,6 +334,6 @@ about 5 % at each end, less than the 10 % that predicted_frequency allows, and t
 never simulated at the resistor corners (doc/design_review.rst, R3-5 and R3-6). The ratiometric
 reference and the margin rule (B + 127) / B >= S (1.15)^2 answer the first, and 40 samples at the
 two binding crossings the second. The spread table (doc/spread_table.rst) gives S = 1.365 and
-margins of 42.2 % and 41.2 % at a base of 73 units for the starting design, and S = 1.345 with
-margins of 45.0 % and 45.7 % for the drawn base of 69 at code 44, which closes the first on the
+margins of 42.9 % and 41.7 % at a base of 72 units for the starting design, and S = 1.369 with
+margins of 48.3 % and 47.1 % for the drawn base of 64 at code 44, which closes the first on the
 delay equations. The second stays open until the bench exists.
