@@ -43,8 +43,9 @@ IREF's spread and, for the unit fingers, the error of XMCS. That leaves each fin
 its own variance for a group of N fingers, and the bench scales the variance back by N / (N - 1).
 The bench also prints the spread of each finger's current as read, which includes IREF's.
 
-The run fails when the carry from 63 to 64 keeps fewer than 4 sigmas, or when a value is missing
-or unreadable, a sum does not hold, ngspice reports an error or runs out of time.
+The run fails when the carry from 63 to 64 keeps fewer sigmas than ``carry_sigmas`` of
+spec/trim_osc.tcl (4), or when a value is missing or unreadable, a sum does not hold, ngspice
+reports an error or runs out of time.
 
 Hand estimate
 -------------

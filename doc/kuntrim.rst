@@ -171,9 +171,15 @@ Delay equations
 ---------------
 
 The reference current is IREF = rho VDD / R(T), with R from the rppd table at the corner's
-temperature and resistor section. IREF flows into a PB diode of ``pb_units`` unit fingers, and
-the unit current is the unit's drain current at that gate voltage with its drain at VN. IDAC
-at code n is (B + n) unit currents. VN is the gate voltage of the NMOS diode at IDAC, and VP
+temperature and resistor section. IREF flows into a PB diode of ``pb_units`` / 8 coarse fingers
+(the unit's width times ``coarse_units`` at the unit's length), and a coarse finger's current is
+its drain current at that gate voltage with its drain at VN. The splitter's gate VS is VDD less
+the VSG of its PMOS diode at one coarse finger's current, copied through the NMOS sink. The
+splitter's common source is solved so that its eight unit fingers, each at VSG = SP - VS and
+VDS = SP - VN, pass the current of the coarse finger above them at VDS = VDD - SP. IDAC at code n
+is the base leg and the coarse bits at VN, (B + n - n mod 8) / 8 coarse fingers, plus n mod 8
+eighths of the splitter's coarse finger, and the unit current is an eighth of a coarse finger
+at VN. VN is the gate voltage of the NMOS diode at IDAC, and VP
 follows from the NMOS copy into the PMOS diode, solved together for the copy's drain voltage.
 Each solution is a bisection on the lookup.
 
@@ -246,17 +252,17 @@ Comparison of the bias chain
 
 tests/delay.test also builds the chain from rppd to VP of the drawn design in one ngspice
 operating point: 0.3 V across the rppd resistor, its current copied by an ideal
-current-controlled source into a PB diode of 30 unit fingers (w = 15 um, ng = 30), B + n units
-(B = 69) as one device of as many fingers into the 4/2 um NMOS diode, and the 1/2 um NMOS copy
-into the 3/2 um PMOS diode. The equations' figures against the operating point:
+current-controlled source into a PB diode of three coarse fingers (4/15 um each), and the drawn
+dac of build/netlist/dac.spice at the code, with its splitter, VN diode and VP copy. The
+equations' figures against the operating point, from the tests' procedures on commit e574b30:
 
 ====== ======== ==== ================= ========== =============== ===============
 Corner Resistor Code IREF (uA)         IDAC error VN (V)          VP (V)
 ====== ======== ==== ================= ========== =============== ===============
-tt_27  res_typ  0    1.0234 / 1.0234   +0.04 %    0.2818 / 0.2825 0.7827 / 0.7820
-tt_27  res_typ  127  1.0234 / 1.0234   +0.09 %    0.3520 / 0.3521 0.7092 / 0.7088
-ff_125 res_wcs  0    0.9117 / 0.9117   +0.15 %    0.1801 / 0.1803 0.8866 / 0.8862
-ss_m40 res_bcs  127  1.1480 / 1.1480   +0.04 %    0.4205 / 0.4208 0.6493 / 0.6494
+tt_27  res_typ  0    1.0234 / 1.0234   +0.26 %    0.2901 / 0.2908 0.7734 / 0.7734
+tt_27  res_typ  127  1.0234 / 1.0234   +0.17 %    0.3681 / 0.3684 0.6917 / 0.6915
+ff_125 res_wcs  0    0.9117 / 0.9117   +0.58 %    0.1904 / 0.1905 0.8759 / 0.8764
+ss_m40 res_bcs  127  1.1480 / 1.1480   +0.08 %    0.4343 / 0.4348 0.6341 / 0.6337
 ====== ======== ==== ================= ========== =============== ===============
 
 The test bounds are 0.1 % on IREF, 1 % on IDAC and 0.5 % on VN and VP. The ideal copy stands
@@ -268,8 +274,9 @@ Spread and base leg
 
 ``kuntrim spread`` evaluates the output frequency at the fixed code of the starting design
 (B = 64, code 32) at every corner crossed with every resistor section, and takes S as the
-fastest over the slowest. The base leg B is the largest for which (B + 127) / B >= S x 1.15^2
-and the supply at the highest code stays under the 15 uA target. For the supply the unit current
+fastest over the slowest. The base leg B is the largest multiple of ``coarse_units`` (8) for
+which (B + 127) / B >= S x 1.15^2 and the supply at the highest code stays under the 15 uA
+target. For the supply the unit current
 is scaled so that the weakest crossing carries 30 nA, and the supply at a crossing is the
 allowance for the reference's divider and OTA and the output stages (3 uA), plus IREF, plus
 (B + 127) units times one plus the share of the VP branch and the ring's charging current at
@@ -280,9 +287,9 @@ is refused, naming the two crossings that set S.
 
 The table is doc/spread_table.rst, written by ``make spread-table`` and held to a fresh run by
 tests/delay.test. S is 1.365, set by ss_27 with res_bcs and ff_125 with res_wcs. The margin rule
-alone allows B = 157, and the supply target holds it to 73 (14.99 uA at ff_m40 with res_bcs),
-which leaves a half step of 0.685 % at code 0, a typical code of 45, and margins of 42.2 % at
-code 0 and 41.2 % at code 127. These figures come from the starting design. The sizing of the
+alone allows B = 152, and the supply target holds it to 72 (14.93 uA at ff_m40 with res_bcs),
+which leaves a half step of 0.694 % at code 0, a typical code of 45, and margins of 42.9 % at
+code 0 and 41.7 % at code 127. These figures come from the starting design. The sizing of the
 unit current, the mirror ratio and the load follows.
 
 Starting and drawn design
@@ -296,6 +303,8 @@ starting design. The benches take the drawn design too (``kuntrim::size::drawn``
 prediction that is compared with a simulation is of the block as drawn. The starting design
 (B = 64, a PB diode of 25 units) predicted 13 to 22 % above a transient of the drawn block
 (B = 69, 30 units), and the drawn sizes -3.2 to +5.7 % (shared/design-review.md, finding 25).
+With the two-range DAC the drawn design (B = 64, 24 units, a load of 2.14 um) predicts -4.4 to
++0.3 % of the frequency bench (doc/trim_osc.rst).
 doc/spread_table.rst holds the spread of both, the starting one as the first pass of the sizing
 takes it and the drawn one with its own B, and its typical code (44) is the one of the sizes
 file.
@@ -305,9 +314,9 @@ Sizing
 
 ``kuntrim size spec/trim_osc.tcl`` turns the spread into device sizes. It starts from the
 spread of the starting design, which scales the unit so that the weakest crossing carries
-exactly 30 nA. The PB diode is drawn from unit fingers, and the unit current is IREF over their
-number, so the diode gets the largest whole number of fingers that keeps the weakest unit at
-30 nA or more. With that diode the spread is taken again at the units' own currents, which gives
+exactly 30 nA. The PB diode is drawn from coarse fingers of eight units, and the unit current
+is IREF over its units, so the diode gets the largest whole number of coarse fingers that keeps
+the weakest unit at 30 nA or more. With that diode the spread is taken again at the units' own currents, which gives
 B and the typical code. The length of the ring's MOS loads (MCP and MCN, one length for both) is
 then found by bisection on the delay equations, so that the typical code at tt_27 with res_typ
 gives the target frequency, and is rounded to 10 nm. The spread is taken once more with the new
@@ -324,13 +333,27 @@ and the length that puts it at the mirror's current density, with MGAIN carrying
 current and the mirror's output half the tail's. doc/reference.rst gives the margins of each
 length.
 
+The splitter's gate bias comes next. Each PMOS diode of the dict's ``splitter bias`` list is
+judged on operating points of bias_ref (with the mirror just chosen) and the dac at codes 0 and
+127, at the 27 crossings and at both supplies, from the netlists of ``make netlist`` (``-dac``)
+with every device of both cells at its candidate size and the coarse fingers' counts set by B
+and the PB diode. The candidate whose least VDS - VDSAT of XMCS, XF0 and XF3 is greatest is
+drawn, and the sizing stops when even that one leaves less than ``headroom_mv``. Last, a
+40-sample run of the kit's mismatch models at tt_27 gives the coarse finger's sigma at eight
+units' current, and with the unit's sigma from the lookup's mismatch table the sizing refuses
+fingers whose carry from 63 to 64 keeps fewer than ``carry_sigmas`` (4) of its sigma,
+sqrt(64 s_c^2 (15 + 49/64) + (56/64) s_f^2) in units. doc/dac_mismatch.rst checks that sigma
+against a Monte Carlo of the whole DAC.
+
 The other sizes come from the design dict: the ring stage, the unit, the VN and VP diodes, the
 DAC's switches, the rest of the reference and the clock path. The edge restorer's ten devices take
 the sizes of eight roles (the two limiters, the two input devices, the Schmitt trigger's stack
 and its feedback pair), the flip-flop's thirty take a logic size for each polarity, except the
-two output inverters, and the ring clamp has a size of its own. The base leg and the PB diode are drawn with the
-unit's finger width (w = n x 0.5 um, ng = n), because a wide single finger mirrors short of its
-width ratio.
+two output inverters, and the ring clamp has a size of its own. The base leg, the coarse bits
+and the PB diode are drawn as coarse fingers, one instance each and named as a vector
+(MBASE[7:0]), because a wide single finger mirrors short of its width ratio and the kit's
+mismatch model draws one error for each instance. ``kuntrim size`` renames a vector in a
+schematic when its count changes.
 
 ``kuntrim size`` writes sizes/trim_osc.tcl, a dict of cells and instance names with w, l and ng
 in um, and then writes W, L and ng into xschem/cs_stage.sch, dac_unit.sch, dac.sch,
@@ -340,31 +363,37 @@ runs. A size whose device the schematic lacks, or a kit device that the sizes fi
 name, is refused with a message naming both. The layout scripts of cs_stage and dac_unit read
 their sizes from the same file (``kuntrim::cell_sizes`` in layout/common.tcl).
 
-The run of ``kuntrim size -jobs 8 spec/trim_osc.tcl`` on this machine took 48 s of wall time,
-most of it the spread on one core, and gave:
+The run of ``kuntrim size -jobs 3 spec/trim_osc.tcl`` on this machine for commit e574b30 took
+90 s of wall time, most of it the spread on one core, and gave:
 
 =================================== ===================================
 Figure                              Value
 =================================== ===================================
-S of the starting design, its B     1.3648, 73
-PB diode                            30 fingers (w = 15 um, l = 15 um)
-S with that diode                   1.3446 (ss_27/res_bcs to ff_125/res_wcs)
-Base leg B                          69 (w = 34.5 um, ng = 69)
+S of the starting design, its B     1.3647, 72
+PB diode                            3 coarse fingers, 24 units
+S with that diode                   1.3688 (ss_27/res_bcs to ff_125/res_wcs)
+Base leg B                          64, eight coarse fingers
 Typical code                        44
-Margins at code 0 and code 127      45.04 % and 45.65 %
-Supply at code 127, highest         14.97 uA at ff_m40/res_bcs
-Weakest unit                        30.50 nA at ss_125/res_wcs
-Unit at tt_27, res_typ              34.26 nA
-Load length (MCP, MCN)              1.8 um, unchanged
+Margins at code 0 and code 127      48.25 % and 47.07 %
+Supply at code 127, highest         17.30 uA at ff_m40/res_bcs
+Weakest unit                        38.12 nA at ss_125/res_wcs
+Unit at tt_27, res_typ              42.81 nA
+Load length (MCP, MCN)              2.14 um
 OTA mirror, second stage            0.5/25 um, 0.5/12.5 um
-Least headroom at 0.9 VDD           50.3 mV, XMLO at ff_125/res_bcs
+Least OTA headroom at 0.9 VDD       50.3 mV, XMLO at ff_125/res_bcs
+Splitter bias                       0.5/15 um, 96.3 mV least on XMCS
+                                    at ss_m40/res_wcs, 0.9 VDD, code 0
+Coarse and unit finger sigma        0.294 % and 1.086 %
+Carry 63 to 64                      0.094 units, 10.7 sigmas
 =================================== ===================================
 
-B falls from 73 to 69 because the diode's whole fingers leave the weakest unit at 30.5 nA
-rather than 30 nA, and the supply target then allows four units fewer. The bisection's length
-rounds to the 1.8 um of the starting design, at which the typical code 44 predicts 1.503 MHz at
-tt_27 (a 10 nm step moves it by 0.6 %). The predicted range at tt_27 with res_typ is 0.926 MHz at
-code 0 to 2.615 MHz at code 127. tests/size.test runs ``kuntrim size`` into a scratch folder and requires the sizes file and
+Whole coarse fingers put the PB diode at 24 units, since 32 would leave the weakest unit at
+28.6 nA. The unit current then rises by a quarter over the unit-finger drawing, and no base of
+64 units or more keeps the supply at code 127 under the 15 uA target, so B stays at the least
+base and the report says so. The 30 uA limit of the specification is not at risk. The load
+grows to 2.14 um to put code 44 at 1.5 MHz at tt_27.
+
+tests/size.test runs ``kuntrim size`` into a scratch folder and requires the sizes file and
 every schematic to come out byte for byte as committed, holds the schematics and the netlists
 of ``make netlist`` to the sizes file, and compares the typical unit current with IREF over the
 PB fingers (within 2 %).

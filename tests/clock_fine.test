@@ -203,4 +203,5 @@ test run-2 {the ring of the 4 ns run is at twice CLK within 0.1 %} -body {
     expr {abs([dict get [bench_figures] ring_error_pct]) <= 0.1}
 } -result 1
 
+file delete -force $scratch
 cleanupTests

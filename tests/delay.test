@@ -118,36 +118,42 @@ proc mirrors {design} {
 }
 
 # the DAC's bias chain of the drawn design in one operating point: rho VDD
-# across rppd, IREF copied into the PB diode of unit fingers, B + n units into
-# the NMOS diode, and the NMOS copy into the PMOS diode
+# across rppd, IREF copied by an ideal source into a PB diode of coarse
+# fingers, and the drawn dac at the code, whose VN diode takes IDAC
 proc chain_op {corner res code} {
     set spec [kuntrim::size::drawn [kuntrim::spec::load $::spec_path] \
         [kuntrim::size::load [file join $::root sizes trim_osc.tcl]]]
     set design [dict get $spec design]
     set conditions [kuntrim::spec::corner $spec $corner]
     set vdd [dict get $conditions vdd]
-    set unit_w [dict get $design unit w]
-    set pb [dict get $design pb_units]
-    set units [expr {[dict get $design base_units] + $code}]
+    set coarse [dict get $design coarse]
+    set fingers [expr {[dict get $design pb_units] / [dict get $design coarse_units]}]
+    set netlist [file join $::root build netlist dac.spice]
+    if {![file isfile $netlist]} {
+        error "no $netlist; run make netlist"
+    }
     set deck "* bias chain at $corner, res_$res, code $code\n"
     append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
     append deck ".lib cornerRES.lib res_$res\n"
     append deck ".temp [dict get $conditions temp]\n"
+    append deck ".param vdd=$vdd\n.include dac.spice\n"
     append deck "vdd vdd 0 $vdd\n"
     append deck "vref ref 0 [expr {[dict get $design rho] * $vdd}]\n"
     append deck "vsense ref r 0\n"
     append deck "xr r 0 0 rppd w=[dict get $design rppd w]e-6 l=[dict get $design rppd l]e-6\n"
     append deck "fcopy pb 0 vsense 1\n"
-    append deck "xpb pb pb vdd vdd sg13_lv_pmos w=[expr {$pb * $unit_w}]u l=[dict get $design unit l]u ng=$pb m=1\n"
-    append deck "xdac vn pb vdd vdd sg13_lv_pmos w=[expr {$units * $unit_w}]u l=[dict get $design unit l]u ng=$units m=1\n"
-    append deck [mirrors $design]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        append deck "xpb$finger pb pb vdd vdd sg13_lv_pmos w=[dict get $coarse w]u l=[dict get $coarse l]u ng=1 m=1\n"
+    }
+    append deck [kuntrim::reference::trim_sources $code]
+    append deck "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
     append deck ".control\nop\n"
-    append deck "let iref = i(vsense)\nlet idac = @n.xdac.nsg13_lv_pmos\[ids\]\n"
+    append deck "let iref = i(vsense)\nlet idac = @n.xdac.xmdn.nsg13_lv_nmos\[ids\]\n"
     append deck "let vn = v(vn)\nlet vp = v(vp)\n"
     append deck "print iref idac vn vp\n.endc\n.end\n"
 
     set folder [file join $::root build tests chain_$corner-$res-$code]
-    set figures [kuntrim::ngspice::run_one $folder ihp-sg13g2 chain $deck {iref idac vn vp}]
+    set figures [kuntrim::ngspice::run_one $folder ihp-sg13g2 chain $deck {iref idac vn vp} $netlist]
     file delete -force $folder
     return $figures
 }
