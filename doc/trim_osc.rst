@@ -311,7 +311,7 @@ The run of the results above took 2 min 25 s of wall time on eight cores, with o
 simulations on some of them. ``make block-cost`` prints the CPU seconds of one ring period of
 the whole block at tt_27 (doc/block_cost.rst). The two-range DAC brought the block from 314 to
 137 transistors and a ring period from 2.76 s to 1.84 s of one core. On the two cores of CI the
-bench adds about seven minutes (doc/ci.rst).
+reference and frequency benches together took 394 s on commit a73da27 (doc/ci.rst).
 
 Trim range at the resistor corners
 ----------------------------------
