@@ -35,11 +35,21 @@ proc ids_line {name {nth 1}} {
 
 # the log of five samples
 
-test dac-mismatch-1 {five samples of IDAC and 33 fingers each} {
+test dac-mismatch-1 {five samples of IDAC and IREF at ten codes and 33 fingers each} {
     set values [read_log $log 5]
     list [llength $values] [dict size [lindex $values 0]] [dict get [lindex $values 0] idac_127] \
         [dict get [lindex $values 0] {finger xmc3}] [dict get [lindex $values 4] {unit xf3}]
-} {5 41 8.2374368981e-06 3.45985e-07 4.28241e-08}
+} {5 53 8.2374498625e-06 3.45986e-07 4.28242e-08}
+
+test dac-mismatch-1a {a sample whose IREF moves 0.06 % between codes fails, and 0.04 % passes} -body {
+    set values [read_log $log 5]
+    set read [lindex $values 2]
+    set moved [lreplace $values 2 2 [dict set read iref_32 [expr {[dict get $read iref_32] * 1.0006}]]]
+    set read [lindex $values 2]
+    set kept [lreplace $values 2 2 [dict set read iref_32 [expr {[dict get $read iref_32] * 1.0004}]]]
+    list [catch {kuntrim::dac_mismatch::check_iref $moved} message] $message \
+        [catch {kuntrim::dac_mismatch::check_iref $kept}]
+} -match glob -result {1 {sample 3's IREF differs by 0.06* % between its codes, more than 0.05 %} 0}
 
 test dac-mismatch-2 {the figures of the log are those that its run printed} {
     set figures [figures [read_log $log 5]]

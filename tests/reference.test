@@ -270,7 +270,7 @@ test headroom-hand {the margins of XMLO, XMTAIL and the splitter's XMCS at tt_27
 
 # IDAC against B + n of the delay equations
 
-set codes {0 7 8 15 16 63 64 127}
+set codes {0 7 8 15 16 31 32 63 64 127}
 
 proc measured {changes} {
     set values {}
@@ -320,18 +320,19 @@ proc with_idac {changes} {
     kuntrim::reference::op_figures [op_values $text] 64
 }
 
-# By hand from op_run.txt: (8.1586277702 - 2.7336815447) uA / 127 is a mean
-# step of 0.0427161 uA, and the steps into codes 8, 16 and 64 are 0.0453032,
-# 0.0452812 and 0.0451125 uA, or 1.06057, 1.06005 and 1.05610 steps.
+# By hand from op_run.txt: (8.1586460137 - 2.7336849096) uA / 127 is a mean
+# step of 0.0427162 uA, and the steps into codes 8, 16, 32 and 64 are
+# 0.0453045, 0.0452850, 0.0452465 and 0.0451091 uA, or 1.06059, 1.06013,
+# 1.05923 and 1.05602 steps.
 test carry-hand {the least carry of the fixture against the steps worked by hand} -body {
     set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 64]
     list [format %.4f [dict get $figures carry_units]] [dict get $figures carry_code]
-} -result {1.0561 64}
+} -result {1.0560 64}
 
 test carry-1 {the least carry, into code 8 lowest and into code 64 lowest} -body {
-    set unit 0.04271611201e-6
-    set low [with_idac [list 8 [expr {3.0301503384e-6 + 0.5 * $unit}]]]
-    set high [with_idac [list 64 [expr {5.4228746706e-6 + 0.4 * $unit}]]]
+    set unit 0.04271622917e-6
+    set low [with_idac [list 8 [expr {3.0301517272e-6 + 0.5 * $unit}]]]
+    set high [with_idac [list 64 [expr {5.4228818404e-6 + 0.4 * $unit}]]]
     list [dict get $low carry_code] [format %.3f [dict get $low carry_units]] \
         [dict get $high carry_code] [format %.3f [dict get $high carry_units]]
 } -result {8 0.500 64 0.400}
@@ -348,6 +349,35 @@ test carry-3 {an IDAC that does not rise from code 0 to code 127 is refused} -bo
 test carry-4 {a missing carry code fails} -body {
     op_values [without_line [fixture op_run.txt] idac_15]
 } -returnCodes error -result {the log lacks idac_15}
+
+# IREF of the operating points at the codes
+
+proc iref_scaled {code share} {
+    set text [fixture op_run.txt]
+    set value [dict get [op_values $text] iref_$code]
+    op_values [with_value $text iref_$code [format %.10e [expr {$value * (1 + $share)}]]]
+}
+
+test iref-agree-1 {an IREF 0.06 % high at code 31 fails, naming both codes} -body {
+    kuntrim::reference::op_figures [iref_scaled 31 0.0006] 64
+} -returnCodes error -match glob -result {IREF differs by 0.060 % between code * and code 31, more than 0.05 %}
+
+test iref-agree-2 {and 0.06 % low at code 32, the other order} -body {
+    kuntrim::reference::op_figures [iref_scaled 32 -0.0006] 64
+} -returnCodes error -match glob -result {IREF differs by 0.060 % between code 32 and code *, more than 0.05 %}
+
+test iref-agree-3 {an IREF 0.04 % off passes} -body {
+    dict get [kuntrim::reference::op_figures [iref_scaled 31 0.0004] 64] carry_code
+} -result 64
+
+test iref-agree-4 {a missing IREF of a code fails} -body {
+    op_values [without_line [fixture op_run.txt] iref_32]
+} -returnCodes error -result {the log lacks iref_32}
+
+test iref-agree-5 {the operating point deck shunts every node and reads IREF at each code} -body {
+    set deck [kuntrim::reference::op_deck header.spice {bias_ref.spice dac.spice}]
+    list [regexp -line {^\.option rshunt=1e13$} $deck] [regexp -all -line {^print idac_\d+ iref_\d+$} $deck]
+} -result {1 9}
 
 # headroom of the splitter
 

@@ -2,8 +2,8 @@
 
 namespace eval kuntrim::dac_mismatch {
     # codes in the order of a sample, 127 first, where every finger is read
-    variable codes {127 0 7 8 15 16 63 64}
-    variable steps {{7 8} {15 16} {63 64}}
+    variable codes {127 0 7 8 15 16 31 32 63 64}
+    variable steps {{7 8} {15 16} {31 32} {63 64}}
     variable least_margin 4.0
 
     variable coarse {
@@ -71,6 +71,7 @@ proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
         append deck ".include $path\n"
     }
     append deck [kuntrim::reference::circuit 127 "{vdd}"]
+    append deck [kuntrim::reference::shunt]
 
     # each reset reads the netlist again and draws the next sample
     append deck ".control\nsetseed $seed\nreset\n"
@@ -78,7 +79,8 @@ proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
     append deck "repeat $samples\necho sample\n"
     foreach code $codes {
         append deck [kuntrim::reference::set_code $code] "op\n"
-        append deck "let idac_$code = [idac_probe]\nprint idac_$code\n"
+        append deck "let idac_$code = [idac_probe]\nlet iref_$code = [kuntrim::reference::probe iref]\n"
+        append deck "print idac_$code iref_$code\n"
         if {$code == 127} {
             append deck [finger_lines]
         }
@@ -138,7 +140,7 @@ proc kuntrim::dac_mismatch::read_log {text samples} {
             }
             set key $pending
             set pending ""
-        } elseif {[regexp {^(idac_\d+)\s*=\s*(.*)$} $line -> key value]} {
+        } elseif {[regexp {^((?:idac|iref)_\d+)\s*=\s*(.*)$} $line -> key value]} {
             if {$pending ne ""} {
                 error "sample $sample has no current of $pending"
             }
@@ -159,7 +161,7 @@ proc kuntrim::dac_mismatch::read_log {text samples} {
     }
     set names {}
     foreach code $codes {
-        lappend names idac_$code
+        lappend names idac_$code iref_$code
     }
     foreach name $coarse {
         lappend names "finger $name"
@@ -180,6 +182,25 @@ proc kuntrim::dac_mismatch::read_log {text samples} {
         lappend values $read
     }
     return $values
+}
+
+# each sample's operating points must agree on IREF, as the reference
+# bench's must
+proc kuntrim::dac_mismatch::check_iref {values} {
+    variable codes
+    set limit $kuntrim::reference::iref_spread_pct
+    set sample 0
+    foreach read $values {
+        incr sample
+        set currents [lmap code $codes {dict get $read iref_$code}]
+        set low [tcl::mathfunc::min {*}$currents]
+        set high [tcl::mathfunc::max {*}$currents]
+        set spread [expr {($high / $low - 1.0) * 100.0}]
+        if {$spread > $limit} {
+            error [format "sample %d's IREF differs by %.3f %% between its codes, more than %g %%" \
+                $sample $spread $limit]
+        }
+    }
 }
 
 # the fingers into VN add up to IDAC and the unit fingers to the splitter's coarse finger,
@@ -363,6 +384,7 @@ proc kuntrim::dac_mismatch::figures {values} {
     variable coarse
     variable units
     check_sums $values
+    check_iref $values
     set result [dict create samples [llength $values]]
     dict set result coarse_pct [finger_sigma_pct $values finger $coarse]
     dict set result unit_pct [finger_sigma_pct $values unit $units]

@@ -11,8 +11,11 @@ namespace eval kuntrim::reference {
     variable rest_band 0.001
 
     # codes 0 and the highest, and both sides of every carry into a coarse bit
-    variable codes {0 7 8 15 16 63 64 127}
-    variable carries {8 16 64}
+    variable codes {0 7 8 15 16 31 32 63 64 127}
+    variable carries {8 16 32 64}
+
+    # IREF of the operating points at the codes must agree within this share
+    variable iref_spread_pct 0.05
     variable sections {typ bcs wcs}
 
     # name, instance path and type of every current the bench reads
@@ -188,6 +191,7 @@ proc kuntrim::reference::op_deck {header netlists} {
     set deck "* reference operating points\n"
     append deck [includes $header $netlists]
     append deck [circuit 127 "{vdd}"]
+    append deck [shunt]
     append deck ".control\nop\n"
     append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
     set names {}
@@ -204,7 +208,7 @@ proc kuntrim::reference::op_deck {header netlists} {
             continue
         }
         append deck [set_code $code] "op\n"
-        append deck "let idac_$code = [probe idac]\nprint idac_$code\n"
+        append deck "let idac_$code = [probe idac]\nlet iref_$code = [probe iref]\nprint idac_$code iref_$code\n"
         if {$code == 0} {
             append deck [dac_headroom_lines xdac dac_0]
         }
@@ -218,6 +222,9 @@ proc kuntrim::reference::op_names {} {
     set names {iref divider bias tail load vr}
     foreach code $codes {
         lappend names idac_$code
+        if {$code != 127} {
+            lappend names iref_$code
+        }
     }
     return [concat $names [headroom_names headroom] [dac_headroom_names dac_127] [dac_headroom_names dac_0]]
 }
@@ -240,11 +247,21 @@ proc kuntrim::reference::least_all_headroom {values} {
     return [kuntrim::worst $margins lowest]
 }
 
+# Every operating point solves the reference afresh, and gmin stepping can
+# end on the divider's nodes, which only leakage holds: IREF then moves by a
+# few tenths of a percent between codes, which reads as a false step of a
+# unit. 1e13 ohm from every node to ground keeps those nodes solved and
+# draws at most 0.09 nA at 1.2 V.
+proc kuntrim::reference::shunt {} {
+    return ".option rshunt=1e13\n"
+}
+
 # IREF alone, for the header copies of the other resistor sections
 proc kuntrim::reference::iref_deck {header netlists} {
     set deck "* reference current at one resistor section\n"
     append deck [includes $header $netlists]
     append deck [circuit 127 "{vdd}"]
+    append deck [shunt]
     append deck ".control\nop\n"
     append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
     append deck "let iref = [probe iref]\nprint iref\n"
@@ -461,6 +478,27 @@ proc kuntrim::reference::positive {values} {
     }
 }
 
+# IREF read at code 127 and at every other code must agree, or the steps
+# between the codes are not the DAC's
+proc kuntrim::reference::iref_agrees {values} {
+    variable codes
+    variable iref_spread_pct
+    set currents [dict create 127 [dict get $values iref]]
+    foreach code $codes {
+        if {$code != 127} {
+            dict set currents $code [dict get $values iref_$code]
+        }
+    }
+    lassign [kuntrim::worst $currents lowest] low_code low
+    lassign [kuntrim::worst $currents highest] high_code high
+    set spread [expr {($high / $low - 1.0) * 100.0}]
+    if {$spread > $iref_spread_pct} {
+        error [format "IREF differs by %.3f %% between code %d and code %d, more than %g %%" \
+            $spread $low_code $high_code $iref_spread_pct]
+    }
+    return $spread
+}
+
 # IDAC in units of the mean step from code 0 to the highest, the least carry
 # into a coarse bit, the base leg against B, the divider's and the OTA's currents
 proc kuntrim::reference::op_figures {values base_units} {
@@ -472,6 +510,7 @@ proc kuntrim::reference::op_figures {values base_units} {
         }
     }
     positive $values
+    iref_agrees $values
     set last [lindex $codes end]
     set unit [expr {([dict get $values idac_$last] - [dict get $values idac_0]) / double($last)}]
     if {!($unit > 0)} {

@@ -369,7 +369,7 @@ proc kuntrim::size::headroom_deck {spec corner res share} {
     append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
     append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
     append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n"
-    append deck "vdd vdd 0 $vdd\nxref vdd 0 vdd pb bias_ref\n"
+    append deck "vdd vdd 0 $vdd\nxref vdd 0 vdd pb bias_ref\n[kuntrim::reference::shunt]"
     append deck ".control\nop\n[kuntrim::reference::headroom_lines xref nominal]"
     append deck "alter vdd dc=[expr {$vdd * $share}]\nop\n[kuntrim::reference::headroom_lines xref low]"
     append deck ".endc\n.end\n"
@@ -448,7 +448,7 @@ proc kuntrim::size::splitter_deck {spec corner res share} {
     append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
     append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
     append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n.include dac.spice\n"
-    append deck ".param vdd=$vdd\n[kuntrim::reference::circuit 0 {{vdd}}].control\n"
+    append deck ".param vdd=$vdd\n[kuntrim::reference::circuit 0 {{vdd}}][kuntrim::reference::shunt].control\n"
     foreach {supply level} [list nominal $vdd low [expr {$vdd * $share}]] {
         append deck "alter vdd dc=$level\nalter ven dc=$level\nset vdd_level = $level\n"
         foreach code [list 0 $last] {
