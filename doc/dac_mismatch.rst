@@ -22,12 +22,18 @@ default) and ``DAC_MISMATCH_DIR`` the run folder (build/dac_mismatch by default)
 holds the kit's .spiceinit on one thread, and ngspice runs under a time limit of 10 s a sample
 plus 60 s.
 
-The deck loads ``mos_tt_mismatch``, rppd at ``res_typ`` and the tt_27 conditions (27 C, VDD at
-1.2 V), with EN high. Its control block opens with ``setseed`` and ``reset`` (doc/monte_carlo.rst),
-seeded from ``sweep seed`` of spec/trim_osc.tcl, which is 7. Each sample runs operating points
-at codes 127, 0, 7, 8, 15, 16, 63 and 64, and each later ``reset`` draws the next sample. The unit
-of a sample is (IDAC(127) - IDAC(0)) / 127, and every step is given in the units of its own
-sample.
+The deck loads ``mos_tt_mismatch``, rppd at ``res_typ`` and the tt_27 conditions (27 C, VDD
+at 1.2 V), with EN high. Its control block opens with ``setseed`` and ``reset``
+(doc/monte_carlo.rst), seeded from ``sweep seed`` of spec/trim_osc.tcl, which is 7. Each sample
+runs operating points at codes 127, 0, 7, 8, 15, 16, 31, 32, 63 and 64, and each later
+``reset`` draws the next sample. The unit of a sample is (IDAC(127) - IDAC(0)) / 127, and every
+step is given in the units of its own sample.
+
+Every node has 1e13 ohm to ground (``rshunt``), as in the reference bench. An operating point
+solved afresh at each code could otherwise end on the leakage-held nodes of the reference's
+divider and move IREF by a few tenths of a percent, which reads as a false step of about a unit.
+IREF is read at every code, and a sample whose IREF moves by more than 0.05 % between its codes
+fails the run.
 
 At code 127 the bench reads the drain current of each of the 25 coarse fingers (the base leg,
 bits 3 to 6, XMCS and XMCB) and of the 8 unit fingers. ngspice cuts a device name at its first
@@ -56,21 +62,22 @@ coarse fingers and takes u unit fingers off VN has a sigma in units of::
     sigma^2 = 64 s_c^2 (k + u^2 / 64) + u (8 - u) / 8 s_f^2
 
 The first term holds the k coarse fingers and u/8 of XMCS, all independent. The second term is
-the error of the u/8 share. The sum of the eight unit fingers is fixed by XMCS, so the share errs
-by ((8 - u) times the sum of the u fingers' errors, less u times the sum of the others') / 64 of
-a coarse finger. With k = 15 and u = 7 for the carry from 63 to 64 this gives
-64 s_c^2 (15 + 49/64) + (56/64) s_f^2. The steps from 7 to 8 (k = 1) and from 15 to 16 (k = 3)
-have the same second term. The estimate is first order and leaves out the spread of the sample's
-own unit, which adds well under 1 % to these sigmas. ``kuntrim::dac_mismatch::hand_sigma``
-computes it from the two finger sigmas of the run, and tests/dac_mismatch.test holds it to a
-case worked by hand.
+the error of the u/8 share. The sum of the eight unit fingers is fixed by XMCS, so the share
+errs by ((8 - u) times the sum of the u fingers' errors, less u times the sum of the others') /
+64 of a coarse finger. With k = 15 and u = 7 for the carry from 63 to 64 this gives 64 s_c^2 (15
++ 49/64) + (56/64) s_f^2. The steps from 7 to 8 (k = 1), from 15 to 16 (k = 3) and from 31 to 32
+(k = 7) have the same second term. The estimate is first order and leaves out the spread of the
+sample's own unit, which adds well under 1 % to these sigmas.
+``kuntrim::dac_mismatch::hand_sigma`` computes it from the two finger sigmas of the run, and
+tests/dac_mismatch.test holds it to a case worked by hand.
 
 Results at tt_27
 ----------------
 
-The figures below come from ``make dac-mismatch`` with 200 samples and seed 7 on the schematics
-of commit e574b30, which took 2 min 56 s of one core. A run on another branch with the same two
-schematics copied in, and a second run of it in another folder, printed the same figures.
+The figures below come from ``make dac-mismatch`` with 200 samples and seed 7 at commit 91dce0b,
+whose schematics are those of e574b30. The runs before the shunt and the carry from 31 to 32
+were added, on e574b30 and on another branch with its schematics copied in, printed the same
+figures for the other three steps.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +102,13 @@ schematics copied in, and a second run of it in another folder, printed the same
      - 0.0493
      - 0.9447
      - 167
+     - 0
+   * - 31 to 32
+     - 1.0684
+     - 0.0697
+     - 0.0698
+     - 0.8702
+     - 185
      - 0
    * - 63 to 64
      - 1.0618

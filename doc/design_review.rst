@@ -521,3 +521,82 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - Not built yet: the startup bench. With the coarse fingers the reference bench's IDAC
        settles 8.9 to 11.7 us after EN rises, and CLK's first edge comes 3.2 to 4.0 us after
        it (doc/reference.rst, doc/trim_osc.rst).
+
+Review of the drawn two-range DAC
+---------------------------------
+
+Once the DAC was drawn in two ranges, one reviewer with the requirements, the plan and the
+netlists of commit e574b30 worked cases through it in runs of its own, which are not kept:
+operating points at all 128 codes at the nine corners with res_typ, res_bcs and res_wcs at
+1.2 V and with res_typ at 1.08 V and 1.32 V, Monte Carlo runs of 200 samples from seed 11 at
+ff_m40, ss_m40, tt_m40 and ff_125, transients from EN rising, the MSB at half width, and a ring
+with the edge restorer at codes 0 and 127.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - An operating point solved afresh at each code ended on the reference divider's
+       leakage-held nodes: at tt_m40 and 1.08 V the tap sat at 0.24964 of the divider and IREF
+       1.5 % low at code 82, so the step from 81 to 82 read -1.29 units, and sample 68 of the
+       ss_m40 Monte Carlo read the carry from 15 to 16 as -0.80 units. 3 of about 13,800
+       operating points did this. reltol=1e-6 did not cure it, and rshunt=1e14 did.
+     - serious
+     - Every operating-point deck of the reference bench, the DAC's Monte Carlo and the
+       sizing's headroom runs gives every node 1e13 ohm to ground, and the reference bench and
+       the Monte Carlo fail when IREF moves by more than 0.05 % between the codes of one corner
+       or sample.
+     - iref-agree-1 to iref-agree-5 of tests/reference.test (0.06 % in both orders, 0.04 %, a
+       missing IREF, the deck) and dac-mismatch-1a of tests/dac_mismatch.test. The reference
+       bench and ``make dac-mismatch`` ran again on commit 91dce0b with the same figures. The
+       sweep bench, whose DC sweep gives the monotonic rows, must take the same shunt and check.
+       The tt_m40 case at 1.08 V was not run again in the project.
+   * - 35
+     - The carry from 31 to 32, into bit 5, is a carry into a coarse bit that neither the
+       plan's list (7 to 8, 15 to 16, 63 to 64) nor the bench read.
+     - minor
+     - The reference bench and the Monte Carlo read codes 31 and 32 as well.
+     - The reference bench gives 1.045 to 1.092 units at the nine corners, and the Monte Carlo a
+       sigma of 0.070 units at tt_27 against a hand estimate of 0.070 (doc/dac_mismatch.rst).
+       The reviewer found all fifteen carries into bit 3 and above at 1.034 to 1.147 units.
+   * - 36
+     - The dump is not held near VN: it sits 24 to 63 mV above VN at code 0 and 110 to 206 mV
+       below it at code 127. At ff_125 with res_wcs and code 127 the three off switches on the
+       dump's side leak 2.85 nA from VN into the dump, 7.5 % of a unit of 38.0 nA, and the
+       reviewer's hand estimate at 1.08 V is 8.2 to 9.3 %. The plan's rule of 5 % of a unit a
+       switch holds for each switch (about 2.5 %), and the 5 % of the sum does not.
+     - minor
+     - Not fixed. A longer switch does not help: in a run of the project's netlist with the
+       dump-side switches at 1 um and 2 um, not kept, the three leaked 2.87 nA and 2.25 nA. A
+       dump that follows VN at every code, or an off switch whose gate sits below its source,
+       would.
+     - Open. No row holds the sum of the off switches' leakage. The carries at ff_125 read
+       1.092 units and more partly through it, and the steps at the low codes are short by the
+       same 0.07 units there.
+   * - 37
+     - The planted MSB fault patches sizes/trim_osc.tcl, but make builds the netlists from
+       the schematics alone, and ``kuntrim size`` writes the schematics from a fresh sizing, so
+       a patched sizes file changes the layout and not the netlist. The circuit itself holds:
+       with MC6[7:0] at 2 um the carry from 63 to 64 steps by -29.1 to -29.4 units at tt_27,
+       ss_m40 and ff_125, and the codes below 64 move by at most 0.13 %.
+     - minor
+     - The fault entry writes the patched sizes into the schematics before the netlists are
+       built, or its patch changes dac.sch as well.
+     - Not built yet: the msb_half_width fault (kuntrim:fault_msb_leg).
+
+These held when worked through:
+
+* The splitter's coarse finger keeps 112 mV of VDS over VDSAT at the nine corners and 101 mV at
+  1.08 V, the unit fingers 152 mV and the splitter's NMOS copy 64 mV.
+* The carry from 63 to 64 keeps 9.3 to 12.5 sigmas at the four Monte Carlo corners, widest cold.
+* The off legs leak 0.9 to 1.7 % of a unit at code 0 at ff_125.
+* With EN low PB stays within 1.3 mV of VDD and IDAC under 0.6 units. After EN rises no node is
+  left without current, and IDAC settles within 1 % in 8.8 to 11.0 us.
+* The ring's frequency at code 127 over code 0 is 3.05 to 3.20 against an IDAC ratio of 2.97 to
+  2.99, with no compression at ss_m40 and 1.08 V.

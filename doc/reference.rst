@@ -84,12 +84,18 @@ includes signoff's header and netlist and instantiates bias_ref and dac on a sha
 and the seven TRIM inputs driven by sources at 0 V or VDD.
 
 The first deck runs operating points with EN high at code 127 and then at codes 0, 7, 8, 15, 16,
-63 and 64, on both sides of every carry into a coarse bit. The unit is the mean step of IDAC from
+31, 32, 63 and 64, on both sides of every carry into a coarse bit. The unit is the mean step of IDAC from
 code 0 to code 127, (IDAC(127) - IDAC(0)) / 127, and IDAC at each code is divided by it. At code
 0 only the base leg reaches VN, so IDAC(0) in units is the base leg's figure. The carry figure
-carry_units is the least of the three steps into codes 8, 16 and 64 in units, and a note names
-its code. Every current the bench reads must be positive and IDAC must rise from code 0 to code
-127, or the run fails. The project's row dac_carry holds the carry at 0.9 units or more.
+carry_units is the least of the four steps into codes 8, 16, 32 and 64 in units, and a note
+names its code. Every current the bench reads must be positive and IDAC must rise from code 0 to
+code 127, or the run fails. The project's row dac_carry holds the carry at 0.9 units or more.
+
+Each operating point solves the whole cell again, and gmin stepping can end on the divider's
+nodes, which only leakage holds. A design review found IREF 1.5 % off at one code in this way
+(tt_m40 at 1.08 V, code 82), which read as a step of -1.29 units. The operating-point decks
+therefore give every node 1e13 ohm to ground (``rshunt``, at most 0.09 nA at 1.2 V), and the
+bench reads IREF at every code and fails when it moves by more than 0.05 % between them.
 
 IREF at res_bcs and res_wcs comes from two more operating points. signoff's header already loads
 cornerRES.lib at res_typ, and a second .lib line for rppd stops ngspice, so
@@ -136,8 +142,9 @@ Results
 -------
 
 Command: ``signoff sim signoff/trim_osc.toml reference --schematic``, which runs the nine
-corners, on the schematic netlists of commit e574b30. The run took 27 s of wall time on eight
-cores. bias_ref and dac have no layout yet, so no figure here is from an extracted netlist.
+corners, on the schematic netlists of commit 91dce0b, whose cells are those of e574b30. The run
+took about 30 s of wall time on eight cores. A run on e574b30 before the shunt was added gave
+the same figures within the last digit shown. bias_ref and dac have no layout yet, so no figure here is from an extracted netlist.
 
 ====== ======= ======= ======= ========= ========= ========= =======
 Corner IREF uA                 Predicted uA                  Error %
@@ -186,33 +193,33 @@ Corner IDAC in units at code                                   Carry Error Base 
 ------ ------------------------------------------------------- ----- ----- ------------- ------ ------
 \      0      7      8      15     16     63     64     127    units units Units  Err %  uA     uA
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
-tt_27  64.00  70.94  72.00  78.94  80.00  126.95 128.01 191.00 1.056 0.121 63.996 0.0055 0.3703 1.2183
+tt_27  64.00  70.94  72.00  78.94  80.00  126.95 128.01 191.00 1.056 0.121 63.996 0.0056 0.3703 1.2183
 tt_m40 64.03  70.96  72.03  78.96  80.03  126.98 128.05 191.03 1.071 0.089 64.028 0.0439 0.3183 1.6812
-tt_125 63.98  70.93  71.99  78.93  79.98  126.94 127.99 190.99 1.047 0.133 63.985 0.0236 0.4659 0.8130
+tt_125 63.98  70.93  71.99  78.93  79.98  126.94 127.99 190.99 1.047 0.133 63.985 0.0238 0.4659 0.8130
 ss_27  64.05  71.00  72.06  79.01  80.06  127.03 128.08 191.06 1.051 0.048 64.055 0.0853 0.3703 1.1084
 ss_m40 64.07  71.00  72.08  79.01  80.08  127.04 128.11 191.07 1.066 0.038 64.071 0.1110 0.3183 1.5170
-ss_125 64.06  71.01  72.06  79.02  80.06  127.04 128.08 191.06 1.038 0.040 64.056 0.0875 0.4659 0.7524
+ss_125 64.06  71.01  72.06  79.02  80.06  127.04 128.08 191.06 1.038 0.041 64.056 0.0873 0.4659 0.7524
 ff_27  63.89  70.82  71.88  78.82  79.88  126.81 127.87 190.89 1.056 0.259 63.889 0.1730 0.3704 1.3167
 ff_m40 63.97  70.89  71.97  78.89  79.96  126.90 127.97 190.97 1.073 0.169 63.965 0.0544 0.3184 1.8446
-ff_125 63.86  70.76  71.86  78.75  79.85  126.75 127.84 190.87 1.092 0.322 63.865 0.2114 0.4660 0.8445
+ff_125 63.86  70.76  71.86  78.75  79.85  126.75 127.84 190.87 1.092 0.322 63.865 0.2116 0.4660 0.8445
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
 
 Every carry into a coarse bit steps by more than one unit, 1.038 units at least (into code 64 at
-ss_125), against the row's 0.9. The three carries of each corner:
+ss_125), against the row's 0.9. The four carries of each corner, in units:
 
-====== ============ ============= =============
-Corner 7 to 8 units 15 to 16 units 63 to 64 units
-====== ============ ============= =============
-tt_27  1.061        1.060         1.056
-tt_m40 1.076        1.076         1.071
-tt_125 1.053        1.052         1.047
-ss_27  1.059        1.058         1.051
-ss_m40 1.075        1.075         1.066
-ss_125 1.048        1.047         1.038
-ff_27  1.060        1.058         1.056
-ff_m40 1.077        1.075         1.073
-ff_125 1.097        1.094         1.092
-====== ============ ============= =============
+====== ======= ======== ======== ========
+Corner 7 to 8  15 to 16 31 to 32 63 to 64
+====== ======= ======== ======== ========
+tt_27  1.061   1.060    1.059    1.056
+tt_m40 1.076   1.076    1.075    1.071
+tt_125 1.053   1.052    1.051    1.047
+ss_27  1.059   1.058    1.057    1.051
+ss_m40 1.075   1.075    1.073    1.066
+ss_125 1.048   1.047    1.045    1.038
+ff_27  1.060   1.058    1.057    1.056
+ff_m40 1.077   1.075    1.074    1.073
+ff_125 1.098   1.094    1.092    1.092
+====== ======= ======== ======== ========
 
 The low bits' units are a little smaller than an eighth of a coarse finger on VN, because XMCS
 works with only about 0.35 V across it while the coarse bits see VDD - VN, about 0.85 V, and the
