@@ -69,7 +69,7 @@ errs by ((8 - u) times the sum of the u fingers' errors, less u times the sum of
 (k = 7) have the same second term. The estimate is first order and leaves out the spread of the
 sample's own unit, which adds well under 1 % to these sigmas.
 ``kuntrim::dac_mismatch::hand_sigma`` computes it from the two finger sigmas of the run, and
-tests/dac_mismatch.test holds it to a case worked by hand.
+tests/dac_mismatch.test holds it to a case worked out in the test's comment.
 
 Results at tt_27
 ----------------

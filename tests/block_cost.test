@@ -7,12 +7,12 @@ source [file join $root benches block_cost.tcl]
 set cases [file join $root tests cases]
 set small [viewFile small_block.spice $cases]
 
-# Counted by hand: inv holds an nmos and a pmos of two fingers (3 transistors,
+# The count written out: inv holds an nmos and a pmos of two fingers (3 transistors,
 # 2 instances) and buf two inv and an nmos of three fingers with m=2 (12, 6).
 # top holds one inv, one inv with m=2, a pmos of four fingers and one buf, so
 # 3 + 6 + 4 + 12 = 25 transistors in 2 + 4 + 1 + 6 = 13 instances. The
 # resistor and the capacitor hold none, and unused is never placed.
-test count-1 {transistors and instances of a small netlist, counted by hand} {
+test count-1 {transistors and instances of a small netlist against the count written out above} {
     block_cost::transistors $small top
 } {25 13}
 

@@ -113,7 +113,7 @@ test read-5 {a short hash is refused} -body {
 } -returnCodes error -match glob -result {sample.txt: line 7 gives netlist_sha256 as *}
 
 test read-6 {a reference without the line of make clock-fine is refused} -body {
-    sample $kuntrim::fine::banner "# f_mhz set by hand"
+    sample $kuntrim::fine::banner "# a reference written without make"
 } -returnCodes error -result {sample.txt: line 1 is not the line of make clock-fine}
 
 test read-7 {a missing reference is refused} -body {

@@ -320,11 +320,11 @@ proc with_idac {changes} {
     kuntrim::reference::op_figures [op_values $text] 64
 }
 
-# By hand from op_run.txt: (8.1586460137 - 2.7336849096) uA / 127 is a mean
+# Worked out from op_run.txt: (8.1586460137 - 2.7336849096) uA / 127 is a mean
 # step of 0.0427162 uA, and the steps into codes 8, 16, 32 and 64 are
 # 0.0453045, 0.0452850, 0.0452465 and 0.0451091 uA, or 1.06059, 1.06013,
 # 1.05923 and 1.05602 steps.
-test carry-hand {the least carry of the fixture against the steps worked by hand} -body {
+test carry-hand {the least carry of the fixture against the steps worked out above} -body {
     set figures [kuntrim::reference::op_figures [op_values [fixture op_run.txt]] 64]
     list [format %.4f [dict get $figures carry_units]] [dict get $figures carry_code]
 } -result {1.0560 64}

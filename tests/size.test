@@ -316,7 +316,7 @@ test size-25 {no splitter bias to choose from is refused} -body {
     kuntrim::size::splitter_choice {}
 } -returnCodes error -result {no splitter bias to choose from}
 
-# By hand: a coarse finger of 0.36 % at 8 units is 0.0288 units. Fifteen of
+# Worked out: a coarse finger of 0.36 % at 8 units is 0.0288 units. Fifteen of
 # them and seven eighths of one give 0.0288^2 x (15 + 0.765625) = 0.013077
 # units^2, and unit fingers of 1.18 % add (0.935414 x 0.0118)^2 = 0.000122,
 # so the carry's sigma is sqrt(0.013198) = 0.114883 units.

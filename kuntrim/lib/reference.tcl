@@ -96,11 +96,10 @@ proc kuntrim::reference::headroom_lines {instance prefix} {
     return "${lines}print [join [headroom_names $prefix]]\n"
 }
 
-# the least VDS - VDSAT in mV of one operating point, and its device
-proc kuntrim::reference::least_headroom {values prefix} {
-    variable headroom
+# the least VDS - VDSAT in mV of printed values, each a device and its name
+proc kuntrim::reference::least_margin {values devices} {
     set margins {}
-    foreach {device type} $headroom name [headroom_names $prefix] {
+    foreach {device name} $devices {
         if {![dict exists $values $name]} {
             error "the operating point lacks $name"
         }
@@ -108,9 +107,19 @@ proc kuntrim::reference::least_headroom {values prefix} {
         if {![string is double -strict $value] || $value != $value} {
             error "the operating point gives $name as '$value', not a number"
         }
-        dict set margins X$device [expr {$value * 1e3}]
+        dict set margins $device [expr {$value * 1e3}]
     }
     return [kuntrim::worst $margins lowest]
+}
+
+# the OTA's least margin of one operating point, and its device
+proc kuntrim::reference::least_headroom {values prefix} {
+    variable headroom
+    set devices {}
+    foreach {device type} $headroom name [headroom_names $prefix] {
+        lappend devices X$device $name
+    }
+    return [least_margin $values $devices]
 }
 
 proc kuntrim::reference::dac_headroom_names {prefix} {
@@ -133,18 +142,11 @@ proc kuntrim::reference::dac_headroom_lines {instance prefix} {
 
 proc kuntrim::reference::least_dac_headroom {values prefix} {
     variable dac_headroom
-    set margins {}
+    set devices {}
     foreach {device path} $dac_headroom name [dac_headroom_names $prefix] {
-        if {![dict exists $values $name]} {
-            error "the operating point lacks $name"
-        }
-        set value [dict get $values $name]
-        if {![string is double -strict $value] || $value != $value} {
-            error "the operating point gives $name as '$value', not a number"
-        }
-        dict set margins $device [expr {$value * 1e3}]
+        lappend devices $device $name
     }
-    return [kuntrim::worst $margins lowest]
+    return [least_margin $values $devices]
 }
 
 # supply, EN, the trim code and the two cells
