@@ -147,7 +147,7 @@ test dac-mismatch-17 {the hand estimate of the three steps} {
 
 test dac-mismatch-18 {the estimate takes no step to a code with low bits} -body {
     hand_sigma 62 63 0.3 1.2
-} -returnCodes error -match glob -result {*three low bits are 0, not 63}
+} -returnCodes error -match glob -result {*low bits below the coarse fingers are 0, not 63}
 
 # the deck and the bench
 

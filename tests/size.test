@@ -320,8 +320,8 @@ test size-25 {no splitter bias to choose from is refused} -body {
 # them and seven eighths of one give 0.0288^2 x (15 + 0.765625) = 0.013077
 # units^2, and unit fingers of 1.18 % add (0.935414 x 0.0118)^2 = 0.000122,
 # so the carry's sigma is sqrt(0.013198) = 0.114883 units.
-test size-26 {the carry's sigma from the fingers' sigmas against the hand sum} {
-    format %.5f [kuntrim::size::carry_sigma 0.36 1.18 8]
+test size-26 {the carry's sigma that the sizing takes, from the fingers' sigmas, against the sum worked out above} {
+    format %.5f [kuntrim::dac_mismatch::hand_sigma 63 64 0.36 1.18]
 } 0.11488
 
 test size-27 {a carry of 3.99 sigmas is refused and one of 4.01 passes} -body {

@@ -339,26 +339,27 @@ proc kuntrim::dac_mismatch::splitter_units {values} {
 # finger is 8 units and every coarse finger that turns is independent. The u unit
 # fingers that leave VN carry u/8 of the splitter's coarse finger, and their share
 # errs by ((8 - u) times the sum of their own errors less u times the others') / 64 of it.
-proc kuntrim::dac_mismatch::hand_sigma {from to coarse_pct unit_pct} {
+proc kuntrim::dac_mismatch::hand_sigma {from to coarse_pct unit_pct {per 8} {bits 7}} {
+    set last [expr {(1 << $bits) - 1}]
     foreach code [list $from $to] {
-        if {![string is integer -strict $code] || $code < 0 || $code > 127} {
-            error "code '$code' is not in 0..127"
+        if {![string is integer -strict $code] || $code < 0 || $code > $last} {
+            error "code '$code' is not in 0..$last"
         }
     }
-    if {$to & 7} {
-        error "the estimate takes steps to a code whose three low bits are 0, not $to"
+    if {$to % $per} {
+        error "the estimate takes steps to a code whose low bits below the coarse fingers are 0, not $to"
     }
     set turned 0
-    for {set bit 3} {$bit <= 6} {incr bit} {
-        if {(($from >> $bit) & 1) != (($to >> $bit) & 1)} {
-            incr turned [expr {1 << ($bit - 3)}]
+    for {set finger $per} {$finger <= $last} {incr finger $finger} {
+        if {($from & $finger) != ($to & $finger)} {
+            incr turned [expr {$finger / $per}]
         }
     }
-    set leaving [expr {$from & 7}]
+    set leaving [expr {$from % $per}]
     set coarse [expr {$coarse_pct / 100.0}]
     set unit [expr {$unit_pct / 100.0}]
-    return [expr {sqrt(64.0 * $coarse ** 2 * ($turned + $leaving ** 2 / 64.0)
-        + $leaving * (8 - $leaving) / 8.0 * $unit ** 2)}]
+    return [expr {sqrt($per ** 2 * $coarse ** 2 * ($turned + $leaving ** 2 / double($per ** 2))
+        + $leaving * ($per - $leaving) / double($per) * $unit ** 2)}]
 }
 
 # the carry must keep least_margin sigmas above a zero step, or the

@@ -544,18 +544,6 @@ proc kuntrim::size::device_text {size} {
     return "[text [dict get $size w]]/[text [dict get $size l]]"
 }
 
-# sigma in units of the step from 63 to 64: eight coarse fingers replace
-# seven and seven eighths of the splitter's finger, whose share errs by the
-# unit fingers' mismatch, (1/64) of seven errors less (7/64) of the eighth
-proc kuntrim::size::carry_sigma {coarse_pct unit_pct per} {
-    set coarse [expr {$coarse_pct / 100.0 * $per}]
-    set unit [expr {$unit_pct / 100.0}]
-    set fingers [expr {2 * $per - 1}]
-    set share [expr {($per - 1) / double($per)}]
-    set split [expr {$per * sqrt(($per - 1) + ($per - 1) * ($per - 1)) / double($per * $per) * $unit}]
-    return [expr {sqrt($fingers * $coarse * $coarse + $share * $share * $coarse * $coarse + $split * $split)}]
-}
-
 # the coarse finger's mismatch from a fixed-seed Monte Carlo of the kit's
 # models at the typical corner, fed eight units of the unit table's current;
 # the carry from 63 to 64 must keep carry_sigmas of the unit step
@@ -570,7 +558,9 @@ proc kuntrim::size::carry {spec lut folder {log ""}} {
         [list coarse_mismatch [kuntrim::characterize::mismatch_deck $spec $corner $current [coarse $design]]]]
     set text [kuntrim::ngspice::log_text [dict get $folders coarse_mismatch] coarse_mismatch]
     set coarse [kuntrim::characterize::mismatch_figures $text]
-    set sigma [carry_sigma [dict get $coarse unit_sigma_pct] [dict get $unit unit_sigma_pct] $per]
+    set top [expr {1 << ([dict get $spec trim_bits] - 1)}]
+    set sigma [kuntrim::dac_mismatch::hand_sigma [expr {$top - 1}] $top [dict get $coarse unit_sigma_pct] \
+        [dict get $unit unit_sigma_pct] $per [dict get $spec trim_bits]]
     set sigmas [expr {1.0 / $sigma}]
     set result [dict create coarse_pct [dict get $coarse unit_sigma_pct] unit_pct [dict get $unit unit_sigma_pct] \
         sigma_units $sigma sigmas $sigmas]
