@@ -5,44 +5,69 @@ KIT = $(PDK_ROOT)/$(PDK)
 XSCHEMRC = $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-TOOLS := tclsh ngspice xschem magic netgen klayout openvaf signoff
 CELLS := cs_stage dac_unit
 SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost test test-unit test-worst signoff clean
+.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost divider-case test test-unit test-worst signoff clean
+
+# a failed rule leaves no half-written target for the next make to take
+.DELETE_ON_ERROR:
 
 all: netlist layout
 
-# a missing tool stops the build before anything runs
-tools:
-	@for tool in $(TOOLS); do \
+# each target checks the tools it runs before anything runs
+need = for tool in $(1); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "kuntrim needs $$tool, which is not on PATH" >&2; exit 1; }; \
 	done
-	@echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 \
+need_tcllib = echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 \
 	  || { echo "kuntrim needs tcllib, which tclsh can't load" >&2; exit 1; }
-	@test -n "$(PDK_ROOT)" -a -d "$(KIT)/libs.tech" \
+need_kit = test -n "$(PDK_ROOT)" -a -d "$(KIT)/libs.tech" \
 	  || { echo "kuntrim needs the $(PDK) kit under PDK_ROOT, which is not there" >&2; exit 1; }
 
-netlist: tools $(NETLISTS)
+tools-netlist:
+	@$(call need,tclsh xschem)
+	@$(need_kit)
+
+tools-layout:
+	@$(call need,tclsh magic)
+	@$(need_kit)
+
+tools-tcl:
+	@$(call need,tclsh)
+	@$(need_tcllib)
+
+tools-lut:
+	@$(call need,tclsh ngspice)
+	@$(need_tcllib)
+	@$(need_kit)
+
+tools:
+	@$(call need,tclsh ngspice xschem magic netgen klayout openvaf signoff)
+	@$(need_tcllib)
+	@$(need_kit)
+
+netlist: tools-netlist $(NETLISTS)
 
 # xschem exits without a netlist when HOME lacks .xschem, and runs that start together
-# need the undo buffer in memory
-build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools
+# need the undo buffer in memory. xschem exits 0 when it finds no symbol for an
+# instance, and writes IS MISSING in its place.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools-netlist
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(<F) >$(abspath $(@D))/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@" >&2; exit 1; }
+	@! grep -H 'IS MISSING' $@ >&2 || { echo "xschem found no symbol for the instances above in $@" >&2; exit 1; }
 
 build/netlist/dac.spice: xschem/dac_unit.sch xschem/dac_unit.sym
 build/netlist/trim_osc.spice: $(foreach cell,bias_ref dac dac_unit cs_stage edge_restore tff,xschem/$(cell).sch xschem/$(cell).sym)
 
-layout: tools $(LAYOUTS)
+layout: tools-layout $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools
+build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools-layout
 	@mkdir -p build/mag build/gds
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
@@ -53,12 +78,12 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools
 # leaves the old manifest and tables as they were.
 KUNTRIM = tclsh kuntrim/kuntrim.tcl
 SPEC = spec/trim_osc.tcl
-LUT_SOURCES := $(SPEC) $(addprefix kuntrim/lib/,characterize.tcl ngspice.tcl spec.tcl)
+LUT_SOURCES := $(SPEC) $(addprefix kuntrim/lib/,characterize.tcl folder.tcl ngspice.tcl spec.tcl)
 JOBS ?=
 
-lut: build/lut/manifest
+lut: tools-lut build/lut/manifest
 
-build/lut/manifest: $(LUT_SOURCES) | tools
+build/lut/manifest: $(LUT_SOURCES) | tools-lut
 	@mkdir -p build
 	$(KUNTRIM) characterize $(if $(JOBS),-jobs $(JOBS)) $(SPEC) >build/lut.log 2>&1 \
 	  || { tail -20 build/lut.log >&2; exit 1; }
@@ -85,8 +110,9 @@ reference-supply: lut build/netlist/bias_ref.spice build/netlist/dac.spice
 # the kit's .spiceinit beside the deck, on one thread, in a folder of its own
 MISMATCH_DIR ?= build/unit_mismatch
 
-unit-mismatch: build/netlist/dac_unit.spice
-	@rm -rf $(MISMATCH_DIR) && mkdir -p $(MISMATCH_DIR)
+# the folder is emptied only where an earlier run made it
+unit-mismatch: tools-lut build/netlist/dac_unit.spice
+	@tclsh benches/run_folder.tcl $(MISMATCH_DIR)
 	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/netlist/dac_unit.spice benches/unit_mismatch.sp $(MISMATCH_DIR)/
 	@echo 'set num_threads=1' >>$(MISMATCH_DIR)/.spiceinit
 	cd $(MISMATCH_DIR) && ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1 \
@@ -105,11 +131,16 @@ CORE ?=
 block-cost: netlist
 	$(if $(CORE),taskset -c $(CORE)) tclsh benches/block_cost.tcl
 
+# the frequency deck at tt_27 with trtol=2 and with trtol=7, under which the
+# divider ran inverted; writes the runs of tests/cases/clock/divider_*
+divider-case: tools-lut netlist
+	tclsh benches/divider_case.tcl
+
 # bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
 DAC_MISMATCH_DIR ?= build/dac_mismatch
 DAC_SAMPLES ?= 200
 
-dac-mismatch: tools build/netlist/bias_ref.spice build/netlist/dac.spice
+dac-mismatch: tools-lut build/netlist/bias_ref.spice build/netlist/dac.spice
 	tclsh benches/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)
 
 test: test-unit signoff
@@ -120,11 +151,11 @@ test-unit: tools lut netlist
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 # the tests of worst alone, which the worst_swap fault runs
-test-worst: tools
+test-worst: tools-tcl
 	@start=$$(date +%s); tclsh tests/all.tcl -file worst.test; status=$$?; \
 	  echo "tests of worst: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
-signoff: all lut
+signoff: tools all lut
 	@start=$$(date +%s); signoff run signoff/trim_osc.toml; status=$$?; \
 	  echo "sign-off: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 

@@ -44,8 +44,7 @@ proc header {spec corner res vdd} {
 
 set failed 0
 foreach {corner res vdd} $runs {
-    set folder [file join $base $corner-$res-$vdd]
-    file delete -force $folder
+    set folder [kuntrim::folder::fresh [file join $base $corner-$res-$vdd]]
     kuntrim::ngspice::prepare $folder $kit
     kuntrim::reference::write_file [file join $folder header.spice] [header $spec $corner $res $vdd]
     kuntrim::reference::write_file [file join $folder cells.spice] $netlist

@@ -51,11 +51,13 @@ proc clock_edges {first duties {stop 20e-6}} {
     return $edges
 }
 
-# the restored ring toggles ratio times a CLK period, 0.3 ns ahead of CLK
-proc ring_edges {first ratio {stop 20e-6}} {
+# The restored ring toggles ratio times a CLK period, lead seconds ahead of
+# CLK's rising edge. A CLK whose duty is off 50 % needs a lead of more than
+# the offset, so that each CLK edge still follows one rising edge of RCK.
+proc ring_edges {first ratio {stop 20e-6} {lead 0.3e-9}} {
     set edges {}
     set half [expr {$::period / $ratio / 2.0}]
-    for {set time [expr {$first - 0.3e-9}]} {$time < $stop} {set time [expr {$time + $half}]} {
+    for {set time [expr {$first - $lead}]} {$time < $stop} {set time [expr {$time + $half}]} {
         lappend edges $time
     }
     return $edges
@@ -138,7 +140,7 @@ test figures-1 {a 1.5 MHz clock at 50 % with the ring at twice its rate} -body {
 } -result {1 1 1 1 1 0.0 1.2 1 1}
 
 test figures-2 {a 30 % duty reads 30 and not 70, so the edges are not swapped} -body {
-    set text [waves [clock_edges 5e-6 30] [ring_edges 5e-6 2]]
+    set text [waves [clock_edges 5e-6 30] [ring_edges 5e-6 2 20e-6 [expr {0.26 * $period}]]]
     format %.4f [figure $text duty_pct]
 } -result 30.0000
 
@@ -148,7 +150,7 @@ proc two_duties {first second} {
     set count [expr {[llength [clock_edges 5e-6 50]] / 2}]
     set duties [lrepeat [expr {$count - 3}] 50]
     lappend duties $first $second 50
-    waves [clock_edges 5e-6 $duties] [ring_edges 5e-6 2]
+    waves [clock_edges 5e-6 $duties] [ring_edges 5e-6 2 20e-6 [expr {0.1 * $::period}]]
 }
 
 test duty-1 {of 48 % and 53 % the bench reports 53 %} -body {
@@ -217,12 +219,14 @@ test first-1 {a short first low phase sets the figure} -body {
     set rest [lrange $edges 2 end]
     set shifted [lmap edge $rest {expr {$edge - 0.4 * $period}}]
     set edges [concat [lrange $edges 0 1] $shifted]
-    format %.2f [figure [waves $edges [ring_edges [lindex $shifted 0] 2]] first_phase_pct]
+    set ring [concat [expr {5e-6 - 0.3e-9}] [expr {5e-6 + 0.25 * $period}] [expr {5e-6 + 0.5 * $period - 0.3e-9}] \
+        [expr {5e-6 + 0.55 * $period}] [ring_edges [lindex $shifted 0] 2]]
+    format %.2f [figure [waves $edges $ring] first_phase_pct]
 } -result 10.00
 
 test first-2 {a CLK already high at EN counts its first high phase from EN} -body {
     set edges [concat 2.1e-6 [clock_edges 2.2e-6 50]]
-    set figures [kuntrim::clock::figures [waves $edges [ring_edges 2.2e-6 2]] $vdd]
+    set figures [kuntrim::clock::figures [waves $edges [concat 2.05e-6 2.15e-6 [ring_edges 2.2e-6 2]]] $vdd]
     list [format %.2f [dict get $figures first_edge_us]] [format %.2f [dict get $figures first_phase_pct]]
 } -result {0.10 15.00}
 
@@ -267,6 +271,81 @@ test refuse-7 {data that starts after EN rises is refused} -body {
     }
     kuntrim::clock::figures [join $lines \n] $vdd
 } -returnCodes error -match glob -result {the data holds 0 samples before EN rises}
+
+# the order of CLK's and RCK's edges
+
+test order-1 {a CLK edge that follows two rising edges of RCK is refused} -body {
+    set clk {{1.0 rise} {2.0 fall} {3.0 rise}}
+    set rck {{0.9 rise} {1.4 fall} {1.6 rise} {1.7 fall} {1.9 rise} {2.5 fall} {2.9 rise}}
+    kuntrim::clock::edge_order $clk $rck 0.5
+} -returnCodes error -result {CLK's fall at 2 s follows 2 rising edges of RCK since 1 s, not one}
+
+test order-2 {a first CLK edge before any rising edge of RCK is refused} -body {
+    set clk {{1.0 rise} {2.0 fall}}
+    set rck {{1.0 fall} {1.5 rise} {1.8 fall}}
+    kuntrim::clock::edge_order $clk $rck 0.5
+} -returnCodes error -result {CLK's rise at 1 s follows 0 rising edges of RCK since 0.5 s, not one}
+
+test order-3 {each CLK edge after one rising edge of RCK passes, edges before start are left out} -body {
+    set clk {{0.2 rise} {1.0 rise} {2.0 fall} {3.0 rise}}
+    set rck {{0.1 rise} {0.9 rise} {1.4 fall} {1.9 rise} {2.5 fall} {2.9 rise}}
+    kuntrim::clock::edge_order $clk $rck 0.5
+} -result {}
+
+# Runs of the frequency deck at tt_27 written by make divider-case, thinned
+# to the samples around each crossing. With trtol=7 the flip-flop toggled at
+# the ring's first falling edge and ran inverted, and every other check of
+# the bench passes it.
+proc divider_run {name} {
+    join [lsearch -all -inline -not -regexp [split [viewFile $name.txt $::cases] \n] {^#}] \n
+}
+
+test divider-1 {the run at trtol=7 fails: CLK rises before the ring first rises} -body {
+    kuntrim::clock::figures [divider_run divider_trtol7_tt_27] $vdd
+} -returnCodes error -result {CLK's rise at 4.86353e-06 s follows 0 rising edges of RCK since 2e-06 s, not one}
+
+test divider-2 {the run at trtol=2 passes, with CLK near 1.53 MHz and the ring at twice its rate} -body {
+    set figures [kuntrim::clock::figures [divider_run divider_trtol2_tt_27] $vdd]
+    list [near [dict get $figures f_mhz] 1.535 0.01] [near [dict get $figures ring_error_pct] 0 0.1]
+} -result {1 1}
+
+test divider-3 {the two runs differ in their trtol alone} -body {
+    set normal [split [viewFile divider_trtol2_tt_27_header.spice $cases] \n]
+    set inverted [split [viewFile divider_trtol7_tt_27_header.spice $cases] \n]
+    set differing {}
+    foreach a [lrange $normal 1 end] b [lrange $inverted 1 end] {
+        if {$a ne $b} {
+            lappend differing [string map {trtol=2 TRTOL} $a] [string map {trtol=7 TRTOL} $b]
+        }
+    }
+    list [llength $differing] [expr {[lindex $differing 0] eq [lindex $differing 1]}] \
+        [expr {[lrange [split [viewFile divider_trtol2_tt_27.sp $cases] \n] 1 end]
+            eq [lrange [split [viewFile divider_trtol7_tt_27.sp $cases] \n] 1 end]}]
+} -result {2 1 1}
+
+# equal time points, which ngspice writes at a breakpoint
+
+test time-1 {a time point written twice is read, and the figures stay those of the data without it} -body {
+    set text [nominal]
+    set lines [split [string trim $text] \n]
+    set index [lsearch -regexp $lines {^ 1\.000000000000000e-05 }]
+    set doubled [join [linsert $lines $index [lindex $lines $index]] \n]
+    set once [kuntrim::clock::figures $text $vdd]
+    set twice [kuntrim::clock::figures $doubled $vdd]
+    list [expr {[llength $lines] + 1 == [llength [split $doubled \n]]}] [expr {$once eq $twice}]
+} -result {1 1}
+
+test time-2 {a time that goes back is refused} -body {
+    set lines [split [string trim [nominal]] \n]
+    set index [lsearch -regexp $lines {^ 1\.000000000000000e-05 }]
+    lset lines $index [string map {1.000000000000000e-05 0.999999999999999e-05} [lindex $lines $index]]
+    set lines [linsert $lines $index+2 [lindex $lines $index]]
+    kuntrim::clock::figures [join $lines \n] $vdd
+} -returnCodes error -match glob -result {line * of the transient data goes back in time}
+
+test time-3 {the mean over two equal time points is the mean without them} -body {
+    format %.6f [kuntrim::clock::mean {0 1 1 2 3} {0 2 2 4 6} 0.5 2.5]
+} -result 3.000000
 
 # the deck and the bench under signoff
 

@@ -180,6 +180,67 @@ test dac-mismatch-22 {a run past its time limit fails} -body {
     set kuntrim::dac_mismatch::seconds_per_sample 10
 } -returnCodes error -match glob -result {ngspice ran longer than 1 s*}
 
+# the run folder: every input is checked before anything is removed, and a
+# folder of other files is never emptied
+
+proc folder_with {name files} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach file $files {
+        set channel [open [file join $folder $file] w]
+        puts $channel kept
+        close $channel
+    }
+    return $folder
+}
+
+proc contents {folder} {
+    lsort [glob -nocomplain -tails -directory $folder * .*]
+}
+
+foreach {number samples} {1 abc 2 0 3 -5 4 1.5 5 0x10} {
+    test dac-folder-$number "make dac-mismatch with DAC_SAMPLES=$samples leaves the folder's files" -body {
+        set folder [folder_with dac_folder_$number {notes.txt}]
+        set code [catch {exec $make -s -C $root dac-mismatch DAC_SAMPLES=$samples DAC_MISMATCH_DIR=$folder 2>@1} output]
+        list $code [string match "*samples must be an integer of at least 2, not '$samples'*" $output] [contents $folder]
+    } -result {1 1 {. .. notes.txt}}
+}
+
+test dac-folder-6 {a garbled sample count leaves an earlier run's results} -body {
+    set folder [folder_with dac_folder_earlier {.kuntrim-run dac_mismatch.log}]
+    catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder abc}
+    contents $folder
+} -result {. .. .kuntrim-run dac_mismatch.log}
+
+test dac-folder-7 {a folder of other files is refused with a good sample count, and left as it was} -body {
+    set folder [folder_with dac_folder_other {notes.txt}]
+    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 5} output]
+    list $code [string match "*holds files that no kuntrim run wrote*" $output] [contents $folder]
+} -result {1 1 {. .. notes.txt}}
+
+test dac-folder-8 {a folder that a run marked as its own is emptied for the next} -body {
+    set folder [folder_with dac_folder_marked {.kuntrim-run old.log}]
+    kuntrim::folder::fresh $folder
+    contents $folder
+} -result {. .. .kuntrim-run}
+
+test dac-folder-9 {an empty folder is taken and marked} -body {
+    set folder [folder_with dac_folder_empty {}]
+    kuntrim::folder::fresh $folder
+    contents $folder
+} -result {. .. .kuntrim-run}
+
+test dac-folder-10 {a file given as the folder is refused and kept} -body {
+    set folder [folder_with dac_folder_file {notes.txt}]
+    kuntrim::folder::fresh [file join $folder notes.txt]
+} -returnCodes error -match glob -result {the run folder * is not a folder}
+
+foreach folder {dac_folder_1 dac_folder_2 dac_folder_3 dac_folder_4 dac_folder_5 dac_folder_earlier dac_folder_other
+        dac_folder_marked dac_folder_empty dac_folder_file} {
+    file delete -force [file join $root build tests $folder]
+}
+
 foreach folder {dac_mismatch_one dac_mismatch_slow dac_mismatch_a dac_mismatch_b} {
     file delete -force [file join $root build tests $folder]
 }

@@ -308,7 +308,7 @@ test unit-mismatch-1 {the unit's spread lies within 25 % of the hand calculation
 test spread-1 {doc/spread_table.rst equals the table of a fresh run} -body {
     set fresh [file join $root build tests spread_table.rst]
     file mkdir [file dirname $fresh]
-    exec {*}$kuntrim spread -table $fresh $spec_path
+    exec -ignorestderr {*}$kuntrim spread -table $fresh $spec_path
     set committed [lrange [split [viewFile spread_table.rst [file join $root doc]] \n] 1 end]
     set current [lrange [split [viewFile spread_table.rst [file dirname $fresh]] \n] 1 end]
     file delete $fresh
@@ -316,5 +316,10 @@ test spread-1 {doc/spread_table.rst equals the table of a fresh run} -body {
         error "doc/spread_table.rst is stale; run make spread-table"
     }
 } -result {}
+
+test spread-2 {kuntrim spread writes its progress to stderr and its tables alone to stdout} -body {
+    set out [exec {*}$kuntrim spread $spec_path 2>/dev/null]
+    list [llength [regexp -all -inline -line {^spread: .*$} $out]] [llength [regexp -all -inline -line {^crossing .*$} $out]]
+} -result {0 2}
 
 cleanupTests

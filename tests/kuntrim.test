@@ -175,6 +175,76 @@ test spec-36 {a missing dump diode is refused} -body {
     refused [spec_with no_dump {dict unset spec design splitter dump}]
 } -returnCodes error -result {spec: key design.splitter.dump: missing}
 
+# numbers are finite and decimal, and a key is given once
+
+# the specification's text with one line replaced, as a file
+proc spec_edited {name from to} {
+    set text [viewFile trim_osc.tcl [file join $::root spec]]
+    set count [regsub -line -- $from $text $to text]
+    if {$count != 1} {
+        error "the specification has $count lines like '$from'"
+    }
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+foreach {number key value} {37 target_hz NaN 38 target_hz 1e400 39 supply Inf 40 supply -Inf} {
+    test spec-$number "a $key of $value is refused" -body {
+        refused [spec_with ${key}_$number [list dict set spec $key $value]]
+    } -returnCodes error -result "spec: key $key: expected a number, got '$value'"
+}
+
+test spec-41 {a hexadecimal integer is refused} -body {
+    refused [spec_with bits_hex {dict set spec trim_bits 0x7}]
+} -returnCodes error -result {spec: key trim_bits: expected an integer, got '0x7'}
+
+test spec-42 {a hexadecimal length is refused} -body {
+    refused [spec_with rppd_hex {dict set spec design rppd l 0x241}]
+} -returnCodes error -result {spec: key design.rppd.l: expected a number, got '0x241'}
+
+test spec-43 {leading zeros read as decimal, and the dict gives the numbers without them} -body {
+    set spec [refused [spec_with zeros {dict set spec design pb_units 025; dict set spec trim_bits 07
+        dict set spec design fixed_code 08; dict set spec corners tt_27 temp 027; dict set spec design rho 00.25}]]
+    list [dict get $spec design pb_units] [expr {[dict get $spec design pb_units] + 0}] \
+        [dict get $spec trim_bits] [dict get $spec design fixed_code] \
+        [dict get $spec corners tt_27 temp] [dict get $spec design rho]
+} -result {25 25 7 8 27 0.25}
+
+test spec-44 {a key given twice at the top is refused, naming it} -body {
+    refused [spec_edited twice_top {^supply .*$} "supply 1.2\nsupply 1.3"]
+} -returnCodes error -result {spec: key supply: given twice}
+
+test spec-45 {a second rho in the design is refused, naming it} -body {
+    refused [spec_edited twice_rho {^    rho .*$} "    rho 0.25\n    rho 0.3"]
+} -returnCodes error -result {spec: key design.rho: given twice}
+
+test spec-46 {a condition given twice in a corner is refused} -body {
+    refused [spec_edited twice_temp {^    tt_27 .*$} "    tt_27  {process tt temp 27 temp 25 vdd 1.2}"]
+} -returnCodes error -result {spec: key corners.tt_27.temp: given twice}
+
+test spec-47 {a device size given twice in the reference is refused} -body {
+    refused [spec_edited twice_tail {^        tail .*$} "        tail {w 2 l 4}\n        tail {w 4 l 4}"]
+} -returnCodes error -result {spec: key design.reference.tail: given twice}
+
+test spec-48 {a fixed code just past the trim bits' last code is refused} -body {
+    refused [spec_with code_past {dict set spec design fixed_code 128}]
+} -returnCodes error -result {spec: key design.fixed_code: 128 is outside 0..127}
+
+test spec-49 {the last code of the trim bits is taken} -body {
+    dict get [refused [spec_with code_last {dict set spec design fixed_code 127}]] design fixed_code
+} -result 127
+
+test spec-50 {eight trim bits against the seven of the drawn sizes are refused, naming the key} -body {
+    exec {*}$kuntrim frequency [spec_with bits_eight {dict set spec trim_bits 8}] tt_27 typ 44
+} -returnCodes error -result {kuntrim: spec: key trim_bits: 8, but the drawn sizes switch 7 bits}
+
+test spec-51 {a fixed code of 200 with 7 bits is refused before the spread reads it} -body {
+    exec {*}$kuntrim spread [spec_with code_200 {dict set spec design fixed_code 200}]
+} -returnCodes error -result {kuntrim: spec: key design.fixed_code: 200 is outside 0..127}
+
 # lookup on the committed coarse table
 
 test lookup-1 {a swept point returns the sweep's own value} {
@@ -293,6 +363,37 @@ test command-3 {--help prints a command's options} {
 test command-4 {a missing argument is refused} -body {
     exec {*}$kuntrim ring [file join $root spec trim_osc.tcl]
 } -returnCodes error -match glob -result {*usage: kuntrim ring ?options? SPEC CORNER}
+
+# numbers on the command line
+
+foreach {number current} {1 -1 2 1 3 1e-3 4 0} {
+    test current-$number "a ring current of $current A is refused in one line" -body {
+        set code [catch {exec {*}$kuntrim ring -current $current [file join $root spec trim_osc.tcl] tt_27} message]
+        list $code [llength [split $message \n]] [string match "kuntrim: the current $current A is outside the *" $message]
+    } -result {1 1 1}
+}
+
+test current-5 {a ring current inside the lookup is taken} -body {
+    lindex [split [exec {*}$kuntrim ring -current 3.84e-6 [file join $root spec trim_osc.tcl] tt_27] \n] 1
+} -match glob -result {f_ring_mhz = *}
+
+foreach {number value} {1 1e400 2 NaN 3 0x10 4 Inf} {
+    test argument-$number "a code of $value is refused" -body {
+        exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ $value
+    } -returnCodes error -result "kuntrim: CODE '$value' is not a number"
+}
+
+test argument-5 {a code of 010 is code 10} -body {
+    lindex [split [exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 010] \n] 1
+} -match glob -result {code  10 *}
+
+test argument-6 {a ring current of 1e400 is refused} -body {
+    exec {*}$kuntrim ring -current 1e400 [file join $root spec trim_osc.tcl] tt_27
+} -returnCodes error -result {kuntrim: -current '1e400' is not a number}
+
+test argument-7 {a job count of 0x2 is refused before anything runs} -body {
+    exec {*}$kuntrim characterize -jobs 0x2 -lut [file join $scratch jobs_hex] [file join $cases small_spec.tcl]
+} -returnCodes error -result {kuntrim: -jobs must be a whole number of at least 1, not '0x2'}
 
 # damaged tables
 

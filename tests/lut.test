@@ -176,8 +176,8 @@ foreach {number name file script message} {
         {*sg13_lv_pmos-tt_27.tbl was written with vds_step 0.1x, the specification has vds_step 0.1;*}
     5 key unit_mismatch.tbl {lset lines 2 [string map {{ seed 7} {}} [lindex $lines 2]]}
         {*unit_mismatch.tbl was written with no seed, the specification has seed 7;*}
-    6 extra rppd.tbl {lset lines 2 "[lindex $lines 2] kit ihp-sg13g2"}
-        {*rppd.tbl was written with kit ihp-sg13g2, the specification has no kit;*}
+    6 extra rppd.tbl {lset lines 2 "[lindex $lines 2] colour blue"}
+        {*rppd.tbl was written with colour blue, the specification has no colour;*}
     7 run sg13_lv_pmos-tt_27.tbl {set lines [lsearch -all -inline -not -glob $lines {run *}]}
         {*sg13_lv_pmos-tt_27.tbl lacks its run line}
     8 words unit_mismatch.tbl {lset lines 1 "[lindex $lines 1] again"}
@@ -203,8 +203,8 @@ test lock-1 {a second run on a folder is refused while the first runs, naming it
     if {[catch {close $first} failure]} {
         error "the first run failed: $failure"
     }
-    list $code [string equal $message \
-        "kuntrim: kuntrim characterize with pid $owner holds $folder.lock; wait for it to end"] \
+    list $code [string equal $message "kuntrim: kuntrim characterize with pid $owner holds $folder.lock;\
+        wait for it to end, or remove $folder.lock if no kuntrim characterize runs on $folder"] \
         [string match "*characterize: tables in $folder*" $output] \
         [file exists [file join $folder manifest]] [file exists $folder.lock]
 } -result {1 1 1 1 0}
@@ -212,10 +212,11 @@ test lock-1 {a second run on a folder is refused while the first runs, naming it
 test lock-2 {a lock whose pid no longer runs is taken over, and the run says so} -body {
     set folder [file join $scratch stale]
     set dead [exec sh -c {echo $$}]
-    if {[kuntrim::characterize::running $dead]} {
+    set owner [dict create pid $dead start 1 host [info hostname]]
+    if {[kuntrim::characterize::running $owner] ne "0"} {
         error "pid $dead still runs"
     }
-    write $folder.lock $dead\n
+    write $folder.lock $owner\n
     lassign [characterize $folder $small] code output
     list $code [string match "*characterize: took over $folder.lock from pid $dead, which no longer runs*" \
         $output] [file exists [file join $folder manifest]] [file exists $folder.lock]
@@ -225,8 +226,45 @@ test lock-3 {a lock that names no pid is refused} -body {
     set folder [file join $scratch blank]
     write $folder.lock ""
     kuntrim::characterize::lock $folder
-} -returnCodes error -result "the lock [file join $scratch blank.lock] names no pid;\
-    remove it if no kuntrim characterize runs on [file join $scratch blank]"
+} -returnCodes error -result "the lock [file join $scratch blank.lock] names no run of kuntrim characterize;\
+    remove [file join $scratch blank.lock] if no kuntrim characterize runs on [file join $scratch blank]"
+
+test lock-4 {a lock naming a live process that started at another time is taken over} -body {
+    set folder [file join $scratch reused]
+    set start [kuntrim::characterize::started 1]
+    if {$start eq ""} {
+        error "/proc gives no start of pid 1"
+    }
+    write $folder.lock "pid 1 start [expr {$start + 1}] host [info hostname]\n"
+    set path [kuntrim::characterize::lock $folder]
+    set owner [kuntrim::characterize::owner $path]
+    kuntrim::characterize::unlock $path
+    list [dict get $owner pid] [expr {[dict get $owner pid] == [pid]}] [file exists $path]
+} -match glob -result {* 1 0}
+
+test lock-5 {a lock that holds only a pid, as earlier runs wrote it, is refused with how to clear it} -body {
+    set folder [file join $scratch bare_pid]
+    write $folder.lock "1\n"
+    kuntrim::characterize::lock $folder
+} -returnCodes error -result "the lock [file join $scratch bare_pid.lock] names no run of kuntrim characterize;\
+    remove [file join $scratch bare_pid.lock] if no kuntrim characterize runs on [file join $scratch bare_pid]"
+
+test lock-6 {a lock of another host is refused with how to clear it} -body {
+    set folder [file join $scratch other_host]
+    write $folder.lock "pid 1 start 5 host nohost\n"
+    kuntrim::characterize::lock $folder
+} -returnCodes error -result "the lock [file join $scratch other_host.lock] names pid 1 on nohost, which this\
+    host can't tell is running; remove [file join $scratch other_host.lock] if no kuntrim characterize\
+    runs on [file join $scratch other_host]"
+
+test lock-7 {the lock of a run names the run's own pid, start and host} -body {
+    set folder [file join $scratch own]
+    set path [kuntrim::characterize::lock $folder]
+    set owner [kuntrim::characterize::owner $path]
+    set state [kuntrim::characterize::running $owner]
+    kuntrim::characterize::unlock $path
+    list [expr {$owner eq [kuntrim::characterize::identity]}] $state [file exists $path]
+} -result {1 1 0}
 
 # failed runs
 # the wrapped ngspice refuses the mismatch deck, which runs after the device
@@ -240,10 +278,8 @@ test failed-1 {a failed run leaves the old tables and manifest as they were} -bo
         code output
     set fresh [glob -nocomplain -directory $scratch failed.new-*]
     list $code [string match "*ngspice failed: unit_mismatch exited with an error*" $output] \
-        [expr {[snapshot $folder] eq $before}] [file exists $folder.lock] [llength $fresh] \
-        [file exists [file join [lindex $fresh 0] sg13_lv_nmos-tt_27.tbl]] \
-        [file exists [file join [lindex $fresh 0] manifest]]
-} -result {1 1 1 0 1 1 0}
+        [expr {[snapshot $folder] eq $before}] [file exists $folder.lock] [llength $fresh]
+} -result {1 1 1 0 0}
 
 test failed-2 {after a failed run the old tables still answer} -body {
     exec {*}$kuntrim query -lut [file join $scratch failed] $small sg13_lv_nmos tt_27 0.13 0.5 0.2 id
@@ -255,6 +291,68 @@ test failed-3 {the next run replaces the tables and clears the failed run's fold
     list $code [glob -nocomplain -tails -directory $scratch failed*] \
         [expr {[lindex [snapshot $folder] 0] ne [lindex [snapshot $fixtures] 0]}]
 } -result {0 failed 1}
+
+# a folder of tables that characterize did not write
+
+test folder-1 {a table folder holding other files is refused and left as it was} -body {
+    set folder [file join $scratch foreign]
+    file delete -force $folder
+    file mkdir $folder
+    write [file join $folder notes.txt] "kept\n"
+    lassign [characterize $folder $small] code output
+    list $code [string match "*holds files that kuntrim characterize did not write*" $output] \
+        [viewFile notes.txt $folder] [glob -nocomplain -tails -directory $scratch foreign*]
+} -result {1 1 kept foreign}
+
+test folder-2 {a refused run leaves no folder beside the tables} -body {
+    set folder [file join $scratch refused_run]
+    file delete -force $folder
+    lassign [characterize $folder [small_with refused_kit {dict set spec kit nokit}]] code output
+    list $code [glob -nocomplain -tails -directory $scratch refused_run*]
+} -result {1 {}}
+
+# the kit of the tables
+
+# the committed tables as if made for another kit
+proc other_kit {name} {
+    set folder [fixtures $name]
+    foreach path [glob -directory $folder *.tbl manifest] {
+        set text [viewFile [file tail $path] $folder]
+        regsub -all {\mkit ihp-sg13g2\M} $text {kit nokit} text
+        write $path $text
+    }
+    return $folder
+}
+
+test kit-1 {tables of another kit are refused, naming both kits} -body {
+    checked $small [other_kit kit_other]
+} -returnCodes error -result "the tables in [file join $scratch kit_other] were made for the kit nokit, and\
+    the specification names the kit ihp-sg13g2; run kuntrim characterize again"
+
+# a PDK_ROOT where the kit nokit is installed beside a link to the real one
+proc fake_root {} {
+    set folder [file join $::scratch pdk_root]
+    file delete -force $folder
+    file mkdir [file join $folder nokit libs.tech ngspice]
+    file link -symbolic [file join $folder ihp-sg13g2] [file join $::env(PDK_ROOT) ihp-sg13g2]
+    return $folder
+}
+
+test kit-2 {a specification of another installed kit refuses the ihp-sg13g2 tables in kuntrim query} -body {
+    set spec_path [small_with nokit_spec {dict set spec kit ihp-sg13g2}]
+    write $spec_path [string map {{kit ihp-sg13g2} {kit nokit}} [viewFile [file tail $spec_path] $scratch]]
+    exec env PDK_ROOT=[fake_root] {*}$kuntrim query -lut $fixtures $spec_path sg13_lv_nmos tt_27 0.13 0.5 0.2 id
+} -returnCodes error -result "kuntrim: the tables in $fixtures were made for the kit ihp-sg13g2, and the\
+    specification names the kit nokit; run kuntrim characterize again"
+
+test kit-3 {a manifest without its kit line is refused} -body {
+    checked $small [fixtures kit_none manifest {set lines [lsearch -all -inline -not $lines {kit *}]}]
+} -returnCodes error -result "[file join $scratch kit_none manifest] lacks its kit line"
+
+test kit-4 {one table of another kit under the manifest's kit is refused, naming both} -body {
+    set folder [fixtures kit_table rppd.tbl {set lines [lmap line $lines {string map {{kit ihp-sg13g2} {kit nokit}} $line}]}]
+    checked $small $folder
+} -returnCodes error -match glob -result "*rppd.tbl was written with kit nokit, the specification has kit ihp-sg13g2;*"
 
 # names and numbers of the command line, refused before any table is read
 

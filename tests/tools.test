@@ -20,16 +20,88 @@ proc path_without {tool} {
     return $folder
 }
 
-foreach tool $needed {
-    test tools-$tool "make stops and names $tool when it is missing" -body {
+# each tool against a target that runs it; make test checks every tool first
+foreach {tool target} {tclsh netlist xschem netlist magic layout ngspice lut netgen test klayout test
+        openvaf test signoff test} {
+    test tools-$tool "make $target stops and names $tool when it is missing" -body {
         set folder [path_without $tool]
-        catch {exec env PATH=$folder $make -s -C $root 2>@1} output
-        set output
-    } -match glob -result "*needs $tool,*"
+        list [catch {exec env PATH=$folder $make -s -C $root $target 2>@1} output] $output
+    } -match glob -result "1 {*needs $tool,*}"
 }
+
+# a PATH of the shell's commands and only the named tools
+proc path_with {name tools} {
+    set folder [makeDirectory path_with_$name]
+    foreach tool [list {*}$tools bash sh env cat grep test echo mkdir] {
+        set target [lindex [auto_execok $tool] 0]
+        file delete [file join $folder $tool]
+        file link -symbolic [file join $folder $tool] $target
+    }
+    return $folder
+}
+
+test tools-netlist {make netlist runs with tclsh and xschem alone} -body {
+    exec env PATH=[path_with netlist {tclsh xschem}] $make -s -C $root netlist 2>@1
+} -result {}
+
+test tools-layout {make layout runs with tclsh and magic alone} -body {
+    exec env PATH=[path_with layout {tclsh magic}] $make -s -C $root layout 2>@1
+} -result {}
+
+# a project of the Makefile and one schematic, whose first PMOS names a
+# symbol that the kit lacks, as under another kit's xschemrc
+proc missing_symbol {} {
+    set folder [file join $::root build tests missing_symbol]
+    file delete -force $folder
+    file mkdir [file join $folder xschem]
+    file copy [file join $::root Makefile] $folder
+    foreach name {cs_stage.sch cs_stage.sym} {
+        file copy [file join $::root xschem $name] [file join $folder xschem]
+    }
+    set path [file join $folder xschem cs_stage.sch]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regsub {C \{sg13g2_pr/sg13_lv_pmos\.sym\}} $text {C {sg13g2_pr/nosuch_pmos.sym}} text]} {
+        error "cs_stage.sch draws no sg13_lv_pmos"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test netlist-1 {a schematic with a missing symbol fails its netlist and leaves none} -body {
+    set folder [missing_symbol]
+    set code [catch {exec $make -s -C $folder build/netlist/cs_stage.spice 2>@1} output]
+    list $code [string match "*nosuch_pmos*IS MISSING*" $output] \
+        [file exists [file join $folder build netlist cs_stage.spice]]
+} -result {1 1 0}
+
+test netlist-2 {a second make after the failure fails again} -body {
+    set folder [file join $root build tests missing_symbol]
+    catch {exec $make -s -C $folder build/netlist/cs_stage.spice 2>@1}
+    list [catch {exec $make -s -C $folder build/netlist/cs_stage.spice 2>@1}] \
+        [file exists [file join $folder build netlist cs_stage.spice]]
+} -result {1 0}
+
+# run folders of the make targets
+
+test folder-1 {make unit-mismatch refuses a folder of other files and leaves them} -body {
+    set folder [file join $root build tests own_files]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder results.txt] w]
+    puts $channel kept
+    close $channel
+    set code [catch {exec $make -s -C $root unit-mismatch MISMATCH_DIR=$folder 2>@1} output]
+    list $code [string match "*holds files that no kuntrim run wrote*" $output] \
+        [lsort [glob -nocomplain -tails -directory $folder * .*]]
+} -result {1 1 {. .. results.txt}}
 
 test tools-all {make passes the check where every tool is there} -body {
     exec $make -s -C $root tools 2>@1
 } -result {}
 
+file delete -force [file join $root build tests missing_symbol] [file join $root build tests own_files]
 cleanupTests

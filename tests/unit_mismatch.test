@@ -70,7 +70,7 @@ test mismatch-12 {the bench seeded with .option seed is refused} -body {
     set copy [file join $root build tests option_seed]
     file delete -force $copy
     file mkdir $copy
-    foreach name {Makefile benches xschem} {
+    foreach name {Makefile benches kuntrim xschem} {
         file copy [file join $root $name] $copy
     }
     exec patch -s -d $copy -p1 < [file join $root tests faults option_seed.patch]

@@ -35,16 +35,17 @@ proc kuntrim::characterize::tables {spec} {
 proc kuntrim::characterize::settings {spec name} {
     set sweep [dict get $spec sweep]
     set design [dict get $spec design]
+    set kit [dict get $spec kit]
     switch -- $name {
         rppd.tbl {
-            return [dict create w [dict get $design rppd w] l [dict get $design rppd l] \
+            return [dict create kit $kit w [dict get $design rppd w] l [dict get $design rppd l] \
                 volts [expr {[dict get $design rho] * [dict get $spec supply]}] \
                 sections [dict get $spec crossings res] temps [temperatures $spec]]
         }
         unit_mismatch.tbl {
             set corner [kuntrim::spec::typical $spec]
             set conditions [kuntrim::spec::corner $spec $corner]
-            return [dict create corner $corner process [dict get $conditions process] \
+            return [dict create kit $kit corner $corner process [dict get $conditions process] \
                 temp [dict get $conditions temp] vdd [dict get $conditions vdd] \
                 w [dict get $design unit w] l [dict get $design unit l] \
                 samples [dict get $sweep samples] seed [dict get $sweep seed] \
@@ -57,7 +58,7 @@ proc kuntrim::characterize::settings {spec name} {
         error "kuntrim characterize writes no table $name"
     }
     set conditions [kuntrim::spec::corner $spec $corner]
-    return [dict create device $device corner $corner process [dict get $conditions process] \
+    return [dict create kit $kit device $device corner $corner process [dict get $conditions process] \
         temp [dict get $conditions temp] widths [dict get $sweep $device widths] \
         lengths [dict get $sweep $device lengths] vgs_step [dict get $sweep vgs_step] \
         vds_step [dict get $sweep vds_step] vmax [dict get $sweep vmax]]
@@ -361,6 +362,7 @@ proc kuntrim::characterize::write_manifest {spec lut started} {
     set channel [open $path.part w]
     puts $channel [generator]
     puts $channel "run $run"
+    puts $channel "kit [dict get $spec kit]"
     foreach name $names {
         puts $channel "table $name [settings $spec $name]"
     }
@@ -370,33 +372,74 @@ proc kuntrim::characterize::write_manifest {spec lut started} {
     file rename -force $path.part $path
 }
 
-# the pid in a lock file, or "" for an empty or garbled one
+# The start of a process in clock ticks after boot, or "" where /proc does
+# not tell. A pid is used again after its process ends, so a lock names
+# its owner by pid, start and host.
+proc kuntrim::characterize::started {pid} {
+    if {[catch {open /proc/$pid/stat} channel]} {
+        return ""
+    }
+    set text [read $channel]
+    close $channel
+    set fields [split [string trim [string range $text [string last ")" $text] end]]]
+    set ticks [lindex $fields 20]
+    if {![string is digit -strict $ticks]} {
+        return ""
+    }
+    return $ticks
+}
+
+proc kuntrim::characterize::identity {} {
+    return [dict create pid [pid] start [started [pid]] host [info hostname]]
+}
+
+# the owner in a lock file as a dict of pid, start and host, or "" for an
+# empty, garbled or older lock
 proc kuntrim::characterize::owner {path} {
     if {[catch {open $path} channel]} {
         return ""
     }
     set text [string trim [read $channel]]
     close $channel
-    if {![string is integer -strict $text] || $text < 1} {
+    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {host pid start}} {
+        return ""
+    }
+    if {![string is digit -strict [dict get $text pid]] || [dict get $text pid] < 1} {
         return ""
     }
     return $text
 }
 
-proc kuntrim::characterize::running {pid} {
-    if {[file isdirectory /proc/self]} {
-        return [file isdirectory /proc/$pid]
+# 1 while the owner runs, 0 once it has ended, and "" where this host can't tell
+proc kuntrim::characterize::running {owner} {
+    if {[dict get $owner host] ne [info hostname]} {
+        return ""
     }
-    return [expr {![catch {exec kill -0 $pid}]}]
+    set pid [dict get $owner pid]
+    if {[file isdirectory /proc/self]} {
+        if {![file isdirectory /proc/$pid]} {
+            return 0
+        }
+        set start [started $pid]
+        if {$start eq "" || [dict get $owner start] eq ""} {
+            return ""
+        }
+        return [expr {$start eq [dict get $owner start]}]
+    }
+    if {[catch {exec kill -0 $pid}]} {
+        return 0
+    }
+    return ""
 }
 
-# one run a folder. The lock beside the folder holds the owner's pid, and a
-# lock left by a run that no longer runs (after an interrupt) is taken over.
+# one run a folder. The lock beside the folder names its owner, and a lock
+# left by a run that no longer runs (after an interrupt) is taken over.
 proc kuntrim::characterize::lock {target} {
     set path $target.lock
+    set clear "remove $path if no kuntrim characterize runs on $target"
     for {set attempt 0} {$attempt < 5} {incr attempt} {
         if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
+            puts $channel [identity]
             close $channel
             return $path
         }
@@ -405,10 +448,16 @@ proc kuntrim::characterize::lock {target} {
         }
         set owner [owner $path]
         if {$owner eq ""} {
-            error "the lock $path names no pid; remove it if no kuntrim characterize runs on $target"
+            error "the lock $path names no run of kuntrim characterize; $clear"
         }
-        if {[running $owner]} {
-            error "kuntrim characterize with pid $owner holds $path; wait for it to end"
+        set state [running $owner]
+        if {$state eq "1"} {
+            error "kuntrim characterize with pid [dict get $owner pid] holds $path;\
+                wait for it to end, or $clear"
+        }
+        if {$state eq ""} {
+            error "the lock $path names pid [dict get $owner pid] on [dict get $owner host],\
+                which this host can't tell is running; $clear"
         }
 
         # moved aside first, so that two runs can't both take one stale lock
@@ -421,16 +470,31 @@ proc kuntrim::characterize::lock {target} {
             continue
         }
         file delete $aside
-        puts "characterize: took over $path from pid $owner, which no longer runs"
+        puts "characterize: took over $path from pid [dict get $owner pid], which no longer runs"
         flush stdout
     }
     error "can't take the lock $path"
 }
 
 proc kuntrim::characterize::unlock {path} {
-    if {[owner $path] eq [pid]} {
+    if {[owner $path] eq [identity]} {
         file delete $path
     }
+}
+
+# a folder of tables that characterize may replace: a run folder, or one
+# whose manifest it wrote
+proc kuntrim::characterize::replaceable {target} {
+    if {![file exists $target] || [kuntrim::folder::ours $target]} {
+        return 1
+    }
+    set manifest [file join $target manifest]
+    if {![file isdirectory $target] || [catch {open $manifest} channel]} {
+        return 0
+    }
+    set first [gets $channel]
+    close $channel
+    return [string match "# written by kuntrim characterize *" $first]
 }
 
 # the tables go into a fresh folder beside the target, which replaces the
@@ -440,19 +504,24 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     variable run
     set source $origin
     set target [file normalize $lut]
+    if {![replaceable $target]} {
+        error "the table folder $lut holds files that kuntrim characterize did not write; give a new or an empty folder"
+    }
     file mkdir [file dirname $target]
     set lock [lock $target]
+    set fresh ""
     try {
         # folders of interrupted runs, which the lock shows to be dead
         foreach folder [glob -nocomplain -type d -directory [file dirname $target] -- \
                 [file tail $target].new-* [file tail $target].old-*] {
-            file delete -force $folder
+            if {[replaceable $folder]} {
+                file delete -force $folder
+            }
         }
 
         set started [clock seconds]
         set run [run_id]
-        set fresh $target.new-[pid]
-        file mkdir $fresh
+        set fresh [kuntrim::folder::fresh $target.new-[pid]]
         sweep $spec $fresh $jobs
         write_manifest $spec $fresh $started
 
@@ -461,8 +530,12 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
             file rename $target $old
         }
         file rename $fresh $target
+        set fresh ""
         file delete -force $old
     } finally {
+        if {$fresh ne "" && [file isdirectory $fresh]} {
+            file delete -force $fresh
+        }
         unlock $lock
         kuntrim::lut::forget
     }

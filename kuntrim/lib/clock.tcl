@@ -82,6 +82,32 @@ proc kuntrim::clock::edges {found direction {after -Inf}} {
     return $result
 }
 
+# Each CLK edge after start must follow exactly one rising edge of RCK, since
+# the last CLK edge or start. A divider that toggled once on a falling edge
+# runs inverted at the right frequency, and one that miscounts evenly still
+# gives equal periods, so only the order of the edges shows either.
+proc kuntrim::clock::edge_order {clk rck start} {
+    set rises [edges $rck rise $start]
+    set since $start
+    foreach crossing $clk {
+        lassign $crossing time kind
+        if {$time <= $start} {
+            continue
+        }
+        set count 0
+        foreach rise $rises {
+            if {$rise > $since && $rise <= $time} {
+                incr count
+            }
+        }
+        if {$count != 1} {
+            error [format "CLK's %s at %.6g s follows %d rising edges of RCK since %.6g s, not one" \
+                $kind $time $count $since]
+        }
+        set since $time
+    }
+}
+
 # the mean of a signal from start to stop, by the trapezoid rule with the
 # ends interpolated
 proc kuntrim::clock::mean {times values start stop} {
@@ -91,7 +117,7 @@ proc kuntrim::clock::mean {times values start stop} {
     set area 0.0
     set previous_time ""
     foreach time $times value $values {
-        if {$previous_time ne "" && $time > $start && $previous_time < $stop} {
+        if {$previous_time ne "" && $time > $previous_time && $time > $start && $previous_time < $stop} {
             set t0 [expr {max($previous_time, $start)}]
             set t1 [expr {min($time, $stop)}]
             set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
@@ -221,6 +247,8 @@ proc kuntrim::clock::figures {text vdd} {
         error [format "the ring runs at %.5g times CLK, not twice within %g %%" \
             [expr {$period / $ring_period}] $ring_pct]
     }
+
+    edge_order $clk [crossings $times [dict get $columns rck] $level] $en_time
 
     set idd [mean $times $supply $start $stop]
     if {$idd <= 0} {

@@ -53,11 +53,18 @@ proc kuntrim::dac_mismatch::finger_lines {} {
     return $lines
 }
 
-proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
-    variable codes
-    if {![string is integer -strict $samples] || $samples < 2} {
+# a decimal sample count of at least 2, without leading zeros
+proc kuntrim::dac_mismatch::sample_count {samples} {
+    set count [kuntrim::spec::whole $samples]
+    if {$count eq "" || $count < 2} {
         error "samples must be an integer of at least 2, not '$samples'"
     }
+    return $count
+}
+
+proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
+    variable codes
+    set samples [sample_count $samples]
     if {![string is integer -strict $seed] || $seed < 1} {
         error "the seed must be a positive integer, not '$seed'"
     }
@@ -439,10 +446,16 @@ proc kuntrim::dac_mismatch::run {folder spec_path corner samples netlists} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
+    set samples [sample_count $samples]
     set spec [kuntrim::spec::load $spec_path]
     set seed [dict get $spec sweep seed]
     set conditions [kuntrim::spec::corner $spec $corner]
-    file delete -force $folder
+    foreach path $netlists {
+        if {![file isfile $path]} {
+            error "no netlist $path"
+        }
+    }
+    kuntrim::folder::fresh $folder
     kuntrim::ngspice::prepare $folder ihp-sg13g2 $netlists
     set local [lmap path $netlists {file tail $path}]
     kuntrim::reference::write_file [file join $folder dac_mismatch.sp] \

@@ -11,7 +11,8 @@ proc kuntrim::delay::root {function low high} {
     set f_low [{*}$function $low]
     set f_high [{*}$function $high]
     if {$f_low > 0 || $f_high < 0} {
-        error "no root of $function in $low..$high ($f_low, $f_high)"
+        # the function's words hold whole tables, so only its name is given
+        error "no root of [namespace tail [lindex $function 0]] in $low..$high ($f_low, $f_high)"
     }
     for {set i 0} {$i < $iterations} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
@@ -141,9 +142,17 @@ proc kuntrim::delay::at_code {model code} {
     return $result
 }
 
-# the ring bench: a fixed IDAC into the NMOS diode
+# the ring bench: a fixed IDAC into the NMOS diode, which the lookup spans
+# from its current at 0 V to that at VDD
 proc kuntrim::delay::at_current {model idac} {
     set vdd [dict get $model vdd]
+    set diode [dict get $model vn_diode]
+    set least [current $diode 0.0 0.0]
+    set most [current $diode $vdd $vdd]
+    if {!($idac > $least && $idac < $most)} {
+        error [format "the current %s A is outside the %.3g to %.3g A that the lookup gives the NMOS diode\
+            from 0 to %g V" $idac $least $most $vdd]
+    }
     set vn [root [list kuntrim::delay::diode_error [dict get $model vn_diode] 1.0 $idac] 0.0 $vdd]
     set result [at_bias $model $vn]
     dict set result idac $idac

@@ -136,7 +136,7 @@ proc kuntrim::fine::supply {header} {
 proc kuntrim::fine::run {folder header netlist code step {extra ""}} {
     variable kit
     set vdd [supply $header]
-    file delete -force $folder
+    kuntrim::folder::fresh $folder
     kuntrim::ngspice::prepare $folder $kit
     kuntrim::reference::write_file [file join $folder header.spice] $header
     set deck [deck header.spice [file normalize $netlist] $code tran.dat $step]

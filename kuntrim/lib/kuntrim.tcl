@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {spec worst ngspice characterize lut delay spread schematic size header reference clock fine dac_mismatch} {
+foreach part {folder spec worst ngspice characterize lut delay spread schematic size header reference clock fine dac_mismatch} {
     source [file join $kuntrim::lib $part.tcl]
 }
 
@@ -69,8 +69,9 @@ commands:
             [list lut.arg [file join $root build lut] "folder of the tables"] \
             [list jobs.arg [default_jobs] "ngspice runs at once"]]]
         arity characterize $args 1 1 SPEC
+        set jobs [spec::count -jobs [dict get $opts jobs] 1]
         set spec [spec::load [lindex $args 0]]
-        characterize::run $spec [dict get $opts lut] [dict get $opts jobs] [lindex $args 0]
+        characterize::run $spec [dict get $opts lut] $jobs [lindex $args 0]
         return
     }
 
@@ -95,11 +96,13 @@ commands:
         set spec [spec::load $path]
         spec::known_device $spec $device
         spec::known_corner $spec $corner
-        spec::numeric L $length VGS $vgs VDS $vds
-        if {[dict get $opts w] ne ""} {spec::numeric -w [dict get $opts w]}
+        lassign [spec::numeric L $length VGS $vgs VDS $vds] length vgs vds
+        set width [dict get $opts w]
+        if {$width ne ""} {
+            set width [spec::numeric -w $width]
+        }
         lut::check $spec [dict get $opts lut]
         set table [lut::load_device [dict get $opts lut] $device $corner]
-        set width [dict get $opts w]
         if {$width eq ""} {
             set width [lindex [lut::widths $table] 0]
         }
@@ -121,7 +124,9 @@ commands:
         set spec [spec::load $path]
         spec::known_corner $spec $corner
         spec::known_section $spec $res
-        if {$code ne ""} {spec::numeric CODE $code}
+        if {$code ne ""} {
+            set code [spec::numeric CODE $code]
+        }
         lut::check $spec [dict get $opts lut]
         lassign [design $spec $opts] spec shown
         puts "# $shown"
@@ -155,12 +160,12 @@ commands:
         lassign $args path corner
         set spec [spec::load $path]
         spec::known_corner $spec $corner
-        spec::numeric -current [dict get $opts current]
+        set current [spec::numeric -current [dict get $opts current]]
         lut::check $spec [dict get $opts lut]
         lassign [design $spec $opts] spec shown
-        puts "# $shown"
         set model [delay::model $spec [dict get $opts lut] $corner typ]
-        set result [delay::at_current $model [dict get $opts current]]
+        set result [delay::at_current $model $current]
+        puts "# $shown"
         foreach name {f_ring f_first} {
             puts [format "%s_mhz = %.5f" $name [expr {[dict get $result $name] / 1e6}]]
         }
@@ -240,6 +245,7 @@ commands:
             [list runs.arg [file join $root build size] "folder of the operating-point runs"] \
             [list jobs.arg [default_jobs] "ngspice runs at once"]]]
         arity size $args 1 1 SPEC
+        dict set opts jobs [spec::count -jobs [dict get $opts jobs] 1]
         set spec [spec::load [lindex $args 0]]
         lut::check $spec [dict get $opts lut]
         set source [shown [lindex $args 0]]

@@ -413,6 +413,10 @@ proc kuntrim::lut::manifest {lut} {
     if {[llength $run] != 1} {
         error "$path: garbled run line"
     }
+    set kit [record $lines kit $path]
+    if {[llength $kit] != 1} {
+        error "$path: garbled kit line"
+    }
     set tables {}
     set number 0
     foreach line $lines {
@@ -428,7 +432,7 @@ proc kuntrim::lut::manifest {lut} {
     if {[dict size $tables] != $count} {
         error "$path is truncated: [dict size $tables] tables, its end line says $count"
     }
-    return [dict create run [lindex $run 0] tables $tables]
+    return [dict create run [lindex $run 0] kit [lindex $kit 0] tables $tables]
 }
 
 # the words after a key at the head of a table or manifest
@@ -523,6 +527,10 @@ proc kuntrim::lut::check {spec lut {names ""}} {
     }
 
     set manifest [manifest $lut]
+    if {[dict get $manifest kit] ne [dict get $spec kit]} {
+        error "the tables in $lut were made for the kit [dict get $manifest kit], and the specification\
+            names the kit [dict get $spec kit]; run kuntrim characterize again"
+    }
     set run [dict get $manifest run]
     set listed [dict get $manifest tables]
     foreach name $all {

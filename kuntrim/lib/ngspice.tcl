@@ -35,9 +35,7 @@ proc kuntrim::ngspice::run_all {base kit jobs tasks {report ""} {files {}}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "jobs must be a positive integer, not '$jobs'"
-    }
+    set jobs [kuntrim::spec::count jobs $jobs 1]
     set pending $tasks
     set results {}
     set failures {}
@@ -114,7 +112,7 @@ proc kuntrim::ngspice::finished {pipe folder name report} {
 
 # one deck in a folder of its own under base, its printed figures back
 proc kuntrim::ngspice::run_one {base kit name deck names {files {}}} {
-    file delete -force $base
+    kuntrim::folder::fresh $base
     set folder [dict get [run_all $base $kit 1 [list $name $deck] "" $files] $name]
     return [figures [log_text $folder $name] $names]
 }

@@ -404,7 +404,8 @@ proc kuntrim::reference::read_data {text signals} {
             }
             dict lappend columns $signal $value
         }
-        if {[llength $times] && $time <= [lindex $times end]} {
+        # ngspice writes a breakpoint's time twice
+        if {[llength $times] && $time < [lindex $times end]} {
             error "line $number of the transient data goes back in time"
         }
         lappend times $time

@@ -167,6 +167,13 @@ proc kuntrim::size::cells {spec design base pb} {
 # the dict's design with the drawn base leg, PB diode, load, coarse finger and
 # splitter bias of a sizes file
 proc kuntrim::size::drawn {spec sizes} {
+    set bits 0
+    while {[dict exists $sizes cells dac MS$bits]} {
+        incr bits
+    }
+    if {$bits != [dict get $spec trim_bits]} {
+        error "spec: key trim_bits: [dict get $spec trim_bits], but the drawn sizes switch $bits bits"
+    }
     set spec [with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
         [dict get $sizes cells cs_stage MCP l]]
     set found ""
@@ -398,9 +405,7 @@ proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
         set candidate [with_mirror $spec $length]
         set devices [dict get [cells $candidate [dict get $candidate design] \
             [dict get $candidate design base_units] $pb] bias_ref]
-        set run [file join $folder mirror_$length]
-        file delete -force $run
-        file mkdir $run
+        set run [kuntrim::folder::fresh [file join $folder mirror_$length]]
         kuntrim::reference::write_file [file join $run bias_ref.spice] [resized $text bias_ref $devices]
 
         set tasks {}
@@ -478,9 +483,7 @@ proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
         set trial $spec
         dict set trial design splitter drawn $candidate
         set devices [cells $trial [dict get $trial design] $base $pb]
-        set run [file join $folder splitter_$index]
-        file delete -force $run
-        file mkdir $run
+        set run [kuntrim::folder::fresh [file join $folder splitter_$index]]
         kuntrim::reference::write_file [file join $run bias_ref.spice] \
             [resized $bias_text bias_ref [dict get $devices bias_ref]]
         kuntrim::reference::write_file [file join $run dac.spice] \

@@ -46,25 +46,80 @@ proc kuntrim::spec::need {dict key path} {
 proc kuntrim::spec::number {dict key path {low ""} {high ""}} {
     set value [need $dict $key $path]
     set name [join [concat $path $key] .]
-    if {![string is double -strict $value]} {
+    set number [decimal $value]
+    if {$number eq ""} {
         fail $name "expected a number, got '$value'"
     }
-    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+    if {($low ne "" && $number < $low) || ($high ne "" && $number > $high)} {
         fail $name "$value is outside $low..$high"
     }
-    return $value
+    return $number
 }
 
 proc kuntrim::spec::integer {dict key path low high} {
     set value [need $dict $key $path]
     set name [join [concat $path $key] .]
-    if {![string is integer -strict $value]} {
+    set number [whole $value]
+    if {$number eq ""} {
         fail $name "expected an integer, got '$value'"
     }
-    if {$value < $low || $value > $high} {
+    if {$number < $low || $number > $high} {
         fail $name "$value is outside $low..$high"
     }
-    return $value
+    return $number
+}
+
+# Numbers are read as decimal only, because Tcl reads 0x10 as 16 and 010
+# as 8. A number comes back without its leading zeros, or "" when the text
+# is not a finite decimal number.
+proc kuntrim::spec::decimal {value} {
+    set text [string trim $value]
+    if {![regexp {^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$} $text]} {
+        return ""
+    }
+    regsub {^([+-]?)0+(\d)} $text {\1\2} text
+    if {[catch {expr {double($text)}} number] || abs($number) == Inf} {
+        return ""
+    }
+    return $text
+}
+
+proc kuntrim::spec::whole {value} {
+    set text [string trim $value]
+    if {![regexp {^[+-]?\d{1,15}$} $text]} {
+        return ""
+    }
+    regsub {^([+-]?)0+(\d)} $text {\1\2} text
+    return $text
+}
+
+# every word of the dict that is a number with leading zeros, without them,
+# so that no later expr reads it as octal
+proc kuntrim::spec::decimal_form {value} {
+    if {[llength $value] == 1 && [lindex $value 0] eq $value} {
+        if {[regexp {^[+-]?0+\d} $value] && [decimal $value] ne ""} {
+            return [decimal $value]
+        }
+        return $value
+    }
+    return [lmap item $value {decimal_form $item}]
+}
+
+# a key given twice, which a dict would take silently with its last value,
+# is refused; the text is copied so that the keys are read as written
+proc kuntrim::spec::unique {value path} {
+    set text ""
+    append text $value
+    if {[catch {llength $text}]} {
+        return
+    }
+    set seen {}
+    foreach {key -} $text {
+        if {[dict exists $seen $key]} {
+            fail [join [concat $path [list $key]] .] "given twice"
+        }
+        dict set seen $key 1
+    }
 }
 
 proc kuntrim::spec::subdict {dict key path} {
@@ -72,6 +127,7 @@ proc kuntrim::spec::subdict {dict key path} {
     if {[catch {dict size $value}]} {
         fail [join [concat $path $key] .] "expected a dict"
     }
+    unique $value [concat $path [list $key]]
     return $value
 }
 
@@ -82,7 +138,8 @@ proc kuntrim::spec::numbers {dict key path low} {
         fail $name "expected a list of numbers"
     }
     foreach item $value {
-        if {![string is double -strict $item] || $item <= $low} {
+        set number [decimal $item]
+        if {$number eq "" || $number <= $low} {
             fail $name "expected numbers above $low, got '$item'"
         }
     }
@@ -94,6 +151,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
     variable resistor_corners
 
     set known {name kit target_hz supply trim_bits corners crossings sweep design}
+    unique $spec {}
     foreach key [dict keys $spec] {
         if {$key ni $known} {
             fail $key "not a key of the specification"
@@ -111,7 +169,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
     }
     number $spec target_hz {} 1.0
     number $spec supply {} 0.1 5.0
-    integer $spec trim_bits {} 1 12
+    set bits [integer $spec trim_bits {} 1 12]
 
     # corners, each held to the limits file
     set corners [subdict $spec corners {}]
@@ -127,6 +185,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
         if {[catch {dict size $conditions}]} {
             fail corners.$corner "expected a dict of process, temp and vdd"
         }
+        unique $conditions $path
         set process [need $conditions process $path]
         if {$process ni $processes} {
             fail corners.$corner.process "'$process' is not one of $processes"
@@ -144,6 +203,9 @@ proc kuntrim::spec::check {spec {limits ""}} {
         foreach key {process temp vdd} {
             set want [dict get $locked $corner $key]
             set have [dict get $conditions $key]
+            if {$key ne "process"} {
+                set have [decimal $have]
+            }
             if {$key eq "process" ? $want ne $have : $want != $have} {
                 fail corners.$corner.$key "$have, but [file tail $limits] has $want"
             }
@@ -165,8 +227,8 @@ proc kuntrim::spec::check {spec {limits ""}} {
     }
 
     check_sweep [subdict $spec sweep {}]
-    check_design [subdict $spec design {}]
-    return $spec
+    check_design [subdict $spec design {}] $bits
+    return [decimal_form $spec]
 }
 
 proc kuntrim::spec::check_sweep {sweep} {
@@ -183,7 +245,7 @@ proc kuntrim::spec::check_sweep {sweep} {
     }
 }
 
-proc kuntrim::spec::check_design {design} {
+proc kuntrim::spec::check_design {design bits} {
     number $design rho design 0.01 0.99
     set rppd [subdict $design rppd design]
     number $rppd w {design rppd} 0.1 100
@@ -193,7 +255,7 @@ proc kuntrim::spec::check_design {design} {
     number $unit l {design unit} 0.1 100
     integer $design pb_units design 1 1000
     integer $design base_units design 1 1000
-    integer $design fixed_code design 0 4095
+    integer $design fixed_code design 0 [expr {(1 << $bits) - 1}]
     integer $design stages design 3 15
     if {[dict get $design stages] % 2 == 0} {
         fail design.stages "a ring needs an odd number of stages"
@@ -217,6 +279,7 @@ proc kuntrim::spec::check_design {design} {
         if {[catch {dict size $candidate}]} {
             fail design.splitter.bias "expected sizes as dicts of w and l, got '$candidate'"
         }
+        unique $candidate {design splitter bias}
         number $candidate w {design splitter bias} 0.1 1000
         number $candidate l {design splitter bias} 0.1 100
     }
@@ -371,11 +434,25 @@ proc kuntrim::spec::known_section {spec res} {
     }
 }
 
-# values given on the command line as name and value pairs
+# values given on the command line as name and value pairs, refused unless
+# each is a finite decimal number
 proc kuntrim::spec::numeric {args} {
+    set numbers {}
     foreach {name value} $args {
-        if {![string is double -strict $value] || $value != $value} {
+        set number [decimal $value]
+        if {$number eq ""} {
             error "$name '$value' is not a number"
         }
+        lappend numbers $number
     }
+    return $numbers
+}
+
+# a whole number of at least low given on the command line, without leading zeros
+proc kuntrim::spec::count {name value low} {
+    set number [whole $value]
+    if {$number eq "" || $number < $low} {
+        error "$name must be a whole number of at least $low, not '$value'"
+    }
+    return $number
 }

@@ -19,8 +19,7 @@ proc kuntrim::spread::crossings {spec lut} {
                 f [dict get $fixed f] unit [dict get $fixed unit] iref [dict get $model iref] \
                 share [expr {([dict get $top i_vp] + [dict get $top i_ring]) / $idac}]]
         }
-        puts "spread: $corner done"
-        flush stdout
+        puts stderr "spread: $corner done"
     }
     return $records
 }
