@@ -600,3 +600,31 @@ These held when worked through:
   left without current, and IDAC settles within 1 % in 8.8 to 11.0 us.
 * The ring's frequency at code 127 over code 0 is 3.05 to 3.20 against an IDAC ratio of 2.97 to
   2.99, with no compression at ss_m40 and 1.08 V.
+
+Review of the layout plan and the CI budget
+-------------------------------------------
+
+The plan's fourth review turn worked cases through the layout plan and the CI budget. Its
+findings 38 to 42 and 44 concern the layout and enter this table with the layouts of Part 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - With trtol=7 the flip-flop toggled on the ring's first falling edge, before the ring
+       first rose, and then ran inverted. Its first edge was a rising one, its periods agreed
+       and the ring ran at twice CLK, so every check of the bench passed it.
+     - minor
+     - Every transient of the whole block (``kuntrim::clock::figures``, which the frequency
+       bench, the 0.1 ns comparison and the block cost run) fails unless each CLK edge after EN
+       rises follows exactly one rising edge of RCK.
+     - order-1 to order-3 and divider-1 to divider-3 of tests/clock.test. ``make divider-case``
+       ran the frequency deck at tt_27 with trtol=7 on commit 006c02c's netlist: CLK rose at
+       4.8635 us, before the ring's first rise at 5.5175 us, and the check refuses the run. The
+       same deck at trtol=2 passes (doc/trim_osc.rst).

@@ -22,8 +22,8 @@ size         every device's W, L and ng, B, the PB diode and    sizes/trim_osc.t
              the ring's load length                             xschem schematics
 ============ ================================================== ==========================
 
-The code is one namespace a stage under kuntrim/lib/ (spec, ngspice, characterize, lut, delay,
-spread, worst, schematic, size), loaded as the package ``kuntrim``, with the decks and figures of
+The code is one namespace a stage under kuntrim/lib/ (folder, spec, ngspice, characterize, lut,
+delay, spread, worst, schematic, size), loaded as the package ``kuntrim``, with the decks and figures of
 the project's command benches beside them (header, reference, clock). Tests call the stages without the command
 line.
 
@@ -52,10 +52,19 @@ design       the starting design that the delay equations evaluate (rho, the rpp
              ring_clamp)
 ============ ============================================================================
 
-A missing key, a value of the wrong kind, a kit that is not installed, an unknown key, or a
-corner that the limits file lacks or holds at other conditions is refused with a message that
-names the key, for example ``spec: key corners.ff_125.temp: 120, but trim_osc.limits.toml has
-125``. tests/kuntrim.test holds the dict's corners equal to those of the limits file.
+A missing key, a value of the wrong kind, a kit that is not installed, an unknown key, a key
+given twice at any level, a fixed code past the last code of the trim bits, or a corner that the
+limits file lacks or holds at other conditions is refused with a message that names the key, for
+example ``spec: key corners.ff_125.temp: 120, but trim_osc.limits.toml has 125`` or ``spec: key
+design.rho: given twice``. tests/kuntrim.test holds the dict's corners equal to those of the
+limits file.
+
+Numbers in the dict and on the command line are decimal only. NaN, Inf, a value too large for a
+double (1e400) and hexadecimal forms (0x10) are refused. A leading zero is read as decimal, so
+010 is 10 and not Tcl's octal 8, and the dict that the reader returns holds the number without
+its leading zeros. A specification whose trim_bits differ from the bits that the drawn sizes
+switch is refused wherever the drawn sizes are evaluated. ``kuntrim ring -current`` refuses a
+current outside the span that the lookup gives the NMOS diode between 0 V and VDD.
 
 Device sweeps
 -------------
@@ -133,14 +142,22 @@ differs from the mismatch table's. A folder that passed is not read again until
 
 characterize sweeps into a fresh folder beside the target (build/lut.new-PID) and puts it in
 place of the target by renaming folders only when every run has succeeded, so a failed or
-interrupted run leaves the old tables and manifest as they were. A failed run's folder is kept
-for its logs and removed by the next run. While a run lasts, build/lut.lock holds its pid. The
-lock is created exclusively, and a second characterize on the same folder is refused with the
-owner's pid. A lock whose pid no longer runs, as after an interrupt, is taken over, and the run
-says so.
+interrupted run leaves the old tables and manifest as they were. A failed or refused run removes
+its own fresh folder. The target must be new, empty, marked by an earlier run (.kuntrim-run) or
+hold a manifest of characterize, and any other folder is refused before anything runs. The
+manifest and every table record the kit, and every reader refuses tables of another kit with a
+message that names both.
+
+While a run lasts, build/lut.lock names its owner by pid, the start time that /proc gives that
+pid, and the host. The lock is created exclusively, and a second characterize on the same folder
+is refused while the owner runs. A pid is used again after its process ends, so a lock whose pid
+runs with another start time, or no longer runs, is taken over, and the run says so. A lock that
+names no owner in this form (an empty one, or a bare pid as earlier runs wrote) or one of another
+host is refused, and the message says to remove the lock file if no characterize runs on the
+folder.
 
 The manifest is the stamp of ``make lut``, which depends on the specification and on
-characterize.tcl, ngspice.tcl and spec.tcl. Its time is set back to the start of the run, so
+characterize.tcl, folder.tcl, ngspice.tcl and spec.tcl. Its time is set back to the start of the run, so
 that a specification saved during a run is swept again. ``make lut JOBS=4`` holds characterize
 to four ngspice runs at once, and without JOBS it runs one per core.
 

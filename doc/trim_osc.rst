@@ -163,8 +163,20 @@ predicted_mhz       the delay equations on the drawn sizes (base leg, PB diode a
 =================== ===========================================================================
 
 A run fails when fewer than five rising edges of CLK follow EN, when the two measured periods
-differ by more than 0.2 %, or when the ring does not run at twice CLK within 0.1 %, because a
-divider that miscounts evenly still gives two equal periods. Four project rows of
+differ by more than 0.2 %, when the ring does not run at twice CLK within 0.1 %, because a
+divider that miscounts evenly still gives two equal periods, or when any CLK edge after EN rises
+does not follow exactly one rising edge of RCK since the previous CLK edge (or EN). The last check
+catches a divider that toggled once on a falling edge and then runs inverted at the right
+frequency. With trtol=7 in place of 2, the frequency deck at tt_27 did that: CLK rose at
+4.8635 us, before the ring's first rise at 5.5175 us, then ran at 1.53 MHz with equal periods
+and the ring at twice CLK, and the run fails on ``CLK's rise at 4.86353e-06 s follows 0 rising
+edges of RCK since 2e-06 s, not one``. ``make divider-case`` writes that run and the same deck at
+trtol=2 to tests/cases/clock (divider_trtol7_tt_27 and divider_trtol2_tt_27, each with its deck
+and header), the data thinned to the samples on either side of every crossing of 0.6 V and every
+100th sample, which leaves each crossing as the full data gives it. At trtol=2 the ring fell at
+4.867 us, rose at 5.5176 us, and CLK rose 0.47 ns later. The reader of the transient data
+accepts a time written twice, as ngspice writes a breakpoint, and refuses a time that goes
+back. Four project rows of
 signoff/trim_osc.toml hold the figures on the schematic: clock_off_low (CLK at most 0.12 V while
 EN is low), clock_off_high (CLKB at least 1.08 V), clock_first_period (the first phases at least
 45 % of the period, the bound of the duty-cycle row) and clock_duty (45 to 55 % at the typical

@@ -29,7 +29,17 @@ and a 0.1 ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4
 match (doc/trim_osc.rst), and must run again after every change to the schematics. `make
 block-cost` prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst).
 `make test-unit` runs the unit tests alone, and `make test-worst` the tests of the worst-corner
-procedure, which the worst_swap fault runs. Nothing under build/ is committed.
+procedure, which the worst_swap fault runs. `make divider-case` runs the frequency deck at tt_27
+with trtol=2 and with trtol=7, under which the divider ran inverted, and writes both runs to
+tests/cases/clock, where tests/clock.test holds the check of the order of CLK's and RCK's edges to
+them. Nothing under build/ is committed.
+
+A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first and
+empties only a folder that is empty or that a kuntrim run made, which it marks with a file
+.kuntrim-run. A folder holding anything else is refused and left as it is. Each target checks only
+the tools it runs, so `make netlist` needs tclsh and xschem, `make layout` Magic, and `make lut`
+ngspice, while `make test` needs them all. A rule that fails removes its half-written target, and
+a netlist in which xschem found no symbol for an instance (IS MISSING) fails.
 
 `kuntrim frequency`, `ring` and `spread` evaluate the drawn sizes of sizes/trim_osc.tcl, and
 `-start` asks for the starting design of the specification.
@@ -59,7 +69,10 @@ SIGNOFF OPEN means that every failing item stands on signoff/pending, the list o
 and parts not built yet, which CI prints at the end of every run.
 
 The specification is locked. signoff/trim_osc.limits.toml and signoff/dead_time.limits.toml are
-unchanged copies, and `signoff lock` compares them with the locked originals.
+unchanged copies of the originals in the project's shared folder, which must lie beside the clone
+as ../shared (its lock/ folder holds them). `signoff lock` compares the copies with ../shared/lock,
+and where there is no ../shared it prints LOCK N/A and compares nothing. `signoff run` makes the
+same comparison.
 
 ## Tools
 
