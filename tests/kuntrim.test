@@ -205,6 +205,14 @@ test spec-42 {a hexadecimal length is refused} -body {
     refused [spec_with rppd_hex {dict set spec design rppd l 0x241}]
 } -returnCodes error -result {spec: key design.rppd.l: expected a number, got '0x241'}
 
+test spec-52 {digits of another script are refused as an integer} -body {
+    refused [spec_with bits_arabic [list dict set spec trim_bits \u0667]]
+} -returnCodes error -result "spec: key trim_bits: expected an integer, got '\u0667'"
+
+test spec-53 {digits of another script are refused as a number} -body {
+    refused [spec_with supply_arabic [list dict set spec supply 1.\u0662]]
+} -returnCodes error -result "spec: key supply: expected a number, got '1.\u0662'"
+
 test spec-43 {leading zeros read as decimal, and the dict gives the numbers without them} -body {
     set spec [refused [spec_with zeros {dict set spec design pb_units 025; dict set spec trim_bits 07
         dict set spec design fixed_code 08; dict set spec corners tt_27 temp 027; dict set spec design rho 00.25}]]

@@ -70,14 +70,15 @@ proc kuntrim::spec::integer {dict key path low high} {
 }
 
 # Numbers are read as decimal only, because Tcl reads 0x10 as 16 and 010
-# as 8. A number comes back without its leading zeros, or "" when the text
-# is not a finite decimal number.
+# as 8, and with ASCII digits only, because regexp's \d also takes other
+# scripts' digits, which expr then compares as strings. A number comes back
+# without its leading zeros, or "" when the text is not a finite decimal number.
 proc kuntrim::spec::decimal {value} {
     set text [string trim $value]
-    if {![regexp {^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$} $text]} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
         return ""
     }
-    regsub {^([+-]?)0+(\d)} $text {\1\2} text
+    regsub {^([+-]?)0+([0-9])} $text {\1\2} text
     if {[catch {expr {double($text)}} number] || abs($number) == Inf} {
         return ""
     }
@@ -86,10 +87,10 @@ proc kuntrim::spec::decimal {value} {
 
 proc kuntrim::spec::whole {value} {
     set text [string trim $value]
-    if {![regexp {^[+-]?\d{1,15}$} $text]} {
+    if {![regexp {^[+-]?[0-9]{1,15}$} $text]} {
         return ""
     }
-    regsub {^([+-]?)0+(\d)} $text {\1\2} text
+    regsub {^([+-]?)0+([0-9])} $text {\1\2} text
     return $text
 }
 
@@ -97,7 +98,7 @@ proc kuntrim::spec::whole {value} {
 # so that no later expr reads it as octal
 proc kuntrim::spec::decimal_form {value} {
     if {[llength $value] == 1 && [lindex $value 0] eq $value} {
-        if {[regexp {^[+-]?0+\d} $value] && [decimal $value] ne ""} {
+        if {[regexp {^[+-]?0+[0-9]} $value] && [decimal $value] ne ""} {
             return [decimal $value]
         }
         return $value
