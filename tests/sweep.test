@@ -185,7 +185,7 @@ test deck-1 {the DC deck sweeps bias_ref and the dac alone over the 128 codes} -
     set deck [kuntrim::sweep::dc_deck header.spice {trim_osc.spice} xmdn dc.dat]
     list [regexp -line {^dc vcode 0 127 1$} $deck] [regexp -line {^xref vdd 0 en pb bias_ref$} $deck] \
         [regexp -line {^xdac .* dac$} $deck] [regexp -line {^xdut } $deck] \
-        [regexp -line {^wrdata dc\.dat @n\.xdac\.xmdn\.nsg13_lv_nmos\[ids\] v\(vn\)$} $deck] \
+        [regexp -line {^wrdata dc\.dat @n\.xdac\.xmdn\.nsg13_lv_nmos\[ids\] v\(vn\) @n\.xref\.xmf\.nsg13_lv_nmos\[ids\]$} $deck] \
         [regexp -line {^\.include header\.spice$} $deck]
 } -result {1 1 1 0 1 1}
 
@@ -200,11 +200,15 @@ test deck-2 {a transient starts from its operating point at its code with R1 hel
 # the DC sweep's data
 
 proc dc_text {count args} {
-    set options [dict merge {unit 40e-9 base 2.56e-6} $args]
+    set options [dict merge {unit 40e-9 base 2.56e-6 iref 1.1e-6 moved {}} $args]
     set lines {}
     for {set code 0} {$code < $count} {incr code} {
-        lappend lines [format " %d %.10e %d %.10e" $code [expr {[dict get $options base] + $code * [dict get $options unit]}] \
-            $code [expr {0.29 + $code * 3e-4}]]
+        set iref [dict get $options iref]
+        if {[dict exists $options moved $code]} {
+            set iref [expr {$iref * (1.0 + [dict get $options moved $code] / 100.0)}]
+        }
+        lappend lines [format " %d %.10e %d %.10e %d %.10e" $code [expr {[dict get $options base] + $code * [dict get $options unit]}] \
+            $code [expr {0.29 + $code * 3e-4}] $code $iref]
     }
     return [join $lines \n]\n
 }
@@ -219,12 +223,32 @@ test dc-2 {a sweep that stops at code 126 is refused} -body {
 } -returnCodes error -result {the DC sweep holds 127 codes, not 128}
 
 test dc-3 {a garbled number is refused} -body {
-    kuntrim::sweep::read_dc [regsub { 5 (\S+) } [dc_text 128] { 5 2.7e-6z }]
+    kuntrim::sweep::read_dc [regsub {(\n) 5 (\S+) } [dc_text 128] {\1 5 2.7e-6z }]
 } -returnCodes error -result {line 6 of the transient data holds '2.7e-6z', not a number}
 
 test dc-4 {a sweep whose codes are out of step is refused} -body {
-    kuntrim::sweep::read_dc [regsub { 3 (\S+) 3 } [dc_text 128] { 3.5 \1 3.5 }]
+    kuntrim::sweep::read_dc [regsub { 3 (\S+) 3 (\S+) 3 } [dc_text 128] { 3.5 \1 3.5 \2 3.5 }]
 } -returnCodes error -result {the DC sweep's point 3 is at code 3.5}
+
+test dc-5 {IREF 0.04 % higher at one code passes} -body {
+    llength [dict get [kuntrim::sweep::read_dc [dc_text 128 moved {82 0.04}]] iref]
+} -result 128
+
+test dc-6 {IREF 0.06 % higher at one code is refused} -body {
+    kuntrim::sweep::read_dc [dc_text 128 moved {82 0.06}]
+} -returnCodes error -result {IREF differs by 0.060 % between code 0 and code 82, more than 0.05 %}
+
+test dc-7 {IREF 0.06 % lower at one code is refused, the other order} -body {
+    kuntrim::sweep::read_dc [dc_text 128 moved {5 -0.06}]
+} -returnCodes error -result {IREF differs by 0.060 % between code 5 and code 0, more than 0.05 %}
+
+test dc-8 {a sweep without the IREF column is refused} -body {
+    set lines {}
+    foreach line [split [string trim [dc_text 128]] \n] {
+        lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 3]]
+    }
+    kuntrim::sweep::read_dc [join $lines \n]
+} -returnCodes error -result {line 1 of the transient data has 4 fields, not 6}
 
 # the least step, picked in both orders
 

@@ -69,7 +69,8 @@ proc kuntrim::sweep::decoder {} {
     return $lines
 }
 
-# bias_ref and the dac alone, on every code
+# bias_ref and the dac alone, on every code, with IREF to show that the
+# reference stays put while the code steps
 proc kuntrim::sweep::dc_deck {header netlists diode data} {
     set deck "* trim_osc DAC over every code\n"
     append deck [kuntrim::reference::includes $header $netlists]
@@ -78,15 +79,16 @@ proc kuntrim::sweep::dc_deck {header netlists diode data} {
     append deck "xref vdd 0 en pb bias_ref\n"
     append deck "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
     append deck ".option klu reltol=1e-4 rshunt=1e13\n.control\n"
-    append deck "save v(vn) [idac_probe xdac $diode]\n"
+    set iref [kuntrim::reference::probe iref]
+    append deck "save v(vn) [idac_probe xdac $diode] $iref\n"
     append deck "dc vcode 0 127 1\n"
-    append deck "wrdata $data [idac_probe xdac $diode] v(vn)\n.endc\n.end\n"
+    append deck "wrdata $data [idac_probe xdac $diode] v(vn) $iref\n.endc\n.end\n"
     return $deck
 }
 
-# IDAC and V(VN) at each code, from the sweep's data
+# IDAC, V(VN) and IREF at each code, from the sweep's data
 proc kuntrim::sweep::read_dc {text} {
-    lassign [kuntrim::reference::read_data $text {idac vn}] codes columns
+    lassign [kuntrim::reference::read_data $text {idac vn iref}] codes columns
     if {[llength $codes] != 128} {
         error "the DC sweep holds [llength $codes] codes, not 128"
     }
@@ -97,7 +99,30 @@ proc kuntrim::sweep::read_dc {text} {
         }
         incr index
     }
+    iref_agrees [dict get $columns iref]
     return $columns
+}
+
+# An operating point can end on the divider's nodes that only leakage
+# holds, and IREF then moves between codes, which reads as a false step.
+proc kuntrim::sweep::iref_agrees {currents} {
+    set limit $kuntrim::reference::iref_spread_pct
+    set values {}
+    set code 0
+    foreach current $currents {
+        dict set values $code $current
+        incr code
+    }
+    lassign [kuntrim::worst $values lowest] low_code low
+    lassign [kuntrim::worst $values highest] high_code high
+    if {!($low > 0)} {
+        error [format "IREF at code %d is %.4g A, not positive" $low_code $low]
+    }
+    set spread [expr {($high / $low - 1.0) * 100.0}]
+    if {$spread > $limit} {
+        error [format "IREF differs by %.3f %% between code %d and code %d, more than %g %%" \
+            $spread $low_code $high_code $limit]
+    }
 }
 
 # The operating point leaves the ring where every node sits at its trip
