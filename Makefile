@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost divider-case test test-unit test-worst signoff clean
+.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost sweep-cost divider-case test test-unit test-worst signoff clean
 
 # a failed rule leaves no half-written target for the next make to take
 .DELETE_ON_ERROR:
@@ -130,6 +130,11 @@ CORE ?=
 
 block-cost: netlist
 	$(if $(CORE),taskset -c $(CORE)) tclsh benches/block_cost.tcl
+
+# cpu seconds of the sweep bench's DC sweep and of a ring period of its
+# transients at codes 0 and 127, at tt_27
+sweep-cost: tools-lut netlist lut
+	$(if $(CORE),taskset -c $(CORE)) tclsh benches/sweep_cost.tcl
 
 # the frequency deck at tt_27 with trtol=2 and with trtol=7, under which the
 # divider ran inverted; writes the runs of tests/cases/clock/divider_*

@@ -64,3 +64,30 @@ costs 1.84 s with 137. The figure counts the CPU time from EN rising, so the sta
 reference and of IDAC before the ring's first edge, about 3.5 us of the 18 us, is spread over
 the 41 periods. doc/ring_bench.rst budgets the block at 0.4 s a ring period for at most 200
 devices, and the block still costs about four and a half times that budget.
+
+Sweep bench
+-----------
+
+``make sweep-cost CORE=N`` runs benches/sweep_cost.tcl, pinned to core N, in build/sweep_cost.
+It runs the sweep bench's own decks at tt_27 (doc/trim_osc.rst) on build/netlist/trim_osc.spice
+with the header of ``make block-cost``: the DC sweep of bias_ref and the dac over the 128 codes,
+and the transients at codes 0 and 127 from their operating points for 3.4 CLK periods of the
+delay equations. It prints ngspice's analysis time of the DC sweep, and for each transient its
+analysis time, the rising edges of RCK in the run and their quotient. The run below is ``make
+sweep-cost CORE=4`` on commit 22d4009 with the script as committed next, while CI ran on two
+other cores.
+
+===================== ========= ======= ==============
+Deck                  CPU s     Periods CPU s a period
+===================== ========= ======= ==============
+DC sweep, 128 codes   6.75
+Transient, code 0     13.15     7       1.88
+Transient, code 127   11.64     7       1.66
+===================== ========= ======= ==============
+
+An earlier run of the same decks, with two other simulations on the machine, took 7.13 s,
+14.50 s and 11.80 s. A transient covers about seven ring periods, 3.4 CLK periods and the edge
+restorer's first rise, so a corner of the sweep bench (the DC sweep and four transients) costs
+about a minute of one core and a mismatch sample (the DC sweep and two transients) about
+32 s. The ring period at code 0 costs about as much as the frequency bench's at code 44
+(1.84 s), and the one at code 127 about a tenth less.

@@ -1,22 +1,45 @@
 CI run time
 ===========
 
-CI must end within 60 minutes on a machine of two cores. ``.ci/run`` prints the wall time of the
-build, the unit tests and the sign-off, and ``signoff run`` prints the seconds of each of its
-checks. The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean
-clone of commit 3526abf beside a copy of the shared folder, on this machine with the run pinned
-to two of its cores. The column before is the run on commit a73da27.
+CI must end within 60 minutes on a machine of two cores, and a part whose CI on two cores passes
+55 minutes cuts simulated time before it lands. ``.ci/run`` prints the wall time of the build,
+the unit tests and the sign-off, and ``signoff run`` prints the seconds of each of its checks.
+The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit c581c21 beside a copy of the shared folder, on this machine with the run pinned to two of
+its cores. Other simulations ran on the remaining six cores for most of the run. The columns
+before are the runs on commits 3526abf and a73da27.
 
-========================================= ======== ========
-Step                                      Wall s   Before
-========================================= ======== ========
-Build: netlists, layouts, lookup tables   29       21
-Unit tests                                371      254
-Sign-off: drc, lvs and pex of two cells   25       24
-Sign-off: spec (reference and frequency)  440      394
-Sign-off: faults (worst_swap)             1        1
-Whole run                                 841      670
-========================================= ======== ========
+========================================= ======== ======== ========
+Step                                      c581c21  3526abf  a73da27
+                                          wall s   wall s   wall s
+========================================= ======== ======== ========
+Build: netlists, layouts, lookup tables   21       29       21
+Unit tests                                343      371      254
+Sign-off: drc, lvs and pex of two cells   75       25       24
+Sign-off: spec                            1824     440      394
+Sign-off: faults (worst_swap)             1        1        1
+Whole run                                 2191     841      670
+========================================= ======== ======== ========
+
+The spec step of commit c581c21 runs the reference and frequency benches at the nine corners, as
+before, and the sweep bench at the nine corners and 40 samples of tt_27 and range_res at the 18
+resistor crossings (doc/trim_osc.rst). The two new benches added 1384 s to the step. By the
+costs of doc/block_cost.rst a corner of the sweep takes about 60 s of one core, a sample about
+32 s and a corner of range_res about 50 s, 2270 s of one core in all, or 1135 s on two cores.
+The rest is the contention of the other simulations on the machine, the Tcl work on the
+transient data and signoff's own handling of 58 more runs. The drc step took 73 s of the 75 s
+against 25 s before, with the same two cells, which is also the load of the machine.
+
+``signoff sim signoff/trim_osc.toml sweep --corner tt_27 --schematic``, which runs the sweep at
+tt_27 and its 40 samples, took 797 s of wall time and 1549 s of CPU (``time``) pinned to two
+other cores (``taskset -c 2,3``) of a clone of the same commit, beside the CI run and other
+simulations, 38 s of CPU for each of its 41 runs.
+
+The benches still to come are priced in the plan at 5.5 minutes (trim), 2.5 (drift), 2 (push),
+3 (startup), 5.5 (jitter) and 16 (faults), 34.5 minutes in all, which on top of the 36.5 minutes
+of this run would pass 55 minutes. The plan's cuts come in its order as those parts land:
+method=trap in place of gear, then the sweep's codes 63 and 64 at fewer corners, then shorter
+unit tests. No row, corner or sample is cut.
 
 Commit 3526abf added 62 unit tests for the input repairs of issue 25. Most of the unit tests'
 growth is theirs: the refusals of ``make dac-mismatch`` and ``make unit-mismatch``, the netlist

@@ -142,7 +142,10 @@ First review of the plan
      - minor
      - The target was raised to 15 uA. The limit stays at 30 uA.
      - doc/first_sizes.rst estimates 11.5 uA at code 127 before the reference and output
-       stages. The supply_current row is not built yet (trim_osc:spec:supply_current).
+       stages. The sweep bench holds the supply_current row on the schematic and reads at most
+       18.50 uA at code 127 (ff_125), and range_res 20.35 uA at ff_125 with res_bcs, over the
+       15 uA target and under the limit (doc/trim_osc.rst). The row waits for trim_osc's
+       extraction (trim_osc:spec:supply_current).
 
 Second review of the plan
 -------------------------
@@ -182,9 +185,11 @@ generator (doc/review/dt_case1_tt.sp).
      - serious
      - The range_res bench runs codes 0 and 127 at every corner with res_bcs and res_wcs, and
        two project rows fail unless they bracket 1.5 MHz (doc/trim_osc.rst).
-     - The rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml. Not built
-       yet (trim_osc:spec:trim_range_low_res and trim_osc:spec:trim_range_high_res on
-       signoff/pending).
+     - The rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml, which
+       benches/range_res.tcl runs at the 18 crossings in CI. On the schematic code 0 reaches at
+       most 1.006 MHz (ss_125 with res_bcs) and code 127 at least 2.290 MHz (ff_125 with
+       res_wcs) (doc/trim_osc.rst). Both rows wait for trim_osc's extraction
+       (trim_osc:spec:trim_range_low_res and trim_osc:spec:trim_range_high_res).
 
 Review of the changed plan
 --------------------------
@@ -248,8 +253,10 @@ that stand-in, not of a design of the project.
      - Closed on the delay equations by the ratiometric reference. ``kuntrim spread`` gives
        S = 1.365 over the 27 crossings, B = 73 (held by the supply target), a typical code of
        45 and margins of 42.2 % at code 0 and 41.2 % at code 127 against the 15 % that the rule
-       needs (doc/spread_table.rst). The simulated proof on the block stays open under
-       trim_osc:spec:trim_range_low, trim_range_high and their _res rows.
+       needs (doc/spread_table.rst). On the schematic the sweep and range_res benches keep
+       49.1 % at code 0 and 52.7 % at code 127 over the 27 crossings (doc/trim_osc.rst). The
+       proof on the extracted block stays open under trim_osc:spec:trim_range_low,
+       trim_range_high and their _res rows.
    * - R3-6
      - Mismatch is never combined with the resistor corners. The _mc rows run at res_typ,
        where rppd sits 10 % inside its corners, so with about 5 % of margin at the binding
@@ -257,7 +264,10 @@ that stand-in, not of a design of the project.
      - serious
      - A 40-sample run at the two binding crossings (code 0 where fastest, code 127 where
        slowest) with the mismatch sections of the MOS and resistor models.
-     - Open. Not built yet (trim_osc:spec:trim_range_low_mc, trim_osc:spec:trim_range_high_mc).
+     - Open. The _mc rows run 40 samples at tt_27 with res_typ on the schematic, where code 0
+       spreads by 3.6 % and code 127 by 2.6 % (one sigma). The binding samples, code 0 at
+       ss_125 with res_bcs and code 127 at ff_125 with res_wcs, wait for ``make montecarlo``
+       (kuntrim:monte_carlo_target), and the rows for trim_osc's extraction.
    * - R3-7
      - Off-leg leakage at ff_125 holds: an off switch of 0.3 um by 0.13 um leaks 1.24 to
        1.31 nA, so 127 off units add 4.2 % to a base of 64 units of 50 nA, and this only raises
@@ -265,7 +275,8 @@ that stand-in, not of a design of the project.
      - holds, with a condition
      - The sweep bench simulates the extracted DAC with every off leg present, never a reduced
        or behavioural one (doc/trim_osc.rst).
-     - Not built yet (trim_osc:spec:trim_range_low).
+     - The sweep and range_res benches run the drawn DAC with every off leg, so far on the
+       schematic. The extracted DAC waits for its layout (trim_osc:spec:trim_range_low).
    * - R3-8
      - The bench logic holds: frequency moves one way with R, so the higher code-0 and the lower
        code-127 frequency over res_bcs and res_wcs are the right ones, and every temperature is
@@ -273,7 +284,10 @@ that stand-in, not of a design of the project.
      - holds
      - Measure over the last four output periods after start-up and require the last two to
        agree within 0.2 %.
-     - Not built yet (trim_osc:spec:trim_range_low, trim_osc:spec:trim_range_high).
+     - The transients of the sweep and range_res benches start from the operating point at
+       their code, let one CLK period pass and require the next two to agree within 0.2 %
+       (agree-1 and agree-2 of tests/sweep.test). range_res takes the higher code-0 and the
+       lower code-127 frequency of the two sections (res-1).
    * - R3-9
      - The skewed corners sf and fs are neither among the nine corners nor stood in for by
        mismatch at res_typ, and sf_m40 was the stand-in's worst case for overlap.
@@ -318,8 +332,10 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
      - serious
      - The crossings and binding samples run in their own bench, range_res, each bench runs
        only what its rows need, and the budget counts start-up and the layout faults.
-     - Not built yet: the sweep and range_res benches and the timed run
-       (trim_osc:spec:trim_range_low_res, trim_osc:spec:trim_range_high_res).
+     - The sweep bench runs the DC sweep and codes 0, 63, 64 and 127 at a corner and codes 0
+       and 127 at a sample, and range_res alone runs the 18 crossings. Their timed runs on two
+       cores are in doc/ci.rst. The faults of the sweep's rows are not built yet
+       (kuntrim:fault_msb_leg, kuntrim:fault_starving_shrink).
    * - 18
      - signoff's header loads cornerRES.lib at res_typ, and a second .lib line for res_bcs
        stops ngspice.
@@ -331,7 +347,7 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
        and tests header-rppd-typ and header-rppd-bcs of tests/reference.test run it in ngspice
        at that point within 0.2 %, besides refusing a header with no cornerRES line, with two,
        or an unknown section. The reference bench uses it for IREF at res_bcs and res_wcs, and
-       range_res will use it too (trim_osc:spec:trim_range_low_res).
+       range_res for its transients at the 18 crossings.
    * - 19
      - The largest B that the margin rule allows (149 at S = 1.4) needs units below 30 nA or a
        supply above 15 uA.
@@ -396,8 +412,9 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - The DAC has two ranges and 56 transistors (doc/reference.rst). ``make block-cost``
        counts 137 transistors in the schematic of trim_osc against 314 before, and 1.84 s of
        one core per ring period against 2.76 s (doc/block_cost.rst), above the plan's 1.3 to
-       1.7 s. The extracted block, the sweep's samples and the resistor samples are not built
-       yet. CI's step times on 2 cores are in doc/ci.rst.
+       1.7 s. The sweep bench runs codes 0 and 127 alone at its 40 samples and takes the
+       monotonic figure from its DC sweep and slope (doc/trim_osc.rst). The extracted block and
+       the resistor samples are not built yet. CI's step times on 2 cores are in doc/ci.rst.
    * - 23
      - Faults run two at a time on one core each, a residual fault with a window search widens
        at every corner, and worst_swap ran the whole unit suite (316 s of an 8-minute CI).
@@ -471,8 +488,9 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        runs.
      - ``make dac-mismatch`` gives the carry from 63 to 64 a sigma of 0.093 units over 200
        samples at tt_27, 11.4 sigmas, against a hand estimate of 0.099 units from the fingers'
-       own sigmas (doc/dac_mismatch.rst). The monotonic_mc row waits for the sweep bench
-       (trim_osc:spec:monotonic_mc).
+       own sigmas (doc/dac_mismatch.rst). The sweep bench holds the monotonic_mc row on the
+       schematic at 40 samples of tt_27, where the least step of a sample was 11.51 kHz, about
+       three quarters of a mean step (doc/trim_osc.rst).
    * - 29
      - An NMOS copy mirror between a coarse and a fine gate bus runs at 272 nA in weak
        inversion at L = 4 um, where its current rises 25 to 30 %/V with VDS, and its gain
@@ -496,7 +514,7 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        mismatch table, and refuses fingers whose carry keeps fewer than carry_sigmas of the
        specification (size-26 to size-28 of tests/size.test). ``make dac-mismatch`` gave
        0.309 % and 1.166 % for the fingers and 11.4 sigmas for the carry from 63 to 64. The
-       monotonic_mc row waits for the sweep bench.
+       sweep bench holds monotonic_mc on the schematic at 40 samples of tt_27.
    * - 31
      - With the mirror's error left in, the LSB at code 0 grows to 1.68 % at ff_125, and a 7 to
        8 step reaches 1.9 units at two sigmas.
@@ -555,7 +573,8 @@ with the edge restorer at codes 0 and 127.
      - iref-agree-1 to iref-agree-5 of tests/reference.test (0.06 % in both orders, 0.04 %, a
        missing IREF, the deck) and dac-mismatch-1a of tests/dac_mismatch.test. The reference
        bench and ``make dac-mismatch`` ran again on commit 91dce0b with the same figures. The
-       sweep bench, whose DC sweep gives the monotonic rows, must take the same shunt and check.
+       sweep bench's DC sweep takes the same shunt, reads IREF at all 128 codes and fails on the
+       same 0.05 % (dc-5 to dc-7 of tests/sweep.test).
        The tt_m40 case at 1.08 V was not run again in the project.
    * - 35
      - The carry from 31 to 32, into bit 5, is a carry into a coarse bit that neither the

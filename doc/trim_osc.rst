@@ -325,27 +325,184 @@ the whole block at tt_27 (doc/block_cost.rst). The two-range DAC brought the blo
 137 transistors and a ring period from 2.76 s to 1.84 s of one core. On the two cores of CI the
 reference and frequency benches together took 394 s on commit a73da27 (doc/ci.rst).
 
-Trim range at the resistor corners
-----------------------------------
+``make sweep-cost`` prints the CPU seconds of the sweep bench's DC sweep and of a ring period of
+its transients at codes 0 and 127 at tt_27: 6.75 s, 1.88 s and 1.66 s on commit 22d4009
+(doc/block_cost.rst). With the sweep and range_res benches the spec step of CI took 1824 s on
+two cores (doc/ci.rst).
+
+Sweep bench
+-----------
+
+benches/sweep.tcl is a command bench of signoff with cell = trim_osc, and its decks and figures
+come from kuntrim/lib/sweep.tcl. It holds the rows trim_range_low, trim_range_high, monotonic,
+supply_current and duty_cycle at the nine corners, and their _mc rows at 40 fixed-seed mismatch
+samples of tt_27. At each point it runs one DC sweep and then a few transients.
+
+The DC sweep instantiates bias_ref and the dac alone, with EN high. One swept source steps the
+code from 0 to 127, and seven B-sources turn it into the bits of TRIM, so the 128 operating
+points are one ``dc`` analysis. IDAC is the drain current of the NMOS diode on VN, the one device
+of the dac whose drain and gate are both on VN, which the bench finds in the netlist. The deck
+gives every node 1e13 ohm to ground and reads IREF at every code, and the bench fails when IREF
+moves by more than 0.05 % between codes, as the reference bench does (doc/reference.rst). The
+sweep took 6.75 s of one core at tt_27. Its log there reports dynamic gmin stepping 58 times
+and six warnings of a singular matrix at the divider's top node, and IDAC still equals the
+reference bench's operating points at codes 0, 63, 64 and 127 to five digits.
+
+Each transient runs the whole trim_osc at one code with EN high from the start, from the
+operating point at that code. The operating point alone leaves the ring where every node sits at
+its trip voltage, and in a scratch run at tt_27 and code 0 the ring took 2.2 us to leave it, so
+R1 is held at 0 V while the operating point is solved (``.ic``) and the ring starts on the first
+step. The flip-flop comes out of the operating point in either state, so CLK's periods are taken
+between edges of the kind that CLK makes first. The run lasts 3.4 CLK periods of the delay
+equations on the drawn sizes. The last two whole periods are measured, and at least one period
+must lie before them. A run too short for that runs once more, for 3.3 of its own measured
+periods past its first edge, and the bench names it in a note. Over the 72 transients at the
+corners and crossings below the delay equations fell 7.6 % under to 2.2 % over the simulation,
+and none of the 152 transients of the sweep's run below ran again.
+
+A transient fails unless its two periods agree within 0.2 %, the ring at RCK runs at twice CLK
+within 0.1 % and every CLK edge follows exactly one rising edge of RCK, as in the frequency
+bench. From an operating point that last check does not catch a divider that toggles on RCK's
+falling edge, because the ring starts with a rise and each CLK edge then still follows one rising
+edge, so each CLK edge of the measured periods must also come within 0.4 of a ring period of
+RCK's last rise. Over the 188 transients of the runs below the longest such lag was 0.0032 of a
+ring period (code 127 at ss_27 with res_bcs), and a divider on the falling edge would lag by
+about half a ring period. Its first time point must also match the DC sweep at its code, V(VN) within 0.05 mV and
+IDAC within 0.01 %. That ties the two to one circuit and one mismatch sample. The kit draws a
+device's mismatch while ngspice reads the netlist, and the DC deck and the transient draw the
+same values only because XREF and XDAC come first in trim_osc. At the first sample of tt_27,
+IDAC at code 0 read 2.74900 uA in both, against 2.73369 uA without mismatch.
+
+At a corner the transients run at codes 0, 63, 64 and 127, and at a mismatch sample at codes 0
+and 127.
+
+=================== ===========================================================================
+Figure              Meaning
+=================== ===========================================================================
+f_lowest_mhz        lowest CLK frequency of the simulated codes (code 0)
+f_highest_mhz       highest CLK frequency of the simulated codes (code 127)
+min_step_khz        least of IDAC's 127 steps in the DC sweep, each times the slope of
+                    frequency against IDAC from code 0 to 127 of the same point
+idd_max_ua          highest mean supply current over the measured periods of the simulated codes
+duty_pct            duty cycle farthest from 50 % over the measured periods of every simulated code
+slope_khz_per_na    the slope of frequency against IDAC from code 0 to 127
+idac_0_ua,          IDAC at codes 0 and 127 in the DC sweep
+idac_127_ua
+carry_khz           frequency step from code 63 to 64 of the two transients, at a corner
+carry_dc_khz        IDAC's step from code 63 to 64 times the slope, at a corner
+f_N_mhz             CLK frequency of the transient at code N
+=================== ===========================================================================
+
+The least step takes the product of each step and the slope, so that with a falling slope the
+largest step of IDAC counts as the least. The bench prints no model_error_lsb until the Verilog-A
+model exists, so the model_agreement row fails and stands on signoff/pending.
+
+The figures' procedures are held to the tt_27 run in tests/sweep.test. From the recorded DC
+sweep (tests/cases/sweep/tt_27_dc.dat), the step from 63 to 64 times the slope gives
+15.791 kHz, and the transients at codes 63 and 64 differ by 15.855 kHz, 0.4 % more, so the
+test's bound of 2 % catches a slope off by two or of the wrong sign. The least step of the
+recorded sweep is the one from code 3 to 4, 14.807 kHz, as the bench printed. The duty cycle of
+the transient at code 127, whose CLK fell first, was read off the samples on either side of its
+last five crossings of 0.6 V (tests/cases/sweep/tt_27_period.txt). The first period is high
+for 49.98920 % and the second, from the rise at 926.13994 ns to the fall at 1105.16250 ns of a
+358.12565 ns period, for 49.98876 %, which the bench printed as 49.9888 %. The swapped edges
+would read 50.0112 %.
+
+Results of the sweep
+--------------------
+
+Command: ``signoff sim signoff/trim_osc.toml sweep --schematic`` on commit 22d4009, which runs
+the nine corners and the 40 samples of tt_27 on the schematics. No figure here is from an
+extracted netlist.
+
+====== ======== ======== ====== ======= ======== ====== ======== ========
+Corner Code 0   Code 127 Least  Carry   Carry    Slope  IDD at   Duty
+       MHz      MHz      step   63-64   63-64    kHz/nA code 127 %
+                         kHz    kHz     kHz, DC         uA
+====== ======== ======== ====== ======= ======== ====== ======== ========
+tt_27  0.8933   2.7923   14.81  15.86   15.79    0.3500 16.97    49.989
+tt_m40 0.8719   2.7574   14.68  15.99   15.91    0.3441 17.02    49.989
+tt_125 0.8675   2.6838   14.16  15.03   14.97    0.3416 17.18    49.989
+ss_27  0.8995   2.8424   15.17  16.17   16.08    0.3583 16.04    49.985
+ss_m40 0.8443   2.7002   14.35  15.67   15.59    0.3390 16.04    49.986
+ss_125 0.9029   2.8316   15.08  15.87   15.77    0.3628 16.21    49.986
+ff_27  0.8876   2.6842   13.94  14.95   14.94    0.3311 18.03    49.991
+ff_m40 0.8932   2.7158   14.16  15.42   15.39    0.3324 18.14    49.991
+ff_125 0.8366   2.5280   12.77  14.59   14.54    0.3187 18.50    49.991
+====== ======== ======== ====== ======= ======== ====== ======== ========
+
+Code 0 runs at 0.903 MHz at most (ss_125) and code 127 at 2.528 MHz at least (ff_125), so the
+range holds 1.5 MHz with 66.1 % to spare at code 0 (1.5 over 0.903) and 68.5 % at code 127. The
+least step is 12.77 kHz at ff_125, 0.96 of the mean step from code 0 to 127 there, and 0.98 to
+0.99 of it at the other corners. It lies from code 3 to 4 at five corners and elsewhere at the
+other four (126 to 127 at ff_125), so no carry into a coarse bit sets it. The transients at codes
+63 and 64 run 0.1 to 1.1 % below the straight line through codes 0 and 127 (the plot below), and
+the frequency step between them is 0.1 to 0.6 % larger than the DC figure of the carry at every
+corner, so the frequency against IDAC bends a little and the chord's slope stands in for the
+local one to within that. The supply current at code 127 reaches
+18.50 uA at ff_125, over the design target of 15 uA and under the 30 uA limit. The duty cycle
+stays within 0.015 % of 50 % at every code.
+
+Over the 40 samples of tt_27, code 0 ran at 0.827 to 0.979 MHz (sigma 0.033 MHz, 3.6 %) and
+code 127 at 2.638 to 2.996 MHz (sigma 0.073 MHz, 2.6 %). The least step ranged from 11.51 kHz
+(sample 19) to 15.56 kHz, with a sigma of 0.86 kHz, so the worst sample still steps up by about
+three quarters of a mean step. The supply current at code 127 spread from 16.55 to 17.68 uA.
+
+.. image:: plots/sweep_codes.png
+
+doc/plots/sweep_codes.png shows the frequency against the code at tt_27, ss_m40 and ff_125.
+The line of each corner is IDAC of the DC sweep on the straight line through the transients at
+codes 0 and 127, and the dots are the four transients. ``tclsh benches/sweep_table.tcl FOLDER``
+writes doc/plots/sweep_codes.csv from the run folders of the sweep bench, and
+``python3 doc/plots/sweep_codes.py`` draws the PNG from it with matplotlib. The committed files
+come from the run folders of the command above.
+
+Range at the resistor corners
+-----------------------------
 
 The nine sign-off corners hold the resistor at res_typ, and the spread table limits only the
 ratio of the fastest to the slowest crossing, not where the built block sits. A block that runs
 9 % slow, which the predicted_frequency row allows, reaches only 1.43 MHz at code 127 at the
-slowest crossing with res_wcs, while the same corner with res_typ passes. The range_res bench
+slowest crossing with res_wcs, while the same corner with res_typ passes. benches/range_res.tcl
 therefore runs codes 0 and 127 at each of the nine corners with the cornerRES.lib section
 switched to res_bcs and to res_wcs, through a copy of signoff's header with the resistor section
-replaced, and prints the higher of the two code-0 frequencies (f_lowest_res_mhz) and the lower of
-the two code-127 frequencies (f_highest_res_mhz). The project's rows trim_range_low_res and
-trim_range_high_res in signoff/trim_osc.toml fail unless the two codes bracket 1.5 MHz at all 18
-crossings. The DAC in that bench is the extracted transistor-level one with every off leg
-present, because off-leg leakage at ff and 125 C raises the code-0 frequency. Both rows stand on
-signoff/pending until the block and the bench exist.
+replaced, and prints the higher of the two code-0 frequencies (f_lowest_res_mhz), the lower of
+the two code-127 frequencies (f_highest_res_mhz) and the highest supply current of the four runs
+(idd_res_max_ua). Its transients are those of the sweep bench, with the same checks, but no DC
+sweep. The project's rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml
+fail unless the two codes bracket 1.5 MHz at all 18 crossings. The DAC in those runs is the
+transistor-level one with every off leg present, because off-leg leakage at ff and 125 C raises
+the code-0 frequency.
 
-The review of this rule found that a 7-bit range of 2.98 to 1 against a spread of 2.7 to 1 leaves
-about 5 % at each end, less than the 10 % that predicted_frequency allows, and that mismatch was
-never simulated at the resistor corners (doc/design_review.rst, R3-5 and R3-6). The ratiometric
-reference and the margin rule (B + 127) / B >= S (1.15)^2 answer the first, and 40 samples at the
-two binding crossings the second. The spread table (doc/spread_table.rst) gives S = 1.365 and
-margins of 42.9 % and 41.7 % at a base of 72 units for the starting design, and S = 1.369 with
-margins of 48.3 % and 47.1 % for the drawn base of 64 at code 44, which closes the first on the
-delay equations. The second stays open until the bench exists.
+Command: ``signoff sim signoff/trim_osc.toml range_res --schematic`` on commit 22d4009.
+
+====== ========= ========= ========= ========= ==========
+Corner Code 0,   Code 0,   Code 127, Code 127, IDD max
+       res_bcs   res_wcs   res_bcs   res_wcs   uA
+       MHz       MHz       MHz       MHz
+====== ========= ========= ========= ========= ==========
+tt_27  0.9949    0.8107    3.1172    2.5271    18.71
+tt_m40 0.9733    0.7895    3.0774    2.4957    18.73
+tt_125 0.9640    0.7888    2.9978    2.4284    18.97
+ss_27  1.0052    0.8136    3.1658    2.5764    17.72
+ss_m40 0.9460    0.7616    3.0070    2.4477    17.69
+ss_125 1.0061    0.8189    3.1587    2.5638    17.93
+ff_27  0.9844    0.8086    2.9933    2.4328    19.82
+ff_m40 0.9918    0.8128    3.0279    2.4616    19.90
+ff_125 0.9271    0.7628    2.8209    2.2902    20.35
+====== ========= ========= ========= ========= ==========
+
+Over the 27 crossings code 0 runs at 1.006 MHz at most (ss_125 with res_bcs) and code 127 at
+2.290 MHz at least (ff_125 with res_wcs). The range keeps 49.1 % at code 0 (1.5 over 1.006) and
+52.7 % at code 127 (2.290 over 1.5), against the 15 % of the margin rule, and the spread table's
+48.3 % and 47.1 % on the delay equations (doc/spread_table.rst). The fastest over the slowest
+code-0 frequency of the 27 crossings is 1.006 over 0.762, 1.32, and of the code-127 frequency
+3.166 over 2.290, 1.38, against S = 1.369 of the spread table at code 44. The supply current at code 127 reaches 20.35 uA at ff_125 with res_bcs, where the lower
+resistance raises IREF.
+
+The review found that mismatch was never simulated at the resistor corners (doc/design_review.rst,
+R3-6). The _mc rows run their 40 samples at tt_27 with res_typ, where code 0 spread by 3.6 % and
+code 127 by 2.6 % (one sigma). The binding samples, 40 at code 0 at ss_125 with res_bcs and 40 at
+code 127 at ff_125 with res_wcs, wait for ``make montecarlo`` (kuntrim:monte_carlo_target). If
+the spread there is that of tt_27, which was not run, a sample at code 0 would have to lie 13
+sigmas out to reach 1.5 MHz.

@@ -282,15 +282,15 @@ test tran-1 {a 1.5 MHz clock at 50 % with the ring at twice its rate} -body {
         [dict get $figures vn] [dict get $figures idac]
 } -result {1 1 1 1 0.300000000 4.000000000e-06}
 
-test tran-2 {a 30 % duty reads 30 and not 70, measured on rising edges} -body {
-    set text [waves [clock_edges 0.2e-6 30 4e-6] [ring_edges 0.2e-6 2 4e-6 [expr {0.21 * $period}]]]
+test tran-2 {a 45 % duty reads 45 and not 55, measured on rising edges} -body {
+    set text [waves [clock_edges 0.2e-6 45 4e-6] [ring_edges 0.2e-6 2 4e-6 [expr {0.08 * $period}]]]
     format %.4f [figure $text duty_pct]
-} -result 30.0000
+} -result 45.0000
 
-test tran-3 {a CLK that starts high is measured between its falls, and 30 % still reads 30} -body {
-    set text [waves [clock_edges 0.2e-6 30 4e-6 1] [ring_edges 0.2e-6 2 4e-6 [expr {0.21 * $period}]] initial 1]
+test tran-3 {a CLK that starts high is measured between its falls, and 45 % still reads 45} -body {
+    set text [waves [clock_edges 0.2e-6 45 4e-6 1] [ring_edges 0.2e-6 2 4e-6 [expr {0.08 * $period}]] initial 1]
     list [format %.4f [figure $text duty_pct]] [format %.4f [figure $text f_mhz]]
-} -result {30.0000 1.5000}
+} -result {45.0000 1.5000}
 
 # two duty cycles of the measured periods, in both orders
 proc two_duties {first second} {
@@ -346,6 +346,24 @@ test order-1 {a first CLK edge before any rising edge of RCK fails the run} -bod
     kuntrim::sweep::tran_figures [waves [clock_edges 0.1e-6 50 4e-6] [lrange $ring 2 end]] $vdd
 } -returnCodes error -match glob -result {CLK's rise at 1e-07 s follows 0 rising edges of RCK since 0 s, not one}
 
+# A divider that toggles on RCK's fall, seen from an operating point: each
+# CLK edge still follows one rising edge, half a ring period late.
+test lag-1 {CLK edges 0.3 ring periods after RCK's rises pass} -body {
+    set text [waves [clock_edges 0.2e-6 50 4e-6] [ring_edges 0.2e-6 2 4e-6 [expr {0.15 * $period}]]]
+    format %.2f [expr {[figure $text lag_ns] / ($period / 2.0 * 1e9)}]
+} -result 0.30
+
+test lag-2 {CLK edges half a ring period after RCK's rises fail the run} -body {
+    set text [waves [clock_edges 0.2e-6 50 4e-6] [ring_edges 0.2e-6 2 4e-6 [expr {0.25 * $period + 0.3e-9}]]]
+    kuntrim::sweep::tran_figures $text $vdd
+} -returnCodes error -match glob -result {CLK's rise at * s comes 0.501 ring periods after RCK rises, more than 0.4}
+
+test lag-3 {the longest lag of unequal lags, in both orders} -body {
+    set ring {0.0 1.0 2.0 3.0}
+    list [format %.2f [kuntrim::sweep::lag {{0.1 rise} {1.3 fall} {2.1 rise}} $ring 0 3 1.0]] \
+        [format %.2f [kuntrim::sweep::lag {{0.3 rise} {1.1 fall} {2.1 rise}} $ring 0 3 1.0]]
+} -result {0.30 0.30}
+
 # runs that end too early ask for the time they need
 
 test short-1 {three rising edges of CLK are too few, and the run asks for three periods past its first} -body {
@@ -366,6 +384,14 @@ test short-3 {a run where nothing moves asks for no time} -body {
     catch {kuntrim::sweep::tran_figures [waves {} {}] $vdd} message options
     list [dict get $options -errorcode] $message
 } -result {{KUNTRIM SHORT {}} {CLK has 0 edges and RCK rises 0 times, too few to measure}}
+
+test short-5 {measured periods that start less than a period into the run ask for one period more} -body {
+    set clk [list 0.05e-6 0.2e-6 0.3833e-6 0.7167e-6 1.05e-6 1.3833e-6 1.7167e-6]
+    set text [waves $clk [ring_edges 0.05e-6 2 1.9e-6] stop 1.9e-6]
+    catch {kuntrim::sweep::tran_figures $text $vdd} message options
+    lassign [dict get $options -errorcode] - kind needed
+    list $kind [near $needed [expr {1.9e-6 + 0.66670e-6}] 1e-11] $message
+} -result {SHORT 1 {the measured periods start 0.3833 us after the run, less than one period of 0.6667 us}}
 
 test short-4 {four rising edges of CLK from its first are enough} -body {
     format %.4f [figure [cut [expr {0.1e-6 + 3.01 * $period}]] f_mhz]

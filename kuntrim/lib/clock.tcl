@@ -108,6 +108,28 @@ proc kuntrim::clock::edge_order {clk rck start} {
     }
 }
 
+# The ring's period from its rising edges between start and stop, and its
+# error against half of CLK's period in %, which must stay within ring_pct
+proc kuntrim::clock::ring {rises start stop period} {
+    variable ring_pct
+    set ring {}
+    foreach time $rises {
+        if {$time >= $start && $time <= $stop} {
+            lappend ring $time
+        }
+    }
+    if {[llength $ring] < 2} {
+        error "the restored ring rises [llength $ring] times in the two measured periods"
+    }
+    set ring_period [expr {([lindex $ring end] - [lindex $ring 0]) / ([llength $ring] - 1)}]
+    set ring_error [expr {($period / (2.0 * $ring_period) - 1.0) * 100.0}]
+    if {abs($ring_error) > $ring_pct} {
+        error [format "the ring runs at %.5g times CLK, not twice within %g %%" \
+            [expr {$period / $ring_period}] $ring_pct]
+    }
+    return [list $ring_period $ring_error]
+}
+
 # the mean of a signal from start to stop, by the trapezoid rule with the
 # ends interpolated
 proc kuntrim::clock::mean {times values start stop} {
@@ -192,7 +214,6 @@ proc kuntrim::clock::figures {text vdd} {
     variable en_time
     variable settle_edges
     variable agreement_pct
-    variable ring_pct
     variable signals
     lassign [kuntrim::reference::read_data $text $signals] times columns
     set level [expr {$vdd / 2.0}]
@@ -232,21 +253,8 @@ proc kuntrim::clock::figures {text vdd} {
     set duty [worst_duty [duties [list $start $middle $stop] [edges $clk fall $start]]]
 
     # the ring at the edge restorer's output over the same two periods
-    set ring {}
-    foreach time [edges [crossings $times [dict get $columns rck] $level] rise $start] {
-        if {$time <= $stop} {
-            lappend ring $time
-        }
-    }
-    if {[llength $ring] < 2} {
-        error "the restored ring rises [llength $ring] times in the two measured periods"
-    }
-    set ring_period [expr {([lindex $ring end] - [lindex $ring 0]) / ([llength $ring] - 1)}]
-    set ring_error [expr {($period / (2.0 * $ring_period) - 1.0) * 100.0}]
-    if {abs($ring_error) > $ring_pct} {
-        error [format "the ring runs at %.5g times CLK, not twice within %g %%" \
-            [expr {$period / $ring_period}] $ring_pct]
-    }
+    lassign [ring [edges [crossings $times [dict get $columns rck] $level] rise $start] $start $stop $period] \
+        ring_period ring_error
 
     edge_order $clk [crossings $times [dict get $columns rck] $level] $en_time
 
@@ -273,8 +281,7 @@ proc kuntrim::clock::figures {text vdd} {
 # the delay equations on the drawn sizes at the corner and the header's
 # resistor section
 proc kuntrim::clock::predicted {spec lut sizes corner res} {
-    set model [kuntrim::delay::model [kuntrim::size::drawn $spec $sizes] $lut $corner $res]
-    return [dict get [kuntrim::delay::at_code $model [dict get $sizes typical_code]] f]
+    return [kuntrim::sweep::predicted $spec $lut $sizes $corner $res [dict get $sizes typical_code]]
 }
 
 # the whole bench at one corner, its figures in order and no notes

@@ -20,6 +20,12 @@ namespace eval kuntrim::sweep {
     variable vn_tolerance 5e-5
     variable idac_tolerance_pct 0.01
 
+    # A divider that toggles on RCK's falling edge still makes each CLK edge
+    # follow one rising edge when it starts from an operating point, but about
+    # half a ring period late, where one that toggles on the rise follows
+    # within a few nanoseconds.
+    variable lag_share 0.4
+
     variable signals {clk clkb rck idd vn idac}
 }
 
@@ -180,7 +186,6 @@ proc kuntrim::sweep::tran_figures {text vdd} {
     variable signals
     variable retry_periods
     set agreement $kuntrim::clock::agreement_pct
-    set ring_limit $kuntrim::clock::ring_pct
     lassign [kuntrim::reference::read_data $text $signals] times columns
     set level [expr {$vdd / 2.0}]
     set begin [lindex $times 0]
@@ -219,22 +224,9 @@ proc kuntrim::sweep::tran_figures {text vdd} {
     set duty [kuntrim::clock::worst_duty [duties [list $start $middle $stop] $kind \
         [kuntrim::clock::edges $clk $other $start]]]
 
-    set ring {}
-    foreach time $ring_rises {
-        if {$time >= $start && $time <= $stop} {
-            lappend ring $time
-        }
-    }
-    if {[llength $ring] < 2} {
-        error "the restored ring rises [llength $ring] times in the two measured periods"
-    }
-    set ring_period [expr {([lindex $ring end] - [lindex $ring 0]) / ([llength $ring] - 1)}]
-    set ring_error [expr {($period / (2.0 * $ring_period) - 1.0) * 100.0}]
-    if {abs($ring_error) > $ring_limit} {
-        error [format "the ring runs at %.5g times CLK, not twice within %g %%" \
-            [expr {$period / $ring_period}] $ring_limit]
-    }
+    lassign [kuntrim::clock::ring $ring_rises $start $stop $period] ring_period ring_error
     kuntrim::clock::edge_order $clk $rck $begin
+    set lag [lag $clk $ring_rises $start $stop $ring_period]
 
     set supply [lmap value [dict get $columns idd] {expr {-$value}}]
     set idd [kuntrim::clock::mean $times $supply $start $stop]
@@ -243,7 +235,36 @@ proc kuntrim::sweep::tran_figures {text vdd} {
     }
     return [dict create f_mhz [expr {1e-6 / $period}] ring_mhz [expr {1e-6 / $ring_period}] \
         period_change_pct $change ring_error_pct $ring_error duty_pct $duty idd_ua [expr {$idd * 1e6}] \
-        vn [lindex [dict get $columns vn] 0] idac [lindex [dict get $columns idac] 0]]
+        lag_ns [expr {$lag * 1e9}] vn [lindex [dict get $columns vn] 0] idac [lindex [dict get $columns idac] 0]]
+}
+
+# the longest time from a rising edge of RCK to the next CLK edge within the
+# measured periods, which must stay under lag_share of the ring's period
+proc kuntrim::sweep::lag {clk ring_rises start stop ring_period} {
+    variable lag_share
+    set longest 0.0
+    foreach crossing $clk {
+        lassign $crossing time kind
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set last ""
+        foreach rise $ring_rises {
+            if {$rise <= $time} {
+                set last $rise
+            }
+        }
+        if {$last eq ""} {
+            error [format "CLK's %s at %.6g s follows no rising edge of RCK" $kind $time]
+        }
+        set lag [expr {$time - $last}]
+        if {$lag > $lag_share * $ring_period} {
+            error [format "CLK's %s at %.6g s comes %.3g ring periods after RCK rises, more than %g" \
+                $kind $time [expr {$lag / $ring_period}] $lag_share]
+        }
+        set longest [expr {max($longest, $lag)}]
+    }
+    return $longest
 }
 
 # a transient at one code, with one more run when the first ends too early
@@ -374,15 +395,6 @@ proc kuntrim::sweep::seed {} {
     return ""
 }
 
-# the header's supply, which the transients measure against
-proc kuntrim::sweep::supply {header_text} {
-    if {![regexp -line {^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$} $header_text -> vdd]
-            || ![string is double -strict $vdd] || $vdd <= 0} {
-        error "the header gives no supply as .param vdd"
-    }
-    return $vdd
-}
-
 # CLK frequency of the delay equations on the drawn sizes, in Hz
 proc kuntrim::sweep::predicted {spec lut sizes corner res code} {
     set model [kuntrim::delay::model [kuntrim::size::drawn $spec $sizes] $lut $corner $res]
@@ -394,7 +406,7 @@ proc kuntrim::sweep::inputs {header netlist sizes_path} {
         error "ngspice is not on PATH"
     }
     set header_text [kuntrim::reference::read_file $header]
-    return [list $header_text [supply $header_text] [diode [kuntrim::reference::read_file $netlist]] \
+    return [list $header_text [kuntrim::fine::supply $header_text] [diode [kuntrim::reference::read_file $netlist]] \
         [kuntrim::size::load $sizes_path]]
 }
 

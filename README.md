@@ -45,8 +45,13 @@ a netlist in which xschem found no symbol for an instance (IS MISSING) fails.
 `-start` asks for the starting design of the specification.
 
 While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench on the
-schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst) or
-`frequency` (the whole clock from EN rising, doc/trim_osc.rst).
+schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst),
+`frequency` (the whole clock from EN rising), `sweep` (IDAC over every code and transients at
+codes 0, 63, 64 and 127, and at 40 mismatch samples of tt_27) or `range_res` (codes 0 and 127
+with rppd at res_bcs and res_wcs), the last three in doc/trim_osc.rst. `--corner tt_27` limits a
+run to one corner, and `--samples 0` leaves the mismatch samples out. `tclsh
+benches/sweep_table.tcl` and `python3 doc/plots/sweep_codes.py` (with matplotlib) redraw the plot
+of frequency against code from the sweep's run folders.
 
 ## kuntrim
 
