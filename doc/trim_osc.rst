@@ -367,8 +367,10 @@ falling edge, because the ring starts with a rise and each CLK edge then still f
 edge, so each CLK edge of the measured periods must also come within 0.4 of a ring period of
 RCK's last rise. Over the 188 transients of the runs below the longest such lag was 0.0032 of a
 ring period (code 127 at ss_27 with res_bcs), and a divider on the falling edge would lag by
-about half a ring period. Its first time point must also match the DC sweep at its code, V(VN) within 0.05 mV and
-IDAC within 0.01 %. That ties the two to one circuit and one mismatch sample. The kit draws a
+about half a ring period.
+
+The first time point of a transient must also match the DC sweep at its code, V(VN) within
+0.05 mV and IDAC within 0.01 %. That ties the two to one circuit and one mismatch sample. The kit draws a
 device's mismatch while ngspice reads the netlist, and the DC deck and the transient draw the
 same values only because XREF and XDAC come first in trim_osc. At the first sample of tt_27,
 IDAC at code 0 read 2.74900 uA in both, against 2.73369 uA without mismatch.
