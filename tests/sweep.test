@@ -300,6 +300,10 @@ proc two_duties {first second} {
     waves [clock_edges 0.1e-6 $duties 4e-6] [ring_edges 0.1e-6 2 4e-6 [expr {0.1 * $::period}]]
 }
 
+test duties-1 {a period between falls with two rises is refused} -body {
+    kuntrim::clock::duties {0 1 2} {0.5 1.2 1.5} fall
+} -returnCodes error -result {CLK rises 2 times in the period from 1 to 2 s}
+
 test tran-4 {of 48 % and 53 % the run reports 53 %} -body {
     format %.4f [figure [two_duties 48 53] duty_pct]
 } -result 53.0000
@@ -685,7 +689,7 @@ test period-2 {the run's duty cycle at tt_27 is the one read off the samples wit
 test period-3 {the bench's procedures on the samples give the hand reading} -body {
     lassign [kuntrim::reference::read_data [recorded tt_27_period.txt] $kuntrim::sweep::signals] times columns
     set clk [kuntrim::clock::crossings $times [dict get $columns clk] 0.6]
-    set duties [kuntrim::sweep::duties [kuntrim::clock::edges $clk fall 0] fall [kuntrim::clock::edges $clk rise 0]]
+    set duties [kuntrim::clock::duties [kuntrim::clock::edges $clk fall 0] [kuntrim::clock::edges $clk rise 0] fall]
     format %.5f [kuntrim::clock::worst_duty $duties]
 } -result 49.98876
 

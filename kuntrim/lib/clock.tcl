@@ -156,20 +156,24 @@ proc kuntrim::clock::mean {times values start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
-# duty cycle of each whole period between successive rising edges, in %
-proc kuntrim::clock::duties {rises falls} {
+# duty cycle of each whole period between successive edges of one kind, in
+# %, from the one edge of the other kind inside it; the periods run from
+# rise to rise, or from fall to fall where CLK fell first
+proc kuntrim::clock::duties {bounds inner {kind rise}} {
     set duties {}
-    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+    foreach start [lrange $bounds 0 end-1] stop [lrange $bounds 1 end] {
         set inside {}
-        foreach fall $falls {
-            if {$fall > $start && $fall < $stop} {
-                lappend inside $fall
+        foreach time $inner {
+            if {$time > $start && $time < $stop} {
+                lappend inside $time
             }
         }
         if {[llength $inside] != 1} {
-            error [format "CLK falls %d times in the period from %.6g to %.6g s" [llength $inside] $start $stop]
+            error [format "CLK %s %d times in the period from %.6g to %.6g s" \
+                [expr {$kind eq "rise" ? "falls" : "rises"}] [llength $inside] $start $stop]
         }
-        lappend duties [expr {([lindex $inside 0] - $start) / ($stop - $start) * 100.0}]
+        set high [expr {$kind eq "rise" ? [lindex $inside 0] - $start : $stop - [lindex $inside 0]}]
+        lappend duties [expr {$high / ($stop - $start) * 100.0}]
     }
     return $duties
 }

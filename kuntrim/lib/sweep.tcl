@@ -157,27 +157,6 @@ proc kuntrim::sweep::short {message needed} {
     return -code error -errorcode [list KUNTRIM SHORT $needed] $message
 }
 
-# the high share of each period between successive edges of one kind, in %,
-# from the one edge of the other kind inside it
-proc kuntrim::sweep::duties {bounds kind inner} {
-    set duties {}
-    foreach start [lrange $bounds 0 end-1] stop [lrange $bounds 1 end] {
-        set inside {}
-        foreach time $inner {
-            if {$time > $start && $time < $stop} {
-                lappend inside $time
-            }
-        }
-        if {[llength $inside] != 1} {
-            error [format "CLK has %d edges of the other kind in the period from %.6g to %.6g s" \
-                [llength $inside] $start $stop]
-        }
-        set high [expr {$kind eq "rise" ? [lindex $inside 0] - $start : $stop - [lindex $inside 0]}]
-        lappend duties [expr {$high / ($stop - $start) * 100.0}]
-    }
-    return $duties
-}
-
 # Figures of one transient: the last two whole CLK periods after at least
 # one more, which must agree, with the ring at twice CLK and each CLK edge
 # after one rising edge of RCK. The periods are taken between edges of the
@@ -221,8 +200,8 @@ proc kuntrim::sweep::tran_figures {text vdd} {
     if {abs($change) > $agreement} {
         error [format "the two measured periods differ by %.4g %%, more than %g %%" $change $agreement]
     }
-    set duty [kuntrim::clock::worst_duty [duties [list $start $middle $stop] $kind \
-        [kuntrim::clock::edges $clk $other $start]]]
+    set duty [kuntrim::clock::worst_duty [kuntrim::clock::duties [list $start $middle $stop] \
+        [kuntrim::clock::edges $clk $other $start] $kind]]
 
     lassign [kuntrim::clock::ring $ring_rises $start $stop $period] ring_period ring_error
     kuntrim::clock::edge_order $clk $rck $begin
