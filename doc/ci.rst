@@ -4,35 +4,38 @@ CI run time
 CI must end within 60 minutes on a machine of two cores, and a part whose CI on two cores passes
 55 minutes cuts simulated time before it lands. ``.ci/run`` prints the wall time of the build,
 the unit tests and the sign-off, and ``signoff run`` prints the seconds of each of its checks.
-The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit c581c21 beside a copy of the shared folder, on this machine with the run pinned to two of
-its cores. Other simulations ran on the remaining six cores for most of the run. The columns
-before are the runs on commits 3526abf and a73da27.
+The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on clean clones
+beside a copy of the shared folder, on this machine with the run pinned to two of its cores. On
+commit 10af1f2 the rest of the machine was idle. On commit c581c21 other simulations ran on the
+remaining six cores for most of the run, and its sign-off ended in FAIL on one item that was not
+yet on signoff/pending (model_agreement/schematic), which changed no run time. The columns
+3526abf and a73da27 are the runs before the sweep.
 
-========================================= ======== ======== ========
-Step                                      c581c21  3526abf  a73da27
-                                          wall s   wall s   wall s
-========================================= ======== ======== ========
-Build: netlists, layouts, lookup tables   21       29       21
-Unit tests                                343      371      254
-Sign-off: drc, lvs and pex of two cells   75       25       24
-Sign-off: spec                            1824     440      394
-Sign-off: faults (worst_swap)             1        1        1
-Whole run                                 2191     841      670
-========================================= ======== ======== ========
+========================================= ======== ======== ======== ========
+Step                                      10af1f2  c581c21  3526abf  a73da27
+                                          wall s   wall s   wall s   wall s
+========================================= ======== ======== ======== ========
+Build: netlists, layouts, lookup tables   24       21       29       21
+Unit tests                                322      343      371      254
+Sign-off: drc, lvs and pex of two cells   74       75       25       24
+Sign-off: spec                            1848     1824     440      394
+Sign-off: faults (worst_swap)             1        1        1        1
+Whole run                                 2196     2191     841      670
+========================================= ======== ======== ======== ========
 
-The spec step of commit c581c21 runs the reference and frequency benches at the nine corners, as
-before, and the sweep bench at the nine corners and 40 samples of tt_27 and range_res at the 18
-resistor crossings (doc/trim_osc.rst). The two new benches added 1384 s to the step. By the
-costs of doc/block_cost.rst a corner of the sweep takes about 60 s of one core, a sample about
-32 s and a corner of range_res about 50 s, 2270 s of one core in all, or 1135 s on two cores.
-The rest is the contention of the other simulations on the machine, the Tcl work on the
-transient data and signoff's own handling of 58 more runs. The drc step took 73 s of the 75 s
-against 25 s before, with the same two cells, which is also the load of the machine.
+The spec step now runs the reference and frequency benches at the nine corners, as before, and
+the sweep bench at the nine corners and 40 samples of tt_27 and range_res at the 18 resistor
+crossings (doc/trim_osc.rst). The two new benches added about 1400 s to the step. By the costs of
+doc/block_cost.rst a corner of the sweep takes about 60 s of one core, a sample about 32 s and a
+corner of range_res about 50 s, 2270 s of one core in all, or 1135 s on two cores. The rest, about
+a fifth, was not broken down. It holds the Tcl work on the transient data, whose files run to
+about 1 MB a transient, and signoff's own handling of 58 more runs, and the idle machine gave the
+same step time as the loaded one. The drc step took 72 s of the 74 s against 25 s before, with
+the same two cells, and why was not looked into.
 
 ``signoff sim signoff/trim_osc.toml sweep --corner tt_27 --schematic``, which runs the sweep at
 tt_27 and its 40 samples, took 797 s of wall time and 1549 s of CPU (``time``) pinned to two
-other cores (``taskset -c 2,3``) of a clone of the same commit, beside the CI run and other
+other cores (``taskset -c 2,3``) of a clone of commit c581c21, beside its CI run and other
 simulations, 38 s of CPU for each of its 41 runs.
 
 The benches still to come are priced in the plan at 5.5 minutes (trim), 2.5 (drift), 2 (push),
