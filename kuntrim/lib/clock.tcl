@@ -17,12 +17,16 @@ namespace eval kuntrim::clock {
     variable signals {clk clkb rck idd}
 }
 
-# supply, EN, the trim code, the block and its loads
-proc kuntrim::clock::circuit {code} {
+# supply, EN, the trim code, the block and its loads. EN rises at en_time
+# unless another source is given.
+proc kuntrim::clock::circuit {code {en ""}} {
     variable en_time
     variable load
+    if {$en eq ""} {
+        set en "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})"
+    }
     set lines "vdd vdd 0 {vdd}\n"
-    append lines "ven en 0 pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})\n"
+    append lines "ven en 0 $en\n"
     append lines [kuntrim::reference::trim_sources $code]
     append lines "xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk clkb trim_osc\n"
     append lines "cclk clk 0 $load\ncclkb clkb 0 $load\n"

@@ -12,8 +12,6 @@ namespace eval kuntrim::sweep {
     # that ends too early runs once more, as long as its own edges ask for.
     variable periods 3.4
     variable retry_periods 3.3
-    variable step 4e-9
-    variable load 20f
 
     # the operating point of a transient and the DC sweep at its code must
     # be one circuit, and one mismatch sample
@@ -134,14 +132,10 @@ proc kuntrim::sweep::iref_agrees {currents} {
 # The operating point leaves the ring where every node sits at its trip
 # voltage, so R1 is held low while it is solved and the ring starts at once.
 proc kuntrim::sweep::tran_deck {header netlists code stop diode data} {
-    variable step
-    variable load
+    set step $kuntrim::clock::step
     set deck "* trim_osc from its operating point at code $code\n"
     append deck [kuntrim::reference::includes $header $netlists]
-    append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
-    append deck [kuntrim::reference::trim_sources $code]
-    append deck "xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk clkb trim_osc\n"
-    append deck "cclk clk 0 $load\ncclkb clkb 0 $load\n"
+    append deck [kuntrim::clock::circuit $code "{vdd}"]
     append deck ".ic v(xdut.r1)=0\n"
     append deck ".option klu reltol=1e-4 rshunt=1e13\n.control\n"
     set vectors "v(clk) v(clkb) v(xdut.rck) i(vdd) v(xdut.vn) [idac_probe xdut.xdac $diode]"
