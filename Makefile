@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost sweep-cost divider-case test test-unit test-worst signoff clean
+.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost sweep-cost divider-case jitter-floor test test-unit test-worst signoff clean
 
 # a failed rule leaves no half-written target for the next make to take
 .DELETE_ON_ERROR:
@@ -119,13 +119,13 @@ unit-mismatch: tools-lut build/netlist/dac_unit.spice
 	  || { tail -20 unit_mismatch.log >&2; exit 1; }
 	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)/unit_mismatch.log
 
-# the frequency bench at tt_27 with 4 ns and 0.1 ns steps, about ten minutes of
+# the startup bench at tt_27 with 4 ns and 0.1 ns steps, about ten minutes of
 # one core. It writes tests/cases/clock/fine_tt_27.txt, which tests/clock_fine.test
 # holds a 4 ns run to.
 clock-fine: netlist
 	tclsh benches/clock_fine.tcl
 
-# cpu seconds of the frequency deck per ring period, pinned to core CORE when it is set
+# cpu seconds of the startup deck per ring period, pinned to core CORE when it is set
 CORE ?=
 
 block-cost: netlist
@@ -136,10 +136,15 @@ block-cost: netlist
 sweep-cost: tools-lut netlist lut
 	$(if $(CORE),taskset -c $(CORE)) tclsh benches/sweep_cost.tcl
 
-# the frequency deck at tt_27 with trtol=2 and with trtol=7, under which the
+# the startup deck at tt_27 with trtol=2 and with trtol=7, under which the
 # divider ran inverted; writes the runs of tests/cases/clock/divider_*
 divider-case: tools-lut netlist
 	tclsh benches/divider_case.tcl
+
+# the jitter bench's transient at tt_27 with its noise at zero, about three
+# minutes of one core
+jitter-floor: tools-lut netlist lut
+	tclsh benches/jitter_floor.tcl
 
 # bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
 DAC_MISMATCH_DIR ?= build/dac_mismatch

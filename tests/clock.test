@@ -272,6 +272,52 @@ test refuse-7 {data that starts after EN rises is refused} -body {
     kuntrim::clock::figures [join $lines \n] $vdd
 } -returnCodes error -match glob -result {the data holds 0 samples before EN rises}
 
+# start-up: the first period from which every later one stays within 1 %
+
+# rising edges of CLK whose periods are the settled one stretched by each
+# error in %, then settled more periods
+proc startup_rises {errors settled} {
+    set time 4e-6
+    set rises [list $time]
+    foreach error [concat $errors [lrepeat $settled 0]] {
+        set time [expr {$time + $::period * (1.0 + $error / 100.0)}]
+        lappend rises $time
+    }
+    return $rises
+}
+
+test startup-1 {a period 1.01 % long has not started, the next at 0.99 % has} -body {
+    set rises [startup_rises {5 1.01 0.99 0.5} 3]
+    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 2]}
+} -result 1
+
+test startup-2 {a period 1.01 % short has not started either} -body {
+    set rises [startup_rises {-5 -1.01 -0.99 -0.5} 3]
+    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 2]}
+} -result 1
+
+test startup-3 {a period that leaves the band again moves the start after it} -body {
+    set rises [startup_rises {5 0.9 1.2 0.5} 3]
+    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 3]}
+} -result 1
+
+test startup-4 {a clock within 1 % only in the measured two periods is refused} -body {
+    kuntrim::clock::startup [startup_rises {5 4 3 2} 2] $period
+} -returnCodes error -result {CLK's periods come within 1 % of the settled one only in the measured two}
+
+test startup-5 {a clock within 1 % one period before the measured two has started} -body {
+    set rises [startup_rises {5 4 3 2} 3]
+    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 4]}
+} -result 1
+
+test startup-6 {three rises are too few} -body {
+    kuntrim::clock::startup [startup_rises {} 2] $period
+} -returnCodes error -result {CLK rises 3 times after EN rises, too few for its start-up}
+
+test startup-7 {a clock settled from its first rise starts there, 3 us after EN} -body {
+    format %.6f [figure [nominal] startup_us]
+} -result 3.000000
+
 # the order of CLK's and RCK's edges
 
 test order-1 {a CLK edge that follows two rising edges of RCK is refused} -body {
@@ -292,7 +338,7 @@ test order-3 {each CLK edge after one rising edge of RCK passes, edges before st
     kuntrim::clock::edge_order $clk $rck 0.5
 } -result {}
 
-# Runs of the frequency deck at tt_27 written by make divider-case, thinned
+# Runs of the startup deck at tt_27 written by make divider-case, thinned
 # to the samples around each crossing. With trtol=7 the flip-flop toggled at
 # the ring's first falling edge and ran inverted, and every other check of
 # the bench passes it.
@@ -308,6 +354,14 @@ test divider-2 {the run at trtol=2 passes, with CLK near 1.53 MHz and the ring a
     set figures [kuntrim::clock::figures [divider_run divider_trtol2_tt_27] $vdd]
     list [near [dict get $figures f_mhz] 1.535 0.01] [near [dict get $figures ring_error_pct] 0 0.1]
 } -result {1 1}
+
+# Read off the run at trtol=2: the CLK period from the rise at 11.259512 us
+# to the one at 11.920499 us is 1.434 % longer than the last two periods'
+# mean of 0.6516407 us, and the period from 11.920499 us to 12.577938 us
+# 0.890 % longer, with every later one closer still. EN rose at 2 us.
+test divider-4 {the start-up of the run at trtol=2 is the one read off its crossings} -body {
+    format %.4f [dict get [kuntrim::clock::figures [divider_run divider_trtol2_tt_27] $vdd] startup_us]
+} -result 9.9205
 
 test divider-3 {the two runs differ in their trtol alone} -body {
     set normal [split [viewFile divider_trtol2_tt_27_header.spice $cases] \n]
@@ -372,7 +426,7 @@ test bench-1 {the bench outside signoff fails} -body {
             unset ::env($name)
         }
     }
-    set code [catch {exec [info nameofexecutable] [file join $root benches frequency.tcl] 2>@1} message]
+    set code [catch {exec [info nameofexecutable] [file join $root benches startup.tcl] 2>@1} message]
     dict for {name value} $saved {
         set ::env($name) $value
     }
@@ -387,8 +441,8 @@ test bench-2 {a run whose netlist lacks trim_osc fails the bench and writes no .
     set header [write header.spice $text\n]
     set netlist [write empty.spice "* no cells\n"]
     set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
-        SIGNOFF_CORNER=tt_27 PDK=ihp-sg13g2 [info nameofexecutable] [file join $root benches frequency.tcl] 2>@1} message]
-    list $code [string match "*frequency bench at tt_27: ngspice*" $message] \
+        SIGNOFF_CORNER=tt_27 PDK=ihp-sg13g2 [info nameofexecutable] [file join $root benches startup.tcl] 2>@1} message]
+    list $code [string match "*startup bench at tt_27: ngspice*" $message] \
         [file exists [file join $folder .spiceinit]]
 } -result {1 1 0}
 

@@ -1,4 +1,4 @@
-# the frequency bench, the whole trim_osc from EN rising to a settled clock
+# the startup bench, the whole trim_osc from EN rising to a settled clock
 
 namespace eval kuntrim::clock {
     # EN is low until en_time. The last two whole CLK periods before stop_time
@@ -14,20 +14,25 @@ namespace eval kuntrim::clock {
     variable agreement_pct 0.2
     variable ring_pct 0.1
 
+    # the clock has started once every later period stays within this
+    # share of the settled one
+    variable startup_pct 1.0
+
     variable signals {clk clkb rck idd}
 }
 
 # supply, EN, the trim code, the block and its loads. EN rises at en_time
-# unless another source is given.
-proc kuntrim::clock::circuit {code {en ""}} {
+# unless another source is given, and the supply is the header's vdd unless
+# another is given.
+proc kuntrim::clock::circuit {code {en ""} {supply "{vdd}"}} {
     variable en_time
     variable load
     if {$en eq ""} {
-        set en "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})"
+        set en "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] $supply)"
     }
-    set lines "vdd vdd 0 {vdd}\n"
+    set lines "vdd vdd 0 $supply\n"
     append lines "ven en 0 $en\n"
-    append lines [kuntrim::reference::trim_sources $code]
+    append lines [kuntrim::reference::trim_sources $code $supply]
     append lines "xdut vdd 0 en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk clkb trim_osc\n"
     append lines "cclk clk 0 $load\ncclkb clkb 0 $load\n"
     return $lines
@@ -217,6 +222,28 @@ proc kuntrim::clock::first_phases {found en_time} {
     return [list $first $high $low]
 }
 
+# The start of the first CLK period from which every later one, up to the
+# measured two, stays within startup_pct of the settled period. It must come
+# before the measured periods, or the run is too short to call them settled.
+proc kuntrim::clock::startup {rises period} {
+    variable startup_pct
+    if {[llength $rises] < 4} {
+        error "CLK rises [llength $rises] times after EN rises, too few for its start-up"
+    }
+    set start ""
+    foreach begin [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        if {abs(($end - $begin) / $period - 1.0) * 100.0 > $startup_pct} {
+            set start ""
+        } elseif {$start eq ""} {
+            set start $begin
+        }
+    }
+    if {$start eq "" || $start >= [lindex $rises end-2]} {
+        error [format "CLK's periods come within %g %% of the settled one only in the measured two" $startup_pct]
+    }
+    return $start
+}
+
 # figures of one run from its transient data
 proc kuntrim::clock::figures {text vdd} {
     variable en_time
@@ -271,6 +298,7 @@ proc kuntrim::clock::figures {text vdd} {
         error [format "the supply current %.4g A is not positive" $idd]
     }
     lassign [first_phases $clk $en_time] first high low
+    set started [startup $rises $period]
 
     return [dict create \
         f_mhz [expr {1e-6 / $period}] \
@@ -283,7 +311,8 @@ proc kuntrim::clock::figures {text vdd} {
         clk_off_v $clk_off \
         clkb_off_v $clkb_off \
         first_edge_us [expr {($first - $en_time) * 1e6}] \
-        first_phase_pct [expr {min($high, $low) / $period * 100.0}]]
+        first_phase_pct [expr {min($high, $low) / $period * 100.0}] \
+        startup_us [expr {($started - $en_time) * 1e6}]]
 }
 
 # the delay equations on the drawn sizes at the corner and the header's
@@ -321,7 +350,7 @@ proc kuntrim::clock::run {folder header netlist corner spec_path lut sizes_path}
 
 proc kuntrim::clock::figure_names {} {
     return {code f_mhz predicted_mhz predict_error_pct ring_mhz ring_error_pct period_change_pct
-        duty_pct idd_ua idd_off_ua clk_off_v clkb_off_v first_edge_us first_phase_pct}
+        duty_pct idd_ua idd_off_ua clk_off_v clkb_off_v first_edge_us first_phase_pct startup_us}
 }
 
 proc kuntrim::clock::order {figures} {

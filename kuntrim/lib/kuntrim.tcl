@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {folder spec worst ngspice characterize lut delay spread schematic size header reference clock sweep fine dac_mismatch} {
+foreach part {folder spec worst ngspice characterize lut delay spread schematic size header reference clock sweep push jitter fine dac_mismatch} {
     source [file join $kuntrim::lib $part.tcl]
 }
 

@@ -158,14 +158,14 @@ proc kuntrim::reference::circuit {code en} {
     return $lines
 }
 
-# one source a bit of TRIM, at 0 V or VDD
-proc kuntrim::reference::trim_sources {code} {
+# one source a bit of TRIM, at 0 V or the supply
+proc kuntrim::reference::trim_sources {code {supply "{vdd}"}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 127} {
         error "code '$code' is not in 0..127"
     }
     set lines ""
     for {set bit 6} {$bit >= 0} {incr bit -1} {
-        append lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? {{vdd}} : 0}]\n"
+        append lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $supply : 0}]\n"
     }
     return $lines
 }

@@ -131,11 +131,11 @@ proc kuntrim::sweep::iref_agrees {currents} {
 
 # The operating point leaves the ring where every node sits at its trip
 # voltage, so R1 is held low while it is solved and the ring starts at once.
-proc kuntrim::sweep::tran_deck {header netlists code stop diode data} {
+proc kuntrim::sweep::tran_deck {header netlists code stop diode data {supply "{vdd}"}} {
     set step $kuntrim::clock::step
     set deck "* trim_osc from its operating point at code $code\n"
     append deck [kuntrim::reference::includes $header $netlists]
-    append deck [kuntrim::clock::circuit $code "{vdd}"]
+    append deck [kuntrim::clock::circuit $code $supply $supply]
     append deck ".ic v(xdut.r1)=0\n"
     append deck ".option klu reltol=1e-4 rshunt=1e13\n.control\n"
     set vectors "v(clk) v(clkb) v(xdut.rck) i(vdd) v(xdut.vn) [idac_probe xdut.xdac $diode]"
@@ -240,14 +240,15 @@ proc kuntrim::sweep::lag {clk ring_rises start stop ring_period} {
     return $longest
 }
 
-# a transient at one code, with one more run when the first ends too early
-proc kuntrim::sweep::transient {folder name header netlists code predicted vdd diode} {
+# a transient at one code, with one more run when the first ends too early.
+# vdd is the supply of the run, the header's unless supply gives another.
+proc kuntrim::sweep::transient {folder name header netlists code predicted vdd diode {supply "{vdd}"}} {
     variable periods
     set stop [expr {$periods / $predicted}]
     for {set attempt 1} {1} {incr attempt} {
         set data [file join $folder $name.dat]
         file delete $data
-        kuntrim::reference::simulate $folder $name [tran_deck $header $netlists $code $stop $diode $name.dat] {}
+        kuntrim::reference::simulate $folder $name [tran_deck $header $netlists $code $stop $diode $name.dat $supply] {}
         try {
             set figures [tran_figures [kuntrim::reference::read_file $data] $vdd]
             dict set figures runs $attempt

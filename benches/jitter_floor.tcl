@@ -1,0 +1,44 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
+
+# The jitter bench's transient at tt_27 with its noise sources at zero, on
+# the same grid of noise steps, outside signoff: the jitter that the
+# integration alone leaves.
+proc main {root} {
+    set kit ihp-sg13g2
+    set netlist [file join $root build netlist trim_osc.spice]
+    set folder [kuntrim::folder::fresh [file join $root build jitter_floor]]
+    set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
+    set sizes [kuntrim::size::load [file join $root sizes trim_osc.tcl]]
+    set code [dict get $sizes typical_code]
+    set corner $kuntrim::fine::corner
+    set header [kuntrim::fine::signoff_header]
+    set vdd [kuntrim::fine::supply $header]
+    set count $kuntrim::jitter::periods
+
+    kuntrim::ngspice::prepare $folder $kit
+    kuntrim::reference::write_file [file join $folder header.spice] $header
+    set ::env(PDK) $kit
+    set predicted [kuntrim::sweep::predicted $spec [file join $root build lut] $sizes $corner \
+        [kuntrim::header::section $header] $code]
+    set stop [expr {($kuntrim::jitter::settle_periods + $count + $kuntrim::jitter::spare_periods) / $predicted}]
+    set nodes {}
+    for {set index 1} {$index <= [dict get $spec design stages]} {incr index} {
+        lappend nodes r$index
+    }
+    set deck [kuntrim::jitter::tran_deck header.spice [list $netlist] $code $stop $nodes 0 tran.dat]
+    kuntrim::reference::simulate $folder tran $deck {}
+    set figures [kuntrim::jitter::tran_figures [kuntrim::reference::read_file [file join $folder tran.dat]] $vdd $count]
+    puts "corner = $corner"
+    puts "code = $code"
+    puts "netlist_sha256 = [kuntrim::fine::netlist_hash $netlist]"
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[catch {main $root} message]} {
+    puts stderr "jitter-floor: $message"
+    exit 1
+}

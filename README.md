@@ -24,15 +24,16 @@ and `make study` the comparison of references in doc/reference_study.rst.
 Some runs stay outside CI. `make unit-mismatch` runs the fixed-seed Monte Carlo of the DAC unit
 (doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and the DAC with the steps at
 the carries (doc/dac_mismatch.rst). `make reference-supply` runs the reference bench at 1.08 V
-and 1.32 V (doc/reference.rst). `make clock-fine` runs the frequency bench at tt_27 with a 4 ns
+and 1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns
 and a 0.1 ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must
 match (doc/trim_osc.rst), and must run again after every change to the schematics. `make
 block-cost` prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst).
 `make test-unit` runs the unit tests alone, and `make test-worst` the tests of the worst-corner
-procedure, which the worst_swap fault runs. `make divider-case` runs the frequency deck at tt_27
+procedure, which the worst_swap fault runs. `make divider-case` runs the startup deck at tt_27
 with trtol=2 and with trtol=7, under which the divider ran inverted, and writes both runs to
 tests/cases/clock, where tests/clock.test holds the check of the order of CLK's and RCK's edges to
-them. Nothing under build/ is committed.
+them. `make jitter-floor` runs the jitter bench's transient at tt_27 with its noise at zero.
+Nothing under build/ is committed.
 
 A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first and
 empties only a folder that is empty or that a kuntrim run made, which it marks with a file
@@ -46,9 +47,11 @@ a netlist in which xschem found no symbol for an instance (IS MISSING) fails.
 
 While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench on the
 schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst),
-`frequency` (the whole clock from EN rising), `sweep` (IDAC over every code and transients at
-codes 0, 63, 64 and 127, and at 40 mismatch samples of tt_27) or `range_res` (codes 0 and 127
-with rppd at res_bcs and res_wcs), the last three in doc/trim_osc.rst. `--corner tt_27` limits a
+`startup` (the whole clock from EN rising, with its frequency and start-up), `sweep` (IDAC over
+every code and transients at codes 0, 63, 64 and 127, and at 40 mismatch samples of tt_27),
+`range_res` (codes 0 and 127 with rppd at res_bcs and res_wcs), `push` (the typical code 60 mV
+below and above the supply) or `jitter` (40 CLK periods with the ring stage's noise on every ring
+node, tt_27 only), the last five in doc/trim_osc.rst. `--corner tt_27` limits a
 run to one corner, and `--samples 0` leaves the mismatch samples out. `tclsh
 benches/sweep_table.tcl` and `python3 doc/plots/sweep_codes.py` (with matplotlib) redraw the plot
 of frequency against code from the sweep's run folders.
