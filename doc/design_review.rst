@@ -101,10 +101,11 @@ First review of the plan
      - minor
      - EN resets the flip-flop and clamps one ring node.
      - tff's NOR and NAND gates force CLK low and CLKB high while EN is low, and a PMOS clamp
-       holds ring node R1 at VDD (doc/trim_osc.rst). The frequency bench holds CLK at most
+       holds ring node R1 at VDD (doc/trim_osc.rst). The startup bench holds CLK at most
        0.12 V and CLKB at least 1.08 V while EN is low, and the first CLK phases after EN at
        45 % of the period or more, at the nine corners on the schematic (rows clock_off_low,
-       clock_off_high and clock_first_period). The startup bench is not built yet.
+       clock_off_high and clock_first_period), and prints the supply current with EN low, 0.41
+       uA at most (ff_125).
    * - 10
      - The specification dict had no kit key and no supply per corner, so neither the wrong-kit
        test nor the comparison with the limits file could run.
@@ -119,7 +120,9 @@ First review of the plan
      - The study of doc/reference_study.rst (``make study``) ran the ring bench at 1.14, 1.20
        and 1.26 V. At a fixed bias it gave -123 %/V (3.256, 3.018 and 2.811 MHz), the plan's
        figure, not the -90 %/V of this finding, which it could not reproduce. With IREF
-       following VDD through bias_ref it gave -36.4 %/V. The push bench is not built yet.
+       following VDD through bias_ref it gave -36.4 %/V. The push bench on the whole block
+       gives -37.0 %/V at tt_27 and -9.0 to -37.0 %/V over the nine corners, so the stretch row
+       of 3 %/V is unmet (doc/trim_osc.rst).
    * - 12
      - Drift at a fixed code was 10.9 % or more with rhigh.
      - minor
@@ -536,9 +539,11 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - minor
      - The startup bench prices it, and the CI budget counts start-ups of 30 to 50 ring
        periods.
-     - Not built yet: the startup bench. With the coarse fingers the reference bench's IDAC
-       settles 8.9 to 11.7 us after EN rises, and CLK's first edge comes 3.2 to 4.0 us after
-       it (doc/reference.rst, doc/trim_osc.rst).
+     - With the coarse fingers the reference bench's IDAC settles 8.9 to 11.7 us after EN
+       rises, and CLK's first edge comes 3.1 to 4.0 us after it (doc/reference.rst). The
+       startup bench puts the clock within 1 % of its settled period 8.8 to 11.9 us after EN
+       rises, 13 to 19 CLK periods or about 26 to 37 ring periods, well inside the 18 us that its
+       run lasts after EN rises, about 55 ring periods (doc/trim_osc.rst).
 
 Review of the drawn two-range DAC
 ---------------------------------

@@ -186,7 +186,7 @@ rhigh and with it the nulling resistor are lowest. The loop gain is 63.2 dB or m
 settles within 1 % in 2.0 to 3.2 us after EN rises, and the row's limit of 5 us holds at ss_m40
 and ff_125. IDAC takes 8.9 to 11.7 us, 1.6 to 2.1 us longer than with the unit fingers, because
 the PB bus of 4 um coarse fingers carries more gate area than before. No row holds that figure
-here, and the startup bench of the whole block will count it.
+here, and the startup bench of the whole block counts it in its start-up time (doc/trim_osc.rst).
 
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
 Corner IDAC in units at code                                   Carry Error Base leg      Divider OTA

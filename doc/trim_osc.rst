@@ -135,11 +135,14 @@ EN low turns off bias_ref and with it IDAC, so the ring's starving devices are o
 of 0.5/0.5 um with its gate on EN holds R1 at VDD meanwhile, so the ring restarts from a known
 state, and R1 falls first when IDAC comes up.
 
-Frequency bench
----------------
+Startup bench
+-------------
 
-benches/frequency.tcl is a command bench of signoff with cell = trim_osc, and its deck and
-figures come from kuntrim/lib/clock.tcl. At each corner it runs one transient of the whole block
+benches/startup.tcl is a command bench of signoff with cell = trim_osc, and its deck and
+figures come from kuntrim/lib/clock.tcl. Until this issue it was named the frequency bench
+(benches/frequency.tcl), and the runs below that name it are the same deck. One transient from
+EN rising gives both the clock's figures and its start-up, as the plan asks, so that the nine
+corners are simulated once. At each corner it runs one transient of the whole block
 at the typical code of sizes/trim_osc.tcl (44), with CLK and CLKB loaded by 20 fF each. EN is low
 for the first 2 us and rises in 1 ns, and the run ends at 20 us. The deck writes V(CLK),
 V(CLKB), V(RCK) and the supply current to a data file, and the figures are taken from it:
@@ -158,11 +161,15 @@ clkb_off_v          lowest V(CLKB) while EN is low
 first_edge_us       time from EN rising to the first crossing of CLK
 first_phase_pct     the shorter of CLK's first high phase and the low phase after it, over the
                     settled period
+startup_us          time from EN rising to the rising edge of CLK that starts the first period
+                    from which every later period stays within 1 % of the settled period (the
+                    mean of the two measured)
 predicted_mhz       the delay equations on the drawn sizes (base leg, PB diode and load length
                     of sizes/trim_osc.tcl) at the corner and the header's resistor section
 =================== ===========================================================================
 
-A run fails when fewer than five rising edges of CLK follow EN, when the two measured periods
+A run fails when fewer than five rising edges of CLK follow EN, when CLK comes within 1 % of the
+settled period only in the two measured periods, when the two measured periods
 differ by more than 0.2 %, when the ring does not run at twice CLK within 0.1 %, because a
 divider that miscounts evenly still gives two equal periods, or when any CLK edge after EN rises
 does not follow exactly one rising edge of RCK since the previous CLK edge (or EN). The last check
@@ -324,6 +331,13 @@ simulations on some of them. ``make block-cost`` prints the CPU seconds of one r
 the whole block at tt_27 (doc/block_cost.rst). The two-range DAC brought the block from 314 to
 137 transistors and a ring period from 2.76 s to 1.84 s of one core. On the two cores of CI the
 reference and frequency benches together took 394 s on commit a73da27 (doc/ci.rst).
+
+At tt_27 the startup bench took 71 s of one core, push 26 s for its two transients and jitter
+173 s, of which the noise transient of about 83 ring periods is nearly all. Each ran alone on a
+core of its own (``/usr/bin/time taskset -c N signoff sim signoff/trim_osc.toml BENCH --schematic
+--corner tt_27``), beside the others and the unit tests on other cores, on the schematics of
+commit b9c6226. The jitter transient took 2.1 s of one core a ring period, 13 % more than the
+1.84 s of a ring period in doc/block_cost.rst. Where the difference goes was not run down.
 
 ``make sweep-cost`` prints the CPU seconds of the sweep bench's DC sweep and of a ring period of
 its transients at codes 0 and 127 at tt_27: 6.75 s, 1.88 s and 1.66 s on commit 22d4009
@@ -508,3 +522,183 @@ code 127 by 2.6 % (one sigma). The binding samples, 40 at code 0 at ss_125 with 
 code 127 at ff_125 with res_wcs, wait for ``make montecarlo`` (kuntrim:monte_carlo_target). If
 the spread there is that of tt_27, which was not run, a sample at code 0 would have to lie 13
 sigmas out to reach 1.5 MHz.
+
+Start-up and the off state
+--------------------------
+
+The startup bench's transient also gives the start-up. EN is low for 2 us, and startup_us runs
+from EN rising to the rising edge of CLK that opens the first period from which every later
+period stays within 1 % of the settled one. A period that comes within 1 % and then leaves the
+band again moves the start past it, and a clock that comes within 1 % only in its two measured
+periods fails the run, since those could then not be called settled. The first period after EN
+rises is held whole by the clock_first_period row, and CLK low and CLKB high with EN low by
+clock_off_low and clock_off_high (Frequency bench, above).
+
+Command: ``signoff sim signoff/trim_osc.toml startup --schematic`` on the schematics of commit
+b9c6226, whose clock figures equal those of the Results table above to the digits shown. The
+supply current with EN low is the mean over the second microsecond with EN low.
+
+====== ========== ========== ============
+Corner Start-up   First edge IDD, EN low
+       us         us         uA
+====== ========== ========== ============
+tt_27  9.921      3.518      0.0093
+tt_m40 8.986      3.405      0.0035
+tt_125 11.271     3.633      0.1399
+ss_27  10.047     3.778      0.0023
+ss_m40 9.273      3.651      0.0009
+ss_125 11.945     3.991      0.0505
+ff_27  9.809      3.249      0.0371
+ff_m40 8.760      3.148      0.0128
+ff_125 11.261     3.292      0.4099
+====== ========== ========== ============
+
+The clock starts within 8.8 to 11.9 us of EN rising, the time of 13 to 19 settled CLK periods.
+The first edge comes after 3.1 to 4.0 us, and the first periods run long while the PB bus
+charges and IDAC
+rises: at tt_27 the first period is twice the settled one, the eighth 1.43 % long and the
+ninth, from 11.920 us, 0.89 % long, which is where the start-up ends. The slow part of the
+start-up is IDAC's settling, which doc/reference.rst gives as 9 to 12 us within 1 %, and it is
+longest at 125 C. From 17.8 us on every period at every corner is within 0.03 % of the settled
+one, so the 20 us run holds the settled period that the figure is taken against. The
+supply current with EN low reaches 0.41 uA at ff_125 and stays under 0.15 uA elsewhere. How it
+divides among the cells was not run. startup_time has no limit, so the row prints its figure.
+
+tests/clock.test holds the procedure with periods just past 1 % on either side (startup-1 and
+startup-2), a period that leaves the band again (startup-3), a clock within 1 % only in the
+measured periods (startup-4) and too few edges (startup-6). divider-4 holds the figure of the
+tt_27 run of ``make divider-case``, the same deck and netlist, to the crossings read off its
+samples: the period from 11.2595 us is 1.434 % long and the next, from 11.9205 us, 0.890 %, so
+the start-up is 9.9205 us.
+
+Supply pushing
+--------------
+
+benches/push.tcl runs the sweep bench's transient from the operating point at the typical code
+(44), once with VDD, EN and the high TRIM bits at the corner's supply less 60 mV and once at the
+supply plus 60 mV, with the transient options of signoff/trim_osc.toml and the sweep's checks of
+each run (two agreeing periods, the ring at twice CLK, the order and lag of CLK's edges).
+pushing_pct_per_v is the change of frequency per volt over the frequency at the corner's supply,
+for which the mean of the two runs stands in. Against a run at 1.2 V that mean differs by the
+curvature of frequency against supply alone, 0.10 % at tt_27, which moves the figure by 0.04 %/V.
+
+Command: ``signoff sim signoff/trim_osc.toml push --schematic`` on the schematics of commit
+b9c6226.
+
+====== ========== ========== ============
+Corner 1.14 V     1.26 V     Pushing
+       MHz        MHz        %/V
+====== ========== ========== ============
+tt_27  1.5702     1.5020     -36.99
+tt_m40 1.5418     1.4811     -33.45
+tt_125 1.5094     1.4496     -33.67
+ss_27  1.5869     1.5369     -26.71
+ss_m40 1.4839     1.4680     -8.99
+ss_125 1.5890     1.5240     -34.79
+ff_27  1.5274     1.4671     -33.53
+ff_m40 1.5446     1.4827     -34.08
+ff_125 1.4318     1.3841     -28.20
+====== ========== ========== ============
+
+The clock falls by 9 to 37 %/V, against the stretch row's 3 %/V, so supply_pushing is unmet at
+all nine corners, by 6.0 %/V at ss_m40 and by 34.0 %/V at tt_27. The -37 %/V at tt_27 is the
+-36 %/V that the plan's prototype showed with IREF proportional to VDD: the first-order
+frequency does not depend on the supply, and what is left comes from the MOS loads and the
+starving devices' drain voltages. At ss_m40 the curve is not straight: 1.4839 MHz at 1.14 V,
+1.4833 MHz at 1.2 V (the startup bench) and 1.4680 MHz at 1.26 V. Why it flattens below 1.2 V
+there was not run down. Bringing the figure inside 3 %/V needs a current that rises faster than
+VDD, which the plan leaves to a study.
+
+The figure was compared at tt_27 with the startup bench run at 1.14 and 1.26 V (``signoff sim
+signoff/trim_osc.toml startup --schematic --corner tt_27 --at vdd=1.14,1.26``): 1.57005 MHz and
+1.50195 MHz, and 1.53459 MHz at 1.2 V, which give -36.98 %/V over the frequency at 1.2 V against
+the bench's -36.99 %/V. The two runs of each pair start differently (from EN rising and from the
+operating point) and agree within 0.01 %. tests/push.test holds both to the recorded runs
+(plain-1 and plain-2, tests/cases/push), the figure's sense with the two frequencies in either
+order, values just past +3 and -3 %/V, a missing or garbled run and a failed simulation.
+
+Period jitter
+-------------
+
+benches/jitter.tcl sizes its noise from one ring stage and then runs the whole block with it.
+
+1. An operating point of bias_ref and the DAC at the typical code gives VN and VP.
+2. One cs_stage with those biases has its input and output held together by one swept source,
+   through a 0 V source whose current is read by a current-controlled source of 1 ohm. The trip
+   point is the level where that current is zero (0.6821 V at tt_27).
+3. A .noise analysis there gives the noise current that the stage's four devices put into the
+   held output, over the band from the ring's frequency to 2N times it, the rate of the ring's
+   edges (3.0 to 18.0 MHz at tt_27, from the delay equations). The bench takes the mean of its
+   square over the band, 0.648 pA/sqrt(Hz) at tt_27, where it lies between 0.646 and 0.659
+   pA/sqrt(Hz).
+4. A second stage of the same deck, with its input at either rail and its output held at half
+   the supply, gives the currents that charge and discharge a ring node, 1.107 and 1.045 uA.
+5. A noise source on each of the three ring nodes holds a Gaussian value for 5 ns at a time,
+   whose rms is sqrt(S / (2 x 5 ns)) for the density S, 6.48 nA. The whole block runs from its
+   operating point at the typical code for one settling CLK period, 40 measured periods and 1.5
+   spare ones, with the sweep's ring check and edge order.
+6. period_jitter_pct is the sample standard deviation of the 40 periods, each between edges of
+   the kind CLK makes first, over their mean.
+
+The plan asked for ngspice's trnoise. In ngspice 45 trnoise cannot be seeded: its values come
+from a pool that ngspice fills from its process id at start-up, and setseed, rndseed in
+.spiceinit and the seed option all left two runs of one deck different (trnoise-1 of
+tests/jitter.test keeps that case). The bench uses trrandom of type 2, whose values follow
+setseed, at the same density. trrandom holds each value and trnoise interpolates between them,
+which changes the spectrum only near 1/(2 x 5 ns) = 100 MHz, far above the band. repeat-1 runs the
+bench's decks twice on the committed netlist at tt_27 with three measured periods and requires
+the same figure. density-1 holds the source's rms to its density: at 1e-26 A^2/Hz into 1 Mohm and
+1 pF it must give sqrt(S R / (4 C)) = 50 uV within 5 %, and read 50.5 uV.
+
+Command: ``signoff sim signoff/trim_osc.toml jitter --schematic --corner tt_27`` on the
+schematics of commit b9c6226 (tests/cases/jitter/tt_27_run.txt).
+
+=================== ============
+Figure              tt_27
+=================== ============
+period_jitter_pct   0.0487 %
+f_mhz               1.5351
+noise density       0.648 pA/sqrt(Hz)
+trip point          0.682 V, 0.887 uA
+charging currents   1.107 uA, 1.045 uA
+slope at VDD/2      10.54 V/us
+=================== ============
+
+The jitter is 0.049 % rms, so period_jitter meets its 0.1 % at tt_27. The same transient with
+the sources at zero, on the same grid of 5 ns steps (``make jitter-floor``, on the committed
+netlist of the same hash), gave 0.00038 %, so the integration's own error is 1/128 of the figure.
+The bench's noise is white over the band and leaves out the stage's flicker noise below the
+ring's frequency and the noise of the DAC's bias, which reaches every stage at once.
+
+A hand calculation from the same density S, the charging current I, the slope s and the stage
+count N = 3 gives the figure within 8 %. Each CLK period holds 4N crossings of a ring node, one
+a stage delay t_d = 1 / (4 N f) = 54.3 ns apart. In a crossing the node integrates noise charge
+over about one stage delay, with a variance of S t_d / 2, and over the node's capacitance at the
+crossing, C = I / s = 1.076 uA / 10.54 V/us = 102 fF, that is a voltage noise of 1.05 mV rms.
+Over the slope it is a timing error of 0.0992 ns per crossing, and the 4N crossings of a period
+add to 0.344 ns, or 0.0528 % of the 651.4 ns period, against the bench's 0.0487 %. hand-1 of
+tests/jitter.test requires the figure within 0.75 to 1.33 times the hand calculation, and hand-2
+shows that twice or half the figure would fall outside.
+
+Stretch rows
+------------
+
+The stretch rows gate nothing, and each prints its figure at the corners that its row names.
+The schematics are those of commit b9c6226, and no figure is from an extracted netlist.
+
+==================== ====================== ==================== ================================
+Row                  Limit                  Figure               Run
+==================== ====================== ==================== ================================
+supply_pushing       -3 to +3 %/V           -37.0 to -9.0 %/V,   ``signoff sim ... push
+                                            unmet at all nine    --schematic``
+startup_time         printed                8.76 to 11.95 us     ``signoff sim ... startup
+                                                                 --schematic``
+period_jitter        at most 0.1 % at tt_27 0.049 %, met         ``signoff sim ... jitter
+                                                                 --schematic --corner tt_27``
+temperature_drift    -3 to +3 %             not measured yet     the drift bench (issue 28)
+==================== ====================== ==================== ================================
+
+temperature_drift prints a note until its bench exists. The startup bench at the fixed code 44
+already shows it missed (Results, above): against 27 C of the same process tt reads -1.5 % at
+-40 C and -3.7 % at 125 C, ss -5.2 % and -0.6 %, and ff +1.1 % and -6.0 %, though the row takes
+the code trimmed at 27 C, which only the drift bench will use.
