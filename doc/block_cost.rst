@@ -1,8 +1,8 @@
 Simulation cost of the block
 ============================
 
-The frequency bench simulates the whole trim_osc from EN rising at 2 us to a settled clock at
-20 us. benches/block_cost.tcl runs that deck at tt_27 and the typical code 44, with the bench's
+The startup bench, named the frequency bench until commit 4f1ac20, simulates the whole
+trim_osc from EN rising at 2 us to a settled clock at 20 us. benches/block_cost.tcl runs that deck at tt_27 and the typical code 44, with the bench's
 own settings (4 ns maximum step, gear, KLU, reltol=1e-4, rshunt=1e13, chgtol=1e-16 and trtol=2) on
 build/netlist/trim_osc.spice, and adds ``rusage trantime`` to its control block. The header is
 the committed copy of signoff's tt_27 header with the [spice] options of signoff/trim_osc.toml,
@@ -89,5 +89,5 @@ An earlier run of the same decks, with two other simulations on the machine, too
 14.50 s and 11.80 s. A transient covers about seven ring periods, 3.4 CLK periods and the edge
 restorer's first rise, so a corner of the sweep bench (the DC sweep and four transients) costs
 about a minute of one core and a mismatch sample (the DC sweep and two transients) about
-32 s. The ring period at code 0 costs about as much as the frequency bench's at code 44
+32 s. The ring period at code 0 costs about as much as the startup bench's at code 44
 (1.84 s), and the one at code 127 about a tenth less.

@@ -6,22 +6,40 @@ CI must end within 60 minutes on a machine of two cores, and a part whose CI on 
 the unit tests and the sign-off, and ``signoff run`` prints the seconds of each of its checks.
 The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on clean clones
 beside a copy of the shared folder, on this machine with the run pinned to two of its cores. On
-commit 10af1f2 the rest of the machine was idle. On commit c581c21 other simulations ran on the
+commits 0a808cd and 10af1f2 the rest of the machine was idle. On commit c581c21 other simulations ran on the
 remaining six cores for most of the run, and its sign-off ended in FAIL on one item that was not
 yet on signoff/pending (model_agreement/schematic), which changed no run time. The columns
 3526abf and a73da27 are the runs before the sweep.
 
-========================================= ======== ======== ======== ========
-Step                                      10af1f2  c581c21  3526abf  a73da27
-                                          wall s   wall s   wall s   wall s
-========================================= ======== ======== ======== ========
-Build: netlists, layouts, lookup tables   24       21       29       21
-Unit tests                                322      343      371      254
-Sign-off: drc, lvs and pex of two cells   74       75       25       24
-Sign-off: spec                            1848     1824     440      394
-Sign-off: faults (worst_swap)             1        1        1        1
-Whole run                                 2196     2191     841      670
-========================================= ======== ======== ======== ========
+========================================= ======== ======== ======== ======== ========
+Step                                      0a808cd  10af1f2  c581c21  3526abf  a73da27
+                                          wall s   wall s   wall s   wall s   wall s
+========================================= ======== ======== ======== ======== ========
+Build: netlists, layouts, lookup tables   20       24       21       29       21
+Unit tests                                374      322      343      371      254
+Sign-off: drc, lvs and pex of two cells   65       74       75       25       24
+Sign-off: spec                            1820     1848     1824     440      394
+Sign-off: faults (worst_swap)             1        1        1        1        1
+Whole run                                 2215     2196     2191     841      670
+========================================= ======== ======== ======== ======== ========
+
+Commit 0a808cd added the push and jitter benches and turned the frequency bench into the startup
+bench, whose one transient now also gives the start-up time. The spec step took 1820 s, 89 s
+more than on b9c6226 (1731 s, a run not in the table) and 28 s less than on 10af1f2, so the two
+new benches, about 400 s of one core, fell within the spread between runs. The unit tests grew by tests/jitter.test,
+about 60 s of one core, most of it two short runs of the jitter bench's decks and the two noise
+runs into R and C, and tests/push.test, under a second.
+
+The benches' cost at tt_27, each run alone on one core (doc/trim_osc.rst), and their runs in CI:
+
+========== =============== ================================== ===============
+Bench      One core at     Runs in CI                         One core in CI
+           tt_27, s                                           s (estimate)
+========== =============== ================================== ===============
+startup    71              nine corners                       640
+push       26              nine corners                       230
+jitter     173             tt_27                              173
+========== =============== ================================== ===============
 
 The spec step now runs the reference and frequency benches at the nine corners, as before, and
 the sweep bench at the nine corners and 40 samples of tt_27 and range_res at the 18 resistor
@@ -38,11 +56,11 @@ tt_27 and its 40 samples, took 797 s of wall time and 1549 s of CPU (``time``) p
 other cores (``taskset -c 2,3``) of a clone of commit c581c21, beside its CI run and other
 simulations, 38 s of CPU for each of its 41 runs.
 
-The benches still to come are priced in the plan at 5.5 minutes (trim), 2.5 (drift), 2 (push),
-3 (startup), 5.5 (jitter) and 16 (faults), 34.5 minutes in all, which on top of the 36.5 minutes
-of this run would pass 55 minutes. The plan's cuts come in its order as those parts land:
-method=trap in place of gear, then the sweep's codes 63 and 64 at fewer corners, then shorter
-unit tests. No row, corner or sample is cut.
+The benches still to come are priced in the plan at 5.5 minutes (trim), 2.5 (drift) and 16
+(faults), 24 minutes in all, which on top of the 37 minutes of the run on 0a808cd would pass 55
+minutes. The plan's cuts come in its order as those parts land: method=trap in place of gear,
+then the sweep's codes 63 and 64 at fewer corners, then shorter unit tests. No row, corner or
+sample is cut.
 
 Commit 3526abf added 62 unit tests for the input repairs of issue 25. Most of the unit tests'
 growth is theirs: the refusals of ``make dac-mismatch`` and ``make unit-mismatch``, the netlist
