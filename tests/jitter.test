@@ -166,6 +166,10 @@ test tran-10 {a CLK that never crosses half the supply is refused} -body {
     kuntrim::jitter::tran_figures [join $lines \n] $vdd 40
 } -returnCodes error -result {CLK does not cross half the supply}
 
+test tran-11 {one measured period is too few for a deviation} -body {
+    kuntrim::jitter::tran_figures [waves [lrepeat 42 $period]] $vdd 1
+} -returnCodes error -result {the jitter needs at least two measured periods, not '1'}
+
 test slope-1 {the mean slope takes the magnitude of rising and falling crossings} -body {
     format %.3f [kuntrim::jitter::slope {0 1 2 3 4 5} {0 1 2 0 0 3} 0.5 0 5]
 } -result 2.000

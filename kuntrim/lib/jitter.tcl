@@ -29,10 +29,10 @@ proc kuntrim::jitter::bias_deck {header netlists code} {
     return $deck
 }
 
-# One stage with its input and output held together at a swept level, whose
-# current into the output is zero at the trip point. A second stage, on a
-# supply of its own, gives the current that charges and discharges a node
-# at half the supply with the input at either rail.
+# One stage, on a supply of its own, with its input and output held together
+# at a swept level, whose current into the output is zero at the trip point.
+# A second stage gives the current that charges and discharges a node at
+# half the supply with the input at either rail.
 proc kuntrim::jitter::stage_deck {header netlists vdd vn vp low high data} {
     variable trip_step
     variable band_points
@@ -62,7 +62,7 @@ proc kuntrim::jitter::stage_deck {header netlists vdd vn vp low high data} {
 }
 
 # The mean noise density over the band, in A^2/Hz, by the trapezoid rule on
-# the spectrum's points in A/sqrt(Hz), which must span the band evenly.
+# the spectrum's points in A/sqrt(Hz), which must span the band.
 proc kuntrim::jitter::band_density {text low high} {
     lassign [kuntrim::reference::read_data $text {noise}] frequencies columns
     set densities [dict get $columns noise]
@@ -143,6 +143,9 @@ proc kuntrim::jitter::slope {times values level start stop} {
 # deviation over the mean period.
 proc kuntrim::jitter::tran_figures {text vdd count} {
     variable settle_periods
+    if {![string is integer -strict $count] || $count < 2} {
+        error "the jitter needs at least two measured periods, not '$count'"
+    }
     lassign [kuntrim::reference::read_data $text {clk rck node}] times columns
     set level [expr {$vdd / 2.0}]
     set begin [lindex $times 0]
