@@ -698,7 +698,9 @@ period_jitter        at most 0.1 % at tt_27 0.049 %, met         ``signoff sim .
 temperature_drift    -3 to +3 %             not measured yet     the drift bench (issue 28)
 ==================== ====================== ==================== ================================
 
-temperature_drift prints a note until its bench exists. The startup bench at the fixed code 44
+signoff refuses a pending row under which nothing fails, and a stretch row never fails, so the
+unmet supply_pushing and the missing drift bench are named in the reason of the area row of
+signoff/pending, which CI prints. temperature_drift prints a note until its bench exists. The startup bench at the fixed code 44
 already shows it missed (Results, above): against 27 C of the same process tt reads -1.5 % at
 -40 C and -3.7 % at 125 C, ss -5.2 % and -0.6 %, and ff +1.1 % and -6.0 %, though the row takes
 the code trimmed at 27 C, which only the drift bench will use.
