@@ -22,12 +22,9 @@ proc main {root} {
     set ::env(PDK) $kit
     set predicted [kuntrim::sweep::predicted $spec [file join $root build lut] $sizes $corner \
         [kuntrim::header::section $header] $code]
-    set stop [expr {($kuntrim::jitter::settle_periods + $count + $kuntrim::jitter::spare_periods) / $predicted}]
-    set nodes {}
-    for {set index 1} {$index <= [dict get $spec design stages]} {incr index} {
-        lappend nodes r$index
-    }
-    set deck [kuntrim::jitter::tran_deck header.spice [list $netlist] $code $stop $nodes 0 tran.dat]
+    set deck [kuntrim::jitter::tran_deck header.spice [list $netlist] $code \
+        [kuntrim::jitter::stop_time $predicted $count] [kuntrim::jitter::ring_nodes [dict get $spec design stages]] \
+        0 tran.dat]
     kuntrim::reference::simulate $folder tran $deck {}
     set figures [kuntrim::jitter::tran_figures [kuntrim::reference::read_file [file join $folder tran.dat]] $vdd $count]
     puts "corner = $corner"

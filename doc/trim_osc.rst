@@ -641,9 +641,9 @@ benches/jitter.tcl sizes its noise from one ring stage and then runs the whole b
    the kind CLK makes first, over their mean.
 
 The plan asked for ngspice's trnoise. In ngspice 45 trnoise cannot be seeded: its values come
-from a pool that ngspice fills from its process id at start-up, and setseed, rndseed in
-.spiceinit and the seed option all left two runs of one deck different (trnoise-1 of
-tests/jitter.test keeps that case). The bench uses trrandom of type 2, whose values follow
+from a pool that ngspice fills from its process id at start-up. With setseed two runs of one
+deck differ (trnoise-1 of tests/jitter.test keeps that case), and so did they with rndseed in
+.spiceinit and with the seed option, in scratch decks that were not kept. The bench uses trrandom of type 2, whose values follow
 setseed, at the same density. trrandom holds each value and trnoise interpolates between them,
 which changes the spectrum only near 1/(2 x 5 ns) = 100 MHz, far above the band. repeat-1 runs the
 bench's decks twice on the committed netlist at tt_27 with three measured periods and requires

@@ -176,6 +176,23 @@ proc kuntrim::jitter::tran_figures {text vdd count} {
         ring_error_pct $ring_error slope_v_per_us [expr {$node_slope * 1e-6}] periods $count]
 }
 
+# R1 to RN, the ring's nodes in the top cell
+proc kuntrim::jitter::ring_nodes {stages} {
+    set nodes {}
+    for {set index 1} {$index <= $stages} {incr index} {
+        lappend nodes r$index
+    }
+    return $nodes
+}
+
+# the end of the noise transient for count measured periods, from the
+# predicted CLK frequency
+proc kuntrim::jitter::stop_time {predicted count} {
+    variable settle_periods
+    variable spare_periods
+    return [expr {($settle_periods + $count + $spare_periods) / $predicted}]
+}
+
 proc kuntrim::jitter::figure_names {} {
     return {period_jitter_pct f_mhz periods code noise_pa_per_rt_hz noise_rms_na band_low_mhz band_high_mhz
         trip_v trip_ua charge_up_ua charge_down_ua slope_v_per_us ring_error_pct}
@@ -184,8 +201,6 @@ proc kuntrim::jitter::figure_names {} {
 # the whole bench at one corner
 proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path {count ""}} {
     variable periods
-    variable settle_periods
-    variable spare_periods
     if {$count eq ""} {
         set count $periods
     }
@@ -209,14 +224,10 @@ proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path
     set rms [source_rms $density]
 
     # the ring with that noise on each node
-    set nodes {}
-    for {set index 1} {$index <= $stages} {incr index} {
-        lappend nodes r$index
-    }
-    set stop [expr {($settle_periods + $count + $spare_periods) / $predicted}]
     set data [file join $folder tran.dat]
     file delete $data
-    kuntrim::reference::simulate $folder tran [tran_deck $header [list $netlist] $code $stop $nodes $rms tran.dat] {}
+    kuntrim::reference::simulate $folder tran [tran_deck $header [list $netlist] $code \
+        [stop_time $predicted $count] [ring_nodes $stages] $rms tran.dat] {}
     set figures [tran_figures [kuntrim::reference::read_file $data] $vdd $count]
 
     dict set figures code $code
