@@ -67,11 +67,15 @@ build/netlist/trim_osc.spice: $(foreach cell,bias_ref dac dac_unit cs_stage edge
 
 layout: tools-layout $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl | tools-layout
+# the layout scripts read the sizes through kuntrim's loader. Magic exits 0
+# after an error in a script, so its errors are shown where no GDS was written.
+build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl kuntrim/lib/size.tcl \
+  kuntrim/lib/spec.tcl | tools-layout
 	@mkdir -p build/mag build/gds
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log >&2; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
+	@test -s $@ || { grep -h '^Error' build/mag/$*.magic.log >&2; \
+	  echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
 
 # device, rppd and unit mismatch tables of kuntrim. characterize writes the
 # manifest last and swaps the folder in whole, so a failed or interrupted run
@@ -97,7 +101,7 @@ spread-table: lut
 
 # sizes/trim_osc.tcl and the schematics' sizes, held to a fresh run by tests/size.test
 size: lut build/netlist/bias_ref.spice build/netlist/dac.spice
-	$(KUNTRIM) size $(SPEC)
+	$(KUNTRIM) size $(if $(JOBS),-jobs $(JOBS)) $(SPEC)
 
 # the three references of doc/reference_study.rst
 study: build/netlist/cs_stage.spice build/netlist/bias_ref.spice
@@ -107,17 +111,19 @@ study: build/netlist/cs_stage.spice build/netlist/bias_ref.spice
 reference-supply: lut build/netlist/bias_ref.spice build/netlist/dac.spice
 	tclsh benches/reference_supply.tcl
 
-# the kit's .spiceinit beside the deck, on one thread, in a folder of its own
-MISMATCH_DIR ?= build/unit_mismatch
+# a variable of a goal on the command line must be one word, which is checked
+# before any prerequisite runs
+one_word = $(if $(filter $(1),$(MAKECMDGOALS)),$(if $(filter-out 1,$(words $($(2)))),\
+  $(error $(2) $(3), not '$($(2))')))
 
-# the folder is emptied only where an earlier run made it
+# the kit's .spiceinit beside the deck, on one thread, in a folder of its own.
+# The bench empties the folder only where an earlier unit-mismatch run made it,
+# and holds its lock until the log is read.
+MISMATCH_DIR ?= build/unit_mismatch
+$(call one_word,unit-mismatch,MISMATCH_DIR,must name one folder without spaces)
+
 unit-mismatch: tools-lut build/netlist/dac_unit.spice
-	@tclsh benches/run_folder.tcl $(MISMATCH_DIR)
-	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/netlist/dac_unit.spice benches/unit_mismatch.sp $(MISMATCH_DIR)/
-	@echo 'set num_threads=1' >>$(MISMATCH_DIR)/.spiceinit
-	cd $(MISMATCH_DIR) && ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1 \
-	  || { tail -20 unit_mismatch.log >&2; exit 1; }
-	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)/unit_mismatch.log
+	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)
 
 # the startup bench at tt_27 with 4 ns and 0.1 ns steps, about ten minutes of
 # one core. It writes tests/cases/clock/fine_tt_27.txt, which tests/clock_fine.test
@@ -149,6 +155,8 @@ jitter-floor: tools-lut netlist lut
 # bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
 DAC_MISMATCH_DIR ?= build/dac_mismatch
 DAC_SAMPLES ?= 200
+$(call one_word,dac-mismatch,DAC_MISMATCH_DIR,must name one folder without spaces)
+$(call one_word,dac-mismatch,DAC_SAMPLES,must be an integer of at least 2)
 
 dac-mismatch: tools-lut build/netlist/bias_ref.spice build/netlist/dac.spice
 	tclsh benches/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)

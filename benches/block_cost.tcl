@@ -142,7 +142,7 @@ proc block_cost::main {} {
     set header [kuntrim::fine::signoff_header]
     lassign [transistors [kuntrim::reference::read_file $netlist] trim_osc] transistors instances
 
-    set vdd [kuntrim::fine::supply $header]
+    set vdd [kuntrim::header::supply $header]
     lassign [kuntrim::fine::run $folder $header $netlist $code $kuntrim::clock::step "rusage trantime"] \
         figures log
     set seconds [transient_seconds [kuntrim::reference::read_file $log]]

@@ -8,25 +8,29 @@ package require kuntrim
 proc main {root} {
     set kit ihp-sg13g2
     set netlist [file join $root build netlist trim_osc.spice]
-    set folder [kuntrim::folder::fresh [file join $root build jitter_floor]]
+    set folder [file join $root build jitter_floor]
     set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
     set sizes [kuntrim::size::load [file join $root sizes trim_osc.tcl]]
     set code [dict get $sizes typical_code]
     set corner $kuntrim::fine::corner
     set header [kuntrim::fine::signoff_header]
-    set vdd [kuntrim::fine::supply $header]
+    set vdd [kuntrim::header::supply $header]
     set count $kuntrim::jitter::periods
 
-    kuntrim::ngspice::prepare $folder $kit
-    kuntrim::reference::write_file [file join $folder header.spice] $header
-    set ::env(PDK) $kit
     set predicted [kuntrim::sweep::predicted $spec [file join $root build lut] $sizes $corner \
         [kuntrim::header::section $header] $code]
     set deck [kuntrim::jitter::tran_deck header.spice [list $netlist] $code \
-        [kuntrim::jitter::stop_time $predicted $count] [kuntrim::jitter::ring_nodes [dict get $spec design stages]] \
+        [kuntrim::jitter::stop_time $predicted $count] [kuntrim::jitter::ring_nodes [dict get $sizes stages]] \
         0 tran.dat]
-    kuntrim::reference::simulate $folder tran $deck {}
-    set figures [kuntrim::jitter::tran_figures [kuntrim::reference::read_file [file join $folder tran.dat]] $vdd $count]
+
+    kuntrim::folder::hold $folder bench {
+        kuntrim::ngspice::prepare $folder $kit
+        kuntrim::reference::write_file [file join $folder header.spice] $header
+        set ::env(PDK) $kit
+        kuntrim::reference::simulate $folder tran $deck {}
+        set text [kuntrim::reference::read_file [file join $folder tran.dat]]
+    }
+    set figures [kuntrim::jitter::tran_figures $text $vdd $count]
     puts "corner = $corner"
     puts "code = $code"
     puts "netlist_sha256 = [kuntrim::fine::netlist_hash $netlist]"

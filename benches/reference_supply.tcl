@@ -44,13 +44,17 @@ proc header {spec corner res vdd} {
 
 set failed 0
 foreach {corner res vdd} $runs {
-    set folder [kuntrim::folder::fresh [file join $base $corner-$res-$vdd]]
-    kuntrim::ngspice::prepare $folder $kit
-    kuntrim::reference::write_file [file join $folder header.spice] [header $spec $corner $res $vdd]
-    kuntrim::reference::write_file [file join $folder cells.spice] $netlist
-    set env(PDK) $kit
-    if {[catch {kuntrim::reference::run $folder [file join $folder header.spice] [file join $folder cells.spice] \
-            $corner $spec_path $lut $sizes_path} result]} {
+    set folder [file join $base $corner-$res-$vdd]
+    if {[catch {
+        kuntrim::folder::hold $folder bench {
+            kuntrim::ngspice::prepare $folder $kit
+            kuntrim::reference::write_file [file join $folder header.spice] [header $spec $corner $res $vdd]
+            kuntrim::reference::write_file [file join $folder cells.spice] $netlist
+            set env(PDK) $kit
+            kuntrim::reference::run $folder [file join $folder header.spice] [file join $folder cells.spice] \
+                $corner $spec_path $lut $sizes_path
+        }
+    } result]} {
         puts "$corner res_$res $vdd V: the bench failed: $result"
         set failed 1
         continue

@@ -45,31 +45,32 @@ proc sweep_cost::main {} {
     set netlist [file normalize [file join $root build netlist trim_osc.spice]]
     set folder [file join $root build sweep_cost]
     set header [kuntrim::fine::signoff_header]
-    set vdd [kuntrim::fine::supply $header]
+    set vdd [kuntrim::header::supply $header]
     set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
     set sizes [kuntrim::size::load [file join $root sizes trim_osc.tcl]]
     set diode [kuntrim::sweep::diode [kuntrim::reference::read_file $netlist]]
 
-    kuntrim::folder::fresh $folder
-    kuntrim::ngspice::prepare $folder $kuntrim::fine::kit
-    kuntrim::reference::write_file [file join $folder header.spice] $header
-    set ::env(PDK) $kuntrim::fine::kit
+    kuntrim::folder::hold $folder bench {
+        kuntrim::ngspice::prepare $folder $kuntrim::fine::kit
+        kuntrim::reference::write_file [file join $folder header.spice] $header
+        set ::env(PDK) $kuntrim::fine::kit
 
-    set deck [with_rusage [kuntrim::sweep::dc_deck header.spice [list $netlist] $diode dc.dat] ""]
-    kuntrim::reference::simulate $folder dc $deck {}
-    puts [format "dc_s = %.6g" [dc_seconds [kuntrim::reference::read_file [file join $folder dc.log]]]]
+        set deck [with_rusage [kuntrim::sweep::dc_deck header.spice [list $netlist] $diode dc.dat] ""]
+        kuntrim::reference::simulate $folder dc $deck {}
+        puts [format "dc_s = %.6g" [dc_seconds [kuntrim::reference::read_file [file join $folder dc.log]]]]
 
-    foreach code $codes {
-        set predicted [kuntrim::sweep::predicted $spec [file join $root build lut] $sizes tt_27 typ $code]
-        set stop [expr {$kuntrim::sweep::periods / $predicted}]
-        set deck [with_rusage [kuntrim::sweep::tran_deck header.spice [list $netlist] $code $stop $diode \
-            tran_$code.dat] trantime]
-        kuntrim::reference::simulate $folder tran_$code $deck {}
-        set seconds [block_cost::transient_seconds [kuntrim::reference::read_file [file join $folder tran_$code.log]]]
-        set periods [ring_periods [kuntrim::reference::read_file [file join $folder tran_$code.dat]] $vdd]
-        puts [format "code_%d_transient_s = %.6g" $code $seconds]
-        puts "code_${code}_ring_periods = $periods"
-        puts [format "code_%d_s_per_ring_period = %.4g" $code [expr {$seconds / $periods}]]
+        foreach code $codes {
+            set predicted [kuntrim::sweep::predicted $spec [file join $root build lut] $sizes tt_27 typ $code]
+            set stop [expr {$kuntrim::sweep::periods / $predicted}]
+            set deck [with_rusage [kuntrim::sweep::tran_deck header.spice [list $netlist] $code $stop $diode \
+                tran_$code.dat] trantime]
+            kuntrim::reference::simulate $folder tran_$code $deck {}
+            set seconds [block_cost::transient_seconds [kuntrim::reference::read_file [file join $folder tran_$code.log]]]
+            set periods [ring_periods [kuntrim::reference::read_file [file join $folder tran_$code.dat]] $vdd]
+            puts [format "code_%d_transient_s = %.6g" $code $seconds]
+            puts "code_${code}_ring_periods = $periods"
+            puts [format "code_%d_s_per_ring_period = %.4g" $code [expr {$seconds / $periods}]]
+        }
     }
 }
 

@@ -1,5 +1,11 @@
-# reads the figures of benches/unit_mismatch.sp from its ngspice log
+# the Monte Carlo of benches/unit_mismatch.sp in a run folder, and its
+# figures read from the ngspice log: tclsh benches/unit_mismatch.tcl FOLDER
+set unit_mismatch_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $unit_mismatch_root kuntrim lib]
+package require kuntrim
+
 set unit_mismatch_names {count unit_na unit_sigma_pct gm_over_id}
+set unit_mismatch_kit ihp-sg13g2
 
 # a spread this small means that every sample repeated the first
 set unit_mismatch_least_sigma_pct 0.1
@@ -44,11 +50,42 @@ proc mismatch_same {first second} {
     return
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "unit_mismatch.tcl"} {
-    if {[catch {
-        set channel [open [lindex $argv 0]]
+# the kit's .spiceinit on one thread, the dac_unit netlist and the deck in a
+# fresh folder, whose lock the run holds until the log is read
+proc mismatch_run {folder} {
+    set kit $::unit_mismatch_kit
+    set inputs [list [file join $::unit_mismatch_root build netlist dac_unit.spice] \
+        [file join $::unit_mismatch_root benches unit_mismatch.sp]]
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    foreach path $inputs {
+        if {![file isfile $path]} {
+            error "no $path"
+        }
+    }
+
+    kuntrim::folder::hold $folder unit-mismatch {
+        kuntrim::ngspice::prepare $folder $kit $inputs
+        set log [file join $folder unit_mismatch.log]
+        set command {cd "$1" && exec ngspice -b unit_mismatch.sp >unit_mismatch.log 2>&1}
+        if {[catch {exec env PDK=$kit sh -c $command sh $folder} message]} {
+            error "ngspice failed ([lindex [split [string trim $message] \n] end]); see $log"
+        }
+        set channel [open $log]
         set figures [mismatch_figures [read $channel]]
         close $channel
+    }
+    return $figures
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "unit_mismatch.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/unit_mismatch.tcl FOLDER"
+        exit 1
+    }
+    if {[catch {
+        set figures [mismatch_run [lindex $argv 0]]
         foreach name $unit_mismatch_names {
             puts "$name = [dict get $figures $name]"
         }

@@ -18,9 +18,18 @@ Monte Carlo bench
 
 ``make dac-mismatch`` runs benches/dac_mismatch.tcl on the netlists of bias_ref and dac, with its
 procedures in kuntrim/lib/dac_mismatch.tcl. ``DAC_SAMPLES`` sets the number of samples (200 by
-default) and ``DAC_MISMATCH_DIR`` the run folder (build/dac_mismatch by default). The folder
-holds the kit's .spiceinit on one thread, and ngspice runs under a time limit of 10 s a sample
-plus 60 s.
+default) and ``DAC_MISMATCH_DIR`` the run folder (build/dac_mismatch by default). make refuses
+an empty or spaced value of either in one line before anything runs, and the bench refuses a
+sample count that is not a decimal integer of at least 2. The folder holds the kit's .spiceinit
+on one thread, the two netlists, dac_mismatch.sp and its log, and ngspice runs under a time
+limit of 10 s a sample plus 60 s.
+
+The bench empties the folder only when it is new or empty, or when its marker (.kuntrim-run)
+names a dac-mismatch run and the folder holds nothing but those files. Any other folder is
+refused with the entry or the kind of run that stops it, and nothing is removed. For the whole
+run a lock beside the folder (build/dac_mismatch.lock) names the bench's pid, process start and
+host, so a second run on the same folder is refused at once. A lock whose process has ended is
+taken over, and the run says so.
 
 The deck loads ``mos_tt_mismatch``, rppd at ``res_typ`` and the tt_27 conditions (27 C, VDD
 at 1.2 V), with EN high. Its control block opens with ``setseed`` and ``reset``

@@ -38,7 +38,7 @@ Key          Contents
 name         cell name, which also names the limits file signoff/NAME.limits.toml
 kit          process kit under PDK_ROOT (ihp-sg13g2)
 target_hz    output frequency after trim
-supply       nominal supply in V
+supply       nominal supply in V, equal to the vdd of the typical corner (tt at 27 C)
 trim_bits    bits of the trim DAC
 corners      corner name to process, temp and vdd, equal to the limits file's corners
 crossings    ``res`` holds the rppd sections crossed with every corner (typ, bcs, wcs)
@@ -52,19 +52,26 @@ design       the starting design that the delay equations evaluate (rho, the rpp
              ring_clamp)
 ============ ============================================================================
 
-A missing key, a value of the wrong kind, a kit that is not installed, an unknown key, a key
-given twice at any level, a fixed code past the last code of the trim bits, or a corner that the
-limits file lacks or holds at other conditions is refused with a message that names the key, for
-example ``spec: key corners.ff_125.temp: 120, but trim_osc.limits.toml has 125`` or ``spec: key
-design.rho: given twice``. tests/kuntrim.test holds the dict's corners equal to those of the
+A missing key, a value of the wrong kind, a kit that is not installed, an unknown key at any
+level, a key given twice at any level, an entry given twice in a list (a resistor section of the
+crossings or a swept length), a device size with a key other than w and l (a multiplier m, for
+example), a fixed code past the last code of the trim bits, corners without the typical one, a
+supply other than the typical corner's vdd, or a corner that the limits file lacks or holds at
+other conditions is refused with a message that names the key, for example ``spec: key
+corners.ff_125.temp: 120, but trim_osc.limits.toml has 125``, ``spec: key design.rho: given
+twice`` or ``spec: key design.unit.m: not a size of a device, which takes w and l alone``. An
+unset PDK_ROOT, or one that is not a folder, is refused as such, and a kit missing under it is
+refused on the key kit. tests/kuntrim.test holds the dict's corners equal to those of the
 limits file.
 
 Numbers in the dict and on the command line are decimal only. NaN, Inf, a value too large for a
-double (1e400) and hexadecimal forms (0x10) are refused. A leading zero is read as decimal, so
-010 is 10 and not Tcl's octal 8, and the dict that the reader returns holds the number without
-its leading zeros. A specification whose trim_bits differ from the bits that the drawn sizes
-switch is refused wherever the drawn sizes are evaluated. ``kuntrim ring -current`` refuses a
-current outside the span that the lookup gives the NMOS diode between 0 V and VDD.
+double (1e400) and hexadecimal forms (0x10) are refused. A leading zero is read as decimal, so 010
+is 10 and not Tcl's octal 8, and the dict that the reader returns holds the number without its
+leading zeros. A CODE on the command line must be a decimal integer within the trim bits' codes, so
+1e1 and 44.0 are refused as no integer and 128 as out of range. A specification whose trim_bits or
+design.stages differ from the drawn sizes is refused wherever the drawn sizes are evaluated (see
+Sizes file). ``kuntrim ring -current`` refuses a current outside the span that the lookup gives the
+NMOS diode between 0 V and VDD.
 
 Device sweeps
 -------------
@@ -143,18 +150,23 @@ differs from the mismatch table's. A folder that passed is not read again until
 characterize sweeps into a fresh folder beside the target (build/lut.new-PID) and puts it in
 place of the target by renaming folders only when every run has succeeded, so a failed or
 interrupted run leaves the old tables and manifest as they were. A failed or refused run removes
-its own fresh folder. The target must be new, empty, marked by an earlier run (.kuntrim-run) or
-hold a manifest of characterize, and any other folder is refused before anything runs. The
-manifest and every table record the kit, and every reader refuses tables of another kit with a
+its own fresh folder. The target must be new or empty, or hold only tables, a manifest and the
+runs folder, either under a marker of characterize (a .kuntrim-run that reads ``kind
+characterize``) or under a manifest of characterize beside the kindless marker of an earlier
+kuntrim. Any other folder is refused before anything runs, naming the entry or the kind of run
+that stops it. The manifest and every table record the kit, and every reader refuses tables of another kit with a
 message that names both.
 
 While a run lasts, build/lut.lock names its owner by pid, the start time that /proc gives that
-pid, and the host. The lock is created exclusively, and a second characterize on the same folder
+pid, the host and the kind of run. The lock is created exclusively, and a second characterize on the same folder
 is refused while the owner runs. A pid is used again after its process ends, so a lock whose pid
 runs with another start time, or no longer runs, is taken over, and the run says so. A lock that
-names no owner in this form (an empty one, or a bare pid as earlier runs wrote) or one of another
-host is refused, and the message says to remove the lock file if no characterize runs on the
-folder.
+names no owner in this form (an empty one, a bare pid, or one without a kind, as earlier runs
+wrote) or one of another host is refused, and the message says to remove the lock file if no
+characterize runs on the folder. Every run folder of a make target (unit-mismatch, dac-mismatch,
+clock-fine, block-cost, sweep-cost, jitter-floor, divider-case and reference-supply) and the runs
+folder of ``kuntrim size`` (build/size) take the same lock (kuntrim/lib/folder.tcl) for the whole
+run, and a refusal names the holder's kind, pid and host.
 
 The manifest is the stamp of ``make lut``, which depends on the specification and on
 characterize.tcl, folder.tcl, ngspice.tcl and spec.tcl. Its time is set back to the start of the run, so
@@ -315,11 +327,14 @@ Starting and drawn design
 The design dict is the starting design, and ``kuntrim size`` replaces its base leg, PB diode and
 load length with those it draws. Once sizes/NAME.tcl exists, ``kuntrim frequency``, ``ring`` and
 ``spread`` evaluate the drawn design, and the first line of their output names the file and its
-B, PB diode and load. ``-sizes FILE`` names another sizes file and ``-start`` asks for the
-starting design. The benches take the drawn design too (``kuntrim::size::drawn``), so every
-prediction that is compared with a simulation is of the block as drawn. The starting design
-(B = 64, a PB diode of 25 units) predicted 13 to 22 % above a transient of the drawn block
-(B = 69, 30 units), and the drawn sizes -3.2 to +5.7 % (shared/design-review.md, finding 25).
+B, PB diode and load. ``-sizes FILE`` names another sizes file, which must exist, and ``-start``
+asks for the starting design. The benches take the drawn design too (``kuntrim::size::drawn``),
+so every prediction that is compared with a simulation is of the block as drawn. The delay
+equations take the stage count from design.stages, so a dict whose stages differ from those of
+the drawn ring is refused rather than evaluated, and ``kuntrim spread`` refuses it before the
+spread of the starting design. The starting design (B = 64, a PB diode of 25 units) predicted
+13 to 22 % above a transient of the drawn block (B = 69, 30 units), and the drawn sizes -3.2 to
++5.7 % (shared/design-review.md, finding 25).
 With the two-range DAC the drawn design (B = 64, 24 units, a load of 2.14 um) predicts -4.4 to
 +0.3 % of the frequency bench (doc/trim_osc.rst).
 doc/spread_table.rst holds the spread of both, the starting one as the first pass of the sizing
@@ -372,13 +387,27 @@ and the PB diode are drawn as coarse fingers, one instance each and named as a v
 mismatch model draws one error for each instance. ``kuntrim size`` renames a vector in a
 schematic when its count changes.
 
-``kuntrim size`` writes sizes/trim_osc.tcl, a dict of cells and instance names with w, l and ng
-in um, and then writes W, L and ng into xschem/cs_stage.sch, dac_unit.sch, dac.sch,
-bias_ref.sch, edge_restore.sch, tff.sch and trim_osc.sch. Only those values change in a schematic, and a schematic whose text would not
-change is not written. Every schematic is checked before any is written, and before the sizing
-runs. A size whose device the schematic lacks, or a kit device that the sizes file does not
-name, is refused with a message naming both. The layout scripts of cs_stage and dac_unit read
-their sizes from the same file (``kuntrim::cell_sizes`` in layout/common.tcl).
+``kuntrim size`` writes sizes/trim_osc.tcl (``-sizes``) and W, L and ng into xschem/cs_stage.sch,
+dac_unit.sch, dac.sch, bias_ref.sch, edge_restore.sch, tff.sch and trim_osc.sch (``-xschem``).
+Only those values change in a schematic, and a file whose text would not change is not written.
+The layout scripts of cs_stage and dac_unit read their sizes from the same file
+(``kuntrim::cell_sizes`` in layout/common.tcl).
+
+Before the sizing runs, ``kuntrim size`` checks everything it reads and writes, and a refusal
+takes seconds. The netlists of ``-netlist`` and ``-dac`` must exist. The sizes file, the runs
+folder and each schematic must be a file or a folder of their kind, or a new one whose nearest
+existing folder can be written, and a refusal names the option and the path, for example
+``-sizes build/x/sizes.tcl: build/x is not a folder``. Every schematic is held to the devices of
+the design, and a size whose device the schematic lacks, or a kit device that the sizes do not
+name, is refused with a message naming both. The ring of trim_osc.sch must have as many
+cs_stage instances as design.stages, otherwise the dict is refused, for example ``spec: key
+design.stages: 5, but xschem/trim_osc.sch draws a ring of 3 stages``.
+
+At the end the sizes file and every schematic that changes are written together. Each goes to a
+temporary file beside its target (the target's name followed by the pid and ``.new``), and the
+temporaries are renamed over the targets only when every one was written, so a failed write
+removes the temporaries and leaves every target as it was. A rename that fails puts back the
+targets renamed before it.
 
 The run of ``kuntrim size -jobs 3 spec/trim_osc.tcl`` on this machine for commit e574b30 took
 90 s of wall time, most of it the spread on one core, and gave:
@@ -410,10 +439,45 @@ Whole coarse fingers put the PB diode at 24 units, since 32 would leave the weak
 base and the report says so. The 30 uA limit of the specification is not at risk. The load
 grows to 2.14 um to put code 44 at 1.5 MHz at tt_27.
 
-tests/size.test runs ``kuntrim size`` into a scratch folder and requires the sizes file and
-every schematic to come out byte for byte as committed, holds the schematics and the netlists
-of ``make netlist`` to the sizes file, and compares the typical unit current with IREF over the
-PB fingers (within 2 %).
+tests/size.test runs ``kuntrim size -jobs 2`` into a scratch folder and requires the sizes file
+and every schematic to come out byte for byte as committed, holds the schematics and the
+netlists of ``make netlist`` to the sizes file, and compares the typical unit current with IREF
+over the PB fingers (within 2 %).
+
+Sizes file
+----------
+
+sizes/trim_osc.tcl is a plain Tcl dict that ``kuntrim size`` writes. ``kuntrim::size::load``
+reads it for the commands and the benches, and checks every key:
+
+============ ==============================================================================
+Key          Contents
+============ ==============================================================================
+rho          share of VDD across R, a decimal number in 0..1
+segments     ``total`` and ``bottom`` of the divider's equal segments, integers with bottom
+             from 1 to total - 1 and bottom / total equal to rho
+base_units   B, a positive multiple of the coarse finger's 8 units
+pb_units     units of the PB diode, a positive multiple of 8
+typical_code the typical code, an integer in 0..2^n - 1, n being the count of the dac's
+             switches MS0 to MS(n - 1)
+stages       stages of the drawn ring, the cs_stage instances of xschem/trim_osc.sch, an odd
+             number in 3..15
+cells        for each of cs_stage, dac_unit, dac, bias_ref, edge_restore, tff and trim_osc,
+             instance name to w and l in um, each a finite number above 0, and ng, an integer
+             above 0, where the schematic has it
+============ ==============================================================================
+
+Numbers are decimal only, and the dict that the reader returns holds them without leading
+zeros, so a typical code of 044 is code 44. A missing key, an unknown key and a key given twice,
+at any level, are refused. A refusal names the file and the key, for example ``sizes:
+sizes/trim_osc.tcl: key typical_code: 200 is outside 0..127``. The layout scripts read the file
+through the same loader (layout/common.tcl loads the kuntrim package), so ``make layout`` refuses
+what the commands refuse and shows the refusal.
+
+``kuntrim::size::drawn`` also holds the file to the specification wherever the drawn design is
+evaluated. trim_bits must equal the dac's switches, design.stages the file's stages, and
+base_units and pb_units the fingers of MBASE and MPB times coarse_units, for example ``spec:
+key design.stages: 5, but the drawn ring has 3 stages``.
 
 Worst corner
 ------------

@@ -46,7 +46,16 @@ its own.
 Checks
 ------
 
+``make unit-mismatch`` runs benches/unit_mismatch.tcl in ``MISMATCH_DIR`` (build/unit_mismatch by
+default). In one process the bench empties the folder, copies in the kit's .spiceinit on one
+thread, the dac_unit netlist and the deck, runs ngspice and reads the figures from the log, and
+it holds the lock beside the folder (build/unit_mismatch.lock) throughout, as ``make
+dac-mismatch`` does (doc/dac_mismatch.rst). It empties only a folder that is new or empty, or
+whose marker names a unit-mismatch run and which holds nothing else.
+
 tests/unit_mismatch.test runs ``make unit-mismatch`` twice in folders of its own and requires the
-same printed figures. ``make unit-mismatch`` fails when sigma(I)/I falls below 0.1 %, which is
-what a repeated sample gives. The test applies tests/faults/option_seed.patch, which seeds the
-bench with ``.option seed``, to a copy of the project and requires that failure.
+same printed figures. It also starts two runs on one folder and requires that the second is
+refused while the first runs and that the first prints its figures. ``make unit-mismatch`` fails
+when sigma(I)/I falls below 0.1 %, which is what a repeated sample gives. The test applies
+tests/faults/option_seed.patch, which seeds the bench with ``.option seed``, to a copy of the
+project and requires that failure.

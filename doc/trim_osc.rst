@@ -468,10 +468,12 @@ three quarters of a mean step. The supply current at code 127 spread from 16.55 
 
 doc/plots/sweep_codes.png shows the frequency against the code at tt_27, ss_m40 and ff_125.
 The line of each corner is IDAC of the DC sweep on the straight line through the transients at
-codes 0 and 127, and the dots are the four transients. ``tclsh benches/sweep_table.tcl FOLDER``
-writes doc/plots/sweep_codes.csv from the run folders of the sweep bench, and
-``python3 doc/plots/sweep_codes.py`` draws the PNG from it with matplotlib. The committed files
-come from the run folders of the command above.
+codes 0 and 127, and the dots are the four transients. ``tclsh benches/sweep_table.tcl ?FOLDER?
+?OUTPUT?`` writes the table from the run folders of the sweep bench. The folder defaults to
+build/signoff/trim_osc.sim.sweep/spec/sweep and the output to doc/plots/sweep_codes.csv, both under
+the project's root. A folder that lacks dc.dat or command.log of tt_27, ss_m40 or ff_125 is refused
+and nothing is written. ``python3 doc/plots/sweep_codes.py`` draws the PNG from the table with
+matplotlib. The committed files come from the run folders of the command above.
 
 Range at the resistor corners
 -----------------------------

@@ -1,3 +1,6 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kuntrim lib]
+package require kuntrim
+
 namespace eval kuntrim {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable sizes_file [file join [file dirname [file dirname [file normalize [info script]]]] sizes trim_osc.tcl]
@@ -141,20 +144,13 @@ proc kuntrim::port_label {name index layer area} {
     select clear
 }
 
-# a cell's sizes from the file that kuntrim size writes, by extracted name
+# a cell's sizes from the file that kuntrim size writes, by extracted name,
+# read and checked by the loader of the kuntrim package
 proc kuntrim::cell_sizes {cell} {
     variable sizes_file
-    set path $sizes_file
-    set channel [open $path]
-    set body {}
-    foreach line [split [read $channel] \n] {
-        if {![string match #* [string trim $line]]} {
-            append body $line \n
-        }
-    }
-    close $channel
+    set body [kuntrim::size::load $sizes_file]
     if {![dict exists $body cells $cell]} {
-        error "$path sizes no cell $cell"
+        error "$sizes_file sizes no cell $cell"
     }
     set sizes {}
     dict for {name size} [dict get $body cells $cell] {

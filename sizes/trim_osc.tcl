@@ -5,6 +5,7 @@ segments      {total 4 bottom 1}
 base_units    64
 pb_units      24
 typical_code  44
+stages        3
 
 cells {
     cs_stage {

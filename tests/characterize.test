@@ -126,5 +126,60 @@ test characterize-12 {a figure the log lacks fails} -body {
     kuntrim::ngspice::figures "r1 = 2.9e5\n" {r1 r3}
 } -returnCodes error -result {the log lacks r3}
 
-file delete -force $out
+# the table folder's marker, which no other kind of run may empty
+
+test characterize-16 {the run marks its table folder with the characterize kind} {
+    string trim [viewFile .kuntrim-run [small_run]]
+} {kind characterize}
+
+test characterize-17 {make unit-mismatch in the table folder is refused and leaves every table} -body {
+    set before [lsort [glob -tails -directory [small_run] * .*]]
+    set code [catch {exec [auto_execok make] -s -C $root unit-mismatch MISMATCH_DIR=[small_run] 2>@1} output]
+    list $code [string match "*was made by kuntrim characterize, not by unit-mismatch*" $output] \
+        [expr {[lsort [glob -tails -directory [small_run] * .*]] eq $before}]
+} -result {1 1 1}
+
+proc table_folder {name marker files} {
+    set folder [file join $::out.folders $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory [file join $::cases lut] *] {
+        file copy $path $folder
+    }
+    foreach file $files {
+        set channel [open [file join $folder $file] w]
+        puts $channel kept
+        close $channel
+    }
+    if {$marker ne ""} {
+        set channel [open [file join $folder .kuntrim-run] w]
+        puts $channel $marker
+        close $channel
+    }
+    return $folder
+}
+
+test characterize-18 {characterize replaces tables under its own marker or an earlier kuntrim's, and no others} -body {
+    package require kuntrim
+    lmap {name marker files} {
+        own {kind characterize} {}
+        older {run folder of kuntrim, emptied by the next run} {}
+        unmarked {} {}
+        own_data {kind characterize} {data.txt}
+        older_data {run folder of kuntrim, emptied by the next run} {data.txt}
+        unmarked_data {} {data.txt}
+        unit {kind unit-mismatch} {}
+    } {
+        kuntrim::characterize::replaceable [table_folder $name $marker $files]
+    }
+} -result {1 1 1 0 0 0 0}
+
+test characterize-19 {a refused table folder is named with what stops it, and left whole} -body {
+    set folder [table_folder refused {kind characterize} {data.txt}]
+    set code [catch {exec {*}$::kuntrim characterize -lut $folder -jobs 1 [file join $cases small_spec.tcl]} output]
+    list $code $output [llength [glob -directory $folder * .*]]
+} -result [list 1 "kuntrim: the table folder [file join $out.folders refused] holds data.txt, which kuntrim\
+    characterize does not write; give a new or an empty folder" 9]
+
+file delete -force $out $out.folders
 cleanupTests

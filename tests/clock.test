@@ -214,6 +214,34 @@ test off-1 {a CLK high and a CLKB low while EN is low show in their figures} -bo
     list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
 } -result {1.2 0.0}
 
+# CLK and CLKB moved while EN is low, each move a line number of the 10 ns
+# grid and a value; line 200 is the sample at 2 us, when EN rises
+proc off_moved {text clk clkb} {
+    set lines [split [string trim $text \n] \n]
+    foreach {field moves} [list 1 $clk 3 $clkb] {
+        foreach {number value} $moves {
+            set words [regexp -all -inline {\S+} [lindex $lines $number]]
+            if {abs([lindex $words 0] - $number * 10e-9) > 1e-15} {
+                error "line $number is at [lindex $words 0] s, off the grid"
+            }
+            lset words $field [format %.6f $value]
+            lset lines $number " [join $words]"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+test off-2 {the highest CLK and the lowest CLKB while EN is low, in both orders} -body {
+    set one [kuntrim::clock::figures [off_moved [nominal] {50 0.08 150 0.03} {60 1.15 160 1.19}] $vdd]
+    set two [kuntrim::clock::figures [off_moved [nominal] {50 0.03 150 0.08} {60 1.19 160 1.15}] $vdd]
+    list [dict get $one clk_off_v] [dict get $one clkb_off_v] [dict get $two clk_off_v] [dict get $two clkb_off_v]
+} -result {0.08 1.15 0.08 1.15}
+
+test off-3 {the sample before EN rises is in the off state, the one at its rise is not} -body {
+    set figures [kuntrim::clock::figures [off_moved [nominal] {199 0.05 200 0.3} {199 1.17 200 0.9}] $vdd]
+    list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
+} -result {0.05 1.17}
+
 test first-1 {a short first low phase sets the figure} -body {
     set edges [clock_edges 5e-6 50]
     set rest [lrange $edges 2 end]
@@ -452,6 +480,14 @@ test predict-1 {the prediction reads the drawn sizes: a larger base leg raises i
     set drawn [kuntrim::clock::predicted $spec $lut $sizes tt_27 typ]
     set wider $sizes
     dict set wider base_units [expr {[dict get $sizes base_units] + 8}]
+
+    # one more coarse finger in the base leg's bus, as the sizes draw it
+    set dac [dict get $sizes cells dac]
+    set name [lsearch -inline -regexp [dict keys $dac] {^MBASE\[\d+:0\]$}]
+    regexp {^MBASE\[(\d+):0\]$} $name -> high
+    dict set dac "MBASE\[[expr {$high + 1}]:0\]" [dict get $dac $name]
+    dict unset dac $name
+    dict set wider cells dac $dac
     set raised [kuntrim::clock::predicted $spec $lut $wider tt_27 typ]
     expr {$raised > $drawn * 1.03}
 } -result 1
@@ -525,4 +561,5 @@ test branches-1 {the bench's supply current at tt_27 against the branch currents
     return ok
 } -result ok
 
+file delete -force $scratch
 cleanupTests

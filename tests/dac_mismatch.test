@@ -219,25 +219,132 @@ test dac-folder-7 {a folder of other files is refused with a good sample count, 
     list $code [string match "*holds files that no kuntrim run wrote*" $output] [contents $folder]
 } -result {1 1 {. .. notes.txt}}
 
-test dac-folder-8 {a folder that a run marked as its own is emptied for the next} -body {
-    set folder [folder_with dac_folder_marked {.kuntrim-run old.log}]
-    kuntrim::folder::fresh $folder
-    contents $folder
-} -result {. .. .kuntrim-run}
+proc marked {name kind files} {
+    set folder [folder_with $name $files]
+    set channel [open [file join $folder .kuntrim-run] w]
+    puts $channel "kind $kind"
+    close $channel
+    return $folder
+}
+
+test dac-folder-8 {a folder that a dac-mismatch run marked as its own is emptied for the next} -body {
+    set folder [marked dac_folder_marked dac-mismatch {.spiceinit dac.spice dac_mismatch.sp dac_mismatch.log}]
+    kuntrim::folder::fresh $folder dac-mismatch
+    list [contents $folder] [string trim [viewFile .kuntrim-run $folder]]
+} -result {{. .. .kuntrim-run} {kind dac-mismatch}}
 
 test dac-folder-9 {an empty folder is taken and marked} -body {
     set folder [folder_with dac_folder_empty {}]
-    kuntrim::folder::fresh $folder
+    kuntrim::folder::fresh $folder dac-mismatch
     contents $folder
 } -result {. .. .kuntrim-run}
 
 test dac-folder-10 {a file given as the folder is refused and kept} -body {
     set folder [folder_with dac_folder_file {notes.txt}]
-    kuntrim::folder::fresh [file join $folder notes.txt]
-} -returnCodes error -match glob -result {the run folder * is not a folder}
+    kuntrim::folder::fresh [file join $folder notes.txt] dac-mismatch
+} -returnCodes error -match glob -result {the run folder * is not a folder; give a new or an empty folder}
+
+# the variables of make dac-mismatch, each refused in one line before anything runs
+
+proc make_line {args} {
+    set code [catch {exec $::make --no-print-directory -C $::root dac-mismatch {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $code [llength [split $output \n]] $output
+}
+
+foreach {number variable value rule} {
+    11 DAC_SAMPLES {} {must be an integer of at least 2}
+    12 DAC_SAMPLES {5 6} {must be an integer of at least 2}
+    13 DAC_MISMATCH_DIR {} {must name one folder without spaces}
+    14 DAC_MISMATCH_DIR {a b} {must name one folder without spaces}
+} {
+    test dac-folder-$number "make dac-mismatch with $variable='$value' names the variable and its rule" -body {
+        set before [glob -nocomplain -tails -directory $root *]
+        lassign [make_line $variable=$value] code lines output
+        list $code $lines [string match "Makefile:*: \\*\\*\\* $variable $rule, not '$value'.  Stop." $output] \
+            [expr {[glob -nocomplain -tails -directory $root *] eq $before}]
+    } -result {1 1 1 1}
+}
+
+# the kind of run that made the folder, and the lock beside it
+
+test dac-folder-15 {a folder of make unit-mismatch is refused and left whole} -body {
+    set folder [marked dac_folder_unit unit-mismatch {.spiceinit dac_unit.spice unit_mismatch.sp unit_mismatch.log}]
+    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    list $code $output [contents $folder]
+} -result [list 1 "dac_mismatch: the run folder [file join $root build tests dac_folder_unit] was made by kuntrim\
+    unit-mismatch, not by dac-mismatch; give a new or an empty folder" \
+    {. .. .kuntrim-run .spiceinit dac_unit.spice unit_mismatch.log unit_mismatch.sp}]
+
+test dac-folder-16 {a dac-mismatch folder with a user's file added is refused and left whole} -body {
+    set folder [marked dac_folder_added dac-mismatch {dac_mismatch.log results.txt}]
+    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    list $code $output [contents $folder]
+} -result [list 1 "dac_mismatch: the run folder [file join $root build tests dac_folder_added] holds results.txt,\
+    which kuntrim dac-mismatch does not write; give a new or an empty folder" \
+    {. .. .kuntrim-run dac_mismatch.log results.txt}]
+
+test dac-folder-17 {a run holding the folder refuses a second at once, naming its pid and host} -body {
+    set folder [marked dac_folder_held dac-mismatch {dac_mismatch.log}]
+    set script [list lappend auto_path [file join $root kuntrim lib]]
+    append script "\npackage require kuntrim\nkuntrim::folder::lock [list $folder] dac-mismatch\nputs held\n"
+    append script "flush stdout\ngets stdin\n"
+    set path [file join $root build tests dac_folder_holder.tcl]
+    set channel [open $path w]
+    puts $channel $script
+    close $channel
+    set holder [open |[list [info nameofexecutable] $path] r+]
+    gets $holder
+    set owner [pid $holder]
+    set started [clock milliseconds]
+    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts $holder done
+    close $holder
+    list $code [string equal $output "dac_mismatch: kuntrim dac-mismatch with pid $owner on [info hostname] holds\
+        $folder.lock; wait for it to end, or remove $folder.lock if no kuntrim dac-mismatch runs on $folder"] \
+        [expr {$seconds < 2}] [contents $folder]
+} -cleanup {
+    file delete -force [file join $root build tests dac_folder_held.lock] [file join $root build tests dac_folder_holder.tcl]
+} -result {1 1 1 {. .. .kuntrim-run dac_mismatch.log}}
+
+test dac-folder-18 {a garbled lock is refused, and the folder is left} -body {
+    set folder [marked dac_folder_garbled dac-mismatch {dac_mismatch.log}]
+    set channel [open $folder.lock w]
+    puts $channel "pid 7 host somewhere"
+    close $channel
+    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    list $code $output [contents $folder]
+} -cleanup {
+    file delete -force [file join $root build tests dac_folder_garbled.lock]
+} -result [list 1 "dac_mismatch: the lock [file join $root build tests dac_folder_garbled.lock] names no run of\
+    kuntrim dac-mismatch; remove [file join $root build tests dac_folder_garbled.lock] if no kuntrim\
+    dac-mismatch runs on [file join $root build tests dac_folder_garbled]" {. .. .kuntrim-run dac_mismatch.log}]
+
+test dac-folder-19 {a run holds the lock while it runs, takes over a stale one and leaves none} -body {
+    set folder [file join $root build tests dac_folder_stale]
+    file delete -force $folder
+    set dead [exec sh -c {echo $$}]
+    set channel [open $folder.lock w]
+    puts $channel "pid $dead start 1 host [info hostname] kind dac-mismatch"
+    close $channel
+    set run [open |[list tclsh [file join $root benches dac_mismatch.tcl] $folder 2 2>@1] r]
+    for {set wait 0} {$wait < 200 && ![file exists [file join $folder dac_mismatch.log]]} {incr wait} {
+        after 50
+    }
+    set owner ""
+    catch {regexp {^pid (\d+) } [viewFile [file tail $folder.lock] [file dirname $folder]] -> owner}
+    set process [pid $run]
+    set output [read $run]
+    close $run
+    list [expr {$owner == $process}] \
+        [string match "dac-mismatch: took over $folder.lock from pid $dead, which no longer runs\n2 samples*" \
+        $output] [file exists $folder.lock]
+} -result {1 1 0}
 
 foreach folder {dac_folder_1 dac_folder_2 dac_folder_3 dac_folder_4 dac_folder_5 dac_folder_earlier dac_folder_other
-        dac_folder_marked dac_folder_empty dac_folder_file} {
+        dac_folder_marked dac_folder_empty dac_folder_file dac_folder_unit dac_folder_added dac_folder_held
+        dac_folder_garbled dac_folder_stale} {
     file delete -force [file join $root build tests $folder]
 }
 

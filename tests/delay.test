@@ -23,11 +23,15 @@ proc drawn_base {} {
     dict get [kuntrim::size::load [file join $::root sizes trim_osc.tcl]] base_units
 }
 
-# a copy of the sizes file with its base leg changed
+# a copy of the sizes file with its base leg changed by whole coarse fingers
 proc sizes_with_base {base} {
     set text [viewFile trim_osc.tcl [file join $::root sizes]]
     if {[regsub -line {^base_units +\d+$} $text "base_units    $base" text] != 1} {
         error "the sizes file has no base_units line"
+    }
+    set fingers [expr {$base / 8}]
+    if {[regsub -line {^( +)MBASE\[[0-9]+:0\] } $text "\\1MBASE\[[expr {$fingers - 1}]:0\] " text] != 1} {
+        error "the sizes file has no MBASE line"
     }
     set path [file join $::root build tests sizes_base_$base.tcl]
     file mkdir [file dirname $path]
@@ -263,13 +267,13 @@ test code-3 {kuntrim frequency names the drawn design and prints one line for on
 code  64  idac_ua [0-9.]+  f_mhz [0-9.]+  vt [0-9.]+$}
 
 # the prediction follows the sizes file, not the starting design
-test predict-1 {three more units in a copy's base leg raise the frequency at the typical code} -body {
+test predict-1 {a coarse finger more in a copy's base leg raises the frequency at the typical code} -body {
     set base [drawn_base]
     set drawn [f_mhz [exec {*}$kuntrim frequency $spec_path tt_27 typ 44]]
-    set copy [sizes_with_base [expr {$base + 3}]]
+    set copy [sizes_with_base [expr {$base + 8}]]
     set raised [f_mhz [exec {*}$kuntrim frequency -sizes $copy $spec_path tt_27 typ 44]]
     file delete $copy
-    set hand [expr {($base + 3 + 44) / double($base + 44)}]
+    set hand [expr {($base + 8 + 44) / double($base + 44)}]
     set ratio [expr {$raised / $drawn}]
     expr {$ratio > 1.0 && abs($ratio / $hand - 1) < 0.01 ? "" : [format "ratio %.5f, IDAC ratio %.5f" $ratio $hand]}
 } -result {}
@@ -290,7 +294,7 @@ test predict-4 {kuntrim ring names the design that it evaluates} -body {
 
 test code-4 {a code past the range is refused} -body {
     exec {*}$kuntrim frequency $spec_path tt_27 typ 128
-} -returnCodes error -match glob -result {*code '128' is not in 0..127*}
+} -returnCodes error -match glob -result {*CODE '128' is not in 0..127*}
 
 # the 40-sample mismatch run of characterize against the hand calculation of
 # doc/first_sizes.rst, 1.22 % at a gm/ID of 11.37 /V; 40 samples leave a
@@ -321,5 +325,44 @@ test spread-2 {kuntrim spread writes its progress to stderr and its tables alone
     set out [exec {*}$kuntrim spread $spec_path 2>/dev/null]
     list [llength [regexp -all -inline -line {^spread: .*$} $out]] [llength [regexp -all -inline -line {^crossing .*$} $out]]
 } -result {0 2}
+
+# a specification of another stage count than the drawn ring
+
+proc spec_stages {count} {
+    set text [viewFile trim_osc.tcl [file join $::root spec]]
+    if {[regsub -line {^    stages     3$} $text "    stages     $count" text] != 1} {
+        error "the specification has no stages line"
+    }
+    set path [file join $::root build tests delay_stages spec_stages_$count.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test stages-1 {kuntrim frequency refuses five stages against the drawn three, naming the key} -body {
+    exec {*}$kuntrim frequency [spec_stages 5] tt_27 typ 64
+} -returnCodes error -result {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages}
+
+test stages-2 {kuntrim ring refuses them too} -body {
+    exec {*}$kuntrim ring [spec_stages 5] tt_27
+} -returnCodes error -result {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages}
+
+test stages-3 {kuntrim spread refuses them before the spread of the starting design} -body {
+    set start [clock milliseconds]
+    set code [catch {exec {*}$kuntrim spread [spec_stages 5]} message]
+    list $code $message [expr {[clock milliseconds] - $start < 10000 ? "fast" : "slow"}]
+} -result {1 {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages} fast}
+
+test stages-4 {the starting design of five stages runs at three fifths of the one of three} -body {
+    set five [f_mhz [exec {*}$kuntrim frequency -start [spec_stages 5] tt_27 typ 64]]
+    set three [f_mhz [exec {*}$kuntrim frequency -start $spec_path tt_27 typ 64]]
+    expr {abs($five / $three - 0.6) < 1e-4 ? "" : "$five MHz against $three MHz"}
+} -result {}
+
+test stages-5 {kuntrim spread refuses a sizes file that does not exist} -body {
+    exec {*}$kuntrim spread -sizes [file join $root build tests delay_stages none.tcl] $spec_path
+} -returnCodes error -result "kuntrim: no sizes file [file join $root build tests delay_stages none.tcl]"
 
 cleanupTests

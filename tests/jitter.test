@@ -230,7 +230,7 @@ test rms-2 {a density of zero is refused} -body {
 # density S into R parallel C gives S R / (4 C) of voltage variance, 2.5e-9
 # V^2 (50 uV rms) for 1e-26 A^2/Hz, 1 Mohm and 1 pF.
 test density-1 {the source's noise into 1 Mohm and 1 pF reads 50 uV rms within 5 %} -body {
-    set folder [kuntrim::folder::fresh [file join $scratch density]]
+    set folder [kuntrim::folder::fresh [file join $scratch density] bench]
     kuntrim::ngspice::prepare $folder $kit
     set rms [kuntrim::jitter::source_rms 1e-26]
     set deck "* noise source into R parallel C\n"
@@ -247,7 +247,7 @@ test density-1 {the source's noise into 1 Mohm and 1 pF reads 50 uV rms within 5
 test trnoise-1 {two runs of one trnoise deck differ, so the bench uses trrandom} -body {
     set results {}
     foreach name {trnoise_first trnoise_second} {
-        set folder [kuntrim::folder::fresh [file join $scratch $name]]
+        set folder [kuntrim::folder::fresh [file join $scratch $name] bench]
         kuntrim::ngspice::prepare $folder $kit
         set deck "* trnoise into R parallel C\n"
         append deck [format "inoise 0 n trnoise(%.6g %g 0 0)\n" [kuntrim::jitter::source_rms 1e-26] \
@@ -273,7 +273,7 @@ test repeat-1 {two runs of the bench's decks give the same jitter} -body {
     set netlist [file join $root build netlist trim_osc.spice]
     set results {}
     foreach name {first second} {
-        set folder [kuntrim::folder::fresh [file join $scratch $name]]
+        set folder [kuntrim::folder::fresh [file join $scratch $name] bench]
         kuntrim::ngspice::prepare $folder $kit
         lassign [kuntrim::jitter::run $folder $header $netlist tt_27 [file join $root spec trim_osc.tcl] \
             [file join $root build lut] [file join $root sizes trim_osc.tcl] 3] figures

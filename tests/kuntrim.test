@@ -253,6 +253,71 @@ test spec-51 {a fixed code of 200 with 7 bits is refused before the spread reads
     exec {*}$kuntrim spread [spec_with code_200 {dict set spec design fixed_code 200}]
 } -returnCodes error -result {kuntrim: spec: key design.fixed_code: 200 is outside 0..127}
 
+test spec-54 {an unset PDK_ROOT is named, not the kit key} -body {
+    exec env -u PDK_ROOT {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 44
+} -returnCodes error -result {kuntrim: PDK_ROOT is not set; it must name the folder that holds the kit 'ihp-sg13g2' of the specification}
+
+test spec-55 {a PDK_ROOT that is no folder is named} -body {
+    set path [file join $scratch no_kits]
+    exec env PDK_ROOT=$path {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 44
+} -returnCodes error -match glob -result {kuntrim: PDK_ROOT '*/no_kits' is not a folder; *}
+
+test spec-57 {a supply of 5.0 against the typical corner's 1.2 V is refused, naming the key and the rule} -body {
+    refused [spec_with supply_five {dict set spec supply 5.0}]
+} -returnCodes error -result {spec: key supply: 5.0 V, but the typical corner tt_27 runs at vdd 1.2 V}
+
+test spec-58 {a supply of 1.21 V is refused and 1.20 is taken} -body {
+    set caught [catch {refused [spec_with supply_above {dict set spec supply 1.21}]} message]
+    list $caught $message [dict get [refused [spec_with supply_zero {dict set spec supply 1.20}]] supply]
+} -result {1 {spec: key supply: 1.21 V, but the typical corner tt_27 runs at vdd 1.2 V} 1.20}
+
+test spec-59 {corners without the typical one are refused} -body {
+    refused [spec_with no_typical {dict unset spec corners tt_27}]
+} -returnCodes error -result {spec: key corners: holds no typical corner, tt at 27 C}
+
+test spec-60 {a multiplier on the unit's size is refused, naming it} -body {
+    refused [spec_with unit_m {dict set spec design unit m 2}]
+} -returnCodes error -result {spec: key design.unit.m: not a size of a device, which takes w and l alone}
+
+foreach {number path} {
+    61 {design stage MPS nf}
+    62 {design reference tail m}
+    63 {design splitter dump ng}
+    64 {design tff logic_p m}
+    65 {design ring_clamp m}
+} {
+    test spec-$number "an extra key in the size [join [lrange $path 0 end-1] .] is refused" -body {
+        refused [spec_with extra_$number [list dict set spec {*}$path 2]]
+    } -returnCodes error -result "spec: key [join $path .]: not a size of a device, which takes w and l alone"
+}
+
+foreach {number path message} {
+    66 {design stage MXX} {not a key of design.stage}
+    67 {design reference spare} {not a key of design.reference}
+    68 {design splitter spare} {not a key of design.splitter}
+    69 {design edge_restore spare} {not a key of design.edge_restore}
+    70 {design spare} {not a key of design}
+    71 {sweep spare} {not a key of sweep}
+    72 {sweep sg13_lv_nmos spare} {not a key of sweep.sg13_lv_nmos}
+    73 {crossings cap} {not a key of crossings}
+} {
+    test spec-$number "an unknown key [join $path .] is refused" -body {
+        refused [spec_with unknown_$number [list dict set spec {*}$path {w 1 l 1}]]
+    } -returnCodes error -result "spec: key [join $path .]: $message"
+}
+
+test spec-74 {a resistor section given twice in the crossings is refused} -body {
+    refused [spec_with res_twice {dict set spec crossings res {typ typ bcs wcs}}]
+} -returnCodes error -result {spec: key crossings.res: 'typ' given twice}
+
+test spec-75 {a swept length given twice is refused, also as another spelling of the number} -body {
+    refused [spec_with length_twice {dict set spec sweep sg13_lv_pmos lengths {0.13 0.25 0.250 15}}]
+} -returnCodes error -result {spec: key sweep.sg13_lv_pmos.lengths: '0.250' given twice}
+
+test spec-76 {a candidate splitter bias with a multiplier is refused} -body {
+    refused [spec_with bias_m {dict set spec design splitter bias {{w 0.5 l 15 m 2}}}]
+} -returnCodes error -result {spec: key design.splitter.bias.m: not a size of a device, which takes w and l alone}
+
 # lookup on the committed coarse table
 
 test lookup-1 {a swept point returns the sweep's own value} {
@@ -385,11 +450,21 @@ test current-5 {a ring current inside the lookup is taken} -body {
     lindex [split [exec {*}$kuntrim ring -current 3.84e-6 [file join $root spec trim_osc.tcl] tt_27] \n] 1
 } -match glob -result {f_ring_mhz = *}
 
-foreach {number value} {1 1e400 2 NaN 3 0x10 4 Inf} {
-    test argument-$number "a code of $value is refused" -body {
+foreach {number value} {1 1e400 2 NaN 3 0x10 4 Inf 8 1e1 9 44.0 10 44x} {
+    test argument-$number "a code of $value is refused as no decimal integer" -body {
         exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ $value
-    } -returnCodes error -result "kuntrim: CODE '$value' is not a number"
+    } -returnCodes error -result "kuntrim: CODE '$value' is not a decimal integer"
 }
+
+test argument-11 {a code just past the last is refused as out of range, and the last is taken} -body {
+    set caught [catch {exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 128} message]
+    list $caught $message \
+        [lindex [split [exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 127] \n] 1]
+} -match glob -result {1 {kuntrim: CODE '128' is not in 0..127} {code 127 *}}
+
+test argument-12 {a negative code is refused as out of range} -body {
+    exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ -1
+} -returnCodes error -result {kuntrim: CODE '-1' is not in 0..127}
 
 test argument-5 {a code of 010 is code 10} -body {
     lindex [split [exec {*}$kuntrim frequency [file join $root spec trim_osc.tcl] tt_27 typ 010] \n] 1

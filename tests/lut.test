@@ -203,8 +203,8 @@ test lock-1 {a second run on a folder is refused while the first runs, naming it
     if {[catch {close $first} failure]} {
         error "the first run failed: $failure"
     }
-    list $code [string equal $message "kuntrim: kuntrim characterize with pid $owner holds $folder.lock;\
-        wait for it to end, or remove $folder.lock if no kuntrim characterize runs on $folder"] \
+    list $code [string equal $message "kuntrim: kuntrim characterize with pid $owner on [info hostname] holds\
+        $folder.lock; wait for it to end, or remove $folder.lock if no kuntrim characterize runs on $folder"] \
         [string match "*characterize: tables in $folder*" $output] \
         [file exists [file join $folder manifest]] [file exists $folder.lock]
 } -result {1 1 1 1 0}
@@ -212,8 +212,8 @@ test lock-1 {a second run on a folder is refused while the first runs, naming it
 test lock-2 {a lock whose pid no longer runs is taken over, and the run says so} -body {
     set folder [file join $scratch stale]
     set dead [exec sh -c {echo $$}]
-    set owner [dict create pid $dead start 1 host [info hostname]]
-    if {[kuntrim::characterize::running $owner] ne "0"} {
+    set owner [dict create pid $dead start 1 host [info hostname] kind characterize]
+    if {[kuntrim::folder::running $owner] ne "0"} {
         error "pid $dead still runs"
     }
     write $folder.lock $owner\n
@@ -225,45 +225,45 @@ test lock-2 {a lock whose pid no longer runs is taken over, and the run says so}
 test lock-3 {a lock that names no pid is refused} -body {
     set folder [file join $scratch blank]
     write $folder.lock ""
-    kuntrim::characterize::lock $folder
+    kuntrim::folder::lock $folder characterize
 } -returnCodes error -result "the lock [file join $scratch blank.lock] names no run of kuntrim characterize;\
     remove [file join $scratch blank.lock] if no kuntrim characterize runs on [file join $scratch blank]"
 
 test lock-4 {a lock naming a live process that started at another time is taken over} -body {
     set folder [file join $scratch reused]
-    set start [kuntrim::characterize::started 1]
+    set start [kuntrim::folder::started 1]
     if {$start eq ""} {
         error "/proc gives no start of pid 1"
     }
-    write $folder.lock "pid 1 start [expr {$start + 1}] host [info hostname]\n"
-    set path [kuntrim::characterize::lock $folder]
-    set owner [kuntrim::characterize::owner $path]
-    kuntrim::characterize::unlock $path
+    write $folder.lock "pid 1 start [expr {$start + 1}] host [info hostname] kind characterize\n"
+    set path [kuntrim::folder::lock $folder characterize]
+    set owner [kuntrim::folder::owner $path]
+    kuntrim::folder::unlock $path
     list [dict get $owner pid] [expr {[dict get $owner pid] == [pid]}] [file exists $path]
 } -match glob -result {* 1 0}
 
 test lock-5 {a lock that holds only a pid, as earlier runs wrote it, is refused with how to clear it} -body {
     set folder [file join $scratch bare_pid]
     write $folder.lock "1\n"
-    kuntrim::characterize::lock $folder
+    kuntrim::folder::lock $folder characterize
 } -returnCodes error -result "the lock [file join $scratch bare_pid.lock] names no run of kuntrim characterize;\
     remove [file join $scratch bare_pid.lock] if no kuntrim characterize runs on [file join $scratch bare_pid]"
 
 test lock-6 {a lock of another host is refused with how to clear it} -body {
     set folder [file join $scratch other_host]
-    write $folder.lock "pid 1 start 5 host nohost\n"
-    kuntrim::characterize::lock $folder
+    write $folder.lock "pid 1 start 5 host nohost kind characterize\n"
+    kuntrim::folder::lock $folder characterize
 } -returnCodes error -result "the lock [file join $scratch other_host.lock] names pid 1 on nohost, which this\
     host can't tell is running; remove [file join $scratch other_host.lock] if no kuntrim characterize\
     runs on [file join $scratch other_host]"
 
 test lock-7 {the lock of a run names the run's own pid, start and host} -body {
     set folder [file join $scratch own]
-    set path [kuntrim::characterize::lock $folder]
-    set owner [kuntrim::characterize::owner $path]
-    set state [kuntrim::characterize::running $owner]
-    kuntrim::characterize::unlock $path
-    list [expr {$owner eq [kuntrim::characterize::identity]}] $state [file exists $path]
+    set path [kuntrim::folder::lock $folder characterize]
+    set owner [kuntrim::folder::owner $path]
+    set state [kuntrim::folder::running $owner]
+    kuntrim::folder::unlock $path
+    list [expr {$owner eq [kuntrim::folder::identity characterize]}] $state [file exists $path]
 } -result {1 1 0}
 
 # failed runs
@@ -300,7 +300,7 @@ test folder-1 {a table folder holding other files is refused and left as it was}
     file mkdir $folder
     write [file join $folder notes.txt] "kept\n"
     lassign [characterize $folder $small] code output
-    list $code [string match "*holds files that kuntrim characterize did not write*" $output] \
+    list $code [string match "*holds files that no kuntrim run wrote, among them notes.txt*" $output] \
         [viewFile notes.txt $folder] [glob -nocomplain -tails -directory $scratch foreign*]
 } -result {1 1 kept foreign}
 
@@ -374,7 +374,7 @@ foreach {number arguments message} [list \
     9 {query SPEC sg13_lv_nmos tt_27 0,13 0.5 0.2 id} "L '0,13' is not a number" \
     10 {query SPEC sg13_lv_nmos tt_27 0.13 0.5 NaN id} "VDS 'NaN' is not a number" \
     11 {query -w 1u SPEC sg13_lv_nmos tt_27 0.13 0.5 0.2 id} "-w '1u' is not a number" \
-    12 {frequency SPEC tt_27 typ 3x} "CODE '3x' is not a number" \
+    12 {frequency SPEC tt_27 typ 3x} "CODE '3x' is not a decimal integer" \
     13 {ring -current 3.84u SPEC tt_27} "-current '3.84u' is not a number" \
 ] {
     test argument-$number "kuntrim [lindex $arguments 0] refuses: $message" -body {

@@ -142,4 +142,12 @@ test plain-2 {the bench's two frequencies are the plain runs' within 0.05 %} -bo
         [near [dict get $bench f_high_mhz] [dict get $plain f_high_mhz] [expr {5e-4 * [dict get $plain f_high_mhz]}]]
 } -result {1 1}
 
+# The file run alone, less this test, must remove its scratch folder, which
+# it shares with this run, so the test comes last.
+test scratch-1 {the file leaves no scratch folder behind} -body {
+    catch {exec [info nameofexecutable] [file join $root tests all.tcl] -file push.test -skip scratch-1} output
+    list [regexp -line {^all\.tcl:\s+Total\s} $output] [file exists $scratch]
+} -result {1 0}
+
+file delete -force $scratch
 cleanupTests

@@ -261,5 +261,38 @@ test round-trip-1 {sizes go into a schematic and come back from its netlist} -bo
 MP 36.5 36.5 36.5 0.13 0.13 0.13 4 4 4
 R1 0.5 0.5 0.5 577 577 577 - - -}
 
+# instances of a cell's symbol
+
+proc ring_schematic {name body} {
+    set path [file join $::scratch $name.sch]
+    set channel [open $path wb]
+    puts -nonewline $channel "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\n$body"
+    close $channel
+    return $path
+}
+
+test instances-1 {the ring stages of the project's trim_osc schematic} {
+    kuntrim::schematic::instances [file join $root xschem trim_osc.sch] cs_stage.sym
+} {X1 X2 X3}
+
+test instances-2 {a ranged instance stands for each instance that xschem netlists, and other symbols are left out} -body {
+    kuntrim::schematic::instances [ring_schematic ranged_ring \
+        "C {cs_stage.sym} 400 -240 0 0 {name=X1}\nC {lab_pin.sym} 120 -320 0 0 {name=l5 lab=VDD}\nC {cs_stage.sym} 600 -240 0 0 {name=XR\[3:0\]}\n"] cs_stage.sym
+} -result {X1 {XR[3]} {XR[2]} {XR[1]} {XR[0]}}
+
+test instances-3 {an instance without a name and two instances of one name are refused} -body {
+    list [catch {kuntrim::schematic::instances [ring_schematic unnamed_ring "C {cs_stage.sym} 400 -240 0 0 {lab=X}\n"] cs_stage.sym} one] $one \
+        [catch {kuntrim::schematic::instances [ring_schematic twice_ring \
+            "C {cs_stage.sym} 400 -240 0 0 {name=X1}\nC {cs_stage.sym} 600 -240 0 0 {name=X1}\n"] cs_stage.sym} two] $two
+} -result [list 1 "[file join $scratch unnamed_ring.sch]:4: cs_stage.sym has no name=" 1 "[file join $scratch twice_ring.sch]:5: a second instance named X1"]
+
+test edit-1 {edit gives the old and the new text and writes nothing} -body {
+    set path [fixture edited]
+    set before [bytes $path]
+    lassign [kuntrim::schematic::edit $path $sizes] old new changed
+    list [expr {$old eq $before}] [expr {$new eq [bytes [file join $cases sized bias_leg.sch]]}] $changed \
+        [expr {[bytes $path] eq $before}]
+} -result {1 1 {MP R1 MN} 1}
+
 file delete -force $scratch
 cleanupTests

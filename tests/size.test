@@ -45,6 +45,87 @@ proc schematics {name {cell ""} {changes {}}} {
     return $folder
 }
 
+proc write {path text} {
+    set channel [open $path wb]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a copy of the committed sizes file with whole lines replaced, each a
+# regexp of one line and its replacement
+proc sizes_edited {name args} {
+    set text [bytes $::sizes_path]
+    foreach {from to} $args {
+        if {[regsub -line -- $from $text $to text] != 1} {
+            error "sizes_edited $name: the sizes file has no one line like '$from'"
+        }
+    }
+    return [write [file join $::scratch $name.tcl] $text]
+}
+
+# ok for an edited copy that loads, else its refusal with the copy's path as FILE
+proc loaded {name args} {
+    if {[catch {kuntrim::size::load [sizes_edited $name {*}$args]} message]} {
+        return [string map [list build/tests/size/$name.tcl FILE] $message]
+    }
+    return ok
+}
+
+proc spec_edited {name from to} {
+    set text [bytes $::spec_path]
+    if {[regsub -line -- $from $text $to text] != 1} {
+        error "spec_edited $name: the specification has no one line like '$from'"
+    }
+    return [write [file join $::scratch $name.tcl] $text]
+}
+
+# the schematics' bytes by file name
+proc contents {folder} {
+    set result {}
+    foreach path [lsort [glob -directory $folder *.sch]] {
+        dict set result [file tail $path] [bytes $path]
+    }
+    return $result
+}
+
+# the files whose bytes differ from those recorded
+proc changed_files {before folder} {
+    set changed {}
+    dict for {name old} $before {
+        set path [file join $folder $name]
+        if {![file isfile $path] || [bytes $path] ne $old} {
+            lappend changed $name
+        }
+    }
+    return $changed
+}
+
+# kuntrim with its exit status, its output and its seconds; a run past the
+# limit is stopped
+proc bounded {seconds args} {
+    set start [clock milliseconds]
+    set channel [open |[list {*}$::kuntrim {*}$args 2>@1] r]
+    fconfigure $channel -blocking 0
+    set output ""
+    set stopped 0
+    while {1} {
+        append output [read $channel]
+        if {[eof $channel]} {
+            break
+        }
+        if {[clock milliseconds] - $start > $seconds * 1000} {
+            exec kill {*}[pid $channel]
+            set stopped 1
+            break
+        }
+        after 100
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel}]
+    return [list [expr {$stopped ? "stopped" : $code}] $output [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 proc same_numbers {a b} {
     expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-12)}
 }
@@ -240,9 +321,9 @@ test size-9 {a sizes file without a cell, or not a dict, is refused} -body {
     list [catch {kuntrim::size::load $broken} first] $first \
         [catch {kuntrim::size::load $garbled} second] $second \
         [catch {kuntrim::size::load [file join $scratch none.tcl]} third] $third
-} -result [list 1 "sizes: [file join $scratch broken.tcl] has no cell dac_unit" \
-    1 "sizes: [file join $scratch garbled.tcl] is not a dict" \
-    1 "sizes: no file [file join $scratch none.tcl]"]
+} -result [list 1 "sizes: build/tests/size/broken.tcl: key cells.dac_cell: not a cell of trim_osc that kuntrim sizes" \
+    1 "sizes: build/tests/size/garbled.tcl: not a dict of keys and values" \
+    1 "sizes: no file build/tests/size/none.tcl"]
 
 # the committed views hold the committed sizes
 
@@ -290,7 +371,7 @@ test size-12 {a netlist with one length off is caught} -body {
 test size-13 {a fresh kuntrim size leaves the sizes file and the schematics as committed} -body {
     set folder [schematics fresh]
     set fresh [file join $scratch fresh.tcl]
-    exec {*}$kuntrim size -lut $lut -sizes $fresh -xschem $folder -runs [file join $scratch runs] $spec_path 2>@1
+    exec {*}$kuntrim size -jobs 2 -lut $lut -sizes $fresh -xschem $folder -runs [file join $scratch runs] $spec_path 2>@1
     set found {}
     if {[bytes $fresh] ne [bytes $sizes_path]} {
         lappend found sizes/trim_osc.tcl
@@ -351,5 +432,247 @@ test size-14 {the unit at the typical crossing is IREF over the PB fingers withi
     }
     return ok
 } -result ok
+
+# every output is checked before the sizing runs
+
+test size-30 {a sizes file under a file is refused in seconds, naming -sizes, and no schematic changes} -body {
+    set folder [schematics blocked cs_stage [list "name=MCP\nl=2.14u\nw=2u" "name=MCP\nl=2.14u\nw=2.5u"]]
+    set before [contents $folder]
+    write [file join $scratch blocker] "a file\n"
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch blocker sizes.tcl] -xschem $folder \
+        -runs [file join $scratch blocked_runs] $spec_path] code output seconds
+    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] \
+        [string match "*-sizes build/tests/size/blocker/sizes.tcl: build/tests/size/blocker is not a folder*" $output] \
+        [changed_files $before $folder] [file exists [file join $scratch blocked_runs]]
+} -result {1 fast 1 {} 0}
+
+test size-30a {a sizes path that is a folder is refused in seconds} -body {
+    file mkdir [file join $scratch sizes_folder]
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch sizes_folder] -xschem [schematics folder_sizes] \
+        -runs [file join $scratch folder_runs] $spec_path] code output seconds
+    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output]
+} -result {1 fast {kuntrim: -sizes build/tests/size/sizes_folder: not a file}}
+
+test size-30b {a runs folder under a file is refused in seconds} -body {
+    write [file join $scratch runs_blocker] "a file\n"
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch runs_blocked.tcl] -xschem [schematics runs_blocked] \
+        -runs [file join $scratch runs_blocker runs] $spec_path] code output seconds
+    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output] [file exists [file join $scratch runs_blocked.tcl]]
+} -result {1 fast {kuntrim: -runs build/tests/size/runs_blocker/runs: build/tests/size/runs_blocker is not a folder} 0}
+
+test size-30c {a schematic folder that is a file, and a missing dac netlist, are refused in seconds} -body {
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch xschem_file.tcl] -xschem [file join $scratch blocker] \
+        -runs [file join $scratch xschem_runs] $spec_path] first_code first seconds_one
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch no_dac.tcl] -xschem [schematics no_dac] \
+        -dac [file join $scratch none.spice] -runs [file join $scratch no_dac_runs] $spec_path] second_code second seconds_two
+    list $first_code [string trim $first] $second_code [string trim $second] \
+        [expr {max($seconds_one, $seconds_two) < 30 ? "fast" : "$seconds_one s, $seconds_two s"}]
+} -result {1 {kuntrim: -xschem build/tests/size/blocker: not a folder} 1 {kuntrim: -dac build/tests/size/none.spice: no such file} fast}
+
+test size-30d {new files and folders pass the check of an output, and a path through a file or of the other kind does not} -body {
+    write [file join $scratch plain] "a file\n"
+    file mkdir [file join $scratch a_folder]
+    set results {}
+    foreach {path kind} [list new/deeper/sizes.tcl file new/runs folder plain file a_folder folder \
+            plain/sizes.tcl file plain/runs folder a_folder file plain folder] {
+        if {[catch {kuntrim::size::check_output -out [file join $scratch $path] $kind} message]} {
+            lappend results [string map [list "build/tests/size/" ""] $message]
+        } else {
+            lappend results ok
+        }
+    }
+    join $results \n
+} -result {ok
+ok
+ok
+ok
+-out plain/sizes.tcl: plain is not a folder
+-out plain/runs: plain is not a folder
+-out a_folder: not a file
+-out plain: not a folder}
+
+# the sizes file and the schematics are written together or not at all
+
+proc late_sizes {} {
+    set cells [dict get $::sizes cells]
+    dict set cells cs_stage MCP w 2.5
+    dict set cells dac MDN w 5
+    dict replace $::sizes cells $cells typical_code 45
+}
+
+test size-31 {a schematic whose temporary can't be made leaves the sizes file and every schematic as they were} -body {
+    set folder [schematics late]
+    set target [write [file join $scratch late.tcl] [bytes $sizes_path]]
+    set blocker [write [kuntrim::size::temporary [file join $folder dac.sch]] "not kuntrim's\n"]
+    set before [contents $folder]
+    set sized [late_sizes]
+    set code [catch {kuntrim::size::write_all $sized $folder build/tests/size/late.tcl $target \
+        [kuntrim::size::format_sizes $sized spec/trim_osc.tcl]} message]
+    list $code [string match "cannot write *late/dac.sch: *" $message] [changed_files $before $folder] \
+        [expr {[bytes $target] eq [bytes $sizes_path]}] [bytes $blocker] \
+        [expr {[glob -nocomplain -directory $folder *.new] eq [list $blocker]}] [glob -nocomplain -directory $scratch *.new]
+} -result {1 1 {} 1 {not kuntrim's
+} 1 {}}
+
+test size-31a {a target that turns out to be a folder puts back the files renamed before it} -body {
+    set target [write [file join $scratch renamed.tcl] "old sizes\n"]
+    file mkdir [file join $scratch target_folder]
+    set code [catch {kuntrim::size::commit [list $target "new sizes\n" [file join $scratch target_folder] "text\n"]} message]
+    list $code $message [bytes $target] [file isdirectory [file join $scratch target_folder]] \
+        [glob -nocomplain -directory $scratch *.new]
+} -result {1 {cannot write build/tests/size/target_folder: it is a folder} {old sizes
+} 1 {}}
+
+test size-31b {the sizes file and the changed schematics are written, the others left alone} -body {
+    set folder [schematics together]
+    set target [write [file join $scratch together.tcl] [bytes $sizes_path]]
+    set before [contents $folder]
+    set sized [late_sizes]
+    set text [kuntrim::size::format_sizes $sized spec/trim_osc.tcl]
+    set written [kuntrim::size::write_all $sized $folder build/tests/size/together.tcl $target $text]
+    list [lmap path $written {file tail $path}] [changed_files $before $folder] [expr {[bytes $target] eq $text}] \
+        [dict get [kuntrim::size::load $target] typical_code] [glob -nocomplain -directory $folder *.new] \
+        [kuntrim::size::write_all $sized $folder build/tests/size/together.tcl $target $text]
+} -result {{cs_stage.sch dac.sch together.tcl} {cs_stage.sch dac.sch} 1 45 {} {}}
+
+test size-31c {a sizes file in a new folder is written, and the folder goes again when a later write fails} -body {
+    set first [file join $scratch made a b sizes.tcl]
+    set blocked [write [file join $scratch blocked.txt] "old\n"]
+    write [kuntrim::size::temporary $blocked] "held\n"
+    set code [catch {kuntrim::size::commit [list $first "sizes\n" $blocked "new\n"]}]
+    set made [file exists [file join $scratch made]]
+    kuntrim::size::commit [list $first "sizes\n"]
+    list $code $made [bytes $first] [bytes $blocked]
+} -result {1 0 {sizes
+} {old
+}}
+
+# the drawn ring's stages
+
+test size-32 {a specification of five stages against the drawn ring of three is refused in seconds} -body {
+    set path [spec_edited stages_five {^    stages     3$} "    stages     5"]
+    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch stages_five_sizes.tcl] -xschem [schematics stages_five] \
+        -runs [file join $scratch stages_five_runs] $path] code output seconds
+    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output]
+} -result {1 fast {kuntrim: spec: key design.stages: 5, but build/tests/size/stages_five/trim_osc.sch draws a ring of 3 stages}}
+
+test size-32a {the committed sizes file holds the stages of the drawn ring} -body {
+    list [dict get $sizes stages] [kuntrim::size::ring_stages [file join $root xschem]] [dict get $spec design stages]
+} -result {3 3 3}
+
+test size-32b {the drawn design refuses a dict whose stages differ from the sizes file, either way} -body {
+    set five $spec
+    dict set five design stages 5
+    set drawn_five [dict replace $sizes stages 5]
+    list [catch {kuntrim::size::drawn $five $sizes} one] $one [catch {kuntrim::size::drawn $spec $drawn_five} two] $two \
+        [dict get [kuntrim::size::drawn $spec $sizes] design stages] [dict get [kuntrim::size::drawn $five $drawn_five] design stages]
+} -result {1 {spec: key design.stages: 5, but the drawn ring has 3 stages} 1 {spec: key design.stages: 3, but the drawn ring has 5 stages} 3 5}
+
+test size-32c {every bench's prediction refuses five stages against the drawn three} -body {
+    set five [kuntrim::spec::load [spec_edited stages_bench {^    stages     3$} "    stages     5"]]
+    list [catch {kuntrim::sweep::predicted $five $lut $sizes tt_27 typ 44} one] $one \
+        [catch {kuntrim::clock::predicted $five $lut $sizes tt_27 typ} two] $two
+} -result {1 {spec: key design.stages: 5, but the drawn ring has 3 stages} 1 {spec: key design.stages: 5, but the drawn ring has 3 stages}}
+
+# the sizes file's keys, each just past its limit and just inside
+
+foreach {number name edits expected} {
+    1 code_128 {{^typical_code .*$} {typical_code  128}} {sizes: FILE: key typical_code: 128 is outside 0..127}
+    2 code_127 {{^typical_code .*$} {typical_code  127}} ok
+    3 code_minus {{^typical_code .*$} {typical_code  -1}} {sizes: FILE: key typical_code: -1 is outside 0..127}
+    4 code_0 {{^typical_code .*$} {typical_code  0}} ok
+    5 code_200 {{^typical_code .*$} {typical_code  200}} {sizes: FILE: key typical_code: 200 is outside 0..127}
+    6 code_word {{^typical_code .*$} {typical_code  44x}} {sizes: FILE: key typical_code: expected a decimal integer, got '44x'}
+    7 code_six_bits {{^typical_code .*$} {typical_code  64} {^        MS6 .*\n} {}} {sizes: FILE: key typical_code: 64 is outside 0..63}
+    8 code_six_bits_last {{^typical_code .*$} {typical_code  63} {^        MS6 .*\n} {}} ok
+    9 base_0 {{^base_units .*$} {base_units    0}} {sizes: FILE: key base_units: 0 is not a positive multiple of the coarse finger's 8 units}
+    10 base_8 {{^base_units .*$} {base_units    8}} ok
+    11 base_65 {{^base_units .*$} {base_units    65}} {sizes: FILE: key base_units: 65 is not a positive multiple of the coarse finger's 8 units}
+    12 base_exponent {{^base_units .*$} {base_units    6.4e1}} {sizes: FILE: key base_units: expected a decimal integer, got '6.4e1'}
+    13 base_minus {{^base_units .*$} {base_units    -8}} {sizes: FILE: key base_units: -8 is not a positive multiple of the coarse finger's 8 units}
+    14 pb_0 {{^pb_units .*$} {pb_units      0}} {sizes: FILE: key pb_units: 0 is not a positive multiple of the coarse finger's 8 units}
+    15 pb_8 {{^pb_units .*$} {pb_units      8}} ok
+    16 pb_25 {{^pb_units .*$} {pb_units      25}} {sizes: FILE: key pb_units: 25 is not a positive multiple of the coarse finger's 8 units}
+    17 rho_past {{^rho .*$} {rho           1.0001}} {sizes: FILE: key rho: expected a decimal number in 0..1, got '1.0001'}
+    18 rho_below {{^rho .*$} {rho           -0.0001}} {sizes: FILE: key rho: expected a decimal number in 0..1, got '-0.0001'}
+    19 rho_inside {{^rho .*$} {rho           0.9999} {^segments .*$} {segments      {total 10000 bottom 9999}}} ok
+    20 rho_nan {{^rho .*$} {rho           NaN}} {sizes: FILE: key rho: expected a decimal number in 0..1, got 'NaN'}
+    21 rho_tap {{^rho .*$} {rho           0.3}} {sizes: FILE: key segments: 1 of 4 segments tap 0.25, not rho 0.3}
+    22 bottom_all {{^rho .*$} {rho           1} {^segments .*$} {segments      {total 4 bottom 4}}} {sizes: FILE: key segments.bottom: 4 is outside 1..3}
+    23 bottom_none {{^rho .*$} {rho           0} {^segments .*$} {segments      {total 4 bottom 0}}} {sizes: FILE: key segments.bottom: 0 is outside 1..3}
+    24 bottom_last {{^rho .*$} {rho           0.75} {^segments .*$} {segments      {total 4 bottom 3}}} ok
+    25 total_1 {{^segments .*$} {segments      {total 1 bottom 1}}} {sizes: FILE: key segments.total: 1 is below 2}
+    26 segments_extra {{^segments .*$} {segments      {total 4 bottom 1 top 3}}} {sizes: FILE: key segments.top: not one of total and bottom}
+    27 segments_garbled {{^segments .*$} {segments      {total 4 bottom}}} {sizes: FILE: key segments: expected a dict of total and bottom, got 'total 4 bottom'}
+    28 segments_twice {{^segments .*$} {segments      {total 4 total 8 bottom 1}}} {sizes: FILE: key segments.total: given twice}
+    29 stages_4 {{^stages .*$} {stages        4}} {sizes: FILE: key stages: 4 is even, and a ring needs an odd number of stages}
+    30 stages_1 {{^stages .*$} {stages        1}} {sizes: FILE: key stages: 1 is outside 3..15}
+    31 stages_15 {{^stages .*$} {stages        15}} ok
+    32 stages_17 {{^stages .*$} {stages        17}} {sizes: FILE: key stages: 17 is outside 3..15}
+    33 stages_none {{^stages .*\n} {}} {sizes: FILE: key stages: missing}
+    34 width_0 {{^        MCP .*$} {        MCP    {w 0 l 2.14 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.w: expected a finite number above 0, got '0'}
+    35 width_least {{^        MCP .*$} {        MCP    {w 0.001 l 2.14 ng 1}}} ok
+    36 length_huge {{^        MCP .*$} {        MCP    {w 2 l 1e400 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.l: expected a finite number above 0, got '1e400'}
+    37 length_minus {{^        MCP .*$} {        MCP    {w 2 l -2.14 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.l: expected a finite number above 0, got '-2.14'}
+    38 length_hex {{^        MCP .*$} {        MCP    {w 2 l 0x2 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.l: expected a finite number above 0, got '0x2'}
+    39 fingers_0 {{^        MCP .*$} {        MCP    {w 2 l 2.14 ng 0}}} {sizes: FILE: key cells.cs_stage.MCP.ng: expected a whole number above 0, got '0'}
+    40 fingers_1 {{^        MCP .*$} {        MCP    {w 2 l 2.14 ng 01}}} ok
+    41 fingers_half {{^        MCP .*$} {        MCP    {w 2 l 2.14 ng 1.5}}} {sizes: FILE: key cells.cs_stage.MCP.ng: expected a whole number above 0, got '1.5'}
+    42 device_key {{^        MCP .*$} {        MCP    {w 2 l 2.14 ng 1 m 2}}} {sizes: FILE: key cells.cs_stage.MCP.m: not one of w, l and ng}
+    43 device_no_length {{^        MCP .*$} {        MCP    {w 2 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.l: missing}
+    44 device_key_twice {{^        MCP .*$} {        MCP    {w 2 w 3 l 2.14 ng 1}}} {sizes: FILE: key cells.cs_stage.MCP.w: given twice}
+    45 device_garbled {{^        MCP .*$} {        MCP    {w 2 l}}} {sizes: FILE: key cells.cs_stage.MCP: expected a dict of w, l and ng, got 'w 2 l'}
+    46 device_twice {{^        MCP .*$} "        MCP    {w 2 l 2.14 ng 1}\n        MCP    {w 3 l 2.14 ng 1}"} {sizes: FILE: key cells.cs_stage.MCP: given twice}
+    47 stem_twice {{^        MCS .*$} "        MCS    {w 4 l 15 ng 1}\n        MBASE  {w 4 l 15 ng 1}"} {sizes: FILE: key cells.dac.MBASE: given twice}
+    48 device_name {{^        MCP .*$} {        {M CP} {w 2 l 2.14 ng 1}}} {sizes: FILE: key cells.cs_stage.M CP: 'M CP' is not an instance name}
+    49 key_unknown {{^rho .*$} "rho           0.25\nrh0           0.25"} {sizes: FILE: key rh0: not a key of the sizes file}
+    50 key_twice {{^typical_code .*$} "typical_code  44\ntypical_code  45"} {sizes: FILE: key typical_code: given twice}
+    51 cell_unknown {{^    tff \{$} "    flop \{"} {sizes: FILE: key cells.flop: not a cell of trim_osc that kuntrim sizes}
+    52 cell_twice {{^    trim_osc \{$} "    tff \{\n    \}\n    trim_osc \{"} {sizes: FILE: key cells.tff: given twice}
+    53 no_switch {{^        MS0 .*\n} {}} {sizes: FILE: key cells.dac: has no switch MS0}
+} {
+    test size-load-$number "sizes file: $name" -body {
+        loaded $name {*}$edits
+    } -result $expected
+}
+
+test size-load-54 {a sizes file without a cell is refused, naming the cell} -body {
+    set text [regsub {\n    trim_osc \{\n.*?\n    \}\n} [bytes $sizes_path] "\n"]
+    set path [write [file join $scratch without_cell.tcl] $text]
+    list [catch {kuntrim::size::load $path} message] $message
+} -result {1 {sizes: build/tests/size/without_cell.tcl: key cells.trim_osc: missing}}
+
+test size-load-55 {numbers come back in decimal form, so 044 is code 44 and not octal 36, in every use} -body {
+    set path [sizes_edited octal {^typical_code .*$} {typical_code  044} {^pb_units .*$} {pb_units      024} \
+        {^        MCP .*$} {        MCP    {w 02 l 02.14 ng 01}}]
+    set octal [kuntrim::size::load $path]
+    list [dict get $octal typical_code] [dict get $octal pb_units] [dict get $octal cells cs_stage MCP] \
+        [expr {[kuntrim::reference::trim_sources [dict get $octal typical_code]] eq [kuntrim::reference::trim_sources 44]}] \
+        [expr {[kuntrim::clock::predicted $spec $lut $octal tt_27 typ] == [kuntrim::clock::predicted $spec $lut $sizes tt_27 typ]}]
+} -result {44 24 {w 2 l 2.14 ng 1} 1 1}
+
+test size-load-56 {a prediction of a base leg of no units is refused, naming the file and the key} -body {
+    set path [sizes_edited base_none {^base_units .*$} {base_units    0}]
+    exec {*}$kuntrim frequency -sizes $path $spec_path tt_27 typ 44
+} -returnCodes error -result {kuntrim: sizes: build/tests/size/base_none.tcl: key base_units: 0 is not a positive multiple of the coarse finger's 8 units}
+
+# the drawn design against the dict: the base leg and the PB diode are whole coarse fingers
+
+foreach {number name edits expected} {
+    1 base_72 {{^base_units .*$} {base_units    72}} {sizes: FILE: key base_units: 72, but the 8 MBASE fingers of dac at coarse_units 8 make 64}
+    2 base_56 {{^base_units .*$} {base_units    56}} {sizes: FILE: key base_units: 56, but the 8 MBASE fingers of dac at coarse_units 8 make 64}
+    3 base_72_drawn {{^base_units .*$} {base_units    72} {^        MBASE\[7:0\] } {        MBASE[8:0] }} ok
+    4 pb_32 {{^pb_units .*$} {pb_units      32}} {sizes: FILE: key pb_units: 32, but the 3 MPB fingers of bias_ref at coarse_units 8 make 24}
+    5 pb_16 {{^pb_units .*$} {pb_units      16}} {sizes: FILE: key pb_units: 16, but the 3 MPB fingers of bias_ref at coarse_units 8 make 24}
+    6 pb_16_drawn {{^pb_units .*$} {pb_units      16} {^        MPB\[2:0\] } {        MPB[1:0] }} ok
+} {
+    test size-drawn-$number "drawn design: $name" -body {
+        set path [sizes_edited $name {*}$edits]
+        if {[catch {kuntrim::size::drawn $spec [kuntrim::size::load $path] $path} message]} {
+            return [string map [list build/tests/size/$name.tcl FILE] $message]
+        }
+        return ok
+    } -result $expected
+}
 
 cleanupTests

@@ -581,6 +581,34 @@ test res-1 {the higher code-0 and the lower code-127 frequency, in both orders} 
         [dict get $two f_lowest_res_mhz] [dict get $two f_highest_res_mhz] [dict get $one idd_res_max_ua]
 } -result {1.0 2.5 1.0 2.5 17.0}
 
+# the four runs with the given supply currents, bcs then wcs, code 0 then 127
+proc res_currents {currents} {
+    set runs {}
+    foreach {section code} {bcs 0 bcs 127 wcs 0 wcs 127} current $currents {
+        dict set runs $section $code [dict create f_mhz [expr {$code ? 2.5 : 1.0}] idd_ua $current]
+    }
+    return $runs
+}
+
+test res-3 {the highest supply current at each of the four runs in turn, and the note naming it} -body {
+    set result {}
+    foreach currents {{17.5 17.0 16.0 15.0} {15.0 17.5 17.0 16.0} {16.0 15.0 17.5 17.0} {17.0 16.0 15.0 17.5}} {
+        lassign [kuntrim::sweep::res_figures [res_currents $currents]] figures notes
+        lappend result [dict get $figures idd_res_max_ua] [lindex $notes 1]
+    }
+    set result
+} -result {17.5 {the highest supply current is at code 0 with res_bcs}\
+    17.5 {the highest supply current is at code 127 with res_bcs}\
+    17.5 {the highest supply current is at code 0 with res_wcs}\
+    17.5 {the highest supply current is at code 127 with res_wcs}}
+
+test res-4 {the notes name the sections of the fastest code 0 and the slowest code 127, in both orders} -body {
+    lassign [kuntrim::sweep::res_figures [res_runs 1.0 0.8 2.5 2.9]] - one
+    lassign [kuntrim::sweep::res_figures [res_runs 0.8 1.0 2.9 2.5]] - two
+    list [lindex $one 0] [lindex $two 0]
+} -result {{code 0 runs fastest with res_bcs, code 127 slowest with res_bcs}\
+    {code 0 runs fastest with res_wcs, code 127 slowest with res_wcs}}
+
 test res-2 {a missing section is refused} -body {
     set runs [res_runs 1.0 0.8 2.5 2.9]
     dict unset runs wcs 127
@@ -693,4 +721,5 @@ test period-3 {the bench's procedures on the samples give the hand reading} -bod
     format %.5f [kuntrim::clock::worst_duty $duties]
 } -result 49.98876
 
+file delete -force $scratch
 cleanupTests

@@ -85,6 +85,48 @@ test netlist-2 {a second make after the failure fails again} -body {
         [file exists [file join $folder build netlist cs_stage.spice]]
 } -result {1 0}
 
+# a project of the Makefile, the layout scripts, the kuntrim package and a
+# sizes file with one line replaced
+proc sizes_project {name from to} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder [file join $folder sizes]
+    foreach path {Makefile layout kuntrim} {
+        file copy [file join $::root $path] $folder
+    }
+    set channel [open [file join $::root sizes trim_osc.tcl]]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line $from $text $to text] != 1} {
+        error "the sizes file has no line like '$from'"
+    }
+    set channel [open [file join $folder sizes trim_osc.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test layout-1 {make layout refuses a garbled sizes file, naming the key, and leaves no GDS} -body {
+    set folder [sizes_project layout_garbled {^        MPS .*$} {        MPS    {w 3 l 2x ng 1}}]
+    set code [catch {exec env PATH=[path_with layout {tclsh magic}] $make -s -C $folder build/gds/cs_stage.gds 2>@1} output]
+    list $code [string match "*key cells.cs_stage.MPS.l*" $output] \
+        [file exists [file join $folder build gds cs_stage.gds]]
+} -result {1 1 0}
+
+test layout-2 {make layout reads a width with a leading zero as decimal, as the benches do} -body {
+    set folder [sizes_project layout_zero {^        MPS .*$} {        MPS    {w 03 l 2 ng 1}}]
+    exec env PATH=[path_with layout {tclsh magic}] $make -s -C $folder build/gds/cs_stage.gds 2>@1
+    set channel [open [file join $folder build mag cs_stage.mag]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $root build mag cs_stage.mag]]
+    set drawn [read $channel]
+    close $channel
+    regsub -all -line {^timestamp .*$} $text {} text
+    regsub -all -line {^timestamp .*$} $drawn {} drawn
+    expr {$text eq $drawn}
+} -result 1
+
 # run folders of the make targets
 
 test folder-1 {make unit-mismatch refuses a folder of other files and leaves them} -body {
@@ -103,5 +145,6 @@ test tools-all {make passes the check where every tool is there} -body {
     exec $make -s -C $root tools 2>@1
 } -result {}
 
-file delete -force [file join $root build tests missing_symbol] [file join $root build tests own_files]
+file delete -force [file join $root build tests missing_symbol] [file join $root build tests own_files] \
+    [file join $root build tests layout_garbled] [file join $root build tests layout_zero]
 cleanupTests

@@ -372,124 +372,18 @@ proc kuntrim::characterize::write_manifest {spec lut started} {
     file rename -force $path.part $path
 }
 
-# The start of a process in clock ticks after boot, or "" where /proc does
-# not tell. A pid is used again after its process ends, so a lock names
-# its owner by pid, start and host.
-proc kuntrim::characterize::started {pid} {
-    if {[catch {open /proc/$pid/stat} channel]} {
-        return ""
-    }
-    set text [read $channel]
-    close $channel
-    set fields [split [string trim [string range $text [string last ")" $text] end]]]
-    set ticks [lindex $fields 20]
-    if {![string is digit -strict $ticks]} {
-        return ""
-    }
-    return $ticks
-}
-
-proc kuntrim::characterize::identity {} {
-    return [dict create pid [pid] start [started [pid]] host [info hostname]]
-}
-
-# the owner in a lock file as a dict of pid, start and host, or "" for an
-# empty, garbled or older lock
-proc kuntrim::characterize::owner {path} {
-    if {[catch {open $path} channel]} {
-        return ""
-    }
-    set text [string trim [read $channel]]
-    close $channel
-    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {host pid start}} {
-        return ""
-    }
-    if {![string is digit -strict [dict get $text pid]] || [dict get $text pid] < 1} {
-        return ""
-    }
-    return $text
-}
-
-# 1 while the owner runs, 0 once it has ended, and "" where this host can't tell
-proc kuntrim::characterize::running {owner} {
-    if {[dict get $owner host] ne [info hostname]} {
-        return ""
-    }
-    set pid [dict get $owner pid]
-    if {[file isdirectory /proc/self]} {
-        if {![file isdirectory /proc/$pid]} {
-            return 0
-        }
-        set start [started $pid]
-        if {$start eq "" || [dict get $owner start] eq ""} {
-            return ""
-        }
-        return [expr {$start eq [dict get $owner start]}]
-    }
-    if {[catch {exec kill -0 $pid}]} {
-        return 0
-    }
-    return ""
-}
-
-# one run a folder. The lock beside the folder names its owner, and a lock
-# left by a run that no longer runs (after an interrupt) is taken over.
-proc kuntrim::characterize::lock {target} {
-    set path $target.lock
-    set clear "remove $path if no kuntrim characterize runs on $target"
-    for {set attempt 0} {$attempt < 5} {incr attempt} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [identity]
-            close $channel
-            return $path
-        }
-        if {![file exists $path]} {
-            error "can't create the lock $path: $channel"
-        }
-        set owner [owner $path]
-        if {$owner eq ""} {
-            error "the lock $path names no run of kuntrim characterize; $clear"
-        }
-        set state [running $owner]
-        if {$state eq "1"} {
-            error "kuntrim characterize with pid [dict get $owner pid] holds $path;\
-                wait for it to end, or $clear"
-        }
-        if {$state eq ""} {
-            error "the lock $path names pid [dict get $owner pid] on [dict get $owner host],\
-                which this host can't tell is running; $clear"
-        }
-
-        # moved aside first, so that two runs can't both take one stale lock
-        set aside $path.[pid]
-        if {[catch {file rename $path $aside}]} {
-            continue
-        }
-        if {[owner $aside] ne $owner} {
-            catch {file rename $aside $path}
-            continue
-        }
-        file delete $aside
-        puts "characterize: took over $path from pid [dict get $owner pid], which no longer runs"
-        flush stdout
-    }
-    error "can't take the lock $path"
-}
-
-proc kuntrim::characterize::unlock {path} {
-    if {[owner $path] eq [identity]} {
-        file delete $path
-    }
-}
-
-# a folder of tables that characterize may replace: a run folder, or one
-# whose manifest it wrote
+# a folder of tables that characterize may replace: one that it marked, or
+# tables of an earlier kuntrim whose marker names no kind, under a manifest
+# that it wrote
 proc kuntrim::characterize::replaceable {target} {
-    if {![file exists $target] || [kuntrim::folder::ours $target]} {
+    if {[kuntrim::folder::ours $target characterize]} {
         return 1
     }
-    set manifest [file join $target manifest]
-    if {![file isdirectory $target] || [catch {open $manifest} channel]} {
+    if {![file isdirectory $target] || [kuntrim::folder::kind $target] ne ""
+            || [kuntrim::folder::foreign $target characterize] ne ""} {
+        return 0
+    }
+    if {[catch {open [file join $target manifest]} channel]} {
         return 0
     }
     set first [gets $channel]
@@ -505,10 +399,10 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set source $origin
     set target [file normalize $lut]
     if {![replaceable $target]} {
-        error "the table folder $lut holds files that kuntrim characterize did not write; give a new or an empty folder"
+        error "the table folder $lut [kuntrim::folder::refusal $target characterize]; give a new or an empty folder"
     }
     file mkdir [file dirname $target]
-    set lock [lock $target]
+    set lock [kuntrim::folder::lock $target characterize]
     set fresh ""
     try {
         # folders of interrupted runs, which the lock shows to be dead
@@ -521,7 +415,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
 
         set started [clock seconds]
         set run [run_id]
-        set fresh [kuntrim::folder::fresh $target.new-[pid]]
+        set fresh [kuntrim::folder::fresh $target.new-[pid] characterize]
         sweep $spec $fresh $jobs
         write_manifest $spec $fresh $started
 
@@ -536,7 +430,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
         if {$fresh ne "" && [file isdirectory $fresh]} {
             file delete -force $fresh
         }
-        unlock $lock
+        kuntrim::folder::unlock $lock
         kuntrim::lut::forget
     }
     puts "characterize: tables in $lut"

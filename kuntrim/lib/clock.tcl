@@ -330,10 +330,7 @@ proc kuntrim::clock::run {folder header netlist corner spec_path lut sizes_path}
     set sizes [kuntrim::size::load $sizes_path]
     set header_text [kuntrim::reference::read_file $header]
     set res [kuntrim::header::section $header_text]
-    if {![regexp -line {^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$} $header_text -> vdd]
-            || ![string is double -strict $vdd] || $vdd <= 0} {
-        error "the header gives no supply as .param vdd"
-    }
+    set vdd [kuntrim::header::supply $header_text]
     set code [dict get $sizes typical_code]
     set prediction [predicted $spec $lut $sizes $corner $res]
 

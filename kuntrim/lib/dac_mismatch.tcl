@@ -455,26 +455,29 @@ proc kuntrim::dac_mismatch::run {folder spec_path corner samples netlists} {
             error "no netlist $path"
         }
     }
-    kuntrim::folder::fresh $folder
-    kuntrim::ngspice::prepare $folder ihp-sg13g2 $netlists
-    set local [lmap path $netlists {file tail $path}]
-    kuntrim::reference::write_file [file join $folder dac_mismatch.sp] \
-        [deck $corner $conditions $seed $samples $local]
 
-    # without line buffering the notes on stderr land inside the lines that show prints
     variable seconds_start
     variable seconds_per_sample
     set limit [expr {$seconds_start + $seconds_per_sample * $samples}]
-    set command {cd "$1" && exec timeout "$2" stdbuf -oL ngspice -b dac_mismatch.sp >dac_mismatch.log 2>&1}
-    set failed [catch {exec env PDK=ihp-sg13g2 sh -c $command sh $folder $limit} message options]
-    set log [file join $folder dac_mismatch.log]
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            error "ngspice ran longer than $limit s; see $log"
+
+    kuntrim::folder::hold $folder dac-mismatch {
+        kuntrim::ngspice::prepare $folder ihp-sg13g2 $netlists
+        set local [lmap path $netlists {file tail $path}]
+        kuntrim::reference::write_file [file join $folder dac_mismatch.sp] \
+            [deck $corner $conditions $seed $samples $local]
+
+        # without line buffering the notes on stderr land inside the lines that show prints
+        set command {cd "$1" && exec timeout "$2" stdbuf -oL ngspice -b dac_mismatch.sp >dac_mismatch.log 2>&1}
+        set failed [catch {exec env PDK=ihp-sg13g2 sh -c $command sh $folder $limit} message options]
+        set log [file join $folder dac_mismatch.log]
+        if {$failed} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+                error "ngspice ran longer than $limit s; see $log"
+            }
+            error "ngspice failed ([lindex [split [string trim $message] \n] end]); see $log"
         }
-        error "ngspice failed ([lindex [split [string trim $message] \n] end]); see $log"
+        set values [read_log [kuntrim::reference::read_file $log] $samples]
     }
-    set values [read_log [kuntrim::reference::read_file $log] $samples]
     return [list $seed [figures $values]]
 }

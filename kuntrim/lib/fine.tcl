@@ -124,21 +124,11 @@ proc kuntrim::fine::deck {header netlist code data step} {
     return $deck
 }
 
-proc kuntrim::fine::supply {header} {
-    if {![regexp -line {^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$} $header -> vdd]
-            || ![string is double -strict $vdd] || $vdd <= 0} {
-        error "the header gives no supply as .param vdd"
-    }
-    return $vdd
-}
-
-# one run in a folder of its own: its figures and the path of its log
+# one run in a folder of its own, locked while it runs: its figures and the
+# path of its log
 proc kuntrim::fine::run {folder header netlist code step {extra ""}} {
     variable kit
-    set vdd [supply $header]
-    kuntrim::folder::fresh $folder
-    kuntrim::ngspice::prepare $folder $kit
-    kuntrim::reference::write_file [file join $folder header.spice] $header
+    set vdd [kuntrim::header::supply $header]
     set deck [deck header.spice [file normalize $netlist] $code tran.dat $step]
     if {$extra ne ""} {
         set count [regsub -line {^\.endc$} $deck "$extra\n.endc" deck]
@@ -147,21 +137,25 @@ proc kuntrim::fine::run {folder header netlist code step {extra ""}} {
         }
     }
 
-    set had [info exists ::env(PDK)]
-    if {$had} {
-        set saved $::env(PDK)
-    }
-    set ::env(PDK) $kit
-    try {
-        kuntrim::reference::simulate $folder clock $deck {}
-    } finally {
+    kuntrim::folder::hold $folder bench {
+        kuntrim::ngspice::prepare $folder $kit
+        kuntrim::reference::write_file [file join $folder header.spice] $header
+        set had [info exists ::env(PDK)]
         if {$had} {
-            set ::env(PDK) $saved
-        } else {
-            unset ::env(PDK)
+            set saved $::env(PDK)
         }
+        set ::env(PDK) $kit
+        try {
+            kuntrim::reference::simulate $folder clock $deck {}
+        } finally {
+            if {$had} {
+                set ::env(PDK) $saved
+            } else {
+                unset ::env(PDK)
+            }
+        }
+        set text [kuntrim::reference::read_file [file join $folder tran.dat]]
     }
-    set text [kuntrim::reference::read_file [file join $folder tran.dat]]
     return [list [kuntrim::clock::figures $text $vdd] [file join $folder clock.log]]
 }
 

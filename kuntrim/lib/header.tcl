@@ -35,3 +35,18 @@ proc kuntrim::header::with_res {text res} {
     regsub $pattern $text "\\1res_$res\\3\\4" text
     return $text
 }
+
+# the supply of signoff's header, a finite decimal number of volts above zero
+proc kuntrim::header::supply {text} {
+    if {![regexp -line {^\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$} $text -> value]} {
+        error "the header gives no supply as .param vdd"
+    }
+    set vdd [kuntrim::spec::decimal $value]
+    if {$vdd eq ""} {
+        error "the header's .param vdd '$value' is not a finite decimal number of volts"
+    }
+    if {$vdd <= 0} {
+        error "the header's .param vdd '$value' is not above 0 V"
+    }
+    return $vdd
+}

@@ -208,7 +208,7 @@ proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path
     lassign [kuntrim::sweep::inputs $header $netlist $sizes_path] header_text vdd diode sizes
     set res [kuntrim::header::section $header_text]
     set code [dict get $sizes typical_code]
-    set stages [dict get $spec design stages]
+    set stages [dict get $sizes stages]
     set predicted [kuntrim::sweep::predicted $spec $lut $sizes $corner $res $code]
 
     # the bias at the code, and the stage at its trip point

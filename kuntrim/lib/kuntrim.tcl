@@ -124,14 +124,21 @@ commands:
         set spec [spec::load $path]
         spec::known_corner $spec $corner
         spec::known_section $spec $res
+        set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
         if {$code ne ""} {
-            set code [spec::numeric CODE $code]
+            set given $code
+            set code [spec::whole $given]
+            if {$code eq ""} {
+                error "CODE '$given' is not a decimal integer"
+            }
+            if {$code < 0 || $code > $last} {
+                error "CODE '$given' is not in 0..$last"
+            }
         }
         lut::check $spec [dict get $opts lut]
         lassign [design $spec $opts] spec shown
         puts "# $shown"
         set model [delay::model $spec [dict get $opts lut] $corner $res]
-        set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
         set codes [list $code]
         if {$code eq ""} {
             set codes {}
@@ -140,9 +147,6 @@ commands:
             }
         }
         foreach n $codes {
-            if {![string is integer -strict $n] || $n < 0 || $n > $last} {
-                error "code '$n' is not in 0..$last"
-            }
             set result [delay::at_code $model $n]
             puts [format "code %3d  idac_ua %.4f  f_mhz %.5f  vt %.4f" $n \
                 [expr {[dict get $result idac] * 1e6}] [expr {[dict get $result f] / 1e6}] \
@@ -186,12 +190,20 @@ commands:
         set lut [dict get $opts lut]
         lut::check $spec $lut
 
-        # the starting design, as kuntrim size first takes it, then the drawn one
-        set results [list start [spread::table $spec $lut]]
+        # the drawn sizes are read and held to the dict before the long part
         set path [sizes_path $spec [dict get $opts sizes]]
+        if {[dict get $opts sizes] ne "" && ![file exists $path]} {
+            error "no sizes file $path"
+        }
+        set drawn ""
         if {[file exists $path]} {
             set sizes [size::load $path]
-            set drawn [size::drawn $spec $sizes]
+            set drawn [size::drawn $spec $sizes $path]
+        }
+
+        # the starting design, as kuntrim size first takes it, then the drawn one
+        set results [list start [spread::table $spec $lut]]
+        if {$drawn ne ""} {
             lappend results drawn [spread::decide $drawn [spread::crossings $drawn $lut] 1.0 \
                 [dict get $sizes base_units]]
         }
@@ -249,37 +261,57 @@ commands:
         set spec [spec::load [lindex $args 0]]
         lut::check $spec [dict get $opts lut]
         set source [shown [lindex $args 0]]
-        set path [dict get $opts sizes]
-        if {$path eq ""} {
-            set path [file join $root sizes [dict get $spec name].tcl]
-        }
+        set path [sizes_path $spec [dict get $opts sizes]]
         set relative [shown $path]
+        set folder [dict get $opts xschem]
 
-        # the devices do not depend on the sizing, so a schematic that lacks
-        # one or has one too many is refused before the long part
+        # every input and output is checked before the long part, and so are
+        # the schematics' devices, which do not depend on the sizing
+        foreach option {netlist dac} {
+            if {![file isfile [dict get $opts $option]]} {
+                error "-$option [shown [dict get $opts $option]]: no such file"
+            }
+        }
+        size::check_output -sizes $path file
+        size::check_output -runs [dict get $opts runs] folder
+        if {![file isdirectory $folder]} {
+            error "-xschem [shown $folder]: not a folder"
+        }
         set design [dict get $spec design]
         set per [dict get $design coarse_units]
         set whole {}
         foreach key {base_units pb_units} {
             lappend whole [expr {$per * max(1, [dict get $design $key] / $per)}]
         }
-        size::check_schematics [size::cells $spec $design {*}$whole] [dict get $opts xschem] $relative
+        set cells [size::cells $spec $design {*}$whole]
+        size::check_schematics $cells $folder $relative
+        foreach cell [dict keys $cells] {
+            size::check_output -xschem [file join $folder $cell.sch] file
+        }
+        size::check_stages $spec $folder
 
-        set result [size::run $spec [dict get $opts lut] [list puts stderr]]
-        set mirror [size::mirror [dict get $result spec] [dict get $result pb_units] [dict get $opts netlist] \
-            [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
-        dict set result spec [size::with_mirror [dict get $result spec] [dict get $mirror length]]
-        dict set result mirror $mirror
-        set mirrored [file join [dict get $opts runs] mirror_[dict get $mirror length] bias_ref.spice]
-        set splitter [size::splitter [dict get $result spec] [dict get $result base] [dict get $result pb_units] \
-            [list $mirrored [dict get $opts dac]] [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
-        dict set result spec design splitter drawn [dict get $splitter bias]
-        dict set result splitter $splitter
-        dict set result carry [size::carry [dict get $result spec] [dict get $opts lut] [dict get $opts runs] \
-            [list puts stderr]]
-        set sizes [size::sizes $spec $result]
-        size::write_schematics $sizes [dict get $opts xschem] $relative
-        size::write_file $path [size::format_sizes $sizes $source]
+        # one sizing a runs folder at once, which also guards the views it writes
+        set runs [file normalize [dict get $opts runs]]
+        file mkdir [file dirname $runs]
+        set lock [folder::lock $runs size]
+        try {
+            set result [size::run $spec [dict get $opts lut] [list puts stderr]]
+            set mirror [size::mirror [dict get $result spec] [dict get $result pb_units] [dict get $opts netlist] \
+                [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
+            dict set result spec [size::with_mirror [dict get $result spec] [dict get $mirror length]]
+            dict set result mirror $mirror
+            set mirrored [file join [dict get $opts runs] mirror_[dict get $mirror length] bias_ref.spice]
+            set splitter [size::splitter [dict get $result spec] [dict get $result base] [dict get $result pb_units] \
+                [list $mirrored [dict get $opts dac]] [dict get $opts runs] [dict get $opts jobs] [list puts stderr]]
+            dict set result spec design splitter drawn [dict get $splitter bias]
+            dict set result splitter $splitter
+            dict set result carry [size::carry [dict get $result spec] [dict get $opts lut] [dict get $opts runs] \
+                [list puts stderr]]
+            set sizes [size::sizes $spec $result]
+            size::write_all $sizes $folder $relative $path [size::format_sizes $sizes $source]
+        } finally {
+            folder::unlock $lock
+        }
         puts [size::report $result]
         return
     }

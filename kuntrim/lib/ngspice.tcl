@@ -112,7 +112,7 @@ proc kuntrim::ngspice::finished {pipe folder name report} {
 
 # one deck in a folder of its own under base, its printed figures back
 proc kuntrim::ngspice::run_one {base kit name deck names {files {}}} {
-    kuntrim::folder::fresh $base
+    kuntrim::folder::fresh $base ngspice
     set folder [dict get [run_all $base $kit 1 [list $name $deck] "" $files] $name]
     return [figures [log_text $folder $name] $names]
 }

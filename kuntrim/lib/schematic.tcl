@@ -193,15 +193,13 @@ proc kuntrim::schematic::unescape {text} {
     return [regsub -all {\\(.)} $text {\1}]
 }
 
-# the kit's devices of a schematic, in file order: name, symbol, line and per key its value and span
-proc kuntrim::schematic::scan_devices {path} {
-    variable kinds
+# the components of a schematic, in file order: symbol, line and the span of the attribute block
+proc kuntrim::schematic::components {path} {
     if {![file isfile $path]} {
         error "no schematic $path"
     }
     set text [bytes $path]
-    set devices {}
-    set names {}
+    set components {}
     set embedded 0
     set offset 0
     while {[regexp -start $offset -indices {\S} $text found]} {
@@ -232,11 +230,24 @@ proc kuntrim::schematic::scan_devices {path} {
         set open [lindex $found 1]
         set close [block_end $text $open $path]
         set offset [record_end $text [expr {$close + 1}] $path]
+        lappend components [dict create symbol $symbol line $line first [expr {$open + 1}] last [expr {$close - 1}]]
+    }
+    return [list $text $components]
+}
 
+# the kit's devices of a schematic, in file order: name, symbol, line and per key its value and span
+proc kuntrim::schematic::scan_devices {path} {
+    variable kinds
+    lassign [components $path] text components
+    set devices {}
+    set names {}
+    foreach component $components {
+        set symbol [dict get $component symbol]
+        set line [dict get $component line]
         if {![regexp {(?:^|/)sg13g2_pr/([a-z0-9_]+)\.sym$} $symbol -> kind] || $kind ni $kinds} {
             continue
         }
-        if {[catch {attributes $text [expr {$open + 1}] [expr {$close - 1}]} pairs]} {
+        if {[catch {attributes $text [dict get $component first] [dict get $component last]} pairs]} {
             error "$path:$line: $symbol: $pairs"
         }
         set values {}
@@ -345,11 +356,72 @@ proc kuntrim::schematic::devices {path} {
     return $result
 }
 
+# path: an xschem schematic. Returns the names of the instances of a symbol (cs_stage.sym),
+# one for each instance that xschem netlists from a ranged name.
+proc kuntrim::schematic::instances {path symbol} {
+    lassign [components $path] text components
+    set names {}
+    set stems {}
+    foreach component $components {
+        if {[file tail [dict get $component symbol]] ne $symbol} {
+            continue
+        }
+        set line [dict get $component line]
+        if {[catch {attributes $text [dict get $component first] [dict get $component last]} pairs]} {
+            error "$path:$line: $symbol: $pairs"
+        }
+        set name ""
+        foreach pair $pairs {
+            if {[lindex $pair 0] eq "name"} {
+                set name [encoding convertfrom utf-8 [lindex $pair 1]]
+            }
+        }
+        if {$name eq ""} {
+            error "$path:$line: $symbol has no name="
+        }
+        if {[catch {stem $name} base]} {
+            error "$path:$line: $base"
+        }
+        if {$base in $stems} {
+            error "$path:$line: a second instance named $base"
+        }
+        lappend stems $base
+        lappend names {*}[expand $name]
+    }
+    return $names
+}
+
 # writing sizes
 
 # sizes: a dict of instance name to w and l in um and an optional ng. The source and the cell
 # name the sizes in messages. Returns the instances whose sizes changed.
 proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
+    lassign [edit $path $sizes $source $cell] text result changed
+    if {$result eq $text} {
+        return {}
+    }
+
+    # a file beside the schematic, renamed over it, so a failed write leaves it whole
+    set temporary $path.[pid].new
+    set channel [open $temporary wb]
+    if {[catch {puts -nonewline $channel $result; close $channel} message]} {
+        catch {close $channel}
+        file delete $temporary
+        error "cannot write $path: $message"
+    }
+    if {[catch {
+        file attributes $temporary -permissions [file attributes $path -permissions]
+        file rename -force $temporary $path
+    } message]} {
+        file delete $temporary
+        error "cannot write $path: $message"
+    }
+    return $changed
+}
+
+# the text of a schematic with the sizes written in, checked as write checks
+# them. Returns the old text, the new one and the instances whose sizes changed.
+proc kuntrim::schematic::edit {path sizes {source kuntrim} {cell ""}} {
     if {$cell eq ""} {
         set cell [file rootname [file tail $path]]
     }
@@ -442,25 +514,9 @@ proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
         set result [string replace $result $first $last $new]
     }
     if {$result eq $text} {
-        return {}
+        set changed {}
     }
-
-    # a file beside the schematic, renamed over it, so a failed write leaves it whole
-    set temporary $path.[pid].new
-    set channel [open $temporary wb]
-    if {[catch {puts -nonewline $channel $result; close $channel} message]} {
-        catch {close $channel}
-        file delete $temporary
-        error "cannot write $path: $message"
-    }
-    if {[catch {
-        file attributes $temporary -permissions [file attributes $path -permissions]
-        file rename -force $temporary $path
-    } message]} {
-        file delete $temporary
-        error "cannot write $path: $message"
-    }
-    return $changed
+    return [list $text $result $changed]
 }
 
 # reading the netlist

@@ -6,6 +6,9 @@ namespace eval kuntrim::size {
     variable passes 4
     variable iterations 30
     variable cells {cs_stage dac_unit dac bias_ref edge_restore tff trim_osc}
+    variable keys {rho segments base_units pb_units typical_code stages cells}
+    # the drawn splitter divides a coarse finger into eight units
+    variable coarse_units 8
 }
 
 # the shortest text of a size on the grid
@@ -165,14 +168,30 @@ proc kuntrim::size::cells {spec design base pb} {
 }
 
 # the dict's design with the drawn base leg, PB diode, load, coarse finger and
-# splitter bias of a sizes file
-proc kuntrim::size::drawn {spec sizes} {
-    set bits 0
-    while {[dict exists $sizes cells dac MS$bits]} {
-        incr bits
-    }
+# splitter bias of a sizes file, refused where the drawn block is not the
+# one that the dict describes; the path names the file in messages
+proc kuntrim::size::drawn {spec sizes {path ""}} {
+    set bits [switches $sizes]
     if {$bits != [dict get $spec trim_bits]} {
         error "spec: key trim_bits: [dict get $spec trim_bits], but the drawn sizes switch $bits bits"
+    }
+    set stages [dict get $spec design stages]
+    if {[dict get $sizes stages] != $stages} {
+        error "spec: key design.stages: $stages, but the drawn ring has [dict get $sizes stages] stages"
+    }
+    set source [expr {$path eq "" ? "sizes" : "sizes: [kuntrim::shown $path]"}]
+    set per [dict get $spec design coarse_units]
+    foreach {key cell stem} {base_units dac MBASE pb_units bias_ref MPB} {
+        set fingers 0
+        dict for {name size} [dict get $sizes cells $cell] {
+            if {[kuntrim::schematic::stem $name] eq $stem} {
+                incr fingers [kuntrim::schematic::count $name]
+            }
+        }
+        if {$fingers * $per != [dict get $sizes $key]} {
+            error "$source: key $key: [dict get $sizes $key], but the $fingers $stem fingers of $cell\
+                at coarse_units $per make [expr {$fingers * $per}]"
+        }
     }
     set spec [with_design $spec [dict get $sizes base_units] [dict get $sizes pb_units] \
         [dict get $sizes cells cs_stage MCP l]]
@@ -198,7 +217,7 @@ proc kuntrim::size::design_for {spec path} {
         return [list $spec "starting design of the specification"]
     }
     set sizes [load $path]
-    return [list [drawn $spec $sizes] [format "drawn design of %s: B %d, PB diode %d units, load %s um" \
+    return [list [drawn $spec $sizes $path] [format "drawn design of %s: B %d, PB diode %d units, load %s um" \
         $path [dict get $sizes base_units] [dict get $sizes pb_units] [dict get $sizes cells cs_stage MCP l]]]
 }
 
@@ -405,7 +424,7 @@ proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
         set candidate [with_mirror $spec $length]
         set devices [dict get [cells $candidate [dict get $candidate design] \
             [dict get $candidate design base_units] $pb] bias_ref]
-        set run [kuntrim::folder::fresh [file join $folder mirror_$length]]
+        set run [kuntrim::folder::fresh [file join $folder mirror_$length] size]
         kuntrim::reference::write_file [file join $run bias_ref.spice] [resized $text bias_ref $devices]
 
         set tasks {}
@@ -483,7 +502,7 @@ proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
         set trial $spec
         dict set trial design splitter drawn $candidate
         set devices [cells $trial [dict get $trial design] $base $pb]
-        set run [kuntrim::folder::fresh [file join $folder splitter_$index]]
+        set run [kuntrim::folder::fresh [file join $folder splitter_$index] size]
         kuntrim::reference::write_file [file join $run bias_ref.spice] \
             [resized $bias_text bias_ref [dict get $devices bias_ref]]
         kuntrim::reference::write_file [file join $run dac.spice] \
@@ -595,12 +614,13 @@ proc kuntrim::size::sizes {spec result} {
         base_units [dict get $result base] \
         pb_units [dict get $result pb_units] \
         typical_code [dict get $result typical_code] \
+        stages [dict get $design stages] \
         cells [cells $spec $design [dict get $result base] [dict get $result pb_units]]]
 }
 
 proc kuntrim::size::format_sizes {sizes source} {
     set lines [list "# written by kuntrim size $source; the schematics and layout scripts read it" ""]
-    foreach key {rho segments base_units pb_units typical_code} {
+    foreach key {rho segments base_units pb_units typical_code stages} {
         lappend lines [format "%-13s %s" $key [list [dict get $sizes $key]]]
     }
     lappend lines "" "cells \{"
@@ -615,53 +635,356 @@ proc kuntrim::size::format_sizes {sizes source} {
     return [join $lines \n]\n
 }
 
-proc kuntrim::size::write_file {path text} {
-    if {[file isfile $path]} {
-        set channel [open $path]
-        set old [read $channel]
-        close $channel
-        if {$old eq $text} {
-            return 0
-        }
+# the sizes file and every schematic whose text changes, all or none
+proc kuntrim::size::write_all {sizes folder sizes_name path text} {
+    set files {}
+    foreach {schematic bytes names} [schematic_texts [dict get $sizes cells] $folder $sizes_name] {
+        lappend files $schematic $bytes
     }
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return 1
+    lappend files $path [encoding convertto utf-8 $text]
+    return [commit $files]
 }
 
-# a sizes file back as a dict, refused when a cell or a size is missing
-proc kuntrim::size::load {path} {
+proc kuntrim::size::temporary {path} {
+    return $path.[pid].new
+}
+
+proc kuntrim::size::bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# files as path and bytes, written all or none: each goes to a temporary file
+# beside its target, and the temporaries are renamed over the targets only
+# when every one was written. A file whose bytes would not change is left
+# alone. Returns the paths written.
+proc kuntrim::size::commit {files} {
+    set pending {}
+    set previous {}
+    foreach {path bytes} $files {
+        if {[file isfile $path]} {
+            set old [bytes $path]
+            if {$old eq $bytes} {
+                continue
+            }
+            dict set previous $path $old
+        }
+        lappend pending $path $bytes
+    }
+
+    # temporaries, removed again if any one fails
+    set written {}
+    set made {}
+    set failed ""
+    foreach {path bytes} $pending {
+        set failed $path
+        try {
+            set folder [file dirname $path]
+            if {![file isdirectory $folder]} {
+                set top $folder
+                while {![file exists [file dirname $top]]} {
+                    set top [file dirname $top]
+                }
+                file mkdir $folder
+                lappend made $top
+            }
+            set temporary [temporary $path]
+            set channel [open $temporary {WRONLY CREAT EXCL}]
+            lappend written $path $temporary
+            fconfigure $channel -translation binary
+            try {
+                puts -nonewline $channel $bytes
+            } finally {
+                close $channel
+            }
+            if {[dict exists $previous $path]} {
+                file attributes $temporary -permissions [file attributes $path -permissions]
+            }
+        } on error {message} {
+            foreach {- temporary} $written {
+                catch {file delete $temporary}
+            }
+            foreach top [lreverse $made] {
+                catch {file delete -force $top}
+            }
+            error "cannot write [kuntrim::shown $failed]: $message"
+        }
+    }
+
+    # a rename that fails puts back what the ones before it replaced
+    set renamed {}
+    foreach {path temporary} $written {
+        if {[file isdirectory $path] || [catch {file rename -force $temporary $path} message]} {
+            if {[file isdirectory $path]} {
+                set message "it is a folder"
+            }
+            foreach {- left} $written {
+                catch {file delete $left}
+            }
+            foreach done $renamed {
+                if {[dict exists $previous $done]} {
+                    catch {
+                        set channel [open [temporary $done] {WRONLY CREAT TRUNC}]
+                        fconfigure $channel -translation binary
+                        puts -nonewline $channel [dict get $previous $done]
+                        close $channel
+                        file rename -force [temporary $done] $done
+                    }
+                } else {
+                    catch {file delete $done}
+                }
+            }
+            error "cannot write [kuntrim::shown $path]: $message"
+        }
+        lappend renamed $path
+    }
+    return $renamed
+}
+
+# a path that the sizing will write, checked before the sizing runs: a file
+# or a folder of that kind, or a new one in a folder that can be written;
+# a refusal names the option and the path
+proc kuntrim::size::check_output {option path kind} {
+    set shown [kuntrim::shown $path]
+    if {[file exists $path]} {
+        if {$kind eq "file" && ![file isfile $path]} {
+            error "$option $shown: not a file"
+        }
+        if {$kind eq "folder" && ![file isdirectory $path]} {
+            error "$option $shown: not a folder"
+        }
+        if {![file writable $path]} {
+            error "$option $shown: not writable"
+        }
+        if {$kind eq "folder"} {
+            return
+        }
+    }
+    set folder [file dirname $path]
+    while {![file exists $folder] && [file dirname $folder] ne $folder} {
+        set folder [file dirname $folder]
+    }
+    if {![file isdirectory $folder]} {
+        error "$option $shown: [kuntrim::shown $folder] is not a folder"
+    }
+    if {![file writable $folder]} {
+        error "$option $shown: the folder [kuntrim::shown $folder] is not writable"
+    }
+}
+
+# the stages of the ring that trim_osc.sch draws
+proc kuntrim::size::ring_stages {folder} {
+    return [llength [kuntrim::schematic::instances [file join $folder trim_osc.sch] cs_stage.sym]]
+}
+
+proc kuntrim::size::check_stages {spec folder} {
+    set stages [dict get $spec design stages]
+    set drawn [ring_stages $folder]
+    if {$drawn != $stages} {
+        error "spec: key design.stages: $stages, but [kuntrim::shown [file join $folder trim_osc.sch]]\
+            draws a ring of $drawn stages"
+    }
+}
+
+# the switches MS0, MS1 and on of the dac, one a trim bit
+proc kuntrim::size::switches {sizes} {
+    set bits 0
+    while {[dict exists $sizes cells dac MS$bits]} {
+        incr bits
+    }
+    return $bits
+}
+
+proc kuntrim::size::refuse {shown key message} {
+    return -code error -errorcode [list KUNTRIM SIZES $key] "sizes: $shown: key $key: $message"
+}
+
+# the keys of a dict as written, each refused when given twice; the text is
+# copied so that a dict already made of it does not hide the second one
+proc kuntrim::size::given {shown value prefix} {
+    set text ""
+    append text $value
+    set seen {}
+    foreach {key -} $text {
+        if {$key in $seen} {
+            refuse $shown [join [concat $prefix [list $key]] .] "given twice"
+        }
+        lappend seen $key
+    }
+    return $seen
+}
+
+proc kuntrim::size::whole_key {shown key value low {high ""}} {
+    set number [kuntrim::spec::whole $value]
+    if {$number eq ""} {
+        refuse $shown $key "expected a decimal integer, got '$value'"
+    }
+    set number [expr {$number + 0}]
+    if {$high eq "" && $number < $low} {
+        refuse $shown $key "$value is below $low"
+    }
+    if {$high ne "" && ($number < $low || $number > $high)} {
+        refuse $shown $key "$value is outside $low..$high"
+    }
+    return $number
+}
+
+proc kuntrim::size::size_key {shown key value} {
+    if {[catch {dict size $value}]} {
+        refuse $shown $key "expected a dict of w, l and ng, got '$value'"
+    }
+    set names [given $shown $value $key]
+    foreach name $names {
+        if {$name ni {w l ng}} {
+            refuse $shown $key.$name "not one of w, l and ng"
+        }
+    }
+    set size {}
+    foreach name {w l} {
+        if {![dict exists $value $name]} {
+            refuse $shown $key.$name missing
+        }
+        set given [dict get $value $name]
+        set number [kuntrim::spec::decimal $given]
+        if {$number eq "" || !($number > 0)} {
+            refuse $shown $key.$name "expected a finite number above 0, got '$given'"
+        }
+        dict set size $name $number
+    }
+    if {"ng" in $names} {
+        set given [dict get $value ng]
+        set number [kuntrim::spec::whole $given]
+        if {$number eq "" || $number < 1} {
+            refuse $shown $key.ng "expected a whole number above 0, got '$given'"
+        }
+        dict set size ng [expr {$number + 0}]
+    }
+    return $size
+}
+
+proc kuntrim::size::cells_key {shown value} {
     variable cells
+    if {[catch {dict size $value}]} {
+        refuse $shown cells "expected a dict of cells"
+    }
+    set names [given $shown $value cells]
+    foreach cell $names {
+        if {$cell ni $cells} {
+            refuse $shown cells.$cell "not a cell of trim_osc that kuntrim sizes"
+        }
+    }
+    foreach cell $cells {
+        if {$cell ni $names} {
+            refuse $shown cells.$cell missing
+        }
+    }
+    set result {}
+    foreach cell $names {
+        set devices [dict get $value $cell]
+        if {[catch {dict size $devices}]} {
+            refuse $shown cells.$cell "expected a dict of instance names and sizes"
+        }
+        set stems {}
+        set sized {}
+        foreach name [given $shown $devices cells.$cell] {
+            if {[catch {kuntrim::schematic::stem $name} base]} {
+                refuse $shown cells.$cell.$name $base
+            }
+            if {$base in $stems} {
+                refuse $shown cells.$cell.$base "given twice"
+            }
+            lappend stems $base
+            dict set sized $name [size_key $shown cells.$cell.$name [dict get $devices $name]]
+        }
+        dict set result $cell $sized
+    }
+    return $result
+}
+
+# a sizes file back as a dict with its numbers in decimal form, so that 044
+# is 44 and never Tcl's octal; every key is checked, and a refusal names the
+# file and the key
+proc kuntrim::size::load {path} {
+    variable keys
+    variable coarse_units
+    set shown [kuntrim::shown $path]
     if {![file isfile $path]} {
-        error "sizes: no file $path"
+        error "sizes: no file $shown"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
     set body [kuntrim::spec::uncommented $text]
     if {[catch {dict size $body}]} {
-        error "sizes: $path is not a dict"
+        error "sizes: $shown: not a dict of keys and values"
     }
-    foreach key {rho segments base_units pb_units typical_code cells} {
+    foreach key [given $shown $body {}] {
+        if {$key ni $keys} {
+            refuse $shown $key "not a key of the sizes file"
+        }
+    }
+    foreach key $keys {
         if {![dict exists $body $key]} {
-            error "sizes: $path has no $key"
+            refuse $shown $key missing
         }
     }
-    foreach cell $cells {
-        if {![dict exists $body cells $cell]} {
-            error "sizes: $path has no cell $cell"
-        }
-        dict for {name size} [dict get $body cells $cell] {
-            foreach key {w l} {
-                if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
-                    error "sizes: $path: $cell $name has no number $key"
-                }
-            }
+
+    # the divider
+    set given [dict get $body rho]
+    set rho [kuntrim::spec::decimal $given]
+    if {$rho eq "" || $rho < 0 || $rho > 1} {
+        refuse $shown rho "expected a decimal number in 0..1, got '$given'"
+    }
+    set value [dict get $body segments]
+    if {[catch {dict size $value}]} {
+        refuse $shown segments "expected a dict of total and bottom, got '$value'"
+    }
+    foreach key [given $shown $value segments] {
+        if {$key ni {total bottom}} {
+            refuse $shown segments.$key "not one of total and bottom"
         }
     }
-    return $body
+    foreach key {total bottom} {
+        if {![dict exists $value $key]} {
+            refuse $shown segments.$key missing
+        }
+    }
+    set total [whole_key $shown segments.total [dict get $value total] 2]
+    set bottom [whole_key $shown segments.bottom [dict get $value bottom] 1 [expr {$total - 1}]]
+    if {abs($bottom / double($total) - $rho) > 1e-9} {
+        refuse $shown segments "$bottom of $total segments tap [format %.6g [expr {$bottom / double($total)}]], not rho $rho"
+    }
+
+    # the dac, whose switches set the codes
+    set cells [cells_key $shown [dict get $body cells]]
+    set bits [switches [dict create cells $cells]]
+    if {$bits == 0} {
+        refuse $shown cells.dac "has no switch MS0"
+    }
+    set result [dict create rho $rho segments [dict create total $total bottom $bottom]]
+    foreach key {base_units pb_units} {
+        set given [dict get $body $key]
+        set number [kuntrim::spec::whole $given]
+        if {$number eq ""} {
+            refuse $shown $key "expected a decimal integer, got '$given'"
+        }
+        set number [expr {$number + 0}]
+        if {$number < 1 || $number % $coarse_units != 0} {
+            refuse $shown $key "$given is not a positive multiple of the coarse finger's $coarse_units units"
+        }
+        dict set result $key $number
+    }
+    dict set result typical_code [whole_key $shown typical_code [dict get $body typical_code] 0 \
+        [expr {(1 << $bits) - 1}]]
+    set stages [whole_key $shown stages [dict get $body stages] 3 15]
+    if {$stages % 2 == 0} {
+        refuse $shown stages "$stages is even, and a ring needs an odd number of stages"
+    }
+    dict set result stages $stages
+    dict set result cells $cells
+    return $result
 }
 
 # every size has its device in the schematic, and every device its size
@@ -686,17 +1009,31 @@ proc kuntrim::size::check_schematics {cells folder sizes_name} {
     }
 }
 
-# the schematics of every sized cell take their sizes; all are checked
-# before any is written
-proc kuntrim::size::write_schematics {sizes folder sizes_name} {
-    set changed {}
-    check_schematics [dict get $sizes cells] $folder $sizes_name
-    dict for {cell devices} [dict get $sizes cells] {
+# each sized cell's schematic with its sizes written in, as path, text and
+# the instances that change; all are checked before any text is made
+proc kuntrim::size::schematic_texts {cells folder sizes_name} {
+    check_schematics $cells $folder $sizes_name
+    set result {}
+    dict for {cell devices} $cells {
         set path [file join $folder $cell.sch]
-        foreach name [kuntrim::schematic::write $path $devices $sizes_name $cell] {
+        lassign [kuntrim::schematic::edit $path $devices $sizes_name $cell] - text names
+        lappend result $path $text $names
+    }
+    return $result
+}
+
+# the schematics of every sized cell take their sizes, all or none
+proc kuntrim::size::write_schematics {sizes folder sizes_name} {
+    set files {}
+    set changed {}
+    foreach {path text names} [schematic_texts [dict get $sizes cells] $folder $sizes_name] {
+        lappend files $path $text
+        set cell [file rootname [file tail $path]]
+        foreach name $names {
             lappend changed $cell.$name
         }
     }
+    commit $files
     return $changed
 }
 

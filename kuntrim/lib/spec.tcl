@@ -138,13 +138,42 @@ proc kuntrim::spec::numbers {dict key path low} {
     if {[catch {llength $value}] || [llength $value] == 0} {
         fail $name "expected a list of numbers"
     }
+    set seen {}
     foreach item $value {
         set number [decimal $item]
         if {$number eq "" || $number <= $low} {
             fail $name "expected numbers above $low, got '$item'"
         }
+        foreach other $seen {
+            if {$other == $number} {
+                fail $name "'$item' given twice"
+            }
+        }
+        lappend seen $number
     }
     return $value
+}
+
+# a dict whose keys are all of the known ones
+proc kuntrim::spec::only {dict path known {what ""}} {
+    if {$what eq ""} {
+        set what "not a key of [join $path .]"
+    }
+    foreach key [dict keys $dict] {
+        if {$key ni $known} {
+            fail [join [concat $path [list $key]] .] $what
+        }
+    }
+}
+
+# a device size: a dict of w and l alone, each a number within its range
+proc kuntrim::spec::size {dict key path w_low w_high l_low l_high} {
+    set size [subdict $dict $key $path]
+    set path [concat $path [list $key]]
+    number $size w $path $w_low $w_high
+    number $size l $path $l_low $l_high
+    only $size $path {w l} "not a size of a device, which takes w and l alone"
+    return $size
 }
 
 proc kuntrim::spec::check {spec {limits ""}} {
@@ -153,18 +182,20 @@ proc kuntrim::spec::check {spec {limits ""}} {
 
     set known {name kit target_hz supply trim_bits corners crossings sweep design}
     unique $spec {}
-    foreach key [dict keys $spec] {
-        if {$key ni $known} {
-            fail $key "not a key of the specification"
-        }
-    }
+    only $spec {} $known "not a key of the specification"
 
     set name [need $spec name {}]
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         fail name "expected a cell name, got '$name'"
     }
     set kit [need $spec kit {}]
-    if {![regexp {^[A-Za-z0-9_.-]+$} $kit] || ![info exists ::env(PDK_ROOT)]
+    if {![info exists ::env(PDK_ROOT)] || [string trim $::env(PDK_ROOT)] eq ""} {
+        error "PDK_ROOT is not set; it must name the folder that holds the kit '$kit' of the specification"
+    }
+    if {![file isdirectory $::env(PDK_ROOT)]} {
+        error "PDK_ROOT '$::env(PDK_ROOT)' is not a folder; it must name the folder that holds the kit '$kit'"
+    }
+    if {![regexp {^[A-Za-z0-9_.-]+$} $kit]
             || ![file isdirectory [file join $::env(PDK_ROOT) $kit libs.tech ngspice]]} {
         fail kit "'$kit' is not installed under PDK_ROOT"
     }
@@ -193,11 +224,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
         }
         number $conditions temp $path -60 175
         number $conditions vdd $path 0.1 5.0
-        foreach key [dict keys $conditions] {
-            if {$key ni {process temp vdd}} {
-                fail corners.$corner.$key "not a condition of a corner"
-            }
-        }
+        only $conditions $path {process temp vdd} "not a condition of a corner"
         if {![dict exists $locked $corner]} {
             fail corners.$corner "[file tail $limits] has no corner $corner"
         }
@@ -213,15 +240,37 @@ proc kuntrim::spec::check {spec {limits ""}} {
         }
     }
 
+    # the nominal supply is that of the typical corner
+    set typical ""
+    dict for {corner conditions} $corners {
+        if {[dict get $conditions process] eq "tt" && [decimal [dict get $conditions temp]] == 27} {
+            set typical $corner
+            break
+        }
+    }
+    if {$typical eq ""} {
+        fail corners "holds no typical corner, tt at 27 C"
+    }
+    set vdd [decimal [dict get $corners $typical vdd]]
+    if {[decimal [dict get $spec supply]] != $vdd} {
+        fail supply "[dict get $spec supply] V, but the typical corner $typical runs at vdd $vdd V"
+    }
+
     set crossings [subdict $spec crossings {}]
+    only $crossings crossings res
     set res [need $crossings res crossings]
     if {[catch {llength $res}] || [llength $res] == 0} {
         fail crossings.res "expected a list of resistor corners"
     }
+    set seen {}
     foreach item $res {
         if {$item ni $resistor_corners} {
             fail crossings.res "'$item' is not one of $resistor_corners"
         }
+        if {$item in $seen} {
+            fail crossings.res "'$item' given twice"
+        }
+        lappend seen $item
     }
     if {"typ" ni $res} {
         fail crossings.res "must hold typ, the section of the nine corners"
@@ -243,17 +292,15 @@ proc kuntrim::spec::check_sweep {sweep} {
         set entry [subdict $sweep $device sweep]
         numbers $entry widths [list sweep $device] 0
         numbers $entry lengths [list sweep $device] 0
+        only $entry [list sweep $device] {widths lengths}
     }
+    only $sweep sweep [concat {vgs_step vds_step vmax samples seed} $devices]
 }
 
 proc kuntrim::spec::check_design {design bits} {
     number $design rho design 0.01 0.99
-    set rppd [subdict $design rppd design]
-    number $rppd w {design rppd} 0.1 100
-    number $rppd l {design rppd} 0.1 10000
-    set unit [subdict $design unit design]
-    number $unit w {design unit} 0.1 100
-    number $unit l {design unit} 0.1 100
+    size $design rppd design 0.1 100 0.1 10000
+    size $design unit design 0.1 100 0.1 100
     integer $design pb_units design 1 1000
     integer $design base_units design 1 1000
     integer $design fixed_code design 0 [expr {(1 << $bits) - 1}]
@@ -262,15 +309,12 @@ proc kuntrim::spec::check_design {design bits} {
         fail design.stages "a ring needs an odd number of stages"
     }
     foreach key {vn_diode vp_copy vp_diode} {
-        set device [subdict $design $key design]
-        number $device w [list design $key] 0.1 1000
-        number $device l [list design $key] 0.1 100
+        size $design $key design 0.1 1000 0.1 100
     }
-    set switch [subdict $design switch design]
-    number $switch w {design switch} 0.1 1000
-    number $switch l {design switch} 0.1 100
+    size $design switch design 0.1 1000 0.1 100
     integer $design coarse_units design 2 64
     number $design carry_sigmas design 1 100
+
     set splitter [subdict $design splitter design]
     set candidates [need $splitter bias {design splitter}]
     if {[catch {llength $candidates}] || [llength $candidates] == 0} {
@@ -283,46 +327,49 @@ proc kuntrim::spec::check_design {design bits} {
         unique $candidate {design splitter bias}
         number $candidate w {design splitter bias} 0.1 1000
         number $candidate l {design splitter bias} 0.1 100
+        only $candidate {design splitter bias} {w l} "not a size of a device, which takes w and l alone"
     }
-    foreach key {sink dump inverter_p inverter_n} {
-        set device [subdict $splitter $key {design splitter}]
-        number $device w [list design splitter $key] 0.1 1000
-        number $device l [list design splitter $key] 0.1 100
+    set keys {sink dump inverter_p inverter_n}
+    foreach key $keys {
+        size $splitter $key {design splitter} 0.1 1000 0.1 100
     }
+    only $splitter {design splitter} [concat bias $keys]
+
     set reference [subdict $design reference design]
-    foreach key {segment limiter bias tail input mirror gain load miller nulling follower enable clamp inverter_p inverter_n} {
-        set device [subdict $reference $key {design reference}]
-        number $device w [list design reference $key] 0.1 1000
-        number $device l [list design reference $key] 0.1 1000
+    set keys {segment limiter bias tail input mirror gain load miller nulling follower enable clamp inverter_p inverter_n}
+    foreach key $keys {
+        size $reference $key {design reference} 0.1 1000 0.1 1000
     }
     integer $reference limiters {design reference} 1 16
     numbers $reference mirror_lengths {design reference} 0.1
     number $reference headroom_mv {design reference} 1 500
     number $reference headroom_supply {design reference} 0.5 1.0
+    only $reference {design reference} [concat $keys limiters mirror_lengths headroom_mv headroom_supply]
+
     set stage [subdict $design stage design]
-    foreach key {MPS MPI MNI MNS MCP MCN} {
-        set device [subdict $stage $key {design stage}]
-        number $device w [list design stage $key] 0.1 1000
-        number $device l [list design stage $key] 0.1 100
+    set keys {MPS MPI MNI MNS MCP MCN}
+    foreach key $keys {
+        size $stage $key {design stage} 0.1 1000 0.1 100
     }
+    only $stage {design stage} $keys
     foreach {group keys} {
         edge_restore {limiter_p limiter_n input_p input_n schmitt_p schmitt_n feedback_p feedback_n}
         tff {logic_p logic_n output_p output_n}
     } {
         set entry [subdict $design $group design]
         foreach key $keys {
-            set device [subdict $entry $key [list design $group]]
-            number $device w [list design $group $key] 0.1 1000
-            number $device l [list design $group $key] 0.1 100
+            size $entry $key [list design $group] 0.1 1000 0.1 100
         }
+        only $entry [list design $group] $keys
     }
-    set clamp [subdict $design ring_clamp design]
-    number $clamp w {design ring_clamp} 0.1 1000
-    number $clamp l {design ring_clamp} 0.1 100
+    size $design ring_clamp design 0.1 1000 0.1 100
     number $design supply_target_ua design 0.1 1000
     number $design unit_min_na design 0.1 10000
     number $design margin design 1.0 2.0
     number $design overhead_ua design 0 1000
+    only $design design {rho rppd unit pb_units base_units fixed_code stages vn_diode vp_copy vp_diode switch
+        coarse_units carry_sigmas splitter reference stage edge_restore tff ring_clamp supply_target_ua
+        unit_min_na margin overhead_ua}
 }
 
 # corners of a locked limits file: [[corner]] tables of name, process, vdd and temp

@@ -380,7 +380,7 @@ proc kuntrim::sweep::inputs {header netlist sizes_path} {
         error "ngspice is not on PATH"
     }
     set header_text [kuntrim::reference::read_file $header]
-    return [list $header_text [kuntrim::fine::supply $header_text] [diode [kuntrim::reference::read_file $netlist]] \
+    return [list $header_text [kuntrim::header::supply $header_text] [diode [kuntrim::reference::read_file $netlist]] \
         [kuntrim::size::load $sizes_path]]
 }
 

@@ -22,25 +22,32 @@ size` runs `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in th
 and `make study` the comparison of references in doc/reference_study.rst.
 
 Some runs stay outside CI. `make unit-mismatch` runs the fixed-seed Monte Carlo of the DAC unit
-(doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and the DAC with the steps at
-the carries (doc/dac_mismatch.rst). `make reference-supply` runs the reference bench at 1.08 V
-and 1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns
-and a 0.1 ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must
-match (doc/trim_osc.rst), and must run again after every change to the schematics. `make
-block-cost` prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst).
-`make test-unit` runs the unit tests alone, and `make test-worst` the tests of the worst-corner
-procedure, which the worst_swap fault runs. `make divider-case` runs the startup deck at tt_27
+(doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and the DAC with the steps at the
+carries (doc/dac_mismatch.rst). `make reference-supply` runs the reference bench at 1.08 V and
+1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns and a 0.1
+ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must match
+(doc/trim_osc.rst), and must run again after every change to the schematics. `make block-cost`
+prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst). `make test-unit`
+runs the unit tests alone, and `make test-worst` the tests of the worst-corner procedure, which the
+worst_swap fault runs. On two cores `make test` takes about 37 minutes, about 6 of them in the unit
+tests and the rest in the sign-off (doc/ci.rst). `make divider-case` runs the startup deck at tt_27
 with trtol=2 and with trtol=7, under which the divider ran inverted, and writes both runs to
 tests/cases/clock, where tests/clock.test holds the check of the order of CLK's and RCK's edges to
-them. `make jitter-floor` runs the jitter bench's transient at tt_27 with its noise at zero.
-Nothing under build/ is committed.
+them. `make jitter-floor` runs the jitter bench's transient at tt_27 with its noise at zero. Nothing
+under build/ is committed.
 
-A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first and
-empties only a folder that is empty or that a kuntrim run made, which it marks with a file
-.kuntrim-run. A folder holding anything else is refused and left as it is. Each target checks only
-the tools it runs, so `make netlist` needs tclsh and xschem, `make layout` Magic, and `make lut`
-ngspice, while `make test` needs them all. A rule that fails removes its half-written target, and
-a netlist in which xschem found no symbol for an instance (IS MISSING) fails.
+A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first, and
+make refuses an empty or spaced folder or sample count in one line before anything runs. A run marks
+its folder with a file .kuntrim-run that names its kind (`kind unit-mismatch`, `kind dac-mismatch`,
+and `kind characterize` on build/lut). It empties only a folder that is new or empty, or whose
+marker names its own kind and which holds nothing but what that kind writes. Any other folder is
+refused, naming the entry or the kind of run that stops it, and is left as it is, so
+`MISMATCH_DIR=build/lut` leaves the tables whole. For the whole run a lock beside the folder
+(build/unit_mismatch.lock, for example) names the run's pid, process start and host, and a second
+run on the same folder is refused at once, naming the holder. Each target checks only the tools it
+runs, so `make netlist` needs tclsh and xschem, `make layout` Magic, and `make lut` ngspice, while
+`make test` needs them all. A rule that fails removes its half-written target, and a netlist in
+which xschem found no symbol for an instance (IS MISSING) fails.
 
 `kuntrim frequency`, `ring` and `spread` evaluate the drawn sizes of sizes/trim_osc.tcl, and
 `-start` asks for the starting design of the specification.
@@ -53,8 +60,11 @@ every code and transients at codes 0, 63, 64 and 127, and at 40 mismatch samples
 below and above the supply) or `jitter` (40 CLK periods with the ring stage's noise on every ring
 node, tt_27 only), the last five in doc/trim_osc.rst. `--corner tt_27` limits a
 run to one corner, and `--samples 0` leaves the mismatch samples out. `tclsh
-benches/sweep_table.tcl` and `python3 doc/plots/sweep_codes.py` (with matplotlib) redraw the plot
-of frequency against code from the sweep's run folders.
+benches/sweep_table.tcl` writes the table of frequency against code from the sweep's run folders
+at tt_27, ss_m40 and ff_125, and refuses, naming them, corners whose run folders are missing.
+`python3 doc/plots/sweep_codes.py` redraws the plot from that table. It imports matplotlib, which
+neither the Makefile nor .ci/run installs, so matplotlib must first be installed with `python3 -m
+pip install matplotlib`.
 
 ## kuntrim
 
