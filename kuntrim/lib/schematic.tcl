@@ -397,24 +397,8 @@ proc kuntrim::schematic::instances {path symbol} {
 # name the sizes in messages. Returns the instances whose sizes changed.
 proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
     lassign [edit $path $sizes $source $cell] text result changed
-    if {$result eq $text} {
-        return {}
-    }
-
-    # a file beside the schematic, renamed over it, so a failed write leaves it whole
-    set temporary $path.[pid].new
-    set channel [open $temporary wb]
-    if {[catch {puts -nonewline $channel $result; close $channel} message]} {
-        catch {close $channel}
-        file delete $temporary
-        error "cannot write $path: $message"
-    }
-    if {[catch {
-        file attributes $temporary -permissions [file attributes $path -permissions]
-        file rename -force $temporary $path
-    } message]} {
-        file delete $temporary
-        error "cannot write $path: $message"
+    if {$result ne $text} {
+        kuntrim::size::commit [list $path $result]
     }
     return $changed
 }
