@@ -365,4 +365,5 @@ test stages-5 {kuntrim spread refuses a sizes file that does not exist} -body {
     exec {*}$kuntrim spread -sizes [file join $root build tests delay_stages none.tcl] $spec_path
 } -returnCodes error -result "kuntrim: no sizes file [file join $root build tests delay_stages none.tcl]"
 
+file delete -force [file join $root build tests delay_stages]
 cleanupTests

@@ -358,4 +358,5 @@ if {$saved_pdk eq ""} {
 } else {
     set ::env(PDK) $saved_pdk
 }
+file delete -force $scratch
 cleanupTests

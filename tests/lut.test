@@ -415,4 +415,5 @@ test mismatch-3 {a table without its sigma or without the table is refused} -bod
         [catch {kuntrim::lut::load_mismatch [file join $scratch none]} two]
 } -result {1 {unit_mismatch.tbl lacks its unit_sigma_pct line} 1}
 
+file delete -force $scratch
 cleanupTests

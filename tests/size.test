@@ -675,4 +675,5 @@ foreach {number name edits expected} {
     } -result $expected
 }
 
+file delete -force $scratch
 cleanupTests
