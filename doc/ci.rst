@@ -6,22 +6,34 @@ CI must end within 60 minutes on a machine of two cores, and a part whose CI on 
 the unit tests and the sign-off, and ``signoff run`` prints the seconds of each of its checks.
 The figures below are from ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on clean clones
 beside a copy of the shared folder, on this machine with the run pinned to two of its cores. On
-commits 0a808cd and 10af1f2 the rest of the machine was idle. On commit c581c21 other simulations ran on the
-remaining six cores for most of the run, and its sign-off ended in FAIL on one item that was not
+commits 0a808cd and 10af1f2 the rest of the machine was idle. On commit 2df0a63 unit tests and
+single-core simulations ran on other cores for part of the run. On commit c581c21 other
+simulations ran on the remaining six cores for most of the run, and its sign-off ended in FAIL on one item that was not
 yet on signoff/pending (model_agreement/schematic), which changed no run time. The columns
 3526abf and a73da27 are the runs before the sweep.
 
-========================================= ======== ======== ======== ======== ========
-Step                                      0a808cd  10af1f2  c581c21  3526abf  a73da27
-                                          wall s   wall s   wall s   wall s   wall s
-========================================= ======== ======== ======== ======== ========
-Build: netlists, layouts, lookup tables   20       24       21       29       21
-Unit tests                                374      322      343      371      254
-Sign-off: drc, lvs and pex of two cells   65       74       75       25       24
-Sign-off: spec                            1820     1848     1824     440      394
-Sign-off: faults (worst_swap)             1        1        1        1        1
-Whole run                                 2215     2196     2191     841      670
-========================================= ======== ======== ======== ======== ========
+========================================= ======== ======== ======== ======== ======== ========
+Step                                      2df0a63  0a808cd  10af1f2  c581c21  3526abf  a73da27
+                                          wall s   wall s   wall s   wall s   wall s   wall s
+========================================= ======== ======== ======== ======== ======== ========
+Build: netlists, layouts, lookup tables   27       20       24       21       29       21
+Unit tests                                436      374      322      343      371      254
+Sign-off: drc, lvs and pex of two cells   79       65       74       75       25       24
+Sign-off: spec                            2270     1820     1848     1824     440      394
+Sign-off: faults (worst_swap)             2        1        1        1        1        1
+Whole run                                 2736     2215     2196     2191     841      670
+========================================= ======== ======== ======== ======== ======== ========
+
+Commit 2df0a63 changed no bench, deck or figure of the sign-off, and its spec step printed the
+same figures as before, yet took 2270 s. The startup bench at tt_27 (``signoff sim
+signoff/trim_osc.toml startup --corner tt_27 --schematic``), run afterwards on commit 2df0a63 and
+on commit 779142b side by side, each pinned to a core of its own, took 92.1 s and 92.8 s of wall
+time, against 71 s of one core in doc/trim_osc.rst, so the machine ran about a quarter slower than
+on the earlier runs, while the two commits cost that bench the same. The other benches were not
+timed apart. The unit tests grew by about 100 s:
+the input cases of the sizes file, the spec reader and the run folders, two real runs of ``make
+unit-mismatch`` on one folder, the refusals of ``kuntrim size`` before its sweeps, and two
+layouts of cs_stage from a changed sizes file.
 
 Commit 0a808cd added the push and jitter benches and turned the frequency bench into the startup
 bench, whose one transient now also gives the start-up time. The spec step took 1820 s, 89 s

@@ -24,17 +24,17 @@ and `make study` the comparison of references in doc/reference_study.rst.
 Some runs stay outside CI. `make unit-mismatch` runs the fixed-seed Monte Carlo of the DAC unit
 (doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and the DAC with the steps at the
 carries (doc/dac_mismatch.rst). `make reference-supply` runs the reference bench at 1.08 V and
-1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns and a 0.1
-ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must match
+1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns and a
+0.1 ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must match
 (doc/trim_osc.rst), and must run again after every change to the schematics. `make block-cost`
 prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst). `make test-unit`
 runs the unit tests alone, and `make test-worst` the tests of the worst-corner procedure, which the
-worst_swap fault runs. On two cores `make test` takes about 37 minutes, about 6 of them in the unit
-tests and the rest in the sign-off (doc/ci.rst). `make divider-case` runs the startup deck at tt_27
-with trtol=2 and with trtol=7, under which the divider ran inverted, and writes both runs to
-tests/cases/clock, where tests/clock.test holds the check of the order of CLK's and RCK's edges to
-them. `make jitter-floor` runs the jitter bench's transient at tt_27 with its noise at zero. Nothing
-under build/ is committed.
+worst_swap fault runs. On two cores `make test` took about 45 minutes on the last recorded run,
+about 7 of them in the unit tests and the rest in the sign-off (doc/ci.rst). `make divider-case`
+runs the startup deck at tt_27 with trtol=2 and with trtol=7, under which the divider ran inverted,
+and writes both runs to tests/cases/clock, where tests/clock.test holds the check of the order of
+CLK's and RCK's edges to them. `make jitter-floor` runs the jitter bench's transient at tt_27 with
+its noise at zero. Nothing under build/ is committed.
 
 A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first, and
 make refuses an empty or spaced folder or sample count in one line before anything runs. A run marks
