@@ -284,7 +284,7 @@ test dac-folder-16 {a dac-mismatch folder with a user's file added is refused an
     which kuntrim dac-mismatch does not write; give a new or an empty folder" \
     {. .. .kuntrim-run dac_mismatch.log results.txt}]
 
-test dac-folder-17 {a run holding the folder refuses a second at once, naming its pid and host} -body {
+test dac-folder-17 {a run holding the folder refuses a second before it runs, naming its pid and host} -body {
     set folder [marked dac_folder_held dac-mismatch {dac_mismatch.log}]
     set script [list lappend auto_path [file join $root kuntrim lib]]
     append script "\npackage require kuntrim\nkuntrim::folder::lock [list $folder] dac-mismatch\nputs held\n"
@@ -296,17 +296,15 @@ test dac-folder-17 {a run holding the folder refuses a second at once, naming it
     set holder [open |[list [info nameofexecutable] $path] r+]
     gets $holder
     set owner [pid $holder]
-    set started [clock milliseconds]
     set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts $holder done
     close $holder
     list $code [string equal $output "dac_mismatch: kuntrim dac-mismatch with pid $owner on [info hostname] holds\
         $folder.lock; wait for it to end, or remove $folder.lock if no kuntrim dac-mismatch runs on $folder"] \
-        [expr {$seconds < 2}] [contents $folder]
+        [contents $folder]
 } -cleanup {
     file delete -force [file join $root build tests dac_folder_held.lock] [file join $root build tests dac_folder_holder.tcl]
-} -result {1 1 1 {. .. .kuntrim-run dac_mismatch.log}}
+} -result {1 1 {. .. .kuntrim-run dac_mismatch.log}}
 
 test dac-folder-18 {a garbled lock is refused, and the folder is left} -body {
     set folder [marked dac_folder_garbled dac-mismatch {dac_mismatch.log}]

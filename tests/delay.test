@@ -349,11 +349,11 @@ test stages-2 {kuntrim ring refuses them too} -body {
     exec {*}$kuntrim ring [spec_stages 5] tt_27
 } -returnCodes error -result {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages}
 
-test stages-3 {kuntrim spread refuses them before the spread of the starting design} -body {
-    set start [clock milliseconds]
-    set code [catch {exec {*}$kuntrim spread [spec_stages 5]} message]
-    list $code $message [expr {[clock milliseconds] - $start < 10000 ? "fast" : "slow"}]
-} -result {1 {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages} fast}
+test stages-3 {kuntrim spread refuses them before the spread of the starting design prints its progress} -body {
+    set code [catch {exec {*}$kuntrim spread [spec_stages 5] 2>@1} message]
+    regsub {\nchild process exited abnormally$} $message {} message
+    list $code $message
+} -result {1 {kuntrim: spec: key design.stages: 5, but the drawn ring has 3 stages}}
 
 test stages-4 {the starting design of five stages runs at three fifths of the one of three} -body {
     set five [f_mhz [exec {*}$kuntrim frequency -start [spec_stages 5] tt_27 typ 64]]

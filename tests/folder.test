@@ -301,7 +301,7 @@ test held-1 {a run of the startup deck is refused while another holds its folder
     file delete $folder.lock
 } -result {1 1 0}
 
-test held-2 {kuntrim size is refused at once while another sizing holds its runs folder} -body {
+test held-2 {kuntrim size is refused before its sweeps while another sizing holds its runs folder} -body {
     set xschem [file join $scratch size_xschem]
     file delete -force $xschem
     file mkdir $xschem
@@ -310,14 +310,13 @@ test held-2 {kuntrim size is refused at once while another sizing holds its runs
     }
     set runs [file join $scratch size_runs]
     live_lock $runs size
-    set started [clock seconds]
     set caught [catch {exec {*}$kuntrim size -jobs 1 -runs $runs -xschem $xschem \
-        -sizes [file join $scratch size_sizes.tcl] [file join $root spec trim_osc.tcl]} message]
+        -sizes [file join $scratch size_sizes.tcl] [file join $root spec trim_osc.tcl] 2>@1} message]
     list $caught [string match "kuntrim: kuntrim size with pid 1 on [info hostname] holds $runs.lock;*" $message] \
-        [expr {[clock seconds] - $started < 30}] [file exists [file join $scratch size_sizes.tcl]]
+        [regexp -line {^size: } $message] [file exists [file join $scratch size_sizes.tcl]]
 } -cleanup {
     file delete $runs.lock
-} -result {1 1 1 0}
+} -result {1 1 0 0}
 
 test held-3 {make jitter-floor's script is refused while another run holds its folder} -body {
     set folder [file join $root build jitter_floor]

@@ -101,29 +101,15 @@ proc changed_files {before folder} {
     return $changed
 }
 
-# kuntrim with its exit status, its output and its seconds; a run past the
-# limit is stopped
-proc bounded {seconds args} {
-    set start [clock milliseconds]
-    set channel [open |[list {*}$::kuntrim {*}$args 2>@1] r]
-    fconfigure $channel -blocking 0
-    set output ""
-    set stopped 0
-    while {1} {
-        append output [read $channel]
-        if {[eof $channel]} {
-            break
-        }
-        if {[clock milliseconds] - $start > $seconds * 1000} {
-            exec kill {*}[pid $channel]
-            set stopped 1
-            break
-        }
-        after 100
+# kuntrim with its exit status and its output; a refusal before the sweeps
+# prints its one line and no line of the sizing's progress
+proc refusal {args} {
+    set code [catch {exec {*}$::kuntrim {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    if {[regexp -line {^size: } $output]} {
+        return [list swept $output]
     }
-    fconfigure $channel -blocking 1
-    set code [catch {close $channel}]
-    return [list [expr {$stopped ? "stopped" : $code}] $output [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return [list $code $output]
 }
 
 proc same_numbers {a b} {
@@ -305,9 +291,11 @@ test size-8 {no schematic is written while another one is refused} -body {
     set cells [dict get $sizes cells]
     dict set cells cs_stage MCP w 2.5
     set before [bytes [file join $folder cs_stage.sch]]
-    set code [catch {kuntrim::size::write_schematics [dict create cells $cells] $folder sizes/trim_osc.tcl} message]
-    list $code [expr {[bytes [file join $folder cs_stage.sch]] eq $before}]
-} -result {1 1}
+    set target [file join $scratch partial.tcl]
+    set code [catch {kuntrim::size::write_all [dict create cells $cells] $folder sizes/trim_osc.tcl $target \
+        "sizes\n"} message]
+    list $code [expr {[bytes [file join $folder cs_stage.sch]] eq $before}] [file exists $target]
+} -result {1 1 0}
 
 test size-9 {a sizes file without a cell, or not a dict, is refused} -body {
     set broken [file join $scratch broken.tcl]
@@ -435,39 +423,36 @@ test size-14 {the unit at the typical crossing is IREF over the PB fingers withi
 
 # every output is checked before the sizing runs
 
-test size-30 {a sizes file under a file is refused in seconds, naming -sizes, and no schematic changes} -body {
+test size-30 {a sizes file under a file is refused before the sweeps, naming -sizes, and no schematic changes} -body {
     set folder [schematics blocked cs_stage [list "name=MCP\nl=2.14u\nw=2u" "name=MCP\nl=2.14u\nw=2.5u"]]
     set before [contents $folder]
     write [file join $scratch blocker] "a file\n"
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch blocker sizes.tcl] -xschem $folder \
-        -runs [file join $scratch blocked_runs] $spec_path] code output seconds
-    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] \
-        [string match "*-sizes build/tests/size/blocker/sizes.tcl: build/tests/size/blocker is not a folder*" $output] \
-        [changed_files $before $folder] [file exists [file join $scratch blocked_runs]]
-} -result {1 fast 1 {} 0}
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch blocker sizes.tcl] -xschem $folder \
+        -runs [file join $scratch blocked_runs] $spec_path] code output
+    list $code [string trim $output] [changed_files $before $folder] [file exists [file join $scratch blocked_runs]]
+} -result {1 {kuntrim: -sizes build/tests/size/blocker/sizes.tcl: build/tests/size/blocker is not a folder} {} 0}
 
-test size-30a {a sizes path that is a folder is refused in seconds} -body {
+test size-30a {a sizes path that is a folder is refused before the sweeps} -body {
     file mkdir [file join $scratch sizes_folder]
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch sizes_folder] -xschem [schematics folder_sizes] \
-        -runs [file join $scratch folder_runs] $spec_path] code output seconds
-    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output]
-} -result {1 fast {kuntrim: -sizes build/tests/size/sizes_folder: not a file}}
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch sizes_folder] -xschem [schematics folder_sizes] \
+        -runs [file join $scratch folder_runs] $spec_path] code output
+    list $code [string trim $output]
+} -result {1 {kuntrim: -sizes build/tests/size/sizes_folder: not a file}}
 
-test size-30b {a runs folder under a file is refused in seconds} -body {
+test size-30b {a runs folder under a file is refused before the sweeps} -body {
     write [file join $scratch runs_blocker] "a file\n"
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch runs_blocked.tcl] -xschem [schematics runs_blocked] \
-        -runs [file join $scratch runs_blocker runs] $spec_path] code output seconds
-    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output] [file exists [file join $scratch runs_blocked.tcl]]
-} -result {1 fast {kuntrim: -runs build/tests/size/runs_blocker/runs: build/tests/size/runs_blocker is not a folder} 0}
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch runs_blocked.tcl] -xschem [schematics runs_blocked] \
+        -runs [file join $scratch runs_blocker runs] $spec_path] code output
+    list $code [string trim $output] [file exists [file join $scratch runs_blocked.tcl]]
+} -result {1 {kuntrim: -runs build/tests/size/runs_blocker/runs: build/tests/size/runs_blocker is not a folder} 0}
 
-test size-30c {a schematic folder that is a file, and a missing dac netlist, are refused in seconds} -body {
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch xschem_file.tcl] -xschem [file join $scratch blocker] \
-        -runs [file join $scratch xschem_runs] $spec_path] first_code first seconds_one
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch no_dac.tcl] -xschem [schematics no_dac] \
-        -dac [file join $scratch none.spice] -runs [file join $scratch no_dac_runs] $spec_path] second_code second seconds_two
-    list $first_code [string trim $first] $second_code [string trim $second] \
-        [expr {max($seconds_one, $seconds_two) < 30 ? "fast" : "$seconds_one s, $seconds_two s"}]
-} -result {1 {kuntrim: -xschem build/tests/size/blocker: not a folder} 1 {kuntrim: -dac build/tests/size/none.spice: no such file} fast}
+test size-30c {a schematic folder that is a file, and a missing dac netlist, are refused before the sweeps} -body {
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch xschem_file.tcl] -xschem [file join $scratch blocker] \
+        -runs [file join $scratch xschem_runs] $spec_path] first_code first
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch no_dac.tcl] -xschem [schematics no_dac] \
+        -dac [file join $scratch none.spice] -runs [file join $scratch no_dac_runs] $spec_path] second_code second
+    list $first_code [string trim $first] $second_code [string trim $second]
+} -result {1 {kuntrim: -xschem build/tests/size/blocker: not a folder} 1 {kuntrim: -dac build/tests/size/none.spice: no such file}}
 
 test size-30d {new files and folders pass the check of an output, and a path through a file or of the other kind does not} -body {
     write [file join $scratch plain] "a file\n"
@@ -549,12 +534,12 @@ test size-31c {a sizes file in a new folder is written, and the folder goes agai
 
 # the drawn ring's stages
 
-test size-32 {a specification of five stages against the drawn ring of three is refused in seconds} -body {
+test size-32 {a specification of five stages against the drawn ring of three is refused before the sweeps} -body {
     set path [spec_edited stages_five {^    stages     3$} "    stages     5"]
-    lassign [bounded 600 size -jobs 2 -lut $lut -sizes [file join $scratch stages_five_sizes.tcl] -xschem [schematics stages_five] \
-        -runs [file join $scratch stages_five_runs] $path] code output seconds
-    list $code [expr {$seconds < 30 ? "fast" : "$seconds s"}] [string trim $output]
-} -result {1 fast {kuntrim: spec: key design.stages: 5, but build/tests/size/stages_five/trim_osc.sch draws a ring of 3 stages}}
+    lassign [refusal size -jobs 2 -lut $lut -sizes [file join $scratch stages_five_sizes.tcl] -xschem [schematics stages_five] \
+        -runs [file join $scratch stages_five_runs] $path] code output
+    list $code [string trim $output]
+} -result {1 {kuntrim: spec: key design.stages: 5, but build/tests/size/stages_five/trim_osc.sch draws a ring of 3 stages}}
 
 test size-32a {the committed sizes file holds the stages of the drawn ring} -body {
     list [dict get $sizes stages] [kuntrim::size::ring_stages [file join $root xschem]] [dict get $spec design stages]

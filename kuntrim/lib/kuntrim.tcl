@@ -191,10 +191,7 @@ commands:
         lut::check $spec $lut
 
         # the drawn sizes are read and held to the dict before the long part
-        set path [sizes_path $spec [dict get $opts sizes]]
-        if {[dict get $opts sizes] ne "" && ![file exists $path]} {
-            error "no sizes file $path"
-        }
+        set path [drawn_path $spec [dict get $opts sizes]]
         set drawn ""
         if {[file exists $path]} {
             set sizes [size::load $path]
@@ -227,6 +224,15 @@ commands:
         return [file join $root sizes [dict get $spec name].tcl]
     }
 
+    # the sizes file that a prediction reads, which must exist where it is given
+    proc drawn_path {spec given} {
+        set path [sizes_path $spec $given]
+        if {$given ne "" && ![file exists $path]} {
+            error "no sizes file $path"
+        }
+        return $path
+    }
+
     proc design_options {} {
         return [list \
             [list sizes.arg "" "drawn sizes (default: sizes/NAME.tcl of the project, where kuntrim size wrote it)"] \
@@ -238,10 +244,7 @@ commands:
         if {[dict get $opts start]} {
             return [list $spec "starting design of the specification"]
         }
-        set path [sizes_path $spec [dict get $opts sizes]]
-        if {[dict get $opts sizes] ne "" && ![file exists $path]} {
-            error "no sizes file $path"
-        }
+        set path [drawn_path $spec [dict get $opts sizes]]
         lassign [size::design_for $spec $path] spec line
         return [list $spec [string map [list $path [shown $path]] $line]]
     }

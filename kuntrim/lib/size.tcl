@@ -637,23 +637,13 @@ proc kuntrim::size::format_sizes {sizes source} {
 
 # the sizes file and every schematic whose text changes, all or none
 proc kuntrim::size::write_all {sizes folder sizes_name path text} {
-    set files {}
-    foreach {schematic bytes names} [schematic_texts [dict get $sizes cells] $folder $sizes_name] {
-        lappend files $schematic $bytes
-    }
+    set files [schematic_texts [dict get $sizes cells] $folder $sizes_name]
     lappend files $path [encoding convertto utf-8 $text]
     return [commit $files]
 }
 
 proc kuntrim::size::temporary {path} {
     return $path.[pid].new
-}
-
-proc kuntrim::size::bytes {path} {
-    set channel [open $path rb]
-    set bytes [read $channel]
-    close $channel
-    return $bytes
 }
 
 # files as path and bytes, written all or none: each goes to a temporary file
@@ -665,7 +655,7 @@ proc kuntrim::size::commit {files} {
     set previous {}
     foreach {path bytes} $files {
         if {[file isfile $path]} {
-            set old [bytes $path]
+            set old [kuntrim::schematic::bytes $path]
             if {$old eq $bytes} {
                 continue
             }
@@ -801,17 +791,11 @@ proc kuntrim::size::refuse {shown key message} {
     return -code error -errorcode [list KUNTRIM SIZES $key] "sizes: $shown: key $key: $message"
 }
 
-# the keys of a dict as written, each refused when given twice; the text is
-# copied so that a dict already made of it does not hide the second one
+# the keys of a dict as written, refused where one is given twice
 proc kuntrim::size::given {shown value prefix} {
-    set text ""
-    append text $value
-    set seen {}
-    foreach {key -} $text {
-        if {$key in $seen} {
-            refuse $shown [join [concat $prefix [list $key]] .] "given twice"
-        }
-        lappend seen $key
+    lassign [kuntrim::spec::keys_written $value] seen twice
+    if {$twice ne ""} {
+        refuse $shown [join [concat $prefix [list $twice]] .] "given twice"
     }
     return $seen
 }
@@ -1009,32 +993,17 @@ proc kuntrim::size::check_schematics {cells folder sizes_name} {
     }
 }
 
-# each sized cell's schematic with its sizes written in, as path, text and
-# the instances that change; all are checked before any text is made
+# each sized cell's schematic with its sizes written in, as path and text;
+# all are checked before any text is made
 proc kuntrim::size::schematic_texts {cells folder sizes_name} {
     check_schematics $cells $folder $sizes_name
     set result {}
     dict for {cell devices} $cells {
         set path [file join $folder $cell.sch]
-        lassign [kuntrim::schematic::edit $path $devices $sizes_name $cell] - text names
-        lappend result $path $text $names
+        lassign [kuntrim::schematic::edit $path $devices $sizes_name $cell] - text
+        lappend result $path $text
     }
     return $result
-}
-
-# the schematics of every sized cell take their sizes, all or none
-proc kuntrim::size::write_schematics {sizes folder sizes_name} {
-    set files {}
-    set changed {}
-    foreach {path text names} [schematic_texts [dict get $sizes cells] $folder $sizes_name] {
-        lappend files $path $text
-        set cell [file rootname [file tail $path]]
-        foreach name $names {
-            lappend changed $cell.$name
-        }
-    }
-    commit $files
-    return $changed
 }
 
 proc kuntrim::size::report {result} {

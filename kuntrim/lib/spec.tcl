@@ -106,20 +106,29 @@ proc kuntrim::spec::decimal_form {value} {
     return [lmap item $value {decimal_form $item}]
 }
 
-# a key given twice, which a dict would take silently with its last value,
-# is refused; the text is copied so that the keys are read as written
-proc kuntrim::spec::unique {value path} {
+# the keys of a dict as written and the first one given twice, which a
+# dict would take silently with its last value; the text is copied so that
+# the keys are read as written
+proc kuntrim::spec::keys_written {value} {
     set text ""
     append text $value
     if {[catch {llength $text}]} {
-        return
+        return [list {} ""]
     }
     set seen {}
     foreach {key -} $text {
-        if {[dict exists $seen $key]} {
-            fail [join [concat $path [list $key]] .] "given twice"
+        if {$key in $seen} {
+            return [list $seen $key]
         }
-        dict set seen $key 1
+        lappend seen $key
+    }
+    return [list $seen ""]
+}
+
+proc kuntrim::spec::unique {value path} {
+    lassign [keys_written $value] - twice
+    if {$twice ne ""} {
+        fail [join [concat $path [list $twice]] .] "given twice"
     }
 }
 
@@ -241,14 +250,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
     }
 
     # the nominal supply is that of the typical corner
-    set typical ""
-    dict for {corner conditions} $corners {
-        if {[dict get $conditions process] eq "tt" && [decimal [dict get $conditions temp]] == 27} {
-            set typical $corner
-            break
-        }
-    }
-    if {$typical eq ""} {
+    if {[catch {typical [dict create corners [decimal_form $corners]]} typical]} {
         fail corners "holds no typical corner, tt at 27 C"
     }
     set vdd [decimal [dict get $corners $typical vdd]]
