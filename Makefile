@@ -11,14 +11,13 @@ SCHEMATICS := $(CELLS) bias_ref dac edge_restore tff trim_osc
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost sweep-cost divider-case jitter-floor test test-unit test-worst signoff clean
+.PHONY: all tools tools-tcl tools-netlist tools-layout tools-lut netlist layout lut spread spread-table size study reference-supply unit-mismatch dac-mismatch clock-fine block-cost sweep-cost sweep-table divider-case jitter-floor test test-unit test-worst signoff clean
 
-# a failed rule leaves no half-written target for the next make to take
 .DELETE_ON_ERROR:
 
 all: netlist layout
 
-# each target checks the tools it runs before anything runs
+# tool checks
 need = for tool in $(1); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "kuntrim needs $$tool, which is not on PATH" >&2; exit 1; }; \
 	done
@@ -51,9 +50,9 @@ tools:
 
 netlist: tools-netlist $(NETLISTS)
 
-# xschem exits without a netlist when HOME lacks .xschem, and runs that start together
-# need the undo buffer in memory. xschem exits 0 when it finds no symbol for an
-# instance, and writes IS MISSING in its place.
+# xschem writes no netlist when HOME lacks .xschem, and parallel runs need the
+# undo buffer in memory. It exits 0 for a missing symbol and writes IS MISSING
+# in its place.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym | tools-netlist
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -67,8 +66,8 @@ build/netlist/trim_osc.spice: $(foreach cell,bias_ref dac dac_unit cs_stage edge
 
 layout: tools-layout $(LAYOUTS)
 
-# the layout scripts read the sizes through kuntrim's loader. Magic exits 0
-# after an error in a script, so its errors are shown where no GDS was written.
+# Magic exits 0 after a script error, so its errors are shown when no GDS
+# was written.
 build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl kuntrim/lib/size.tcl \
   kuntrim/lib/spec.tcl | tools-layout
 	@mkdir -p build/mag build/gds
@@ -77,9 +76,7 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl sizes/trim_osc.tcl kuntrim/lib/s
 	@test -s $@ || { grep -h '^Error' build/mag/$*.magic.log >&2; \
 	  echo "magic wrote no $@; see build/mag/$*.magic.log" >&2; exit 1; }
 
-# device, rppd and unit mismatch tables of kuntrim. characterize writes the
-# manifest last and swaps the folder in whole, so a failed or interrupted run
-# leaves the old manifest and tables as they were.
+# lookup tables, swapped in whole
 KUNTRIM = tclsh kuntrim/kuntrim.tcl
 SPEC = spec/trim_osc.tcl
 LUT_SOURCES := $(SPEC) $(addprefix kuntrim/lib/,characterize.tcl folder.tcl ngspice.tcl spec.tcl)
@@ -95,80 +92,76 @@ build/lut/manifest: $(LUT_SOURCES) | tools-lut
 spread: lut
 	$(KUNTRIM) spread $(SPEC)
 
-# the committed table of doc/, held to a fresh one by tests/delay.test
+# committed table, checked by tests/delay.test
 spread-table: lut
 	$(KUNTRIM) spread -table doc/spread_table.rst $(SPEC)
 
-# sizes/trim_osc.tcl and the schematics' sizes, held to a fresh run by tests/size.test
+# checked by tests/size.test
 size: lut build/netlist/bias_ref.spice build/netlist/dac.spice
 	$(KUNTRIM) size $(if $(JOBS),-jobs $(JOBS)) $(SPEC)
 
-# the three references of doc/reference_study.rst
+# reference study
 study: build/netlist/cs_stage.spice build/netlist/bias_ref.spice
-	tclsh benches/study/run.tcl
+	tclsh scripts/study/run.tcl
 
-# the reference bench at 1.08 V and 1.32 V, outside signoff (doc/reference.rst)
+# reference at 1.08 and 1.32 V
 reference-supply: lut build/netlist/bias_ref.spice build/netlist/dac.spice
-	tclsh benches/reference_supply.tcl
+	tclsh scripts/reference_supply.tcl
 
-# a variable of a goal on the command line must be one word, which is checked
-# before any prerequisite runs
+# one-word goal variables, checked first
 one_word = $(if $(filter $(1),$(MAKECMDGOALS)),$(if $(filter-out 1,$(words $($(2)))),\
   $(error $(2) $(3), not '$($(2))')))
 
-# the kit's .spiceinit beside the deck, on one thread, in a folder of its own.
-# The bench empties the folder only where an earlier unit-mismatch run made it,
-# and holds its lock until the log is read.
+# unit mismatch in a locked folder
 MISMATCH_DIR ?= build/unit_mismatch
 $(call one_word,unit-mismatch,MISMATCH_DIR,must name one folder without spaces)
 
 unit-mismatch: tools-lut build/netlist/dac_unit.spice
-	@tclsh benches/unit_mismatch.tcl $(MISMATCH_DIR)
+	@tclsh scripts/unit_mismatch.tcl $(MISMATCH_DIR)
 
-# the startup bench at tt_27 with 4 ns and 0.1 ns steps, about ten minutes of
-# one core. It writes tests/cases/clock/fine_tt_27.txt, which tests/clock_fine.test
-# holds a 4 ns run to.
+# for tests/clock_fine.test, ten minutes
 clock-fine: netlist
-	tclsh benches/clock_fine.tcl
+	tclsh scripts/clock_fine.tcl
 
-# cpu seconds of the startup deck per ring period, pinned to core CORE when it is set
+# cpu cost, pinned to CORE
 CORE ?=
 
 block-cost: netlist
-	$(if $(CORE),taskset -c $(CORE)) tclsh benches/block_cost.tcl
+	$(if $(CORE),taskset -c $(CORE)) tclsh scripts/block_cost.tcl
 
-# cpu seconds of the sweep bench's DC sweep and of a ring period of its
-# transients at codes 0 and 127, at tt_27
+# sweep bench cost at tt_27
 sweep-cost: tools-lut netlist lut
-	$(if $(CORE),taskset -c $(CORE)) tclsh benches/sweep_cost.tcl
+	$(if $(CORE),taskset -c $(CORE)) tclsh scripts/sweep_cost.tcl
 
-# the startup deck at tt_27 with trtol=2 and with trtol=7, under which the
-# divider ran inverted; writes the runs of tests/cases/clock/divider_*
+# tests/cases/clock/divider_* at trtol=2 and 7
 divider-case: tools-lut netlist
-	tclsh benches/divider_case.tcl
+	tclsh scripts/divider_case.tcl
 
-# the jitter bench's transient at tt_27 with its noise at zero, about three
-# minutes of one core
+# jitter without noise, about three minutes
 jitter-floor: tools-lut netlist lut
-	tclsh benches/jitter_floor.tcl
+	tclsh scripts/jitter_floor.tcl
 
-# bias_ref and the DAC at tt_27, seeded from the specification (doc/dac_mismatch.rst)
+# from the last signoff's sweep runs
+sweep-table: tools-tcl
+	tclsh scripts/sweep_table.tcl
+
+# DAC Monte Carlo at tt_27
 DAC_MISMATCH_DIR ?= build/dac_mismatch
 DAC_SAMPLES ?= 200
 $(call one_word,dac-mismatch,DAC_MISMATCH_DIR,must name one folder without spaces)
 $(call one_word,dac-mismatch,DAC_SAMPLES,must be an integer of at least 2)
 
 dac-mismatch: tools-lut build/netlist/bias_ref.spice build/netlist/dac.spice
-	tclsh benches/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)
+	tclsh scripts/dac_mismatch.tcl $(DAC_MISMATCH_DIR) $(DAC_SAMPLES)
 
 test: test-unit signoff
 
-# CI keeps the wall time of each step (doc/ci.rst)
+# wall time for CI
 test-unit: tools lut netlist
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
-# the tests of worst alone, which the worst_swap fault runs
+# run by the worst_swap fault
 test-worst: tools-tcl
 	@start=$$(date +%s); tclsh tests/all.tcl -file worst.test; status=$$?; \
 	  echo "tests of worst: $$(( $$(date +%s) - start )) s of wall time"; exit $$status

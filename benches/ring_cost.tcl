@@ -1,4 +1,3 @@
-# prints the transient's cpu seconds per ring period from an ngspice log of benches/ring.sp
 proc ring_cost {log} {
     set seconds ""
     set periods ""

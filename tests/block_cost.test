@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches block_cost.tcl]
+source [file join $root scripts block_cost.tcl]
 
 set cases [file join $root tests cases]
 set small [viewFile small_block.spice $cases]
@@ -41,15 +41,15 @@ test count-6 {a subcircuit without .ends is refused} -body {
 set log [viewFile ring_run.txt $cases]
 
 test time-1 {the transient analysis time of a log} {
-    block_cost::transient_seconds $log
+    kuntrim::ngspice::seconds $log "Transient analysis time"
 } 1.45046
 
 test time-2 {a log without the time line is refused} -body {
-    block_cost::transient_seconds [regsub -line {^Transient analysis time.*$} $log {}]
+    kuntrim::ngspice::seconds [regsub -line {^Transient analysis time.*$} $log {}] "Transient analysis time"
 } -returnCodes error -result {the log lacks the transient analysis time}
 
 test time-3 {a garbled time is refused} -body {
-    block_cost::transient_seconds [regsub -line {^(Transient analysis time = )\S+} $log {\11.4x}]
+    kuntrim::ngspice::seconds [regsub -line {^(Transient analysis time = )\S+} $log {\11.4x}] "Transient analysis time"
 } -returnCodes error -result {unreadable transient analysis time '1.4x'}
 
 # ring periods from transient data, a ring that toggles every 100 ns from 1 us

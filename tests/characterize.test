@@ -6,7 +6,7 @@ set cases [file join $root tests cases]
 set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
 set out [file join $root build tests characterize]
 lappend auto_path [file join $root kuntrim lib]
-source [file join $root benches seed_rule.tcl]
+source [file join $root scripts seed_rule.tcl]
 
 # a coarse run of the committed small specification, with the shell's PDK
 # pointing at another kit, on two workers
@@ -118,12 +118,12 @@ test characterize-10 {a deck that ngspice refuses fails the run} -body {
 
 test characterize-11 {the log's figures are read, and a missing one fails} -body {
     package require kuntrim
-    kuntrim::ngspice::figures "r1 = 2.9e5\nr2 = abc\n" {r1 r2}
-} -returnCodes error -result {unreadable r2 'abc'}
+    kuntrim::ngspice::read_log "r1 = 2.9e5\nr2 = abc\n" {r1 r2}
+} -returnCodes error -result {the log gives r2 as 'abc', not a number}
 
 test characterize-12 {a figure the log lacks fails} -body {
     package require kuntrim
-    kuntrim::ngspice::figures "r1 = 2.9e5\n" {r1 r3}
+    kuntrim::ngspice::read_log "r1 = 2.9e5\n" {r1 r3}
 } -returnCodes error -result {the log lacks r3}
 
 # the table folder's marker, which no other kind of run may empty

@@ -14,13 +14,7 @@ file mkdir $scratch
 set vdd 1.2
 set period [expr {1e-6 / 1.5}]
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # a square wave: low before its first edge, toggling at each edge, and at
 # vdd/2 on a sample taken at an edge
@@ -107,31 +101,31 @@ proc near {value expected tolerance} {
 }
 
 proc figure {text name} {
-    dict get [kuntrim::clock::figures $text $::vdd] $name
+    dict get [kuntrim::transient::startup_figures $text $::vdd] $name
 }
 
 # crossings and averages
 
 test crossings-1 {rises and falls at vdd/2, interpolated between samples} {
-    kuntrim::clock::crossings {0 1 2 3 4} {0 1 0 0.2 1} 0.5
+    kuntrim::wave::crossings {0 1 2 3 4} {0 1 0 0.2 1} 0.5
 } {{0.5 rise} {1.5 fall} {3.375 rise}}
 
 test crossings-2 {a sample exactly at the level counts once} {
-    kuntrim::clock::crossings {0 1 2 3 4} {0 0.5 1 0.5 0} 0.5
+    kuntrim::wave::crossings {0 1 2 3 4} {0 0.5 1 0.5 0} 0.5
 } {{1.0 rise} {3.0 fall}}
 
 test mean-1 {the mean of a ramp over part of the data, ends interpolated} {
-    format %.6f [kuntrim::clock::mean {0 1 2 3} {0 2 4 6} 0.5 2.5]
+    format %.6f [kuntrim::wave::mean {0 1 2 3} {0 2 4 6} 0.5 2.5]
 } 3.000000
 
 test mean-2 {a span outside the data is refused} -body {
-    kuntrim::clock::mean {0 1 2} {1 1 1} 1 3
+    kuntrim::wave::mean {0 1 2} {1 1 1} 1 3
 } -returnCodes error -result {the data from 0 to 2 s does not hold 1 to 3 s}
 
 # figures of a clean run
 
 test figures-1 {a 1.5 MHz clock at 50 % with the ring at twice its rate} -body {
-    set figures [kuntrim::clock::figures [nominal] $vdd]
+    set figures [kuntrim::transient::startup_figures [nominal] $vdd]
     list [near [dict get $figures f_mhz] 1.5 1e-9] [near [dict get $figures ring_mhz] 3.0 1e-6] \
         [near [dict get $figures duty_pct] 50 1e-6] [near [dict get $figures idd_ua] 9.0 1e-9] \
         [near [dict get $figures idd_off_ua] 0.008 1e-9] [dict get $figures clk_off_v] \
@@ -166,11 +160,11 @@ test duty-3 {of 47 % and 52 % the bench reports 47 %} -body {
 } -result 47.0000
 
 test duty-4 {a period with two falls is refused} -body {
-    kuntrim::clock::duties {0 1 2} {0.5 1.2 1.5}
+    kuntrim::wave::duties {0 1 2} {0.5 1.2 1.5}
 } -returnCodes error -result {CLK falls 2 times in the period from 1 to 2 s}
 
 test duty-5 {a period with no fall is refused} -body {
-    kuntrim::clock::duties {0 1 2} {0.5}
+    kuntrim::wave::duties {0 1 2} {0.5}
 } -returnCodes error -result {CLK falls 0 times in the period from 1 to 2 s}
 
 # the agreement of the two periods
@@ -190,7 +184,7 @@ test agree-1 {two periods 0.19 % apart pass} -body {
 } -result 0.190
 
 test agree-2 {two periods 0.21 % apart fail the run} -body {
-    kuntrim::clock::figures [stretched 0.21] $vdd
+    kuntrim::transient::startup_figures [stretched 0.21] $vdd
 } -returnCodes error -result {the two measured periods differ by 0.21 %, more than 0.2 %}
 
 # the ring against the divider
@@ -200,17 +194,17 @@ test ring-1 {a ring 0.09 % off twice CLK passes} -body {
 } -result 0.090
 
 test ring-2 {a ring 0.11 % off twice CLK fails the run} -body {
-    kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 [expr {2 * 1.0011}]]] $vdd
+    kuntrim::transient::startup_figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 [expr {2 * 1.0011}]]] $vdd
 } -returnCodes error -result {the ring runs at 2.0022 times CLK, not twice within 0.1 %}
 
 test ring-3 {a divider that counts to three fails the run} -body {
-    kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 3]] $vdd
+    kuntrim::transient::startup_figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 3]] $vdd
 } -returnCodes error -result {the ring runs at 3 times CLK, not twice within 0.1 %}
 
 # the off state and the first period
 
 test off-1 {a CLK high and a CLKB low while EN is low show in their figures} -body {
-    set figures [kuntrim::clock::figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 2] clk_initial 1] $vdd]
+    set figures [kuntrim::transient::startup_figures [waves [clock_edges 5e-6 50] [ring_edges 5e-6 2] clk_initial 1] $vdd]
     list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
 } -result {1.2 0.0}
 
@@ -232,13 +226,13 @@ proc off_moved {text clk clkb} {
 }
 
 test off-2 {the highest CLK and the lowest CLKB while EN is low, in both orders} -body {
-    set one [kuntrim::clock::figures [off_moved [nominal] {50 0.08 150 0.03} {60 1.15 160 1.19}] $vdd]
-    set two [kuntrim::clock::figures [off_moved [nominal] {50 0.03 150 0.08} {60 1.19 160 1.15}] $vdd]
+    set one [kuntrim::transient::startup_figures [off_moved [nominal] {50 0.08 150 0.03} {60 1.15 160 1.19}] $vdd]
+    set two [kuntrim::transient::startup_figures [off_moved [nominal] {50 0.03 150 0.08} {60 1.19 160 1.15}] $vdd]
     list [dict get $one clk_off_v] [dict get $one clkb_off_v] [dict get $two clk_off_v] [dict get $two clkb_off_v]
 } -result {0.08 1.15 0.08 1.15}
 
 test off-3 {the sample before EN rises is in the off state, the one at its rise is not} -body {
-    set figures [kuntrim::clock::figures [off_moved [nominal] {199 0.05 200 0.3} {199 1.17 200 0.9}] $vdd]
+    set figures [kuntrim::transient::startup_figures [off_moved [nominal] {199 0.05 200 0.3} {199 1.17 200 0.9}] $vdd]
     list [dict get $figures clk_off_v] [dict get $figures clkb_off_v]
 } -result {0.05 1.17}
 
@@ -254,7 +248,7 @@ test first-1 {a short first low phase sets the figure} -body {
 
 test first-2 {a CLK already high at EN counts its first high phase from EN} -body {
     set edges [concat 2.1e-6 [clock_edges 2.2e-6 50]]
-    set figures [kuntrim::clock::figures [waves $edges [concat 2.05e-6 2.15e-6 [ring_edges 2.2e-6 2]]] $vdd]
+    set figures [kuntrim::transient::startup_figures [waves $edges [concat 2.05e-6 2.15e-6 [ring_edges 2.2e-6 2]]] $vdd]
     list [format %.2f [dict get $figures first_edge_us]] [format %.2f [dict get $figures first_phase_pct]]
 } -result {0.10 15.00}
 
@@ -265,21 +259,21 @@ test refuse-1 {data without the supply column is refused} -body {
     foreach line [split [string trim [nominal]] \n] {
         lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 5]]
     }
-    kuntrim::clock::figures [join $lines \n] $vdd
+    kuntrim::transient::startup_figures [join $lines \n] $vdd
 } -returnCodes error -result {line 1 of the transient data has 6 fields, not 8}
 
 test refuse-2 {a garbled number is refused} -body {
     set text [nominal]
     set text [regsub {\n( \S+ )0\.000000} $text "\n\\10.0x0000"]
-    kuntrim::clock::figures $text $vdd
+    kuntrim::transient::startup_figures $text $vdd
 } -returnCodes error -match glob -result {line 2 of the transient data holds '0.0x0000', not a number}
 
 test refuse-3 {empty data is refused} -body {
-    kuntrim::clock::figures "" $vdd
+    kuntrim::transient::startup_figures "" $vdd
 } -returnCodes error -result {the transient data holds 0 points}
 
 test refuse-4 {a run that stops after four rising edges of CLK is refused} -body {
-    kuntrim::clock::figures [nominal stop 8e-6] $vdd
+    kuntrim::transient::startup_figures [nominal stop 8e-6] $vdd
 } -returnCodes error -result {CLK rises 4 times after EN rises, fewer than 5}
 
 test refuse-5 {a run with five rising edges of CLK is measured} -body {
@@ -287,7 +281,7 @@ test refuse-5 {a run with five rising edges of CLK is measured} -body {
 } -result 1.5000
 
 test refuse-6 {a supply that delivers no current is refused} -body {
-    kuntrim::clock::figures [nominal idd -1e-6] $vdd
+    kuntrim::transient::startup_figures [nominal idd -1e-6] $vdd
 } -returnCodes error -result {the supply current -1e-06 A is not positive}
 
 test refuse-7 {data that starts after EN rises is refused} -body {
@@ -297,7 +291,7 @@ test refuse-7 {data that starts after EN rises is refused} -body {
             lappend lines $line
         }
     }
-    kuntrim::clock::figures [join $lines \n] $vdd
+    kuntrim::transient::startup_figures [join $lines \n] $vdd
 } -returnCodes error -match glob -result {the data holds 0 samples before EN rises}
 
 # start-up: the first period from which every later one stays within 1 %
@@ -316,30 +310,30 @@ proc startup_rises {errors settled} {
 
 test startup-1 {a period 1.01 % long has not started, the next at 0.99 % has} -body {
     set rises [startup_rises {5 1.01 0.99 0.5} 3]
-    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 2]}
+    expr {[kuntrim::wave::startup $rises $period] == [lindex $rises 2]}
 } -result 1
 
 test startup-2 {a period 1.01 % short has not started either} -body {
     set rises [startup_rises {-5 -1.01 -0.99 -0.5} 3]
-    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 2]}
+    expr {[kuntrim::wave::startup $rises $period] == [lindex $rises 2]}
 } -result 1
 
 test startup-3 {a period that leaves the band again moves the start after it} -body {
     set rises [startup_rises {5 0.9 1.2 0.5} 3]
-    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 3]}
+    expr {[kuntrim::wave::startup $rises $period] == [lindex $rises 3]}
 } -result 1
 
 test startup-4 {a clock within 1 % only in the measured two periods is refused} -body {
-    kuntrim::clock::startup [startup_rises {5 4 3 2} 2] $period
+    kuntrim::wave::startup [startup_rises {5 4 3 2} 2] $period
 } -returnCodes error -result {CLK's periods come within 1 % of the settled one only in the measured two}
 
 test startup-5 {a clock within 1 % one period before the measured two has started} -body {
     set rises [startup_rises {5 4 3 2} 3]
-    expr {[kuntrim::clock::startup $rises $period] == [lindex $rises 4]}
+    expr {[kuntrim::wave::startup $rises $period] == [lindex $rises 4]}
 } -result 1
 
 test startup-6 {three rises are too few} -body {
-    kuntrim::clock::startup [startup_rises {} 2] $period
+    kuntrim::wave::startup [startup_rises {} 2] $period
 } -returnCodes error -result {CLK rises 3 times after EN rises, too few for its start-up}
 
 test startup-7 {a clock settled from its first rise starts there, 3 us after EN} -body {
@@ -351,19 +345,19 @@ test startup-7 {a clock settled from its first rise starts there, 3 us after EN}
 test order-1 {a CLK edge that follows two rising edges of RCK is refused} -body {
     set clk {{1.0 rise} {2.0 fall} {3.0 rise}}
     set rck {{0.9 rise} {1.4 fall} {1.6 rise} {1.7 fall} {1.9 rise} {2.5 fall} {2.9 rise}}
-    kuntrim::clock::edge_order $clk $rck 0.5
+    kuntrim::wave::edge_order $clk $rck 0.5
 } -returnCodes error -result {CLK's fall at 2 s follows 2 rising edges of RCK since 1 s, not one}
 
 test order-2 {a first CLK edge before any rising edge of RCK is refused} -body {
     set clk {{1.0 rise} {2.0 fall}}
     set rck {{1.0 fall} {1.5 rise} {1.8 fall}}
-    kuntrim::clock::edge_order $clk $rck 0.5
+    kuntrim::wave::edge_order $clk $rck 0.5
 } -returnCodes error -result {CLK's rise at 1 s follows 0 rising edges of RCK since 0.5 s, not one}
 
 test order-3 {each CLK edge after one rising edge of RCK passes, edges before start are left out} -body {
     set clk {{0.2 rise} {1.0 rise} {2.0 fall} {3.0 rise}}
     set rck {{0.1 rise} {0.9 rise} {1.4 fall} {1.9 rise} {2.5 fall} {2.9 rise}}
-    kuntrim::clock::edge_order $clk $rck 0.5
+    kuntrim::wave::edge_order $clk $rck 0.5
 } -result {}
 
 # Runs of the startup deck at tt_27 written by make divider-case, thinned
@@ -375,11 +369,11 @@ proc divider_run {name} {
 }
 
 test divider-1 {the run at trtol=7 fails: CLK rises before the ring first rises} -body {
-    kuntrim::clock::figures [divider_run divider_trtol7_tt_27] $vdd
+    kuntrim::transient::startup_figures [divider_run divider_trtol7_tt_27] $vdd
 } -returnCodes error -result {CLK's rise at 4.86353e-06 s follows 0 rising edges of RCK since 2e-06 s, not one}
 
 test divider-2 {the run at trtol=2 passes, with CLK near 1.53 MHz and the ring at twice its rate} -body {
-    set figures [kuntrim::clock::figures [divider_run divider_trtol2_tt_27] $vdd]
+    set figures [kuntrim::transient::startup_figures [divider_run divider_trtol2_tt_27] $vdd]
     list [near [dict get $figures f_mhz] 1.535 0.01] [near [dict get $figures ring_error_pct] 0 0.1]
 } -result {1 1}
 
@@ -388,7 +382,7 @@ test divider-2 {the run at trtol=2 passes, with CLK near 1.53 MHz and the ring a
 # mean of 0.6516407 us, and the period from 11.920499 us to 12.577938 us
 # 0.890 % longer, with every later one closer still. EN rose at 2 us.
 test divider-4 {the start-up of the run at trtol=2 is the one read off its crossings} -body {
-    format %.4f [dict get [kuntrim::clock::figures [divider_run divider_trtol2_tt_27] $vdd] startup_us]
+    format %.4f [dict get [kuntrim::transient::startup_figures [divider_run divider_trtol2_tt_27] $vdd] startup_us]
 } -result 9.9205
 
 test divider-3 {the two runs differ in their trtol alone} -body {
@@ -412,8 +406,8 @@ test time-1 {a time point written twice is read, and the figures stay those of t
     set lines [split [string trim $text] \n]
     set index [lsearch -regexp $lines {^ 1\.000000000000000e-05 }]
     set doubled [join [linsert $lines $index [lindex $lines $index]] \n]
-    set once [kuntrim::clock::figures $text $vdd]
-    set twice [kuntrim::clock::figures $doubled $vdd]
+    set once [kuntrim::transient::startup_figures $text $vdd]
+    set twice [kuntrim::transient::startup_figures $doubled $vdd]
     list [expr {[llength $lines] + 1 == [llength [split $doubled \n]]}] [expr {$once eq $twice}]
 } -result {1 1}
 
@@ -422,11 +416,11 @@ test time-2 {a time that goes back is refused} -body {
     set index [lsearch -regexp $lines {^ 1\.000000000000000e-05 }]
     lset lines $index [string map {1.000000000000000e-05 0.999999999999999e-05} [lindex $lines $index]]
     set lines [linsert $lines $index+2 [lindex $lines $index]]
-    kuntrim::clock::figures [join $lines \n] $vdd
+    kuntrim::transient::startup_figures [join $lines \n] $vdd
 } -returnCodes error -match glob -result {line * of the transient data goes back in time}
 
 test time-3 {the mean over two equal time points is the mean without them} -body {
-    format %.6f [kuntrim::clock::mean {0 1 1 2 3} {0 2 2 4 6} 0.5 2.5]
+    format %.6f [kuntrim::wave::mean {0 1 1 2 3} {0 2 2 4 6} 0.5 2.5]
 } -result 3.000000
 
 # the deck and the bench under signoff
@@ -434,7 +428,7 @@ test time-3 {the mean over two equal time points is the mean without them} -body
 set sizes [kuntrim::size::load [file join $root sizes trim_osc.tcl]]
 
 test deck-1 {the deck sets the typical code, loads CLK and CLKB with 20 fF and starts with EN low} -body {
-    set deck [kuntrim::clock::deck header.spice {trim_osc.spice} 44 tran.dat]
+    set deck [kuntrim::transient::startup_deck header.spice {trim_osc.spice} 44 tran.dat]
     list [regexp -all -line {^vtrim[0-9] trim[0-9] 0 \{vdd\}$} $deck] \
         [regexp -line {^vtrim5 trim5 0 \{vdd\}$} $deck] [regexp -line {^vtrim6 trim6 0 0$} $deck] \
         [regexp -line {^cclk clk 0 20f$} $deck] [regexp -line {^cclkb clkb 0 20f$} $deck] \
@@ -443,7 +437,7 @@ test deck-1 {the deck sets the typical code, loads CLK and CLKB with 20 fF and s
 } -result {3 1 1 1 1 1 1 1}
 
 test deck-2 {a code outside 0..127 is refused} -body {
-    kuntrim::clock::deck header.spice {trim_osc.spice} 128 tran.dat
+    kuntrim::transient::startup_deck header.spice {trim_osc.spice} 128 tran.dat
 } -returnCodes error -result {code '128' is not in 0..127}
 
 test bench-1 {the bench outside signoff fails} -body {
@@ -477,7 +471,7 @@ test bench-2 {a run whose netlist lacks trim_osc fails the bench and writes no .
 test predict-1 {the prediction reads the drawn sizes: a larger base leg raises it} -body {
     set spec [kuntrim::spec::load [file join $root spec trim_osc.tcl]]
     set lut [file join $root build lut]
-    set drawn [kuntrim::clock::predicted $spec $lut $sizes tt_27 typ]
+    set drawn [kuntrim::startup::predicted $spec $lut $sizes tt_27 typ]
     set wider $sizes
     dict set wider base_units [expr {[dict get $sizes base_units] + 8}]
 
@@ -488,7 +482,7 @@ test predict-1 {the prediction reads the drawn sizes: a larger base leg raises i
     dict set dac "MBASE\[[expr {$high + 1}]:0\]" [dict get $dac $name]
     dict unset dac $name
     dict set wider cells dac $dac
-    set raised [kuntrim::clock::predicted $spec $lut $wider tt_27 typ]
+    set raised [kuntrim::startup::predicted $spec $lut $wider tt_27 typ]
     expr {$raised > $drawn * 1.03}
 } -result 1
 
@@ -496,7 +490,7 @@ test predict-1 {the prediction reads the drawn sizes: a larger base leg raises i
 
 proc run_figures {} {
     set text [viewFile tt_27_run.txt $::cases]
-    kuntrim::reference::read_log $text [kuntrim::clock::figure_names]
+    kuntrim::ngspice::read_log $text [kuntrim::startup::figure_names]
 }
 
 # Read off tt_27_period.txt, each crossing of 0.6 V interpolated between its
@@ -508,8 +502,8 @@ set read_duty 49.99444
 
 test period-1 {the crossings of one period at tt_27 are the ones read off its samples} -body {
     set lines [lsearch -all -inline -not -regexp [split [viewFile tt_27_period.txt $cases] \n] {^#}]
-    lassign [kuntrim::reference::read_data [join $lines \n] $kuntrim::clock::signals] times columns
-    set found [kuntrim::clock::crossings $times [dict get $columns clk] [expr {$vdd / 2.0}]]
+    lassign [kuntrim::ngspice::read_data [join $lines \n] $kuntrim::transient::startup_signals] times columns
+    set found [kuntrim::wave::crossings $times [dict get $columns clk] [expr {$vdd / 2.0}]]
     set result {}
     foreach crossing $found expected $read_crossings {
         lappend result [lindex $crossing 1] [near [lindex $crossing 0] $expected 1e-15]
@@ -529,7 +523,7 @@ test period-2 {the bench's duty cycle at tt_27 is the one read off its samples w
 # flip-flop are left out, so the transient's supply current must exceed the
 # sum, by less than a quarter.
 test branches-1 {the bench's supply current at tt_27 against the branch currents of one operating point} -body {
-    set op [kuntrim::reference::read_log [viewFile op_run.txt [file join $root tests cases reference]] \
+    set op [kuntrim::ngspice::read_log [viewFile op_run.txt [file join $root tests cases reference]] \
         [kuntrim::reference::op_names]]
     set run [run_figures]
     set code [dict get $sizes typical_code]

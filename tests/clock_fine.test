@@ -12,11 +12,7 @@ set scratch [file join $root build tests clock_fine]
 file delete -force $scratch
 file mkdir $scratch
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    kuntrim::reference::write_file $path $text
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc typical_code {} {
     dict get [kuntrim::size::load [file join $::root sizes trim_osc.tcl]] typical_code
@@ -25,16 +21,16 @@ proc typical_code {} {
 # what a 4 ns run at tt_27 is made from, to hold to the reference
 proc conditions {} {
     dict create \
-        netlist_sha256 [kuntrim::fine::netlist_hash $::netlist] \
+        netlist_sha256 [kuntrim::ngspice::netlist_hash $::netlist] \
         corner tt_27 \
         code [typical_code] \
-        bench_step_s $kuntrim::clock::step \
-        option [kuntrim::fine::option_line [kuntrim::fine::signoff_header]]
+        bench_step_s $kuntrim::transient::step \
+        option [kuntrim::header::option_line [kuntrim::header::recorded]]
 }
 
 # a reference of 1.5 MHz for the reader and the comparison
 set sample_hash [string repeat 0123456789abcdef 4]
-set sample "$kuntrim::fine::banner
+set sample "$kuntrim::clock_fine::banner
 corner tt_27
 code 44
 step_s 1e-10
@@ -53,7 +49,7 @@ set sample_conditions [dict create netlist_sha256 $sample_hash corner tt_27 code
     option {.option seed=1 method=gear chgtol=1e-16 trtol=2}]
 
 proc sample {args} {
-    kuntrim::fine::read_reference [write sample.txt [string map $args $::sample]]
+    kuntrim::clock_fine::read_reference [write sample.txt [string map $args $::sample]]
 }
 
 # the header
@@ -62,12 +58,12 @@ test header-1 {the header carries the options of signoff/trim_osc.toml after the
     if {![regexp {\[spice\]\s*\noptions = "([^"]+)"} [viewFile trim_osc.toml [file dirname $toml]] -> options]} {
         error "signoff/trim_osc.toml gives no options in \[spice\]"
     }
-    set header [kuntrim::fine::signoff_header]
-    expr {[kuntrim::fine::option_line $header] eq ".option seed=1 $options"}
+    set header [kuntrim::header::recorded]
+    expr {[kuntrim::header::option_line $header] eq ".option seed=1 $options"}
 } -result 1
 
 test header-2 {the header loads the kit from PDK_ROOT} -body {
-    set header [kuntrim::fine::signoff_header]
+    set header [kuntrim::header::recorded]
     set paths [regexp -all -inline -line {^\.(?:lib|include) (\S+)} $header]
     set outside 0
     foreach {- path} $paths {
@@ -81,11 +77,11 @@ test header-2 {the header loads the kit from PDK_ROOT} -body {
 test header-3 {other options in the signoff file give another .option line} -body {
     set path [write other.toml "\[library\]\noptions = \"x=1\"\n\n\[spice\]\noptions = \"method=trap\"\n\n\[\[bench\]\]\n"]
     set text [viewFile reference_header_tt_27.spice [file join $root tests fixtures]]
-    kuntrim::fine::option_line [kuntrim::fine::header $text [kuntrim::fine::spice_options $path]]
+    kuntrim::header::option_line [kuntrim::header::with_options $text [kuntrim::header::spice_options $path]]
 } -result {.option seed=1 method=trap}
 
 test header-4 {a signoff file without spice options is refused} -body {
-    kuntrim::fine::spice_options [write none.toml "\[library\]\noptions = \"method=gear\"\n"]
+    kuntrim::header::spice_options [write none.toml "\[library\]\noptions = \"method=gear\"\n"]
 } -returnCodes error -result {none.toml gives 0 options in [spice], not one}
 
 # the reference's reader
@@ -113,11 +109,11 @@ test read-5 {a short hash is refused} -body {
 } -returnCodes error -match glob -result {sample.txt: line 7 gives netlist_sha256 as *}
 
 test read-6 {a reference without the line of make clock-fine is refused} -body {
-    sample $kuntrim::fine::banner "# a reference written without make"
+    sample $kuntrim::clock_fine::banner "# a reference written without make"
 } -returnCodes error -result {sample.txt: line 1 is not the line of make clock-fine}
 
 test read-7 {a missing reference is refused} -body {
-    kuntrim::fine::read_reference [file join $scratch no_such.txt]
+    kuntrim::clock_fine::read_reference [file join $scratch no_such.txt]
 } -returnCodes error -match glob -result {no reference */no_such.txt; make clock-fine writes it}
 
 test read-8 {an infinite figure is refused} -body {
@@ -127,61 +123,61 @@ test read-8 {an infinite figure is refused} -body {
 # the comparison
 
 test compare-1 {a run 0.19 % above the reference passes} -body {
-    format %.4f [kuntrim::fine::compare [sample] $sample_conditions [expr {1.5 * 1.0019}]]
+    format %.4f [kuntrim::clock_fine::compare [sample] $sample_conditions [expr {1.5 * 1.0019}]]
 } -result 0.1900
 
 test compare-2 {a run 0.19 % below the reference passes} -body {
-    format %.4f [kuntrim::fine::compare [sample] $sample_conditions [expr {1.5 * 0.9981}]]
+    format %.4f [kuntrim::clock_fine::compare [sample] $sample_conditions [expr {1.5 * 0.9981}]]
 } -result -0.1900
 
 test compare-3 {a run 0.21 % above the reference fails} -body {
-    kuntrim::fine::compare [sample] $sample_conditions [expr {1.5 * 1.0021}]
+    kuntrim::clock_fine::compare [sample] $sample_conditions [expr {1.5 * 1.0021}]
 } -returnCodes error -result {CLK at 1.50315 MHz is 0.21 % off the reference's 1.5 MHz, more than 0.2 %}
 
 test compare-4 {a run 0.21 % below the reference fails} -body {
-    kuntrim::fine::compare [sample] $sample_conditions [expr {1.5 * 0.9979}]
+    kuntrim::clock_fine::compare [sample] $sample_conditions [expr {1.5 * 0.9979}]
 } -returnCodes error -result {CLK at 1.49685 MHz is -0.21 % off the reference's 1.5 MHz, more than 0.2 %}
 
 test compare-5 {a reference of another netlist fails and names make clock-fine} -body {
     set other [string map {0123 4567} $sample_hash]
-    kuntrim::fine::compare [sample $sample_hash $other] $sample_conditions 1.5
+    kuntrim::clock_fine::compare [sample $sample_hash $other] $sample_conditions 1.5
 } -returnCodes error -match glob -result {the run's netlist_sha256 '0123*' is not the reference's '4567*'; make clock-fine writes the reference again}
 
 test compare-6 {a reference of another code fails} -body {
-    kuntrim::fine::compare [sample "code 44" "code 45"] $sample_conditions 1.5
+    kuntrim::clock_fine::compare [sample "code 44" "code 45"] $sample_conditions 1.5
 } -returnCodes error -result {the run's code '44' is not the reference's '45'; make clock-fine writes the reference again}
 
 test compare-7 {a reference made with other options fails} -body {
-    kuntrim::fine::compare [sample " trtol=2" ""] $sample_conditions 1.5
+    kuntrim::clock_fine::compare [sample " trtol=2" ""] $sample_conditions 1.5
 } -returnCodes error -match glob -result {the run's option * is not the reference's *; make clock-fine writes the reference again}
 
 test hash-1 {the hash leaves out xschem's path comments and nothing else} -body {
     set text "** sch_path: /a/x.sch\n.subckt x a b\nr1 a b 1k\n.ends\n"
-    set first [kuntrim::fine::netlist_hash [write first.spice $text]]
-    set moved [kuntrim::fine::netlist_hash [write moved.spice [string map {/a/ /b/} $text]]]
-    set changed [kuntrim::fine::netlist_hash [write changed.spice [string map {1k 2k} $text]]]
+    set first [kuntrim::ngspice::netlist_hash [write first.spice $text]]
+    set moved [kuntrim::ngspice::netlist_hash [write moved.spice [string map {/a/ /b/} $text]]]
+    set changed [kuntrim::ngspice::netlist_hash [write changed.spice [string map {1k 2k} $text]]]
     list [expr {$first eq $moved}] [expr {$first eq $changed}]
 } -result {1 0}
 
 # the committed reference against a 4 ns run of the netlist
 
 test netlist-1 {the netlist is the one the committed reference was made from} -body {
-    set reference [kuntrim::fine::read_reference $reference_path]
-    kuntrim::fine::compare $reference [conditions] [dict get $reference f_mhz]
+    set reference [kuntrim::clock_fine::read_reference $reference_path]
+    kuntrim::clock_fine::compare $reference [conditions] [dict get $reference f_mhz]
 } -result 0.0
 
 test netlist-2 {the committed reference with another hash fails against the netlist} -body {
-    set reference [kuntrim::fine::read_reference $reference_path]
+    set reference [kuntrim::clock_fine::read_reference $reference_path]
     dict set reference netlist_sha256 [string repeat 0 64]
-    kuntrim::fine::compare $reference [conditions] [dict get $reference f_mhz]
+    kuntrim::clock_fine::compare $reference [conditions] [dict get $reference f_mhz]
 } -returnCodes error -match glob -result {the run's netlist_sha256 '*' is not the reference's '000*'; make clock-fine writes the reference again}
 
 # one ngspice run of about two minutes, shared by the tests below
 proc bench_figures {} {
     if {![info exists ::bench_run]} {
         set failed [catch {
-            set header [kuntrim::fine::signoff_header]
-            kuntrim::fine::run [file join $::scratch run] $header $::netlist [typical_code] $kuntrim::clock::step
+            set header [kuntrim::header::recorded]
+            kuntrim::transient::startup_run [file join $::scratch run] $header $::netlist [typical_code] $kuntrim::transient::step
         } result]
         set ::bench_run [list $failed $result]
     }
@@ -194,8 +190,8 @@ proc bench_figures {} {
 
 test run-1 {CLK of a 4 ns run is within 0.2 % of the 0.1 ns reference} -body {
     set figures [bench_figures]
-    set reference [kuntrim::fine::read_reference $reference_path]
-    set difference [kuntrim::fine::compare $reference [conditions] [dict get $figures f_mhz]]
+    set reference [kuntrim::clock_fine::read_reference $reference_path]
+    set difference [kuntrim::clock_fine::compare $reference [conditions] [dict get $figures f_mhz]]
     expr {abs($difference) <= 0.2}
 } -result 1
 

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set make [auto_execok make]
 lappend auto_path [file join $root kuntrim lib]
 package require kuntrim
-source [file join $root benches seed_rule.tcl]
+source [file join $root scripts seed_rule.tcl]
 namespace path ::kuntrim::dac_mismatch
 
 set log [viewFile dac_mismatch_run.txt [file join $root tests cases]]
@@ -49,7 +49,7 @@ test dac-mismatch-1a {a sample whose IREF moves 0.06 % between codes fails, and 
     set kept [lreplace $values 2 2 [dict set read iref_32 [expr {[dict get $read iref_32] * 1.0004}]]]
     list [catch {kuntrim::dac_mismatch::check_iref $moved} message] $message \
         [catch {kuntrim::dac_mismatch::check_iref $kept}]
-} -match glob -result {1 {sample 3's IREF differs by 0.06* % between its codes, more than 0.05 %} 0}
+} -match glob -result {1 {sample 3: IREF differs by 0.06* % between code 127 and code 32, more than 0.05 %} 0}
 
 test dac-mismatch-2 {the figures of the log are those that its run printed} {
     set figures [figures [read_log $log 5]]
@@ -141,12 +141,12 @@ test dac-mismatch-16 {two fingers 1 % apart give 2 %, whatever the current of th
 
 test dac-mismatch-17 {the hand estimate of the three steps} {
     lmap pair {{7 8} {15 16} {63 64}} {
-        format %.5f [hand_sigma {*}$pair 0.3 1.2]
+        format %.5f [kuntrim::delay::carry_sigma {*}$pair 0.3 1.2]
     }
 } {0.03381 0.04791 0.09595}
 
 test dac-mismatch-18 {the estimate takes no step to a code with low bits} -body {
-    hand_sigma 62 63 0.3 1.2
+    kuntrim::delay::carry_sigma 62 63 0.3 1.2
 } -returnCodes error -match glob -result {*low bits below the coarse fingers are 0, not 63}
 
 # the deck and the bench
@@ -166,7 +166,7 @@ test dac-mismatch-20 {two runs of five samples print the same figures} -body {
 } -result {1 {5 samples from seed 7 at tt_27}}
 
 test dac-mismatch-21 {the bench fails on one sample} -body {
-    exec tclsh [file join $root benches dac_mismatch.tcl] [file join $root build tests dac_mismatch_one] 1
+    exec tclsh [file join $root scripts dac_mismatch.tcl] [file join $root build tests dac_mismatch_one] 1
 } -returnCodes error -result {dac_mismatch: samples must be an integer of at least 2, not '1'}
 
 test dac-mismatch-22 {a run past its time limit fails} -body {
@@ -209,13 +209,13 @@ foreach {number samples} {1 abc 2 0 3 -5 4 1.5 5 0x10} {
 
 test dac-folder-6 {a garbled sample count leaves an earlier run's results} -body {
     set folder [folder_with dac_folder_earlier {.kuntrim-run dac_mismatch.log}]
-    catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder abc}
+    catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder abc}
     contents $folder
 } -result {. .. .kuntrim-run dac_mismatch.log}
 
 test dac-folder-7 {a folder of other files is refused with a good sample count, and left as it was} -body {
     set folder [folder_with dac_folder_other {notes.txt}]
-    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 5} output]
+    set code [catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder 5} output]
     list $code [string match "*holds files that no kuntrim run wrote*" $output] [contents $folder]
 } -result {1 1 {. .. notes.txt}}
 
@@ -270,7 +270,7 @@ foreach {number variable value rule} {
 
 test dac-folder-15 {a folder of make unit-mismatch is refused and left whole} -body {
     set folder [marked dac_folder_unit unit-mismatch {.spiceinit dac_unit.spice unit_mismatch.sp unit_mismatch.log}]
-    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    set code [catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder 2} output]
     list $code $output [contents $folder]
 } -result [list 1 "dac_mismatch: the run folder [file join $root build tests dac_folder_unit] was made by kuntrim\
     unit-mismatch, not by dac-mismatch; give a new or an empty folder" \
@@ -278,7 +278,7 @@ test dac-folder-15 {a folder of make unit-mismatch is refused and left whole} -b
 
 test dac-folder-16 {a dac-mismatch folder with a user's file added is refused and left whole} -body {
     set folder [marked dac_folder_added dac-mismatch {dac_mismatch.log results.txt}]
-    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    set code [catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder 2} output]
     list $code $output [contents $folder]
 } -result [list 1 "dac_mismatch: the run folder [file join $root build tests dac_folder_added] holds results.txt,\
     which kuntrim dac-mismatch does not write; give a new or an empty folder" \
@@ -296,7 +296,7 @@ test dac-folder-17 {a run holding the folder refuses a second before it runs, na
     set holder [open |[list [info nameofexecutable] $path] r+]
     gets $holder
     set owner [pid $holder]
-    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    set code [catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder 2} output]
     puts $holder done
     close $holder
     list $code [string equal $output "dac_mismatch: kuntrim dac-mismatch with pid $owner on [info hostname] holds\
@@ -311,7 +311,7 @@ test dac-folder-18 {a garbled lock is refused, and the folder is left} -body {
     set channel [open $folder.lock w]
     puts $channel "pid 7 host somewhere"
     close $channel
-    set code [catch {exec tclsh [file join $root benches dac_mismatch.tcl] $folder 2} output]
+    set code [catch {exec tclsh [file join $root scripts dac_mismatch.tcl] $folder 2} output]
     list $code $output [contents $folder]
 } -cleanup {
     file delete -force [file join $root build tests dac_folder_garbled.lock]
@@ -326,7 +326,7 @@ test dac-folder-19 {a run holds the lock while it runs, takes over a stale one a
     set channel [open $folder.lock w]
     puts $channel "pid $dead start 1 host [info hostname] kind dac-mismatch"
     close $channel
-    set run [open |[list tclsh [file join $root benches dac_mismatch.tcl] $folder 2 2>@1] r]
+    set run [open |[list tclsh [file join $root scripts dac_mismatch.tcl] $folder 2 2>@1] r]
     for {set wait 0} {$wait < 200 && ![file exists [file join $folder dac_mismatch.log]]} {incr wait} {
         after 50
     }

@@ -149,7 +149,7 @@ proc chain_op {corner res code} {
     for {set finger 0} {$finger < $fingers} {incr finger} {
         append deck "xpb$finger pb pb vdd vdd sg13_lv_pmos w=[dict get $coarse w]u l=[dict get $coarse l]u ng=1 m=1\n"
     }
-    append deck [kuntrim::reference::trim_sources $code]
+    append deck [kuntrim::circuit::trim_sources $code]
     append deck "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
     append deck ".control\nop\n"
     append deck "let iref = i(vsense)\nlet idac = @n.xdac.xmdn.nsg13_lv_nmos\[ids\]\n"

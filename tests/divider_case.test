@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches divider_case.tcl]
+set script [file join $root scripts divider_case.tcl]
 lappend auto_path [file join $root kuntrim lib]
 package require kuntrim
 
@@ -13,10 +13,10 @@ file mkdir $scratch
 # the script sourced by another tclsh, with each simulation reported and refused
 test source-1 {sourcing the script runs no simulation} -body {
     set child [file join $scratch child.tcl]
-    kuntrim::reference::write_file $child [join [list \
+    kuntrim::ngspice::write_file $child [join [list \
         [list lappend auto_path [file join $root kuntrim lib]] \
         "package require kuntrim" \
-        {proc kuntrim::reference::simulate {folder name args} {puts "simulated $name"; error "no simulation here"}} \
+        {proc kuntrim::ngspice::simulate {folder name args} {puts "simulated $name"; error "no simulation here"}} \
         [list source $script] \
         {puts "thin [llength [info commands divider_case::thin]]"}] \n]\n
     list [catch {exec [info nameofexecutable] $child 2>@1} message] $message
@@ -24,15 +24,15 @@ test source-1 {sourcing the script runs no simulation} -body {
 
 # A simulation from the script fails the file here, rather than writing the
 # committed runs under tests/cases/clock.
-rename kuntrim::reference::simulate real_simulate
-proc kuntrim::reference::simulate {args} {
-    error "benches/divider_case.tcl ran a simulation when sourced"
+rename kuntrim::ngspice::simulate real_simulate
+proc kuntrim::ngspice::simulate {args} {
+    error "scripts/divider_case.tcl ran a simulation when sourced"
 }
 try {
     source $script
 } finally {
-    rename kuntrim::reference::simulate {}
-    rename real_simulate kuntrim::reference::simulate
+    rename kuntrim::ngspice::simulate {}
+    rename real_simulate kuntrim::ngspice::simulate
 }
 
 set vdd 1.2
@@ -71,10 +71,10 @@ proc kept {full thinned} {
 }
 
 proc crossings {text} {
-    lassign [kuntrim::reference::read_data $text $kuntrim::clock::signals] times columns
+    lassign [kuntrim::ngspice::read_data $text $kuntrim::transient::startup_signals] times columns
     set found {}
     foreach signal {clk clkb rck} {
-        lappend found $signal [kuntrim::clock::crossings $times [dict get $columns $signal] [expr {$::vdd / 2.0}]]
+        lappend found $signal [kuntrim::wave::crossings $times [dict get $columns $signal] [expr {$::vdd / 2.0}]]
     }
     return $found
 }

@@ -9,12 +9,7 @@ set scratch [file join $root build tests folder]
 file delete -force $scratch
 file mkdir $scratch
 
-proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # a folder in the scratch folder holding the named files, and the marker's text where it is given
 proc folder_with {name files {marker ""}} {
@@ -294,8 +289,8 @@ test held-1 {a run of the startup deck is refused while another holds its folder
     set folder [file join $scratch fine_busy]
     file delete -force $folder
     live_lock $folder bench
-    set header [kuntrim::fine::signoff_header]
-    list [catch {kuntrim::fine::run $folder $header [file join $root build netlist trim_osc.spice] 44 4e-9} message] \
+    set header [kuntrim::header::recorded]
+    list [catch {kuntrim::transient::startup_run $folder $header [file join $root build netlist trim_osc.spice] 44 4e-9} message] \
         [string match "kuntrim bench with pid 1 on [info hostname] holds $folder.lock;*" $message] [file exists $folder]
 } -cleanup {
     file delete $folder.lock
@@ -324,7 +319,7 @@ test held-3 {make jitter-floor's script is refused while another run holds its f
         error "$folder.lock exists; a jitter-floor run may be going on"
     }
     live_lock $folder bench
-    set caught [catch {exec [info nameofexecutable] [file join $root benches jitter_floor.tcl]} message]
+    set caught [catch {exec [info nameofexecutable] [file join $root scripts jitter_floor.tcl]} message]
     list $caught [string match "jitter-floor: kuntrim bench with pid 1 on [info hostname] holds $folder.lock;*" $message]
 } -cleanup {
     file delete $folder.lock

@@ -17,13 +17,7 @@ set kit ihp-sg13g2
 set saved_pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
 set ::env(PDK) $kit
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -171,11 +165,11 @@ test tran-11 {one measured period is too few for a deviation} -body {
 } -returnCodes error -result {the jitter needs at least two measured periods, not '1'}
 
 test slope-1 {the mean slope takes the magnitude of rising and falling crossings} -body {
-    format %.3f [kuntrim::jitter::slope {0 1 2 3 4 5} {0 1 2 0 0 3} 0.5 0 5]
+    format %.3f [kuntrim::wave::slope {0 1 2 3 4 5} {0 1 2 0 0 3} 0.5 0 5]
 } -result 2.000
 
 test slope-2 {one crossing is too few} -body {
-    kuntrim::jitter::slope {0 1 2} {0 1 1} 0.5 0 2
+    kuntrim::wave::slope {0 1 2} {0 1 1} 0.5 0 2
 } -returnCodes error -result {the ring node crosses half the supply 1 times in the measured periods}
 
 # the noise density
@@ -215,7 +209,7 @@ test band-4 {a garbled density is refused} -body {
 } -returnCodes error -match glob -result {line 1 of the transient data holds '1.0000z000e-12', not a number}
 
 test band-5 {a missing spectrum file is refused} -body {
-    kuntrim::jitter::band_density [kuntrim::reference::read_file [file join $scratch none.dat]] 3e6 18e6
+    kuntrim::jitter::band_density [kuntrim::ngspice::read_file [file join $scratch none.dat]] 3e6 18e6
 } -returnCodes error -match glob -result {no file *none.dat}
 
 test rms-1 {1e-24 A^2/Hz held for 5 ns is 10 nA rms} -body {
@@ -238,7 +232,7 @@ test density-1 {the source's noise into 1 Mohm and 1 pF reads 50 uV rms within 5
     append deck "rload n 0 1meg\ncload n 0 1p\n.control\nsetseed 3\n"
     append deck "tran 5n 400u 0 4n\nmeas tran noise_rms rms v(n) from=10u to=400u\n"
     append deck "let noise_v = noise_rms\nprint noise_v\n.endc\n.end\n"
-    set values [kuntrim::reference::simulate $folder density $deck {noise_v}]
+    set values [kuntrim::ngspice::run $folder density $deck {noise_v}]
     near [dict get $values noise_v] 5e-5 2.5e-6
 } -result 1
 
@@ -255,7 +249,7 @@ test trnoise-1 {two runs of one trnoise deck differ, so the bench uses trrandom}
         append deck "rload n 0 1meg\ncload n 0 1p\n.control\nsetseed 3\n"
         append deck "tran 5n 100u 0 4n\nmeas tran noise_rms rms v(n) from=10u to=100u\n"
         append deck "let noise_v = noise_rms\nprint noise_v\n.endc\n.end\n"
-        lappend results [dict get [kuntrim::reference::simulate $folder trnoise $deck {noise_v}] noise_v]
+        lappend results [dict get [kuntrim::ngspice::run $folder trnoise $deck {noise_v}] noise_v]
     }
     expr {[lindex $results 0] != [lindex $results 1]}
 } -result 1
@@ -263,7 +257,7 @@ test trnoise-1 {two runs of one trnoise deck differ, so the bench uses trrandom}
 # one stage of the committed netlist at tt_27 with the bench's own decks
 
 proc header {} {
-    write header.spice [kuntrim::fine::signoff_header]
+    write header.spice [kuntrim::header::recorded]
 }
 
 # The bench at tt_27 with three measured periods, twice, each run in a
@@ -326,7 +320,7 @@ test bench-2 {the bench outside signoff fails} -body {
 # capacitance at the crossing, C = I / s, that is a voltage, and over the
 # slope s a time, so sigma_T / T = sqrt(4 N S t_d / 2) / I / (4 N t_d).
 proc recorded {} {
-    kuntrim::reference::read_log [join [lsearch -all -inline -not -regexp \
+    kuntrim::ngspice::read_log [join [lsearch -all -inline -not -regexp \
         [split [viewFile tt_27_run.txt $::cases] \n] {^#}] \n] [kuntrim::jitter::figure_names]
 }
 

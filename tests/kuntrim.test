@@ -562,7 +562,7 @@ test mismatch-figures-3 {one sample is refused} -body {
 
 test mismatch-figures-4 {a garbled figure is refused} -body {
     kuntrim::characterize::mismatch_figures [mismatch_log 1.1x 40]
-} -returnCodes error -result {unreadable unit_sigma_pct '1.1x'}
+} -returnCodes error -result {the log gives unit_sigma_pct as '1.1x', not a number}
 
 # base leg from the spread: records with chosen frequencies
 

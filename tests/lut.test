@@ -13,12 +13,7 @@ set scratch [file join $root build tests lut]
 file delete -force $scratch
 file mkdir $scratch
 
-proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # a copy of the committed tables, one file changed by a script on its lines
 proc fixtures {name {file ""} {script ""}} {

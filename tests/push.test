@@ -11,13 +11,7 @@ set scratch [file join $root build tests push]
 file delete -force $scratch
 file mkdir $scratch
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -68,12 +62,12 @@ test figure-8 {an offset of zero is refused} -body {
 # the deck
 
 test deck-1 {the run at 1.14 V feeds VDD, EN and every high bit of code 44 from 1.14 V} -body {
-    set deck [kuntrim::sweep::tran_deck header.spice cells.spice 44 3e-6 xmdn tran.dat 1.14]
+    set deck [kuntrim::transient::deck header.spice cells.spice 44 3e-6 xmdn tran.dat 1.14]
     lsort [regexp -all -inline -line {^v\S+ \S+ 0 \S+$} $deck]
 } -result {{vdd vdd 0 1.14} {ven en 0 1.14} {vtrim0 trim0 0 0} {vtrim1 trim1 0 0} {vtrim2 trim2 0 1.14} {vtrim3 trim3 0 1.14} {vtrim4 trim4 0 0} {vtrim5 trim5 0 1.14} {vtrim6 trim6 0 0}}
 
 test deck-2 {the sweep's deck keeps the header's vdd} -body {
-    set deck [kuntrim::sweep::tran_deck header.spice cells.spice 44 3e-6 xmdn tran.dat]
+    set deck [kuntrim::transient::deck header.spice cells.spice 44 3e-6 xmdn tran.dat]
     lsort [regexp -all -inline -line {^v(?:dd|en|trim5) \S+ 0 \S+$} $deck]
 } -result {{vdd vdd 0 {vdd}} {ven en 0 {vdd}} {vtrim5 trim5 0 {vdd}}}
 
@@ -123,7 +117,7 @@ test bench-2 {the bench outside signoff fails} -body {
 # whose pushing over the frequency at 1.2 V is (1.50195 - 1.57005) / 0.12 V
 # / 1.53459 MHz = -36.98 %/V.
 proc recorded {name names} {
-    kuntrim::reference::read_log [join [lsearch -all -inline -not -regexp \
+    kuntrim::ngspice::read_log [join [lsearch -all -inline -not -regexp \
         [split [viewFile $name $::cases] \n] {^#}] \n] $names
 }
 

@@ -28,13 +28,7 @@ proc header_text {corner} {
     return $text\n
 }
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # the log text with one printed value replaced
 proc with_value {text name value} {
@@ -54,7 +48,7 @@ proc without_line {text name} {
 }
 
 proc op_values {text} {
-    kuntrim::reference::read_log $text [kuntrim::reference::op_names]
+    kuntrim::ngspice::read_log $text [kuntrim::reference::op_names]
 }
 
 proc netlists {} {
@@ -165,7 +159,7 @@ test parse-5 {a failed run fails} -body {
 } -returnCodes error -match glob -result {ngspice: *}
 
 test parse-6 {a failed measure fails} -body {
-    kuntrim::reference::read_log "[fixture ac_input_run.txt]\n meas ac unity when loop_db=0 cross=last failed!\n" unity_hz
+    kuntrim::ngspice::read_log "[fixture ac_input_run.txt]\n meas ac unity when loop_db=0 cross=last failed!\n" unity_hz
 } -returnCodes error -result {ngspice: meas ac unity when loop_db=0 cross=last failed!}
 
 test parse-7 {a current of the wrong sign fails} -body {
@@ -175,13 +169,13 @@ test parse-7 {a current of the wrong sign fails} -body {
 test parse-8 {a deck that ngspice cannot read fails the run} -body {
     set folder [file join $scratch broken]
     file mkdir $folder
-    kuntrim::reference::simulate $folder broken "* broken\n.include [file join $folder none.spice]\n.end\n" iref
+    kuntrim::ngspice::run $folder broken "* broken\n.include [file join $folder none.spice]\n.end\n" iref
 } -returnCodes error -match glob -result {*broken.sp*}
 
 # headroom of the OTA's devices, from the operating point of tt_27
 
 proc least {text} {
-    kuntrim::reference::least_headroom [op_values $text] headroom
+    kuntrim::circuit::least_headroom [op_values $text] headroom
 }
 
 test headroom-1 {the least headroom of the fixture is its smallest printed vsat} -body {
@@ -236,7 +230,7 @@ test headroom-9 {a section without its operating point fails} -body {
 } -returnCodes error -result {no headroom at res_bcs}
 
 test headroom-10 {the iref decks of the other sections print the headroom too} -body {
-    set values [kuntrim::reference::read_log [fixture iref_bcs_run.txt] \
+    set values [kuntrim::ngspice::read_log [fixture iref_bcs_run.txt] \
         [concat iref [kuntrim::reference::all_headroom_names]]]
     lindex [kuntrim::reference::least_all_headroom $values] 0
 } -match glob -result {X*}
@@ -245,8 +239,8 @@ test headroom-10 {the iref decks of the other sections print the headroom too} -
 test headroom-hand {the margins of XMLO, XMTAIL and the splitter's XMCS at tt_27 are their node voltages less vdss} -body {
     set header [write header_hand_tt_27.spice [header_text tt_27]]
     set deck "* headroom read two ways\n"
-    append deck [kuntrim::reference::includes $header [netlists]]
-    append deck [kuntrim::reference::circuit 127 "{vdd}"]
+    append deck [kuntrim::circuit::includes $header [netlists]]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
     append deck ".control\nop\n"
     append deck "let vsat_lo = @n.xref.xmlo.nsg13_lv_nmos\[vsat\]\nlet vdss_lo = @n.xref.xmlo.nsg13_lv_nmos\[vdss\]\n"
     append deck "let vsat_tail = @n.xref.xmtail.nsg13_lv_pmos\[vsat\]\nlet vdss_tail = @n.xref.xmtail.nsg13_lv_pmos\[vdss\]\n"
@@ -382,7 +376,7 @@ test iref-agree-5 {the operating point deck shunts every node and reads IREF at 
 # headroom of the splitter
 
 proc dac_least {text code} {
-    kuntrim::reference::least_dac_headroom [op_values $text] dac_$code
+    kuntrim::circuit::least_dac_headroom [op_values $text] dac_$code
 }
 
 test dac-headroom-1 {the splitter's least headroom at code 127, the coarse finger lower} -body {
@@ -413,7 +407,7 @@ proc section_logs {typ bcs wcs} {
     set measured {}
     foreach {section name value} [list typ op_run.txt $typ bcs iref_bcs_run.txt $bcs wcs iref_wcs_run.txt $wcs] {
         set text [with_value [fixture $name] iref [format %.10e $value]]
-        dict set measured $section [dict get [kuntrim::reference::read_log $text iref] iref]
+        dict set measured $section [dict get [kuntrim::ngspice::read_log $text iref] iref]
     }
     return $measured
 }
@@ -445,14 +439,14 @@ test prediction-4 {a missing lookup table fails the prediction} -body {
 
 test loop-1 {a phase margin just under 60 degrees gives a figure under the limit} -body {
     set text [with_value [fixture ac_input_run.txt] phase_margin 5.99e+01]
-    set values [kuntrim::reference::read_log $text {loop_gain_db unity_hz phase_margin}]
+    set values [kuntrim::ngspice::read_log $text {loop_gain_db unity_hz phase_margin}]
     set figures [kuntrim::reference::loop_figures $values input]
     dict set figures follower_margin_deg 75.0
     dict get [lindex [kuntrim::reference::margin_figures $figures] 0] phase_margin_deg
 } -result 5.99e+01
 
 test loop-2 {the loop gain of tt_27 reads back in its units} -body {
-    set values [kuntrim::reference::read_log [fixture ac_input_run.txt] {loop_gain_db unity_hz phase_margin}]
+    set values [kuntrim::ngspice::read_log [fixture ac_input_run.txt] {loop_gain_db unity_hz phase_margin}]
     set figures [kuntrim::reference::loop_figures $values input]
     list [format %.2f [dict get $figures input_margin_deg]] [format %.3f [dict get $figures unity_gain_mhz]] \
         [format %.1f [dict get $figures loop_gain_db]]
@@ -535,8 +529,8 @@ test open-2 {a netlist without the device is refused} -body {
 test loop-hand {the phase margin at tt_27 lies within 15 degrees of a hand calculation} -body {
     set header [write header_tt_27.spice [header_text tt_27]]
     set deck "* reference small-signal values\n"
-    append deck [kuntrim::reference::includes $header [netlists]]
-    append deck [kuntrim::reference::circuit 127 "{vdd}"]
+    append deck [kuntrim::circuit::includes $header [netlists]]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
     append deck ".control\nop\n"
     set names {}
     foreach {name device type quantity} {

@@ -2,9 +2,9 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches seed_rule.tcl]
+source [file join $root scripts seed_rule.tcl]
 
-set deck [viewFile unit_mismatch.sp [file join $root benches]]
+set deck [viewFile unit_mismatch.sp [file join $root scripts]]
 
 test seed-1 {the unit mismatch bench keeps the rule} {
     seed_rule $deck
@@ -38,12 +38,13 @@ test seed-8 {a mismatch deck without a control block is refused} -body {
     seed_rule [regsub {\.control.*\.endc} $deck {.op}]
 } -returnCodes error -match glob -result {*no .control block*}
 
-test seed-9 {every deck under benches/ keeps the rule} -body {
-    exec tclsh [file join $root benches seed_rule.tcl] {*}[glob [file join $root benches *.sp]]
+test seed-9 {every deck under benches/ and scripts/ keeps the rule} -body {
+    exec tclsh [file join $root scripts seed_rule.tcl] {*}[glob [file join $root benches *.sp] [file join $root scripts *.sp] \
+        [file join $root scripts study *.sp]]
 } -result {}
 
 test seed-10 {the script fails on a missing deck} -body {
-    exec tclsh [file join $root benches seed_rule.tcl] [file join $root benches no_such_deck.sp]
+    exec tclsh [file join $root scripts seed_rule.tcl] [file join $root benches no_such_deck.sp]
 } -returnCodes error -match glob -result {*seed_rule:*}
 
 cleanupTests

@@ -45,12 +45,7 @@ proc schematics {name {cell ""} {changes {}}} {
     return $folder
 }
 
-proc write {path text} {
-    set channel [open $path wb]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # a copy of the committed sizes file with whole lines replaced, each a
 # regexp of one line and its replacement
@@ -390,7 +385,7 @@ test size-25 {no splitter bias to choose from is refused} -body {
 # units^2, and unit fingers of 1.18 % add (0.935414 x 0.0118)^2 = 0.000122,
 # so the carry's sigma is sqrt(0.013198) = 0.114883 units.
 test size-26 {the carry's sigma that the sizing takes, from the fingers' sigmas, against the sum worked out above} {
-    format %.5f [kuntrim::dac_mismatch::hand_sigma 63 64 0.36 1.18]
+    format %.5f [kuntrim::delay::carry_sigma 63 64 0.36 1.18]
 } 0.11488
 
 test size-27 {a carry of 3.99 sigmas is refused and one of 4.01 passes} -body {
@@ -555,8 +550,8 @@ test size-32b {the drawn design refuses a dict whose stages differ from the size
 
 test size-32c {every bench's prediction refuses five stages against the drawn three} -body {
     set five [kuntrim::spec::load [spec_edited stages_bench {^    stages     3$} "    stages     5"]]
-    list [catch {kuntrim::sweep::predicted $five $lut $sizes tt_27 typ 44} one] $one \
-        [catch {kuntrim::clock::predicted $five $lut $sizes tt_27 typ} two] $two
+    list [catch {kuntrim::transient::predicted $five $lut $sizes tt_27 typ 44} one] $one \
+        [catch {kuntrim::startup::predicted $five $lut $sizes tt_27 typ} two] $two
 } -result {1 {spec: key design.stages: 5, but the drawn ring has 3 stages} 1 {spec: key design.stages: 5, but the drawn ring has 3 stages}}
 
 # the sizes file's keys, each just past its limit and just inside
@@ -632,8 +627,8 @@ test size-load-55 {numbers come back in decimal form, so 044 is code 44 and not 
         {^        MCP .*$} {        MCP    {w 02 l 02.14 ng 01}}]
     set octal [kuntrim::size::load $path]
     list [dict get $octal typical_code] [dict get $octal pb_units] [dict get $octal cells cs_stage MCP] \
-        [expr {[kuntrim::reference::trim_sources [dict get $octal typical_code]] eq [kuntrim::reference::trim_sources 44]}] \
-        [expr {[kuntrim::clock::predicted $spec $lut $octal tt_27 typ] == [kuntrim::clock::predicted $spec $lut $sizes tt_27 typ]}]
+        [expr {[kuntrim::circuit::trim_sources [dict get $octal typical_code]] eq [kuntrim::circuit::trim_sources 44]}] \
+        [expr {[kuntrim::startup::predicted $spec $lut $octal tt_27 typ] == [kuntrim::startup::predicted $spec $lut $sizes tt_27 typ]}]
 } -result {44 24 {w 2 l 2.14 ng 1} 1 1}
 
 test size-load-56 {a prediction of a base leg of no units is refused, naming the file and the key} -body {

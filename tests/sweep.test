@@ -14,13 +14,7 @@ file mkdir $scratch
 set vdd 1.2
 set period [expr {1e-6 / 1.5}]
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -115,7 +109,7 @@ proc cut {stop} {
 }
 
 proc figure {text name} {
-    dict get [kuntrim::sweep::tran_figures $text $::vdd] $name
+    dict get [kuntrim::transient::figures $text $::vdd] $name
 }
 
 # the error code and message of a script that must fail
@@ -129,7 +123,7 @@ proc failure {script} {
 # the DAC's diode in the netlist
 
 test diode-1 {the diode of VN is found in the drawn netlist} -body {
-    kuntrim::sweep::diode [viewFile trim_osc.spice [file join $root build netlist]]
+    kuntrim::circuit::diode [viewFile trim_osc.spice [file join $root build netlist]]
 } -result xmdn
 
 set dac_lines {
@@ -140,19 +134,19 @@ XMCOPY VP VN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 }
 
 test diode-2 {a second device with drain and gate on VN is refused} -body {
-    kuntrim::sweep::diode [string map {".ends" "XM2 VN VN VSS VSS sg13_lv_nmos w=1u l=2u\n.ends"} $dac_lines]
+    kuntrim::circuit::diode [string map {".ends" "XM2 VN VN VSS VSS sg13_lv_nmos w=1u l=2u\n.ends"} $dac_lines]
 } -returnCodes error -result {the dac holds 2 devices with drain and gate on VN, not one}
 
 test diode-3 {a dac without the diode is refused} -body {
-    kuntrim::sweep::diode [string map {"XMDN VN VN" "XMDN VN VP"} $dac_lines]
+    kuntrim::circuit::diode [string map {"XMDN VN VN" "XMDN VN VP"} $dac_lines]
 } -returnCodes error -result {the dac holds 0 devices with drain and gate on VN, not one}
 
 test diode-4 {a PMOS on VN is refused} -body {
-    kuntrim::sweep::diode [string map {"VSS sg13_lv_nmos w=4u" "VSS sg13_lv_pmos w=4u"} $dac_lines]
+    kuntrim::circuit::diode [string map {"VSS sg13_lv_nmos w=4u" "VSS sg13_lv_pmos w=4u"} $dac_lines]
 } -returnCodes error -result {the device XMDN on VN is a sg13_lv_pmos, not an sg13_lv_nmos}
 
 test diode-5 {a netlist without the dac is refused} -body {
-    kuntrim::sweep::diode "* nothing\n"
+    kuntrim::circuit::diode "* nothing\n"
 } -returnCodes error -result {the netlist holds 0 subcircuits dac, not one}
 
 # The decoder's B-sources, evaluated here at every code, give each bit of
@@ -190,7 +184,7 @@ test deck-1 {the DC deck sweeps bias_ref and the dac alone over the 128 codes} -
 } -result {1 1 1 0 1 1}
 
 test deck-2 {a transient starts from its operating point at its code with R1 held low} -body {
-    set deck [kuntrim::sweep::tran_deck header.spice {trim_osc.spice} 5 1.5e-6 xmdn tran.dat]
+    set deck [kuntrim::transient::deck header.spice {trim_osc.spice} 5 1.5e-6 xmdn tran.dat]
     list [regexp -line {^\.ic v\(xdut\.r1\)=0$} $deck] [regexp -line {^ven en 0 \{vdd\}$} $deck] \
         [regexp -all -line {^vtrim[02] trim[02] 0 \{vdd\}$} $deck] [regexp -all -line {^vtrim[13456] trim\d 0 0$} $deck] \
         [regexp -line {^tran 4e-9 1\.5e-06 0 4e-9$} $deck] [regexp -all -line {^cclkb? clkb? 0 20f$} $deck] \
@@ -276,7 +270,7 @@ test least-5 {one code is no step} -body {
 # figures of one transient
 
 test tran-1 {a 1.5 MHz clock at 50 % with the ring at twice its rate} -body {
-    set figures [kuntrim::sweep::tran_figures [nominal] $vdd]
+    set figures [kuntrim::transient::figures [nominal] $vdd]
     list [near [dict get $figures f_mhz] 1.5 1e-9] [near [dict get $figures ring_mhz] 3.0 1e-6] \
         [near [dict get $figures duty_pct] 50 1e-6] [near [dict get $figures idd_ua] 9.0 1e-9] \
         [dict get $figures vn] [dict get $figures idac]
@@ -301,7 +295,7 @@ proc two_duties {first second} {
 }
 
 test duties-1 {a period between falls with two rises is refused} -body {
-    kuntrim::clock::duties {0 1 2} {0.5 1.2 1.5} fall
+    kuntrim::wave::duties {0 1 2} {0.5 1.2 1.5} fall
 } -returnCodes error -result {CLK rises 2 times in the period from 1 to 2 s}
 
 test tran-4 {of 48 % and 53 % the run reports 53 %} -body {
@@ -326,7 +320,7 @@ test agree-1 {two periods 0.19 % apart pass} -body {
 } -result 0.190
 
 test agree-2 {two periods 0.21 % apart fail the run} -body {
-    kuntrim::sweep::tran_figures [stretched 0.21] $vdd
+    kuntrim::transient::figures [stretched 0.21] $vdd
 } -returnCodes error -result {the two measured periods differ by 0.21 %, more than 0.2 %}
 
 test ring-1 {a ring 0.09 % off twice CLK passes} -body {
@@ -334,20 +328,20 @@ test ring-1 {a ring 0.09 % off twice CLK passes} -body {
 } -result 0.090
 
 test ring-2 {a ring 0.11 % off twice CLK fails the run} -body {
-    kuntrim::sweep::tran_figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 [expr {2 * 1.0011}] 4e-6]] $vdd
+    kuntrim::transient::figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 [expr {2 * 1.0011}] 4e-6]] $vdd
 } -returnCodes error -result {the ring runs at 2.0022 times CLK, not twice within 0.1 %}
 
 test ring-3 {a divider that counts to three fails the run} -body {
-    kuntrim::sweep::tran_figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 3 4e-6]] $vdd
+    kuntrim::transient::figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 3 4e-6]] $vdd
 } -returnCodes error -result {the ring runs at 3 times CLK, not twice within 0.1 %}
 
 test ring-4 {a divider that toggles on both edges of the ring fails the run} -body {
-    kuntrim::sweep::tran_figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 1 4e-6]] $vdd
+    kuntrim::transient::figures [waves [clock_edges 0.1e-6 50 4e-6] [ring_edges 0.1e-6 1 4e-6]] $vdd
 } -returnCodes error -result {the ring runs at 1 times CLK, not twice within 0.1 %}
 
 test order-1 {a first CLK edge before any rising edge of RCK fails the run} -body {
     set ring [ring_edges 0.1e-6 2 4e-6]
-    kuntrim::sweep::tran_figures [waves [clock_edges 0.1e-6 50 4e-6] [lrange $ring 2 end]] $vdd
+    kuntrim::transient::figures [waves [clock_edges 0.1e-6 50 4e-6] [lrange $ring 2 end]] $vdd
 } -returnCodes error -match glob -result {CLK's rise at 1e-07 s follows 0 rising edges of RCK since 0 s, not one}
 
 # A divider that toggles on RCK's fall, seen from an operating point: each
@@ -359,40 +353,40 @@ test lag-1 {CLK edges 0.3 ring periods after RCK's rises pass} -body {
 
 test lag-2 {CLK edges half a ring period after RCK's rises fail the run} -body {
     set text [waves [clock_edges 0.2e-6 50 4e-6] [ring_edges 0.2e-6 2 4e-6 [expr {0.25 * $period + 0.3e-9}]]]
-    kuntrim::sweep::tran_figures $text $vdd
+    kuntrim::transient::figures $text $vdd
 } -returnCodes error -match glob -result {CLK's rise at * s comes 0.501 ring periods after RCK rises, more than 0.4}
 
 test lag-3 {the longest lag of unequal lags, in both orders} -body {
     set ring {0.0 1.0 2.0 3.0}
-    list [format %.2f [kuntrim::sweep::lag {{0.1 rise} {1.3 fall} {2.1 rise}} $ring 0 3 1.0]] \
-        [format %.2f [kuntrim::sweep::lag {{0.3 rise} {1.1 fall} {2.1 rise}} $ring 0 3 1.0]]
+    list [format %.2f [kuntrim::wave::lag {{0.1 rise} {1.3 fall} {2.1 rise}} $ring 0 3 1.0]] \
+        [format %.2f [kuntrim::wave::lag {{0.3 rise} {1.1 fall} {2.1 rise}} $ring 0 3 1.0]]
 } -result {0.30 0.30}
 
 # runs that end too early ask for the time they need
 
 test short-1 {three rising edges of CLK are too few, and the run asks for three periods past its first} -body {
     set text [cut 1.5e-6]
-    catch {kuntrim::sweep::tran_figures $text $vdd} message options
+    catch {kuntrim::transient::figures $text $vdd} message options
     lassign [dict get $options -errorcode] - kind needed
     list $kind [near $needed [expr {0.1e-6 + 3.3 * $period}] 1e-12] $message
 } -result {SHORT 1 {CLK makes 3 edges of its first kind, fewer than one settling and two measured periods need}}
 
 test short-2 {a CLK that never moves, with a ring that does, asks from the ring's period} -body {
     set text [waves {} [ring_edges 0.1e-6 2 4e-6]]
-    catch {kuntrim::sweep::tran_figures $text $vdd} message options
+    catch {kuntrim::transient::figures $text $vdd} message options
     lassign [dict get $options -errorcode] - kind needed
     list $kind [near $needed [expr {0.1e-6 - 0.3e-9 + 3.3 * $period}] 1e-12]
 } -result {SHORT 1}
 
 test short-3 {a run where nothing moves asks for no time} -body {
-    catch {kuntrim::sweep::tran_figures [waves {} {}] $vdd} message options
+    catch {kuntrim::transient::figures [waves {} {}] $vdd} message options
     list [dict get $options -errorcode] $message
 } -result {{KUNTRIM SHORT {}} {CLK has 0 edges and RCK rises 0 times, too few to measure}}
 
 test short-5 {measured periods that start less than a period into the run ask for one period more} -body {
     set clk [list 0.05e-6 0.2e-6 0.3833e-6 0.7167e-6 1.05e-6 1.3833e-6 1.7167e-6]
     set text [waves $clk [ring_edges 0.05e-6 2 1.9e-6] stop 1.9e-6]
-    catch {kuntrim::sweep::tran_figures $text $vdd} message options
+    catch {kuntrim::transient::figures $text $vdd} message options
     lassign [dict get $options -errorcode] - kind needed
     list $kind [near $needed [expr {1.9e-6 + 0.66670e-6}] 1e-11] $message
 } -result {SHORT 1 {the measured periods start 0.3833 us after the run, less than one period of 0.6667 us}}
@@ -408,47 +402,47 @@ test refuse-1 {data without the IDAC column is refused} -body {
     foreach line [split [string trim [nominal]] \n] {
         lappend lines [join [lrange [regexp -all -inline {\S+} $line] 0 9]]
     }
-    kuntrim::sweep::tran_figures [join $lines \n] $vdd
+    kuntrim::transient::figures [join $lines \n] $vdd
 } -returnCodes error -result {line 1 of the transient data has 10 fields, not 12}
 
 test refuse-2 {a garbled number is refused} -body {
-    kuntrim::sweep::tran_figures [regsub {\n( \S+ )0\.000000} [nominal] "\n\\10.0x0000"] $vdd
+    kuntrim::transient::figures [regsub {\n( \S+ )0\.000000} [nominal] "\n\\10.0x0000"] $vdd
 } -returnCodes error -result {line 2 of the transient data holds '0.0x0000', not a number}
 
 test refuse-3 {empty data is refused} -body {
-    kuntrim::sweep::tran_figures "" $vdd
+    kuntrim::transient::figures "" $vdd
 } -returnCodes error -result {the transient data holds 0 points}
 
 test refuse-4 {a supply that delivers no current is refused} -body {
-    kuntrim::sweep::tran_figures [nominal idd -1e-6] $vdd
+    kuntrim::transient::figures [nominal idd -1e-6] $vdd
 } -returnCodes error -result {the supply current -1e-06 A is not positive}
 
 # one more run when the first ends too early, and no third
 
 set stops {}
-proc fake_simulate {texts folder name deck names} {
+proc fake_simulate {texts folder name deck args} {
     regexp -line {^tran \S+ (\S+) } $deck -> stop
     lappend ::stops $stop
     set text [lindex $texts [expr {min([llength $::stops], [llength $texts]) - 1}]]
-    kuntrim::reference::write_file [file join $folder $name.dat] $text
+    kuntrim::ngspice::write_file [file join $folder $name.dat] $text
     return {}
 }
 
 proc with_runs {texts script} {
     set ::stops {}
-    rename kuntrim::reference::simulate real_simulate
-    proc kuntrim::reference::simulate {folder name deck names} "fake_simulate [list $texts] \$folder \$name \$deck \$names"
+    rename kuntrim::ngspice::simulate real_simulate
+    proc kuntrim::ngspice::simulate {folder name deck args} "fake_simulate [list $texts] \$folder \$name \$deck"
     try {
         uplevel 1 $script
     } finally {
-        rename kuntrim::reference::simulate {}
-        rename real_simulate kuntrim::reference::simulate
+        rename kuntrim::ngspice::simulate {}
+        rename real_simulate kuntrim::ngspice::simulate
     }
 }
 
 test retry-1 {a run that ends early runs once more, as long as its edges ask} -body {
     with_runs [list [cut 1.5e-6] [nominal]] {
-        set figures [kuntrim::sweep::transient $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn]
+        set figures [kuntrim::transient::run $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn]
     }
     list [llength $stops] [format %.4g [lindex $stops 0]] [near [lindex $stops 1] [expr {0.1e-6 + 3.3 * $period}] 1e-11] \
         [format %.4f [dict get $figures f_mhz]] [dict get $figures runs]
@@ -456,20 +450,20 @@ test retry-1 {a run that ends early runs once more, as long as its edges ask} -b
 
 test retry-2 {a second run that ends early fails} -body {
     with_runs [list [cut 1.5e-6] [cut 1.6e-6]] {
-        kuntrim::sweep::transient $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn
+        kuntrim::transient::run $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn
     }
 } -returnCodes error -match glob -result {tran_0.sp at code 0, 2.3* s: CLK makes 3 edges*}
 
 test retry-3 {a run that ends early with nothing moving fails at once} -body {
     with_runs [list [waves {} {}] [nominal]] {
-        catch {kuntrim::sweep::transient $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn} message
+        catch {kuntrim::transient::run $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn} message
     }
     list [llength $stops] $message
 } -result {1 {tran_0.sp at code 0, 2.267e-06 s: CLK has 0 edges and RCK rises 0 times, too few to measure}}
 
 test retry-4 {a run that fails its checks is not run again} -body {
     with_runs [list [stretched 0.21] [nominal]] {
-        catch {kuntrim::sweep::transient $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn} message
+        catch {kuntrim::transient::run $scratch tran_0 header.spice {} 0 1.5e6 $vdd xmdn} message
     }
     list [llength $stops] $message
 } -result {1 {tran_0.sp at code 0: the two measured periods differ by 0.21 %, more than 0.2 %}}
@@ -575,8 +569,8 @@ proc res_runs {low_bcs low_wcs high_bcs high_wcs} {
 }
 
 test res-1 {the higher code-0 and the lower code-127 frequency, in both orders} -body {
-    lassign [kuntrim::sweep::res_figures [res_runs 1.0 0.8 2.5 2.9]] one
-    lassign [kuntrim::sweep::res_figures [res_runs 0.8 1.0 2.9 2.5]] two
+    lassign [kuntrim::range_res::figures [res_runs 1.0 0.8 2.5 2.9]] one
+    lassign [kuntrim::range_res::figures [res_runs 0.8 1.0 2.9 2.5]] two
     list [dict get $one f_lowest_res_mhz] [dict get $one f_highest_res_mhz] \
         [dict get $two f_lowest_res_mhz] [dict get $two f_highest_res_mhz] [dict get $one idd_res_max_ua]
 } -result {1.0 2.5 1.0 2.5 17.0}
@@ -593,7 +587,7 @@ proc res_currents {currents} {
 test res-3 {the highest supply current at each of the four runs in turn, and the note naming it} -body {
     set result {}
     foreach currents {{17.5 17.0 16.0 15.0} {15.0 17.5 17.0 16.0} {16.0 15.0 17.5 17.0} {17.0 16.0 15.0 17.5}} {
-        lassign [kuntrim::sweep::res_figures [res_currents $currents]] figures notes
+        lassign [kuntrim::range_res::figures [res_currents $currents]] figures notes
         lappend result [dict get $figures idd_res_max_ua] [lindex $notes 1]
     }
     set result
@@ -603,8 +597,8 @@ test res-3 {the highest supply current at each of the four runs in turn, and the
     17.5 {the highest supply current is at code 127 with res_wcs}}
 
 test res-4 {the notes name the sections of the fastest code 0 and the slowest code 127, in both orders} -body {
-    lassign [kuntrim::sweep::res_figures [res_runs 1.0 0.8 2.5 2.9]] - one
-    lassign [kuntrim::sweep::res_figures [res_runs 0.8 1.0 2.9 2.5]] - two
+    lassign [kuntrim::range_res::figures [res_runs 1.0 0.8 2.5 2.9]] - one
+    lassign [kuntrim::range_res::figures [res_runs 0.8 1.0 2.9 2.5]] - two
     list [lindex $one 0] [lindex $two 0]
 } -result {{code 0 runs fastest with res_bcs, code 127 slowest with res_bcs}\
     {code 0 runs fastest with res_wcs, code 127 slowest with res_wcs}}
@@ -612,7 +606,7 @@ test res-4 {the notes name the sections of the fastest code 0 and the slowest co
 test res-2 {a missing section is refused} -body {
     set runs [res_runs 1.0 0.8 2.5 2.9]
     dict unset runs wcs 127
-    kuntrim::sweep::res_figures $runs
+    kuntrim::range_res::figures $runs
 } -returnCodes error -result {no transient at code 127 with res_wcs}
 
 # the benches as signoff runs them
@@ -663,7 +657,7 @@ proc recorded {name} {
 
 proc run_figures {} {
     set names [kuntrim::sweep::figure_names $kuntrim::sweep::corner_codes]
-    kuntrim::reference::read_log [recorded tt_27_run.txt] $names
+    kuntrim::ngspice::read_log [recorded tt_27_run.txt] $names
 }
 
 # The DC sweep's step from 63 to 64 times the slope must give the step that
@@ -701,9 +695,9 @@ set read_crossings {388.91063659e-9 568.01241143e-9 747.03685228e-9 926.13994159
 set read_duty 49.98876
 
 test period-1 {the crossings of the last two periods at code 127 are the ones read off the samples} -body {
-    lassign [kuntrim::reference::read_data [recorded tt_27_period.txt] $kuntrim::sweep::signals] times columns
+    lassign [kuntrim::ngspice::read_data [recorded tt_27_period.txt] $kuntrim::transient::signals] times columns
     set result {}
-    foreach crossing [kuntrim::clock::crossings $times [dict get $columns clk] 0.6] expected $read_crossings {
+    foreach crossing [kuntrim::wave::crossings $times [dict get $columns clk] 0.6] expected $read_crossings {
         lappend result [lindex $crossing 1] [near [lindex $crossing 0] $expected 1e-16]
     }
     set result
@@ -715,10 +709,10 @@ test period-2 {the run's duty cycle at tt_27 is the one read off the samples wit
 } -result {1 0}
 
 test period-3 {the bench's procedures on the samples give the hand reading} -body {
-    lassign [kuntrim::reference::read_data [recorded tt_27_period.txt] $kuntrim::sweep::signals] times columns
-    set clk [kuntrim::clock::crossings $times [dict get $columns clk] 0.6]
-    set duties [kuntrim::clock::duties [kuntrim::clock::edges $clk fall 0] [kuntrim::clock::edges $clk rise 0] fall]
-    format %.5f [kuntrim::clock::worst_duty $duties]
+    lassign [kuntrim::ngspice::read_data [recorded tt_27_period.txt] $kuntrim::transient::signals] times columns
+    set clk [kuntrim::wave::crossings $times [dict get $columns clk] 0.6]
+    set duties [kuntrim::wave::duties [kuntrim::wave::edges $clk fall 0] [kuntrim::wave::edges $clk rise 0] fall]
+    format %.5f [kuntrim::wave::worst_duty $duties]
 } -result 49.98876
 
 file delete -force $scratch

@@ -2,23 +2,24 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches sweep_cost.tcl]
+source [file join $root scripts sweep_cost.tcl]
 
 test dc-time-1 {the analysis time of the log} {
-    sweep_cost::dc_seconds "No. of Data Rows : 128\nTotal analysis time (seconds) = 7.12915\n"
+    kuntrim::ngspice::seconds "No. of Data Rows : 128\nTotal analysis time (seconds) = 7.12915\n" "Total analysis time (seconds)"
 } 7.12915
 
 test dc-time-2 {a log without the analysis time is refused} -body {
-    sweep_cost::dc_seconds "No. of Data Rows : 128\n"
-} -returnCodes error -result {the log gives the total analysis time 0 times, not once}
+    kuntrim::ngspice::seconds "No. of Data Rows : 128\n" "Total analysis time (seconds)"
+} -returnCodes error -result {the log lacks the total analysis time (seconds)}
 
 test dc-time-3 {a log with two analysis times is refused} -body {
-    sweep_cost::dc_seconds "Total analysis time (seconds) = 7.1\nTotal analysis time (seconds) = 7.2\n"
-} -returnCodes error -result {the log gives the total analysis time 2 times, not once}
+    kuntrim::ngspice::seconds "Total analysis time (seconds) = 7.1\nTotal analysis time (seconds) = 7.2\n" \
+        "Total analysis time (seconds)"
+} -returnCodes error -result {the log gives the total analysis time (seconds) 2 times}
 
 test dc-time-4 {a garbled analysis time is refused} -body {
-    sweep_cost::dc_seconds "Total analysis time (seconds) = 7.1s\n"
-} -returnCodes error -result {unreadable total analysis time '7.1s'}
+    kuntrim::ngspice::seconds "Total analysis time (seconds) = 7.1s\n" "Total analysis time (seconds)"
+} -returnCodes error -result {unreadable total analysis time (seconds) '7.1s'}
 
 # six signals of the sweep's transient, RCK rising at 1 and 3
 proc sweep_data {rck} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches sweep_table.tcl]
+set script [file join $root scripts sweep_table.tcl]
 source $script
 
 set scratch [file join $root build tests sweep_table]
@@ -140,7 +140,7 @@ test table-2 {the three corners in turn, each with its 128 codes and its four tr
         lappend counts $corner [llength $rows] [llength [lsearch -all -inline -not $rows *,]]
     }
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end] $counts
-} -result {386 {# written by benches/sweep_table.tcl from the run folders in build/tests/sweep_table/full}\
+} -result {386 {# written by scripts/sweep_table.tcl from the run folders in build/tests/sweep_table/full}\
     corner,code,idac_ua,f_line_mhz,f_transient_mhz tt_27,0,2.500000,0.900000,0.900000\
     ff_125,127,7.934000,2.520000,2.520000 {tt_27 128 4 ss_m40 128 4 ff_125 128 4}}
 
@@ -170,7 +170,7 @@ test garbled-2 {a DC sweep that stops at code 126 is refused} -body {
     set folder [copied short_dc]
     set path [file join $folder ff_125 dc.dat]
     set lines [split [string trim [contents $path] \n] \n]
-    kuntrim::reference::write_file $path [join [lrange $lines 0 end-1] \n]\n
+    kuntrim::ngspice::write_file $path [join [lrange $lines 0 end-1] \n]\n
     sweep_table::table $folder
 } -returnCodes error -result {build/tests/sweep_table/short_dc/ff_125/dc.dat: the DC sweep holds 127 codes, not 128}
 
@@ -202,7 +202,7 @@ test paths-1 {the run folder and the output lie under the project's root, whatev
 
 test script-1 {run from another folder on a sweep of one corner, the script fails in one line and writes nothing} -body {
     set output [file join $scratch one_corner.csv]
-    kuntrim::reference::write_file $output "kept\n"
+    kuntrim::ngspice::write_file $output "kept\n"
     list {*}[run_script [copied one_corner {ss_m40 ff_125}] $output] [contents $output]
 } -result {1 {sweep_table: the run folders in build/tests/sweep_table/one_corner lack ss_m40 and ff_125 (each corner needs dc.dat and command.log)} {kept
 }}
@@ -227,11 +227,11 @@ test script-4 {a folder given relative to the current folder is read from there}
     copied elsewhere/runs
     lassign [run_script runs $output] code message
     list $code $message [lindex [split [contents $output] \n] 0]
-} -result {0 {wrote build/tests/sweep_table/relative.csv} {# written by benches/sweep_table.tcl from the run folders in build/tests/sweep_table/elsewhere/runs}}
+} -result {0 {wrote build/tests/sweep_table/relative.csv} {# written by scripts/sweep_table.tcl from the run folders in build/tests/sweep_table/elsewhere/runs}}
 
 test script-5 {a third argument is refused} -body {
     run_script a b c
-} -result {1 {sweep_table: usage: tclsh benches/sweep_table.tcl ?FOLDER? ?OUTPUT?}}
+} -result {1 {sweep_table: usage: tclsh scripts/sweep_table.tcl ?FOLDER? ?OUTPUT?}}
 
 file delete -force $scratch
 cleanupTests

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set make [auto_execok make]
-source [file join $root benches unit_mismatch.tcl]
+source [file join $root scripts unit_mismatch.tcl]
 
 set log [viewFile unit_mismatch_run.txt [file join $root tests cases]]
 
@@ -31,7 +31,7 @@ test mismatch-4 {a log without a figure is refused} -body {
 
 test mismatch-5 {a garbled figure is refused} -body {
     mismatch_figures [with_figure unit_na nan4.0]
-} -returnCodes error -match glob -result {*unreadable unit_na*}
+} -returnCodes error -match glob -result {*the log gives unit_na as 'nan4.0', not a number*}
 
 test mismatch-6 {one sample gives no spread} -body {
     mismatch_figures [with_figure count 1]
@@ -52,7 +52,7 @@ test mismatch-9 {a run with the higher spread first is refused} -body {
 } -returnCodes error -match glob -result {*unit_sigma_pct 1.175392e+00 against 1.168*}
 
 test mismatch-10 {the script fails on a file given as its folder} -body {
-    exec tclsh [file join $root benches unit_mismatch.tcl] [file join $root tests cases unit_mismatch_run.txt]
+    exec tclsh [file join $root scripts unit_mismatch.tcl] [file join $root tests cases unit_mismatch_run.txt]
 } -returnCodes error -result "unit_mismatch: the run folder [file join $root tests cases unit_mismatch_run.txt]\
     is not a folder; give a new or an empty folder"
 
@@ -71,7 +71,7 @@ test mismatch-12 {the bench seeded with .option seed is refused} -body {
     set copy [file join $root build tests option_seed]
     file delete -force $copy
     file mkdir $copy
-    foreach name {Makefile benches kuntrim xschem} {
+    foreach name {Makefile scripts kuntrim xschem} {
         file copy [file join $root $name] $copy
     }
     exec patch -s -d $copy -p1 < [file join $root tests faults option_seed.patch]
@@ -105,12 +105,7 @@ set scratch [file join $root build tests unit_mismatch]
 file delete -force $scratch
 file mkdir $scratch
 
-proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc folder_with {name files {marker ""}} {
     set folder [file join $::scratch $name]

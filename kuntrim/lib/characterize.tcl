@@ -1,5 +1,3 @@
-# device, rppd and unit mismatch sweeps, and the tables they leave in build/lut
-
 namespace eval kuntrim::characterize {
     variable source ""
     variable run ""
@@ -12,15 +10,13 @@ proc kuntrim::characterize::generator {} {
     return "# written by kuntrim characterize $source (kuntrim/lib/characterize.tcl)"
 }
 
-# time and pid, so that no two runs share one
 proc kuntrim::characterize::run_id {} {
     set now [clock milliseconds]
     return [format %s.%03d-%d [clock format [expr {$now / 1000}] -format %Y%m%dT%H%M%S] \
         [expr {$now % 1000}] [pid]]
 }
 
-# the tables of a run and the settings that shape each, as the tables and
-# the manifest record them
+# table names and their settings
 proc kuntrim::characterize::tables {spec} {
     set names {}
     foreach corner [kuntrim::spec::corners $spec] {
@@ -64,7 +60,6 @@ proc kuntrim::characterize::settings {spec name} {
         vds_step [dict get $sweep vds_step] vmax [dict get $sweep vmax]]
 }
 
-# generator, run and settings lines at the top of every table
 proc kuntrim::characterize::heading {channel spec name} {
     variable run
     puts $channel [generator]
@@ -76,8 +71,7 @@ proc kuntrim::characterize::steps {vmax step} {
     return [expr {int(round($vmax / $step))}]
 }
 
-# one deck a device and corner, every width and length side by side.
-# PMOS devices sit with their source at 0, so their voltages are negative.
+# PMOS source at 0, sweeps negative
 proc kuntrim::characterize::device_deck {spec device corner} {
     variable quantities
     set sweep [dict get $spec sweep]
@@ -113,7 +107,7 @@ proc kuntrim::characterize::device_deck {spec device corner} {
     return $deck
 }
 
-# rppd at the design's size, at every temperature of the corners
+# rppd at every corner temperature
 proc kuntrim::characterize::rppd_deck {spec res} {
     set design [dict get $spec design]
     set volts [expr {[dict get $design rho] * [dict get $spec supply]}]
@@ -146,8 +140,8 @@ proc kuntrim::characterize::temperatures {spec} {
     return [lsort -real $temps]
 }
 
-# the unit against a nominal diode at the unit current, mismatch drawn from
-# the kit's sections, seeded before the netlist is read again
+# The seed is set before reset, because every reset reads the netlist again
+# and draws new mismatch.
 proc kuntrim::characterize::mismatch_deck {spec corner unit_current {size ""}} {
     set sweep [dict get $spec sweep]
     set design [dict get $spec design]
@@ -186,8 +180,7 @@ proc kuntrim::characterize::mismatch_deck {spec corner unit_current {size ""}} {
     return $deck
 }
 
-# the wrdata columns of one device deck into table rows: w l vgs vds and
-# the magnitudes of the quantities
+# wrdata columns to table rows
 proc kuntrim::characterize::device_rows {spec device path} {
     variable quantities
     set sweep [dict get $spec sweep]
@@ -209,7 +202,7 @@ proc kuntrim::characterize::device_rows {spec device path} {
         error "$path holds [expr {[llength $lines] - 1}] points, expected [expr {$gate_count * $drain_count}]"
     }
 
-    # points come with the gate sweep inner, the drain sweep outer
+    # gate sweep inner, drain outer
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != $expected} {
             error "$path: a line of [llength $line] columns, expected $expected"
@@ -276,9 +269,9 @@ proc kuntrim::characterize::write_rppd_table {spec rows path} {
     file rename -force $path.part $path
 }
 
-# samples that repeat one draw show as a spread near zero
+# A spread near zero means that every sample repeated one draw.
 proc kuntrim::characterize::mismatch_figures {log} {
-    set figures [kuntrim::ngspice::figures $log {count unit_na unit_sigma_pct gm_over_id}]
+    set figures [kuntrim::ngspice::read_log $log {count unit_na unit_sigma_pct gm_over_id}]
     if {[dict get $figures count] < 2} {
         error "the unit's mismatch run drew [dict get $figures count] samples"
     }
@@ -293,13 +286,12 @@ proc kuntrim::characterize::progress {name} {
     flush stdout
 }
 
-# every run and table of a specification into one folder
 proc kuntrim::characterize::sweep {spec lut jobs} {
     set kit [dict get $spec kit]
     set runs [file join $lut runs]
     file mkdir $runs
 
-    # devices at every corner, and rppd at every resistor corner
+    # device and rppd decks
     set tasks {}
     foreach corner [kuntrim::spec::corners $spec] {
         foreach device [kuntrim::spec::devices $spec] {
@@ -326,14 +318,14 @@ proc kuntrim::characterize::sweep {spec lut jobs} {
         set index 0
         foreach temp $temps {
             incr index
-            set r [dict get [kuntrim::ngspice::figures $log r$index] r$index]
+            set r [dict get [kuntrim::ngspice::read_log $log r$index] r$index]
             set rsh [expr {$r * [dict get $design rppd w] / [dict get $design rppd l]}]
             lappend rows [format "%s %s %.6e %.6e" $res $temp $r $rsh]
         }
     }
     write_rppd_table $spec $rows [file join $lut rppd.tbl]
 
-    # the unit's mismatch at tt_27, fed the unit current of the design
+    # unit mismatch at the typical corner
     set corner [kuntrim::spec::typical $spec]
     set temp [dict get [kuntrim::spec::corner $spec $corner] temp]
     set r [kuntrim::lut::rppd_ohms [kuntrim::lut::load_rppd $lut] typ $temp]
@@ -352,9 +344,8 @@ proc kuntrim::characterize::sweep {spec lut jobs} {
     close $channel
 }
 
-# the run and every table with its settings, written after the tables.
-# Its time is set back to the start of the run, so that make runs
-# characterize again for a specification saved while it ran.
+# The manifest is dated to the start of the run, so that make runs
+# characterize again for a specification saved during the run.
 proc kuntrim::characterize::write_manifest {spec lut started} {
     variable run
     set path [file join $lut manifest]
@@ -372,9 +363,7 @@ proc kuntrim::characterize::write_manifest {spec lut started} {
     file rename -force $path.part $path
 }
 
-# a folder of tables that characterize may replace: one that it marked, or
-# tables of an earlier kuntrim whose marker names no kind, under a manifest
-# that it wrote
+# marked, or unmarked under its manifest
 proc kuntrim::characterize::replaceable {target} {
     if {[kuntrim::folder::ours $target characterize]} {
         return 1
@@ -391,8 +380,7 @@ proc kuntrim::characterize::replaceable {target} {
     return [string match "# written by kuntrim characterize *" $first]
 }
 
-# the tables go into a fresh folder beside the target, which replaces the
-# target only when every run has succeeded
+# built beside, swapped in on success
 proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     variable source
     variable run
@@ -405,7 +393,7 @@ proc kuntrim::characterize::run {spec lut jobs {origin ""}} {
     set lock [kuntrim::folder::lock $target characterize]
     set fresh ""
     try {
-        # folders of interrupted runs, which the lock shows to be dead
+        # dead runs' leftovers, lock held
         foreach folder [glob -nocomplain -type d -directory [file dirname $target] -- \
                 [file tail $target].new-* [file tail $target].old-*] {
             if {[replaceable $folder]} {

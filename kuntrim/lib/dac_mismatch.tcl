@@ -1,7 +1,5 @@
-# the trim DAC's Monte Carlo at one corner
-
 namespace eval kuntrim::dac_mismatch {
-    # codes in the order of a sample, 127 first, where every finger is read
+    # 127 first, fingers read there
     variable codes {127 0 7 8 15 16 31 32 63 64}
     variable steps {{7 8} {15 16} {31 32} {63 64}}
     variable least_margin 4.0
@@ -14,7 +12,7 @@ namespace eval kuntrim::dac_mismatch {
     }
     variable units {xf0 xf1[1] xf1[0] xf2[3] xf2[2] xf2[1] xf2[0] xf3}
 
-    # the fingers whose drains reach VN at code 127
+    # fingers into VN at code 127
     variable into_vn {
         xmbase[7] xmbase[6] xmbase[5] xmbase[4] xmbase[3] xmbase[2] xmbase[1] xmbase[0]
         xmc3 xmc4[1] xmc4[0] xmc5[3] xmc5[2] xmc5[1] xmc5[0]
@@ -23,7 +21,7 @@ namespace eval kuntrim::dac_mismatch {
     }
     variable sum_tolerance 1e-3
 
-    # a sample takes about a second on one thread
+    # generous limit, samples take about 1 s
     variable seconds_start 60
     variable seconds_per_sample 10
 
@@ -34,12 +32,8 @@ namespace eval kuntrim::dac_mismatch {
     }
 }
 
-proc kuntrim::dac_mismatch::idac_probe {} {
-    return "@n.xdac.xmdn.nsg13_lv_nmos\[ids\]"
-}
-
-# ngspice splits a device name at its first bracket inside @name[param], so
-# the bracketed fingers are read with show, each after a line naming it
+# ngspice cuts @name[param] at the first bracket of the name, so the
+# bracketed fingers are read with show, each after an echo naming it.
 proc kuntrim::dac_mismatch::finger_lines {} {
     variable coarse
     variable units
@@ -53,7 +47,6 @@ proc kuntrim::dac_mismatch::finger_lines {} {
     return $lines
 }
 
-# a decimal sample count of at least 2, without leading zeros
 proc kuntrim::dac_mismatch::sample_count {samples} {
     set count [kuntrim::spec::whole $samples]
     if {$count eq "" || $count < 2} {
@@ -77,16 +70,16 @@ proc kuntrim::dac_mismatch::deck {corner conditions seed samples netlists} {
     foreach path $netlists {
         append deck ".include $path\n"
     }
-    append deck [kuntrim::reference::circuit 127 "{vdd}"]
-    append deck [kuntrim::reference::shunt]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
+    append deck [kuntrim::circuit::shunt]
 
-    # each reset reads the netlist again and draws the next sample
+    # every reset draws a new sample
     append deck ".control\nsetseed $seed\nreset\n"
     append deck "set numdgt=10\nset vdd_level = $vdd\n"
     append deck "repeat $samples\necho sample\n"
     foreach code $codes {
-        append deck [kuntrim::reference::set_code $code] "op\n"
-        append deck "let idac_$code = [idac_probe]\nlet iref_$code = [kuntrim::reference::probe iref]\n"
+        append deck [kuntrim::circuit::set_code $code] "op\n"
+        append deck "let idac_$code = [kuntrim::circuit::probe idac]\nlet iref_$code = [kuntrim::circuit::probe iref]\n"
         append deck "print idac_$code iref_$code\n"
         if {$code == 127} {
             append deck [finger_lines]
@@ -106,13 +99,14 @@ proc kuntrim::dac_mismatch::number {value what sample} {
     return $value
 }
 
-# every sample's IDAC at each code and its fingers' currents, in order
+# one dict of currents per sample
 proc kuntrim::dac_mismatch::read_log {text samples} {
     variable codes
     variable coarse
     variable units
     variable refused
-    foreach pattern [concat $kuntrim::reference::errors $refused] {
+    kuntrim::ngspice::check_log $text
+    foreach pattern $refused {
         if {[regexp $pattern $text line]} {
             error "ngspice: [string trim $line]"
         }
@@ -191,27 +185,22 @@ proc kuntrim::dac_mismatch::read_log {text samples} {
     return $values
 }
 
-# each sample's operating points must agree on IREF, as the reference
-# bench's must
 proc kuntrim::dac_mismatch::check_iref {values} {
     variable codes
-    set limit $kuntrim::reference::iref_spread_pct
     set sample 0
     foreach read $values {
         incr sample
-        set currents [lmap code $codes {dict get $read iref_$code}]
-        set low [tcl::mathfunc::min {*}$currents]
-        set high [tcl::mathfunc::max {*}$currents]
-        set spread [expr {($high / $low - 1.0) * 100.0}]
-        if {$spread > $limit} {
-            error [format "sample %d's IREF differs by %.3f %% between its codes, more than %g %%" \
-                $sample $spread $limit]
+        set currents {}
+        foreach code $codes {
+            dict set currents $code [dict get $read iref_$code]
+        }
+        if {[catch {kuntrim::circuit::iref_agrees $currents} message]} {
+            error "sample $sample: $message"
         }
     }
 }
 
-# the fingers into VN add up to IDAC and the unit fingers to the splitter's coarse finger,
-# which catches a current read from the wrong device
+# The finger sums catch a current read from the wrong device.
 proc kuntrim::dac_mismatch::check_sums {values} {
     variable into_vn
     variable units
@@ -255,7 +244,7 @@ proc kuntrim::dac_mismatch::sigma {list} {
     return [expr {sqrt($sum / ([llength $list] - 1))}]
 }
 
-# the least value and its sample, the first of equal ones
+# least value, first on ties
 proc kuntrim::dac_mismatch::least {list} {
     set numbered {}
     set sample 0
@@ -265,7 +254,7 @@ proc kuntrim::dac_mismatch::least {list} {
     return [kuntrim::worst $numbered lowest]
 }
 
-# each sample's step from code a to code b in its own units, (IDAC(127) - IDAC(0)) / 127
+# steps in each sample's own units
 proc kuntrim::dac_mismatch::step_values {values from to} {
     set result {}
     foreach read $values {
@@ -278,9 +267,8 @@ proc kuntrim::dac_mismatch::step_values {values from to} {
     return $result
 }
 
-# sigma in % of a finger against the others of its group in the same sample. The
-# group's mean takes out IREF and the splitter's own error, and leaves each finger
-# 1 - 1/N of its variance, which the estimate gives back.
+# The group's mean takes out IREF and the splitter's error but leaves each
+# finger 1 - 1/N of its variance, which the estimate scales back.
 proc kuntrim::dac_mismatch::finger_sigma_pct {values kind names} {
     set count [llength $names]
     set ratios {}
@@ -306,7 +294,7 @@ proc kuntrim::dac_mismatch::finger_sigma_pct {values kind names} {
     return [expr {100.0 * sqrt($squares / $freedom * $count / ($count - 1.0))}]
 }
 
-# sigma in % of each finger's current as read, IREF's spread included
+# finger sigma with IREF's spread
 proc kuntrim::dac_mismatch::current_sigma_pct {values kind names} {
     set squares 0.0
     set freedom 0
@@ -324,8 +312,7 @@ proc kuntrim::dac_mismatch::current_sigma_pct {values kind names} {
     return [expr {100.0 * sqrt($squares / $freedom)}]
 }
 
-# the mean current in units of the splitter's coarse finger and of the others,
-# which sets the mean of every carry of bit 3
+# mean splitter and coarse currents
 proc kuntrim::dac_mismatch::splitter_units {values} {
     variable coarse
     set own {}
@@ -342,35 +329,7 @@ proc kuntrim::dac_mismatch::splitter_units {values} {
     return [list [mean $own] [mean $others]]
 }
 
-# sigma of a carry in units from the coarse and unit fingers' sigmas in %. A coarse
-# finger is 8 units and every coarse finger that turns is independent. The u unit
-# fingers that leave VN carry u/8 of the splitter's coarse finger, and their share
-# errs by ((8 - u) times the sum of their own errors less u times the others') / 64 of it.
-proc kuntrim::dac_mismatch::hand_sigma {from to coarse_pct unit_pct {per 8} {bits 7}} {
-    set last [expr {(1 << $bits) - 1}]
-    foreach code [list $from $to] {
-        if {![string is integer -strict $code] || $code < 0 || $code > $last} {
-            error "code '$code' is not in 0..$last"
-        }
-    }
-    if {$to % $per} {
-        error "the estimate takes steps to a code whose low bits below the coarse fingers are 0, not $to"
-    }
-    set turned 0
-    for {set finger $per} {$finger <= $last} {incr finger $finger} {
-        if {($from & $finger) != ($to & $finger)} {
-            incr turned [expr {$finger / $per}]
-        }
-    }
-    set leaving [expr {$from % $per}]
-    set coarse [expr {$coarse_pct / 100.0}]
-    set unit [expr {$unit_pct / 100.0}]
-    return [expr {sqrt($per ** 2 * $coarse ** 2 * ($turned + $leaving ** 2 / double($per ** 2))
-        + $leaving * ($per - $leaving) / double($per) * $unit ** 2)}]
-}
-
-# the carry must keep least_margin sigmas above a zero step, or the
-# specification's carry_sigmas where the caller gives it
+# sigmas above a zero step
 proc kuntrim::dac_mismatch::check_carry {mean sigma {limit ""}} {
     variable least_margin
     if {$limit eq ""} {
@@ -386,7 +345,6 @@ proc kuntrim::dac_mismatch::check_carry {mean sigma {limit ""}} {
     return $margin
 }
 
-# steps, finger sigmas and the carry's margin
 proc kuntrim::dac_mismatch::figures {values} {
     variable steps
     variable coarse
@@ -410,7 +368,7 @@ proc kuntrim::dac_mismatch::figures {values} {
         }
         dict set result $from->$to [dict create mean [mean $list] sigma [sigma $list] \
             least $low least_sample $sample below $below \
-            hand [hand_sigma $from $to [dict get $result coarse_pct] [dict get $result unit_pct]]]
+            hand [kuntrim::delay::carry_sigma $from $to [dict get $result coarse_pct] [dict get $result unit_pct]]]
     }
     lassign [splitter_units $values] own others
     dict set result splitter_units $own
@@ -441,11 +399,8 @@ proc kuntrim::dac_mismatch::report {figures seed corner} {
     return [join $lines \n]
 }
 
-# deck, ngspice run and figures
 proc kuntrim::dac_mismatch::run {folder spec_path corner samples netlists} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
+    kuntrim::ngspice::available
     set samples [sample_count $samples]
     set spec [kuntrim::spec::load $spec_path]
     set seed [dict get $spec sweep seed]
@@ -463,21 +418,11 @@ proc kuntrim::dac_mismatch::run {folder spec_path corner samples netlists} {
     kuntrim::folder::hold $folder dac-mismatch {
         kuntrim::ngspice::prepare $folder ihp-sg13g2 $netlists
         set local [lmap path $netlists {file tail $path}]
-        kuntrim::reference::write_file [file join $folder dac_mismatch.sp] \
-            [deck $corner $conditions $seed $samples $local]
-
-        # without line buffering the notes on stderr land inside the lines that show prints
-        set command {cd "$1" && exec timeout "$2" stdbuf -oL ngspice -b dac_mismatch.sp >dac_mismatch.log 2>&1}
-        set failed [catch {exec env PDK=ihp-sg13g2 sh -c $command sh $folder $limit} message options]
-        set log [file join $folder dac_mismatch.log]
-        if {$failed} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-                error "ngspice ran longer than $limit s; see $log"
-            }
-            error "ngspice failed ([lindex [split [string trim $message] \n] end]); see $log"
+        kuntrim::ngspice::with_kit ihp-sg13g2 {
+            set text [kuntrim::ngspice::simulate $folder dac_mismatch \
+                [deck $corner $conditions $seed $samples $local] $limit]
         }
-        set values [read_log [kuntrim::reference::read_file $log] $samples]
+        set values [read_log $text $samples]
     }
     return [list $seed [figures $values]]
 }

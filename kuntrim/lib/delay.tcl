@@ -1,17 +1,15 @@
-# large-signal delay equations of the ring, from the lookup tables
-
 namespace eval kuntrim::delay {
     variable iterations 40
     variable points 24
 }
 
-# bisection of a rising function on [low, high]
+# bisection of a rising function
 proc kuntrim::delay::root {function low high} {
     variable iterations
     set f_low [{*}$function $low]
     set f_high [{*}$function $high]
     if {$f_low > 0 || $f_high < 0} {
-        # the function's words hold whole tables, so only its name is given
+        # name only, words hold tables
         error "no root of [namespace tail [lindex $function 0]] in $low..$high ($f_low, $f_high)"
     }
     for {set i 0} {$i < $iterations} {incr i} {
@@ -25,14 +23,14 @@ proc kuntrim::delay::root {function low high} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# a device of the design in the corner's table: current in A for a bias
+# nearest swept width, scaled
 proc kuntrim::delay::device {table size} {
     set w [dict get $size w]
     set swept [kuntrim::lut::nearest_width $table $w]
     return [list [kuntrim::lut::device $table $swept [dict get $size l]] [expr {$w / double($swept)}]]
 }
 
-# below zero a gate is off; the table starts at 0 V
+# tables start at VGS = 0
 proc kuntrim::delay::current {device vgs vds} {
     lassign $device handle scale
     if {$vds <= 0} {
@@ -78,13 +76,12 @@ proc kuntrim::delay::model {spec lut corner res} {
         dict set model $name [device $nmos [dict get $design stage $name]]
     }
 
-    # the PB diode of coarse fingers carries IREF
+    # PB diode at IREF
     set vsg_pb [root [list kuntrim::delay::diode_error [dict get $model coarse] \
         [expr {[dict get $design pb_units] / double($per)}] [dict get $model iref]] 0.0 $vdd]
     dict set model vsg_pb $vsg_pb
 
-    # the splitter's gate: one coarse finger into the sink's diode, copied
-    # into the PMOS diode
+    # splitter gate bias
     set drain [expr {$vdd / 2.0}]
     for {set pass 0} {$pass < 3} {incr pass} {
         set copy [current [dict get $model coarse] $vsg_pb [expr {$vdd - $drain}]]
@@ -95,7 +92,7 @@ proc kuntrim::delay::model {spec lut corner res} {
     return $model
 }
 
-# the splitter's coarse finger against its eight unit fingers, at their common source
+# splitter balance at its source
 proc kuntrim::delay::splitter_error {model vn sp} {
     set vdd [dict get $model vdd]
     set split [expr {[dict get $model per] * [current [dict get $model unit] \
@@ -107,15 +104,14 @@ proc kuntrim::delay::diode_error {device count target v} {
     return [expr {$count * [current $device $v $v] - $target}]
 }
 
-# NMOS copy into the PMOS diode that sets VP
+# VP from the NMOS copy
 proc kuntrim::delay::vp_error {model vn vsg} {
     set vdd [dict get $model vdd]
     return [expr {[current [dict get $model vp_diode] $vsg $vsg]
         - [current [dict get $model vp_copy] $vn [expr {$vdd - $vsg}]]}]
 }
 
-# IDAC at a code: coarse fingers with their drains at VN, and the low bits'
-# share of the splitter's coarse finger, whose drain sits at the splitter's source
+# coarse fingers plus the splitter's share
 proc kuntrim::delay::idac {model code} {
     set vdd [dict get $model vdd]
     set per [dict get $model per]
@@ -142,8 +138,7 @@ proc kuntrim::delay::at_code {model code} {
     return $result
 }
 
-# the ring bench: a fixed IDAC into the NMOS diode, which the lookup spans
-# from its current at 0 V to that at VDD
+# fixed IDAC, like the ring bench
 proc kuntrim::delay::at_current {model idac} {
     set vdd [dict get $model vdd]
     set diode [dict get $model vn_diode]
@@ -159,8 +154,7 @@ proc kuntrim::delay::at_current {model idac} {
     return $result
 }
 
-# pull-down of a stage: inverter NMOS over the starving NMOS, solved for
-# the node between them
+# inverter NMOS over starving NMOS
 proc kuntrim::delay::pull_down {model vn vin vout} {
     if {$vout <= 0} {
         return 0.0
@@ -191,8 +185,7 @@ proc kuntrim::delay::pull_up {model vsg vin vout} {
     return [current $source $vsg $y]
 }
 
-# capacitance of one ring node at a voltage: the MOS load pair and the
-# next stage's gates, which sit half way through their own swing
+# load pair and next stage
 proc kuntrim::delay::node_cap {model v} {
     set vdd [dict get $model vdd]
     set half [expr {$vdd / 2.0}]
@@ -221,7 +214,7 @@ proc kuntrim::delay::rise_rate {model vsg v} {
     return [expr {[node_cap $model $v] / [pull_up $model $vsg 0.0 $v]}]
 }
 
-# share of the full current that the pair does not yet pass, input at v
+# share of current not yet passed
 proc kuntrim::delay::fall_shortfall {model vn vsg full v} {
     set half [expr {[dict get $model vdd] / 2.0}]
     set net [expr {[pull_down $model $vn $v $half] - [pull_up $model $vsg $v $half]}]
@@ -239,22 +232,20 @@ proc kuntrim::delay::balance {model vn vsg vin} {
     return [expr {[pull_down $model $vn $vin $half] - [pull_up $model $vsg $vin $half]}]
 }
 
-# stage delays and output frequency at a VN; VP follows from the copy
 proc kuntrim::delay::at_bias {model vn} {
     set vdd [dict get $model vdd]
     set half [expr {$vdd / 2.0}]
     set stages [dict get $model stages]
     set vsg [root [list kuntrim::delay::vp_error $model $vn] 0.0 $vdd]
 
-    # trip of the next stage with its output half way
+    # trip point, output at mid swing
     set vt [root [list kuntrim::delay::balance $model $vn $vsg] 0.0 $vdd]
 
-    # slew from a rail to the trip under the starving currents
+    # slew from rail to trip
     set fall [integral [list kuntrim::delay::fall_rate $model $vn] $vt $vdd]
     set rise [integral [list kuntrim::delay::rise_rate $model $vsg] 0.0 $vt]
 
-    # switching: the input ramps on through the window where both halves
-    # of the pair conduct, and the output lags by the current it misses
+    # lag while both halves conduct
     set sink [pull_down $model $vn $vdd $half]
     set source [pull_up $model $vsg 0.0 $half]
     set c_trip [node_cap $model $vt]
@@ -266,12 +257,12 @@ proc kuntrim::delay::at_bias {model vn} {
     set period [expr {$stages * ($fall + $rise + $fall_switch + $rise_switch)}]
     set f_ring [expr {1.0 / $period}]
 
-    # first-order formula: charge-average load, stage current at mid swing
+    # first-order estimate
     set c_node [expr {[integral [list kuntrim::delay::node_cap $model] 0.0 $vdd] / $vdd}]
     set i_stage [expr {0.5 * ($sink + $source)}]
     set f_first [expr {2.0 * $i_stage / (4.0 * $stages * $c_node * $vt)}]
 
-    # supply of the VP branch and of the ring's own charging
+    # supply currents
     set i_vp [current [dict get $model vp_diode] $vsg $vsg]
     set i_ring [expr {$stages * $c_node * $vdd * $f_ring}]
 
@@ -279,4 +270,30 @@ proc kuntrim::delay::at_bias {model vn} {
         i_vp $i_vp i_ring $i_ring \
         f_first $f_first c_node $c_node i_stage $i_stage \
         fall $fall rise $rise fall_switch $fall_switch rise_switch $rise_switch]
+}
+
+# Every coarse finger that turns adds its own error. The u unit fingers that
+# leave VN carry u/8 of the splitter and err by ((8 - u) times the sum of
+# their own errors less u times the others') / 64 of it.
+proc kuntrim::delay::carry_sigma {from to coarse_pct unit_pct {per 8} {bits 7}} {
+    set last [expr {(1 << $bits) - 1}]
+    foreach code [list $from $to] {
+        if {![string is integer -strict $code] || $code < 0 || $code > $last} {
+            error "code '$code' is not in 0..$last"
+        }
+    }
+    if {$to % $per} {
+        error "the estimate takes steps to a code whose low bits below the coarse fingers are 0, not $to"
+    }
+    set turned 0
+    for {set finger $per} {$finger <= $last} {incr finger $finger} {
+        if {($from & $finger) != ($to & $finger)} {
+            incr turned [expr {$finger / $per}]
+        }
+    }
+    set leaving [expr {$from % $per}]
+    set coarse [expr {$coarse_pct / 100.0}]
+    set unit [expr {$unit_pct / 100.0}]
+    return [expr {sqrt($per ** 2 * $coarse ** 2 * ($turned + $leaving ** 2 / double($per ** 2))
+        + $leaving * ($per - $leaving) / double($per) * $unit ** 2)}]
 }

@@ -1,9 +1,7 @@
-# run folders: a run empties only a folder that a run of its own kind made
-
 namespace eval kuntrim::folder {
     variable marker .kuntrim-run
 
-    # what each kind of run writes at the top of its folder, besides the marker
+    # what each kind writes
     variable kinds {
         characterize {manifest manifest.part *.tbl *.tbl.part runs}
         size {bias_ref.spice dac.spice runs}
@@ -26,7 +24,7 @@ proc kuntrim::folder::patterns {kind} {
     return [dict get $kinds $kind]
 }
 
-# the kind that a folder's marker names, or "" without a marker of this form
+# kind named by the marker
 proc kuntrim::folder::kind {path} {
     variable marker
     variable kinds
@@ -41,7 +39,7 @@ proc kuntrim::folder::kind {path} {
     return $kind
 }
 
-# the first entry of a folder that a run of the kind does not write
+# first entry foreign to the kind
 proc kuntrim::folder::foreign {path kind} {
     variable marker
     set allowed [patterns $kind]
@@ -63,9 +61,7 @@ proc kuntrim::folder::foreign {path kind} {
     return ""
 }
 
-# why a run of the kind may not empty a folder, or "" where it may: the
-# folder is new or empty, or its marker names the kind and it holds only
-# what that kind writes
+# reason to refuse, or ""
 proc kuntrim::folder::refusal {path kind} {
     variable marker
     patterns $kind
@@ -100,8 +96,7 @@ proc kuntrim::folder::ours {path kind} {
     return [expr {[refusal $path $kind] eq ""}]
 }
 
-# An empty folder for a run of the kind, marked with the kind. A folder
-# that the kind may not empty is refused and left as it is.
+# empty folder with marker
 proc kuntrim::folder::fresh {path kind} {
     variable marker
     if {$path eq ""} {
@@ -119,7 +114,7 @@ proc kuntrim::folder::fresh {path kind} {
     return $path
 }
 
-# a fresh folder whose lock the caller holds while the script runs in it
+# script in a fresh locked folder
 proc kuntrim::folder::hold {path kind script} {
     if {$path eq ""} {
         error "no run folder given"
@@ -139,9 +134,8 @@ proc kuntrim::folder::hold {path kind script} {
     }
 }
 
-# The start of a process in clock ticks after boot, or "" where /proc does
-# not tell. A pid is used again after its process ends, so a lock names
-# its owner by pid, start and host.
+# A pid is used again after its process ends, so a lock names its owner by
+# pid, start tick and host.
 proc kuntrim::folder::started {pid} {
     if {[catch {open /proc/$pid/stat} channel]} {
         return ""
@@ -160,8 +154,7 @@ proc kuntrim::folder::identity {kind} {
     return [dict create pid [pid] start [started [pid]] host [info hostname] kind $kind]
 }
 
-# the owner in a lock file as a dict of pid, start, host and kind, or ""
-# for an empty, garbled or older lock
+# lock owner, "" when unreadable
 proc kuntrim::folder::owner {path} {
     variable kinds
     if {[catch {open $path} channel]} {
@@ -179,7 +172,7 @@ proc kuntrim::folder::owner {path} {
     return $text
 }
 
-# 1 while the owner runs, 0 once it has ended, and "" where this host can't tell
+# 1 running, 0 ended, "" unknown
 proc kuntrim::folder::running {owner} {
     if {[dict get $owner host] ne [info hostname]} {
         return ""
@@ -201,8 +194,7 @@ proc kuntrim::folder::running {owner} {
     return ""
 }
 
-# one run a folder. The lock beside the folder names its owner, and a lock
-# left by a run that no longer runs (after an interrupt) is taken over.
+# stale locks are taken over
 proc kuntrim::folder::lock {target kind} {
     patterns $kind
     set path $target.lock
@@ -232,7 +224,7 @@ proc kuntrim::folder::lock {target kind} {
                 which this host can't tell is running; $clear"
         }
 
-        # moved aside first, so that two runs can't both take one stale lock
+        # The lock is moved aside first, so that two runs can't both take it.
         set aside $path.[pid]
         if {[catch {file rename $path $aside}]} {
             continue

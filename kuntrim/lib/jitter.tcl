@@ -1,43 +1,36 @@
-# the jitter bench: the noise current of one ring stage at its trip point,
-# then the whole trim_osc with that noise on every ring node
-
 namespace eval kuntrim::jitter {
-    # one noise value every noise_step, and periods measured CLK periods
-    # after settle_periods
+    # noise source and measured periods
     variable noise_step 5e-9
     variable periods 40
     variable settle_periods 1
     variable spare_periods 1.5
     variable seed 1
 
-    # the trip point is found on this grid, and the noise is averaged over
-    # band_points between the ring's frequency and its rate of edges
+    # trip grid and noise band
     variable trip_step 1e-3
     variable band_points 26
 
-    # a ring node away from R1, whose extra load is the edge restorer's
+    # away from the edge restorer's load
     variable probe_node r2
 }
 
-# VN and VP of the DAC at the code
+# VN and VP at the code
 proc kuntrim::jitter::bias_deck {header netlists code} {
     set deck "* DAC bias at code $code\n"
-    append deck [kuntrim::reference::includes $header $netlists]
-    append deck [kuntrim::reference::circuit $code "{vdd}"]
-    append deck [kuntrim::reference::shunt]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::circuit::bias $code "{vdd}"]
+    append deck [kuntrim::circuit::shunt]
     append deck ".control\nop\nlet bias_vn = v(vn)\nlet bias_vp = v(vp)\nprint bias_vn bias_vp\n.endc\n.end\n"
     return $deck
 }
 
-# One stage, on a supply of its own, with its input and output held together
-# at a swept level, whose current into the output is zero at the trip point.
-# A second stage gives the current that charges and discharges a node at
-# half the supply with the input at either rail.
+# The stage's input and output are held together at a swept level, so its
+# output current is zero at the trip point.
 proc kuntrim::jitter::stage_deck {header netlists vdd vn vp low high data} {
     variable trip_step
     variable band_points
     set deck "* one ring stage at its trip point\n"
-    append deck [kuntrim::reference::includes $header $netlists]
+    append deck [kuntrim::circuit::includes $header $netlists]
     append deck "vdd vdd 0 {vdd}\nvstage sdd 0 {vdd}\n"
     append deck [format "vbp vp 0 %.9g\nvbn vn 0 %.9g\n" $vp $vn]
     append deck "vmid mid 0 dc {vdd / 2} ac 1\nvsense out mid 0\nhsense sense 0 vsense 1\n"
@@ -50,21 +43,21 @@ proc kuntrim::jitter::stage_deck {header netlists vdd vn vp low high data} {
     append deck "op\nlet charge_up = i(vcout)\nprint charge_up\n"
     append deck "alter vcharge dc=[format %.6g $vdd]\nop\nlet charge_down = -i(vcout)\nprint charge_down\n"
 
-    # trip point, its current and the noise into the held output
+    # trip point and its current
     append deck [format "dc vmid %.6g %.6g %g\n" [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $trip_step]
     append deck "meas dc trip_v when i(vsense)=0\nset trip_level = \"\$&trip_v\"\n"
     append deck "alter vmid dc=\$trip_level\nop\nlet trip_current = -i(vstage)\nprint trip_current\n"
 
-    # the noise run leaves its integrated plot current, after the spectrum's
+    # The noise analysis leaves its integrated plot current, so setplot
+    # previous selects the spectrum.
     append deck [format "noise v(sense) vmid lin %d %.6g %.6g\n" $band_points $low $high]
     append deck "setplot previous\nwrdata $data onoise_spectrum\n.endc\n.end\n"
     return $deck
 }
 
-# The mean noise density over the band, in A^2/Hz, by the trapezoid rule on
-# the spectrum's points in A/sqrt(Hz), which must span the band.
+# mean A^2/Hz from points in A/sqrt(Hz)
 proc kuntrim::jitter::band_density {text low high} {
-    lassign [kuntrim::reference::read_data $text {noise}] frequencies columns
+    lassign [kuntrim::ngspice::read_data $text {noise}] frequencies columns
     set densities [dict get $columns noise]
     if {abs([lindex $frequencies 0] / $low - 1.0) > 1e-6 || abs([lindex $frequencies end] / $high - 1.0) > 1e-6} {
         error [format "the spectrum runs from %.6g to %.6g Hz, not over the band from %.6g to %.6g Hz" \
@@ -84,8 +77,7 @@ proc kuntrim::jitter::band_density {text low high} {
     return [expr {$area / ($high - $low)}]
 }
 
-# The rms of a noise source whose values are held noise_step each, for a
-# one-sided density in A^2/Hz: a held value of variance s^2 gives 2 s^2 T
+# A value of variance s^2 held for T gives a one-sided density of 2 s^2 T
 # at low frequency.
 proc kuntrim::jitter::source_rms {density} {
     variable noise_step
@@ -95,22 +87,22 @@ proc kuntrim::jitter::source_rms {density} {
     return [expr {sqrt($density / (2.0 * $noise_step))}]
 }
 
-# ngspice's trnoise cannot be seeded: its values come from a pool filled at
-# start-up from the process id. trrandom's Gaussian values follow setseed,
-# so the run repeats.
+# trnoise can't be seeded, since its pool is filled from the process id at
+# start-up. trrandom follows setseed, so the run repeats.
 proc kuntrim::jitter::tran_deck {header netlists code stop nodes rms data} {
     variable noise_step
     variable seed
     variable probe_node
-    set step $kuntrim::clock::step
+    set step $kuntrim::transient::step
     set deck "* trim_osc with noise on its ring nodes at code $code\n"
-    append deck [kuntrim::reference::includes $header $netlists]
-    append deck [kuntrim::clock::circuit $code "{vdd}"]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::transient::circuit $code "{vdd}"]
     foreach node $nodes {
         append deck [format "inoise_%s 0 xdut.%s trrandom(2 %g 0 %.6g 0)\n" $node $node $noise_step $rms]
     }
     append deck ".ic v(xdut.r1)=0\n"
-    append deck ".option klu reltol=1e-4 rshunt=1e13\n.control\nsetseed $seed\n"
+    append deck [kuntrim::circuit::transient_options]
+    append deck ".control\nsetseed $seed\n"
     set vectors "v(clk) v(xdut.rck) v(xdut.$probe_node)"
     append deck "save $vectors\n"
     append deck "tran $step [format %.6g $stop] 0 $step\n"
@@ -118,43 +110,21 @@ proc kuntrim::jitter::tran_deck {header netlists code stop nodes rms data} {
     return $deck
 }
 
-# the mean slope of a signal where it crosses level, each from the two
-# samples on either side, between start and stop
-proc kuntrim::jitter::slope {times values level start stop} {
-    set slopes {}
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && $time > $previous_time && $time >= $start && $time <= $stop
-                && ($previous_value - $level) * ($value - $level) < 0} {
-            lappend slopes [expr {abs($value - $previous_value) / ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    if {[llength $slopes] < 2} {
-        error "the ring node crosses half the supply [llength $slopes] times in the measured periods"
-    }
-    return [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
-}
-
-# Periods of CLK between edges of the kind it makes first, settle_periods
-# left out and count measured, with the ring at twice CLK over them and each
-# CLK edge after one rising edge of RCK. The jitter is the sample standard
-# deviation over the mean period.
+# period sigma over mean period
 proc kuntrim::jitter::tran_figures {text vdd count} {
     variable settle_periods
     if {![string is integer -strict $count] || $count < 2} {
         error "the jitter needs at least two measured periods, not '$count'"
     }
-    lassign [kuntrim::reference::read_data $text {clk rck node}] times columns
+    lassign [kuntrim::ngspice::read_data $text {clk rck node}] times columns
     set level [expr {$vdd / 2.0}]
     set begin [lindex $times 0]
-    set clk [kuntrim::clock::crossings $times [dict get $columns clk] $level]
-    set rck [kuntrim::clock::crossings $times [dict get $columns rck] $level]
+    set clk [kuntrim::wave::crossings $times [dict get $columns clk] $level]
+    set rck [kuntrim::wave::crossings $times [dict get $columns rck] $level]
     if {[llength $clk] == 0} {
         error "CLK does not cross half the supply"
     }
-    set anchors [kuntrim::clock::edges $clk [lindex $clk 0 1] $begin]
+    set anchors [kuntrim::wave::edges $clk [lindex $clk 0 1] $begin]
     set needed [expr {$settle_periods + $count + 1}]
     if {[llength $anchors] < $needed} {
         error "CLK makes [llength $anchors] edges of its first kind, fewer than the $needed that $settle_periods settling and $count measured periods need"
@@ -169,14 +139,14 @@ proc kuntrim::jitter::tran_figures {text vdd count} {
     }
     set deviation [expr {sqrt($sum / ($count - 1))}]
 
-    lassign [kuntrim::clock::ring [kuntrim::clock::edges $rck rise $begin] $start $stop $mean] ring_period ring_error
-    kuntrim::clock::edge_order $clk $rck $begin
-    set node_slope [slope $times [dict get $columns node] $level $start $stop]
+    lassign [kuntrim::wave::ring [kuntrim::wave::edges $rck rise $begin] $start $stop $mean] ring_period ring_error
+    kuntrim::wave::edge_order $clk $rck $begin
+    set node_slope [kuntrim::wave::slope $times [dict get $columns node] $level $start $stop]
     return [dict create period_jitter_pct [expr {$deviation / $mean * 100.0}] f_mhz [expr {1e-6 / $mean}] \
         ring_error_pct $ring_error slope_v_per_us [expr {$node_slope * 1e-6}] periods $count]
 }
 
-# R1 to RN, the ring's nodes in the top cell
+# ring nodes R1 to RN
 proc kuntrim::jitter::ring_nodes {stages} {
     set nodes {}
     for {set index 1} {$index <= $stages} {incr index} {
@@ -185,8 +155,6 @@ proc kuntrim::jitter::ring_nodes {stages} {
     return $nodes
 }
 
-# the end of the noise transient for count measured periods, from the
-# predicted CLK frequency
 proc kuntrim::jitter::stop_time {predicted count} {
     variable settle_periods
     variable spare_periods
@@ -198,37 +166,36 @@ proc kuntrim::jitter::figure_names {} {
         trip_v trip_ua charge_up_ua charge_down_ua slope_v_per_us ring_error_pct}
 }
 
-# the whole bench at one corner
 proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path {count ""}} {
     variable periods
     if {$count eq ""} {
         set count $periods
     }
     set spec [kuntrim::spec::load $spec_path]
-    lassign [kuntrim::sweep::inputs $header $netlist $sizes_path] header_text vdd diode sizes
+    lassign [kuntrim::transient::inputs $header $netlist $sizes_path] header_text vdd diode sizes
     set res [kuntrim::header::section $header_text]
     set code [dict get $sizes typical_code]
     set stages [dict get $sizes stages]
-    set predicted [kuntrim::sweep::predicted $spec $lut $sizes $corner $res $code]
+    set predicted [kuntrim::transient::predicted $spec $lut $sizes $corner $res $code]
 
-    # the bias at the code, and the stage at its trip point
-    set bias [kuntrim::reference::simulate $folder bias [bias_deck $header [list $netlist] $code] {bias_vn bias_vp}]
+    # bias and stage noise
+    set bias [kuntrim::ngspice::run $folder bias [bias_deck $header [list $netlist] $code] {bias_vn bias_vp}]
     set low [expr {2.0 * $predicted}]
     set high [expr {2.0 * $stages * $low}]
     set data [file join $folder noise.dat]
     file delete $data
-    set stage [kuntrim::reference::simulate $folder stage \
+    set stage [kuntrim::ngspice::run $folder stage \
         [stage_deck $header [list $netlist] $vdd [dict get $bias bias_vn] [dict get $bias bias_vp] $low $high noise.dat] \
         {charge_up charge_down trip_v trip_current}]
-    set density [band_density [kuntrim::reference::read_file $data] $low $high]
+    set density [band_density [kuntrim::ngspice::read_file $data] $low $high]
     set rms [source_rms $density]
 
-    # the ring with that noise on each node
+    # ring with noise on every node
     set data [file join $folder tran.dat]
     file delete $data
-    kuntrim::reference::simulate $folder tran [tran_deck $header [list $netlist] $code \
-        [stop_time $predicted $count] [ring_nodes $stages] $rms tran.dat] {}
-    set figures [tran_figures [kuntrim::reference::read_file $data] $vdd $count]
+    kuntrim::ngspice::simulate $folder tran [tran_deck $header [list $netlist] $code \
+        [stop_time $predicted $count] [ring_nodes $stages] $rms tran.dat]
+    set figures [tran_figures [kuntrim::ngspice::read_file $data] $vdd $count]
 
     dict set figures code $code
     dict set figures noise_pa_per_rt_hz [expr {sqrt($density) * 1e12}]
@@ -239,5 +206,5 @@ proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path
     dict set figures trip_ua [expr {[dict get $stage trip_current] * 1e6}]
     dict set figures charge_up_ua [expr {[dict get $stage charge_up] * 1e6}]
     dict set figures charge_down_ua [expr {[dict get $stage charge_down] * 1e6}]
-    return [list [kuntrim::reference::ordered $figures [figure_names]] {}]
+    return [list [kuntrim::ngspice::ordered $figures [figure_names]] {}]
 }

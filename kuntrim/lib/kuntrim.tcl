@@ -6,7 +6,7 @@ namespace eval kuntrim {
     variable root [file dirname [file dirname $lib]]
 }
 
-foreach part {folder spec worst ngspice characterize lut delay spread schematic size header reference clock sweep push jitter fine dac_mismatch} {
+foreach part {folder spec worst ngspice characterize lut delay spread schematic size header circuit wave transient reference startup sweep range_res push jitter clock_fine dac_mismatch} {
     source [file join $kuntrim::lib $part.tcl]
 }
 
@@ -43,7 +43,7 @@ commands:
         size command_size
     }
 
-    # options of one command; --help prints its usage
+    # command options, --help for usage
     proc options {command spec_args argsVar options} {
         upvar 1 $argsVar arguments
         if {"--help" in $arguments || "-help" in $arguments} {
@@ -190,7 +190,7 @@ commands:
         set lut [dict get $opts lut]
         lut::check $spec $lut
 
-        # the drawn sizes are read and held to the dict before the long part
+        # drawn sizes before the long part
         set path [drawn_path $spec [dict get $opts sizes]]
         set drawn ""
         if {[file exists $path]} {
@@ -198,7 +198,7 @@ commands:
             set drawn [size::drawn $spec $sizes $path]
         }
 
-        # the starting design, as kuntrim size first takes it, then the drawn one
+        # starting design, then the drawn one
         set results [list start [spread::table $spec $lut]]
         if {$drawn ne ""} {
             lappend results drawn [spread::decide $drawn [spread::crossings $drawn $lut] 1.0 \
@@ -215,7 +215,6 @@ commands:
         return
     }
 
-    # the sizes file that kuntrim size writes for a specification
     proc sizes_path {spec given} {
         variable root
         if {$given ne ""} {
@@ -224,7 +223,6 @@ commands:
         return [file join $root sizes [dict get $spec name].tcl]
     }
 
-    # the sizes file that a prediction reads, which must exist where it is given
     proc drawn_path {spec given} {
         set path [sizes_path $spec $given]
         if {$given ne "" && ![file exists $path]} {
@@ -239,7 +237,7 @@ commands:
             [list start "evaluate the starting design of the specification instead of the drawn sizes"]]
     }
 
-    # the design that a prediction evaluates, and a line that names it
+    # design and a line naming it
     proc design {spec opts} {
         if {[dict get $opts start]} {
             return [list $spec "starting design of the specification"]
@@ -268,8 +266,7 @@ commands:
         set relative [shown $path]
         set folder [dict get $opts xschem]
 
-        # every input and output is checked before the long part, and so are
-        # the schematics' devices, which do not depend on the sizing
+        # every check before the long part
         foreach option {netlist dac} {
             if {![file isfile [dict get $opts $option]]} {
                 error "-$option [shown [dict get $opts $option]]: no such file"
@@ -293,7 +290,7 @@ commands:
         }
         size::check_stages $spec $folder
 
-        # one sizing a runs folder at once, which also guards the views it writes
+        # The lock on the runs folder also guards the views that size writes.
         set runs [file normalize [dict get $opts runs]]
         file mkdir [file dirname $runs]
         set lock [folder::lock $runs size]
@@ -319,7 +316,7 @@ commands:
         return
     }
 
-    # a path as the project names it, from its root where it lies inside
+    # path from the project root
     proc shown {path} {
         variable root
         set full [file normalize $path]
@@ -329,9 +326,8 @@ commands:
         return $path
     }
 
-    # a command bench under signoff: run takes the run folder, the header, the
-    # netlist, the corner and the paths of the spec, the tables and the sizes,
-    # and returns its figures and notes
+    # run takes the folder, header, netlist, corner and the spec, table and
+    # sizes paths, and returns the figures and notes.
     proc bench {name run} {
         variable root
         try {

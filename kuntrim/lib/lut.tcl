@@ -1,5 +1,3 @@
-# lookup tables of build/lut: reading, interpolation and gm/ID
-
 namespace eval kuntrim::lut {
     variable cache
     array set cache {}
@@ -119,7 +117,7 @@ proc kuntrim::lut::vmax {table} {
     return [expr {$step * $count}]
 }
 
-# the swept width of that value, compared as numbers
+# swept width, compared as a number
 proc kuntrim::lut::width_key {table w} {
     foreach swept [dict get $table widths] {
         if {[string is double -strict $w] && $swept == $w} {
@@ -129,7 +127,7 @@ proc kuntrim::lut::width_key {table w} {
     error "width $w um was not swept for [dict get $table device], swept: [dict get $table widths]"
 }
 
-# neighbouring swept lengths and the weight of the upper one
+# neighbouring lengths, upper weight
 proc kuntrim::lut::length_span {table l} {
     set lengths [lsort -real [dict get $table lengths]]
     if {![string is double -strict $l] || $l < [lindex $lengths 0] || $l > [lindex $lengths end]} {
@@ -147,7 +145,7 @@ proc kuntrim::lut::length_span {table l} {
     return [list $l $l 0.0]
 }
 
-# grid index and fraction of a voltage; outside the sweep is an error
+# grid index and fraction
 proc kuntrim::lut::grid {table axis v} {
     lassign [dict get $table $axis] step count
     if {![string is double -strict $v] || $v < -1e-9 || $v > $step * $count + 1e-9} {
@@ -174,7 +172,7 @@ proc kuntrim::lut::raw_at {table key quantity vgs_grid vds_grid} {
     return [expr {(1 - $x) * (1 - $y) * $v00 + $x * (1 - $y) * $v10 + (1 - $x) * $y * $v01 + $x * $y * $v11}]
 }
 
-# one raw quantity at a width, length and bias, in SI units
+# raw quantity in SI units
 proc kuntrim::lut::raw {table w l vgs vds quantity} {
     set w [width_key $table $w]
     lassign [length_span $table $l] low high weight
@@ -188,8 +186,8 @@ proc kuntrim::lut::raw {table w l vgs vds quantity} {
     return $value
 }
 
-# between two swept lengths, currents and conductances go with 1/L and the
-# gate capacitance with L, so those are interpolated as ID L and Cgg / L
+# Currents and conductances go with 1/L and Cgg with L, so ID L and Cgg / L
+# are interpolated.
 proc kuntrim::lut::between {quantity low high weight lower upper l} {
     switch -- $quantity {
         id - gm - gds {
@@ -202,14 +200,14 @@ proc kuntrim::lut::between {quantity low high weight lower upper l} {
     return [expr {$lower + $weight * ($upper - $lower)}]
 }
 
-# a device of one width and length in a table, for repeated lookups
+# handle for repeated lookups
 proc kuntrim::lut::device {table w l} {
     set key [width_key $table $w]
     lassign [length_span $table $l] low high weight
     return [list $table $key,$low $key,$high $weight $l $low $high]
 }
 
-# raw quantity of such a device, per swept width
+# value at the swept width, unscaled
 proc kuntrim::lut::at {device vgs vds quantity} {
     lassign $device table low high weight l short long
     set vgs_grid [grid $table vgs $vgs]
@@ -222,7 +220,7 @@ proc kuntrim::lut::at {device vgs vds quantity} {
     return $value
 }
 
-# the swept width nearest a finger width, on a log scale
+# nearest on a log scale
 proc kuntrim::lut::nearest_width {table w} {
     set best ""
     foreach swept [dict get $table widths] {
@@ -235,7 +233,7 @@ proc kuntrim::lut::nearest_width {table w} {
     return $pick
 }
 
-# a raw or derived quantity: gmid in 1/V, idw in A/um, cggw in F/um, gmgds
+# gmid in 1/V, idw in A/um, cggw in F/um
 proc kuntrim::lut::value {table w l vgs vds quantity} {
     variable raw
     variable derived
@@ -267,8 +265,8 @@ proc kuntrim::lut::value {table w l vgs vds quantity} {
     error "unknown quantity '$quantity', expected one of: [concat $raw $derived vgs]"
 }
 
-# the VGS at which gm/ID equals a target, searched down from the top of the
-# sweep, where gm/ID rises as the device leaves strong inversion
+# The search runs down from the top of the sweep, where gm/ID rises as the
+# device leaves strong inversion.
 proc kuntrim::lut::vgs_at_gmid {table w l target vds} {
     if {![string is double -strict $target] || $target <= 0} {
         error "gm/ID '$target' is not a positive number"
@@ -284,7 +282,7 @@ proc kuntrim::lut::vgs_at_gmid {table w l target vds} {
             break
         }
         if {$lower >= $target} {
-            # bisection on the interpolated gm/ID between the two grid points
+            # bisection between grid points
             set low $vgs
             set high [expr {$vgs + $step}]
             for {set pass 0} {$pass < 50} {incr pass} {
@@ -305,7 +303,6 @@ proc kuntrim::lut::vgs_at_gmid {table w l target vds} {
     error "gm/ID $target /V is outside the swept range: the sweep reaches at most $upper /V"
 }
 
-# a quantity at the VGS that gives a gm/ID
 proc kuntrim::lut::at_gmid {table w l target vds quantity} {
     set vgs [vgs_at_gmid $table $w $l $target $vds]
     if {$quantity eq "vgs"} {
@@ -314,7 +311,7 @@ proc kuntrim::lut::at_gmid {table w l target vds quantity} {
     return [value $table $w $l $vgs $vds $quantity]
 }
 
-# rppd: resistance and ohms per square by resistor corner and temperature
+# r and rsh table
 proc kuntrim::lut::load_rppd {lut} {
     variable cache
     set path [file join $lut rppd.tbl]
@@ -350,8 +347,7 @@ proc kuntrim::lut::load_rppd {lut} {
     return $table
 }
 
-# the unit finger's mismatch at the typical corner: sample count, mean
-# current in nA and sigma in %
+# unit mismatch at the typical corner
 proc kuntrim::lut::load_mismatch {lut} {
     set path [file join $lut unit_mismatch.tbl]
     lassign [read_lines $path] lines count
@@ -381,7 +377,7 @@ proc kuntrim::lut::rppd_ohms {table res temp} {
     return [lindex [rppd_entry $table $res $temp] 0]
 }
 
-# rsh in ohms per square or r in ohms at a corner's temperature
+# r or rsh at corner temperature
 proc kuntrim::lut::rppd {spec lut corner res quantity} {
     check $spec $lut rppd.tbl
     set temp [dict get [kuntrim::spec::corner $spec $corner] temp]
@@ -402,7 +398,7 @@ proc kuntrim::lut::forget {} {
     array set checked {}
 }
 
-# the manifest that characterize writes last: the run and each table's settings
+# run, kit and table settings
 proc kuntrim::lut::manifest {lut} {
     set path [file join $lut manifest]
     if {![file isfile $path]} {
@@ -435,7 +431,7 @@ proc kuntrim::lut::manifest {lut} {
     return [dict create run [lindex $run 0] kit [lindex $kit 0] tables $tables]
 }
 
-# the words after a key at the head of a table or manifest
+# words after a heading key
 proc kuntrim::lut::record {lines key path} {
     foreach line $lines {
         if {[string match "$key *" $line]} {
@@ -448,7 +444,7 @@ proc kuntrim::lut::record {lines key path} {
     error "$path lacks its $key line"
 }
 
-# run and settings from the lines above a table's rows
+# run and settings of a table
 proc kuntrim::lut::stamp {path} {
     set channel [open $path]
     set lines {}
@@ -470,8 +466,7 @@ proc kuntrim::lut::stamp {path} {
     return [list [lindex $run 0] $settings]
 }
 
-# the first setting in which a record differs from the wanted one, with
-# numbers compared as numbers
+# first differing key, numbers by value
 proc kuntrim::lut::differs {want have} {
     dict for {key value} $want {
         if {![dict exists $have $key]} {
@@ -503,11 +498,8 @@ proc kuntrim::lut::setting {settings key} {
     return "no $key"
 }
 
-# a folder of tables against the specification: every table that it
-# yields is there, from the manifest's run, with the manifest's settings.
-# The settings are compared with the specification for the tables named,
-# or for all, because callers that size the design pass a specification
-# whose design no longer matches the mismatch table's.
+# A caller can hold only some tables to the specification, because sizing
+# passes a design that differs from the one of the mismatch table.
 proc kuntrim::lut::check {spec lut {names ""}} {
     variable checked
     set all [kuntrim::characterize::tables $spec]

@@ -1,13 +1,9 @@
-# the push bench: the whole trim_osc at the typical code, once below and once
-# above the corner's supply
-
 namespace eval kuntrim::push {
     variable offset 0.06
 }
 
-# The change of frequency per volt over the frequency at the corner's
-# supply, in %/V. The mean of the two runs stands for the run at the
-# corner's supply, which differs from it only by the curvature.
+# The mean of the two runs stands for the run at the corner's supply, from
+# which it differs only by the curvature.
 proc kuntrim::push::figures {runs offset} {
     foreach side {low high} {
         if {![dict exists $runs $side]} {
@@ -33,20 +29,19 @@ proc kuntrim::push::figure_names {} {
     return {code pushing_pct_per_v f_low_mhz f_high_mhz idd_low_ua idd_high_ua supply_low_v supply_high_v}
 }
 
-# the bench at one corner
 proc kuntrim::push::run {folder header netlist corner spec_path lut sizes_path} {
     variable offset
     set spec [kuntrim::spec::load $spec_path]
-    lassign [kuntrim::sweep::inputs $header $netlist $sizes_path] header_text vdd diode sizes
+    lassign [kuntrim::transient::inputs $header $netlist $sizes_path] header_text vdd diode sizes
     set res [kuntrim::header::section $header_text]
     set code [dict get $sizes typical_code]
-    set predicted [kuntrim::sweep::predicted $spec $lut $sizes $corner $res $code]
+    set predicted [kuntrim::transient::predicted $spec $lut $sizes $corner $res $code]
 
     set runs {}
     set notes {}
     foreach {side sign} {low -1 high 1} {
         set supply [format %.6g [expr {$vdd + $sign * $offset}]]
-        set run [kuntrim::sweep::transient $folder tran_$side $header [list $netlist] $code $predicted \
+        set run [kuntrim::transient::run $folder tran_$side $header [list $netlist] $code $predicted \
             $supply $diode $supply]
         if {[dict get $run runs] > 1} {
             lappend notes "the transient at $supply V ended too early and ran once more"
@@ -58,5 +53,5 @@ proc kuntrim::push::run {folder header netlist corner spec_path lut sizes_path} 
     dict set figures code $code
     dict set figures supply_low_v $supplies(low)
     dict set figures supply_high_v $supplies(high)
-    return [list [kuntrim::reference::ordered $figures [figure_names]] $notes]
+    return [list [kuntrim::ngspice::ordered $figures [figure_names]] $notes]
 }

@@ -1,8 +1,5 @@
-# the reference bench, bias_ref with the DAC on its gate bus
-
 namespace eval kuntrim::reference {
-    # EN is low until en_time. The run is judged settled when both signals
-    # stay within rest_band of their last value over the last rest seconds.
+    # start-up run and settling
     variable en_time 2e-6
     variable stop_time 30e-6
     variable step 4e-9
@@ -10,209 +7,45 @@ namespace eval kuntrim::reference {
     variable rest 8e-6
     variable rest_band 0.001
 
-    # codes 0 and the highest, and both sides of every carry into a coarse bit
+    # ends and both sides of carries
     variable codes {0 7 8 15 16 31 32 63 64 127}
     variable carries {8 16 32 64}
 
-    # IREF of the operating points at the codes must agree within this share
-    variable iref_spread_pct 0.05
     variable sections {typ bcs wcs}
 
-    # name, instance path and type of every current the bench reads
-    variable currents {
-        iref    xref.xmf    nmos
-        idac    xdac.xmdn   nmos
-        divider xref.xmen   pmos
-        bias    xref.xmbias pmos
-        tail    xref.xmtail pmos
-        load    xref.xmload pmos
-    }
-
-    # the OTA's devices that work in saturation, diodes included; PSP gives
-    # VDS - VDSAT as vsat
-    variable headroom {
-        MBIAS sg13_lv_pmos MTAIL sg13_lv_pmos MINF sg13_lv_pmos MINR sg13_lv_pmos
-        MLD sg13_lv_nmos MLO sg13_lv_nmos MGAIN sg13_lv_nmos MLOAD sg13_lv_pmos
-    }
-
-    # the splitter's coarse finger and a unit finger on each side of its
-    # steering, by instance path in the dac
-    variable dac_headroom {
-        XMCS xmcs
-        XF0 xf0.xmu
-        XF3 xf3.xmu
-    }
-
-    # loop breaks, each the device whose gate is opened and the net that the
-    # gate leaves, whose return gives the loop gain
+    # opened gate and its net
     variable breaks {
         input    {XMINF VR}
         follower {XMF OUT}
     }
-
-    variable errors {
-        {(?n)^[ \t]*(Error|ERROR|Fatal|FATAL)\y(?![ \t]*=).*$}
-        {(?n)^.*\yerror:.*$}
-        {(?n)^.*simulation\(s\) aborted.*$}
-        {(?n)^.*interrupted due to error.*$}
-        {(?n)^.*[Tt]imestep too small.*$}
-        {(?n)^.*no such command.*$}
-        {(?n)^.*[Nn]o such vector.*$}
-        {(?n)^.*is not a valid .* line, ignored.*$}
-        {(?n)^Undefined parameter.*$}
-        {(?n)^.*Unable to open.*$}
-        {(?n)^Too (few|many) parameters for subcircuit.*$}
-        {(?n)^.*doAnalyses: .*$}
-        {(?n)^.*failed!.*$}
-    }
 }
 
-proc kuntrim::reference::probe {name} {
-    variable currents
-    foreach {key path type} $currents {
-        if {$key eq $name} {
-            return "@n.$path.nsg13_lv_$type\[ids\]"
-        }
-    }
-    error "no current named $name"
-}
-
-proc kuntrim::reference::headroom_names {prefix} {
-    variable headroom
-    set names {}
-    foreach {device type} $headroom {
-        lappend names ${prefix}_[string tolower $device]
-    }
-    return $names
-}
-
-# control lines that print every OTA device's VDS - VDSAT of instance xref
-proc kuntrim::reference::headroom_lines {instance prefix} {
-    variable headroom
-    set lines ""
-    foreach {device type} $headroom name [headroom_names $prefix] {
-        append lines "let $name = @n.$instance.x[string tolower $device].n$type\[vsat\]\n"
-    }
-    return "${lines}print [join [headroom_names $prefix]]\n"
-}
-
-# the least VDS - VDSAT in mV of printed values, each a device and its name
-proc kuntrim::reference::least_margin {values devices} {
-    set margins {}
-    foreach {device name} $devices {
-        if {![dict exists $values $name]} {
-            error "the operating point lacks $name"
-        }
-        set value [dict get $values $name]
-        if {![string is double -strict $value] || $value != $value} {
-            error "the operating point gives $name as '$value', not a number"
-        }
-        dict set margins $device [expr {$value * 1e3}]
-    }
-    return [kuntrim::worst $margins lowest]
-}
-
-# the OTA's least margin of one operating point, and its device
-proc kuntrim::reference::least_headroom {values prefix} {
-    variable headroom
-    set devices {}
-    foreach {device type} $headroom name [headroom_names $prefix] {
-        lappend devices X$device $name
-    }
-    return [least_margin $values $devices]
-}
-
-proc kuntrim::reference::dac_headroom_names {prefix} {
-    variable dac_headroom
-    set names {}
-    foreach {device path} $dac_headroom {
-        lappend names ${prefix}_[string tolower $device]
-    }
-    return $names
-}
-
-proc kuntrim::reference::dac_headroom_lines {instance prefix} {
-    variable dac_headroom
-    set lines ""
-    foreach {device path} $dac_headroom name [dac_headroom_names $prefix] {
-        append lines "let $name = @n.$instance.$path.nsg13_lv_pmos\[vsat\]\n"
-    }
-    return "${lines}print [join [dac_headroom_names $prefix]]\n"
-}
-
-proc kuntrim::reference::least_dac_headroom {values prefix} {
-    variable dac_headroom
-    set devices {}
-    foreach {device path} $dac_headroom name [dac_headroom_names $prefix] {
-        lappend devices $device $name
-    }
-    return [least_margin $values $devices]
-}
-
-# supply, EN, the trim code and the two cells
-proc kuntrim::reference::circuit {code en} {
-    set lines "vdd vdd 0 {vdd}\nven en 0 $en\n"
-    append lines [trim_sources $code]
-    append lines "xref vdd 0 en pb bias_ref\n"
-    append lines "xdac vdd 0 pb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vn vp dac\n"
-    return $lines
-}
-
-# one source a bit of TRIM, at 0 V or the supply
-proc kuntrim::reference::trim_sources {code {supply "{vdd}"}} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
-        error "code '$code' is not in 0..127"
-    }
-    set lines ""
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        append lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $supply : 0}]\n"
-    }
-    return $lines
-}
-
-proc kuntrim::reference::includes {header netlists} {
-    set lines ".include $header\n"
-    foreach path $netlists {
-        append lines ".include $path\n"
-    }
-    return $lines
-}
-
-proc kuntrim::reference::set_code {code} {
-    set lines ""
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
-        append lines "alter vtrim$bit dc=[expr {($code >> $bit) & 1 ? "\$vdd_level" : 0}]\n"
-    }
-    return $lines
-}
-
-# operating points at code 127, where every current is read, and at the
-# other codes, where only IDAC is
+# every current at 127, IDAC elsewhere
 proc kuntrim::reference::op_deck {header netlists} {
     variable codes
     set deck "* reference operating points\n"
-    append deck [includes $header $netlists]
-    append deck [circuit 127 "{vdd}"]
-    append deck [shunt]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
+    append deck [kuntrim::circuit::shunt]
     append deck ".control\nop\n"
     append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
     set names {}
     foreach name {iref divider bias tail load} {
-        append deck "let $name = [probe $name]\n"
+        append deck "let $name = [kuntrim::circuit::probe $name]\n"
         lappend names $name
     }
-    append deck "let idac_127 = [probe idac]\nlet vr = v(xref.vr)\n"
+    append deck "let idac_127 = [kuntrim::circuit::probe idac]\nlet vr = v(xref.vr)\n"
     append deck "print [join $names] idac_127 vr\n"
-    append deck [headroom_lines xref headroom]
-    append deck [dac_headroom_lines xdac dac_127]
+    append deck [kuntrim::circuit::headroom_lines xref headroom]
+    append deck [kuntrim::circuit::dac_headroom_lines xdac dac_127]
     foreach code $codes {
         if {$code == 127} {
             continue
         }
-        append deck [set_code $code] "op\n"
-        append deck "let idac_$code = [probe idac]\nlet iref_$code = [probe iref]\nprint idac_$code iref_$code\n"
+        append deck [kuntrim::circuit::set_code $code] "op\n"
+        append deck "let idac_$code = [kuntrim::circuit::probe idac]\nlet iref_$code = [kuntrim::circuit::probe iref]\nprint idac_$code iref_$code\n"
         if {$code == 0} {
-            append deck [dac_headroom_lines xdac dac_0]
+            append deck [kuntrim::circuit::dac_headroom_lines xdac dac_0]
         }
     }
     append deck ".endc\n.end\n"
@@ -228,55 +61,44 @@ proc kuntrim::reference::op_names {} {
             lappend names iref_$code
         }
     }
-    return [concat $names [headroom_names headroom] [dac_headroom_names dac_127] [dac_headroom_names dac_0]]
+    return [concat $names [kuntrim::circuit::headroom_names headroom] [kuntrim::circuit::dac_headroom_names dac_127] [kuntrim::circuit::dac_headroom_names dac_0]]
 }
 
-# the OTA's and the splitter's headroom names of one operating point deck
+# headroom names of one deck
 proc kuntrim::reference::all_headroom_names {} {
-    return [concat [headroom_names headroom] [dac_headroom_names dac_127] [dac_headroom_names dac_0]]
+    return [concat [kuntrim::circuit::headroom_names headroom] [kuntrim::circuit::dac_headroom_names dac_127] [kuntrim::circuit::dac_headroom_names dac_0]]
 }
 
-# the least VDS - VDSAT in mV of the OTA at code 127 and the splitter at
-# codes 0 and 127, and its device
+# least headroom and its device
 proc kuntrim::reference::least_all_headroom {values} {
     set margins {}
-    lassign [least_headroom $values headroom] device margin
+    lassign [kuntrim::circuit::least_headroom $values headroom] device margin
     dict set margins $device $margin
     foreach code {127 0} {
-        lassign [least_dac_headroom $values dac_$code] device margin
+        lassign [kuntrim::circuit::least_dac_headroom $values dac_$code] device margin
         dict set margins "$device at code $code" $margin
     }
     return [kuntrim::worst $margins lowest]
 }
 
-# Every operating point solves the reference afresh, and gmin stepping can
-# end on the divider's nodes, which only leakage holds: IREF then moves by a
-# few tenths of a percent between codes, which reads as a false step of a
-# unit. 1e13 ohm from every node to ground keeps those nodes solved and
-# draws at most 0.09 nA at 1.2 V.
-proc kuntrim::reference::shunt {} {
-    return ".option rshunt=1e13\n"
-}
-
-# IREF alone, for the header copies of the other resistor sections
+# IREF at the other sections
 proc kuntrim::reference::iref_deck {header netlists} {
     set deck "* reference current at one resistor section\n"
-    append deck [includes $header $netlists]
-    append deck [circuit 127 "{vdd}"]
-    append deck [shunt]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
+    append deck [kuntrim::circuit::shunt]
     append deck ".control\nop\n"
     append deck "let supply = v(vdd)\nset vdd_level = \"\$&supply\"\n"
-    append deck "let iref = [probe iref]\nprint iref\n"
-    append deck [headroom_lines xref headroom]
-    append deck [dac_headroom_lines xdac dac_127]
-    append deck [set_code 0] "op\n"
-    append deck [dac_headroom_lines xdac dac_0]
+    append deck "let iref = [kuntrim::circuit::probe iref]\nprint iref\n"
+    append deck [kuntrim::circuit::headroom_lines xref headroom]
+    append deck [kuntrim::circuit::dac_headroom_lines xdac dac_127]
+    append deck [kuntrim::circuit::set_code 0] "op\n"
+    append deck [kuntrim::circuit::dac_headroom_lines xdac dac_0]
     append deck ".endc\n.end\n"
     return $deck
 }
 
-# a copy of the netlist whose bias_ref has one gate opened. A large inductor
-# keeps the operating point and a large capacitor brings in the ac drive.
+# L-C break at one gate
 proc kuntrim::reference::open_netlist {text break} {
     variable breaks
     if {![dict exists $breaks $break]} {
@@ -316,13 +138,13 @@ proc kuntrim::reference::open_netlist {text break} {
     return [string range $text 0 [expr {$start - 1}]][join $lines \n][string range $text [lindex $ends 0] end]
 }
 
-# loop gain T = -v(return) / v(vloop), phase unwrapped
+# T = -v(return) / v(vloop), phase unwrapped
 proc kuntrim::reference::ac_deck {header netlists break} {
     variable breaks
     set net [string tolower [lindex [dict get $breaks $break] 1]]
     set deck "* reference loop gain, opened at the gate on $net\n"
-    append deck [includes $header $netlists]
-    append deck [circuit 127 "{vdd}"]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::circuit::bias 127 "{vdd}"]
     append deck ".control\nop\nac dec 20 1 10g\n"
     append deck "let loop = -v(xref.$net)/v(xref.vloop)\n"
     append deck "let loop_db = db(loop)\nlet loop_phase = 180/pi*cph(loop)\n"
@@ -334,91 +156,24 @@ proc kuntrim::reference::ac_deck {header netlists break} {
     return $deck
 }
 
-# EN rises at en_time with the typical code on TRIM, and VR and IDAC are
-# written to the data file. With EN low at ss_m40 the sparse solver stops on "timestep
-# too small" at the supply's branch within the first microsecond, and KLU does not.
+# KLU is used, because with EN low at ss_m40 the sparse solver stops on
+# "timestep too small" at the supply's branch within the first microsecond.
 proc kuntrim::reference::tran_deck {header netlists code data} {
     variable en_time
     variable stop_time
     variable step
     set deck "* reference start-up from EN\n"
-    append deck [includes $header $netlists]
-    append deck [circuit $code "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})"]
+    append deck [kuntrim::circuit::includes $header $netlists]
+    append deck [kuntrim::circuit::bias $code "pwl(0 0 $en_time 0 [expr {$en_time + 1e-9}] {vdd})"]
     append deck ".option method=gear klu\n.control\n"
-    append deck "save v(xref.vr) [probe idac]\n"
+    append deck "save v(xref.vr) [kuntrim::circuit::probe idac]\n"
     append deck "tran $step $stop_time 0 $step\n"
-    append deck "wrdata $data v(xref.vr) [probe idac]\n.endc\n.end\n"
+    append deck "wrdata $data v(xref.vr) [kuntrim::circuit::probe idac]\n.endc\n.end\n"
     return $deck
 }
 
-# the log of a run, refused for any error line, with each name printed once
-# as a finite number
-proc kuntrim::reference::read_log {text names} {
-    variable errors
-    foreach pattern $errors {
-        if {[regexp $pattern $text line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
-    set values {}
-    foreach name $names {
-        set found [regexp -all -inline -nocase -line "^\[ \t\]*$name\[ \t\]*=\[ \t\]*(\\S*)(.*)\$" $text]
-        if {[llength $found] == 0} {
-            error "the log lacks $name"
-        }
-        if {[llength $found] > 3} {
-            error "the log prints $name [expr {[llength $found] / 3}] times"
-        }
-        lassign $found - value rest
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf || [string trim $rest] ne ""} {
-            error "the log gives $name as '[string trim "$value$rest"]', not a number"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
-# time and value of each signal in the transient's data file
-proc kuntrim::reference::read_data {text signals} {
-    set times {}
-    set columns {}
-    foreach signal $signals {
-        dict set columns $signal {}
-    }
-    set number 0
-    foreach line [split [string trim $text] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 * [llength $signals]} {
-            error "line $number of the transient data has [llength $words] fields, not [expr {2 * [llength $signals]}]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || $word != $word} {
-                error "line $number of the transient data holds '$word', not a number"
-            }
-        }
-        set time [lindex $words 0]
-        foreach signal $signals {time value} $words {
-            if {$time != [lindex $words 0]} {
-                error "line $number of the transient data has two times"
-            }
-            dict lappend columns $signal $value
-        }
-        # ngspice writes a breakpoint's time twice
-        if {[llength $times] && $time < [lindex $times end]} {
-            error "line $number of the transient data goes back in time"
-        }
-        lappend times $time
-    }
-    if {[llength $times] < 2} {
-        error "the transient data holds [llength $times] points"
-    }
-    return [list $times $columns]
-}
-
-# settling after start into a band around the last value, and the peak to
-# peak movement over the last rest seconds. The time is empty when the
-# signal is not at rest there, since its last value is then no final value.
+# The time is empty when the signal does not rest at the end, since its last
+# value is then no final value.
 proc kuntrim::reference::settle {times values start} {
     variable band
     variable rest
@@ -444,7 +199,7 @@ proc kuntrim::reference::settle {times values start} {
         return [list "" $ripple]
     }
 
-    # the last sample outside the band, and the crossing of its edge
+    # last sample outside the band
     set limit [expr {$band * $final}]
     set last -1
     for {set i [expr {[llength $times] - 1}]} {$i >= 0} {incr i -1} {
@@ -468,42 +223,19 @@ proc kuntrim::reference::settle {times values start} {
     return [list [expr {$entered - $start}] $ripple]
 }
 
-# every current is positive as drawn, since PSP gives a PMOS's ids from source to drain
-proc kuntrim::reference::positive {values} {
-    variable currents
-    foreach {name path type} $currents {
-        foreach key [dict keys $values $name*] {
-            set value [dict get $values $key]
-            if {$value <= 0} {
-                error "the current $key of $path is [format %.4g $value] A, not positive"
-            }
-        }
-    }
-}
-
-# IREF read at code 127 and at every other code must agree, or the steps
-# between the codes are not the DAC's
-proc kuntrim::reference::iref_agrees {values} {
+# IREF by code
+proc kuntrim::reference::iref_by_code {values} {
     variable codes
-    variable iref_spread_pct
     set currents [dict create 127 [dict get $values iref]]
     foreach code $codes {
         if {$code != 127} {
             dict set currents $code [dict get $values iref_$code]
         }
     }
-    lassign [kuntrim::worst $currents lowest] low_code low
-    lassign [kuntrim::worst $currents highest] high_code high
-    set spread [expr {($high / $low - 1.0) * 100.0}]
-    if {$spread > $iref_spread_pct} {
-        error [format "IREF differs by %.3f %% between code %d and code %d, more than %g %%" \
-            $spread $low_code $high_code $iref_spread_pct]
-    }
-    return $spread
+    return $currents
 }
 
-# IDAC in units of the mean step from code 0 to the highest, the least carry
-# into a coarse bit, the base leg against B, the divider's and the OTA's currents
+# IDAC in mean-step units
 proc kuntrim::reference::op_figures {values base_units} {
     variable codes
     variable carries
@@ -512,8 +244,8 @@ proc kuntrim::reference::op_figures {values base_units} {
             error "the operating point lacks $name"
         }
     }
-    positive $values
-    iref_agrees $values
+    kuntrim::circuit::positive $values
+    kuntrim::circuit::iref_agrees [iref_by_code $values]
     set last [lindex $codes end]
     set unit [expr {([dict get $values idac_$last] - [dict get $values idac_0]) / double($last)}]
     if {!($unit > 0)} {
@@ -532,7 +264,7 @@ proc kuntrim::reference::op_figures {values base_units} {
     dict set figures carry_units $step
     dict set figures carry_code $code
 
-    # at code 0 only the base leg reaches VN
+    # code 0 is the base leg
     set units [expr {[dict get $values idac_0] / $unit}]
     dict set figures base_units $units
     dict set figures base_error_pct [expr {abs($units / double($base_units) - 1.0) * 100.0}]
@@ -541,8 +273,7 @@ proc kuntrim::reference::op_figures {values base_units} {
     return $figures
 }
 
-# IDAC of the delay equations at the bench's codes, in units of its own mean
-# step from code 0 to the highest, as the bench reads the simulation
+# predicted IDAC in its own units
 proc kuntrim::reference::predicted_units {model} {
     variable codes
     set currents {}
@@ -554,8 +285,7 @@ proc kuntrim::reference::predicted_units {model} {
     return [dict map {code current} $currents {expr {$current / $step}}]
 }
 
-# IDAC in units against the delay equations' B + n on the drawn sizes, the
-# largest difference and its code
+# largest IDAC error and its code
 proc kuntrim::reference::idac_figures {figures predicted} {
     variable codes
     set errors {}
@@ -569,7 +299,7 @@ proc kuntrim::reference::idac_figures {figures predicted} {
     return [list [dict create idac_error_units $error] $code]
 }
 
-# the least headroom over the sections, each a device and its margin in mV
+# least headroom over the sections
 proc kuntrim::reference::headroom_figures {margins} {
     variable sections
     set least {}
@@ -585,7 +315,7 @@ proc kuntrim::reference::headroom_figures {margins} {
         [format "the least headroom is %s's, %.1f mV at res_%s" $device $margin $section]]
 }
 
-# measured and predicted IREF at each section, and the worst error of the three
+# IREF against prediction, worst section
 proc kuntrim::reference::prediction_figures {own measured predicted} {
     variable sections
     set errors {}
@@ -631,10 +361,9 @@ proc kuntrim::reference::loop_figures {values prefix} {
         ${prefix}_unity_mhz [expr {[dict get $values unity_hz] / 1e6}]]
 }
 
-# the row takes the lesser margin of the two openings, because a loop that
-# does not pass the input device's gate shows only at the follower's
-# and the loop at the other resistor sections, whose rhigh moves the nulling
-# zero, comes in as opening and section
+# The lesser margin of both openings counts, because a loop that bypasses
+# the input gate shows only at the follower. The other resistor sections
+# count too, since rhigh moves the nulling zero.
 proc kuntrim::reference::margin_figures {figures {others {}}} {
     set margins {}
     foreach name {input follower} {
@@ -648,11 +377,11 @@ proc kuntrim::reference::margin_figures {figures {others {}}} {
     return [list [dict create phase_margin_deg $margin] $opening]
 }
 
-# settling of VR and IDAC after EN rises, nan where the signal does not rest
+# nan for a restless signal
 proc kuntrim::reference::settle_figures {text} {
     variable en_time
     variable rest
-    lassign [read_data $text {vr idac}] times columns
+    lassign [kuntrim::ngspice::read_data $text {vr idac}] times columns
     set figures {}
     set notes {}
     foreach {signal name} {vr settle_us idac settle_idac_us} {
@@ -672,62 +401,19 @@ proc kuntrim::reference::settle_figures {text} {
     return [list $figures $notes]
 }
 
-# one run of a deck in the folder, failed by a non-zero exit or an error line
-proc kuntrim::reference::simulate {folder name deck names} {
-    set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    set log [file join $folder $name.log]
-    file delete $log
-    set failed [catch {exec sh -c {cd "$1" && exec stdbuf -oL ngspice -b "$2" >"$3" 2>&1} sh $folder $name.sp $name.log} message]
-    if {![file isfile $log]} {
-        error "ngspice wrote no log for $name.sp: $message"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {$failed} {
-        error "ngspice failed on $name.sp ([lindex [split [string trim $message] \n] end]); see $log"
-    }
-    if {[catch {read_log $text $names} values]} {
-        error "$name.sp: $values; see $log"
-    }
-    return $values
-}
-
-proc kuntrim::reference::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc kuntrim::reference::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# the whole bench at one corner, its figures in order and its notes
 proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_path} {
     variable sections
     variable breaks
     variable codes
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
+    kuntrim::ngspice::available
     set spec [kuntrim::spec::load $spec_path]
     set sizes [kuntrim::size::load $sizes_path]
-    set header_text [read_file $header]
+    set header_text [kuntrim::ngspice::read_file $header]
     set own [kuntrim::header::section $header_text]
-    set netlist_text [read_file $netlist]
+    set netlist_text [kuntrim::ngspice::read_file $netlist]
     set notes {}
 
-    # the predictions first, on the drawn sizes, so that a missing table stops the bench early
+    # predictions first, to fail early
     set drawn [kuntrim::size::drawn $spec $sizes]
     set predicted {}
     foreach section $sections {
@@ -736,7 +422,7 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
     set model [kuntrim::delay::model $drawn $lut $corner $own]
     set units [predicted_units $model]
 
-    set values [simulate $folder op [op_deck $header [list $netlist]] [op_names]]
+    set values [kuntrim::ngspice::run $folder op [op_deck $header [list $netlist]] [op_names]]
     set figures [op_figures $values [dict get $sizes base_units]]
     lappend notes [format "the least carry into a coarse bit is the step to code %d" [dict get $figures carry_code]]
     dict unset figures carry_code
@@ -744,7 +430,7 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
     lappend notes "the largest IDAC error against the delay equations is at code $code"
     set figures [dict merge $figures $found]
 
-    # the other sections through copies of the header
+    # other sections via header copies
     set measured {}
     set margins {}
     foreach section $sections {
@@ -754,8 +440,8 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
             continue
         }
         set copy [file join $folder header_$section.spice]
-        write_file $copy [kuntrim::header::with_res $header_text $section]
-        set found [simulate $folder iref_$section [iref_deck $copy [list $netlist]] \
+        kuntrim::ngspice::write_file $copy [kuntrim::header::with_res $header_text $section]
+        set found [kuntrim::ngspice::run $folder iref_$section [iref_deck $copy [list $netlist]] \
             [concat iref [all_headroom_names]]]
         dict set measured $section [dict get $found iref]
         dict set margins $section [least_all_headroom $found]
@@ -770,14 +456,14 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
     set others {}
     foreach break {input follower} {
         set copy [file join $folder open_$break.spice]
-        write_file $copy [open_netlist $netlist_text $break]
-        set loop [simulate $folder ac_$break [ac_deck $header [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
+        kuntrim::ngspice::write_file $copy [open_netlist $netlist_text $break]
+        set loop [kuntrim::ngspice::run $folder ac_$break [ac_deck $header [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
         set figures [dict merge $figures [loop_figures $loop $break]]
         foreach section $sections {
             if {$section eq $own} {
                 continue
             }
-            set loop [simulate $folder ac_${break}_$section [ac_deck [file join $folder header_$section.spice] \
+            set loop [kuntrim::ngspice::run $folder ac_${break}_$section [ac_deck [file join $folder header_$section.spice] \
                 [list $copy] $break] {loop_gain_db unity_hz phase_margin}]
             dict set others "$break $section" [dict get $loop phase_margin]
         }
@@ -792,8 +478,8 @@ proc kuntrim::reference::run {folder header netlist corner spec_path lut sizes_p
 
     set data [file join $folder tran.dat]
     file delete $data
-    simulate $folder tran [tran_deck $header [list $netlist] [dict get $sizes typical_code] tran.dat] {}
-    lassign [settle_figures [read_file $data]] found more
+    kuntrim::ngspice::simulate $folder tran [tran_deck $header [list $netlist] [dict get $sizes typical_code] tran.dat]
+    lassign [settle_figures [kuntrim::ngspice::read_file $data]] found more
     set figures [dict merge $figures $found]
     return [list [order $figures] [concat $notes $more]]
 }
@@ -810,20 +496,6 @@ proc kuntrim::reference::figure_names {} {
 }
 
 proc kuntrim::reference::order {figures} {
-    return [ordered $figures [figure_names]]
+    return [kuntrim::ngspice::ordered $figures [figure_names]]
 }
 
-# every figure once, in the order of the table
-proc kuntrim::reference::ordered {figures names} {
-    set result {}
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "the bench has no figure $name"
-        }
-        lappend result $name [dict get $figures $name]
-    }
-    if {[dict size $figures] != [llength $names]} {
-        error "the bench made figures that it does not print: [dict keys $figures]"
-    }
-    return $result
-}

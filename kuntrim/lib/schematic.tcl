@@ -16,8 +16,7 @@ proc kuntrim::schematic::line_at {text offset} {
 
 # spice numbers in um
 
-# text: a value with an optional scale factor, in m. Returns the value in um,
-# or an empty string when the text is not a number above 0.
+# metres to um, or ""
 proc kuntrim::schematic::micrometres {text} {
     variable powers
     if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?(meg|mil|[tgkmunpf])?$} \
@@ -27,7 +26,7 @@ proc kuntrim::schematic::micrometres {text} {
     set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
     set scale [string tolower $scale]
 
-    # build the decimal text so that 0.5e-6 gives exactly 0.5
+    # decimal text, so 0.5e-6 gives 0.5
     if {$scale eq "mil"} {
         set value [expr {double("${mantissa}e$exponent") * 25.4}]
     } else {
@@ -40,7 +39,7 @@ proc kuntrim::schematic::micrometres {text} {
     return [plain $value]
 }
 
-# the shortest decimal that reads back as the same double, without an exponent
+# shortest round-trip decimal, no exponent
 proc kuntrim::schematic::plain {value} {
     set text [expr {double($value)}]
     if {![regexp {^(-?)([0-9]+)(?:\.([0-9]*))?(?:e([+-]?[0-9]+))?$} $text -> sign whole fraction exponent]} {
@@ -65,7 +64,7 @@ proc kuntrim::schematic::plain {value} {
     return $sign[string range $digits 0 $point-1].[string range $digits $point end]
 }
 
-# a size from the caller, a plain number in um, as micrometres gives it
+# caller's size in um
 proc kuntrim::schematic::size_value {value} {
     if {![string is double -strict $value] || [catch {expr {double($value)}} number]
             || !($number > 0) || $number == Inf} {
@@ -81,7 +80,7 @@ proc kuntrim::schematic::fingers {text} {
     return $text
 }
 
-# a value of w, l or ng from a schematic or a netlist, or an empty string
+# w, l or ng value, or ""
 proc kuntrim::schematic::reading {key text} {
     if {$key eq "ng"} {
         return [fingers $text]
@@ -98,7 +97,7 @@ proc kuntrim::schematic::expected {key} {
 
 # reading the schematic
 
-# the end of the brace block that opens at offset; xschem escapes \, { and } inside
+# brace block end, with xschem's escapes
 proc kuntrim::schematic::block_end {text offset path} {
     if {![regexp -start [expr {$offset + 1}] -indices {\A(?:[^\\\}]|\\.)*\}} $text found]} {
         error "$path:[line_at $text $offset]: a brace that is never closed"
@@ -106,7 +105,7 @@ proc kuntrim::schematic::block_end {text offset path} {
     return [lindex $found 1]
 }
 
-# offset just past the end of the line, stepping over brace blocks
+# line end past brace blocks
 proc kuntrim::schematic::record_end {text offset path} {
     while {[regexp -start $offset -indices {[\n\{]} $text found]} {
         set offset [lindex $found 0]
@@ -118,11 +117,10 @@ proc kuntrim::schematic::record_end {text offset path} {
     return [string length $text]
 }
 
-# attributes of a block from first to last, as key, value and the span of the value in the file.
-# As in xschem, space, tab, newline and ; separate attributes, and a quote or a backslash
-# keeps a separator inside a value.
+# As in xschem, space, tab, newline and ; separate attributes, and a quote
+# or a backslash keeps a separator inside a value.
 proc kuntrim::schematic::attributes {text first last} {
-    # characters without the file's escapes, and where each begins and ends in the file
+    # unescaped characters and their spans
     set characters {}
     set starts {}
     set ends {}
@@ -193,7 +191,7 @@ proc kuntrim::schematic::unescape {text} {
     return [regsub -all {\\(.)} $text {\1}]
 }
 
-# the components of a schematic, in file order: symbol, line and the span of the attribute block
+# components in file order
 proc kuntrim::schematic::components {path} {
     if {![file isfile $path]} {
         error "no schematic $path"
@@ -235,7 +233,7 @@ proc kuntrim::schematic::components {path} {
     return [list $text $components]
 }
 
-# the kit's devices of a schematic, in file order: name, symbol, line and per key its value and span
+# kit devices in file order
 proc kuntrim::schematic::scan_devices {path} {
     variable kinds
     lassign [components $path] text components
@@ -294,8 +292,8 @@ proc kuntrim::schematic::scan_devices {path} {
 
 # instance names
 
-# A name may end in a bus range [N:0], which xschem netlists as N + 1
-# instances, each of which Magic extracts as a device of its own.
+# A bus range [N:0] becomes N + 1 instances in the netlist and N + 1
+# devices in Magic's extraction.
 proc kuntrim::schematic::stem {name} {
     if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\[([0-9]+):([0-9]+)\]$} $name -> base high low]} {
         if {$low != 0 || $high < 1} {
@@ -326,7 +324,7 @@ proc kuntrim::schematic::bus {base count} {
     return "$base\[[expr {$count - 1}]:0\]"
 }
 
-# the netlist's names of the instances behind one name
+# netlist names behind one name
 proc kuntrim::schematic::expand {name} {
     set base [stem $name]
     set count [count $name]
@@ -340,8 +338,7 @@ proc kuntrim::schematic::expand {name} {
     return $names
 }
 
-# path: an xschem schematic. Returns a dict of instance name to symbol, w and l in um,
-# and ng where the instance has it.
+# instance to symbol, w, l and ng
 proc kuntrim::schematic::devices {path} {
     set result {}
     foreach device [lindex [scan_devices $path] 1] {
@@ -356,8 +353,7 @@ proc kuntrim::schematic::devices {path} {
     return $result
 }
 
-# path: an xschem schematic. Returns the names of the instances of a symbol (cs_stage.sym),
-# one for each instance that xschem netlists from a ranged name.
+# one name per netlisted instance
 proc kuntrim::schematic::instances {path symbol} {
     lassign [components $path] text components
     set names {}
@@ -393,8 +389,7 @@ proc kuntrim::schematic::instances {path symbol} {
 
 # writing sizes
 
-# sizes: a dict of instance name to w and l in um and an optional ng. The source and the cell
-# name the sizes in messages. Returns the instances whose sizes changed.
+# instances whose sizes changed
 proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
     lassign [edit $path $sizes $source $cell] text result changed
     if {$result ne $text} {
@@ -403,8 +398,7 @@ proc kuntrim::schematic::write {path sizes {source kuntrim} {cell ""}} {
     return $changed
 }
 
-# the text of a schematic with the sizes written in, checked as write checks
-# them. Returns the old text, the new one and the instances whose sizes changed.
+# old text, new text, changed instances
 proc kuntrim::schematic::edit {path sizes {source kuntrim} {cell ""}} {
     if {$cell eq ""} {
         set cell [file rootname [file tail $path]]
@@ -414,7 +408,7 @@ proc kuntrim::schematic::edit {path sizes {source kuntrim} {cell ""}} {
         error "$source: the sizes of $cell are not a dict"
     }
 
-    # both ways before anything is written, by the names without their ranges
+    # names both ways, before writing
     set names {}
     foreach device $devices {
         lappend names [stem [dict get $device name]]
@@ -491,7 +485,7 @@ proc kuntrim::schematic::edit {path sizes {source kuntrim} {cell ""}} {
         }
     }
 
-    # edits from the end of the file, so earlier spans stay put
+    # last edit first, spans stay put
     set result $text
     foreach edit [lsort -integer -decreasing -index 0 $edits] {
         lassign $edit first last new
@@ -505,7 +499,7 @@ proc kuntrim::schematic::edit {path sizes {source kuntrim} {cell ""}} {
 
 # reading the netlist
 
-# the netlist's logical lines with the number of their first line
+# logical lines and first line numbers
 proc kuntrim::schematic::spice_lines {path} {
     set lines {}
     set number 0
@@ -527,9 +521,7 @@ proc kuntrim::schematic::spice_lines {path} {
     return $lines
 }
 
-# path: a SPICE netlist that xschem wrote. Returns a dict of subcircuit name to a dict of
-# instance name to model, w and l in um and ng where given. Devices outside any
-# subcircuit go under an empty name.
+# top-level devices under ""
 proc kuntrim::schematic::netlist_sizes {path} {
     variable kinds
     if {![file isfile $path]} {
@@ -583,7 +575,7 @@ proc kuntrim::schematic::netlist_sizes {path} {
             continue
         }
 
-        # nodes and model come before the first parameter
+        # nodes and model before parameters
         set name [lindex $words 0]
         set model ""
         set parameters {}

@@ -1,17 +1,14 @@
-# device sizes of trim_osc from the spread and the delay equations, and the
-# sizes file that the schematics and the layout scripts read
-
 namespace eval kuntrim::size {
     variable grid 0.01
     variable passes 4
     variable iterations 30
     variable cells {cs_stage dac_unit dac bias_ref edge_restore tff trim_osc}
     variable keys {rho segments base_units pb_units typical_code stages cells}
-    # the drawn splitter divides a coarse finger into eight units
+    # units per coarse finger
     variable coarse_units 8
 }
 
-# the shortest text of a size on the grid
+# shortest text on the grid
 proc kuntrim::size::text {value} {
     set text [format %.4f $value]
     set text [string trimright [string trimright $text 0] .]
@@ -26,7 +23,7 @@ proc kuntrim::size::snap {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
-# equal segments for the divider: the fewest whose tap gives rho
+# fewest divider segments for rho
 proc kuntrim::size::segments {rho} {
     for {set total 2} {$total <= 12} {incr total} {
         set bottom [expr {round($rho * $total)}]
@@ -45,7 +42,7 @@ proc kuntrim::size::device {size {ng ""}} {
     return $result
 }
 
-# the coarse finger: coarse_units unit fingers side by side, at the unit's length
+# coarse_units units side by side
 proc kuntrim::size::coarse {design} {
     if {[dict exists $design coarse]} {
         return [dict get $design coarse]
@@ -55,7 +52,7 @@ proc kuntrim::size::coarse {design} {
         l [dict get $unit l]]
 }
 
-# the PMOS diode of the splitter's gate: the drawn one, else the first candidate
+# drawn diode or first candidate
 proc kuntrim::size::splitter_bias {design} {
     if {[dict exists $design splitter drawn]} {
         return [dict get $design splitter drawn]
@@ -63,7 +60,7 @@ proc kuntrim::size::splitter_bias {design} {
     return [lindex [dict get $design splitter bias] 0]
 }
 
-# bits below it come from the splitter
+# bits served by the splitter
 proc kuntrim::size::low_bits {design} {
     set per [dict get $design coarse_units]
     set bits 0
@@ -76,7 +73,6 @@ proc kuntrim::size::low_bits {design} {
     return $bits
 }
 
-# coarse fingers for a number of units, which must be a whole number of them
 proc kuntrim::size::coarse_count {design units what} {
     set per [dict get $design coarse_units]
     if {$units % $per != 0 || $units < $per} {
@@ -85,7 +81,7 @@ proc kuntrim::size::coarse_count {design units what} {
     return [expr {$units / $per}]
 }
 
-# every cell's devices, by schematic instance name, from a sized design
+# devices by instance name
 proc kuntrim::size::cells {spec design base pb} {
     set bits [dict get $spec trim_bits]
     set reference [dict get $design reference]
@@ -97,7 +93,7 @@ proc kuntrim::size::cells {spec design base pb} {
         dict set stage $name [device [dict get $design stage $name] 1]
     }
 
-    # coarse fingers, one instance each, and the splitter of the low bits
+    # coarse fingers and the splitter
     set finger [device [coarse $design] 1]
     set low [low_bits $design]
     set splitter [dict get $design splitter]
@@ -148,7 +144,7 @@ proc kuntrim::size::cells {spec design base pb} {
         dict set edge $name [device [dict get $restore $role] 1]
     }
 
-    # the flip-flop's gates at logic size, its two output inverters larger
+    # flip-flop, larger output inverters
     set flop [dict get $design tff]
     set tff {}
     foreach {role names} {
@@ -167,9 +163,7 @@ proc kuntrim::size::cells {spec design base pb} {
         trim_osc [dict create MCLAMP [device [dict get $design ring_clamp] 1]]]
 }
 
-# the dict's design with the drawn base leg, PB diode, load, coarse finger and
-# splitter bias of a sizes file, refused where the drawn block is not the
-# one that the dict describes; the path names the file in messages
+# specification with the drawn sizes
 proc kuntrim::size::drawn {spec sizes {path ""}} {
     set bits [switches $sizes]
     if {$bits != [dict get $spec trim_bits]} {
@@ -210,8 +204,7 @@ proc kuntrim::size::drawn {spec sizes {path ""}} {
     return $spec
 }
 
-# the drawn design once kuntrim size has written its file, else the dict's
-# starting design, and a line that says which
+# drawn design, else the starting one
 proc kuntrim::size::design_for {spec path} {
     if {![file exists $path]} {
         return [list $spec "starting design of the specification"]
@@ -230,7 +223,7 @@ proc kuntrim::size::with_design {spec base pb load} {
     return $spec
 }
 
-# output frequency at a code of the typical crossing for a load length
+# typical crossing at a load length
 proc kuntrim::size::typical_frequency {spec lut code load} {
     dict set spec design stage MCP l $load
     dict set spec design stage MCN l $load
@@ -238,7 +231,7 @@ proc kuntrim::size::typical_frequency {spec lut code load} {
     return [dict get [kuntrim::delay::at_code $model $code] f]
 }
 
-# the load length that puts the typical code on the target; longer is slower
+# load length for the target
 proc kuntrim::size::load_length {spec lut code low high} {
     variable iterations
     set target [dict get $spec target_hz]
@@ -259,7 +252,7 @@ proc kuntrim::size::load_length {spec lut code low high} {
     return [snap [expr {0.5 * ($low + $high)}]]
 }
 
-# the swept lengths that bound both load devices
+# swept lengths of both loads
 proc kuntrim::size::load_span {spec} {
     set low 0.0
     set high 1e9
@@ -271,16 +264,14 @@ proc kuntrim::size::load_span {spec} {
     return [list $low $high]
 }
 
-# B from the spread of the starting design, then the PB diode that holds the
-# weakest unit at its least current, then the load that centres the typical
-# code; the spread is taken again with each new design until nothing moves
+# B, PB and load until settled
 proc kuntrim::size::run {spec lut {log ""}} {
     variable passes
     set design [dict get $spec design]
     set least [expr {[dict get $design unit_min_na] * 1e-9}]
 
     set start [kuntrim::spread::decide $spec [kuntrim::spread::crossings $spec $lut]]
-    # whole coarse fingers, rounded down so that the weakest unit keeps its least current
+    # rounded down for the weakest unit
     set per [dict get $design coarse_units]
     set pb [expr {int(floor([dict get $design pb_units] / [dict get $start unit_scale] / $per + 1e-9)) * $per}]
     if {$pb < $per} {
@@ -318,9 +309,8 @@ proc kuntrim::size::run {spec lut {log ""}} {
     error "the sizes did not settle in $passes passes (B $base, load $load um)"
 }
 
-# the second stage at the mirror's current density, so that node X rests near
-# the mirror diode's voltage: MGAIN carries the load's current and MLO half
-# of the tail's
+# MGAIN runs at the mirror's current density, so that node X rests near the
+# mirror diode's voltage.
 proc kuntrim::size::gain_length {reference mirror_l} {
     set tail [dict get $reference tail]
     set load [dict get $reference load]
@@ -334,9 +324,8 @@ proc kuntrim::size::with_mirror {spec length} {
     return $spec
 }
 
-# a cell's netlist with every device of the cells dict at its size. A name
-# with a range stands for that many instances, which replace the ones of
-# its stem, so a drawn count can differ from the sized one.
+# A ranged name replaces every instance of its stem, so a drawn count can
+# differ from the sized one.
 proc kuntrim::size::resized {text cell devices} {
     set lines [split $text \n]
     set start [lsearch -regexp -nocase $lines "^\\.subckt\[ \t\]+$cell\[ \t\]"]
@@ -386,8 +375,7 @@ proc kuntrim::size::resized {text cell devices} {
     return [join [concat [lrange $lines 0 $start] $body [lrange $lines $stop end]] \n]
 }
 
-# operating points of bias_ref alone at a crossing, at the corner's supply
-# and at a share of it, with EN on the supply
+# bias_ref alone at two supplies
 proc kuntrim::size::headroom_deck {spec corner res share} {
     set conditions [kuntrim::spec::corner $spec $corner]
     set vdd [dict get $conditions vdd]
@@ -395,14 +383,14 @@ proc kuntrim::size::headroom_deck {spec corner res share} {
     append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
     append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
     append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n"
-    append deck "vdd vdd 0 $vdd\nxref vdd 0 vdd pb bias_ref\n[kuntrim::reference::shunt]"
-    append deck ".control\nop\n[kuntrim::reference::headroom_lines xref nominal]"
-    append deck "alter vdd dc=[expr {$vdd * $share}]\nop\n[kuntrim::reference::headroom_lines xref low]"
+    append deck "vdd vdd 0 $vdd\nxref vdd 0 vdd pb bias_ref\n[kuntrim::circuit::shunt]"
+    append deck ".control\nop\n[kuntrim::circuit::headroom_lines xref nominal]"
+    append deck "alter vdd dc=[expr {$vdd * $share}]\nop\n[kuntrim::circuit::headroom_lines xref low]"
     append deck ".endc\n.end\n"
     return $deck
 }
 
-# the first length whose least headroom holds the limit, or none
+# first length that holds the limit
 proc kuntrim::size::mirror_choice {margins limit} {
     foreach {length least} $margins {
         if {$least >= $limit} {
@@ -412,20 +400,19 @@ proc kuntrim::size::mirror_choice {margins limit} {
     return ""
 }
 
-# the OTA's mirror: each listed length in turn, at every crossing, until the
-# least VDS - VDSAT of the OTA's devices holds at both supplies
+# mirror length by headroom
 proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
     set reference [dict get $spec design reference]
     set limit [dict get $reference headroom_mv]
     set share [dict get $reference headroom_supply]
-    set text [kuntrim::reference::read_file $netlist]
+    set text [kuntrim::ngspice::read_file $netlist]
     set margins {}
     foreach length [lsort -real [dict get $reference mirror_lengths]] {
         set candidate [with_mirror $spec $length]
         set devices [dict get [cells $candidate [dict get $candidate design] \
             [dict get $candidate design base_units] $pb] bias_ref]
         set run [kuntrim::folder::fresh [file join $folder mirror_$length] size]
-        kuntrim::reference::write_file [file join $run bias_ref.spice] [resized $text bias_ref $devices]
+        kuntrim::ngspice::write_file [file join $run bias_ref.spice] [resized $text bias_ref $devices]
 
         set tasks {}
         foreach corner [kuntrim::spec::corners $spec] {
@@ -440,8 +427,8 @@ proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
         foreach {name deck} $tasks {
             set log_text [kuntrim::ngspice::log_text [dict get $folders $name] $name]
             foreach supply {nominal low} {
-                set values [kuntrim::ngspice::figures $log_text [kuntrim::reference::headroom_names $supply]]
-                lassign [kuntrim::reference::least_headroom $values $supply] device margin
+                set values [kuntrim::ngspice::read_log $log_text [kuntrim::circuit::headroom_names $supply]]
+                lassign [kuntrim::circuit::least_headroom $values $supply] device margin
                 dict set least $name/$supply $margin
                 dict set where $name/$supply $device
             }
@@ -462,8 +449,7 @@ proc kuntrim::size::mirror {spec pb netlist folder jobs {log ""}} {
         [join [lsort -real [dict get $reference mirror_lengths]] ", "] $limit $margin]
 }
 
-# operating points of bias_ref and the dac at a crossing, at codes 0 and
-# the highest, at the corner's supply and at a share of it
+# both end codes at two supplies
 proc kuntrim::size::splitter_deck {spec corner res share} {
     set conditions [kuntrim::spec::corner $spec $corner]
     set vdd [dict get $conditions vdd]
@@ -472,29 +458,27 @@ proc kuntrim::size::splitter_deck {spec corner res share} {
     append deck ".lib cornerMOSlv.lib mos_[dict get $conditions process]\n"
     append deck ".lib cornerRES.lib res_$res\n.lib cornerCAP.lib cap_typ\n"
     append deck ".temp [dict get $conditions temp]\n.include bias_ref.spice\n.include dac.spice\n"
-    append deck ".param vdd=$vdd\n[kuntrim::reference::circuit 0 {{vdd}}][kuntrim::reference::shunt].control\n"
+    append deck ".param vdd=$vdd\n[kuntrim::circuit::bias 0 {{vdd}}][kuntrim::circuit::shunt].control\n"
     foreach {supply level} [list nominal $vdd low [expr {$vdd * $share}]] {
         append deck "alter vdd dc=$level\nalter ven dc=$level\nset vdd_level = $level\n"
         foreach code [list 0 $last] {
-            append deck [kuntrim::reference::set_code $code] "op\n"
-            append deck [kuntrim::reference::dac_headroom_lines xdac ${supply}_$code]
+            append deck [kuntrim::circuit::set_code $code] "op\n"
+            append deck [kuntrim::circuit::dac_headroom_lines xdac ${supply}_$code]
         }
     }
     append deck ".endc\n.end\n"
     return $deck
 }
 
-# the candidate PMOS diodes of the splitter's gate, each at every crossing;
-# the one whose least VDS - VDSAT of the splitter's coarse and unit fingers
-# is greatest is drawn, and it must hold the OTA's limit
+# splitter diode of the most headroom
 proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
     set design [dict get $spec design]
     set limit [dict get $design reference headroom_mv]
     set share [dict get $design reference headroom_supply]
     set last [expr {(1 << [dict get $spec trim_bits]) - 1}]
     lassign $netlists bias_netlist dac_netlist
-    set bias_text [kuntrim::reference::read_file $bias_netlist]
-    set dac_text [kuntrim::reference::read_file $dac_netlist]
+    set bias_text [kuntrim::ngspice::read_file $bias_netlist]
+    set dac_text [kuntrim::ngspice::read_file $dac_netlist]
     set results {}
     set index 0
     foreach candidate [dict get $design splitter bias] {
@@ -503,9 +487,9 @@ proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
         dict set trial design splitter drawn $candidate
         set devices [cells $trial [dict get $trial design] $base $pb]
         set run [kuntrim::folder::fresh [file join $folder splitter_$index] size]
-        kuntrim::reference::write_file [file join $run bias_ref.spice] \
+        kuntrim::ngspice::write_file [file join $run bias_ref.spice] \
             [resized $bias_text bias_ref [dict get $devices bias_ref]]
-        kuntrim::reference::write_file [file join $run dac.spice] \
+        kuntrim::ngspice::write_file [file join $run dac.spice] \
             [resized $dac_text dac [dict get $devices dac]]
 
         set tasks {}
@@ -523,8 +507,8 @@ proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
             foreach supply {nominal low} {
                 foreach code [list 0 $last] {
                     set prefix ${supply}_$code
-                    set values [kuntrim::ngspice::figures $text [kuntrim::reference::dac_headroom_names $prefix]]
-                    lassign [kuntrim::reference::least_dac_headroom $values $prefix] device margin
+                    set values [kuntrim::ngspice::read_log $text [kuntrim::circuit::dac_headroom_names $prefix]]
+                    lassign [kuntrim::circuit::least_dac_headroom $values $prefix] device margin
                     dict set least "$name $prefix" $margin
                     dict set where "$name $prefix" $device
                 }
@@ -547,7 +531,7 @@ proc kuntrim::size::splitter {spec base pb netlists folder jobs {log ""}} {
     return $best
 }
 
-# the candidate of the greatest least headroom; the first of equals
+# most headroom, first on ties
 proc kuntrim::size::splitter_choice {results} {
     set margins {}
     set index 0
@@ -566,9 +550,7 @@ proc kuntrim::size::device_text {size} {
     return "[text [dict get $size w]]/[text [dict get $size l]]"
 }
 
-# the coarse finger's mismatch from a fixed-seed Monte Carlo of the kit's
-# models at the typical corner, fed eight units of the unit table's current;
-# the carry from 63 to 64 must keep carry_sigmas of the unit step
+# carry margin from coarse mismatch
 proc kuntrim::size::carry {spec lut folder {log ""}} {
     set design [dict get $spec design]
     set per [dict get $design coarse_units]
@@ -581,7 +563,7 @@ proc kuntrim::size::carry {spec lut folder {log ""}} {
     set text [kuntrim::ngspice::log_text [dict get $folders coarse_mismatch] coarse_mismatch]
     set coarse [kuntrim::characterize::mismatch_figures $text]
     set top [expr {1 << ([dict get $spec trim_bits] - 1)}]
-    set sigma [kuntrim::dac_mismatch::hand_sigma [expr {$top - 1}] $top [dict get $coarse unit_sigma_pct] \
+    set sigma [kuntrim::delay::carry_sigma [expr {$top - 1}] $top [dict get $coarse unit_sigma_pct] \
         [dict get $unit unit_sigma_pct] $per [dict get $spec trim_bits]]
     set sigmas [expr {1.0 / $sigma}]
     set result [dict create coarse_pct [dict get $coarse unit_sigma_pct] unit_pct [dict get $unit unit_sigma_pct] \
@@ -594,7 +576,7 @@ proc kuntrim::size::carry {spec lut folder {log ""}} {
     return $result
 }
 
-# the carry's mean is one unit, so it keeps 1 / sigma sigmas
+# The carry's mean is one unit, so it keeps 1 / sigma sigmas.
 proc kuntrim::size::carry_holds {sigma limit} {
     if {![string is double -strict $sigma] || !($sigma > 0)} {
         error "the carry's sigma '$sigma' is not a positive number"
@@ -635,7 +617,7 @@ proc kuntrim::size::format_sizes {sizes source} {
     return [join $lines \n]\n
 }
 
-# the sizes file and every schematic whose text changes, all or none
+# all files or none
 proc kuntrim::size::write_all {sizes folder sizes_name path text} {
     set files [schematic_texts [dict get $sizes cells] $folder $sizes_name]
     lappend files $path [encoding convertto utf-8 $text]
@@ -646,10 +628,8 @@ proc kuntrim::size::temporary {path} {
     return $path.[pid].new
 }
 
-# files as path and bytes, written all or none: each goes to a temporary file
-# beside its target, and the temporaries are renamed over the targets only
-# when every one was written. A file whose bytes would not change is left
-# alone. Returns the paths written.
+# Every file goes to a temporary beside its target, and the renames follow
+# only when all were written. Returns the paths written.
 proc kuntrim::size::commit {files} {
     set pending {}
     set previous {}
@@ -664,7 +644,7 @@ proc kuntrim::size::commit {files} {
         lappend pending $path $bytes
     }
 
-    # temporaries, removed again if any one fails
+    # temporaries, removed on failure
     set written {}
     set made {}
     set failed ""
@@ -703,7 +683,7 @@ proc kuntrim::size::commit {files} {
         }
     }
 
-    # a rename that fails puts back what the ones before it replaced
+    # failed rename undoes the others
     set renamed {}
     foreach {path temporary} $written {
         if {[file isdirectory $path] || [catch {file rename -force $temporary $path} message]} {
@@ -733,9 +713,7 @@ proc kuntrim::size::commit {files} {
     return $renamed
 }
 
-# a path that the sizing will write, checked before the sizing runs: a file
-# or a folder of that kind, or a new one in a folder that can be written;
-# a refusal names the option and the path
+# writable output of the right kind
 proc kuntrim::size::check_output {option path kind} {
     set shown [kuntrim::shown $path]
     if {[file exists $path]} {
@@ -764,7 +742,7 @@ proc kuntrim::size::check_output {option path kind} {
     }
 }
 
-# the stages of the ring that trim_osc.sch draws
+# stages drawn in trim_osc.sch
 proc kuntrim::size::ring_stages {folder} {
     return [llength [kuntrim::schematic::instances [file join $folder trim_osc.sch] cs_stage.sym]]
 }
@@ -778,7 +756,7 @@ proc kuntrim::size::check_stages {spec folder} {
     }
 }
 
-# the switches MS0, MS1 and on of the dac, one a trim bit
+# one dac switch per trim bit
 proc kuntrim::size::switches {sizes} {
     set bits 0
     while {[dict exists $sizes cells dac MS$bits]} {
@@ -791,7 +769,7 @@ proc kuntrim::size::refuse {shown key message} {
     return -code error -errorcode [list KUNTRIM SIZES $key] "sizes: $shown: key $key: $message"
 }
 
-# the keys of a dict as written, refused where one is given twice
+# keys as written, none twice
 proc kuntrim::size::given {shown value prefix} {
     lassign [kuntrim::spec::keys_written $value] seen twice
     if {$twice ne ""} {
@@ -887,9 +865,7 @@ proc kuntrim::size::cells_key {shown value} {
     return $result
 }
 
-# a sizes file back as a dict with its numbers in decimal form, so that 044
-# is 44 and never Tcl's octal; every key is checked, and a refusal names the
-# file and the key
+# Numbers are read as decimal, so that 044 is 44 and never Tcl's octal.
 proc kuntrim::size::load {path} {
     variable keys
     variable coarse_units
@@ -941,7 +917,7 @@ proc kuntrim::size::load {path} {
         refuse $shown segments "$bottom of $total segments tap [format %.6g [expr {$bottom / double($total)}]], not rho $rho"
     }
 
-    # the dac, whose switches set the codes
+    # dac switches set the codes
     set cells [cells_key $shown [dict get $body cells]]
     set bits [switches [dict create cells $cells]]
     if {$bits == 0} {
@@ -971,7 +947,7 @@ proc kuntrim::size::load {path} {
     return $result
 }
 
-# every size has its device in the schematic, and every device its size
+# sizes and devices match both ways
 proc kuntrim::size::check_schematic {path devices sizes_name cell} {
     set drawn [lmap name [dict keys [kuntrim::schematic::devices $path]] {kuntrim::schematic::stem $name}]
     set sized [lmap name [dict keys $devices] {kuntrim::schematic::stem $name}]
@@ -993,8 +969,7 @@ proc kuntrim::size::check_schematics {cells folder sizes_name} {
     }
 }
 
-# each sized cell's schematic with its sizes written in, as path and text;
-# all are checked before any text is made
+# every check before any text
 proc kuntrim::size::schematic_texts {cells folder sizes_name} {
     check_schematics $cells $folder $sizes_name
     set result {}

@@ -1,5 +1,3 @@
-# the specification dict: reading and refusal
-
 namespace eval kuntrim::spec {
     variable processes {tt ss ff sf fs}
     variable resistor_corners {typ bcs wcs}
@@ -21,7 +19,7 @@ proc kuntrim::spec::load {path {limits ""}} {
     return [check $body $limits]
 }
 
-# comments are whole lines starting with #
+# whole-line comments only
 proc kuntrim::spec::uncommented {text} {
     set body {}
     foreach line [split $text \n] {
@@ -69,10 +67,9 @@ proc kuntrim::spec::integer {dict key path low high} {
     return $number
 }
 
-# Numbers are read as decimal only, because Tcl reads 0x10 as 16 and 010
-# as 8, and with ASCII digits only, because regexp's \d also takes other
-# scripts' digits, which expr then compares as strings. A number comes back
-# without its leading zeros, or "" when the text is not a finite decimal number.
+# Only ASCII decimal digits are taken. Tcl reads 0x10 as 16 and 010 as 8,
+# and regexp's \d also takes other scripts' digits, which expr then compares
+# as strings.
 proc kuntrim::spec::decimal {value} {
     set text [string trim $value]
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
@@ -94,8 +91,7 @@ proc kuntrim::spec::whole {value} {
     return $text
 }
 
-# every word of the dict that is a number with leading zeros, without them,
-# so that no later expr reads it as octal
+# leading zeros off, against octal
 proc kuntrim::spec::decimal_form {value} {
     if {[llength $value] == 1 && [lindex $value 0] eq $value} {
         if {[regexp {^[+-]?0+[0-9]} $value] && [decimal $value] ne ""} {
@@ -106,9 +102,8 @@ proc kuntrim::spec::decimal_form {value} {
     return [lmap item $value {decimal_form $item}]
 }
 
-# the keys of a dict as written and the first one given twice, which a
-# dict would take silently with its last value; the text is copied so that
-# the keys are read as written
+# A dict takes a repeated key silently, so the keys are read from a copy of
+# the text as written.
 proc kuntrim::spec::keys_written {value} {
     set text ""
     append text $value
@@ -163,7 +158,7 @@ proc kuntrim::spec::numbers {dict key path low} {
     return $value
 }
 
-# a dict whose keys are all of the known ones
+# known keys only
 proc kuntrim::spec::only {dict path known {what ""}} {
     if {$what eq ""} {
         set what "not a key of [join $path .]"
@@ -175,7 +170,7 @@ proc kuntrim::spec::only {dict path known {what ""}} {
     }
 }
 
-# a device size: a dict of w and l alone, each a number within its range
+# w and l within range
 proc kuntrim::spec::size {dict key path w_low w_high l_low l_high} {
     set size [subdict $dict $key $path]
     set path [concat $path [list $key]]
@@ -212,7 +207,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
     number $spec supply {} 0.1 5.0
     set bits [integer $spec trim_bits {} 1 12]
 
-    # corners, each held to the limits file
+    # corners against the limits file
     set corners [subdict $spec corners {}]
     if {[dict size $corners] == 0} {
         fail corners "holds no corner"
@@ -249,7 +244,7 @@ proc kuntrim::spec::check {spec {limits ""}} {
         }
     }
 
-    # the nominal supply is that of the typical corner
+    # nominal supply of the typical corner
     if {[catch {typical [dict create corners [decimal_form $corners]]} typical]} {
         fail corners "holds no typical corner, tt at 27 C"
     }
@@ -374,7 +369,7 @@ proc kuntrim::spec::check_design {design bits} {
         unit_min_na margin overhead_ua}
 }
 
-# corners of a locked limits file: [[corner]] tables of name, process, vdd and temp
+# [[corner]] tables of the limits file
 proc kuntrim::spec::limits_corners {path} {
     if {![file isfile $path]} {
         error "spec: no limits file $path"
@@ -428,7 +423,7 @@ proc kuntrim::spec::limits_corners {path} {
     return $corners
 }
 
-# corner names in the dict's order, and their conditions
+# corners in the dict's order
 proc kuntrim::spec::corners {spec} {
     return [dict keys [dict get $spec corners]]
 }
@@ -440,7 +435,7 @@ proc kuntrim::spec::corner {spec name} {
     return [dict get $spec corners $name]
 }
 
-# the typical corner, tt at 27 C
+# tt at 27 C
 proc kuntrim::spec::typical {spec} {
     dict for {name conditions} [dict get $spec corners] {
         if {[dict get $conditions process] eq "tt" && [dict get $conditions temp] == 27} {
@@ -450,7 +445,6 @@ proc kuntrim::spec::typical {spec} {
     error "the specification has no tt corner at 27 C"
 }
 
-# the swept devices
 proc kuntrim::spec::devices {spec} {
     variable devices
     set swept {}
@@ -462,7 +456,7 @@ proc kuntrim::spec::devices {spec} {
     return $swept
 }
 
-# names given on the command line, refused with those of the specification
+# command-line names
 proc kuntrim::spec::known_device {spec device} {
     set names [devices $spec]
     if {$device ni $names} {
@@ -484,8 +478,7 @@ proc kuntrim::spec::known_section {spec res} {
     }
 }
 
-# values given on the command line as name and value pairs, refused unless
-# each is a finite decimal number
+# command-line numbers
 proc kuntrim::spec::numeric {args} {
     set numbers {}
     foreach {name value} $args {
@@ -498,7 +491,7 @@ proc kuntrim::spec::numeric {args} {
     return $numbers
 }
 
-# a whole number of at least low given on the command line, without leading zeros
+# command-line count
 proc kuntrim::spec::count {name value low} {
     set number [whole $value]
     if {$number eq "" || $number < $low} {

@@ -1,9 +1,6 @@
-# the one procedure that picks a worst corner
-
 namespace eval kuntrim {}
 
-# values: a dict of corner to figure; direction: lowest or highest.
-# Returns the corner and its value; ties keep the first corner.
+# corner and value, first on ties
 proc kuntrim::worst {values direction} {
     if {$direction ni {lowest highest}} {
         error "worst: direction must be lowest or highest, not '$direction'"

@@ -1,8 +1,7 @@
-# IREF of three references over the 27 crossings, and the ring's supply pushing with each of them
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root kuntrim lib ngspice.tcl]
+lappend auto_path [file join $root kuntrim lib]
+package require kuntrim
 
 set kit ihp-sg13g2
 set base [file join $root build study]
@@ -11,7 +10,7 @@ set resistors {typ bcs wcs}
 set supplies {low 1.14 typical 1.20 high 1.26}
 set iref_names {iref_m40 iref_27 iref_125 iref_1v14 iref_1v26}
 
-# a reference that settles below this has found its zero-current state
+# A reference that settles below this has found its zero-current state.
 set least_iref_ua 0.1
 
 set references {
@@ -20,17 +19,7 @@ set references {
     ratiometric {deck ratiometric.sp netlist bias_ref.spice}
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# one deck in a folder of its own, with the logs that hold warnings noted
+# logs with warnings are noted
 proc simulate {folder name deck names files} {
     set figures [kuntrim::ngspice::run_one $folder $::kit $name $deck $names $files]
     set text [kuntrim::ngspice::log_text [file join $folder worker1] $name]
@@ -41,7 +30,7 @@ proc simulate {folder name deck names files} {
     return $figures
 }
 
-# the deck's own tt and res_typ sections, swapped for one crossing
+# tt and res_typ swapped per crossing
 proc crossing_deck {text process resistor} {
     foreach {pattern section} [list \
             {(?n)^\.lib cornerMOSlv\.lib mos_tt$} ".lib cornerMOSlv.lib mos_$process" \
@@ -53,7 +42,7 @@ proc crossing_deck {text process resistor} {
     return $text
 }
 
-# benches/ring.sp at tt_27 with its bias source scaled
+# ring.sp with a scaled bias
 proc ring_deck {text label vdd scale} {
     set lines [split $text \n]
     set body {}
@@ -79,7 +68,7 @@ proc study {} {
 
     set ::warned {}
     set ::env(PDK) $::kit
-    set ring_text [read_text [file join $root benches ring.sp]]
+    set ring_text [kuntrim::ngspice::read_file [file join $root benches ring.sp]]
     set cs_stage [file join $root build netlist cs_stage.spice]
     if {![file isfile $cs_stage]} {
         error "$cs_stage is missing, run make build/netlist/cs_stage.spice"
@@ -88,7 +77,7 @@ proc study {} {
     # references at the 27 crossings
     set results {}
     dict for {reference setup} $references {
-        set text [read_text [file join $root benches study [dict get $setup deck]]]
+        set text [kuntrim::ngspice::read_file [file join $root scripts study [dict get $setup deck]]]
         set files {}
         foreach netlist [dict get $setup netlist] {
             set path [file join $root build netlist $netlist]

@@ -1,6 +1,3 @@
-# the reference bench outside signoff at supplies other than the corners', for
-# the crossings of doc/reference.rst: tclsh benches/reference_supply.tcl ?CORNER RES VDD ...?
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root kuntrim lib]
@@ -13,7 +10,7 @@ if {[llength $argv]} {
     set runs $argv
 }
 if {[llength $runs] % 3} {
-    puts stderr "usage: tclsh benches/reference_supply.tcl ?CORNER RES VDD ...?"
+    puts stderr "usage: tclsh scripts/reference_supply.tcl ?CORNER RES VDD ...?"
     exit 1
 }
 
@@ -22,14 +19,13 @@ set spec [kuntrim::spec::load $spec_path]
 set lut [file join $root build lut]
 set sizes_path [file join $root sizes trim_osc.tcl]
 
-# the two cells as signoff's netlist holds them
+# both cells, as in signoff's netlist
 set netlist ""
 foreach cell {bias_ref dac} {
-    append netlist [kuntrim::reference::read_file [file join $root build netlist $cell.spice]] \n
+    append netlist [kuntrim::ngspice::read_file [file join $root build netlist $cell.spice]] \n
 }
 
-# signoff's header of a corner, with the supply replaced and the kit's
-# models found through its .spiceinit
+# signoff header at another supply
 proc header {spec corner res vdd} {
     set conditions [kuntrim::spec::corner $spec $corner]
     set process [dict get $conditions process]
@@ -48,11 +44,12 @@ foreach {corner res vdd} $runs {
     if {[catch {
         kuntrim::folder::hold $folder bench {
             kuntrim::ngspice::prepare $folder $kit
-            kuntrim::reference::write_file [file join $folder header.spice] [header $spec $corner $res $vdd]
-            kuntrim::reference::write_file [file join $folder cells.spice] $netlist
-            set env(PDK) $kit
-            kuntrim::reference::run $folder [file join $folder header.spice] [file join $folder cells.spice] \
-                $corner $spec_path $lut $sizes_path
+            kuntrim::ngspice::write_file [file join $folder header.spice] [header $spec $corner $res $vdd]
+            kuntrim::ngspice::write_file [file join $folder cells.spice] $netlist
+            kuntrim::ngspice::with_kit $kit {
+                kuntrim::reference::run $folder [file join $folder header.spice] [file join $folder cells.spice] \
+                    $corner $spec_path $lut $sizes_path
+            }
         }
     } result]} {
         puts "$corner res_$res $vdd V: the bench failed: $result"
@@ -61,7 +58,7 @@ foreach {corner res vdd} $runs {
     }
     lassign $result figures notes
 
-    # rho VDD / R at this supply, where the bench's own prediction takes the corner's
+    # The bench predicts at the corner's supply, so rho VDD / R is scaled to this one.
     set scale [expr {$vdd / [dict get [kuntrim::spec::corner $spec $corner] vdd]}]
     set own [dict get {typ iref_ua bcs iref_bcs_ua wcs iref_wcs_ua} $res]
     set predicted [dict get {typ predicted_ua bcs predicted_bcs_ua wcs predicted_wcs_ua} $res]

@@ -1,7 +1,3 @@
-# frequency against code at three corners, from the run folders of the sweep
-# bench: IDAC of each code from the DC sweep on the line from code 0 to 127,
-# and the transients where the bench ran them
-
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kuntrim lib]
 package require kuntrim
 
@@ -12,7 +8,7 @@ namespace eval sweep_table {
     variable files {dc.dat command.log}
 }
 
-# the corners whose run folder lacks one of the files
+# corners missing a file
 proc sweep_table::lacking {folder} {
     variable corners
     variable files
@@ -28,15 +24,14 @@ proc sweep_table::lacking {folder} {
     return $lacking
 }
 
-# one file of a corner through its reader, its errors named by the file
+# reader errors named by file
 proc sweep_table::load {path reader args} {
-    if {[catch {{*}$reader [kuntrim::reference::read_file $path] {*}$args} result]} {
+    if {[catch {{*}$reader [kuntrim::ngspice::read_file $path] {*}$args} result]} {
         error "[kuntrim::shown $path]: $result"
     }
     return $result
 }
 
-# the table as text, from a folder that holds every corner
 proc sweep_table::table {folder} {
     variable corners
     variable files
@@ -50,12 +45,12 @@ proc sweep_table::table {folder} {
         error "the run folders in [kuntrim::shown $folder] lack $named (each corner needs [join $files { and }])"
     }
     set names [kuntrim::sweep::figure_names $kuntrim::sweep::corner_codes]
-    set lines [list "# written by benches/sweep_table.tcl from the run folders in [kuntrim::shown $folder]" \
+    set lines [list "# written by scripts/sweep_table.tcl from the run folders in [kuntrim::shown $folder]" \
         "corner,code,idac_ua,f_line_mhz,f_transient_mhz"]
     foreach corner $corners {
         set path [file join $folder $corner]
         set dc [load [file join $path dc.dat] kuntrim::sweep::read_dc]
-        set run [load [file join $path command.log] kuntrim::reference::read_log $names]
+        set run [load [file join $path command.log] kuntrim::ngspice::read_log $names]
         set idac [dict get $dc idac]
         set span [expr {[lindex $idac 127] - [lindex $idac 0]}]
         if {!($span > 0)} {
@@ -75,13 +70,13 @@ proc sweep_table::table {folder} {
     return [join $lines \n]\n
 }
 
-# Every corner is checked before any file is read, and the table is written
-# only once all three are read, so that a short run leaves no part of one.
+# The table is written only after all three corners are read, so that a
+# short run leaves no part of one.
 proc sweep_table::main {arguments} {
     variable folder
     variable output
     if {[llength $arguments] > 2} {
-        error "usage: tclsh benches/sweep_table.tcl ?FOLDER? ?OUTPUT?"
+        error "usage: tclsh scripts/sweep_table.tcl ?FOLDER? ?OUTPUT?"
     }
     set from $folder
     set to $output
@@ -91,7 +86,7 @@ proc sweep_table::main {arguments} {
     if {[llength $arguments] > 1} {
         set to [file normalize [lindex $arguments 1]]
     }
-    kuntrim::reference::write_file $to [table $from]
+    kuntrim::ngspice::write_file $to [table $from]
     puts "wrote [kuntrim::shown $to]"
 }
 

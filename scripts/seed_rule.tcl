@@ -1,5 +1,5 @@
-# a deck that draws mismatch samples must seed the generator and read its netlist again
-# before the first analysis, or its first draws follow the clock
+# A mismatch deck must run setseed and reset before its first analysis, or
+# its first draws follow the clock.
 proc seed_rule {deck} {
     if {![regexp -nocase -line {^\.lib\s+\S+\s+\S+_mismatch\s*$} $deck]} {
         return

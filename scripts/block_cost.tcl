@@ -4,11 +4,11 @@ package require kuntrim
 namespace eval block_cost {
     variable devices {sg13_lv_nmos sg13_lv_pmos}
 
-    # kit cells that hold no transistor
+    # kit cells without transistors
     variable passives {rhigh rppd rsil cap_cmim cap_rfcmim}
 }
 
-# instance lines of every subcircuit, continuation lines joined
+# instance lines by subcircuit
 proc block_cost::cells {text} {
     set lines {}
     foreach line [split $text \n] {
@@ -58,8 +58,8 @@ proc block_cost::whole {value name instance} {
     return $value
 }
 
-# Transistors and device instances below one cell. A device of ng fingers
-# counts as ng transistors, because Magic extracts one a finger.
+# A device of ng fingers counts as ng transistors, because Magic extracts
+# one per finger.
 proc block_cost::count {cells cell {trail {}}} {
     variable devices
     variable passives
@@ -108,26 +108,11 @@ proc block_cost::transistors {text top} {
     return [count $cells $top]
 }
 
-proc block_cost::transient_seconds {log} {
-    set found [regexp -all -inline -line {^Transient analysis time = (\S+)\s*$} $log]
-    if {[llength $found] == 0} {
-        error "the log lacks the transient analysis time"
-    }
-    if {[llength $found] > 2} {
-        error "the log gives the transient analysis time [expr {[llength $found] / 2}] times"
-    }
-    set seconds [lindex $found 1]
-    if {![string is double -strict $seconds] || $seconds != $seconds || $seconds <= 0 || $seconds == Inf} {
-        error "unreadable transient analysis time '$seconds'"
-    }
-    return $seconds
-}
-
-# rising edges of the restored ring after EN rises
+# ring rises after EN
 proc block_cost::ring_periods {data vdd} {
-    lassign [kuntrim::reference::read_data $data $kuntrim::clock::signals] times columns
-    set found [kuntrim::clock::crossings $times [dict get $columns rck] [expr {$vdd / 2.0}]]
-    set periods [llength [kuntrim::clock::edges $found rise $kuntrim::clock::en_time]]
+    lassign [kuntrim::ngspice::read_data $data $kuntrim::transient::startup_signals] times columns
+    set found [kuntrim::wave::crossings $times [dict get $columns rck] [expr {$vdd / 2.0}]]
+    set periods [llength [kuntrim::wave::edges $found rise $kuntrim::transient::en_time]]
     if {$periods < 1} {
         error "the restored ring never rises after EN"
     }
@@ -139,14 +124,14 @@ proc block_cost::main {} {
     set netlist [file join $root build netlist trim_osc.spice]
     set folder [file join $root build block_cost]
     set code [dict get [kuntrim::size::load [file join $root sizes trim_osc.tcl]] typical_code]
-    set header [kuntrim::fine::signoff_header]
-    lassign [transistors [kuntrim::reference::read_file $netlist] trim_osc] transistors instances
+    set header [kuntrim::header::recorded]
+    lassign [transistors [kuntrim::ngspice::read_file $netlist] trim_osc] transistors instances
 
     set vdd [kuntrim::header::supply $header]
-    lassign [kuntrim::fine::run $folder $header $netlist $code $kuntrim::clock::step "rusage trantime"] \
+    lassign [kuntrim::transient::startup_run $folder $header $netlist $code $kuntrim::transient::step "rusage trantime"] \
         figures log
-    set seconds [transient_seconds [kuntrim::reference::read_file $log]]
-    set periods [ring_periods [kuntrim::reference::read_file [file join $folder tran.dat]] $vdd]
+    set seconds [kuntrim::ngspice::seconds [kuntrim::ngspice::read_file $log] "Transient analysis time"]
+    set periods [ring_periods [kuntrim::ngspice::read_file [file join $folder tran.dat]] $vdd]
 
     puts "transistors = $transistors"
     puts "instances = $instances"

@@ -1,12 +1,10 @@
-# the trim DAC's Monte Carlo at tt_27: tclsh benches/dac_mismatch.tcl FOLDER SAMPLES
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root kuntrim lib]
 package require kuntrim
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh benches/dac_mismatch.tcl FOLDER SAMPLES"
+    puts stderr "usage: tclsh scripts/dac_mismatch.tcl FOLDER SAMPLES"
     exit 1
 }
 lassign $argv folder samples
