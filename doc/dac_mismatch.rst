@@ -1,12 +1,12 @@
 Trim DAC mismatch
 =================
 
-The trim DAC is drawn in two ranges. Coarse PMOS fingers of 4 um by 15 um on the gate bus PB
+The trim DAC is drawn in two ranges (doc/reference.rst). Coarse PMOS fingers on the gate bus PB
 each carry 8 unit currents. Eight of them form the base leg on VN, and bits 3 to 6 switch groups
 of 1, 2, 4 and 8 more onto VN through NMOS switches. One more coarse finger, XMCS, feeds eight unit
-fingers of 0.5 um by 15 um whose common source is SP and whose gate is VS. Bits 0 to 2 steer 1, 2
-and 4 of them to VN or to DUMP, and the eighth (XF3) always goes to DUMP. IDAC at code n is
-therefore I_U (64 + n).
+fingers whose common source is SP and whose gate is VS. Bits 0 to 2 steer 1, 2 and 4 of them to
+VN or to DUMP, and the eighth (XF3) always goes to DUMP. IDAC at code n is therefore
+I_U (64 + n).
 
 Every step from a code whose three low bits are set to the next code trades coarse fingers
 against seven eighths of XMCS. The carry from 63 to 64 swaps 15 coarse fingers and seven unit
@@ -16,8 +16,8 @@ above zero.
 Monte Carlo bench
 -----------------
 
-``make dac-mismatch`` runs benches/dac_mismatch.tcl on the netlists of bias_ref and dac, with its
-procedures in kuntrim/lib/dac_mismatch.tcl. ``DAC_SAMPLES`` sets the number of samples (200 by
+``make dac-mismatch`` runs scripts/dac_mismatch.tcl on the netlists of bias_ref and dac, with
+its procedures in kuntrim/lib/dac_mismatch.tcl. ``DAC_SAMPLES`` sets the number of samples (200 by
 default) and ``DAC_MISMATCH_DIR`` the run folder (build/dac_mismatch by default). make refuses
 an empty or spaced value of either in one line before anything runs, and the bench refuses a
 sample count that is not a decimal integer of at least 2. The folder holds the kit's .spiceinit
@@ -147,8 +147,9 @@ figures for the other three steps.
    * - Carry 63 to 64, mean / sigma
      - 11.45
 
-The carry keeps 11.45 sigmas, well above the 4 of the specification's ``carry_sigmas``. With 200 samples the sigma of a step is
-known to about 5 %, and the hand estimates lie 3 % to 7 % above the Monte Carlo's.
+The carry keeps far more sigmas than the 4 of the specification's ``carry_sigmas``. With 200
+samples the sigma of a step is known to about 5 %, and the hand estimates lie 3 % to 7 % above
+the Monte Carlo's.
 
 Every step whose low bits carry has a mean near 1.06 units rather than 1. XMCS carries 0.76 % less
 than the other coarse fingers, so the seven unit fingers that leave VN take less than seven

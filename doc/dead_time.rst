@@ -2,7 +2,7 @@ Dead-time generator
 ===================
 
 The dead-time generator is not built yet. This page holds the rules that its design and its
-bench must follow, from the reviews of the plan (doc/design_review.rst, second review).
+bench must follow (kuntrim design review, findings R2-1, R3-1 to R3-3 and R3-9).
 
 The generator turns the clock IN into two drives for the half-bridge pre-driver, HS and LS,
 which must never be on together. Two cross-coupled NOR gates make the drives, HS from the

@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan of kuntrim was reviewed before any design work. The table below holds one row for each
-finding, with the run or test that covers it. A finding whose cover is not built yet keeps
-kuntrim:design_review on signoff/pending, and the part it waits for has its own pending row.
+kuntrim architecture was reviewed before any design work and again as the design changed, and
+its reviewers' findings are collected in the kuntrim design review. The tables below
+hold one row for each finding, with the run or test that covers it. A finding whose cover is
+not built yet keeps kuntrim:design_review on signoff/pending, and the part it waits for has its
+own pending row.
 
-First review of the plan
-------------------------
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -18,9 +20,9 @@ First review of the plan
      - Fix
      - Covered by
    * - 1
-     - The plan and the locked open-items list lacked two planted faults, the shrunk starving
-       devices and the inverted binary-search comparison, and the project's list can only drop
-       or narrow locked rows.
+     - The architecture and the locked open-items list lacked two planted faults, the shrunk
+       starving devices and the inverted binary-search comparison, and the project's list can
+       only drop or narrow locked rows.
      - serious
      - Both faults are in the fault table and on the locked list.
      - Not built yet: the [[fault]] entries starving_shrink (spec:trim_range_high) and
@@ -43,9 +45,8 @@ First review of the plan
      - A DC sweep of IDAC over every code plus six short transients from operating points, at
        most 200 devices, one switch per bit, and a budget of 0.4 s per ring period measured on
        the first extracted top level.
-     - The ring bench of the first cells measures 0.025 to 0.027 s of one core per period of a
-       bare extracted ring of 21 devices (doc/ring_bench.rst). The timed sweep on the first
-       extracted top level is not built yet.
+     - The ring bench of the first cells measures the cost of a bare extracted ring
+       (doc/ring_bench.rst). The timed sweep on the first extracted top level is not built yet.
    * - 4
      - A VGS/R reference on rhigh spreads the frequency at a fixed code 3.6 to 8 to 1 over
        transistor, temperature and resistor corners, beyond the 2.98 to 1 of a 7-bit range, and
@@ -53,10 +54,11 @@ First review of the plan
      - serious
      - rppd reference, MOS loads, typical code near 32, units of at least 30 nA, and a sizing
        refused above a spread of 2.7 to 1.
-     - Units of 40 nA in doc/first_sizes.rst and MOS loads in cs_stage. The reference is now
-       ratiometric (findings 16 to 20 below), and ``kuntrim spread`` puts S at 1.365 over the 27
-       crossings with a refusal above 2.2566 (doc/spread_table.rst, tests base-3 and base-4 of
-       tests/kuntrim.test). The crossing runs outside CI are not built yet (kuntrim:crossings).
+     - Units of at least 30 nA (doc/kuntrim.rst, Sizing) and MOS loads in cs_stage. The
+       reference is ratiometric (findings 16 to 20 below), and ``kuntrim spread`` takes S over
+       the 27 crossings and refuses a specification past its threshold (doc/kuntrim.rst, tests
+       base-3 and base-4 of tests/kuntrim.test). The crossing runs outside CI are not built yet
+       (kuntrim:crossings).
    * - 5
      - With R held at its 27 C value the predicted IREF and frequency miss by 20 to 30 % at six
        of the nine corners, against the 10 % row.
@@ -68,16 +70,16 @@ First review of the plan
        iref-2 of tests/delay.test). Tests iref-tt_m40 and iref-tt_125 of tests/reference.test
        hold the prediction to an operating point of bias_ref with the DAC at res_wcs within
        0.3 %, and the project's row reference_prediction holds it within 5 % at all 27
-       crossings (0.14 % at most on the schematic, doc/reference.rst). The
-       predicted_frequency row waits for the trim bench (trim_osc:spec:predicted_frequency).
+       crossings (doc/reference.rst gives the schematic's figures). The predicted_frequency row
+       waits for the trim bench (trim_osc:spec:predicted_frequency).
    * - 6
      - NMOS units at 7.8 nA need 15 to 30 um2 of gate for 2 % mismatch, and 191 units with a
        dummy ring took 10000 to 14500 um2.
      - serious
      - PMOS units, a compact base leg, dummies at the row ends, a 10000 um2 target.
-     - dac_unit is a PMOS of 0.5 um by 15 um. ``make unit-mismatch`` gave 1.18 % at 40 nA over
-       200 samples with a fixed seed (doc/first_sizes.rst). The area row waits for the trim_osc
-       layout (trim_osc:spec:area).
+     - dac_unit is a PMOS unit finger. ``make unit-mismatch`` gives its sigma over 200 samples
+       with a fixed seed (doc/first_sizes.rst). The area row waits for the trim_osc layout
+       (trim_osc:spec:area).
    * - 7
      - The Verilog-A model and the sweep that judges it came from each other, a missing OSDI
        file stopped every bench, and a kit .spiceinit copied into a bench folder dropped the
@@ -101,11 +103,10 @@ First review of the plan
      - minor
      - EN resets the flip-flop and clamps one ring node.
      - tff's NOR and NAND gates force CLK low and CLKB high while EN is low, and a PMOS clamp
-       holds ring node R1 at VDD (doc/trim_osc.rst). The startup bench holds CLK at most
-       0.12 V and CLKB at least 1.08 V while EN is low, and the first CLK phases after EN at
-       45 % of the period or more, at the nine corners on the schematic (rows clock_off_low,
-       clock_off_high and clock_first_period), and prints the supply current with EN low, 0.41
-       uA at most (ff_125).
+       holds ring node R1 at VDD (doc/trim_osc.rst). The startup bench holds CLK low and CLKB
+       high while EN is low, and the first CLK phases after EN whole, at the nine corners on
+       the schematic (rows clock_off_low, clock_off_high and clock_first_period), and prints
+       the supply current with EN low.
    * - 10
      - The specification dict had no kit key and no supply per corner, so neither the wrong-kit
        test nor the comparison with the limits file could run.
@@ -116,13 +117,12 @@ First review of the plan
    * - 11
      - The frequency falls about 90 %/V with supply at a fixed IREF.
      - minor
-     - Stated in the plan. An IDAC that scales with VDD is a study for the stretch row.
-     - The study of doc/reference_study.rst (``make study``) ran the ring bench at 1.14, 1.20
-       and 1.26 V. At a fixed bias it gave -123 %/V (3.256, 3.018 and 2.811 MHz), the plan's
-       figure, not the -90 %/V of this finding, which it could not reproduce. With IREF
-       following VDD through bias_ref it gave -36.4 %/V. The push bench on the whole block
-       gives -37.0 %/V at tt_27 and -9.0 to -37.0 %/V over the nine corners, so the stretch row
-       of 3 %/V is unmet (doc/trim_osc.rst).
+     - Stated in kuntrim architecture, Operation. An IDAC that scales with VDD is a study for
+       the stretch row.
+     - The study of doc/reference_study.rst (``make study``) ran the ring bench at three
+       supplies. At a fixed bias it gave the figure of kuntrim architecture, not that of this
+       finding, which it could not reproduce. The push bench on the whole block leaves the
+       stretch row unmet at all nine corners (doc/trim_osc.rst, Supply pushing).
    * - 12
      - Drift at a fixed code was 10.9 % or more with rhigh.
      - minor
@@ -133,7 +133,7 @@ First review of the plan
        layout.
      - minor
      - No release is cut until the pending list is empty.
-     - signoff/pending holds dead_time:* and level_shifter:*.
+     - signoff/pending holds ``dead_time:*`` and ``level_shifter:*``.
    * - 14
      - The monotonic rows accept a step of zero.
      - minor
@@ -144,19 +144,18 @@ First review of the plan
        stand-in.
      - minor
      - The target was raised to 15 uA. The limit stays at 30 uA.
-     - doc/first_sizes.rst estimates 11.5 uA at code 127 before the reference and output
-       stages. The sweep bench holds the supply_current row on the schematic and reads at most
-       18.50 uA at code 127 (ff_125), and range_res 20.35 uA at ff_125 with res_bcs, over the
-       15 uA target and under the limit (doc/trim_osc.rst). The row waits for trim_osc's
-       extraction (trim_osc:spec:supply_current).
+     - doc/first_sizes.rst estimates the current at code 127 before the reference and output
+       stages. The sweep bench holds the supply_current row on the schematic, and both it and
+       range_res read over the 15 uA target and under the limit (doc/trim_osc.rst). The row
+       waits for trim_osc's extraction (trim_osc:spec:supply_current).
 
-Second review of the plan
--------------------------
+Second review
+-------------
 
-Two cases were found by reading the plan and the specification. Both concern parts that are not
-built yet, so their rules went into the parts' descriptions and the cases stand on the pending
-list under the rows of those parts. The first was also run on a stand-in of the dead-time
-generator (doc/review/dt_case1_tt.sp).
+Two cases were found by reading the architecture and the specification. Both concern parts that are
+not built yet, so their rules went into the parts' descriptions and the cases stand on the pending
+list under the rows of those parts. The first was also run on a stand-in of the dead-time generator
+(doc/review/dt_case1_tt.sp).
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +179,7 @@ generator (doc/review/dt_case1_tt.sp).
        15 ns high pulse of IN put both drives at 0.72 V together, and widths of 12 to 18 ns
        passed 0.3 V. With the fix the lower of the two drives stayed under 0.025 V at all ten
        widths from 2 to 30 ns (doc/review/dt_case1_tt.sp). The generator is not built yet
-       (dead_time:*).
+       (``dead_time:*``).
    * - R2-2
      - No simulation of the block covers the resistor corners. A block 9 % slower than
        predicted reaches 1.43 MHz at code 127 at the slowest crossing with res_wcs, while the
@@ -189,13 +188,13 @@ generator (doc/review/dt_case1_tt.sp).
      - The range_res bench runs codes 0 and 127 at every corner with res_bcs and res_wcs, and
        two project rows fail unless they bracket 1.5 MHz (doc/trim_osc.rst).
      - The rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml, which
-       benches/range_res.tcl runs at the 18 crossings in CI. On the schematic code 0 reaches at
-       most 1.006 MHz (ss_125 with res_bcs) and code 127 at least 2.290 MHz (ff_125 with
-       res_wcs) (doc/trim_osc.rst). Both rows wait for trim_osc's extraction
-       (trim_osc:spec:trim_range_low_res and trim_osc:spec:trim_range_high_res).
+       benches/range_res.tcl runs at the 18 crossings in CI. On the schematic codes 0 and 127
+       bracket 1.5 MHz at every crossing (doc/trim_osc.rst, Range at the resistor corners).
+       Both rows wait for trim_osc's extraction (trim_osc:spec:trim_range_low_res and
+       trim_osc:spec:trim_range_high_res).
 
-Review of the changed plan
---------------------------
+Review of the fixes of R2-1 and R2-2
+------------------------------------
 
 The fixes of R2-1 and R2-2 were reviewed by working cases through them, with short ngspice runs
 of a stand-in dead-time generator sized by the reviewer (feedback cells delaying falls by
@@ -220,16 +219,16 @@ that stand-in, not of a design of the project.
      - Every turn-off reaches the NOR gates before any turn-on: IN and its inverse pass cells
        that delay falls and pass rises. With a 0.74 ns fall delay at sf_m40 the lower of the two
        drives stayed under 0.029 V at all 16 widths tried.
-     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+     - Not built yet (``dead_time:*``). Rule in doc/dead_time.rst.
    * - R3-2
-     - The planned pulse grid misses R3-1. Steps of 2.5 ns from the nominal 10 ns land beside a
+     - The first pulse grid misses R3-1. Steps of 2.5 ns from the nominal 10 ns land beside a
        window tens of picoseconds wide, the dead time moves with corner (8.5 ns at ss_m40), and
        a gap measured at VDD / 2 reads positive while both drives sit just under half supply.
      - serious
      - Widths follow each corner's measured dead time with fine steps around the turn-on, widths
        of 10 to 200 ps are added, and a second figure, the largest lower of V(HS) and V(LS),
        must stay below 0.3 V.
-     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+     - Not built yet (``dead_time:*``). Rule in doc/dead_time.rst.
    * - R3-3
      - A low pulse cut just as LS turns on holds for non-overlap (smallest gap 73 ps, both
        drives never above 0.39 V together at sf_m40), but dead_time_min_ns then reads 0.07 ns
@@ -237,7 +236,7 @@ that stand-in, not of a design of the project.
      - minor
      - dead_time_min_ns is taken on the complete edges of the regular clock, and the cut pulses
        are judged by the overlap figure of R3-2.
-     - Not built yet (dead_time:*). Rule in doc/dead_time.rst.
+     - Not built yet (``dead_time:*``). Rule in doc/dead_time.rst.
    * - R3-4
      - Regular clock and very short pulses hold: 10.40 ns on both edges at tt_27, and a short
        pulse only removes the drive that is on while the held copy keeps the other off.
@@ -253,13 +252,11 @@ that stand-in, not of a design of the project.
      - Proposed by the review: an 8-bit DAC with a base of 96 units (range 3.66, largest step
        1.04 %). Not adopted yet. The choice of bits belongs to the sizing, which must show the
        margin from its own spread table.
-     - Closed on the delay equations by the ratiometric reference. ``kuntrim spread`` gives
-       S = 1.365 over the 27 crossings, B = 73 (held by the supply target), a typical code of
-       45 and margins of 42.2 % at code 0 and 41.2 % at code 127 against the 15 % that the rule
-       needs (doc/spread_table.rst). On the schematic the sweep and range_res benches keep
-       49.1 % at code 0 and 52.7 % at code 127 over the 27 crossings (doc/trim_osc.rst). The
-       proof on the extracted block stays open under trim_osc:spec:trim_range_low,
-       trim_range_high and their _res rows.
+     - Closed on the delay equations by the ratiometric reference, whose spread table keeps
+       more than the 15 % that the rule needs at both ends (doc/spread_table.rst). On the
+       schematic the sweep and range_res benches keep more still over the 27 crossings
+       (doc/trim_osc.rst). The proof on the extracted block stays open under
+       trim_osc:spec:trim_range_low, trim_range_high and their _res rows.
    * - R3-6
      - Mismatch is never combined with the resistor corners. The _mc rows run at res_typ,
        where rppd sits 10 % inside its corners, so with about 5 % of margin at the binding
@@ -267,10 +264,10 @@ that stand-in, not of a design of the project.
      - serious
      - A 40-sample run at the two binding crossings (code 0 where fastest, code 127 where
        slowest) with the mismatch sections of the MOS and resistor models.
-     - Open. The _mc rows run 40 samples at tt_27 with res_typ on the schematic, where code 0
-       spreads by 3.6 % and code 127 by 2.6 % (one sigma). The binding samples, code 0 at
-       ss_125 with res_bcs and code 127 at ff_125 with res_wcs, wait for ``make montecarlo``
-       (kuntrim:monte_carlo_target), and the rows for trim_osc's extraction.
+     - Open. The _mc rows run 40 samples at tt_27 with res_typ on the schematic (doc/trim_osc.rst,
+       Sweep bench). The binding samples, code 0 at ss_125 with res_bcs and code 127 at ff_125 with
+       res_wcs, are not run yet (kuntrim:monte_carlo_target), and the rows wait for trim_osc's
+       extraction.
    * - R3-7
      - Off-leg leakage at ff_125 holds: an off switch of 0.3 um by 0.13 um leaks 1.24 to
        1.31 nA, so 127 off units add 4.2 % to a base of 64 units of 50 nA, and this only raises
@@ -296,14 +293,14 @@ that stand-in, not of a design of the project.
        mismatch at res_typ, and sf_m40 was the stand-in's worst case for overlap.
      - minor
      - The cut-pulse search also runs at sf and fs (doc/dead_time.rst).
-     - Not built yet (dead_time:*).
+     - Not built yet (``dead_time:*``).
 
 Review of the ratiometric reference
 -----------------------------------
 
-The plan then moved to a supply-ratiometric reference, IREF = rho VDD / R on rppd, with a base
-leg chosen by kuntrim from its spread table. The findings below come from the plan's own review
-of that change (shared/design-review.md, findings 16 to 20), numbered as there.
+kuntrim architecture then moved to a supply-ratiometric reference, IREF = rho VDD / R on rppd,
+with a base leg chosen by kuntrim from its spread table. The findings below come from the review
+of that change, findings 16 to 20 of the kuntrim design review, numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -321,13 +318,12 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
      - The base leg repeats fingers of the unit's width in the common centroid, and the lookup
        is characterized at that finger width.
      - The PMOS sweep holds the 0.5 um finger (doc/kuntrim.rst), and tests/compare.test holds
-       the lookup of a 0.5/15 um PMOS to a direct operating point. kuntrim's own run showed the
-       same width effect on the NMOS: a 1 um table scaled to the 4 um diode predicted the ring
-       at 3.631 MHz against 3.0175 MHz simulated, and the 4 um table gives 2.982 MHz, so every
-       finger width of the design is swept. ``kuntrim size`` draws the base leg as 69 fingers
-       of the unit's width (w = 34.5 um, ng = 69), and tests base-tt_27 and base-ff_m40 of
-       tests/reference.test, with the project's row reference_base_leg, hold its current
-       within 1 % of B units. It carried 69.000 units at every corner (doc/reference.rst).
+       the lookup of a unit finger to a direct operating point. kuntrim's own run showed the
+       same width effect on the NMOS, so every finger width of the design is swept
+       (doc/kuntrim.rst, Device sweeps). ``kuntrim size`` draws the base leg as coarse fingers,
+       each eight unit fingers wide and an instance of its own, and tests base-tt_27 and
+       base-ff_m40 of tests/reference.test, with the project's row reference_base_leg, hold its
+       current within 1 % of B units (doc/reference.rst).
    * - 17
      - Faults simulate their row's corners and samples, so a sweep bench that also ran the
        resistor crossings and binding samples made each sweep fault several times longer, and
@@ -344,9 +340,8 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
        stops ngspice.
      - minor
      - range_res writes a copy of the header with the resistor section replaced.
-     - The figures of its unit test come out of kuntrim's own rppd sweep: 1.023 uA with
-       res_typ and 1.137 uA with res_bcs for 0.3 V across rppd 0.5/577 um at 27 C (tests
-       iref-1 and iref-2 of tests/delay.test). ``kuntrim::header::with_res`` writes the copy,
+     - The figures of its unit test come out of kuntrim's own rppd sweep (tests iref-1 and
+       iref-2 of tests/delay.test). ``kuntrim::header::with_res`` writes the copy,
        and tests header-rppd-typ and header-rppd-bcs of tests/reference.test run it in ngspice
        at that point within 0.2 %, besides refusing a header with no cornerRES line, with two,
        or an unknown section. The reference bench uses it for IREF at res_bcs and res_wcs, and
@@ -357,27 +352,27 @@ of that change (shared/design-review.md, findings 16 to 20), numbered as there.
      - minor
      - B is the largest that meets the margin rule and the supply target with units of at least
        30 nA, and kuntrim spread prints both.
-     - ``kuntrim spread`` prints the B of the margin rule (157) and the B that the supply target
-       allows (73), doc/spread_table.rst. Tests base-6 and base-7 of tests/kuntrim.test hold a
+     - ``kuntrim spread`` prints the B of the margin rule and the B that the supply target allows
+       (doc/kuntrim.rst, Spread and base leg). Tests base-6 and base-7 of tests/kuntrim.test hold a
        supply target just above and just below a base's supply.
    * - 20
      - rppd's tc2 of 0.4e-6 beside its tc1 of 170e-6 makes IREF fall 2.0 % from 27 C to
        125 C, not 1.7 %.
      - minor
-     - The table of the plan was corrected, and the drift study counts tc2.
-     - The rppd sweep runs the kit's model with both terms. IREF at res_typ is 1.0234 uA at
-       27 C and 1.0029 uA at 125 C, 2.0 % lower (doc/spread_table.rst). bias_ref itself gives
-       1.0229 and 1.0021 uA, also 2.0 % lower, on the reference bench, and tests
-       iref-tt_m40 and iref-tt_125 of tests/reference.test hold it to the prediction that
-       counts tc2. The study of doc/reference_study.rst finds 2.1 % as the worst change from
-       27 C over the crossings. The drift bench is not built yet.
+     - The table of kuntrim architecture was corrected, and the drift study counts tc2.
+     - The rppd sweep runs the kit's model with both terms, and IREF at res_typ falls by that
+       much from 27 C to 125 C both in the spread table (doc/spread_table.rst) and in bias_ref
+       on the reference bench (doc/reference.rst). Tests iref-tt_m40 and iref-tt_125 of
+       tests/reference.test hold it to the prediction that counts tc2. The study of
+       doc/reference_study.rst gives the worst change from 27 C over the crossings. The drift
+       bench is not built yet.
 
 Review of the prototype and the two-range DAC
 ---------------------------------------------
 
 A prototype of the whole block and runs of the reference outside its corners led to a third
-turn of the plan, which gave the DAC two ranges and fixed the transient options. The rows below
-are findings 21 to 33 of shared/design-review.md, numbered as there.
+turn of kuntrim architecture, which gave the DAC two ranges and fixed the transient options.
+The rows below are findings 21 to 33 of the kuntrim design review, numbered as there.
 
 .. list-table::
    :header-rows: 1
@@ -395,15 +390,33 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - serious
      - chgtol=1e-16 and trtol=2 in signoff's [spice] options, and every transient measures the
        ring and fails unless it runs at twice CLK within 0.1 %.
-     - The options are in signoff/trim_osc.toml. The frequency bench fails on a ring off twice
+     - The options are in signoff/trim_osc.toml. The startup bench fails on a ring off twice
        CLK by more than 0.1 % (tests ring-1 to ring-3 of tests/clock.test, the last a divider
        that counts to three), and it held the ring at twice CLK at the nine corners
-       (doc/trim_osc.rst). The plan's options alone did not hold the whole drawn block, and the
-       frequency deck adds KLU and reltol=1e-4 (doc/trim_osc.rst). tests/clock_fine.test runs
-       the 4 ns deck at tt_27 and code 44 and holds CLK within 0.2 % of
-       tests/cases/clock/fine_tt_27.txt, a 0.1 ns run of the same netlist that ``make
-       clock-fine`` writes with the netlist's hash, and fails when the netlist or the options
-       no longer match it.
+       (doc/trim_osc.rst). tests/clock_fine.test holds the 4 ns deck at tt_27 and code 44 to a
+       0.1 ns run of the same netlist that ``make clock-fine`` writes (doc/trim_osc.rst, Time
+       step).
+
+       These options alone did not hold the whole drawn block, in scratch decks that were not
+       kept, on a netlist of the committed bias_ref, dac and cs_stage with edge_restore and tff
+       written in SPICE, equal to the drawn ones. With the sparse solver the run at tt_27
+       stopped at 5.92 us on a time step too small at the first ring stage's inner node. With
+       KLU it ran, but CLK fell on the ring's first falling edge at 5.64 us while RCK still
+       stood high, one toggle too many, and its first low phase lasted 0.28 us, 42 % of the
+       period. A run with a 0.1 ns maximum step showed no such edge, and trtol=1 or
+       chgtol=1e-17 moved the extra toggle to the ring's first falling edge at 4.65 us.
+       reltol=1e-4 removed it at all nine corners, so the decks of the whole block add KLU and
+       reltol=1e-4. doc/review/clock_options_tt27.sp repeats the tt_27 case with KLU on the
+       committed top cell.
+
+       Once the OTA was resized, the operating point at ss_27 with EN low no longer converged
+       under reltol=1e-4: gmin and source stepping failed on the divider's nodes, which sit a
+       few uV above ground while only leakage holds them, and the run stopped on a time step
+       too small at its first point. It converged with ngspice's default reltol, and with
+       rshunt=1e13, which the decks now set. A clamp of node X to VSS while EN is low also let
+       the run start, but only through ngspice's last fallback, so it was not drawn. These
+       runs were scratch decks as well. The settings in force are in doc/trim_osc.rst,
+       Simulator settings.
    * - 22
      - The extracted block with 127 unit fingers, a base leg of 69 and a PB diode of 30 holds
        about 320 transistors, and at 2.3 s of one core per ring period for 224 transistors the
@@ -412,10 +425,10 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - A DAC of two ranges with about 55 transistors, codes 0 and 127 only at Monte Carlo
        samples, the monotonic figure from the DC sweep and its slope, and the binding resistor
        samples outside CI.
-     - The DAC has two ranges and 56 transistors (doc/reference.rst). ``make block-cost``
-       counts 137 transistors in the schematic of trim_osc against 314 before, and 1.84 s of
-       one core per ring period against 2.76 s (doc/block_cost.rst), above the plan's 1.3 to
-       1.7 s. The sweep bench runs codes 0 and 127 alone at its 40 samples and takes the
+     - The DAC has two ranges (doc/reference.rst). ``make block-cost`` counts the transistors
+       of the schematic of trim_osc before and after the two ranges, and the cost of a ring
+       period, above what kuntrim architecture expected (doc/block_cost.rst). The sweep bench
+       runs codes 0 and 127 alone at its 40 samples and takes the
        monotonic figure from its DC sweep and slope (doc/trim_osc.rst). The extracted block and
        the resistor samples are not built yet. CI's step times on 2 cores are in doc/ci.rst.
    * - 23
@@ -444,7 +457,7 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        starting design. Test predict-1 of tests/delay.test moves the frequency at code 44 by
        the IDAC ratio within 1 % when a copy of the sizes file has three more base units, and
        predict-2 to predict-4 cover the starting design, a missing file and the ring. The
-       frequency bench's prediction reads the same file (predict-1 of tests/clock.test).
+       startup bench's prediction reads the same file (predict-1 of tests/clock.test).
        doc/spread_table.rst holds the spread of both designs, and the reference bench prints
        the largest difference between IDAC and the equations' B + n at codes 0, 63, 64 and 127
        at the nine corners (doc/reference.rst). The predicted_frequency row waits for the trim
@@ -483,17 +496,16 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        specification. The probe of the finding was repeated: an interrupted characterize at
        vgs_step 0.05 left build/lut unchanged, and the spec copy at that step was refused.
    * - 28
-     - The plan claimed more than 4 sigmas for the carry step at the 2 % unit target, where
-       sqrt(127) times 2 % gives 4.4, and a width term 20 % tighter for segments, where it is
-       about 9 %.
+     - The architecture claimed more than 4 sigmas for the carry step at the 2 % unit target,
+       where sqrt(127) times 2 % gives 4.4, and a width term 20 % tighter for segments, where
+       it is about 9 %.
      - minor
      - Corrected with the two-range DAC, whose carry spread kuntrim reads from Monte Carlo
        runs.
-     - ``make dac-mismatch`` gives the carry from 63 to 64 a sigma of 0.093 units over 200
-       samples at tt_27, 11.4 sigmas, against a hand estimate of 0.099 units from the fingers'
-       own sigmas (doc/dac_mismatch.rst). The sweep bench holds the monotonic_mc row on the
-       schematic at 40 samples of tt_27, where the least step of a sample was 11.51 kHz, about
-       three quarters of a mean step (doc/trim_osc.rst).
+     - ``make dac-mismatch`` gives the sigma of the carry from 63 to 64 over 200 samples at
+       tt_27 beside a hand estimate from the fingers' own sigmas (doc/dac_mismatch.rst). The
+       sweep bench holds the monotonic_mc row on the schematic at 40 samples of tt_27
+       (doc/trim_osc.rst).
    * - 29
      - An NMOS copy mirror between a coarse and a fine gate bus runs at 272 nA in weak
        inversion at L = 4 um, where its current rises 25 to 30 %/V with VDS, and its gain
@@ -503,8 +515,8 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
        with a common source and gate, and every output is steered to VN or to a dump.
      - The DAC's splitter (doc/reference.rst). The reference bench reads IDAC at codes 0, 7,
        8, 15, 16, 63, 64 and 127, and the project's row dac_carry holds every carry into a
-       coarse bit at 0.9 units or more. On the schematic the carries are 1.038 to 1.097 units
-       at the nine corners (carry-hand and carry-1 to carry-4 of tests/reference.test). The
+       coarse bit at 0.9 units or more, which the schematic meets at the nine corners
+       (doc/reference.rst, and carry-hand and carry-1 to carry-4 of tests/reference.test). The
        row waits for the layout of bias_ref and dac.
    * - 30
      - A coarse finger of 0.5 um by 15 um at 272 nA has 0.72 to 0.89 % of current mismatch,
@@ -513,19 +525,19 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - serious
      - Coarse fingers of 4 um by 15 um at the fine unit's current density, about 0.36 %.
      - Coarse fingers of 4 um by 15 um. ``kuntrim size`` reads the coarse finger's sigma from
-       a 40-sample run of the kit's mismatch models (0.294 %) and the unit's from the lookup's
-       mismatch table, and refuses fingers whose carry keeps fewer than carry_sigmas of the
-       specification (size-26 to size-28 of tests/size.test). ``make dac-mismatch`` gave
-       0.309 % and 1.166 % for the fingers and 11.4 sigmas for the carry from 63 to 64. The
-       sweep bench holds monotonic_mc on the schematic at 40 samples of tt_27.
+       a 40-sample run of the kit's mismatch models and the unit's from the lookup's mismatch
+       table, and refuses fingers whose carry keeps fewer than carry_sigmas of the
+       specification (doc/kuntrim.rst, Sizing, and size-26 to size-28 of tests/size.test).
+       ``make dac-mismatch`` gives the fingers' sigmas and the carry's over the whole DAC
+       (doc/dac_mismatch.rst). The sweep bench holds monotonic_mc on the schematic at 40
+       samples of tt_27.
    * - 31
      - With the mirror's error left in, the LSB at code 0 grows to 1.68 % at ff_125, and a 7 to
        8 step reaches 1.9 units at two sigmas.
      - serious
      - The splitter and the 4 um coarse fingers bring the half step back to about 0.76 %.
-     - The carries at the nine corners are 1.038 to 1.097 units (doc/reference.rst), and
-       the steps from 7 to 8 spread 0.033 units at tt_27 (doc/dac_mismatch.rst). The residual
-       row waits for the trim bench.
+     - The carries at the nine corners are in doc/reference.rst and the spread of the steps
+       from 7 to 8 in doc/dac_mismatch.rst. The residual row waits for the trim bench.
    * - 32
      - Halving the shared coarse finger in the planted MSB fault also halves the PB diode and
        the splitter's finger, so the ratio cancels and nothing fails.
@@ -539,17 +551,16 @@ are findings 21 to 33 of shared/design-review.md, numbered as there.
      - minor
      - The startup bench prices it, and the CI budget counts start-ups of 30 to 50 ring
        periods.
-     - With the coarse fingers the reference bench's IDAC settles 8.9 to 11.7 us after EN
-       rises, and CLK's first edge comes 3.1 to 4.0 us after it (doc/reference.rst). The
-       startup bench puts the clock within 1 % of its settled period 8.8 to 11.9 us after EN
-       rises, 13 to 19 CLK periods or about 26 to 37 ring periods, well inside the 18 us that its
-       run lasts after EN rises, about 55 ring periods (doc/trim_osc.rst).
+     - The reference bench gives IDAC's settling after EN rises (doc/reference.rst). The
+       startup bench puts the clock within 1 % of its settled period after about 26 to 37 ring
+       periods, well inside the 18 us that its run lasts after EN rises, about 55 ring periods
+       (doc/trim_osc.rst).
 
 Review of the drawn two-range DAC
 ---------------------------------
 
-Once the DAC was drawn in two ranges, one reviewer with the requirements, the plan and the
-netlists of commit e574b30 worked cases through it in runs of its own, which are not kept:
+Once the DAC was drawn in two ranges, one reviewer with the requirements, the architecture and
+the netlists of commit e574b30 worked cases through it in runs of its own, which are not kept:
 operating points at all 128 codes at the nine corners with res_typ, res_bcs and res_wcs at
 1.2 V and with res_typ at 1.08 V and 1.32 V, Monte Carlo runs of 200 samples from seed 11 at
 ff_m40, ss_m40, tt_m40 and ff_125, transients from EN rising, the MSB at half width, and a ring
@@ -583,26 +594,26 @@ with the edge restorer at codes 0 and 127.
        The tt_m40 case at 1.08 V was not run again in the project.
    * - 35
      - The carry from 31 to 32, into bit 5, is a carry into a coarse bit that neither the
-       plan's list (7 to 8, 15 to 16, 63 to 64) nor the bench read.
+       architecture's list (7 to 8, 15 to 16, 63 to 64) nor the bench read.
      - minor
      - The reference bench and the Monte Carlo read codes 31 and 32 as well.
-     - The reference bench gives 1.045 to 1.092 units at the nine corners, and the Monte Carlo a
-       sigma of 0.070 units at tt_27 against a hand estimate of 0.070 (doc/dac_mismatch.rst).
-       The reviewer found all fifteen carries into bit 3 and above at 1.034 to 1.147 units.
+     - The reference bench gives that carry at the nine corners (doc/reference.rst), and the
+       Monte Carlo its sigma at tt_27 beside the hand estimate (doc/dac_mismatch.rst). The
+       reviewer found all fifteen carries into bit 3 and above at 1.034 to 1.147 units.
    * - 36
-     - The dump is not held near VN: it sits 24 to 63 mV above VN at code 0 and 110 to 206 mV
-       below it at code 127. At ff_125 with res_wcs and code 127 the three off switches on the
-       dump's side leak 2.85 nA from VN into the dump, 7.5 % of a unit of 38.0 nA, and the
-       reviewer's hand estimate at 1.08 V is 8.2 to 9.3 %. The plan's rule of 5 % of a unit a
-       switch holds for each switch (about 2.5 %), and the 5 % of the sum does not.
+     - The dump is not held near VN: it sits 24 to 63 mV above VN at code 0 and 110 to 206 mV below
+       it at code 127. At ff_125 with res_wcs and code 127 the three off switches on the dump's
+       side leak 2.85 nA from VN into the dump, 7.5 % of a unit of 38.0 nA, and the reviewer's hand
+       estimate at 1.08 V is 8.2 to 9.3 %. The architecture's rule of 5 % of a unit a switch holds
+       for each switch (about 2.5 %), and the 5 % of the sum does not.
      - minor
      - Not fixed. A longer switch does not help: in a run of the project's netlist with the
        dump-side switches at 1 um and 2 um, not kept, the three leaked 2.87 nA and 2.25 nA. A
        dump that follows VN at every code, or an off switch whose gate sits below its source,
        would.
-     - Open. No row holds the sum of the off switches' leakage. The carries at ff_125 read
-       1.092 units and more partly through it, and the steps at the low codes are short by the
-       same 0.07 units there.
+     - Open. No row holds the sum of the off switches' leakage. The carries at ff_125 read the
+       highest of the nine corners partly through it (doc/reference.rst), and the steps at the
+       low codes are short by the same 0.07 units there.
    * - 37
      - The planted MSB fault patches sizes/trim_osc.tcl, but make builds the netlists from
        the schematics alone, and ``kuntrim size`` writes the schematics from a fresh sizing, so
@@ -625,11 +636,12 @@ These held when worked through:
 * The ring's frequency at code 127 over code 0 is 3.05 to 3.20 against an IDAC ratio of 2.97 to
   2.99, with no compression at ss_m40 and 1.08 V.
 
-Review of the layout plan and the CI budget
--------------------------------------------
+Review of the layout and the CI budget
+--------------------------------------
 
-The plan's fourth review turn worked cases through the layout plan and the CI budget. Its
-findings 38 to 42 and 44 concern the layout and enter this table with the layouts of Part 4.
+The fourth review turn worked cases through the layout and the CI budget of kuntrim
+architecture. Its findings 38 to 42 and 44 concern the layout and enter this table when the
+layouts are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -645,10 +657,9 @@ findings 38 to 42 and 44 concern the layout and enter this table with the layout
        first rose, and then ran inverted. Its first edge was a rising one, its periods agreed
        and the ring ran at twice CLK, so every check of the bench passed it.
      - minor
-     - Every transient of the whole block (``kuntrim::clock::figures``, which the frequency
-       bench, the 0.1 ns comparison and the block cost run) fails unless each CLK edge after EN
+     - Every transient of the whole block (kuntrim/lib/transient.tcl, which the startup bench,
+       ``make clock-fine`` and ``make block-cost`` run) fails unless each CLK edge after EN
        rises follows exactly one rising edge of RCK.
      - order-1 to order-3 and divider-1 to divider-3 of tests/clock.test. ``make divider-case``
-       ran the frequency deck at tt_27 with trtol=7 on commit 006c02c's netlist: CLK rose at
-       4.8635 us, before the ring's first rise at 5.5175 us, and the check refuses the run. The
-       same deck at trtol=2 passes (doc/trim_osc.rst).
+       runs the startup deck at tt_27 with trtol=7, whose run the check refuses, and at
+       trtol=2, which passes (doc/trim_osc.rst, Startup bench).

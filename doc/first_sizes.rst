@@ -4,10 +4,9 @@ First sizes of cs_stage and dac_unit
 The first sizes of the ring stage and the DAC unit come from the hand calculation below. It
 starts from the design targets of the oscillator: a ring at 3.0 MHz at the typical corner and the
 typical code, a unit current of at least 30 nA and a unit mismatch of at most 2 % (one sigma).
-``kuntrim size`` has since replaced the currents with its own (a base of 69 units, a typical
-code of 44 and a unit of 34.3 nA at tt_27) and kept the device sizes of this page, which its
-delay equations centre at 1.503 MHz (doc/kuntrim.rst). The delay equations predict the ring
-bench of these sizes within 3 %.
+``kuntrim size`` draws its own base leg, PB diode and load length and keeps the other device
+sizes of this page (doc/kuntrim.rst, Sizing). The delay equations predict the ring bench of these
+sizes within 3 % (doc/kuntrim.rst, Comparison with the ring bench).
 
 Currents
 --------
@@ -83,7 +82,7 @@ will add. At 1.22 % the carry step from code 63 to 64, with a mean of one unit a
 sqrt(127) x 1.22 % = 13.7 % of a unit, stays positive beyond 7 sigma.
 
 ``make unit-mismatch`` runs 200 mismatch samples of the dac_unit schematic at tt_27 with the seed 7
-(benches/unit_mismatch.sp), holding the diode at its nominal size. Every run on ngspice 45 prints
+(scripts/unit_mismatch.sp), holding the diode at its nominal size. Every run on ngspice 45 prints
 the same figures (doc/monte_carlo.rst):
 
 ============== ==========

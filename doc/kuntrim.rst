@@ -22,9 +22,13 @@ size         every device's W, L and ng, B, the PB diode and    sizes/trim_osc.t
              the ring's load length                             xschem schematics
 ============ ================================================== ==========================
 
-The code is one namespace a stage under kuntrim/lib/ (folder, spec, ngspice, characterize, lut,
-delay, spread, worst, schematic, size), loaded as the package ``kuntrim``, with the decks and figures of
-the project's command benches beside them (header, reference, clock). Tests call the stages without the command
+The code is one namespace a stage under kuntrim/lib/ (folder, spec, characterize, lut, delay,
+spread, worst, schematic, size, header), loaded as the package ``kuntrim``. Beside the stages
+lie the decks and figures of the benches and scripts, one file each (reference, startup, sweep,
+range_res, push, jitter, clock_fine, dac_mismatch), and the files they share: ngspice.tcl runs
+ngspice and reads its logs and transient data, wave.tcl takes the waveform measurements,
+circuit.tcl writes the deck lines that several benches use, and transient.tcl runs the whole
+trim_osc from EN rising or from its operating point. Tests call the stages without the command
 line.
 
 Specification dict
@@ -90,7 +94,7 @@ Every finger width of the design is swept, because a table of one width scaled t
 misses the narrow-width effect. With only the 1 um NMOS table scaled by four for the 4 um diode
 of the ring bench, the predicted ring at tt_27 read 3.631 MHz against 2.982 MHz with the 4 um
 table itself and 3.0175 MHz simulated. The PMOS sweep includes the 0.5 um finger of the DAC
-unit, which the base leg repeats (shared review finding 16).
+unit, which the base leg repeats (kuntrim design review, finding 16).
 
 ======================= ============================= ==========================
 Sweep                   Points                        Runs
@@ -226,10 +230,10 @@ delay:
   the pair does not yet pass, divided by the input's slope at VT.
 
 The ring period is N times the sum of the falling and rising delays, and the output frequency is
-half the ring's. Body effect of the inverter devices, junction capacitance and the Miller
-charge of the next stage's gates are left out. The first-order formula of the plan,
-f_ring = 2 I / (4 N C_L V_T), is evaluated beside it with the charge-average node capacitance,
-VT and the mean of the two starving currents at mid swing.
+half the ring's. Body effect of the inverter devices, junction capacitance and the Miller charge of
+the next stage's gates are left out. The first-order formula of kuntrim architecture, Operation,
+f_ring = 2 I / (4 N C_L V_T), is evaluated beside it with the charge-average node capacitance, VT
+and the mean of the two starving currents at mid swing.
 
 Comparison with the ring bench
 ------------------------------
@@ -315,31 +319,27 @@ over the typical one. A specification for which B = 64 fails the margin rule (S 
 is refused, naming the two crossings that set S.
 
 The table is doc/spread_table.rst, written by ``make spread-table`` and held to a fresh run by
-tests/delay.test. S is 1.365, set by ss_27 with res_bcs and ff_125 with res_wcs. The margin rule
-alone allows B = 152, and the supply target holds it to 72 (14.93 uA at ff_m40 with res_bcs),
-which leaves a half step of 0.694 % at code 0, a typical code of 45, and margins of 42.9 % at
-code 0 and 41.7 % at code 127. These figures come from the starting design. The sizing of the
-unit current, the mirror ratio and the load follows.
+tests/delay.test. For the starting design and for the drawn one it gives S and the two crossings
+that set it, the largest B of the margin rule and the B that the supply target holds, the half
+step at code 0, the typical code, the two margins, the weakest unit and the highest supply. The
+sizing of the unit current, the mirror ratio and the load follows from the starting design's.
 
 Starting and drawn design
 -------------------------
 
 The design dict is the starting design, and ``kuntrim size`` replaces its base leg, PB diode and
 load length with those it draws. Once sizes/NAME.tcl exists, ``kuntrim frequency``, ``ring`` and
-``spread`` evaluate the drawn design, and the first line of their output names the file and its
-B, PB diode and load. ``-sizes FILE`` names another sizes file, which must exist, and ``-start``
-asks for the starting design. The benches take the drawn design too (``kuntrim::size::drawn``),
-so every prediction that is compared with a simulation is of the block as drawn. The delay
-equations take the stage count from design.stages, so a dict whose stages differ from those of
-the drawn ring is refused rather than evaluated, and ``kuntrim spread`` refuses it before the
-spread of the starting design. The starting design (B = 64, a PB diode of 25 units) predicted
-13 to 22 % above a transient of the drawn block (B = 69, 30 units), and the drawn sizes -3.2 to
-+5.7 % (shared/design-review.md, finding 25).
-With the two-range DAC the drawn design (B = 64, 24 units, a load of 2.14 um) predicts -4.4 to
-+0.3 % of the frequency bench (doc/trim_osc.rst).
-doc/spread_table.rst holds the spread of both, the starting one as the first pass of the sizing
-takes it and the drawn one with its own B, and its typical code (44) is the one of the sizes
-file.
+``spread`` evaluate the drawn design, and the first line of their output names the file and its B,
+PB diode and load. ``-sizes FILE`` names another sizes file, which must exist, and ``-start`` asks
+for the starting design. The benches take the drawn design too (``kuntrim::size::drawn``), so every
+prediction that is compared with a simulation is of the block as drawn. The delay equations take
+the stage count from design.stages, so a dict whose stages differ from those of the drawn ring is
+refused rather than evaluated, and ``kuntrim spread`` refuses it before the spread of the starting
+design. Predictions of the starting design miss a transient of the drawn block by far more than
+those of the drawn sizes (kuntrim design review, finding 25), and the drawn design's
+prediction against the startup bench is in doc/trim_osc.rst. doc/spread_table.rst holds the spread
+of both, the starting one as the first pass of the sizing takes it and the drawn one with its own
+B, and its typical code (44) is the one of the sizes file.
 
 Sizing
 ------
@@ -415,23 +415,16 @@ The run of ``kuntrim size -jobs 3 spec/trim_osc.tcl`` on this machine for commit
 =================================== ===================================
 Figure                              Value
 =================================== ===================================
-S of the starting design, its B     1.3647, 72
 PB diode                            3 coarse fingers, 24 units
-S with that diode                   1.3688 (ss_27/res_bcs to ff_125/res_wcs)
-Base leg B                          64, eight coarse fingers
-Typical code                        44
-Margins at code 0 and code 127      48.25 % and 47.07 %
-Supply at code 127, highest         17.30 uA at ff_m40/res_bcs
-Weakest unit                        38.12 nA at ss_125/res_wcs
-Unit at tt_27, res_typ              42.81 nA
+Base leg B                          eight coarse fingers
 Load length (MCP, MCN)              2.14 um
-OTA mirror, second stage            0.5/25 um, 0.5/12.5 um
-Least OTA headroom at 0.9 VDD       50.3 mV, XMLO at ff_125/res_bcs
-Splitter bias                       0.5/15 um, 96.3 mV least on XMCS
-                                    at ss_m40/res_wcs, 0.9 VDD, code 0
 Coarse and unit finger sigma        0.294 % and 1.086 %
 Carry 63 to 64                      0.094 units, 10.7 sigmas
 =================================== ===================================
+
+The spread, B, typical code, margins, supply and unit currents of the drawn design are those of
+doc/spread_table.rst, and the OTA's lengths, its headroom and the splitter's bias with its
+headroom are in doc/reference.rst.
 
 Whole coarse fingers put the PB diode at 24 units, since 32 would leave the weakest unit at
 28.6 nA. The unit current then rises by a quarter over the unit-finger drawing, and no base of

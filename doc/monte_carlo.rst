@@ -30,9 +30,9 @@ not fix the draws, and two runs of ``make unit-mismatch`` on the bench as it sto
 at every reading, so every sample repeats the first one and the spread reads near zero (6.6e-6 % on
 the unit bench with tests/faults/option_seed.patch applied).
 
-benches/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
-block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on every deck under
-benches/. The mismatch deck that ``kuntrim characterize`` writes opens the same way, and
+scripts/seed_rule.tcl refuses a deck that loads a mismatch section without opening its control
+block with ``setseed N`` and ``reset``, and tests/seed_rule.test runs it on the committed decks.
+The mismatch deck that ``kuntrim characterize`` writes opens the same way, and
 tests/characterize.test runs seed_rule on it. So does the deck of ``make dac-mismatch``
 (doc/dac_mismatch.rst), which tests/dac_mismatch.test checks.
 
@@ -46,8 +46,8 @@ its own.
 Checks
 ------
 
-``make unit-mismatch`` runs benches/unit_mismatch.tcl in ``MISMATCH_DIR`` (build/unit_mismatch by
-default). In one process the bench empties the folder, copies in the kit's .spiceinit on one
+``make unit-mismatch`` runs scripts/unit_mismatch.tcl in ``MISMATCH_DIR`` (build/unit_mismatch
+by default). In one process the bench empties the folder, copies in the kit's .spiceinit on one
 thread, the dac_unit netlist and the deck, runs ngspice and reads the figures from the log, and
 it holds the lock beside the folder (build/unit_mismatch.lock) throughout, as ``make
 dac-mismatch`` does (doc/dac_mismatch.rst). It empties only a folder that is new or empty, or

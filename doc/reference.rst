@@ -31,16 +31,15 @@ from the load's and the tail's sizes. The sizing took 25 um for the mirror and 1
 second stage, with 50.3 mV left at 0.9 VDD on XMLO at ff_125 with res_bcs (10 um left 14.8 mV,
 15 um 29.7 mV and 20 um 41.0 mV).
 
-The tail, load and bias devices grew from 0.5 um and 1 um widths to 2 um so that the tail
-carries the whole bias current and the mirror runs deep enough in inversion at ff_125. The OTA
-draws 1.22 uA at tt_27, 0.40 uA more than before. The Miller capacitor grew from 14 um by
-14 um and the nulling resistor shrank from 200 um, because the bench now opens the loop at all
-three resistor sections. With rhigh's temperature coefficient the nulling zero moves the wrong
-way over the corners: at ff_125 with res_bcs a smaller resistor and a weaker second stage cost
-margin, and at -40 C with res_wcs a larger one put the zero far below the unity-gain frequency.
-In runs of the bench outside signoff, the earlier 14 um capacitor with the 200 um resistor left
-60.0 degrees at ff_125 with res_bcs and 58.5 degrees there at 1.08 V, and a 250 um resistor
-fell to 27 degrees at ff_m40 with res_wcs. These runs were not kept.
+The tail, load and bias devices are 2 um wide, so that the tail carries the whole bias current
+and the mirror runs deep enough in inversion at ff_125. The Miller capacitor and the nulling
+resistor are sized for the loop opened at all three resistor sections. With rhigh's temperature
+coefficient the nulling zero moves the wrong way over the corners: at ff_125 with res_bcs a
+smaller resistor and a weaker second stage cost margin, and at -40 C with res_wcs a larger one
+puts the zero far below the unity-gain frequency. In runs of the bench outside signoff, which
+were not kept, a capacitor of 14 um by 14 um with a 200 um resistor left 60.0 degrees at ff_125
+with res_bcs and 58.5 degrees there at 1.08 V, and a 250 um resistor fell to 27 degrees at
+ff_m40 with res_wcs.
 
 The DAC copies IREF from PB in two ranges. A coarse finger is a PMOS of 4 um by 15 um, eight
 unit fingers side by side, so it runs at the unit finger's current density and carries eight
@@ -71,9 +70,8 @@ to ground, tried in scratch decks that were not kept, held 61 mV at 1.2 V but fe
 
 IDAC, the current into the NMOS diode on VN (4 um by 2 um), is B + n units at code n with
 B = 64. An NMOS copy of 1 um by 2 um feeds the PMOS diode on VP (3 um by 2 um). The DAC holds
-56 transistors, against 206 before the two ranges (127 unit fingers, a base leg of 69 fingers,
-seven switches and three diodes). Every size is in sizes/trim_osc.tcl, where
-the MSB's eight fingers have an entry of their own (MC6[7:0]).
+56 transistors. Every size is in sizes/trim_osc.tcl, where the MSB's eight fingers have an entry
+of their own (MC6[7:0]).
 
 Bench
 -----
@@ -92,10 +90,11 @@ names its code. Every current the bench reads must be positive and IDAC must ris
 code 127, or the run fails. The project's row dac_carry holds the carry at 0.9 units or more.
 
 Each operating point solves the whole cell again, and gmin stepping can end on the divider's
-nodes, which only leakage holds. A design review found IREF 1.5 % off at one code in this way
-(tt_m40 at 1.08 V, code 82), which read as a step of -1.29 units. The operating-point decks
-therefore give every node 1e13 ohm to ground (``rshunt``, at most 0.09 nA at 1.2 V), and the
-bench reads IREF at every code and fails when it moves by more than 0.05 % between them.
+nodes, which only leakage holds. A review found IREF off at one code in this way, which read as
+a false step of IDAC (kuntrim design review, finding 34). The operating-point decks
+therefore give every node 1e13 ohm to ground (``rshunt``, doc/trim_osc.rst, Simulator
+settings), and the bench reads IREF at every code and fails when it moves by more than 0.05 %
+between them.
 
 IREF at res_bcs and res_wcs comes from two more operating points. signoff's header already loads
 cornerRES.lib at res_typ, and a second .lib line for rppd stops ngspice, so
@@ -181,31 +180,30 @@ ff_m40 115.2     res_bcs    127.0      1.567     69.3    128.0      1.549     2.
 ff_125 68.0      res_bcs    74.2       0.248     63.2    74.7       0.248     2.72     11.26
 ====== ========= ========== ========== ========= ======= ========== ========= ======== ========
 
-The least margin is 67.7 degrees at ss_125, and at every corner it falls at res_bcs, where
-rhigh and with it the nulling resistor are lowest. The loop gain is 63.2 dB or more. IREF
-settles within 1 % in 2.0 to 3.2 us after EN rises, and the row's limit of 5 us holds at ss_m40
-and ff_125. IDAC takes 8.9 to 11.7 us, 1.6 to 2.1 us longer than with the unit fingers, because
-the PB bus of 4 um coarse fingers carries more gate area than before. No row holds that figure
-here, and the startup bench of the whole block counts it in its start-up time (doc/trim_osc.rst).
+The least margin falls at res_bcs at every corner, where rhigh and with it the nulling resistor
+are lowest. IREF settles well within the row's 5 us at ss_m40 and ff_125. IDAC takes several
+times longer, because the PB bus of coarse fingers carries a large gate area. No row holds that
+figure here, and the startup bench of the whole block counts it in its start-up time
+(doc/trim_osc.rst).
 
-====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ======= ======
 Corner IDAC in units at code                                   Carry Error Base leg      Divider OTA
------- ------------------------------------------------------- ----- ----- ------------- ------ ------
-\      0      7      8      15     16     63     64     127    units units Units  Err %  uA     uA
-====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
-tt_27  64.00  70.94  72.00  78.94  80.00  126.95 128.01 191.00 1.056 0.121 63.996 0.0056 0.3703 1.2183
-tt_m40 64.03  70.96  72.03  78.96  80.03  126.98 128.05 191.03 1.071 0.089 64.028 0.0439 0.3183 1.6812
-tt_125 63.98  70.93  71.99  78.93  79.98  126.94 127.99 190.99 1.047 0.133 63.985 0.0238 0.4659 0.8130
-ss_27  64.05  71.00  72.06  79.01  80.06  127.03 128.08 191.06 1.051 0.048 64.055 0.0853 0.3703 1.1084
-ss_m40 64.07  71.00  72.08  79.01  80.08  127.04 128.11 191.07 1.066 0.038 64.071 0.1110 0.3183 1.5170
-ss_125 64.06  71.01  72.06  79.02  80.06  127.04 128.08 191.06 1.038 0.041 64.056 0.0873 0.4659 0.7524
-ff_27  63.89  70.82  71.88  78.82  79.88  126.81 127.87 190.89 1.056 0.259 63.889 0.1730 0.3704 1.3167
-ff_m40 63.97  70.89  71.97  78.89  79.96  126.90 127.97 190.97 1.073 0.169 63.965 0.0544 0.3184 1.8446
-ff_125 63.86  70.76  71.86  78.75  79.85  126.75 127.84 190.87 1.092 0.322 63.865 0.2116 0.4660 0.8445
-====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ====== ======
+------ ------------------------------------------------------- ----- ----- ------------- ------- ------
+\      0      7      8      15     16     63     64     127    units units Units  Err %  uA      uA
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ======= ======
+tt_27  64.00  70.94  72.00  78.94  80.00  126.95 128.01 191.00 1.056 0.121 63.996 0.0056 0.3703  1.2183
+tt_m40 64.03  70.96  72.03  78.96  80.03  126.98 128.05 191.03 1.071 0.089 64.028 0.0439 0.3183  1.6812
+tt_125 63.98  70.93  71.99  78.93  79.98  126.94 127.99 190.99 1.047 0.133 63.985 0.0238 0.4659  0.8130
+ss_27  64.05  71.00  72.06  79.01  80.06  127.03 128.08 191.06 1.051 0.048 64.055 0.0853 0.3703  1.1084
+ss_m40 64.07  71.00  72.08  79.01  80.08  127.04 128.11 191.07 1.066 0.038 64.071 0.1110 0.3183  1.5170
+ss_125 64.06  71.01  72.06  79.02  80.06  127.04 128.08 191.06 1.038 0.041 64.056 0.0873 0.4659  0.7524
+ff_27  63.89  70.82  71.88  78.82  79.88  126.81 127.87 190.89 1.056 0.259 63.889 0.1730 0.3704  1.3167
+ff_m40 63.97  70.89  71.97  78.89  79.96  126.90 127.97 190.97 1.073 0.169 63.965 0.0544 0.3184  1.8446
+ff_125 63.86  70.76  71.86  78.75  79.85  126.75 127.84 190.87 1.092 0.322 63.865 0.2116 0.4660  0.8445
+====== ====== ====== ====== ====== ====== ====== ====== ====== ===== ===== ====== ====== ======= ======
 
-Every carry into a coarse bit steps by more than one unit, 1.038 units at least (into code 64 at
-ss_125), against the row's 0.9. The four carries of each corner, in units:
+Every carry into a coarse bit steps by more than one unit, the least into code 64 at ss_125,
+against the row's 0.9. The four carries of each corner, in units:
 
 ====== ======= ======== ======== ========
 Corner 7 to 8  15 to 16 31 to 32 63 to 64
@@ -226,11 +224,10 @@ works with only about 0.35 V across it while the coarse bits see VDD - VN, about
 channel-length modulation that remains at 15 um takes 5 to 9 % of a unit. Each carry is
 therefore one coarse unit against seven smaller units and lands above one unit, with the spread
 of 0.05 units between the corners set by the drain voltages. The error column is the largest
-difference from the delay equations on the drawn sizes, 0.32 units at ff_125. At code 0 the base
-leg reads within 0.21 % of B at every corner. rhigh's resistance falls with temperature, so the
-divider's current rises from 0.318 uA at -40 C to 0.466 uA at 125 C. The OTA's three branches
-follow the bias branch of four long NMOS, and their sum falls from 1.84 uA at ff_m40 to
-0.75 uA at ss_125. The mismatch of the carries is in doc/dac_mismatch.rst.
+difference from the delay equations on the drawn sizes, largest at ff_125. rhigh's resistance
+falls with temperature, so the divider's current rises from -40 C to 125 C. The OTA's three
+branches follow the bias branch of four long NMOS, and their sum is largest at ff_m40 and
+smallest at ss_125. The mismatch of the carries is in doc/dac_mismatch.rst.
 
 Headroom
 --------
@@ -254,13 +251,13 @@ ff_125 62.0        XMLO              res_bcs    163.6
 
 The splitter's least margin is XMCS's at code 0 with res_wcs at every corner, where the dump
 carries all eight unit fingers. The project's row reference_headroom (at least 50 mV) holds at
-every corner, with 12.0 mV to spare at ff_125 on the OTA's mirror as before. The OTA's margins
+every corner, with 12.0 mV to spare at ff_125 on the OTA's mirror. The OTA's margins
 follow its bias branch and not IREF, so the sections move them by less than 0.3 mV. The tail
 sets the OTA's margin where the input pair's VSG is largest (cold and slow), and the mirror
 where its threshold is lowest (hot and fast).
 
 The same bench ran outside signoff at 1.08 V and 1.32 V, with ``tclsh
-benches/reference_supply.tcl CORNER RES VDD`` for each line below as a process of its own
+scripts/reference_supply.tcl CORNER RES VDD`` for each line below as a process of its own
 (``make reference-supply`` runs the six in turn), on the tree of commit e574b30. The script
 writes signoff's header with the supply replaced and uses the kit's .spiceinit. IREF is
 compared with rho VDD / R at the run's own supply.
@@ -280,8 +277,8 @@ ff_m40 res_wcs 1.32   144.5    XMCS at code 0   103.7   69.7       2.03       +0
 ff_125 with res_bcs is also the crossing of least margin at 1.2 V. Every run keeps 50 mV, with
 0.3 mV to spare at ff_125 and 1.08 V, which is the point where the sizing stopped lengthening the
 mirror. The phase margin holds 60 degrees at both supplies. At ss_m40 and 1.08 V the splitter
-keeps more than the 73.3 mV of the OTA's tail, and ``kuntrim size`` found its least, 96.3 mV on
-XMCS, at that crossing with res_wcs and code 0.
+keeps more than the OTA's tail, and ``kuntrim size`` found its least at that crossing with
+res_wcs and code 0 (above).
 
 Stability
 ---------

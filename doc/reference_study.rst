@@ -9,7 +9,7 @@ be laid out. The third is the project's own cell bias_ref.
 VGS/R stand-in
 --------------
 
-benches/study/vgs_r.sp sets the current at which the VGS of an NMOS diode of 2 um by 4 um equals
+scripts/study/vgs_r.sp sets the current at which the VGS of an NMOS diode of 2 um by 4 um equals
 the drop of the same current across rppd (0.5 um by 605 um). A behavioural amplifier with a gain
 of 1e4 drives two ideal transconductors, one into the diode and one into the resistor, so both
 carry the same current. The amplifier is clamped at zero so that the loop only sources current,
@@ -20,7 +20,7 @@ the same current whatever VDD is, so IREF does not depend on the supply.
 VGS/R with a PTAT term
 ----------------------
 
-benches/study/vgs_r_ptat.sp adds a PTAT current to a second copy of the VGS/R loop, whose rppd is
+scripts/study/vgs_r_ptat.sp adds a PTAT current to a second copy of the VGS/R loop, whose rppd is
 0.5 um by 1015 um. The PTAT term comes from two NMOS of 4 um by 1 um, one with m=8, that an ideal
 1:1 mirror (a CCCS) holds at equal currents in weak inversion. The gate of the wide device is tied
 to the diode of the single one, so their difference in VGS (71 mV at tt_27) falls across a second
@@ -33,7 +33,7 @@ The curvature of the VGS/R term leaves IREF 1.8 to 1.9 % higher at 27 C than at 
 bias_ref
 --------
 
-benches/study/ratiometric.sp instantiates bias_ref from build/netlist/bias_ref.spice, which
+scripts/study/ratiometric.sp instantiates bias_ref from build/netlist/bias_ref.spice, which
 ``make build/netlist/bias_ref.spice`` writes from xschem/bias_ref.sch. EN is tied to VDD and PB is
 left to the cell's own PMOS diode. IREF is the drain current of the follower, read as
 ``@n.xref.xmf.nsg13_lv_nmos[ids]``. The netlist has no loop-break elements. The deck loads
@@ -43,7 +43,7 @@ Method
 ------
 
 Every reference deck runs one operating point at -40 C, 125 C and 27 C at 1.2 V, then two more at
-27 C with VDD at 1.14 V and 1.26 V. benches/study/run.tcl writes one copy of the deck for each
+27 C with VDD at 1.14 V and 1.26 V. scripts/study/run.tcl writes one copy of the deck for each
 process corner and rppd section, replacing its single ``.lib cornerMOSlv.lib`` and ``.lib
 cornerRES.lib`` lines. The spread is the largest IREF over the smallest of the 27 crossings at
 1.2 V. The change from 27 C is taken at the same process and resistor corner, and the table gives
@@ -58,16 +58,16 @@ f(1.20 V) / 0.12 V.
 Results
 -------
 
-Command: ``make study``, which runs ``tclsh benches/study/run.tcl`` after netlisting cs_stage
-and bias_ref. The figures were first taken on the schematics of commit 14d8f43, and a second run
-on those of commit aa042f2, where bias_ref's Miller capacitor had moved (doc/reference.rst), gave
-the same figures, as the operating points do not see the capacitor.
-Each ngspice run has a folder of its own under build/study/. The 36 runs took about 20 s, one
-after another, with the process pinned to two cores.
+Command: ``make study``, which runs ``tclsh scripts/study/run.tcl`` after netlisting cs_stage
+and bias_ref, on the schematics of commit 14d8f43 and again on those of commit aa042f2, whose
+bias_ref has its Miller capacitor elsewhere. Both gave the same figures, as the operating points
+do not see the capacitor. Each ngspice run has a folder of its own under build/study/. The 36
+runs took about 20 s, one after another, with the process pinned to two cores. The columns
+marked arch. hold the figures of kuntrim architecture, Operation.
 
 =============== ======== ======== ======== ======== ======== ========== ========
 Reference       IREF     Spread   Spread   Change   Change   Pushing    Pushing
-                tt_27 uA run      plan     run      plan     run        plan
+                tt_27 uA run      arch.    run      arch.    run        arch.
 =============== ======== ======== ======== ======== ======== ========== ========
 VGS/R           1.003    2.92     2.86     -34.0 %  33 %     -123 %/V   -123 %/V
 VGS/R and PTAT  1.001    1.53     1.72     -3.2 %   4.4 %    -123 %/V   -123 %/V
@@ -95,9 +95,9 @@ Fixed, and both stand-ins    3.256      3.018      2.811      1.0000, 1.0000
 bias_ref                     3.087      3.018      2.955      0.9500, 1.0500
 ============================ ========== ========== ========== ======================
 
-No figure of the three references differs from the plan's by more than a third. The fixed-bias
-pushing of -123 %/V agrees with the plan but not with the -90 %/V of finding 11 in the design
-review (3.127, 2.963 and 2.798 MHz), which this bench did not reproduce on the schematic netlist.
+No figure of the three references differs from that of kuntrim architecture by more than a
+third. The fixed-bias pushing agrees with kuntrim architecture but not with finding 11 of the
+kuntrim design review, which this bench did not reproduce on the schematic netlist.
 
 Nearly every bias_ref operating point goes through ngspice's gmin stepping. In the run on commit
 aa042f2 the logs of tt with res_wcs and ss with res_bcs carry warnings from the rppd and rhigh

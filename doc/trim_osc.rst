@@ -3,18 +3,18 @@ trim_osc
 
 trim_osc is the trimmed 1.5 MHz clock. A supply-ratiometric reference forces a fixed fraction of
 VDD across an rppd resistor, so IREF = rho VDD / R. A PMOS DAC in two ranges copies IREF into a
-base leg of B units and 127 code units, coarse fingers of eight units for the base leg and the
-four high bits and a splitter of one coarse finger for the three low bits, and the sum of the
-enabled legs, IDAC, biases the starving
-devices of a three-stage current-starved ring at 3 MHz through an NMOS and a PMOS diode. An edge
-restorer squares the ring's edges and a toggle flip-flop divides them by two into CLK and CLKB.
-kuntrim chooses B from its own spread table.
+base leg of B units and 127 code units: coarse fingers of eight units for the base leg and the
+four high bits, and a splitter of one coarse finger for the three low bits. The sum of the
+enabled legs, IDAC, biases the starving devices of a three-stage current-starved ring at 3 MHz
+through an NMOS and a PMOS diode. An edge restorer squares the ring's edges and a toggle
+flip-flop divides them by two into CLK and CLKB. kuntrim chooses B from its own spread table.
 
 The whole block is drawn in xschem, from the reference through the ring to the flip-flop, and
 the top cell trim_osc instantiates the cells below. Every size comes from sizes/trim_osc.tcl,
-which ``kuntrim size`` writes (doc/kuntrim.rst). Only cs_stage and dac_unit have layouts so far.
-The first hand sizes are in doc/first_sizes.rst, the bench of a bare ring in doc/ring_bench.rst
-and the reference's bench in doc/reference.rst.
+which ``kuntrim size`` writes (doc/kuntrim.rst). Only cs_stage and dac_unit have layouts so far,
+so every figure on this page is from the schematics and none from an extracted netlist. The
+first hand sizes are in doc/first_sizes.rst, the bench of a bare ring in doc/ring_bench.rst, and
+the design and bench of bias_ref and the DAC in doc/reference.rst.
 
 ========= ========= ==============================================================
 Port      Direction Description
@@ -36,17 +36,17 @@ Cell     Ports           Contents
 cs_stage VDD VSS VP VN   current-starved inverter between a PMOS source at
          IN OUT          VP and an NMOS sink at VN, with a complementary
                          MOS load on OUT
-dac_unit VDD PB OUT      one PMOS unit finger of 0.5/15 um, a finger of
-                         the DAC's splitter
+dac_unit VDD PB OUT      one PMOS unit finger, a finger of the DAC's
+                         splitter
 dac      VDD VSS PB      base leg and bits 3 to 6 of coarse fingers on PB,
          TRIM[6:0] VN VP one NMOS switch a coarse bit, the splitter of
                          eight dac_unit instances with its steering
                          switches, dump and gate bias, the NMOS diode that
                          sets VN and the copy into the PMOS diode of VP
 bias_ref VDD VSS EN PB   divider of four rhigh segments, two-stage OTA,
-                         NMOS follower on rppd, PB diode of three coarse
+                         NMOS follower on rppd, PB diode of coarse
                          fingers, EN switches
-edge_    VDD VSS IN OUT  inverter with long-channel current limiters,
+edge\_   VDD VSS IN OUT  inverter with long-channel current limiters,
 restore                  then a six-transistor Schmitt trigger
 tff      VDD VSS CK EN   static master-slave flip-flop wired as a toggle,
          CLK CLKB        reset while EN is low, two output inverters
@@ -58,49 +58,46 @@ trim_osc VDD VSS EN      bias_ref, dac, three cs_stage cells in a ring, the
 DAC
 ---
 
-The DAC has two ranges. A coarse finger is a PMOS of 4/15 um on the gate bus PB, as wide as
-eight unit fingers at the unit's length, so it carries eight units at the unit's current density.
-The base leg is B / 8 coarse fingers with their drains on VN. Bits 3 to 6 are 1, 2, 4 and 8
-coarse fingers whose drains meet at a node of their own, and one NMOS switch of 0.5/0.5 um a
-bit, gated by its TRIM bit, joins that node to VN. The switches sit on the drain side, where
-their drop only takes a little of the fingers' headroom, and an off switch sees its gate about
-VN below its source, so it leaks far less than a PMOS switch would.
+The DAC has two ranges. A coarse finger on the gate bus PB is as wide as eight unit fingers at
+the unit's length, so it carries eight units at the unit's current density. The base leg is
+B / 8 coarse fingers with their drains on VN. Bits 3 to 6 are 1, 2, 4 and 8 coarse fingers whose
+drains meet at a node of their own, and one NMOS switch a bit, gated by its TRIM bit, joins that
+node to VN. The switches sit on the drain side, where their drop takes only a little of the
+fingers' headroom, and an off switch sees its gate about VN below its source, so it leaks far
+less than a PMOS switch would.
 
-The three low bits come from one more coarse finger, XMCS, split by eight dac_unit fingers of
-0.5/15 um with a common source on XMCS's drain and a common gate VS. Bits 0, 1 and 2 take one,
-two and four of the splitter's outputs, and the eighth always goes to a dump node that an NMOS
-diode of 0.5/4 um holds near VN. Each bit's outputs are steered to VN or to the dump by a pair
-of NMOS switches of 0.5/0.5 um driven by the bit and by its inverse from a small inverter, so
-every output always has a path and none pushes its share onto the others. The ratio of a unit
-finger to a coarse finger is then set by the matching of the eight splitter fingers, with no
-mirror between two gate buses. A PMOS diode of 0.5/15 um from VDD, fed through an NMOS mirror
-by one more coarse finger, sets VS so that XMCS and the splitter's fingers both stay in
-saturation (doc/reference.rst). kuntrim chooses B as a multiple of eight and the PB diode as
-whole coarse fingers, and with the drawn sizes B = 64 and the PB diode is three fingers, 24
-units.
+The three low bits come from one more coarse finger, XMCS, split by eight dac_unit fingers with a
+common source on XMCS's drain and a common gate VS. Bits 0, 1 and 2 take one, two and four of the
+splitter's outputs, and the eighth always goes to a dump node that an NMOS diode holds near VN.
+Each bit's outputs are steered to VN or to the dump by a pair of NMOS switches driven by the bit
+and by its inverse from a small inverter, so every output always has a path and none pushes its
+share onto the others. The ratio of a unit finger to a coarse finger is then set by the matching
+of the eight splitter fingers, with no mirror between two gate buses. A PMOS diode from VDD, fed
+through an NMOS mirror by one more coarse finger, sets VS so that XMCS and the splitter's fingers
+both stay in saturation. kuntrim chooses B as a multiple of eight and the PB diode as whole
+coarse fingers.
 
 Every finger is an instance of its own, named as a vector in the schematic (MBASE[7:0],
 MC6[7:0] and so on, and XF2[3:0] for the splitter), which xschem writes as separate devices,
 because Magic extracts each gate finger as a transistor and the kit's mismatch model draws one
 error for each instance. The MSB's fingers have an entry of their own in sizes/trim_osc.tcl, so
-that a change to them leaves the PB diode and the splitter's finger alone. The DAC holds 56
-transistors. On the reference bench every carry into a coarse bit steps by 1.038 units or more
-at the nine corners, and IDAC at code 0 reads within 0.14 units of B (doc/reference.rst). The carries' mismatch is in doc/dac_mismatch.rst.
+that a change to them leaves the PB diode and the splitter's finger alone. The sizes, the drawn
+B and the reference bench's figures of the DAC are in doc/reference.rst, and the carries'
+mismatch in doc/dac_mismatch.rst.
 
 Reference
 ---------
 
-bias_ref forces VDD/4 from the divider across the rppd resistor. The divider is four equal rhigh
-segments of 0.5/250 um, switched at the top by a PMOS. The OTA has a PMOS input pair, because
-the inputs sit at 0.3 V, and two stages. In prototype decks that are not kept, a one-stage OTA
+bias_ref forces VDD / 4 from a divider of four equal rhigh segments across the rppd resistor,
+and the divider is switched at the top by a PMOS. The OTA has a PMOS input pair, because its
+inputs sit at VDD / 4, and two stages. In prototype decks that are not kept, a one-stage OTA
 reached a loop gain of only 30 to 60 at these currents, which left IREF 2 to 3 % low and
-corner-dependent. The Miller capacitor (MIM, 14 x 14 um) runs from the second stage's output
-back to the first stage's through an rhigh nulling resistor of 0.5/200 um, which moves the zero
-of the Miller path into the left half-plane. The tail and the second stage's load are biased
-from a PMOS diode whose current is set by four series NMOS of 0.5/50 um with their gates on EN.
-That branch has no zero-current state, so the loop needs no start-up circuit. EN low opens the
-divider, stops the bias branch, pulls BP and PB to VDD and the OTA's output to VSS, so the
-follower and every DAC leg are off. The figures are in doc/reference.rst.
+corner-dependent. The Miller capacitor runs from the second stage's output back to the first
+stage's through an rhigh nulling resistor, which moves the zero of the Miller path into the left
+half-plane. The tail and the second stage's load are biased from a PMOS diode whose current is
+set by four series NMOS with their gates on EN. That branch has no zero-current state, so the
+loop needs no start-up circuit. EN low opens the divider, stops the bias branch, and pulls BP and
+PB to VDD and the OTA's output to VSS, so the follower and every DAC leg are off.
 
 Clock path
 ----------
@@ -112,12 +109,12 @@ flows while both input devices conduct. The limited output X drives a six-transi
 trigger (a stack of 1/0.13 um PMOS and 0.5/0.13 um NMOS, and a feedback pair of 0.5/0.13 um),
 whose positive feedback gives the flip-flop one clean edge for each edge of the ring. The
 restored ring RCK has the polarity of R1. The two input gates add 0.13 um2 to R1, against
-7.2 um2 of MOS load in each stage.
+8.56 um2 of MOS load in each stage.
 
 In a scratch deck of the cell alone at tt_27, which is not kept, a DC sweep put the input
 threshold at 0.562 V for X and at 0.570 V rising and 0.553 V falling for the output, and the
 supply current peaked at 27 uA where X sits at the Schmitt trigger's threshold. In operation X
-passes that point within a few nanoseconds: with input ramps of 80 ns at 3 MHz the cell drew
+passes that point within a few nanoseconds. With input ramps of 80 ns at 3 MHz the cell drew
 0.52 uA on average, and longer channels in the Schmitt trigger's stack raised that figure, since
 the stack then stays longer between its thresholds.
 
@@ -127,25 +124,84 @@ slave's inverted output, so the flip-flop toggles on every rising edge of RCK. T
 holds a NOR gate with the inverse of EN and the slave's loop a NAND gate with EN. With EN low the
 master's output is forced low and the slave's output high, which holds CLK low and CLKB high
 whatever RCK does. Each forced value is the one that the latch would pass on, so CLK does not
-move when EN rises, and its first edge is a rising one at the first rising edge of RCK. CLK
-and CLKB come from the slave's two nodes through inverters of 2/0.13 um and 1/0.13 um, which
-drive the 20 fF loads.
+move when EN rises, and its first edge is a rising one at the first rising edge of RCK. CLK and
+CLKB come from the slave's two nodes through inverters of 2/0.13 um and 1/0.13 um, which drive
+the 20 fF loads.
 
 EN low turns off bias_ref and with it IDAC, so the ring's starving devices are off. A PMOS clamp
 of 0.5/0.5 um with its gate on EN holds R1 at VDD meanwhile, so the ring restarts from a known
 state, and R1 falls first when IDAC comes up.
 
+Benches
+-------
+
+The benches are named in signoff/trim_osc.toml and run under ``signoff run`` and ``signoff sim``.
+Each is a command bench under benches/ whose decks and figures come from the file of the same
+name under kuntrim/lib/, except the ring bench, which is a plain deck. The benches of the whole
+block share the transient of kuntrim/lib/transient.tcl, the deck lines of kuntrim/lib/circuit.tcl
+and the waveform measurements of kuntrim/lib/wave.tcl. A row named with corners holds at those
+alone, and a row with samples holds at 40 fixed-seed mismatch samples of tt_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 20 25 25
+
+   * - Bench
+     - File and cell
+     - Corners
+     - Figures held by rows
+     - Rows
+   * - ring
+     - benches/ring.sp and its post step benches/ring_cost.tcl, three cs_stage
+     - nine
+     - none, it prints ring_mhz, idd_ua, ring_periods and cost_s_per_period
+     - none
+   * - reference
+     - benches/reference.tcl, bias_ref and dac
+     - nine, each with res_typ, res_bcs and res_wcs
+     - iref_error_pct, phase_margin_deg, settle_us, base_error_pct, headroom_mv, carry_units
+     - reference_prediction, reference_phase_margin, reference_settling (ss_m40 and ff_125),
+       reference_base_leg (tt_27 and ff_m40), reference_headroom, dac_carry
+   * - startup
+     - benches/startup.tcl, trim_osc
+     - nine
+     - clk_off_v, clkb_off_v, first_phase_pct, duty_pct, startup_us
+     - clock_off_low, clock_off_high, clock_first_period, clock_duty, startup_time (stretch)
+   * - sweep
+     - benches/sweep.tcl, trim_osc
+     - nine, and 40 samples of tt_27
+     - f_lowest_mhz, f_highest_mhz, min_step_khz, idd_max_ua, duty_pct, model_error_lsb
+     - trim_range_low, trim_range_high, monotonic, supply_current, duty_cycle, model_agreement,
+       and with samples trim_range_low_mc, trim_range_high_mc, monotonic_mc
+   * - range_res
+     - benches/range_res.tcl, trim_osc
+     - nine, each with res_bcs and res_wcs
+     - f_lowest_res_mhz, f_highest_res_mhz
+     - trim_range_low_res, trim_range_high_res
+   * - push
+     - benches/push.tcl, trim_osc
+     - nine
+     - pushing_pct_per_v
+     - supply_pushing (stretch)
+   * - jitter
+     - benches/jitter.tcl, trim_osc
+     - tt_27
+     - period_jitter_pct
+     - period_jitter (stretch)
+
+The results of the ring bench are in doc/ring_bench.rst and those of the reference bench in
+doc/reference.rst. The benches' cost is in doc/ci.rst, and the cost of a ring period of the whole
+block in doc/block_cost.rst. Until trim_osc, bias_ref and dac have layouts, their binding rows
+stand on signoff/pending, and the /schematic item of each row holds the schematic.
+
 Startup bench
 -------------
 
-benches/startup.tcl is a command bench of signoff with cell = trim_osc, and its deck and
-figures come from kuntrim/lib/clock.tcl. Until this issue it was named the frequency bench
-(benches/frequency.tcl), and the runs below that name it are the same deck. One transient from
-EN rising gives both the clock's figures and its start-up, as the plan asks, so that the nine
-corners are simulated once. At each corner it runs one transient of the whole block
-at the typical code of sizes/trim_osc.tcl (44), with CLK and CLKB loaded by 20 fF each. EN is low
-for the first 2 us and rises in 1 ns, and the run ends at 20 us. The deck writes V(CLK),
-V(CLKB), V(RCK) and the supply current to a data file, and the figures are taken from it:
+benches/startup.tcl runs one transient of the whole block from EN rising at each corner, which
+gives both the clock's figures and its start-up, so the nine corners are simulated once. The
+block runs at the typical code of sizes/trim_osc.tcl (44), with CLK and CLKB loaded by 20 fF
+each. EN is low for the first 2 us and rises in 1 ns, and the run ends at 20 us. The deck writes
+V(CLK), V(CLKB), V(RCK) and the supply current to a data file, and the figures are taken from it:
 
 =================== ===========================================================================
 Figure              Meaning
@@ -153,6 +209,8 @@ Figure              Meaning
 f_mhz               mean frequency of the last two whole CLK periods, each between rising
                     crossings of VDD / 2
 ring_mhz            frequency of RCK's rising crossings within the same two periods
+ring_error_pct      the ring's frequency against twice CLK's
+period_change_pct   difference of the second measured period from the first
 duty_pct            duty cycle of the one of the two periods that lies farther from 50 %
 idd_ua              mean supply current over the two periods
 idd_off_ua          mean supply current over the second half of the time with EN low
@@ -166,143 +224,83 @@ startup_us          time from EN rising to the rising edge of CLK that starts th
                     mean of the two measured)
 predicted_mhz       the delay equations on the drawn sizes (base leg, PB diode and load length
                     of sizes/trim_osc.tcl) at the corner and the header's resistor section
+predict_error_pct   predicted_mhz against f_mhz
 =================== ===========================================================================
 
 A run fails when fewer than five rising edges of CLK follow EN, when CLK comes within 1 % of the
-settled period only in the two measured periods, when the two measured periods
-differ by more than 0.2 %, when the ring does not run at twice CLK within 0.1 %, because a
-divider that miscounts evenly still gives two equal periods, or when any CLK edge after EN rises
-does not follow exactly one rising edge of RCK since the previous CLK edge (or EN). The last check
+settled period only in the two measured periods, when the two measured periods differ by more
+than 0.2 %, or when the ring does not run at twice CLK within 0.1 %, because a divider that
+miscounts evenly still gives two equal periods. It also fails when any CLK edge after EN rises
+does not follow exactly one rising edge of RCK since the previous CLK edge (or EN). That check
 catches a divider that toggled once on a falling edge and then runs inverted at the right
-frequency. With trtol=7 in place of 2, the frequency deck at tt_27 did that: CLK rose at
-4.8635 us, before the ring's first rise at 5.5175 us, then ran at 1.53 MHz with equal periods
-and the ring at twice CLK, and the run fails on ``CLK's rise at 4.86353e-06 s follows 0 rising
-edges of RCK since 2e-06 s, not one``. ``make divider-case`` writes that run and the same deck at
-trtol=2 to tests/cases/clock (divider_trtol7_tt_27 and divider_trtol2_tt_27, each with its deck
-and header), the data thinned to the samples on either side of every crossing of 0.6 V and every
-100th sample, which leaves each crossing as the full data gives it. At trtol=2 the ring fell at
-4.867 us, rose at 5.5176 us, and CLK rose 0.47 ns later. The reader of the transient data
-accepts a time written twice, as ngspice writes a breakpoint, and refuses a time that goes
-back. Four project rows of
-signoff/trim_osc.toml hold the figures on the schematic: clock_off_low (CLK at most 0.12 V while
-EN is low), clock_off_high (CLKB at least 1.08 V), clock_first_period (the first phases at least
-45 % of the period, the bound of the duty-cycle row) and clock_duty (45 to 55 % at the typical
-code). Each waits on signoff/pending for trim_osc's layout, and its /schematic item holds the
-schematic.
+frequency. With trtol=7 in place of 2 the deck at tt_27 did that: CLK rose at 4.8635 us, before
+the ring's first rise at 5.5175 us, then ran at 1.53 MHz with equal periods and the ring at twice
+CLK, and the run fails on ``CLK's rise at 4.86353e-06 s follows 0 rising edges of RCK since
+2e-06 s, not one``. At trtol=2 the ring fell at 4.867 us and rose at 5.5176 us, and CLK rose
+0.47 ns later. ``make divider-case`` writes both runs to tests/cases/clock (divider_trtol7_tt_27
+and divider_trtol2_tt_27, each with its deck and header), the data thinned to the samples on
+either side of every crossing of 0.6 V and every 100th sample, which leaves each crossing as the
+full data gives it. The reader of the transient data accepts a time written twice, as ngspice
+writes a breakpoint, and refuses a time that goes back.
 
-Every transient takes gear integration, a 4 ns maximum step, chgtol=1e-16 and trtol=2 from the
-[spice] options of signoff/trim_osc.toml. Those options alone did not serve the whole block. With
-the sparse solver the run at tt_27 stopped at 5.92 us on a time step too small at the first ring
-stage's inner node. With KLU it ran, but CLK fell on the ring's first falling edge at 5.64 us
-while RCK still stood high, one toggle too many, and its first low phase lasted 0.28 us, 42 % of
-the period. A run with a 0.1 ns maximum step showed no such edge, and trtol=1 or chgtol=1e-17
-moved the extra toggle to the ring's first falling edge at 4.65 us. reltol=1e-4 removed it at all
-nine corners, so the deck adds klu and reltol=1e-4 to the header's options. In the header,
-reltol=1e-4 would hold the reference bench's transient at tt_27 for more than 200 s where it
-takes 11 s, so it stays in this deck. These runs were scratch decks, not kept, on a netlist of
-the committed bias_ref, dac and cs_stage with edge_restore and tff written in SPICE, equal to the
-drawn ones. doc/review/clock_options_tt27.sp repeats the tt_27 case with KLU on the committed
-top cell, and the bench's runs below hold reltol=1e-4 at the nine corners on it.
+A period that comes within 1 % of the settled one and then leaves the band again moves the
+start-up past it, and a clock that comes within 1 % only in its two measured periods fails the
+run, since those could then not be called settled. The first period after EN rises is held whole
+by the clock_first_period row, at least 45 % of the period for each phase, the bound of the
+duty-cycle row. clock_off_low holds CLK at 0.12 V at most and clock_off_high CLKB at 1.08 V at
+least while EN is low, and clock_duty holds the duty cycle at the typical code within 45 to 55 %.
+startup_time has no limit, so the row prints its figure.
 
-The bench's own deck at tt_27 with the maximum step cut to 0.1 ns, run once outside signoff on
-the schematics of commit 79fa823 and read with the bench's procedures, gave 1.50290 MHz against
-the 4 ns run's 1.50208 MHz (0.055 % lower at 4 ns), a ring at twice CLK within 0.0001 %, 9.040 uA
-against 9.042 uA and a first phase of 76.54 % against 76.53 %.
+Results of the startup bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make clock-fine`` runs the same pair at tt_27 and the typical code on
-build/netlist/trim_osc.spice, with the committed tt_27 header and the [spice] options of
-signoff/trim_osc.toml, and writes the 0.1 ns figures to tests/cases/clock/fine_tt_27.txt. The
-file also records the corner, the code, both steps, the header's .option line, the sha256 of the
-netlist and the ngspice version. On the schematics of commit 0340deb the 0.1 ns run gave
-1.503889 MHz and the 4 ns run 1.503059 MHz, 0.055 % lower. On those of commit e574b30, the
-two-range DAC, the 0.1 ns run gave 1.535431 MHz with the ring at twice CLK within 0.0008 %, and
-the 4 ns run 1.534588 MHz, again 0.055 % lower. tests/clock_fine.test runs the 4 ns
-deck once and fails if CLK is more than 0.2 % off the file's figure, or if the netlist, corner,
-code, step or options differ from the ones the file was made from. After a change to the
-schematics the file must be written again with ``make clock-fine``. The hash leaves out the
-sch_path and sym_path comments, because xschem writes them with the absolute path of the
-checkout.
+Command: ``signoff sim signoff/trim_osc.toml startup --schematic``, which runs the nine corners,
+on the schematics of commit b9c6226 for the first edge and the start-up, and of commit e574b30
+for the other columns, whose clock figures agree to the digits shown. The starting design is
+``tclsh kuntrim/kuntrim.tcl frequency -start spec/trim_osc.tcl CORNER typ 44``, which evaluates
+the dict's design (B = 64, a PB diode of 25 units and a load of 1.8 um) and not the drawn one.
+The errors are those of each prediction against CLK.
 
-Results
--------
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= ====== ====== ========
+Corner CLK    Ring   Duty   IDD    Drawn  Error  Start  Error  IDD,   CLK,    First  First  Start-up
+       MHz    MHz    %      uA     pred.  %      design %      EN low EN low  edge   phase  us
+                                   MHz           MHz           uA     V       us     %
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= ====== ====== ========
+tt_27  1.5346 3.0692 49.994 11.440 1.4990 -2.32  1.7216 +12.2  0.0093 6.8e-08 3.518  84.7   9.921
+tt_m40 1.5112 3.0224 49.994 11.587 1.4960 -1.01  1.7170 +13.6  0.0035 7.7e-09 3.405  78.4   8.986
+tt_125 1.4772 2.9546 49.996 11.563 1.4122 -4.40  1.6222 +9.8   0.1399 4.2e-06 3.633  91.5   11.271
+ss_27  1.5647 3.1295 49.992 10.748 1.5379 -1.72  1.7641 +12.7  0.0023 6.9e-09 3.778  84.4   10.047
+ss_m40 1.4833 2.9666 49.993 10.850 1.4872 +0.26  1.7046 +14.9  0.0009 1.9e-09 3.651  76.7   9.273
+ss_125 1.5554 3.1108 49.994 10.813 1.4882 -4.31  1.7087 +9.9   0.0505 7.6e-07 3.991  92.4   11.945
+ff_27  1.4950 2.9901 49.995 12.266 1.4691 -1.73  1.6886 +13.0  0.0371 5.6e-07 3.249  84.4   9.809
+ff_m40 1.5113 3.0226 49.995 12.455 1.5042 -0.47  1.7284 +14.4  0.0128 4.2e-08 3.148  79.2   8.760
+ff_125 1.4060 2.8121 49.996 12.624 1.3544 -3.67  1.5577 +10.8  0.4099 2.1e-05 3.292  90.5   11.261
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ======= ====== ====== ========
 
-Command: ``signoff sim signoff/trim_osc.toml frequency --schematic``, which runs the nine
-corners, on the schematics of commit e574b30, the two-range DAC. No figure here is from an
-extracted netlist. The drawn prediction is predicted_mhz of the bench. The starting-design
-prediction is ``tclsh kuntrim/kuntrim.tcl frequency -start spec/trim_osc.tcl CORNER typ 44``,
-which evaluates the dict's design (B = 64, a PB diode of 25 units and a load of 1.8 um) and not
-the drawn one.
+At the typical code the clock spans 1.113 to 1 over the nine corners. The ring ran at twice CLK
+within 0.005 % and the two measured periods agreed within 0.02 % at every corner. The delay
+equations on the drawn sizes fall below the transients at every corner but ss_m40, and lowest at
+125 C. The starting design runs high, because its PB diode of 25 units against the drawn 24 and its
+shorter load more than make up for its smaller unit. ``kuntrim frequency`` without ``-start`` reads
+sizes/trim_osc.tcl, as the bench does. CLKB stayed at 1.2 V while EN was low at every corner. How
+the supply current with EN low divides among the cells was not run.
 
-====== ======== ================== ================== ========
-Corner CLK MHz  Drawn prediction   Starting design    Ring MHz
------- -------- ------------------ ------------------ --------
-\               MHz      Error     MHz      Error
-====== ======== ======== ========= ======== ========= ========
-tt_27  1.5346   1.4990   -2.32 %   1.7216   +12.2 %   3.0692
-tt_m40 1.5112   1.4960   -1.01 %   1.7170   +13.6 %   3.0224
-tt_125 1.4772   1.4122   -4.40 %   1.6222   +9.8 %    2.9546
-ss_27  1.5647   1.5379   -1.72 %   1.7641   +12.7 %   3.1295
-ss_m40 1.4833   1.4872   +0.26 %   1.7046   +14.9 %   2.9666
-ss_125 1.5554   1.4882   -4.31 %   1.7087   +9.9 %    3.1108
-ff_27  1.4950   1.4691   -1.73 %   1.6886   +13.0 %   2.9901
-ff_m40 1.5113   1.5042   -0.47 %   1.7284   +14.4 %   3.0226
-ff_125 1.4060   1.3544   -3.67 %   1.5577   +10.8 %   2.8121
-====== ======== ======== ========= ======== ========= ========
+CLK's first edge is a rising one at every corner, and it comes late because the PB bus of coarse
+fingers takes time to charge. The first phases are longer than the settled half period because IDAC
+is still rising. The start-up lasts 13 to 19 settled CLK periods. Its slow part is IDAC's settling
+(doc/reference.rst), and it is longest at 125 C. From 17.8 us on every period at every corner is
+within 0.03 % of the settled one, so the 20 us run holds the settled period that the figure is
+taken against.
 
-====== ====== ======= ======== ========== ========== ===========
-Corner Duty % IDD uA  IDD uA,  CLK V,     First edge First phase
-                      EN low   EN low     us         %
-====== ====== ======= ======== ========== ========== ===========
-tt_27  49.994 11.440  0.0093   6.8e-08    3.52       84.7
-tt_m40 49.994 11.587  0.0035   7.7e-09    3.40       78.4
-tt_125 49.996 11.563  0.1399   4.2e-06    3.63       91.5
-ss_27  49.992 10.748  0.0023   6.9e-09    3.78       84.4
-ss_m40 49.993 10.850  0.0009   1.9e-09    3.65       76.7
-ss_125 49.994 10.813  0.0505   7.6e-07    3.99       92.4
-ff_27  49.995 12.266  0.0371   5.6e-07    3.25       84.4
-ff_m40 49.995 12.455  0.0128   4.2e-08    3.15       79.2
-ff_125 49.996 12.624  0.4099   2.1e-05    3.29       90.5
-====== ====== ======= ======== ========== ========== ===========
-
-At the typical code the clock runs from 1.406 MHz at ff_125 to 1.565 MHz at ss_27, 1.113 to 1
-over the nine corners, and 1.535 MHz at tt_27. The ring ran at twice CLK within 0.005 % and the
-two measured periods agreed within 0.02 % at every corner. The delay equations on the drawn
-sizes fall within -4.4 and +0.3 % of the transients, and lowest at 125 C. The starting design
-runs 10 to 15 % high, because its PB diode of 25 units against the drawn 24 and its shorter load
-more than make up for its smaller unit. ``kuntrim frequency`` without ``-start`` reads
-sizes/trim_osc.tcl, as the bench does.
-
-The redrawn DAC raised the unit current by a quarter, because the PB diode must be whole coarse
-fingers and three fingers (24 units) is the most that keeps the weakest unit at 30 nA or more,
-and ``kuntrim size`` lengthened the load from 1.8 um to 2.14 um to bring the typical code back
-to 44 at 1.5 MHz. The supply current at the typical code rose by 1.6 to 2.1 uA over the run on
-commit 1c1fb6c, to 10.7 to 12.6 uA, and the delay equations give 17.3 uA at code 127 at
-ff_m40 with res_bcs, over the 15 uA target and under the 30 uA limit. The 320 nA of the
-splitter's gate bias and the splitter's share in the dump add about 0.85 uA of that at tt_27.
-CLKB stayed at 1.2 V while EN was low at every corner. CLK's first edge comes 3.2 to 4.0 us
-after EN rises, about 0.3 us later than with the unit fingers, since the PB bus of coarse
-fingers takes longer to charge. It is a rising edge at every corner. The first phases are 77 to
-92 % of the settled period, longer than the settled half period because IDAC is still rising
-(doc/reference.rst gives 9 to 12 us for it to settle within 1 %). The supply current with EN
-low grows to 0.41 uA at ff_125. How it divides among the cells was not run.
-
-With the resized OTA the operating point at ss_27 with EN low no longer converged under the
-deck's reltol=1e-4: gmin and source stepping failed on the divider's nodes, which sit a few uV
-above ground while only leakage holds them, and the run stopped on a time step too small at its
-first point. The same deck converged with ngspice's default reltol, and with an extra 1e13 ohm
-from every node to ground (``rshunt``), which the deck now sets. The block's 754 nodes, device
-nodes included, can draw at most 0.09 nA through it at 1.2 V, against 0.9 nA or more with EN
-low. A clamp of node X to VSS while EN is low also let the run start, but only through ngspice's
-last fallback, so it was not drawn. These runs were scratch decks, not kept.
+tests/clock.test holds the start-up procedure with periods just past 1 % on either side
+(startup-1 and startup-2), a period that leaves the band again (startup-3), a clock within 1 %
+only in the measured periods (startup-4) and too few edges (startup-6). divider-4 holds the
+figure of the tt_27 run of ``make divider-case``, the same deck and netlist, to the crossings
+read off its samples. The first period at tt_27 is twice the settled one, the period from
+11.2595 us is 1.434 % long and the next, from 11.9205 us, 0.890 %, so the start-up is 9.9205 us.
 
 Supply current
---------------
-
-In a scratch deck at tt_27, not kept, on the netlist of the option runs above (with the first
-drawing of the OTA), the edge restorer, the flip-flop and the ring stages each drew from a
-supply source of their own. Over the same two periods the ring stages drew 1.161 uA, the edge
-restorer 0.648 uA, the flip-flop with its two 20 fF loads 0.222 uA, and bias_ref and the DAC the
-remaining 7.008 uA of 9.039 uA.
+~~~~~~~~~~~~~~
 
 tests/clock.test (branches-1) holds idd_ua of the tt_27 run against a sum of branch currents. The
 operating point of the reference bench at tt_27 (tests/cases/reference/op_run.txt) gives IREF,
@@ -312,9 +310,9 @@ dump at code 44, and the coarse finger of its gate bias passes twice to ground, 
 diode and through the PMOS diode, so these add 20 units, 0.854 uA, and the static branches draw
 9.233 uA. Three ring nodes of 77.1 fF (the delay equations' node capacitance) charged to 1.2 V
 at 3.069 MHz add 0.852 uA, and the two 20 fF loads at 1.535 MHz 0.074 uA, for 10.159 uA. The
-bench reads 11.440 uA, 12.6 % more, which is the crowbar current of the ring stages, the edge
-restorer and the flip-flop that the sum leaves out. The test requires the bench's figure to lie
-between the sum and 1.25 times it.
+bench reads 12.6 % more, which is the crowbar current of the ring stages, the edge restorer and
+the flip-flop that the sum leaves out. The test requires the bench's figure to lie between the
+sum and 1.25 times it.
 
 The three crossings of the last measured period at tt_27 were read off the samples on either
 side of each (tests/cases/clock/tt_27_period.txt): 19.10353889 us rising, 19.42931793 us falling
@@ -323,44 +321,37 @@ and 19.75516943 us rising. CLK is high for 0.32577904 us of 0.65163054 us, a dut
 bench's crossings and its figure to these. With the edges swapped the bench would read
 50.0056 %, which the test's tolerance of 0.002 % tells apart.
 
-Cost
-----
+Time step
+~~~~~~~~~
 
-The run of the results above took 2 min 25 s of wall time on eight cores, with other
-simulations on some of them. ``make block-cost`` prints the CPU seconds of one ring period of
-the whole block at tt_27 (doc/block_cost.rst). The two-range DAC brought the block from 314 to
-137 transistors and a ring period from 2.76 s to 1.84 s of one core. On the two cores of CI the
-reference and frequency benches together took 394 s on commit a73da27 (doc/ci.rst).
-
-At tt_27 the startup bench took 71 s of one core, push 26 s for its two transients and jitter
-173 s, of which the noise transient of about 83 ring periods is nearly all. Each ran alone on a
-core of its own (``/usr/bin/time taskset -c N signoff sim signoff/trim_osc.toml BENCH --schematic
---corner tt_27``), beside the others and the unit tests on other cores, on the schematics of
-commit b9c6226. The jitter transient took 2.1 s of one core a ring period, 13 % more than the
-1.84 s of a ring period in doc/block_cost.rst. Where the difference goes was not run down.
-
-``make sweep-cost`` prints the CPU seconds of the sweep bench's DC sweep and of a ring period of
-its transients at codes 0 and 127 at tt_27: 6.75 s, 1.88 s and 1.66 s on commit 22d4009
-(doc/block_cost.rst). With the sweep and range_res benches the spec step of CI took 1824 s on
-two cores (doc/ci.rst).
+``make clock-fine`` runs the startup deck at tt_27 and the typical code on
+build/netlist/trim_osc.spice, with the committed tt_27 header and the [spice] options of
+signoff/trim_osc.toml, once with the bench's 4 ns maximum step and once with 0.1 ns, and writes
+the 0.1 ns figures to tests/cases/clock/fine_tt_27.txt. The file also records the corner, the
+code, both steps, the header's .option line, the sha256 of the netlist and the ngspice version.
+On the schematics of commit e574b30 the 0.1 ns run gave 1.535431 MHz with the ring at twice CLK
+within 0.0008 %, and the 4 ns run 1.534588 MHz, 0.055 % lower. tests/clock_fine.test runs the
+4 ns deck once and fails if CLK is more than 0.2 % off the file's figure, or if the netlist,
+corner, code, step or options differ from the ones the file was made from. After a change to the
+schematics the file must be written again with ``make clock-fine``. The hash leaves out the
+sch_path and sym_path comments, because xschem writes them with the absolute path of the
+checkout.
 
 Sweep bench
 -----------
 
-benches/sweep.tcl is a command bench of signoff with cell = trim_osc, and its decks and figures
-come from kuntrim/lib/sweep.tcl. It holds the rows trim_range_low, trim_range_high, monotonic,
-supply_current and duty_cycle at the nine corners, and their _mc rows at 40 fixed-seed mismatch
-samples of tt_27. At each point it runs one DC sweep and then a few transients.
+benches/sweep.tcl runs one DC sweep at each corner and sample and then a few transients. At a
+corner the transients run at codes 0, 63, 64 and 127, and at a mismatch sample at codes 0 and
+127.
 
 The DC sweep instantiates bias_ref and the dac alone, with EN high. One swept source steps the
 code from 0 to 127, and seven B-sources turn it into the bits of TRIM, so the 128 operating
 points are one ``dc`` analysis. IDAC is the drain current of the NMOS diode on VN, the one device
-of the dac whose drain and gate are both on VN, which the bench finds in the netlist. The deck
-gives every node 1e13 ohm to ground and reads IREF at every code, and the bench fails when IREF
-moves by more than 0.05 % between codes, as the reference bench does (doc/reference.rst). The
-sweep took 6.75 s of one core at tt_27. Its log there reports dynamic gmin stepping 58 times
-and six warnings of a singular matrix at the divider's top node, and IDAC still equals the
-reference bench's operating points at codes 0, 63, 64 and 127 to five digits.
+of the dac whose drain and gate are both on VN, which the bench finds in the netlist. The bench
+reads IREF at every code and fails when IREF moves by more than 0.05 % between codes, as the
+reference bench does (doc/reference.rst). At tt_27 the sweep's log reports dynamic gmin stepping
+58 times and six warnings of a singular matrix at the divider's top node, and IDAC still equals
+the reference bench's operating points at codes 0, 63, 64 and 127 to five digits.
 
 Each transient runs the whole trim_osc at one code with EN high from the start, from the
 operating point at that code. The operating point alone leaves the ring where every node sits at
@@ -375,22 +366,19 @@ corners and crossings below the delay equations fell 7.6 % under to 2.2 % over t
 and none of the 152 transients of the sweep's run below ran again.
 
 A transient fails unless its two periods agree within 0.2 %, the ring at RCK runs at twice CLK
-within 0.1 % and every CLK edge follows exactly one rising edge of RCK, as in the frequency
-bench. From an operating point that last check does not catch a divider that toggles on RCK's
-falling edge, because the ring starts with a rise and each CLK edge then still follows one rising
-edge, so each CLK edge of the measured periods must also come within 0.4 of a ring period of
-RCK's last rise. Over the 188 transients of the runs below the longest such lag was 0.0032 of a
-ring period (code 127 at ss_27 with res_bcs), and a divider on the falling edge would lag by
-about half a ring period.
+within 0.1 % and every CLK edge follows exactly one rising edge of RCK, as in the startup bench.
+From an operating point that last check does not catch a divider that toggles on RCK's falling
+edge, because the ring starts with a rise and each CLK edge then still follows one rising edge,
+so each CLK edge of the measured periods must also come within 0.4 of a ring period of RCK's last
+rise. Over the 188 transients of the runs below the longest such lag was 0.0032 of a ring period
+(code 127 at ss_27 with res_bcs), and a divider on the falling edge would lag by about half a
+ring period.
 
 The first time point of a transient must also match the DC sweep at its code, V(VN) within
-0.05 mV and IDAC within 0.01 %. That ties the two to one circuit and one mismatch sample. The kit draws a
-device's mismatch while ngspice reads the netlist, and the DC deck and the transient draw the
-same values only because XREF and XDAC come first in trim_osc. At the first sample of tt_27,
+0.05 mV and IDAC within 0.01 %. That ties the two to one circuit and one mismatch sample. The kit
+draws a device's mismatch while ngspice reads the netlist, and the DC deck and the transient draw
+the same values only because XREF and XDAC come first in trim_osc. At the first sample of tt_27,
 IDAC at code 0 read 2.74900 uA in both, against 2.73369 uA without mismatch.
-
-At a corner the transients run at codes 0, 63, 64 and 127, and at a mismatch sample at codes 0
-and 127.
 
 =================== ===========================================================================
 Figure              Meaning
@@ -424,12 +412,11 @@ for 49.98920 % and the second, from the rise at 926.13994 ns to the fall at 1105
 358.12565 ns period, for 49.98876 %, which the bench printed as 49.9888 %. The swapped edges
 would read 50.0112 %.
 
-Results of the sweep
---------------------
+Results of the sweep bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``signoff sim signoff/trim_osc.toml sweep --schematic`` on commit 22d4009, which runs
-the nine corners and the 40 samples of tt_27 on the schematics. No figure here is from an
-extracted netlist.
+the nine corners and the 40 samples of tt_27 on the schematics.
 
 ====== ======== ======== ====== ======= ======== ====== ======== ========
 Corner Code 0   Code 127 Least  Carry   Carry    Slope  IDD at   Duty
@@ -447,17 +434,16 @@ ff_m40 0.8932   2.7158   14.16  15.42   15.39    0.3324 18.14    49.991
 ff_125 0.8366   2.5280   12.77  14.59   14.54    0.3187 18.50    49.991
 ====== ======== ======== ====== ======= ======== ====== ======== ========
 
-Code 0 runs at 0.903 MHz at most (ss_125) and code 127 at 2.528 MHz at least (ff_125), so the
-range holds 1.5 MHz with 66.1 % to spare at code 0 (1.5 over 0.903) and 68.5 % at code 127. The
-least step is 12.77 kHz at ff_125, 0.96 of the mean step from code 0 to 127 there, and 0.98 to
-0.99 of it at the other corners. It lies from code 3 to 4 at five corners and elsewhere at the
+The range holds 1.5 MHz with 66.1 % to spare at code 0 (ss_125) and 68.5 % at code 127
+(ff_125). The least step, at ff_125, is 0.96 of the mean step from code 0 to 127 there, and 0.98
+to 0.99 of it at the other corners. It lies from code 3 to 4 at five corners and elsewhere at the
 other four (126 to 127 at ff_125), so no carry into a coarse bit sets it. The transients at codes
 63 and 64 run 0.1 to 1.1 % below the straight line through codes 0 and 127 (the plot below), and
 the frequency step between them is 0.1 to 0.6 % larger than the DC figure of the carry at every
 corner, so the frequency against IDAC bends a little and the chord's slope stands in for the
-local one to within that. The supply current at code 127 reaches
-18.50 uA at ff_125, over the design target of 15 uA and under the 30 uA limit. The duty cycle
-stays within 0.015 % of 50 % at every code.
+local one to within that. The supply current at code 127 lies over the design target of 15 uA
+at every corner and under the 30 uA limit. The duty cycle stays within 0.015 % of 50 % at every
+code.
 
 Over the 40 samples of tt_27, code 0 ran at 0.827 to 0.979 MHz (sigma 0.033 MHz, 3.6 %) and
 code 127 at 2.638 to 2.996 MHz (sigma 0.073 MHz, 2.6 %). The least step ranged from 11.51 kHz
@@ -468,29 +454,33 @@ three quarters of a mean step. The supply current at code 127 spread from 16.55 
 
 doc/plots/sweep_codes.png shows the frequency against the code at tt_27, ss_m40 and ff_125.
 The line of each corner is IDAC of the DC sweep on the straight line through the transients at
-codes 0 and 127, and the dots are the four transients. ``tclsh benches/sweep_table.tcl ?FOLDER?
-?OUTPUT?`` writes the table from the run folders of the sweep bench. The folder defaults to
-build/signoff/trim_osc.sim.sweep/spec/sweep and the output to doc/plots/sweep_codes.csv, both under
-the project's root. A folder that lacks dc.dat or command.log of tt_27, ss_m40 or ff_125 is refused
-and nothing is written. ``python3 doc/plots/sweep_codes.py`` draws the PNG from the table with
-matplotlib. The committed files come from the run folders of the command above.
+codes 0 and 127, and the dots are the four transients. ``make sweep-table`` runs
+scripts/sweep_table.tcl, which writes doc/plots/sweep_codes.csv from the sweep bench's run
+folders under build/signoff/trim_osc.sim.sweep/spec/sweep, and ``tclsh scripts/sweep_table.tcl
+?FOLDER? ?OUTPUT?`` names another folder or table. A folder that lacks dc.dat or command.log of
+tt_27, ss_m40 or ff_125 is refused, naming those corners, and nothing is written. ``python3
+doc/plots/sweep_codes.py`` draws the PNG from the table with matplotlib. The committed files come
+from the run folders of the command above.
 
 Range at the resistor corners
 -----------------------------
 
-The nine sign-off corners hold the resistor at res_typ, and the spread table limits only the
-ratio of the fastest to the slowest crossing, not where the built block sits. A block that runs
-9 % slow, which the predicted_frequency row allows, reaches only 1.43 MHz at code 127 at the
-slowest crossing with res_wcs, while the same corner with res_typ passes. benches/range_res.tcl
-therefore runs codes 0 and 127 at each of the nine corners with the cornerRES.lib section
-switched to res_bcs and to res_wcs, through a copy of signoff's header with the resistor section
-replaced, and prints the higher of the two code-0 frequencies (f_lowest_res_mhz), the lower of
-the two code-127 frequencies (f_highest_res_mhz) and the highest supply current of the four runs
-(idd_res_max_ua). Its transients are those of the sweep bench, with the same checks, but no DC
-sweep. The project's rows trim_range_low_res and trim_range_high_res in signoff/trim_osc.toml
-fail unless the two codes bracket 1.5 MHz at all 18 crossings. The DAC in those runs is the
-transistor-level one with every off leg present, because off-leg leakage at ff and 125 C raises
-the code-0 frequency.
+The nine sign-off corners hold the resistor at res_typ, and the spread table limits only the ratio
+of the fastest to the slowest crossing, not where the built block sits. A block that runs slow by
+as much as the predicted_frequency row allows can miss 1.5 MHz at code 127 at the slowest crossing
+with res_wcs while the same corner with res_typ passes (kuntrim design review, finding
+R2-2). benches/range_res.tcl therefore runs codes 0 and 127 at each of the nine corners with the
+cornerRES.lib section switched to res_bcs and to res_wcs, through a copy of signoff's header with
+the resistor section replaced, and prints the higher of the two code-0 frequencies
+(f_lowest_res_mhz), the lower of the two code-127 frequencies (f_highest_res_mhz) and the highest
+supply current of the four runs (idd_res_max_ua). Its transients are those of the sweep bench, with
+the same checks, but it runs no DC sweep. The rows trim_range_low_res and trim_range_high_res of
+signoff/trim_osc.toml fail unless the two codes bracket 1.5 MHz at all 18 crossings. The DAC in
+those runs is the transistor-level one with every off leg present, because off-leg leakage at ff
+and 125 C raises the code-0 frequency.
+
+Results of the range_res bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``signoff sim signoff/trim_osc.toml range_res --schematic`` on commit 22d4009.
 
@@ -510,79 +500,33 @@ ff_m40 0.9918    0.8128    3.0279    2.4616    19.90
 ff_125 0.9271    0.7628    2.8209    2.2902    20.35
 ====== ========= ========= ========= ========= ==========
 
-Over the 27 crossings code 0 runs at 1.006 MHz at most (ss_125 with res_bcs) and code 127 at
-2.290 MHz at least (ff_125 with res_wcs). The range keeps 49.1 % at code 0 (1.5 over 1.006) and
-52.7 % at code 127 (2.290 over 1.5), against the 15 % of the margin rule, and the spread table's
-48.3 % and 47.1 % on the delay equations (doc/spread_table.rst). The fastest over the slowest
-code-0 frequency of the 27 crossings is 1.006 over 0.762, 1.32, and of the code-127 frequency
-3.166 over 2.290, 1.38, against S = 1.369 of the spread table at code 44. The supply current at code 127 reaches 20.35 uA at ff_125 with res_bcs, where the lower
+Over the 27 crossings the range keeps 49.1 % at code 0 (ss_125 with res_bcs) and 52.7 % at code
+127 (ff_125 with res_wcs), against the 15 % of the margin rule and the margins that the spread
+table gives on the delay equations (doc/spread_table.rst). The fastest over the slowest code-0
+frequency of the 27 crossings is 1.32, and that of the code-127 frequency 1.38, against S of the
+spread table at code 44. The highest supply current is at ff_125 with res_bcs, where the lower
 resistance raises IREF.
 
-The review found that mismatch was never simulated at the resistor corners (doc/design_review.rst,
-R3-6). The _mc rows run their 40 samples at tt_27 with res_typ, where code 0 spread by 3.6 % and
-code 127 by 2.6 % (one sigma). The binding samples, 40 at code 0 at ss_125 with res_bcs and 40 at
-code 127 at ff_125 with res_wcs, wait for ``make montecarlo`` (kuntrim:monte_carlo_target). If
-the spread there is that of tt_27, which was not run, a sample at code 0 would have to lie 13
-sigmas out to reach 1.5 MHz.
-
-Start-up and the off state
---------------------------
-
-The startup bench's transient also gives the start-up. EN is low for 2 us, and startup_us runs
-from EN rising to the rising edge of CLK that opens the first period from which every later
-period stays within 1 % of the settled one. A period that comes within 1 % and then leaves the
-band again moves the start past it, and a clock that comes within 1 % only in its two measured
-periods fails the run, since those could then not be called settled. The first period after EN
-rises is held whole by the clock_first_period row, and CLK low and CLKB high with EN low by
-clock_off_low and clock_off_high (Frequency bench, above).
-
-Command: ``signoff sim signoff/trim_osc.toml startup --schematic`` on the schematics of commit
-b9c6226, whose clock figures equal those of the Results table above to the digits shown. The
-supply current with EN low is the mean over the second microsecond with EN low.
-
-====== ========== ========== ============
-Corner Start-up   First edge IDD, EN low
-       us         us         uA
-====== ========== ========== ============
-tt_27  9.921      3.518      0.0093
-tt_m40 8.986      3.405      0.0035
-tt_125 11.271     3.633      0.1399
-ss_27  10.047     3.778      0.0023
-ss_m40 9.273      3.651      0.0009
-ss_125 11.945     3.991      0.0505
-ff_27  9.809      3.249      0.0371
-ff_m40 8.760      3.148      0.0128
-ff_125 11.261     3.292      0.4099
-====== ========== ========== ============
-
-The clock starts within 8.8 to 11.9 us of EN rising, the time of 13 to 19 settled CLK periods.
-The first edge comes after 3.1 to 4.0 us, and the first periods run long while the PB bus
-charges and IDAC
-rises: at tt_27 the first period is twice the settled one, the eighth 1.43 % long and the
-ninth, from 11.920 us, 0.89 % long, which is where the start-up ends. The slow part of the
-start-up is IDAC's settling, which doc/reference.rst gives as 9 to 12 us within 1 %, and it is
-longest at 125 C. From 17.8 us on every period at every corner is within 0.03 % of the settled
-one, so the 20 us run holds the settled period that the figure is taken against. The
-supply current with EN low reaches 0.41 uA at ff_125 and stays under 0.15 uA elsewhere. How it
-divides among the cells was not run. startup_time has no limit, so the row prints its figure.
-
-tests/clock.test holds the procedure with periods just past 1 % on either side (startup-1 and
-startup-2), a period that leaves the band again (startup-3), a clock within 1 % only in the
-measured periods (startup-4) and too few edges (startup-6). divider-4 holds the figure of the
-tt_27 run of ``make divider-case``, the same deck and netlist, to the crossings read off its
-samples: the period from 11.2595 us is 1.434 % long and the next, from 11.9205 us, 0.890 %, so
-the start-up is 9.9205 us.
+Mismatch is not yet simulated at the resistor corners (kuntrim design review,
+finding R3-6). The _mc rows run their 40 samples at tt_27 with res_typ, and their spread is given
+under the sweep bench. The binding samples, 40 at code 0 at ss_125 with res_bcs and 40 at code 127
+at ff_125 with res_wcs, are not run yet and stand on signoff/pending as kuntrim:monte_carlo_target.
+If the spread there is that of tt_27, a sample at code 0 would have to lie 13 sigmas out to reach
+1.5 MHz.
 
 Supply pushing
 --------------
 
 benches/push.tcl runs the sweep bench's transient from the operating point at the typical code
 (44), once with VDD, EN and the high TRIM bits at the corner's supply less 60 mV and once at the
-supply plus 60 mV, with the transient options of signoff/trim_osc.toml and the sweep's checks of
-each run (two agreeing periods, the ring at twice CLK, the order and lag of CLK's edges).
-pushing_pct_per_v is the change of frequency per volt over the frequency at the corner's supply,
-for which the mean of the two runs stands in. Against a run at 1.2 V that mean differs by the
-curvature of frequency against supply alone, 0.10 % at tt_27, which moves the figure by 0.04 %/V.
+supply plus 60 mV, with the sweep's checks of each run (two agreeing periods, the ring at twice
+CLK, the order and lag of CLK's edges). pushing_pct_per_v is the change of frequency per volt
+over the frequency at the corner's supply, for which the mean of the two runs stands in. Against
+a run at 1.2 V that mean differs by the curvature of frequency against supply alone, 0.10 % at
+tt_27, which moves the figure by 0.04 %/V.
+
+Results of the push bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``signoff sim signoff/trim_osc.toml push --schematic`` on the schematics of commit
 b9c6226.
@@ -602,22 +546,22 @@ ff_m40 1.5446     1.4827     -34.08
 ff_125 1.4318     1.3841     -28.20
 ====== ========== ========== ============
 
-The clock falls by 9 to 37 %/V, against the stretch row's 3 %/V, so supply_pushing is unmet at
-all nine corners, by 6.0 %/V at ss_m40 and by 34.0 %/V at tt_27. The -37 %/V at tt_27 is the
--36 %/V that the plan's prototype showed with IREF proportional to VDD: the first-order
-frequency does not depend on the supply, and what is left comes from the MOS loads and the
-starving devices' drain voltages. At ss_m40 the curve is not straight: 1.4839 MHz at 1.14 V,
-1.4833 MHz at 1.2 V (the startup bench) and 1.4680 MHz at 1.26 V. Why it flattens below 1.2 V
-there was not run down. Bringing the figure inside 3 %/V needs a current that rises faster than
-VDD, which the plan leaves to a study.
+The clock slows as the supply rises at every corner, so supply_pushing misses its limit at all
+nine, by 6.0 %/V at ss_m40 and by 34.0 %/V at tt_27. The figure at tt_27 is that of a ring whose
+IREF follows VDD (kuntrim architecture, Operation). The first-order frequency does not depend on
+the supply, and what is left comes from the MOS loads and the starving devices' drain voltages.
+At ss_m40 the curve bends: the frequency at 1.14 V is nearly that of the startup bench at 1.2 V,
+and the whole fall comes above 1.2 V. Why it flattens below 1.2 V there was not run down.
+Bringing the figure inside the limit needs a current that rises faster than VDD, and the
+candidates are those of kuntrim architecture, Supply and temperature.
 
 The figure was compared at tt_27 with the startup bench run at 1.14 and 1.26 V (``signoff sim
 signoff/trim_osc.toml startup --schematic --corner tt_27 --at vdd=1.14,1.26``): 1.57005 MHz and
-1.50195 MHz, and 1.53459 MHz at 1.2 V, which give -36.98 %/V over the frequency at 1.2 V against
-the bench's -36.99 %/V. The two runs of each pair start differently (from EN rising and from the
-operating point) and agree within 0.01 %. tests/push.test holds both to the recorded runs
-(plain-1 and plain-2, tests/cases/push), the figure's sense with the two frequencies in either
-order, values just past +3 and -3 %/V, a missing or garbled run and a failed simulation.
+1.50195 MHz, and 1.53459 MHz at 1.2 V, which give -36.98 %/V over the frequency at 1.2 V. The two
+runs of each pair start differently (from EN rising and from the operating point) and agree
+within 0.01 %. tests/push.test holds both to the recorded runs (plain-1 and plain-2,
+tests/cases/push), the figure's sense with the two frequencies in either order, values just past
++3 and -3 %/V, a missing or garbled run and a failed simulation.
 
 Period jitter
 -------------
@@ -627,58 +571,62 @@ benches/jitter.tcl sizes its noise from one ring stage and then runs the whole b
 1. An operating point of bias_ref and the DAC at the typical code gives VN and VP.
 2. One cs_stage with those biases has its input and output held together by one swept source,
    through a 0 V source whose current is read by a current-controlled source of 1 ohm. The trip
-   point is the level where that current is zero (0.6821 V at tt_27).
+   point is the level where that current is zero.
 3. A .noise analysis there gives the noise current that the stage's four devices put into the
    held output, over the band from the ring's frequency to 2N times it, the rate of the ring's
    edges (3.0 to 18.0 MHz at tt_27, from the delay equations). The bench takes the mean of its
-   square over the band, 0.648 pA/sqrt(Hz) at tt_27, where it lies between 0.646 and 0.659
-   pA/sqrt(Hz).
+   square over the band, and at tt_27 the density lies between 0.646 and 0.659 pA/sqrt(Hz)
+   within the band.
 4. A second stage of the same deck, with its input at either rail and its output held at half
-   the supply, gives the currents that charge and discharge a ring node, 1.107 and 1.045 uA.
+   the supply, gives the currents that charge and discharge a ring node.
 5. A noise source on each of the three ring nodes holds a Gaussian value for 5 ns at a time,
-   whose rms is sqrt(S / (2 x 5 ns)) for the density S, 6.48 nA. The whole block runs from its
-   operating point at the typical code for one settling CLK period, 40 measured periods and 1.5
-   spare ones, with the sweep's ring check and edge order.
+   whose rms is sqrt(S / (2 x 5 ns)) for the density S, 6.48 nA at tt_27. The whole block runs
+   from its operating point at the typical code for one settling CLK period, 40 measured periods
+   and 1.5 spare ones, with the sweep's ring check and edge order.
 6. period_jitter_pct is the sample standard deviation of the 40 periods, each between edges of
    the kind CLK makes first, over their mean.
 
-The plan asked for ngspice's trnoise. In ngspice 45 trnoise cannot be seeded: its values come
-from a pool that ngspice fills from its process id at start-up. With setseed two runs of one
-deck differ (trnoise-1 of tests/jitter.test keeps that case), and so did they with rndseed in
-.spiceinit and with the seed option, in scratch decks that were not kept. The bench uses trrandom of type 2, whose values follow
-setseed, at the same density. trrandom holds each value and trnoise interpolates between them,
-which changes the spectrum only near 1/(2 x 5 ns) = 100 MHz, far above the band. repeat-1 runs the
-bench's decks twice on the committed netlist at tt_27 with three measured periods and requires
-the same figure. density-1 holds the source's rms to its density: at 1e-26 A^2/Hz into 1 Mohm and
-1 pF it must give sqrt(S R / (4 C)) = 50 uV within 5 %, and read 50.5 uV.
+The noise sources are trrandom of type 2, whose values follow setseed, and not trnoise. In
+ngspice 45 trnoise cannot be seeded, because its values come from a pool that ngspice fills from
+its process id at start-up. With setseed two runs of one deck differ (trnoise-1 of
+tests/jitter.test keeps that case), and so did they with rndseed in .spiceinit and with the seed
+option, in scratch decks that were not kept. trrandom holds each value and trnoise interpolates
+between them, which changes the spectrum only near 1/(2 x 5 ns) = 100 MHz, far above the band.
+repeat-1 runs the bench's decks twice on the committed netlist at tt_27 with three measured
+periods and requires the same figure. density-1 holds the source's rms to its density: at
+1e-26 A^2/Hz into 1 Mohm and 1 pF it must give sqrt(S R / (4 C)) = 50 uV within 5 %, and reads
+50.5 uV.
+
+Results of the jitter bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Command: ``signoff sim signoff/trim_osc.toml jitter --schematic --corner tt_27`` on the
 schematics of commit b9c6226 (tests/cases/jitter/tt_27_run.txt).
 
-=================== ============
+=================== ==================
 Figure              tt_27
-=================== ============
+=================== ==================
 period_jitter_pct   0.0487 %
 f_mhz               1.5351
 noise density       0.648 pA/sqrt(Hz)
 trip point          0.682 V, 0.887 uA
 charging currents   1.107 uA, 1.045 uA
 slope at VDD/2      10.54 V/us
-=================== ============
+=================== ==================
 
-The jitter is 0.049 % rms, so period_jitter meets its 0.1 % at tt_27. The same transient with
-the sources at zero, on the same grid of 5 ns steps (``make jitter-floor``, on the committed
-netlist of the same hash), gave 0.00038 %, so the integration's own error is 1/128 of the figure.
-The bench's noise is white over the band and leaves out the stage's flicker noise below the
-ring's frequency and the noise of the DAC's bias, which reaches every stage at once.
+period_jitter meets its limit at tt_27. The same transient with the sources at zero, on the same
+grid of 5 ns steps (``make jitter-floor``, on the committed netlist of the same hash), gave
+0.00038 %, so the integration's own error is 1/128 of the figure. The bench's noise is white over
+the band and leaves out the stage's flicker noise below the ring's frequency and the noise of the
+DAC's bias, which reaches every stage at once.
 
 A hand calculation from the same density S, the charging current I, the slope s and the stage
 count N = 3 gives the figure within 8 %. Each CLK period holds 4N crossings of a ring node, one
 a stage delay t_d = 1 / (4 N f) = 54.3 ns apart. In a crossing the node integrates noise charge
 over about one stage delay, with a variance of S t_d / 2, and over the node's capacitance at the
-crossing, C = I / s = 1.076 uA / 10.54 V/us = 102 fF, that is a voltage noise of 1.05 mV rms.
-Over the slope it is a timing error of 0.0992 ns per crossing, and the 4N crossings of a period
-add to 0.344 ns, or 0.0528 % of the 651.4 ns period, against the bench's 0.0487 %. hand-1 of
+crossing, C = I / s = 102 fF with I the mean of the two charging currents (1.076 uA), that is a
+voltage noise of 1.05 mV rms. Over the slope it is a timing error of 0.0992 ns per crossing, and
+the 4N crossings of a period add to 0.344 ns, or 0.0528 % of the 651.4 ns period. hand-1 of
 tests/jitter.test requires the figure within 0.75 to 1.33 times the hand calculation, and hand-2
 shows that twice or half the figure would fall outside.
 
@@ -686,23 +634,50 @@ Stretch rows
 ------------
 
 The stretch rows gate nothing, and each prints its figure at the corners that its row names.
-The schematics are those of commit b9c6226, and no figure is from an extracted netlist.
 
-==================== ====================== ==================== ================================
-Row                  Limit                  Figure               Run
-==================== ====================== ==================== ================================
-supply_pushing       -3 to +3 %/V           -37.0 to -9.0 %/V,   ``signoff sim ... push
-                                            unmet at all nine    --schematic``
-startup_time         printed                8.76 to 11.95 us     ``signoff sim ... startup
-                                                                 --schematic``
-period_jitter        at most 0.1 % at tt_27 0.049 %, met         ``signoff sim ... jitter
-                                                                 --schematic --corner tt_27``
-temperature_drift    -3 to +3 %             not measured yet     the drift bench (issue 28)
-==================== ====================== ==================== ================================
+==================== ====================== ============================ ========================
+Row                  Limit                  State on the schematic       Figures
+==================== ====================== ============================ ========================
+supply_pushing       -3 to +3 %/V           unmet at all nine corners    Supply pushing
+startup_time         none, printed          printed                      Startup bench
+period_jitter        at most 0.1 % at tt_27 met                          Period jitter
+temperature_drift    -3 to +3 %             not measured, no drift bench
+==================== ====================== ============================ ========================
 
 signoff refuses a pending row under which nothing fails, and a stretch row never fails, so the
 unmet supply_pushing and the missing drift bench are named in the reason of the area row of
-signoff/pending, which CI prints. temperature_drift prints a note until its bench exists. The startup bench at the fixed code 44
-already shows it missed (Results, above): against 27 C of the same process tt reads -1.5 % at
--40 C and -3.7 % at 125 C, ss -5.2 % and -0.6 %, and ff +1.1 % and -6.0 %, though the row takes
-the code trimmed at 27 C, which only the drift bench will use.
+signoff/pending, which CI prints. temperature_drift prints a note until its bench exists. The
+startup bench at the fixed code 44 already shows it missed: against 27 C of the same process tt
+reads -1.5 % at -40 C and -3.7 % at 125 C, ss -5.2 % and -0.6 %, and ff +1.1 % and -6.0 %,
+though the row takes the code trimmed at 27 C, which only the drift bench will use.
+
+Simulator settings
+------------------
+
+Every simulation under signoff takes the [spice] options of signoff/trim_osc.toml,
+``method=gear chgtol=1e-16 trtol=2``, and every transient of the block a maximum step of 4 ns.
+The decks of the whole block (startup, sweep, range_res, push and jitter) and the sweep's DC
+sweep add ``.option klu reltol=1e-4 rshunt=1e13``.
+
+- Gear integration is used because trapezoidal integration stopped on a time step too small at
+  some corners and let the flip-flop toggle without a ring edge at another (kuntrim architecture,
+  CI budget).
+- chgtol=1e-16 is set because ngspice's default charge tolerance is more charge than a node of
+  the flip-flop holds, so the time step would never shorten at its edges.
+- trtol=2 is set because at ngspice's default of 7 the flip-flop toggled on the ring's first
+  falling edge and ran inverted (Startup bench).
+- The 4 ns step is held to a 0.1 ns run by ``make clock-fine`` and tests/clock_fine.test
+  (Time step).
+- KLU replaces the sparse solver, which stopped on a time step too small at the first ring
+  stage's inner node of the whole block and, with EN low, at the supply's branch in the
+  reference bench's transient.
+- reltol=1e-4 is set because with the header's tolerance alone the flip-flop toggled once too
+  often on the ring's first falling edge at tt_27. It stays out of [spice], because there it
+  holds the reference bench's transient at tt_27 for more than 200 s where it takes 11 s.
+- rshunt=1e13 gives every node 1e13 ohm to ground, because an operating point otherwise fails to
+  converge, or settles on a wrong solution, at the reference divider's nodes, which only leakage
+  holds. The block's 754 nodes, device nodes included, draw at most 0.09 nA through it at 1.2 V,
+  against 0.9 nA or more of supply current with EN low. The reference bench's operating points take
+  the same shunt.
+
+How these settings were found is recorded in doc/design_review.rst, finding 21.

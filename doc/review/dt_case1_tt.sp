@@ -17,7 +17,7 @@ vs src 0 pulse(0 1.2 30n 50p 50p {W} 500n)
 XB1 src sb vdd 0 inv
 XB2 sb in vdd 0 inv
 
-* the plan before the review: both edges delayed in each feedback path
+* the design before the review: both edges delayed in each feedback path
 XIs in inbs vdd 0 inv
 XHs inbs dlss hss vdd 0 nor2
 XLs in dhss lss vdd 0 nor2
@@ -26,7 +26,7 @@ XDLs lss dlss vdd 0 dsym
 CHs hss 0 10f
 CLs lss 0 10f
 
-* the plan after the review: rises passed at once, falls delayed, IN and its inverse too
+* the design after the review: rises passed at once, falls delayed, IN and its inverse too
 XIf in inbf0 vdd 0 inv
 XQ1 in inq vdd 0 dq
 XQ2 inbf0 inbf vdd 0 dq

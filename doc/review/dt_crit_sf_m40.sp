@@ -1,4 +1,4 @@
-* dead_time new plan: IN high pulse cut near the moment HS turns on; corner mos_sf, temp -40
+* dead_time as revised: IN high pulse cut near the moment HS turns on; corner mos_sf, temp -40
 .lib cornerMOSlv.lib mos_sf
 .param lst=2.3u W=60n
 .include dt_cells.inc

@@ -1,4 +1,4 @@
-* dead_time new plan: IN low pulse cut near the moment LS turns on; corner mos_sf, temp -40
+* dead_time as revised: IN low pulse cut near the moment LS turns on; corner mos_sf, temp -40
 .lib cornerMOSlv.lib mos_sf
 .param lst=2.3u W=60n
 .include dt_cells.inc

@@ -1,4 +1,4 @@
-* dead_time new plan: IN high pulse of width W after long low; tt 27 C
+* dead_time as revised: IN high pulse of width W after long low; tt 27 C
 .lib cornerMOSlv.lib mos_tt
 .param lst=2.3u W=60n
 .include dt_cells.inc

@@ -1,4 +1,4 @@
-* dead_time new plan: IN high pulse width W swept around the critical width; tt 27 C
+* dead_time as revised: IN high pulse width W swept around the critical width; tt 27 C
 .lib cornerMOSlv.lib mos_tt
 .param lst=2.3u W=10n
 .include dt_cells.inc

@@ -14,57 +14,73 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
     make         build the netlists from the schematics and the layouts (.mag and GDS under build/)
     make test    run the unit tests and the sign-off, signoff run signoff/trim_osc.toml
 
-`make netlist` writes the netlists of every cell and of the top cell trim_osc, and `make layout`
-the layouts drawn so far. `make lut` runs `kuntrim characterize`, the device, rppd and mismatch
-sweeps, into build/lut (`JOBS=N` limits the ngspice runs at once). `make spread` prints the
-frequency spread and the base leg, and `make spread-table` rewrites doc/spread_table.rst. `make
-size` runs `kuntrim size`, which rewrites sizes/trim_osc.tcl and the sizes in the schematics,
-and `make study` the comparison of references in doc/reference_study.rst.
+| Target | Runs | Result |
+|---|---|---|
+| `make`, `make all` | `make netlist` and `make layout` | build/netlist, build/mag, build/gds |
+| `make netlist` | xschem on every schematic and on the top cell trim_osc | build/netlist |
+| `make layout` | the Magic scripts of layout/ drawn so far | build/mag, build/gds |
+| `make lut` | `kuntrim characterize`, the device, rppd and mismatch sweeps (`JOBS=N` limits the ngspice runs at once) | build/lut |
+| `make spread` | `kuntrim spread`, the frequency spread and the base leg | printed |
+| `make spread-table` | `kuntrim spread -table` | doc/spread_table.rst |
+| `make size` | `kuntrim size` | sizes/trim_osc.tcl and the sizes in the schematics |
+| `make test` | `make test-unit`, then `make signoff` | printed |
+| `make test-unit` | the unit tests, tests/all.tcl | printed |
+| `make test-worst` | tests/worst.test alone, which the worst_swap fault runs | printed |
+| `make signoff` | `signoff run signoff/trim_osc.toml`: DRC, LVS, extraction and the benches of benches/ (ring.sp with ring_cost.tcl, reference.tcl, startup.tcl, sweep.tcl, range_res.tcl, push.tcl, jitter.tcl) | printed, build/signoff/trim_osc |
+| `make study` | scripts/study/run.tcl with the decks vgs_r.sp, vgs_r_ptat.sp and ratiometric.sp | printed, build/study |
+| `make reference-supply` | scripts/reference_supply.tcl | printed |
+| `make unit-mismatch` | scripts/unit_mismatch.tcl with scripts/unit_mismatch.sp | printed, `MISMATCH_DIR` (build/unit_mismatch) |
+| `make dac-mismatch` | scripts/dac_mismatch.tcl | printed, `DAC_MISMATCH_DIR` (build/dac_mismatch) |
+| `make clock-fine` | scripts/clock_fine.tcl | tests/cases/clock/fine_tt_27.txt |
+| `make block-cost` | scripts/block_cost.tcl | printed |
+| `make sweep-cost` | scripts/sweep_cost.tcl | printed |
+| `make divider-case` | scripts/divider_case.tcl | tests/cases/clock/divider_* |
+| `make jitter-floor` | scripts/jitter_floor.tcl | printed |
+| `make sweep-table` | scripts/sweep_table.tcl on the sweep bench's runs under build/signoff | doc/plots/sweep_codes.csv |
+| `make clean` | removes build/ | |
 
-Some runs stay outside CI. `make unit-mismatch` runs the fixed-seed Monte Carlo of the DAC unit
+benches/ holds only what signoff runs, and scripts/ what only make targets and tests run.
+scripts/seed_rule.tcl, the check that a mismatch deck seeds itself, is run by
+tests/seed_rule.test, tests/characterize.test and tests/dac_mismatch.test (doc/monte_carlo.rst). Nothing under build/
+is committed.
+
+The runs of `make study` and `make reference-supply` are described in doc/reference_study.rst
+and doc/reference.rst. `make unit-mismatch` runs the fixed-seed Monte Carlo of the DAC unit
 (doc/monte_carlo.rst), and `make dac-mismatch` that of bias_ref and the DAC with the steps at the
-carries (doc/dac_mismatch.rst). `make reference-supply` runs the reference bench at 1.08 V and
-1.32 V (doc/reference.rst). `make clock-fine` runs the startup bench at tt_27 with a 4 ns and a
-0.1 ns maximum step and writes tests/cases/clock/fine_tt_27.txt, which a 4 ns run must match
-(doc/trim_osc.rst), and must run again after every change to the schematics. `make block-cost`
-prints the CPU seconds of a ring period of the whole block (doc/block_cost.rst). `make test-unit`
-runs the unit tests alone, and `make test-worst` the tests of the worst-corner procedure, which the
-worst_swap fault runs. On two cores `make test` took about 45 minutes on the last recorded run,
-about 7 of them in the unit tests and the rest in the sign-off (doc/ci.rst). `make divider-case`
-runs the startup deck at tt_27 with trtol=2 and with trtol=7, under which the divider ran inverted,
-and writes both runs to tests/cases/clock, where tests/clock.test holds the check of the order of
-CLK's and RCK's edges to them. `make jitter-floor` runs the jitter bench's transient at tt_27 with
-its noise at zero. Nothing under build/ is committed.
+carries (doc/dac_mismatch.rst). `make clock-fine` holds the startup deck's time step to a run
+with a much finer one, and its file must be written again after every change to the schematics
+(doc/trim_osc.rst, Time step). `make divider-case` writes two runs of the startup deck, one of
+them under the truncation tolerance that ran the divider inverted, and tests/clock.test holds the
+check of the order of CLK's and RCK's edges to both (doc/trim_osc.rst, Startup bench). `make
+jitter-floor` runs the jitter bench's transient with its noise at zero (doc/trim_osc.rst, Period
+jitter). `make block-cost` and `make sweep-cost` print the CPU seconds of a
+ring period of the whole block and of the sweep bench's decks (doc/block_cost.rst). The time that
+`make test` takes on two cores is in doc/ci.rst.
 
 A target that runs in a folder (`MISMATCH_DIR`, `DAC_MISMATCH_DIR`) checks its inputs first, and
-make refuses an empty or spaced folder or sample count in one line before anything runs. A run marks
-its folder with a file .kuntrim-run that names its kind (`kind unit-mismatch`, `kind dac-mismatch`,
-and `kind characterize` on build/lut). It empties only a folder that is new or empty, or whose
-marker names its own kind and which holds nothing but what that kind writes. Any other folder is
-refused, naming the entry or the kind of run that stops it, and is left as it is, so
-`MISMATCH_DIR=build/lut` leaves the tables whole. For the whole run a lock beside the folder
+make refuses an empty or spaced folder or sample count in one line before anything runs. A run
+marks its folder with a file .kuntrim-run that names its kind (`kind unit-mismatch`, `kind
+dac-mismatch`, and `kind characterize` on build/lut). It empties only a folder that is new or
+empty, or whose marker names its own kind and which holds nothing but what that kind writes. Any
+other folder is refused, naming the entry or the kind of run that stops it, and is left as it is,
+so `MISMATCH_DIR=build/lut` leaves the tables whole. For the whole run a lock beside the folder
 (build/unit_mismatch.lock, for example) names the run's pid, process start and host, and a second
-run on the same folder is refused at once, naming the holder. Each target checks only the tools it
-runs, so `make netlist` needs tclsh and xschem, `make layout` Magic, and `make lut` ngspice, while
-`make test` needs them all. A rule that fails removes its half-written target, and a netlist in
-which xschem found no symbol for an instance (IS MISSING) fails.
+run on the same folder is refused at once, naming the holder. Each target checks only the tools
+it runs, so `make netlist` needs tclsh and xschem, `make layout` Magic, and `make lut` ngspice,
+while `make test` needs them all. A rule that fails removes its half-written target, and a
+netlist in which xschem found no symbol for an instance (IS MISSING) fails.
 
 `kuntrim frequency`, `ring` and `spread` evaluate the drawn sizes of sizes/trim_osc.tcl, and
 `-start` asks for the starting design of the specification.
 
-While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench on the
-schematics at the nine corners: `reference` (bias_ref and the DAC, doc/reference.rst),
-`startup` (the whole clock from EN rising, with its frequency and start-up), `sweep` (IDAC over
-every code and transients at codes 0, 63, 64 and 127, and at 40 mismatch samples of tt_27),
-`range_res` (codes 0 and 127 with rppd at res_bcs and res_wcs), `push` (the typical code 60 mV
-below and above the supply) or `jitter` (40 CLK periods with the ring stage's noise on every ring
-node, tt_27 only), the last five in doc/trim_osc.rst. `--corner tt_27` limits a
-run to one corner, and `--samples 0` leaves the mismatch samples out. `tclsh
-benches/sweep_table.tcl` writes the table of frequency against code from the sweep's run folders
-at tt_27, ss_m40 and ff_125, and refuses, naming them, corners whose run folders are missing.
-`python3 doc/plots/sweep_codes.py` redraws the plot from that table. It imports matplotlib, which
-neither the Makefile nor .ci/run installs, so matplotlib must first be installed with `python3 -m
-pip install matplotlib`.
+While designing, `signoff sim signoff/trim_osc.toml BENCH --schematic` runs one bench (`ring`,
+`reference`, `startup`, `sweep`, `range_res`, `push` or `jitter`, listed in doc/trim_osc.rst,
+Benches) on the schematics at its corners. `--corner tt_27` limits a run to one corner, and
+`--samples 0` leaves the mismatch samples out. `make sweep-table` reads the folders of such a run
+of the sweep bench and refuses, naming them, corners whose run folders are missing. `python3
+doc/plots/sweep_codes.py` redraws the plot from the table. It imports matplotlib, which neither the
+Makefile nor .ci/run installs, so matplotlib must first be installed with `python3 -m pip install
+matplotlib`.
 
 ## kuntrim
 
@@ -106,9 +122,9 @@ same comparison.
 | tclsh with tcllib | kuntrim and its tests | 8.6.16, tcllib 2.0 |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. `make` sets `PDK=ihp-sg13g2`
-for the kit's xschemrc and .spiceinit whatever the shell has. Every package that the plan names
-is served on this machine, so no substitute is used. `make` stops with a message naming the first
-tool it can't find.
+for the kit's xschemrc and .spiceinit whatever the shell has. Every tool in the table is installed
+on this machine, so no substitute is used. `make` stops with a message naming the first tool it
+can't find.
 
 ## Layout of the repository
 
@@ -116,7 +132,8 @@ tool it can't find.
 |---|---|
 | xschem/ | schematics and symbols of the cells |
 | layout/ | Magic Tcl scripts that draw the cells |
-| benches/ | ngspice testbenches and their measurement scripts |
+| benches/ | the testbenches that signoff runs |
+| scripts/ | the scripts and decks that only make targets and tests run |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | kuntrim/ | the kuntrim command and its stages under kuntrim/lib/ |
 | spec/ | the specification dict |
