@@ -5,8 +5,9 @@ namespace eval kuntrim {
     namespace path {::tcl::mathop ::tcl::mathfunc}
     variable sizes_file [file join [file dirname [file dirname [file normalize [info script]]]] sizes trim_osc.tcl]
 
-    # kit rules that sg13g2::ruleset leaves out. Magic grows pSD 0.18 round
-    # p-diffusion, so side_margin keeps pSD.b (0.31) to an abutting cell's pSD.
+    # rules missing from sg13g2::ruleset
+    # Magic grows pSD 0.18 round p-diffusion, so side_margin keeps pSD.b
+    # (0.31) to an abutting cell's pSD.
     variable rules [dict merge $sg13g2::ruleset {
         metal_width 0.16
         tap_diffusion 0.30
@@ -61,7 +62,8 @@ proc kuntrim::extent {layer} {
     return $found
 }
 
-# vias stay off: the generator's via pads leave metal2 under M2.d, so every route is metal1
+# Vias stay off and every route is metal1, because the generator's via pads
+# leave metal2 under M2.d.
 proc kuntrim::mos {type parameters} {
     set parameters [dict merge {guard 0 doports 0 viasrc 0 viadrn 0 viagate 0} $parameters]
     set cell [magic::gencell_makecell sg13g2::$type {*}$parameters]
@@ -82,8 +84,8 @@ proc kuntrim::mos {type parameters} {
         error "the generator drew no $type gate of w [dict get $parameters w] and l [dict get $parameters l]"
     }
 
-    # shapes are kept relative to the gate centre, which the generator moves
-    # off the origin when a gate has a contact at one end only
+    # Shapes are kept relative to the gate centre, because the generator moves
+    # it off the origin when a gate has a contact at one end only.
     set x [/ [+ $x1 $x2] 2.0]
     set y [/ [+ $y1 $y2] 2.0]
     dict for {key area} $device {
@@ -144,8 +146,7 @@ proc kuntrim::port_label {name index layer area} {
     select clear
 }
 
-# a cell's sizes from the file that kuntrim size writes, by extracted name,
-# read and checked by the loader of the kuntrim package
+# sizes by extracted name
 proc kuntrim::cell_sizes {cell} {
     variable sizes_file
     set body [kuntrim::size::load $sizes_file]

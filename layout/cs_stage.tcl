@@ -9,7 +9,7 @@ proc kuntrim::cs_stage_draw {sizes} {
     set tap_height [rule tap_diffusion]
     set tap_space [rule tap_space]
 
-    # devices, gate contacts facing the channel between the rows
+    # devices, gate contacts between the rows
     foreach name {XMPS XMPI XMCP} {
         set device($name) [mos sg13_lv_pmos [dict merge [dict get $sizes $name] {topc 0 botc 1}]]
     }
@@ -32,7 +32,7 @@ proc kuntrim::cs_stage_draw {sizes} {
         [- [+ $strap_right $metal_space] $contact_reach]]
     set width [+ $x(load) $half(load) $margin]
 
-    # rows: nmos bottoms level above the ptap, pmos one poly space clear of them
+    # rows, one poly space apart
     set ptap_bottom [- [/ $rail 2.0] [/ $tap_height 2.0]]
     set nmos_bottom [+ $ptap_bottom $tap_height $tap_space]
     foreach {column name} {starve XMNS inverter XMNI load XMCN} {
@@ -45,7 +45,7 @@ proc kuntrim::cs_stage_draw {sizes} {
             $poly_space [reach_below $device($pmos) poly]]
     }
 
-    # the inverter pmos sits level with the load pmos, so one well edge serves both
+    # pmos level for one well edge
     set bottom(XMPI) [max $bottom(XMPI) $bottom(XMCP)]
     foreach {column name} {starve XMPS inverter XMPI load XMCP} {
         set gate_height [box_height [dict get $device($name) gate]]
