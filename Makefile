@@ -141,7 +141,7 @@ divider-case: tools-lut netlist
 jitter-floor: tools-lut netlist lut
 	tclsh scripts/jitter_floor.tcl
 
-# from the last signoff's sweep runs
+# from the run folders of signoff sim signoff/trim_osc.toml sweep --schematic
 sweep-table: tools-tcl
 	tclsh scripts/sweep_table.tcl
 
@@ -156,9 +156,9 @@ dac-mismatch: tools-lut build/netlist/bias_ref.spice build/netlist/dac.spice
 
 test: test-unit signoff
 
-# wall time for CI
+# the test files in children, JOBS at once (default: every core), and the wall time for CI
 test-unit: tools lut netlist
-	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	@start=$$(date +%s); tclsh tests/all.tcl -jobs $(if $(JOBS),$(JOBS),$$(nproc)); status=$$?; \
 	  echo "unit tests: $$(( $$(date +%s) - start )) s of wall time"; exit $$status
 
 # run by the worst_swap fault

@@ -8,6 +8,33 @@ set kuntrim [list [info nameofexecutable] [file join $root kuntrim kuntrim.tcl]]
 lappend auto_path [file join $root kuntrim lib]
 package require kuntrim
 
+# The file's one spread, with its table, starts here and runs beside the
+# tests below, so that on a second core its 40 s overlap theirs. spread-1 and
+# spread-2 wait for it.
+set spread_table [file join $root build tests spread_table.rst]
+set spread_progress [file join $root build tests spread_progress.txt]
+file mkdir [file dirname $spread_table]
+file delete $spread_table $spread_progress
+set spread_channel [open |[list {*}$kuntrim spread -table $spread_table $spec_path 2> $spread_progress] r]
+
+# the spread's standard output, or its failure with its standard error
+proc spread_output {} {
+    if {![info exists ::spread_run]} {
+        set output [read $::spread_channel]
+        if {[catch {close $::spread_channel}]} {
+            set progress [viewFile [file tail $::spread_progress] [file dirname $::spread_progress]]
+            set ::spread_run [list 1 "kuntrim spread failed: $progress"]
+        } else {
+            set ::spread_run [list 0 $output]
+        }
+    }
+    lassign $::spread_run failed result
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
 # the drawn design of sizes/trim_osc.tcl, which every comparison with a simulation takes
 proc model {corner res} {
     package require kuntrim
@@ -310,19 +337,16 @@ test unit-mismatch-1 {the unit's spread lies within 25 % of the hand calculation
 # the committed spread table against a fresh one
 
 test spread-1 {doc/spread_table.rst equals the table of a fresh run} -body {
-    set fresh [file join $root build tests spread_table.rst]
-    file mkdir [file dirname $fresh]
-    exec -ignorestderr {*}$kuntrim spread -table $fresh $spec_path
+    spread_output
     set committed [lrange [split [viewFile spread_table.rst [file join $root doc]] \n] 1 end]
-    set current [lrange [split [viewFile spread_table.rst [file dirname $fresh]] \n] 1 end]
-    file delete $fresh
+    set current [lrange [split [viewFile spread_table.rst [file dirname $spread_table]] \n] 1 end]
     if {$committed ne $current} {
         error "doc/spread_table.rst is stale; run make spread-table"
     }
 } -result {}
 
 test spread-2 {kuntrim spread writes its progress to stderr and its tables alone to stdout} -body {
-    set out [exec {*}$kuntrim spread $spec_path 2>/dev/null]
+    set out [spread_output]
     list [llength [regexp -all -inline -line {^spread: .*$} $out]] [llength [regexp -all -inline -line {^crossing .*$} $out]]
 } -result {0 2}
 
@@ -365,5 +389,10 @@ test stages-5 {kuntrim spread refuses a sizes file that does not exist} -body {
     exec {*}$kuntrim spread -sizes [file join $root build tests delay_stages none.tcl] $spec_path
 } -returnCodes error -result "kuntrim: no sizes file [file join $root build tests delay_stages none.tcl]"
 
-file delete -force [file join $root build tests delay_stages]
+# a spread that no selected test waited for is stopped
+if {![info exists spread_run]} {
+    catch {exec kill {*}[pid $spread_channel]}
+    catch {close $spread_channel}
+}
+file delete -force [file join $root build tests delay_stages] $spread_table $spread_progress
 cleanupTests

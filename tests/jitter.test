@@ -236,8 +236,8 @@ test density-1 {the source's noise into 1 Mohm and 1 pF reads 50 uV rms within 5
     near [dict get $values noise_v] 5e-5 2.5e-6
 } -result 1
 
-# The plan drew the bench's noise from trnoise, which ngspice 45 does not
-# seed: the same deck twice with setseed gives two different records.
+# ngspice 45 does not seed trnoise: the same deck twice with setseed gives
+# two different records.
 test trnoise-1 {two runs of one trnoise deck differ, so the bench uses trrandom} -body {
     set results {}
     foreach name {trnoise_first trnoise_second} {
@@ -260,20 +260,37 @@ proc header {} {
     write header.spice [kuntrim::header::recorded]
 }
 
-# The bench at tt_27 with three measured periods, twice, each run in a
-# folder of its own: the noise follows the seed, so both print the same.
+# the bench at tt_27 with three measured periods, in a folder of its own
+proc repeat_run {root scratch kit name header} {
+    package require kuntrim
+    set folder [kuntrim::folder::fresh [file join $scratch $name] bench]
+    kuntrim::ngspice::prepare $folder $kit
+    lassign [kuntrim::jitter::run $folder $header [file join $root build netlist trim_osc.spice] tt_27 \
+        [file join $root spec trim_osc.tcl] [file join $root build lut] [file join $root sizes trim_osc.tcl] 3] figures
+    return [dict get $figures period_jitter_pct]
+}
+
+# The noise follows the seed, so two runs print the same. The first runs in
+# a child tclsh beside the second, so that on two cores they take the time
+# of one. Tcl prints a double in its shortest exact form, so the child's
+# figure compares exactly.
 test repeat-1 {two runs of the bench's decks give the same jitter} -body {
     set header [header]
-    set netlist [file join $root build netlist trim_osc.spice]
-    set results {}
-    foreach name {first second} {
-        set folder [kuntrim::folder::fresh [file join $scratch $name] bench]
-        kuntrim::ngspice::prepare $folder $kit
-        lassign [kuntrim::jitter::run $folder $header $netlist tt_27 [file join $root spec trim_osc.tcl] \
-            [file join $root build lut] [file join $root sizes trim_osc.tcl] 3] figures
-        lappend results [dict get $figures period_jitter_pct]
+    set script [list lappend auto_path [file join $root kuntrim lib]]\n
+    append script [list proc repeat_run [info args repeat_run] [info body repeat_run]]\n
+    append script "puts \[[list repeat_run $root $scratch $kit first $header]\]\n"
+    set channel [open |[list [info nameofexecutable] << $script 2>@1] r]
+    set second_failed [catch {repeat_run $root $scratch $kit second $header} second]
+    set output [read $channel]
+    set first_failed [catch {close $channel}]
+    if {$second_failed} {
+        error $second
     }
-    list [expr {[lindex $results 0] == [lindex $results 1]}] [expr {[lindex $results 0] > 0}]
+    if {$first_failed} {
+        error "the first run failed: $output"
+    }
+    set first [lindex [split [string trim $output] \n] end]
+    list [expr {$first == $second}] [expr {$first > 0}]
 } -result {1 1}
 
 # the bench as signoff runs it, on a netlist with a dac and nothing else

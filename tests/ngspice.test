@@ -59,10 +59,10 @@ test kit-1 {PDK names the kit inside and is restored after} {
 test kit-2 {PDK is restored after a failed script, and unset where it was unset} {
     set saved $::env(PDK)
     unset ::env(PDK)
-    set failed [catch {kuntrim::ngspice::with_kit ihp-sg13g2 {error "stopped"}} message]
+    set refused [catch {kuntrim::ngspice::with_kit ihp-sg13g2 {error "stopped"}} message]
     set unset [expr {![info exists ::env(PDK)]}]
     set ::env(PDK) $saved
-    list $failed $message $unset
+    list $refused $message $unset
 } {1 stopped 1}
 
 # one run in a folder
@@ -72,10 +72,10 @@ test run-1 {a deck's figures come back, and a refused deck names its log} -body 
     set values [kuntrim::ngspice::with_kit ihp-sg13g2 {
         kuntrim::ngspice::run $folder divider "* divider\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n" vb
     }]
-    set failed [catch {kuntrim::ngspice::with_kit ihp-sg13g2 {
+    set refused [catch {kuntrim::ngspice::with_kit ihp-sg13g2 {
         kuntrim::ngspice::run $folder broken "* broken\nx1 a b nosuchmodel\n.control\nop\n.endc\n.end\n" {}
     }} message]
-    list [format %.4f [dict get $values vb]] $failed [string match "*broken.sp*; see [file join $folder broken.log]" $message]
+    list [format %.4f [dict get $values vb]] $refused [string match "*broken.sp*; see [file join $folder broken.log]" $message]
 } -result {0.8000 1 1}
 
 # a transient of the whole block at another step
