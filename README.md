@@ -24,7 +24,7 @@ scripts with the kit's device generators, and testbenches are ngspice decks.
 | `make spread-table` | `kuntrim spread -table` | doc/spread_table.rst |
 | `make size` | `kuntrim size` | sizes/trim_osc.tcl and the sizes in the schematics |
 | `make test` | `make test-unit`, then `make signoff` | printed |
-| `make test-unit` | the unit tests, tests/all.tcl | printed |
+| `make test-unit` | the unit tests, tests/all.tcl, with the test files in child processes `JOBS` at once (every core by default) | printed |
 | `make test-worst` | tests/worst.test alone, which the worst_swap fault runs | printed |
 | `make signoff` | `signoff run signoff/trim_osc.toml`: DRC, LVS, extraction and the benches of benches/ (ring.sp with ring_cost.tcl, reference.tcl, startup.tcl, sweep.tcl, range_res.tcl, push.tcl, jitter.tcl) | printed, build/signoff/trim_osc |
 | `make study` | scripts/study/run.tcl with the decks vgs_r.sp, vgs_r_ptat.sp and ratiometric.sp | printed, build/study |
