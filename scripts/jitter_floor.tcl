@@ -21,14 +21,7 @@ proc main {root} {
         [kuntrim::jitter::stop_time $predicted $count] [kuntrim::jitter::ring_nodes [dict get $sizes stages]] \
         0 tran.dat]
 
-    kuntrim::folder::hold $folder bench {
-        kuntrim::ngspice::prepare $folder $kit
-        kuntrim::ngspice::write_file [file join $folder header.spice] $header
-        kuntrim::ngspice::with_kit $kit {
-            kuntrim::ngspice::simulate $folder tran $deck
-        }
-        set text [kuntrim::ngspice::read_file [file join $folder tran.dat]]
-    }
+    set text [kuntrim::ngspice::outside $folder $kit $header tran $deck tran.dat]
     set figures [kuntrim::jitter::tran_figures $text $vdd $count]
     puts "corner = $corner"
     puts "code = $code"

@@ -177,6 +177,20 @@ proc kuntrim::ngspice::run {folder name deck names} {
     return $values
 }
 
+# One deck outside signoff with a copy of its header as header.spice, in
+# a folder of its own that stays locked while it runs; the data file's text.
+proc kuntrim::ngspice::outside {folder kit header name deck data {files {}}} {
+    kuntrim::folder::hold $folder bench {
+        prepare $folder $kit $files
+        write_file [file join $folder header.spice] $header
+        with_kit $kit {
+            simulate $folder $name $deck
+        }
+        set text [read_file [file join $folder $data]]
+    }
+    return $text
+}
+
 proc kuntrim::ngspice::run_one {base kit name deck names {files {}}} {
     kuntrim::folder::fresh $base ngspice
     set folder [file join $base worker1]

@@ -131,14 +131,7 @@ proc kuntrim::transient::startup_run {folder header netlist code step {extra ""}
         }
     }
 
-    kuntrim::folder::hold $folder bench {
-        kuntrim::ngspice::prepare $folder $kit
-        kuntrim::ngspice::write_file [file join $folder header.spice] $header
-        kuntrim::ngspice::with_kit $kit {
-            kuntrim::ngspice::simulate $folder clock $deck
-        }
-        set text [kuntrim::ngspice::read_file [file join $folder tran.dat]]
-    }
+    set text [kuntrim::ngspice::outside $folder $kit $header clock $deck tran.dat]
     return [list [startup_figures $text $vdd] [file join $folder clock.log]]
 }
 
