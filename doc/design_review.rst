@@ -1,9 +1,8 @@
 Design review
 =============
 
-kuntrim architecture was reviewed before any design work and again as the design changed, and
-its reviewers' findings are collected in the kuntrim design review. The tables below
-hold one row for each finding, with the run or test that covers it. A finding whose cover is
+The tables below hold one row for each finding of the kuntrim design review and of the later
+reviews of changes to the architecture, with the run or test that covers it. A finding whose cover is
 not built yet keeps kuntrim:design_review on signoff/pending, and the part it waits for has its
 own pending row.
 
