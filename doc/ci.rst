@@ -9,25 +9,25 @@ sign-off, and ``signoff run`` prints the seconds of each of its checks.
 Step times
 ----------
 
-Command: ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit 2df0a63
-beside a copy of the shared folder, pinned to two cores of this machine. Unit tests and
-single-core simulations ran on other cores for part of the run.
+Command: ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of commit a585931
+beside a copy of the shared folder, pinned to two cores of this machine, which was otherwise
+idle.
 
 ========================================= ========
 Step                                      Wall s
 ========================================= ========
-Build: netlists, layouts, lookup tables   27
-Unit tests                                436
-Sign-off: drc, lvs and pex of two cells   79
-Sign-off: spec                            2270
-Sign-off: faults (worst_swap)             2
-Whole run                                 2736
+Build: netlists, layouts, lookup tables   31
+Unit tests, two test files at once        218
+Sign-off: drc, lvs and pex of two cells   69
+Sign-off: spec                            1811
+Sign-off: faults (worst_swap)             1
+Whole run                                 2062
 ========================================= ========
 
-The machine was loaded during that run. The startup bench at tt_27 (``signoff sim
-signoff/trim_osc.toml startup --corner tt_27 --schematic``), run afterwards on the same commit
-pinned to a core of its own, took 92.1 s of wall time against the 71 s of one core in the table
-below.
+The same run of commit c97a632, before the unit tests ran their files two at once, took 434 s
+for the unit tests and 2506 s in all. The unit tests' time is mostly two fresh runs that stay:
+the whole ``kuntrim size`` of tests/size.test (size-13, about 120 s of one core) and the 4 ns
+startup deck of tests/clock_fine.test (about 70 s).
 
 The spec step runs the reference and startup benches at the nine corners, the sweep bench at the
 nine corners and 40 samples of tt_27, range_res at the 18 resistor crossings, push at the nine
