@@ -603,22 +603,24 @@ Results of the jitter bench
 Command: ``signoff sim signoff/trim_osc.toml jitter --schematic --corner tt_27`` on the
 schematics of commit b9c6226 (tests/cases/jitter/tt_27_run.txt).
 
-=================== ==================
-Figure              tt_27
-=================== ==================
-period_jitter_pct   0.0487 %
-f_mhz               1.5351
-noise density       0.648 pA/sqrt(Hz)
-trip point          0.682 V, 0.887 uA
-charging currents   1.107 uA, 1.045 uA
-slope at VDD/2      10.54 V/us
-=================== ==================
+================================================= ==================
+Figure                                            tt_27
+================================================= ==================
+period_jitter_pct, the ring stages' own noise     0.0487 %
+f_mhz                                             1.5351
+noise density                                     0.648 pA/sqrt(Hz)
+trip point                                        0.682 V, 0.887 uA
+charging currents                                 1.107 uA, 1.045 uA
+slope at VDD/2                                    10.54 V/us
+================================================= ==================
 
-period_jitter meets its limit at tt_27. The same transient with the sources at zero, on the same
-grid of 5 ns steps (``make jitter-floor``, on the committed netlist of the same hash), gave
-0.00038 %, so the integration's own error is 1/128 of the figure. The bench's noise is white over
-the band and leaves out the stage's flicker noise below the ring's frequency and the noise of the
-DAC's bias, which reaches every stage at once.
+The figure counts the ring stages' own noise alone. The noise of the reference and the DAC, which
+reaches all three stages at once, is left out and was not measured, so the clock's period jitter
+is higher than this figure. The stages' own noise alone keeps period_jitter within its limit at
+tt_27. The bench's noise is white over the band and also leaves out the stage's flicker noise
+below the ring's frequency. The same transient with the sources at zero, on the same grid of 5 ns
+steps (``make jitter-floor``, on the committed netlist of the same hash), gave 0.00038 %, so the
+integration's own error is 1/128 of the figure.
 
 A hand calculation from the same density S, the charging current I, the slope s and the stage
 count N = 3 gives the figure within 8 %. Each CLK period holds 4N crossings of a ring node, one
@@ -635,21 +637,38 @@ Stretch rows
 
 The stretch rows gate nothing, and each prints its figure at the corners that its row names.
 
-==================== ====================== ============================ ========================
-Row                  Limit                  State on the schematic       Figures
-==================== ====================== ============================ ========================
-supply_pushing       -3 to +3 %/V           unmet at all nine corners    Supply pushing
-startup_time         none, printed          printed                      Startup bench
-period_jitter        at most 0.1 % at tt_27 met                          Period jitter
-temperature_drift    -3 to +3 %             not measured, no drift bench
-==================== ====================== ============================ ========================
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 42 22
+
+   * - Row
+     - Limit
+     - State on the schematic
+     - Figures
+   * - supply_pushing
+     - -3 to +3 %/V
+     - unmet at all nine corners
+     - Supply pushing
+   * - startup_time
+     - none, printed
+     - printed
+     - Startup bench
+   * - period_jitter
+     - at most 0.1 % at tt_27
+     - met by the stages' own noise; bias noise not included
+     - Period jitter
+   * - temperature_drift
+     - -3 to +3 %
+     - missed at the fixed code 44 (-6.0 % at ff_125, startup bench); no drift bench at the
+       trimmed code
+     - Startup bench
 
 signoff refuses a pending row under which nothing fails, and a stretch row never fails, so the
-unmet supply_pushing and the missing drift bench are named in the reason of the area row of
-signoff/pending, which CI prints. temperature_drift prints a note until its bench exists. The
-startup bench at the fixed code 44 already shows it missed: against 27 C of the same process tt
-reads -1.5 % at -40 C and -3.7 % at 125 C, ss -5.2 % and -0.6 %, and ff +1.1 % and -6.0 %,
-though the row takes the code trimmed at 27 C, which only the drift bench will use.
+unmet supply_pushing and temperature_drift are named in the reason of the area row of
+signoff/pending, which CI prints. temperature_drift prints a note until its bench exists. Against
+27 C of the same process at the fixed code 44, the startup bench gives -1.5 % at -40 C and -3.7 %
+at 125 C at tt, -5.2 % and -0.6 % at ss, and +1.1 % and -6.0 % at ff. The row itself takes the
+code trimmed at 27 C, which only the drift bench will use.
 
 Simulator settings
 ------------------

@@ -178,7 +178,7 @@ proc kuntrim::jitter::run {folder header netlist corner spec_path lut sizes_path
     set stages [dict get $sizes stages]
     set predicted [kuntrim::transient::predicted $spec $lut $sizes $corner $res $code]
 
-    # bias and stage noise
+    # bias point, then the stage's own noise
     set bias [kuntrim::ngspice::run $folder bias [bias_deck $header [list $netlist] $code] {bias_vn bias_vp}]
     set low [expr {2.0 * $predicted}]
     set high [expr {2.0 * $stages * $low}]
